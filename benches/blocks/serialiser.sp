@@ -1,0 +1,341 @@
+* Serialiser block testbench
+.include corner.spice
+.include circuits/serialiser.sp
+.include circuits/shift_cell.sp
+.include circuits/load_counter.sp
+.include circuits/clock_buffer.sp
+
+* launch times, tcw is overwritten with the measured clk_word edge
+.param tcw=2.2n
+.param late=0
+.param t1={tcw+0.5n}
+.param t2={tcw+4.5n+late}
+.param t3={tcw+8.5n}
+.param t4={tcw+12.5n}
+.param te=50p
+
+* supplies, clock and spare counters kept apart so that vdut carries only the serialiser
+vdut vdd 0 {vdd}
+vclk vddc 0 {vdd}
+vcnt vddn 0 {vdd}
+vss vss 0 0
+
+* clock through 50 ohm and the slice clock buffer
+vckp ckp_src 0 pulse(0 {vdd} 0.35n 50p 50p 350p 800p)
+vckn ckn_src 0 pulse({vdd} 0 0.35n 50p 50p 350p 800p)
+rckp ckp_src clk_p 50
+rckn ckn_src clk_n 50
+cckp clk_p 0 100f
+cckn clk_n 0 100f
+xclock vddc vss clk_p clk_n ck ckb clock_buffer
+
+* words 0x000, 0x2b5, 0x14a, 0x0f3, 0x34c, each through 50 ohm
+vw0 w0 0 pwl(0 0 {t1} 0 {t1+te} {vdd} {t2} {vdd} {t2+te} 0 {t3} 0 {t3+te} {vdd} {t4} {vdd} {t4+te} 0)
+vw1 w1 0 pwl(0 0 {t1} 0 {t1+te} 0 {t2} 0 {t2+te} {vdd} {t3} {vdd} {t3+te} {vdd} {t4} {vdd} {t4+te} 0)
+vw2 w2 0 pwl(0 0 {t1} 0 {t1+te} {vdd} {t2} {vdd} {t2+te} 0 {t3} 0 {t3+te} 0 {t4} 0 {t4+te} {vdd})
+vw3 w3 0 pwl(0 0 {t1} 0 {t1+te} 0 {t2} 0 {t2+te} {vdd} {t3} {vdd} {t3+te} 0 {t4} 0 {t4+te} {vdd})
+vw4 w4 0 pwl(0 0 {t1} 0 {t1+te} {vdd} {t2} {vdd} {t2+te} 0 {t3} 0 {t3+te} {vdd} {t4} {vdd} {t4+te} 0)
+vw5 w5 0 pwl(0 0 {t1} 0 {t1+te} {vdd} {t2} {vdd} {t2+te} 0 {t3} 0 {t3+te} {vdd} {t4} {vdd} {t4+te} 0)
+vw6 w6 0 pwl(0 0 {t1} 0 {t1+te} 0 {t2} 0 {t2+te} {vdd} {t3} {vdd} {t3+te} {vdd} {t4} {vdd} {t4+te} {vdd})
+vw7 w7 0 pwl(0 0 {t1} 0 {t1+te} {vdd} {t2} {vdd} {t2+te} 0 {t3} 0 {t3+te} {vdd} {t4} {vdd} {t4+te} 0)
+vw8 w8 0 pwl(0 0 {t1} 0 {t1+te} 0 {t2} 0 {t2+te} {vdd} {t3} {vdd} {t3+te} 0 {t4} 0 {t4+te} {vdd})
+vw9 w9 0 pwl(0 0 {t1} 0 {t1+te} {vdd} {t2} {vdd} {t2+te} 0 {t3} 0 {t3+te} 0 {t4} 0 {t4+te} {vdd})
+rw0 w0 data0 50
+rw1 w1 data1 50
+rw2 w2 data2 50
+rw3 w3 data3 50
+rw4 w4 data4 50
+rw5 w5 data5 50
+rw6 w6 data6 50
+rw7 w7 data7 50
+rw8 w8 data8 50
+rw9 w9 data9 50
+
+* device under test with the mux inputs and the word clock tree as loads
+xser vdd vss ck ckb data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 d_even d_odd clk_word serialiser
+cleven d_even 0 10f
+clodd d_odd 0 10f
+clword clk_word 0 50f
+
+* spare counters for the settling check, loaded like the real one
+xca vddn vss ck ckb load_a word_a load_counter
+xcb vddn vss ck ckb load_b word_b load_counter
+xcc vddn vss ck ckb load_c word_c load_counter
+cla load_a 0 50f
+clb load_b 0 50f
+clc load_c 0 50f
+cwa word_a 0 50f
+cwb word_b 0 50f
+cwc word_c 0 50f
+
+* start states of the counters
+* The testbench cannot trigger on clk_word, so the counter state (q0 q1 q2)
+* is forced at t = 0 while ck is low and the slaves hold it. State 001 makes
+* clk_word rise after the third ck edge and loads on the 7th, 12th, 17th and
+* 22nd edges. The spare counters start in the three states outside the ring.
+.ic v(xser.xcount.q0)=0 v(xser.xcount.q0b)={vdd}
+.ic v(xser.xcount.q1)=0 v(xser.xcount.q1b)={vdd}
+.ic v(xser.xcount.q2)={vdd} v(xser.xcount.q2b)=0
+.ic v(xca.q0)={vdd} v(xca.q0b)=0 v(xca.q1)={vdd} v(xca.q1b)=0 v(xca.q2)={vdd} v(xca.q2b)=0
+.ic v(xcb.q0)={vdd} v(xcb.q0b)=0 v(xcb.q1)=0 v(xcb.q1b)={vdd} v(xcb.q2)={vdd} v(xcb.q2b)=0
+.ic v(xcc.q0)=0 v(xcc.q0b)={vdd} v(xcc.q1)={vdd} v(xcc.q1b)=0 v(xcc.q2)=0 v(xcc.q2b)={vdd}
+
+.control
+set num_threads=1
+
+* Each measure starts from -1 (or +1 for the supply current) so that a
+* measure that fails is counted in meas_failures instead of keeping an
+* old value.
+let meas_failures = 0
+
+* find the first clk_word rising edge
+echo "pass 1: clk_word phase"
+tran 5p 3.4n
+let half = v(vdd)[0]/2
+let tcw_meas = -1
+meas tran tcw_meas when v(clk_word)=$&half rise=1
+if tcw_meas lt 0
+  let meas_failures = meas_failures + 1
+end
+set tcw_s = "$&tcw_meas"
+set fail_s = "$&meas_failures"
+
+* rerun with the words launched 0.5 ns after clk_word
+echo "pass 2: four words"
+alterparam tcw=$tcw_s
+reset
+tran 5p 22n
+let meas_failures = $fail_s
+let half = v(vdd)[0]/2
+let tper = 0.8n
+let tck0 = -1
+let tcw2 = -1
+let tcw3 = -1
+let tword_high = -1
+meas tran tck0 when v(ck)=$&half rise=1
+meas tran tcw2 when v(clk_word)=$&half rise=2
+meas tran tcw3 when v(clk_word)=$&half rise=3
+meas tran tword_high trig v(clk_word) val=$&half rise=2 targ v(clk_word) val=$&half fall=2
+let meas_failures = meas_failures + (tck0 lt 0) + (tcw2 lt 0) + (tcw3 lt 0) + (tword_high lt 0)
+let word_period_ns = 1e9*(tcw3 - tcw2)
+let word_high_ns = 1e9*tword_high
+
+* count ck edges from the clk_word rise to the edge that ends the load period
+let tck_next = -1
+let tload_fall = -1
+meas tran tck_next when v(ck)=$&half rise=1 td=$&tcw2
+meas tran tload_fall when v(xser.load)=$&half fall=1 td=$&tcw2
+let meas_failures = meas_failures + (tck_next lt 0) + (tload_fall lt 0)
+let load_edge_index = floor((tload_fall - tck_next)/tper) + 1
+
+* expected bits of words 0x2b5, 0x14a, 0x0f3 and 0x34c, bit 0 first
+compose expect values 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 1 0 0 1 1 1 1 0 0 0 0 1 1 0 0 1 0 1 1
+
+* read back each word at mid-period after its load edge (ck edges 6, 11, 16 and 21 from 0)
+let words_ok = 0
+let word = 0
+while word lt 4
+  let tload = tck0 + (6 + 5*word)*tper
+  let wrong = 0
+  let k = 0
+  while k lt 5
+    let ts = tload + k*tper + tper/2
+    let s_even = -1
+    let s_odd = -1
+    meas tran s_even find v(d_even) at=$&ts
+    meas tran s_odd find v(d_odd) at=$&ts
+    let meas_failures = meas_failures + (s_even lt -0.5) + (s_odd lt -0.5)
+    if (s_even gt half) ne expect[10*word + 2*k]
+      let wrong = wrong + 1
+    end
+    if (s_odd gt half) ne expect[10*word + 2*k + 1]
+      let wrong = wrong + 1
+    end
+    let k = k + 1
+  end
+  echo "word $&word: $&wrong wrong bits"
+  if wrong eq 0
+    let words_ok = words_ok + 1
+  end
+  let word = word + 1
+end
+
+* clock to output, d_even rises at the 6th edge and falls at the 9th
+let ta = tck0 + 6*tper - 0.1n
+let tb = tck0 + 9*tper - 0.1n
+let tcq_rise = -1
+let tcq_fall = -1
+meas tran tcq_rise trig v(ck) val=$&half td=$&ta rise=1 targ v(d_even) val=$&half td=$&ta rise=1
+meas tran tcq_fall trig v(ck) val=$&half td=$&tb rise=1 targ v(d_even) val=$&half td=$&tb fall=1
+let meas_failures = meas_failures + (tcq_rise lt 0) + (tcq_fall lt 0)
+let tcq_ps = 1e12*tcq_rise
+if tcq_fall gt tcq_rise
+  let tcq_ps = 1e12*tcq_fall
+end
+
+* ck to load, rising after the 5th edge
+let ta = tck0 + 5*tper - 0.1n
+let tload_rise = -1
+meas tran tload_rise trig v(ck) val=$&half td=$&ta rise=1 targ v(xser.load) val=$&half td=$&ta rise=1
+let meas_failures = meas_failures + (tload_rise lt 0)
+let load_delay_ps = 1e12*tload_rise
+
+* supply current over three word periods
+let ta = tck0 + 6*tper
+let tb = tck0 + 21*tper
+let iavg = 1
+meas tran iavg avg i(vdut) from=$&ta to=$&tb
+let meas_failures = meas_failures + (iavg gt 0)
+let idd_ma = -1e3*iavg
+
+* settling of the spare counters, load sampled 50 ps before each ck edge
+* A cycle counts as settled when load from there on is high once in
+* every five periods, and settle_cycles is the number of ck edges before it.
+let ncyc = 26
+let settle = vector(3)
+let c = 0
+while c lt 3
+  let seq = vector(ncyc)
+  let i = 0
+  while i lt ncyc
+    let ts = tck0 - 50p + i*tper
+    let s_load = -1
+    if c eq 0
+      meas tran s_load find v(load_a) at=$&ts
+    end
+    if c eq 1
+      meas tran s_load find v(load_b) at=$&ts
+    end
+    if c eq 2
+      meas tran s_load find v(load_c) at=$&ts
+    end
+    let meas_failures = meas_failures + (s_load lt -0.5)
+    let seq[i] = s_load gt half
+    let i = i + 1
+  end
+  let phase = -1
+  let i = ncyc - 5
+  while i lt ncyc
+    if seq[i] eq 1
+      let phase = i
+    end
+    let i = i + 1
+  end
+  let first = ncyc
+  if phase ge 0
+    let i = ncyc - 1
+    let good = 1
+    while i ge 0
+      let distance = abs(i - phase)
+      let want = (distance - 5*floor(distance/5)) eq 0
+      if seq[i] ne want
+        let good = 0
+      end
+      if good eq 1
+        let first = i
+      end
+      let i = i - 1
+    end
+  end
+  let settle[c] = first
+  let c = c + 1
+end
+let settle_cycles_111 = settle[0]
+let settle_cycles_101 = settle[1]
+let settle_cycles_010 = settle[2]
+
+echo "results"
+print words_ok
+print tcq_ps
+print load_delay_ps
+print idd_ma
+print word_period_ns
+print word_high_ns
+print load_edge_index
+print settle_cycles_111
+print settle_cycles_101
+print settle_cycles_010
+
+* latest arrival of word 2 that still loads at the 11th edge, by bisection
+* Each run stops 0.5 ns after that edge and reads the ten cell outputs.
+* Vectors are rebuilt from shell variables after every reset because each
+* run starts a new plot.
+echo "pass 3: setup sweep"
+let tload = tck0 + 11*tper
+set tload_s = "$&tload"
+set fail_s = "$&meas_failures"
+set early_s = 300p
+set lateok_s = -100p
+set setup_s = -1
+repeat 7
+  let early = $early_s
+  let lateok = $lateok_s
+  let tload = $tload_s
+  let s = (early + lateok)/2
+  let shift = tload - s - ($tcw_s + 4.5n + 25p)
+  let tend = tload + 0.5n
+  set s_s = "$&s"
+  alterparam late=$&shift
+  reset
+  tran 5p $&tend
+  let meas_failures = $fail_s
+  let tload = $tload_s
+  let half = v(vdd)[0]/2
+  let tstart = tload - 1.2n
+  let ts = tload + 0.4n
+  let t_arrive = -1
+  meas tran t_arrive when v(data0)=$&half td=$&tstart cross=1
+  let meas_failures = meas_failures + (t_arrive lt 0)
+  compose expect values 0 1 0 1 0 0 1 0 1 0
+  let q0 = -1
+  let q1 = -1
+  let q2 = -1
+  let q3 = -1
+  let q4 = -1
+  let q5 = -1
+  let q6 = -1
+  let q7 = -1
+  let q8 = -1
+  let q9 = -1
+  meas tran q0 find v(d_even) at=$&ts
+  meas tran q1 find v(d_odd) at=$&ts
+  meas tran q2 find v(xser.q_e1) at=$&ts
+  meas tran q3 find v(xser.q_o1) at=$&ts
+  meas tran q4 find v(xser.q_e2) at=$&ts
+  meas tran q5 find v(xser.q_o2) at=$&ts
+  meas tran q6 find v(xser.q_e3) at=$&ts
+  meas tran q7 find v(xser.q_o3) at=$&ts
+  meas tran q8 find v(xser.q_e4) at=$&ts
+  meas tran q9 find v(xser.q_o4) at=$&ts
+  let got = vector(10)
+  let got[0] = q0 gt half
+  let got[1] = q1 gt half
+  let got[2] = q2 gt half
+  let got[3] = q3 gt half
+  let got[4] = q4 gt half
+  let got[5] = q5 gt half
+  let got[6] = q6 gt half
+  let got[7] = q7 gt half
+  let got[8] = q8 gt half
+  let got[9] = q9 gt half
+  let lost = (q0 lt -0.5) + (q1 lt -0.5) + (q2 lt -0.5) + (q3 lt -0.5) + (q4 lt -0.5)
+  let lost = lost + (q5 lt -0.5) + (q6 lt -0.5) + (q7 lt -0.5) + (q8 lt -0.5) + (q9 lt -0.5)
+  let meas_failures = meas_failures + lost
+  set fail_s = "$&meas_failures"
+  let wrong = 10*mean(abs(got - expect))
+  let s_meas = 1e12*(tload - t_arrive)
+  echo "arrival $&s_meas ps before the load edge: $&wrong wrong bits"
+  if wrong eq 0
+    set early_s = "$s_s"
+    set setup_s = "$&s_meas"
+  else
+    set lateok_s = "$s_s"
+  end
+end
+let setup_ps = $setup_s
+let meas_failures = $fail_s
+print setup_ps
+print meas_failures
+.endc
+
+.end

@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+"""Lane bench"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = 400e-12
+CK_PERIOD = 2 * UI
+WORD_PERIOD = 10 * UI
+STEP = 2e-12
+
+# first rising edge of clk_p; ck follows it through the clock buffer
+CLOCK_START = 1.0e-9
+
+# The logic launches each word this long after clk_word rises. It stands for the
+# switch ASIC's clock tree and clock-to-output, inside the 3.2 ns to the load edge.
+LOGIC_DELAY = 1.0e-9
+
+# The DAC code is a design calculation (code 15 gives 3.5 mA at tt) until the
+# sequencer trains it on the model. The trim is the smallest that meets overshoot.
+DAC_CODE = 15
+TRIM = 1
+
+# bits of the sent stream used to lock, to check and to read the settled swing
+LOCK_BITS = (30, 40)
+SETTLED_BITS = (20, 30)
+
+
+def say(text):
+    print(f"lane: {text}", flush=True)
+
+
+def fail(text):
+    print(f"lane: FAILED: {text}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+def run(command, folder, log):
+    with open(folder / log, "w") as output:
+        done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        fail(f"{' '.join(map(str, command))} exited with {done.returncode}; see {folder / log}")
+
+
+def make_words(folder):
+    """Run the real pattern generator and gearbox in Icarus for the lane's sequence."""
+    sources = [ROOT / "tb/tb_lane_words.sv", ROOT / "rtl/pattern_gen.sv", ROOT / "rtl/gearbox.sv"]
+    run(["iverilog", "-g2012", "-o", "words.vvp", *map(str, sources)], folder, "iverilog.log")
+    run(["vvp", "-n", "words.vvp", "+words=words.txt", "+bits=bits.txt"], folder, "vvp.log")
+    words = [line.strip() for line in (folder / "words.txt").read_text().split("\n") if line.strip()]
+    if not words or any(not re.fullmatch(r"[01]{10}", word) for word in words):
+        fail("the words file from the RTL is empty or garbled")
+    rows = [line.split() for line in (folder / "bits.txt").read_text().split("\n") if line.strip()]
+    bits = np.array([int(row[0]) for row in rows])
+    segments = [row[1] for row in rows]
+    stream = np.array([int(digit) for word in words for digit in reversed(word)])
+    if not np.array_equal(stream, bits):
+        fail("the words file and the bits file of the RTL disagree")
+    return words, bits, segments
+
+
+def kit_buffer(folder):
+    """Copy the kit's buf_2 out of its library, for the bench's data drivers."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    found = re.search(r"(?ms)^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", text)
+    if not found:
+        fail(f"no sky130_fd_sc_hd__buf_2 in {library}")
+    (folder / "buffer.spice").write_text(found[0] + "\n")
+
+
+def schedule(word_count):
+    """Times of clk_word's rising edges and of the load edges, from the counter's start state.
+
+    The counter starts in state 000 (load high), so the first ck edge loads, the next raises
+    clk_word, and every fifth edge after that loads again.
+    """
+    first_edge = CLOCK_START + 0.1e-9
+    clock_word = first_edge + CK_PERIOD + np.arange(word_count + 2) * WORD_PERIOD
+    loads = clock_word + 4 * CK_PERIOD
+    return clock_word, loads
+
+
+def data_sources(words, clock_word):
+    lines = []
+    for pin in range(10):
+        points = ["0 0"]
+        level = 0
+        for index, word in enumerate(words):
+            bit = int(word[9 - pin])
+            if bit != level:
+                launch = clock_word[index] + LOGIC_DELAY
+                points += [f"{launch:.4e} {{{level}*vdd}}", f"{launch + 30e-12:.4e} {{{bit}*vdd}}"]
+                level = bit
+        lines.append(f"vword{pin} word{pin} 0 pwl({' '.join(points)})")
+        lines.append(f"xdrive{pin} word{pin} 0 0 vlogic vlogic data{pin} sky130_fd_sc_hd__buf_2")
+        lines.append(f"cwdata{pin} data{pin} 0 10f")
+    return lines
+
+
+def deck(header, netlist, words, clock_word, loads, stop, energy_window):
+    code = [(DAC_CODE >> bit) & 1 for bit in range(5)]
+    trim = [(TRIM >> bit) & 1 for bit in range(2)]
+    counter = "xtx.xser.xcount"
+    lines = [
+        "* iseslew-tx lane",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "circuits/serialiser.sp"}"',
+        f'.include "{ROOT / "circuits/tx_slice.sp"}"',
+        f'.include "{ROOT / "benches/channel.sp"}"',
+        '.include "buffer.spice"',
+        "",
+        "* supplies: the slice's own, and the bench's logic",
+        "vslice vdd 0 {vdd}",
+        "vlogic vlogic 0 {vdd}",
+        "",
+        "* clock phases through 50 ohm with 50 ps edges and 100 fF of pin",
+        f"vclkp clk_src_p 0 pulse(0 {{vdd}} {CLOCK_START - 25e-12:.4e} 50p 50p 350p {CK_PERIOD:.4e})",
+        f"vclkn clk_src_n 0 pulse({{vdd}} 0 {CLOCK_START - 25e-12:.4e} 50p 50p 350p {CK_PERIOD:.4e})",
+        "rclkp clk_src_p clk_p 50",
+        "rclkn clk_src_n clk_n 50",
+        "cpinp clk_p 0 100f",
+        "cpinn clk_n 0 100f",
+        "",
+        "* words from the RTL, launched after clk_word rises, through the kit's buffers",
+        *data_sources(words, clock_word),
+        "",
+        "* static controls and references",
+        *[f"vdac{bit} dac{bit} 0 {{{code[bit]}*vdd}}" for bit in range(5)],
+        *[f"vtrim{bit} trim{bit} 0 {{{trim[bit]}*vdd}}" for bit in range(2)],
+        "ven en 0 {vdd}",
+        "vcmpclk cmp_clk 0 0",
+        "iref iref 0 100u",
+        "rref iref 0 1meg",
+        "cref iref 0 1p",
+        "vcm vref_src 0 0.9",
+        "rcm vref_src vref_cm 1k",
+        "cwword clk_word 0 50f",
+        "cflags1 cmp_out 0 5f",
+        "cflags2 cm_ok 0 5f",
+        "cflags3 bias_ok 0 5f",
+        "",
+        "* slice and channel",
+        "xtx vdd 0 clk_p clk_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 clk_word",
+        "+ dac4 dac3 dac2 dac1 dac0 trim1 trim0 en cmp_clk cmp_out cm_ok bias_ok iref vref_cm txp txn tx_slice",
+        "xch txp txn rx_p rx_n channel",
+        "",
+        "* Start the load counter in state 000 so that the phase of clk_word is known.",
+        f".ic v({counter}.q0)=0 v({counter}.q1)=0 v({counter}.q2)=0",
+        "",
+        f".tran {STEP:.1e} {stop:.4e} 0 10p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"meas tran slice_charge integ i(vslice) from={energy_window[0]:.4e} to={energy_window[1]:.4e}",
+        "linearize v(rx_p) v(rx_n) v(clk_word)",
+        "wrdata far.txt v(rx_p) v(rx_n) v(clk_word)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def check_log(text):
+    problems = [line for line in text.split("\n") if re.search(
+        r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|singular matrix|failed!", line)]
+    if problems:
+        fail("ngspice: " + "; ".join(problems[:3]))
+    found = re.search(r"slice_charge\s*=\s*(\S+)", text)
+    if not found:
+        fail("ngspice printed no slice_charge")
+    return float(found[1])
+
+
+def runs_of(bits, value, longer_than=20):
+    """Start bits of the runs of `value` that last longer than the given count."""
+    starts, index = [], 0
+    while index < len(bits):
+        end = index
+        while end < len(bits) and bits[end] == bits[index]:
+            end += 1
+        if bits[index] == value and end - index > longer_than:
+            starts.append(index)
+        index = end
+    return starts
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    header, netlist, folder = (os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR"))
+    if not (corner and header and netlist and folder):
+        fail("run me through signoff (make lane CORNER=...), which sets SIGNOFF_CORNER, _HEADER, _NETLIST and _DIR")
+    folder, vdd = Path(folder), float(os.environ["SIGNOFF_VDD"])
+    say(f"corner {corner}, vdd {vdd} V, run folder {folder}")
+
+    say("running the pattern generator and gearbox in Icarus")
+    words, bits, segments = make_words(folder)
+    say(f"{len(words)} words, {len(bits)} bits")
+    kit_buffer(folder)
+
+    clock_word, loads = schedule(len(words))
+    stop = loads[len(words) - 1] + 10 * UI + 4e-9
+    prbs = [index for index, name in enumerate(segments) if name == "prbs"]
+    energy_window = (loads[prbs[0] // 10], loads[prbs[-1] // 10 + 1])
+    (folder / "lane.sp").write_text(deck(header, netlist, words, clock_word, loads, stop, energy_window))
+
+    say(f"running ngspice to {stop * 1e9:.1f} ns")
+    with open(folder / "ngspice.log", "w") as output:
+        done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode != 0:
+        fail(f"ngspice exited with {done.returncode}; see {folder / 'ngspice.log'}")
+    charge = check_log(text)
+
+    say("measuring the far end")
+    try:
+        table = measure.load_table(folder / "far.txt", ["rx_p", "rx_n", "clk_word"])
+        time, diff = measure.resample(table["time"], table["rx_p"] - table["rx_n"], STEP)
+        _, common = measure.resample(table["time"], (table["rx_p"] + table["rx_n"]) / 2, STEP)
+        _, word_clock = measure.resample(table["time"], table["clk_word"], STEP)
+
+        # check that clk_word rose where the words were launched from
+        rising = time[1:][(word_clock[:-1] < vdd / 2) & (word_clock[1:] >= vdd / 2)]
+        expected = clock_word[:len(words)]
+        if len(rising) < len(expected) or np.max(np.abs(rising[:len(expected)] - expected)) > 0.4e-9:
+            fail(f"clk_word rose at {rising[:4] * 1e9} ns, not near {expected[:4] * 1e9} ns as the words assumed")
+
+        lane = measure.Lane(time, diff, UI, bits)
+        lane.lock(*LOCK_BITS, loads[0] + 0.2e-9, loads[0] + 5e-9)
+        first, count = prbs[0], len(prbs)
+        errors, checked = lane.compare(first, count, phase=lane.eye(first, count)[2])
+        height, width, _ = lane.eye(first, count)
+
+        ones, zeros = runs_of(bits, 1)[-1], runs_of(bits, 0)[-1]
+        high = lane.level(ones + SETTLED_BITS[0], ones + SETTLED_BITS[1])
+        low = lane.level(zeros + SETTLED_BITS[0], zeros + SETTLED_BITS[1])
+        vod = (high - low) / 2
+        lane_common = measure.Lane(time, common, UI, bits)
+        lane_common.start = lane.start
+        vcm = (lane_common.level(ones + SETTLED_BITS[0], ones + SETTLED_BITS[1])
+               + lane_common.level(zeros + SETTLED_BITS[0], zeros + SETTLED_BITS[1])) / 2
+
+        square = [index for index, name in enumerate(segments) if name == "square"]
+        edges = [edge for edge in measure.edges_after_runs(bits) if square[0] <= edge <= ones + SETTLED_BITS[1]]
+        overshoot = lane.overshoot(edges, vod)
+        mismatch = lane.ui_mismatch(first, count)
+    except measure.MeasureError as error:
+        fail(str(error))
+
+    energy = -charge * vdd / ((energy_window[1] - energy_window[0]) / UI)
+    say(f"locked with bit 0 at {lane.start * 1e9:.3f} ns; {len(edges)} edges after eight equal bits")
+    print(f"bit_errors = {errors}")
+    print(f"bits_checked = {checked}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_width_ui = {width:.3f}")
+    print(f"overshoot_pct = {overshoot * 100:.2f}")
+    print(f"vod_mv = {vod * 1e3:.2f}")
+    print(f"vcm_mv = {vcm * 1e3:.2f}")
+    print(f"ui_mismatch_ps = {mismatch * 1e12:.2f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    main()

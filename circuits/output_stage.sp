@@ -1,0 +1,87 @@
+* Slew-controlled output stage
+
+.subckt output_stage vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn
+
+* enable inverter
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PMOS reference from two tail units
+* Two units rather than one halve the time pbias needs to fall across 5 pF of tail gates after en rises.
+xref ncopy vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefsw pbias en ncopy vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS unit, 87.5 uA with Vsd,sat near 0.18 V at ss_cold
+xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+* pulls every PMOS tail off while en is low
+xpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink bias for the level shifts
+* The sinks run at an eighth of the unit density so they stay saturated with their drains near 0.25 V.
+xsbp nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsbn nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* Gm1 PMOS tail, fixed and controlled parts
+xtp1 tp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=25 ad=6.96 as=6.96 pd=49.16 ps=49.16
+* CMFB range 0 to 8 units, about 4 at balance
+xtpc tp1 pctrl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=8 ad=6.96 as=6.96 pd=49.16 ps=49.16
+* wire estimate
+cwtp1 tp1 vss 4f
+
+* Gm1 switches
+* PMOS switch wells sit on their own tail node to avoid 0.1 V of body effect at ss_cold
+* 2.6 mA with the tail keeping its Vdsat at a 0.35 V gate, ss_cold
+xsp1p txp gate_pp tp1 tp1 sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
+xsp1n txn gate_pn tp1 tp1 sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
+* 2.6 mA with the tail drain near 0.22 V at a 1.1 V gate, ss_cold
+xsn1p txp gate_np tn1 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xsn1n txn gate_nn tn1 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
+
+* Gm1 NMOS tail, 30 units
+* Tails at 0.25 V carry about 8 % less than the DAC diode, so the stage uses 48 units and not 40 to reach 350 mV.
+xtn1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wire estimate
+cwtn1 tn1 vss 4f
+
+* Gm2 tails, 18 units each
+xtp2 tp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=18 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn2 tn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Gm2 cross-coupled pairs
+* Gm2 x R_T about 0.65 at balance
+xsp2p txp gp2p tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xsp2n txn gp2n tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xsn2p txp gn2p tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xsn2n txn gn2n tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+
+* Delay and level shift for the txp-leg Gm2 gates (follows txn)
+* The shift current runs from the PMOS source through both resistors into the NMOS sink, so R_D carries no DC current and the outputs see no load.
+* R_D, 79 ohm with about 0.32 pF of Gm2 gates gives tau_D near 25 ps
+xrdlyp txn dlyp vss sky130_fd_pr__res_high_po w=5.73 l=1.5 m=2
+xupp gn2p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrupp gn2p dlyp vss sky130_fd_pr__res_high_po w=0.35 l=10.4
+xcupp gn2p dlyp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrdnp dlyp gp2p vss sky130_fd_pr__res_high_po w=0.35 l=19.5
+xcdnp dlyp gp2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdnp gp2p nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* Delay and level shift for the txn-leg Gm2 gates (follows txp)
+xrdlyn txp dlyn vss sky130_fd_pr__res_high_po w=5.73 l=1.5 m=2
+xupn gn2n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrupn gn2n dlyn vss sky130_fd_pr__res_high_po w=0.35 l=10.4
+xcupn gn2n dlyn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrdnn dlyn gp2n vss sky130_fd_pr__res_high_po w=0.35 l=19.5
+xcdnn dlyn gp2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdnn gp2n nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* C_D trim banks
+* trim0 adds about 12 ps and trim1 about 27 ps to tau_D
+xct0p dlyp s0p sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xst0p s0p trim0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xct1p dlyp s1p sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xst1p s1p trim1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xct0n dlyn s0n sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
+xst0n s0n trim0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xct1n dlyn s1n sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xst1n s1n trim1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+
+.ends output_stage

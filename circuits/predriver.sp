@@ -1,0 +1,57 @@
+* Two-stage pre-driver
+
+.subckt predriver vdd vss en mux_p mux_n gate_np gate_nn gate_pp gate_pn
+
+* enable inverter
+xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* local bias
+* Every tail and sink is mirrored from this one diode, so each I x R product follows vdd - Vgs and not the resistor corner.
+xbias_sw bias_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.8 kohm on, a tenth of the bias resistor
+xbias_r bias_top bias vss sky130_fd_pr__res_high_po w=1 l=51.3 $ 17 kohm, 52 uA at tt
+xbias_d bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, Vdsat 0.14 V at 52 uA
+xbias_off bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds every tail off while en is low
+cwbias bias vss 5f $ wire estimate
+
+* stage 1 tail and pair
+xtail1 tail1 bias vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 12 units, 0.66 mA
+xin1_p s1n mux_p tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ steers the whole tail on the 0.45 V input swing
+xin1_n s1p mux_n tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* stage 1 loads
+* The common resistor lowers the outputs to about 0.78 V and 1.33 V, so they drive stage 2 without followers.
+xrc1 vdd c1 vss sky130_fd_pr__res_high_po w=2 l=3.07 $ 0.70 kohm, 0.46 V drop at 0.66 mA
+xrl1_p c1 s1p vss sky130_fd_pr__res_high_po w=2 l=4.16 $ 0.88 kohm, 0.56 V swing
+xrl1_n c1 s1n vss sky130_fd_pr__res_high_po w=2 l=4.16
+cws1p s1p vss 3f $ wire estimate
+cws1n s1n vss 3f $ wire estimate
+
+* stage 2 tail and pair
+xtail2 tail2 bias vss vss sky130_fd_pr__nfet_01v8 w=264 l=0.3 nf=66 ad=76.56 as=76.56 pd=566.28 ps=566.28 $ 66 units, 3.0 mA at tt
+xin2_p gate_np s1p tail2 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 3.0 mA in triode with the drain at 0.45 V, kept narrow because its drain cap slows the edges
+xin2_n gate_nn s1n tail2 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
+cwtail2 tail2 vss 2f $ wire estimate
+
+* stage 2 loads with the common-mode shift
+xrcm2 vdd c2 vss sky130_fd_pr__res_high_po w=8 l=1.2 $ 0.10 kohm, puts the high level near 1.45 V
+xrl2_p c2 gate_np vss sky130_fd_pr__res_high_po w=2 l=0.89 $ 0.35 kohm, 1.0 V swing
+xrl2_n c2 gate_nn vss sky130_fd_pr__res_high_po w=2 l=0.89
+
+* PMOS gate level shifts
+* A run of equal bits keeps the shift because the resistor carries the sink current at DC.
+* The bypass capacitor is about 20 times the PMOS gate load, so an edge loses only 5 % before the resistor restores it.
+xrs_p gate_np gate_pp vss sky130_fd_pr__res_high_po w=1 l=13 $ 4.6 kohm, 0.23 V shift at 50 uA
+xcs_p gate_np gate_pp sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4.0 pF
+xsink_p gate_pp bias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 50 uA, long channel holds it within 10 % from 0.2 V to 1.2 V
+xrs_n gate_nn gate_pn vss sky130_fd_pr__res_high_po w=1 l=13
+xcs_n gate_nn gate_pn sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+xsink_n gate_pn bias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* wire estimate, pre-driver to the Gm1 switches (about 100 um)
+cwgate_np gate_np vss 10f
+cwgate_nn gate_nn vss 10f
+cwgate_pp gate_pp vss 10f
+cwgate_pn gate_pn vss 10f
+
+.ends predriver

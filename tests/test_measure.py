@@ -1,0 +1,186 @@
+"""Lane measurements on signals with known answers"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+UI = 400e-12
+STEP = 1e-12
+
+
+def prbs7(count, state=0x7F):
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits)
+
+
+def nrz(bits, amplitude=0.35, delay=1e-9, edge=50e-12, shift_odd=0.0, shift_even=0.0):
+    """Linear-edged NRZ whose crossings sit on the bit boundaries (boundary n moved by its parity's shift)."""
+    time = np.arange(0, delay + (len(bits) + 2) * UI, STEP)
+    levels = np.where(np.asarray(bits) == 1, amplitude, -amplitude)
+    value = np.full_like(time, levels[0])
+    for index in range(1, len(bits)):
+        if levels[index] == levels[index - 1]:
+            continue
+        centre = delay + index * UI + (shift_odd if index % 2 else shift_even)
+        ramp = np.clip((time - centre) / edge + 0.5, 0, 1)
+        value = np.where(time >= centre - edge / 2, levels[index - 1] + (levels[index] - levels[index - 1]) * ramp, value)
+    return time, value
+
+
+def locked(bits, **options):
+    time, value = nrz(bits, **options)
+    lane = measure.Lane(time, value, UI, bits)
+    lane.lock(10, 40, 0.5e-9, 1.5e-9)
+    return lane
+
+
+def test_lock_finds_the_delay():
+    print("lock on a PRBS7 stream delayed by 1 ns")
+    bits = prbs7(200)
+    lane = locked(bits)
+    assert lane.start == pytest.approx(1e-9, abs=UI / 20)
+
+
+def test_lock_fails_on_wrong_bits():
+    print("lock must fail when the stream is not the one sent")
+    bits = prbs7(200)
+    time, value = nrz(1 - bits)
+    lane = measure.Lane(time, value, UI, bits)
+    with pytest.raises(measure.MeasureError):
+        lane.lock(10, 40, 0.5e-9, 1.5e-9)
+
+
+def test_compare_counts_flipped_bits():
+    print("three flipped bits give three errors")
+    bits = prbs7(200)
+    received = bits.copy()
+    received[[60, 61, 150]] ^= 1
+    time, value = nrz(received)
+    lane = measure.Lane(time, value, UI, bits)
+    lane.lock(10, 40, 0.5e-9, 1.5e-9)
+    assert lane.compare(50, 140) == (3, 140)
+
+
+def test_eye_height_is_inner_opening():
+    print("eye height of a clean 0.35 V NRZ is 0.7 Vppd, and falls with a weak one")
+    bits = prbs7(200)
+    lane = locked(bits)
+    height, width, _ = lane.eye(50, 140)
+    assert height == pytest.approx(0.70, abs=0.01)
+    time, value = nrz(bits)
+    weak = measure.Lane(time, np.where(value > 0, value * 0.5, value), UI, bits)
+    weak.lock(10, 40, 0.5e-9, 1.5e-9)
+    assert weak.eye(50, 140)[0] == pytest.approx(0.35 + 0.175, abs=0.01)
+
+
+def test_eye_width_shrinks_with_boundary_shift():
+    print("odd boundaries 80 ps late close the eye by 80 ps of 400")
+    bits = prbs7(200)
+    width_clean = locked(bits).eye(50, 140)[1]
+    width_shifted = locked(bits, shift_odd=80e-12).eye(50, 140)[1]
+    assert width_clean == pytest.approx(1.0, abs=0.03)
+    assert width_shifted == pytest.approx(0.8, abs=0.03)
+
+
+def test_eye_needs_both_levels():
+    print("an all-ones stretch has no eye")
+    bits = np.ones(100, int)
+    bits[:20] = prbs7(20)
+    lane = locked(bits)
+    with pytest.raises(measure.MeasureError):
+        lane.eye(40, 50)
+
+
+def test_level_and_swing():
+    print("settled levels of long runs give VOD and its sign")
+    bits = np.array(list(prbs7(60)) + [1] * 40 + [0] * 40)
+    lane = locked(bits, amplitude=0.33)
+    high, low = lane.level(80, 90), lane.level(120, 130)
+    assert high == pytest.approx(0.33, abs=1e-3)
+    assert low == pytest.approx(-0.33, abs=1e-3)
+    assert (high - low) / 2 == pytest.approx(0.33, abs=1e-3)
+
+
+def test_overshoot_picks_worst_edge_in_both_orders():
+    print("overshoot of 5 % up and 12 % down gives 12 %, in either order")
+    bits = np.array(list(prbs7(60)) + [1] * 8 + [0] * 8 + [1] * 8 + [0] * 8 + [1] * 20)
+    edges = measure.edges_after_runs(bits[60:]) + np.array(60)
+    edges = [int(edge) for edge in edges]
+    for up, down in ((0.05, 0.12), (0.12, 0.05)):
+        time, value = nrz(bits, amplitude=0.3)
+        lane = measure.Lane(time, value, UI, bits)
+        lane.lock(10, 40, 0.5e-9, 1.5e-9)
+        for edge in edges:
+            peak_time = lane.start + (edge + 1) * UI
+            bump = (up if bits[edge] == 1 else -down) * 0.3
+            value = value + bump * np.exp(-((time - peak_time) / 100e-12) ** 2)
+        lane = measure.Lane(time, value, UI, bits)
+        lane.start = 1e-9
+        assert lane.overshoot(edges, 0.3) == pytest.approx(max(up, down), abs=0.005)
+
+
+def test_overshoot_is_zero_below_settled():
+    print("a response that stays below the settled swing has no overshoot")
+    bits = np.array(list(prbs7(60)) + [1] * 8 + [0] * 8 + [1] * 20)
+    lane = locked(bits, amplitude=0.28)
+    assert lane.overshoot(measure.edges_after_runs(bits)[-2:], 0.3) == 0.0
+
+
+def test_edges_after_runs():
+    print("edges after eight equal bits")
+    bits = [1, 0] * 4 + [1] * 8 + [0] * 8 + [1] * 3
+    assert measure.edges_after_runs(bits) == [16, 24]
+
+
+def test_ui_mismatch_sign_free():
+    print("odd boundaries 10 ps late make even UIs 410 ps and odd 390 ps: 20 ps, either way round")
+    bits = prbs7(300)
+    assert locked(bits, shift_odd=10e-12).ui_mismatch(50, 240) == pytest.approx(20e-12, abs=1e-12)
+    assert locked(bits, shift_even=10e-12).ui_mismatch(50, 240) == pytest.approx(20e-12, abs=1e-12)
+    assert locked(bits).ui_mismatch(50, 240) == pytest.approx(0, abs=1e-12)
+
+
+def test_energy_per_bit():
+    print("5 mA at 1.8 V over 400 ps is 3.6 pJ")
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(time, 5e-3)
+    assert measure.energy_per_bit(time, current, 1.8, UI, 10e-9, 90e-9) == pytest.approx(3.6e-12, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, -current, 1.8, UI, 10e-9, 90e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, current, 1.8, UI, 200e-9, 300e-9)
+
+
+def test_missing_and_garbled_tables(tmp_path):
+    print("a missing, garbled or short wrdata file must fail")
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(tmp_path / "none.txt", ["a"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1\n1e-12 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(garbled, ["a"])
+    short = tmp_path / "short.txt"
+    short.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(short, ["a", "b", "c"])
+    good = tmp_path / "good.txt"
+    good.write_text("0 0.1 0 0.2\n1e-12 0.3 1e-12 0.4\n")
+    table = measure.load_table(good, ["a", "b"])
+    assert list(table["b"]) == [0.2, 0.4]
+
+
+def test_samples_outside_the_run_fail():
+    print("a window past the end of the run must fail")
+    bits = prbs7(100)
+    lane = locked(bits)
+    with pytest.raises(measure.MeasureError):
+        lane.level(95, 120)
