@@ -25,9 +25,7 @@ CLOCK_START = 1.0e-9
 # switch ASIC's clock tree and clock-to-output, inside the 3.2 ns to the load edge.
 LOGIC_DELAY = 1.0e-9
 
-# The DAC code is a design calculation (code 15 gives 3.5 mA at tt) until the
-# sequencer trains it on the model. The trim is the smallest that meets overshoot.
-DAC_CODE = 15
+# The trim is the smallest that meets overshoot at every corner.
 TRIM = 1
 
 # bits of the sent stream used to lock, to check and to read the settled swing
@@ -107,8 +105,49 @@ def data_sources(words, clock_word):
     return lines
 
 
-def deck(header, netlist, words, clock_word, loads, stop, energy_window):
-    code = [(DAC_CODE >> bit) & 1 for bit in range(5)]
+def calibrate(folder, header, netlist, vdd):
+    """Lowest DAC code at which the replica draws more than iref, by DC runs of the transistor DAC.
+
+    This stands in for the sequencer's search until it is trained on the model. Keeping the
+    lowest code with the comparator at 1 is the upper code of the bracket, which the replica's
+    half-LSB offset makes the nearer one.
+    """
+    lines = [
+        "* iseslew-tx tail calibration",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "vslice vdd 0 {vdd}",
+        *[f"vdac{bit} dac{bit} 0 0" for bit in range(5)],
+        "ven en 0 {vdd}",
+        "iref iref 0 100u",
+        "rref iref 0 1meg",
+        "vtail tail 0 0.7",
+        "xdac vdd 0 en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_ok tail_dac",
+        "* one output-stage tail unit as the mirror's load",
+        "xunit tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        ".control",
+        "set num_threads=1",
+    ]
+    for code in range(32):
+        lines += [f"alter vdac{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(5)]
+        lines += ["op", f"echo code{code}_margin = $&v(ref_sense) $&v(rep_sense) $&i(vtail)"]
+    lines += ["quit", ".endc", ".end"]
+    (folder / "calibrate.sp").write_text("\n".join(lines) + "\n")
+    with open(folder / "calibrate.log", "w") as output:
+        done = subprocess.run(["ngspice", "-b", "calibrate.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = (folder / "calibrate.log").read_text(errors="replace")
+    found = {int(code): (float(reference), float(replica)) for code, reference, replica, _ in
+             re.findall(r"code(\d+)_margin = (\S+) (\S+) (\S+)", text)}
+    if done.returncode != 0 or sorted(found) != list(range(32)):
+        fail(f"the calibration runs did not finish; see {folder / 'calibrate.log'}")
+    above = [code for code in range(32) if found[code][0] > found[code][1]]
+    if not above or above[0] in (0, 31):
+        fail(f"calibration ends at the end of the DAC ({above[:1] or 'no code'})")
+    return above[0]
+
+
+def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_code):
+    code = [(dac_code >> bit) & 1 for bit in range(5)]
     trim = [(TRIM >> bit) & 1 for bit in range(2)]
     counter = "xtx.xser.xcount"
     lines = [
@@ -209,11 +248,15 @@ def main():
     say(f"{len(words)} words, {len(bits)} bits")
     kit_buffer(folder)
 
+    say("searching the DAC code on the transistor replica")
+    dac_code = calibrate(folder, header, netlist, vdd)
+    say(f"DAC code {dac_code}")
+
     clock_word, loads = schedule(len(words))
     stop = loads[len(words) - 1] + 10 * UI + 4e-9
     prbs = [index for index, name in enumerate(segments) if name == "prbs"]
     energy_window = (loads[prbs[0] // 10], loads[prbs[-1] // 10 + 1])
-    (folder / "lane.sp").write_text(deck(header, netlist, words, clock_word, loads, stop, energy_window))
+    (folder / "lane.sp").write_text(deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_code))
 
     say(f"running ngspice to {stop * 1e9:.1f} ns")
     with open(folder / "ngspice.log", "w") as output:

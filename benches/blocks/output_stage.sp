@@ -9,6 +9,7 @@
 .param rhold=1e9
 .param enlow=0
 .param refstep=1
+.param datahold=0
 .param trimb1={floor(trimcode/2)}
 .param trimb0={trimcode-2*trimb1}
 
@@ -48,11 +49,11 @@ vdata dsrc 0 dc 1 pwl(
 + 124.1n 0
 + )
 
-* gate drive at the contract levels through 300 ohm
-bpp gpp_src 0 v = 1.1 - 0.75*v(dsrc)
-bpn gpn_src 0 v = 0.35 + 0.75*v(dsrc)
-bnp gnp_src 0 v = 1.1 - 0.5*v(dsrc)
-bnn gnn_src 0 v = 0.6 + 0.5*v(dsrc)
+* gate drive at the contract levels through 300 ohm, held at data 1 for the start-up run
+bpp gpp_src 0 v = 1.1 - 0.75*(datahold + (1 - datahold)*v(dsrc))
+bpn gpn_src 0 v = 0.35 + 0.75*(datahold + (1 - datahold)*v(dsrc))
+bnp gnp_src 0 v = 1.1 - 0.5*(datahold + (1 - datahold)*v(dsrc))
+bnn gnn_src 0 v = 0.6 + 0.5*(datahold + (1 - datahold)*v(dsrc))
 vipp gpp_src gpp_r 0
 vinp gnp_src gnp_r 0
 rpp gpp_r gate_pp 300
@@ -257,10 +258,11 @@ end
 echo "step: start-up after en"
 alterparam enlow=1
 alterparam refstep=0
+alterparam datahold=1
 alterparam trimcode=0
 reset
 save v(rx_p) v(rx_n) v(cm_ok)
-tran 20p 150n
+tran 5p 150n
 let vcmfar = (v(rx_p) + v(rx_n))/2
 let vfinal = 0
 meas tran vfinal avg vcmfar from=130n to=149n

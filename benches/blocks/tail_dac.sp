@@ -4,7 +4,7 @@
 .include circuits/comparator.sp
 
 * Timing: code n is applied from tstart + n*tcode, the comparator fires tfire later
-.param tstart=1600n tcode=48n tfire=32n
+.param tstart=500n tcode=64n tfire=40n
 .csparam tstart={tstart}
 .csparam tcode={tcode}
 .csparam tfire={tfire}
@@ -38,8 +38,8 @@ xbit2 vdd_bench vss bit2_src dac2 bench_inv
 xbit3 vdd_bench vss bit3_src dac3 bench_inv
 xbit4 vdd_bench vss bit4_src dac4 bench_inv
 
-* Comparator clock, one 12 ns pulse per code
-vclk clk_src vss pulse({vdd} 0 {tstart+tfire} 100p 100p 12n {tcode})
+* Comparator clock, one 16 ns pulse per code
+vclk clk_src vss pulse({vdd} 0 {tstart+tfire} 100p 100p 16n {tcode})
 xclk vdd_bench vss clk_src cmp_clk bench_inv
 
 * Reference current sink with its output impedance
@@ -84,6 +84,8 @@ cres_n res_n vss {csense}
 xres vdd_res vss cmp_clk res_p res_n res_out comparator
 xload_res vdd_bench vss res_out res_out_load bench_inv
 
+* Cap the step at 20 ps. With 100 ps steps the 0.3 ns comparator decision is not
+* resolved and the result at ff and ss_cold is numerical.
 .tran 20p {tstart+32*tcode}
 
 .control
