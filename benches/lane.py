@@ -26,7 +26,7 @@ CLOCK_START = 1.0e-9
 LOGIC_DELAY = 1.0e-9
 
 # The trim is the smallest that meets overshoot at every corner.
-TRIM = 1
+TRIM = 0
 
 # bits of the sent stream used to lock, to check and to read the settled swing
 LOCK_BITS = (30, 40)
@@ -303,6 +303,7 @@ def main():
 
     energy = -charge * vdd / ((energy_window[1] - energy_window[0]) / UI)
     say(f"locked with bit 0 at {lane.start * 1e9:.3f} ns; {len(edges)} edges after eight equal bits")
+    (folder / "lock.txt").write_text(f"{lane.start:.6e} {first} {count} {dac_code} {TRIM}\n")
     print(f"bit_errors = {errors}")
     print(f"bits_checked = {checked}")
     print(f"eye_height_mv = {height * 1e3:.2f}")

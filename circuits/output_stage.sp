@@ -21,7 +21,7 @@ xsbp nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12
 xsbn nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * Gm1 PMOS tail, fixed and controlled parts
-xtp1 tp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=25 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtp1 tp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=24 ad=6.96 as=6.96 pd=49.16 ps=49.16
 * CMFB range 0 to 8 units, about 4 at balance
 xtpc tp1 pctrl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=8 ad=6.96 as=6.96 pd=49.16 ps=49.16
 * wire estimate
@@ -36,15 +36,15 @@ xsp1n txn gate_pn tp1 tp1 sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=
 xsn1p txp gate_np tn1 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
 xsn1n txn gate_nn tn1 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
 
-* Gm1 NMOS tail, 30 units
-* Tails at 0.25 V carry about 8 % less than the DAC diode, so the stage uses 48 units and not 40 to reach 350 mV.
-xtn1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Gm1 NMOS tail, 29 units
+* Tails at 0.25 V carry about 8 % less than the DAC diode, so the stage uses 46 units and not 40, which centres the calibrated VOD near 350 mV.
+xtn1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=29 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wire estimate
 cwtn1 tn1 vss 4f
 
-* Gm2 tails, 18 units each
-xtp2 tp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=18 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xtn2 tn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Gm2 tails, 17 units each
+xtp2 tp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=17 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn2 tn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gm2 cross-coupled pairs
 * Gm2 x R_T about 0.65 at balance

@@ -30,5 +30,9 @@ cwck ck vss 25f
 cwckb ckb vss 25f
 cwtxp txp vss 15f
 cwtxn txn vss 15f
+cweven d_even vss 5f
+cwodd d_odd vss 5f
+cwmuxp mux_p vss 3f
+cwmuxn mux_n vss 3f
 
 .ends tx_slice

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by reading and calculation, without simulation. A second reading of the plan and the specification added the cases C1 to C5. Each row below gives the failing case as it was found, its severity, what the design does about it, and the test or run that covers it. Runs named ``make blocks BLOCK=... CORNER=...`` are the block testbenches in ``benches/blocks``, and ``make lane CORNER=...`` is the whole slice on transistors.
+Before design work, the plan of the slice was given, with the requirements alone, to reviewers who had no part in it. They worked concrete cases through it by reading and calculation, without simulation. A second reading of the plan and the specification added the cases C1 to C5. Each row below gives the failing case as it was found, its severity, what the design does about it, and the test or run that covers it. Runs named ``make blocks BLOCK=... CORNER=...`` are the block testbenches in ``benches/blocks``, and ``make lane CORNER=...`` is the whole slice on transistors.
 
 .. list-table::
    :header-rows: 1
