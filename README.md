@@ -16,25 +16,25 @@ The output stage is what sets the design apart. Its input-driven switch pair (Gm
 
 ## Results
 
-Every figure below comes from the whole slice on transistors (schematic, with junction areas and estimated wire loads; nothing is extracted yet), carrying the RTL's PRBS7 through pads, package and channel in ngspice. Each was made by `make lane CORNER=<corner>` at the commit that carries this table, with trim 0 and the DAC code from the lane's own search on the transistor replica. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from the whole slice on transistors (schematic, with junction areas and estimated wire loads; nothing is extracted yet), carrying the RTL's PRBS7 through pads, package and channel in ngspice. Every figure was made by the lane bench in one `make check` run (`signoff run signoff/lane.toml`, all four corners) on a clean clone of commit 1c8a222, with trim 0 and the DAC code from the lane's own search on the transistor replica. Overshoot reads 0 because no peak in the eight bits after an edge rose above the settled swing. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| Bit errors / bits checked (PRBS7) | 0 / at least 254 | TT_ERR | SS_ERR | SC_ERR | FF_ERR |
-| Inner eye height (mVppd) | at least 200 | TT_EYE | SS_EYE | SC_EYE | FF_EYE |
-| Eye width (UI) | at least 0.65 | TT_W | SS_W | SC_W | FF_W |
-| Overshoot after eight equal bits (%) | at most 10 | TT_OS | SS_OS | SC_OS | FF_OS |
-| Settled VOD (mV) | 320 to 380 | TT_VOD | SS_VOD | SC_VOD | FF_VOD |
-| Output common mode (mV) | 840 to 960 | TT_VCM | SS_VCM | SC_VCM | FF_VCM |
-| Even/odd UI mismatch (ps) | at most 20 | TT_UI | SS_UI | SC_UI | FF_UI |
-| Energy (pJ/bit) | at most 10 (stretch, tt) | TT_E | SS_E | SC_E | FF_E |
-| DAC code found | | TT_CODE | SS_CODE | SC_CODE | FF_CODE |
+| Bit errors / bits checked (PRBS7) | 0 / at least 254 | 0 / 340 | 0 / 340 | 0 / 340 | 0 / 340 |
+| Inner eye height (mVppd) | at least 200 | 398 | 350 | 355 | 382 |
+| Eye width (UI) | at least 0.65 | 0.88 | 0.83 | 0.84 | 0.91 |
+| Overshoot after eight equal bits (%) | at most 10 | 0 | 0 | 0 | 0 |
+| Settled VOD (mV) | 320 to 380 | 355 | 336 | 353 | 349 |
+| Output common mode (mV) | 840 to 960 | 902 | 901 | 909 | 903 |
+| Even/odd UI mismatch (ps) | at most 20 | 3.3 | 4.5 | 4.8 | 2.4 |
+| Energy (pJ/bit) | at most 10 (stretch, tt) | 7.07 | 6.04 | 6.02 | 8.29 |
+| DAC code found | | 15 | 23 | 23 | 8 |
 
 The rows of the specification that are not met yet, and every part not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The most important of them are the real-number model and the sequencer that trains the DAC code on it, the mismatch benches, the logic bench and flow, and the layout of the output stage and its common-mode feedback.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-`doc/eye_tt.png` is made by `benches/plot_eye.py` from the tt lane run. `doc/channel_loss.png` is made by `benches/channel.py --plot`.
+`doc/eye_tt.png` is made by `benches/plot_eye.py` from the tt run of that `make check`. `doc/channel_loss.png` is made by `benches/channel.py --plot`.
 
 ## Using the slice
 
