@@ -62,7 +62,7 @@ def main():
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
     for line in text.split("\n"):
-        if re.match(r"^\s*\w+\s*=\s*\S", line) and not line.lstrip().startswith(("Doing", "No.")):
+        if re.match(r"^\s*[\w.]+\s*=\s*\S", line) and not line.lstrip().startswith(("Doing", "No.")):
             print(line.strip())
     bad = [line for line in text.split("\n") if re.search(r"^\s*(Error|ERROR)|failed!|Timestep too small", line)]
     if done.returncode != 0 or bad:
