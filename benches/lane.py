@@ -282,8 +282,8 @@ def main():
         lane = measure.Lane(time, diff, UI, bits)
         lane.lock(*LOCK_BITS, loads[0] + 0.2e-9, loads[0] + 5e-9)
         first, count = prbs[0], len(prbs)
-        errors, checked = lane.compare(first, count, phase=lane.eye(first, count)[2])
-        height, width, _ = lane.eye(first, count)
+        height, width, phase = lane.eye(first, count)
+        errors, checked = lane.compare(first, count, phase=phase)
 
         ones, zeros = runs_of(bits, 1)[-1], runs_of(bits, 0)[-1]
         high = lane.level(ones + SETTLED_BITS[0], ones + SETTLED_BITS[1])

@@ -47,7 +47,7 @@ xtp2 tp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=17 ad=6.96 as=6
 xtn2 tn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gm2 cross-coupled pairs
-* Gm2 x R_T about 0.65 at balance
+* Gm2 x R_T about 0.65 at balance at tt
 xsp2p txp gp2p tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 xsp2n txn gp2n tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 xsn2p txp gn2p tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32

@@ -58,12 +58,12 @@ xcell4 cell4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 
 xsw4 vbn dac4_b cell4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Tail unit diode
-* one output tail unit, so I_dac = I_tail/40
+* one output tail unit; the output stage mirrors 46 of it
 xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wire estimate
 cwvbn vbn vss 5f
 
-* Replica tail at 1/35 of the output tails
+* Replica tail at 40/35 of one unit, so 100 uA when the unit carries 87.5 uA
 * 3.5 kohm, 0.35 V at 100 uA puts the comparator inputs near 1.45 V
 xrep_r vdd rep_load vss sky130_fd_pr__res_high_po w=2.85 l=29.5
 * same current density as the output stage's Gm1 switch (150 um at 2.5 mA)

@@ -15,7 +15,7 @@ Before design work, the plan of the slice was given, with the requirements alone
    * - R1
      - With its gate on the low leg (0.725 V) at ss_cold, the Gm2 PMOS leaves its tail under 0.1 V, so the lost current drags the common mode down or pushes the Gm1 share above 65 %. Widening it instead breaks the stability bound at ff.
      - high
-     - The Gm2 PMOS gate follows the opposite leg through R_D and a DC level shift (a res_high_po carrying a small sink current), so it sits about 0.6 V below that leg at every data pattern. Gm2 x R_T is sized between 0.6 and 0.75.
+     - The Gm2 PMOS gate follows the opposite leg through R_D and a DC level shift (a res_high_po carrying a small sink current), so it sits about 0.45 V below that leg at every data pattern. Gm2 x R_T was sized for 0.65 at tt. The block testbench read 0.54 at ss and 0.80 at ff with 18-unit Gm2 tails (now 17), outside 0.6 to 0.75, which stays open in ``signoff/pending``.
      - ``make blocks BLOCK=output_stage`` at every corner (tail headroom, gm1 share, Gm2 x R_T). ``make lane CORNER=ss_cold`` (vod, vcm).
    * - R2
      - One pre-driver output can't give both the PMOS Gm1 gates (low at or below 0.35 V) and the NMOS Gm1 gates (high at or above 1.1 V) their levels.
@@ -31,7 +31,7 @@ Before design work, the plan of the slice was given, with the requirements alone
      - The cross-coupled pair's current starts only after the output has crossed, so a long R_D C_D lands it up to a UI late and closes the eye.
      - high
      - The delay is trimmed over about 25 to 70 ps, and the smallest trim that meets overshoot at every corner is used.
-     - ``make blocks BLOCK=output_stage`` for each trim at tt and ss. The model's eye for each trim is pending with the model.
+     - ``make blocks BLOCK=output_stage`` for each trim at tt, and the chosen trim at the other corners. ``make lane`` at every corner with trim 0. The model's eye for each trim is pending with the model.
    * - R5
      - The Gm1 switches load the pre-driver with 0.45 to 0.6 pF per leg, not 0.33 pF, so its edges take longer than a third of a UI.
      - medium
