@@ -1,9 +1,7 @@
 * Serialiser block testbench
-.include corner.spice
-.include circuits/serialiser.sp
-.include circuits/shift_cell.sp
-.include circuits/load_counter.sp
-.include circuits/clock_buffer.sp
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/circuits/serialiser.sp
 
 * launch times, tcw is overwritten with the measured clk_word edge
 .param tcw=2.2n
@@ -83,133 +81,135 @@ cwc word_c 0 50f
 .control
 set num_threads=1
 
-* Each measure starts from -1 (or +1 for the supply current) so that a
-* measure that fails is counted in meas_failures instead of keeping an
-* old value.
-let meas_failures = 0
+* Every measure starts from -1 (+1 for the supply current) and writes to /dev/null,
+* because its own result line has the form of a figure. A figure that rests on a
+* measure left there prints as failed.
 
 * find the first clk_word rising edge
-echo "pass 1: clk_word phase"
-tran 5p 3.4n
-let half = v(vdd)[0]/2
+echo "serialiser: pass 1, clk_word phase"
+tran 5p 3.4n 0 20p
+let half = v(vdd)[0] / 2
 let tcw_meas = -1
-meas tran tcw_meas when v(clk_word)=$&half rise=1
+meas tran tcw_meas when v(clk_word)=$&half rise=1 > /dev/null
 if tcw_meas lt 0
-  let meas_failures = meas_failures + 1
+  echo "Error: clk_word did not rise in pass 1, so no word can be launched"
+  quit 1
 end
 set tcw_s = "$&tcw_meas"
-set fail_s = "$&meas_failures"
 
 * rerun with the words launched 0.5 ns after clk_word
-echo "pass 2: four words"
+echo "serialiser: pass 2, four words"
 alterparam tcw=$tcw_s
 reset
-tran 5p 22n
-let meas_failures = $fail_s
-let half = v(vdd)[0]/2
+tran 5p 22n 0 20p
+let half = v(vdd)[0] / 2
 let tper = 0.8n
 let tck0 = -1
 let tcw2 = -1
 let tcw3 = -1
 let tword_high = -1
-meas tran tck0 when v(ck)=$&half rise=1
-meas tran tcw2 when v(clk_word)=$&half rise=2
-meas tran tcw3 when v(clk_word)=$&half rise=3
-meas tran tword_high trig v(clk_word) val=$&half rise=2 targ v(clk_word) val=$&half fall=2
-let meas_failures = meas_failures + (tck0 lt 0) + (tcw2 lt 0) + (tcw3 lt 0) + (tword_high lt 0)
-let word_period_ns = 1e9*(tcw3 - tcw2)
-let word_high_ns = 1e9*tword_high
+meas tran tck0 when v(ck)=$&half rise=1 > /dev/null
+meas tran tcw2 when v(clk_word)=$&half rise=2 > /dev/null
+meas tran tcw3 when v(clk_word)=$&half rise=3 > /dev/null
+meas tran tword_high trig v(clk_word) val=$&half rise=2 targ v(clk_word) val=$&half fall=2 > /dev/null
+let word_period_ns = 1e9 * (tcw3 - tcw2)
+let word_high_ns = 1e9 * tword_high
+let period_ok = (tcw2 gt 0) & (tcw3 gt 0)
+let high_ok = tword_high gt 0
 
 * count ck edges from the clk_word rise to the edge that ends the load period
 let tck_next = -1
 let tload_fall = -1
-meas tran tck_next when v(ck)=$&half rise=1 td=$&tcw2
-meas tran tload_fall when v(xser.load)=$&half fall=1 td=$&tcw2
-let meas_failures = meas_failures + (tck_next lt 0) + (tload_fall lt 0)
-let load_edge_index = floor((tload_fall - tck_next)/tper) + 1
+meas tran tck_next when v(ck)=$&half rise=1 td=$&tcw2 > /dev/null
+meas tran tload_fall when v(xser.load)=$&half fall=1 td=$&tcw2 > /dev/null
+let load_edge_index = floor((tload_fall - tck_next) / tper) + 1
+let index_ok = (tcw2 gt 0) & (tck_next gt 0) & (tload_fall gt 0)
 
-* expected bits of words 0x2b5, 0x14a, 0x0f3 and 0x34c, bit 0 first
+* set expected bits of words 0x2b5, 0x14a, 0x0f3 and 0x34c, bit 0 first
 compose expect values 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 1 0 0 1 1 1 1 0 0 0 0 1 1 0 0 1 0 1 1
 
 * read back each word at mid-period after its load edge (ck edges 6, 11, 16 and 21 from 0)
+let samples_lost = 0
 let words_ok = 0
 let word = 0
 while word lt 4
-  let tload = tck0 + (6 + 5*word)*tper
+  let tload = tck0 + (6 + 5 * word) * tper
   let wrong = 0
   let k = 0
   while k lt 5
-    let ts = tload + k*tper + tper/2
+    let ts = tload + k * tper + tper / 2
     let s_even = -1
     let s_odd = -1
-    meas tran s_even find v(d_even) at=$&ts
-    meas tran s_odd find v(d_odd) at=$&ts
-    let meas_failures = meas_failures + (s_even lt -0.5) + (s_odd lt -0.5)
-    if (s_even gt half) ne expect[10*word + 2*k]
+    meas tran s_even find v(d_even) at=$&ts > /dev/null
+    meas tran s_odd find v(d_odd) at=$&ts > /dev/null
+    let samples_lost = samples_lost + (s_even lt -0.5) + (s_odd lt -0.5)
+    if (s_even gt half) ne expect[10 * word + 2 * k]
       let wrong = wrong + 1
     end
-    if (s_odd gt half) ne expect[10*word + 2*k + 1]
+    if (s_odd gt half) ne expect[10 * word + 2 * k + 1]
       let wrong = wrong + 1
     end
     let k = k + 1
   end
-  echo "word $&word: $&wrong wrong bits"
+  echo "serialiser: word $&word has $&wrong wrong bits"
   if wrong eq 0
     let words_ok = words_ok + 1
   end
   let word = word + 1
 end
+let words_valid = (tck0 gt 0) & (samples_lost eq 0)
 
-* clock to output, d_even rises at the 6th edge and falls at the 9th
-let ta = tck0 + 6*tper - 0.1n
-let tb = tck0 + 9*tper - 0.1n
+* time clock to output, d_even rises at the 6th edge and falls at the 9th
+let ta = tck0 + 6 * tper - 0.1n
+let tb = tck0 + 9 * tper - 0.1n
 let tcq_rise = -1
 let tcq_fall = -1
-meas tran tcq_rise trig v(ck) val=$&half td=$&ta rise=1 targ v(d_even) val=$&half td=$&ta rise=1
-meas tran tcq_fall trig v(ck) val=$&half td=$&tb rise=1 targ v(d_even) val=$&half td=$&tb fall=1
-let meas_failures = meas_failures + (tcq_rise lt 0) + (tcq_fall lt 0)
-let tcq_ps = 1e12*tcq_rise
+meas tran tcq_rise trig v(ck) val=$&half td=$&ta rise=1 targ v(d_even) val=$&half td=$&ta rise=1 > /dev/null
+meas tran tcq_fall trig v(ck) val=$&half td=$&tb rise=1 targ v(d_even) val=$&half td=$&tb fall=1 > /dev/null
+let tcq_ps = 1e12 * tcq_rise
 if tcq_fall gt tcq_rise
-  let tcq_ps = 1e12*tcq_fall
+  let tcq_ps = 1e12 * tcq_fall
 end
+let tcq_ok = (tck0 gt 0) & (tcq_rise gt 0) & (tcq_fall gt 0)
 
-* ck to load, rising after the 5th edge
-let ta = tck0 + 5*tper - 0.1n
+* time ck to load, rising after the 5th edge
+let ta = tck0 + 5 * tper - 0.1n
 let tload_rise = -1
-meas tran tload_rise trig v(ck) val=$&half td=$&ta rise=1 targ v(xser.load) val=$&half td=$&ta rise=1
-let meas_failures = meas_failures + (tload_rise lt 0)
-let load_delay_ps = 1e12*tload_rise
+meas tran tload_rise trig v(ck) val=$&half td=$&ta rise=1 targ v(xser.load) val=$&half td=$&ta rise=1 > /dev/null
+let load_delay_ps = 1e12 * tload_rise
+let load_ok = (tck0 gt 0) & (tload_rise gt 0)
 
-* supply current over three word periods
-let ta = tck0 + 6*tper
-let tb = tck0 + 21*tper
+* average the supply current over three word periods
+let ta = tck0 + 6 * tper
+let tb = tck0 + 21 * tper
 let iavg = 1
-meas tran iavg avg i(vdut) from=$&ta to=$&tb
-let meas_failures = meas_failures + (iavg gt 0)
-let idd_ma = -1e3*iavg
+meas tran iavg avg i(vdut) from=$&ta to=$&tb > /dev/null
+let idd_ma = -1e3 * iavg
+let idd_ok = (tck0 gt 0) & (iavg lt 0) & (time[length(time) - 1] ge tb)
 
-* settling of the spare counters, load sampled 50 ps before each ck edge
-* A cycle counts as settled when load from there on is high once in
-* every five periods, and settle_cycles is the number of ck edges before it.
+* Sample load on the spare counters 50 ps before each ck edge. A cycle counts as
+* settled when load from there on is high once in every five periods, and
+* settle_cycles is the number of ck edges before it.
 let ncyc = 26
 let settle = vector(3)
+let settle_lost = vector(3) * 0
 let c = 0
 while c lt 3
   let seq = vector(ncyc)
   let i = 0
   while i lt ncyc
-    let ts = tck0 - 50p + i*tper
+    let ts = tck0 - 50p + i * tper
     let s_load = -1
     if c eq 0
-      meas tran s_load find v(load_a) at=$&ts
+      meas tran s_load find v(load_a) at=$&ts > /dev/null
     end
     if c eq 1
-      meas tran s_load find v(load_b) at=$&ts
+      meas tran s_load find v(load_b) at=$&ts > /dev/null
     end
     if c eq 2
-      meas tran s_load find v(load_c) at=$&ts
+      meas tran s_load find v(load_c) at=$&ts > /dev/null
     end
-    let meas_failures = meas_failures + (s_load lt -0.5)
+    let settle_lost[c] = settle_lost[c] + (s_load lt -0.5)
     let seq[i] = s_load gt half
     let i = i + 1
   end
@@ -227,7 +227,7 @@ while c lt 3
     let good = 1
     while i ge 0
       let distance = abs(i - phase)
-      let want = (distance - 5*floor(distance/5)) eq 0
+      let want = (distance - 5 * floor(distance / 5)) eq 0
       if seq[i] ne want
         let good = 0
       end
@@ -244,48 +244,59 @@ let settle_cycles_111 = settle[0]
 let settle_cycles_101 = settle[1]
 let settle_cycles_010 = settle[2]
 
-echo "results"
-print words_ok
-print tcq_ps
-print load_delay_ps
-print idd_ma
-print word_period_ns
-print word_high_ns
-print load_edge_index
-print settle_cycles_111
-print settle_cycles_101
-print settle_cycles_010
+* print the figures of pass 2
+let valid = vector(11)
+let valid[0] = words_valid
+let valid[1] = tcq_ok
+let valid[2] = load_ok
+let valid[3] = idd_ok
+let valid[4] = period_ok
+let valid[5] = high_ok
+let valid[6] = index_ok
+let valid[7] = (tck0 gt 0) & (settle_lost[0] eq 0)
+let valid[8] = (tck0 gt 0) & (settle_lost[1] eq 0)
+let valid[9] = (tck0 gt 0) & (settle_lost[2] eq 0)
+echo "serialiser: results of pass 2"
+let k = 0
+foreach figure words_ok tcq_ps load_delay_ps idd_ma word_period_ns word_high_ns load_edge_index settle_cycles_111 settle_cycles_101 settle_cycles_010
+  let value = $figure
+  if valid[k]
+    echo "$figure = $&value"
+  else
+    echo "$figure = failed"
+  end
+  let k = k + 1
+end
 
-* latest arrival of word 2 that still loads at the 11th edge, by bisection
-* Each run stops 0.5 ns after that edge and reads the ten cell outputs.
-* Vectors are rebuilt from shell variables after every reset because each
-* run starts a new plot.
-echo "pass 3: setup sweep"
-let tload = tck0 + 11*tper
+* Bisect for the latest arrival of word 2 that still loads at the 11th edge. Each
+* run stops 0.5 ns after that edge and reads the ten cell outputs. Values are kept
+* in shell variables, because each run after a reset starts a new plot.
+echo "serialiser: pass 3, setup sweep"
+let tload = tck0 + 11 * tper
 set tload_s = "$&tload"
-set fail_s = "$&meas_failures"
 set early_s = 300p
 set lateok_s = -100p
 set setup_s = -1
+set lost_s = 0
 repeat 7
   let early = $early_s
   let lateok = $lateok_s
   let tload = $tload_s
-  let s = (early + lateok)/2
+  let s = (early + lateok) / 2
   let shift = tload - s - ($tcw_s + 4.5n + 25p)
   let tend = tload + 0.5n
   set s_s = "$&s"
   alterparam late=$&shift
   reset
-  tran 5p $&tend
-  let meas_failures = $fail_s
+  tran 5p $&tend 0 20p
+  let lost = $lost_s
   let tload = $tload_s
-  let half = v(vdd)[0]/2
+  let half = v(vdd)[0] / 2
   let tstart = tload - 1.2n
   let ts = tload + 0.4n
   let t_arrive = -1
-  meas tran t_arrive when v(data0)=$&half td=$&tstart cross=1
-  let meas_failures = meas_failures + (t_arrive lt 0)
+  meas tran t_arrive when v(data0)=$&half td=$&tstart cross=1 > /dev/null
+  let lost = lost + (t_arrive lt 0)
   compose expect values 0 1 0 1 0 0 1 0 1 0
   let q0 = -1
   let q1 = -1
@@ -297,16 +308,16 @@ repeat 7
   let q7 = -1
   let q8 = -1
   let q9 = -1
-  meas tran q0 find v(d_even) at=$&ts
-  meas tran q1 find v(d_odd) at=$&ts
-  meas tran q2 find v(xser.q_e1) at=$&ts
-  meas tran q3 find v(xser.q_o1) at=$&ts
-  meas tran q4 find v(xser.q_e2) at=$&ts
-  meas tran q5 find v(xser.q_o2) at=$&ts
-  meas tran q6 find v(xser.q_e3) at=$&ts
-  meas tran q7 find v(xser.q_o3) at=$&ts
-  meas tran q8 find v(xser.q_e4) at=$&ts
-  meas tran q9 find v(xser.q_o4) at=$&ts
+  meas tran q0 find v(d_even) at=$&ts > /dev/null
+  meas tran q1 find v(d_odd) at=$&ts > /dev/null
+  meas tran q2 find v(xser.q_e1) at=$&ts > /dev/null
+  meas tran q3 find v(xser.q_o1) at=$&ts > /dev/null
+  meas tran q4 find v(xser.q_e2) at=$&ts > /dev/null
+  meas tran q5 find v(xser.q_o2) at=$&ts > /dev/null
+  meas tran q6 find v(xser.q_e3) at=$&ts > /dev/null
+  meas tran q7 find v(xser.q_o3) at=$&ts > /dev/null
+  meas tran q8 find v(xser.q_e4) at=$&ts > /dev/null
+  meas tran q9 find v(xser.q_o4) at=$&ts > /dev/null
   let got = vector(10)
   let got[0] = q0 gt half
   let got[1] = q1 gt half
@@ -318,13 +329,12 @@ repeat 7
   let got[7] = q7 gt half
   let got[8] = q8 gt half
   let got[9] = q9 gt half
-  let lost = (q0 lt -0.5) + (q1 lt -0.5) + (q2 lt -0.5) + (q3 lt -0.5) + (q4 lt -0.5)
+  let lost = lost + (q0 lt -0.5) + (q1 lt -0.5) + (q2 lt -0.5) + (q3 lt -0.5) + (q4 lt -0.5)
   let lost = lost + (q5 lt -0.5) + (q6 lt -0.5) + (q7 lt -0.5) + (q8 lt -0.5) + (q9 lt -0.5)
-  let meas_failures = meas_failures + lost
-  set fail_s = "$&meas_failures"
-  let wrong = 10*mean(abs(got - expect))
-  let s_meas = 1e12*(tload - t_arrive)
-  echo "arrival $&s_meas ps before the load edge: $&wrong wrong bits"
+  set lost_s = "$&lost"
+  let wrong = 10 * mean(abs(got - expect))
+  let s_meas = 1e12 * (tload - t_arrive)
+  echo "serialiser: arrival $&s_meas ps before the load edge gives $&wrong wrong bits"
   if wrong eq 0
     set early_s = "$s_s"
     set setup_s = "$&s_meas"
@@ -332,10 +342,15 @@ repeat 7
     set lateok_s = "$s_s"
   end
 end
+
+* print the setup time, which fails where no arrival in the sweep loaded
 let setup_ps = $setup_s
-let meas_failures = $fail_s
-print setup_ps
-print meas_failures
+let lost = $lost_s
+if (lost eq 0) & (setup_ps gt 0)
+  echo "setup_ps = $&setup_ps"
+else
+  echo "setup_ps = failed"
+end
 .endc
 
 .end

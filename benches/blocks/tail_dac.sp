@@ -1,7 +1,6 @@
 * tail_dac and comparator block bench
-.include corner.spice
-.include circuits/tail_dac.sp
-.include circuits/comparator.sp
+.include {HEADER}
+.include {NETLIST}
 
 * Timing: code n is applied from tstart + n*tcode, the comparator fires tfire later
 .param tstart=500n tcode=64n tfire=40n
@@ -84,184 +83,264 @@ cres_n res_n vss {csense}
 xres vdd_res vss cmp_clk res_p res_n res_out comparator
 xload_res vdd_bench vss res_out res_out_load bench_inv
 
-* Cap the step at 20 ps. With 100 ps steps the 0.3 ns comparator decision is not
-* resolved and the result at ff and ss_cold is numerical.
-.tran 20p {tstart+32*tcode}
+* Hold the step to 20 ps from 0.1 ns before to 1.5 ns after each comparator clock edge,
+* through breakpoints every 20 ps that repeat with each code. With 100 ps steps the 0.3 ns
+* decision is not resolved and the result at ff and ss_cold is numerical. Elsewhere only
+* the sense filters and the bias move, so a 1 ns cap is enough and the run takes about
+* 25 CPU seconds instead of 3 minutes. The guide follows tcode and tfire by hand.
+vguide guide vss pwl(
++ 0n 0 39.9n 0 39.92n 0 39.94n 0 39.96n 0 39.98n 0 40n 0 40.02n 0
++ 40.04n 0 40.06n 0 40.08n 0 40.1n 0 40.12n 0 40.14n 0 40.16n 0 40.18n 0
++ 40.2n 0 40.22n 0 40.24n 0 40.26n 0 40.28n 0 40.3n 0 40.32n 0 40.34n 0
++ 40.36n 0 40.38n 0 40.4n 0 40.42n 0 40.44n 0 40.46n 0 40.48n 0 40.5n 0
++ 40.52n 0 40.54n 0 40.56n 0 40.58n 0 40.6n 0 40.62n 0 40.64n 0 40.66n 0
++ 40.68n 0 40.7n 0 40.72n 0 40.74n 0 40.76n 0 40.78n 0 40.8n 0 40.82n 0
++ 40.84n 0 40.86n 0 40.88n 0 40.9n 0 40.92n 0 40.94n 0 40.96n 0 40.98n 0
++ 41n 0 41.02n 0 41.04n 0 41.06n 0 41.08n 0 41.1n 0 41.12n 0 41.14n 0
++ 41.16n 0 41.18n 0 41.2n 0 41.22n 0 41.24n 0 41.26n 0 41.28n 0 41.3n 0
++ 41.32n 0 41.34n 0 41.36n 0 41.38n 0 41.4n 0 41.42n 0 41.44n 0 41.46n 0
++ 41.48n 0 41.5n 0 64n 0) r=0 td={tstart}
+rguide guide vss 1meg
+.tran 20p {tstart+32*tcode} 0 1n
 
 .control
 set num_threads=1
-run
-echo "run: transient done"
 
-* Read each code just before its comparator clock and just before the next code
-let failures = 0
+* stop if the step guide no longer matches the comparator timing
+if (tcode ne 64n) | (tfire ne 40n)
+  echo "Error: vguide assumes tcode = 64 ns and tfire = 40 ns"
+  quit 1
+end
+
+echo "tail_dac: transient, 32 codes"
+run
+echo "tail_dac: transient done"
+
+* Every measure starts from -999 and writes to /dev/null, because its own result line
+* has the form of a figure. A figure that rests on a measure left at -999 prints as failed.
+
+* read each code just before its comparator clock and just before the next code
+let codes_lost = 0
+let sense_margin = v(ref_sense) - v(rep_sense)
 let itail = vector(32)
 let iprobe = vector(32)
 let cmp = vector(32)
+let margin = vector(32)
 let n = 0
-while n < 32
-  let tread = tstart + tcode*n + tfire - 2e-9
-  let tout = tstart + tcode*n + tcode - 2e-9
+while n lt 32
+  let tread = tstart + tcode * n + tfire - 2e-9
+  let tout = tstart + tcode * n + tcode - 2e-9
   let m_it = -999
   let m_ip = -999
   let m_out = -999
-  meas tran m_it find i(vstand) at=$&tread
-  meas tran m_ip find i(vprobe) at=$&tread
-  meas tran m_out find v(cmp_out) at=$&tout
-  if m_it = -999
-    let failures = failures + 1
-  end
-  if m_ip = -999
-    let failures = failures + 1
-  end
-  if m_out = -999
-    let failures = failures + 1
+  let m_margin = -999
+  meas tran m_it find i(vstand) at=$&tread > /dev/null
+  meas tran m_ip find i(vprobe) at=$&tread > /dev/null
+  meas tran m_out find v(cmp_out) at=$&tout > /dev/null
+  meas tran m_margin find sense_margin at=$&tread > /dev/null
+  if (m_it eq -999) | (m_ip eq -999) | (m_out eq -999) | (m_margin eq -999)
+    let codes_lost = codes_lost + 1
   end
   let itail[n] = -m_it
   let iprobe[n] = -m_ip
   let cmp[n] = m_out
+  let margin[n] = m_margin
   let n = n + 1
 end
-echo "run: 32 codes read"
+echo "tail_dac: 32 codes read"
 
-* Find the calibration code and check the sweep
+* find the calibration code and check the sweep
+let half = v(vdd_bench)[0] / 2
 let cal = -1
 let monotonic = 1
 let order_errors = 0
-let minstep = 1
 let n = 0
-while n < 32
-  if cmp[n] > 0.9
-    if cal < 0
+while n lt 32
+  if cmp[n] gt half
+    if cal lt 0
       let cal = n
     end
   else
-    if cal >= 0
+    if cal ge 0
       let order_errors = order_errors + 1
     end
   end
-  if n > 0
-    let step = itail[n] - itail[n-1]
-    if step <= 0
+  if n gt 0
+    if itail[n] le itail[n - 1]
       let monotonic = 0
     end
   end
   let n = n + 1
 end
 let lsb = (itail[31] - itail[0]) / 31
+let minstep = 1
 let n = 1
-while n < 32
-  let step = (itail[n] - itail[n-1]) / lsb
-  if step < minstep
+while n lt 32
+  let step = (itail[n] - itail[n - 1]) / lsb
+  if step lt minstep
     let minstep = step
   end
   let n = n + 1
 end
 
-* Supply and bias monitor
+* read the supply, the reference and the bias monitor
 let m_idd = -999
 let m_iref = -999
 let m_idd0 = -999
 let m_iref0 = -999
 let m_ok0 = -999
 let m_ok1 = -999
-let t15 = tstart + tcode*15 + tfire - 2e-9
-meas tran m_idd find i(vdd_dac) at=$&t15
-meas tran m_iref find i(viref) at=$&t15
-meas tran m_idd0 find i(vdd_dac) at=90n
-meas tran m_iref0 find i(viref) at=90n
-meas tran m_ok0 find v(bias_ok) at=90n
+let t15 = tstart + tcode * 15 + tfire - 2e-9
+meas tran m_idd find i(vdd_dac) at=$&t15 > /dev/null
+meas tran m_iref find i(viref) at=$&t15 > /dev/null
+meas tran m_idd0 find i(vdd_dac) at=90n > /dev/null
+meas tran m_iref0 find i(viref) at=90n > /dev/null
+meas tran m_ok0 find v(bias_ok) at=90n > /dev/null
 let tok = tstart - 10e-9
-meas tran m_ok1 find v(bias_ok) at=$&tok
+meas tran m_ok1 find v(bias_ok) at=$&tok > /dev/null
+
+* time the tail current to 99 % of its code 0 value after en rises at 100 ns
 let target = -0.99 * itail[0]
 let m_settle = -999
-meas tran m_settle when i(vstand)=$&target fall=1
-let m_icmp = -999
-let tfrom = tstart + 12*tcode
-let tto = tstart + 13*tcode
-meas tran m_icmp avg i(vdd_cmp) from=$&tfrom to=$&tto
-let m_icmp_idle = -999
-let tidle = tstart + 12*tcode + 20e-9
-meas tran m_icmp_idle find i(vdd_cmp) at=$&tidle
-foreach v m_idd m_iref m_idd0 m_iref0 m_ok0 m_ok1 m_settle m_icmp m_icmp_idle
-  if $v = -999
-    let failures = failures + 1
-  end
-end
+meas tran m_settle when i(vstand)=$&target fall=1 > /dev/null
 
-* Resolution: smallest step that every larger step also resolved
+* average the comparator current over one code, and read it idle
+let m_icmp = -999
+let tfrom = tstart + 12 * tcode
+let tto = tstart + 13 * tcode
+meas tran m_icmp avg i(vdd_cmp) from=$&tfrom to=$&tto > /dev/null
+let m_icmp_idle = -999
+let tidle = tstart + 12 * tcode + 20e-9
+meas tran m_icmp_idle find i(vdd_cmp) at=$&tidle > /dev/null
+
+* find the smallest input step that every larger step also resolved
 let levels = vector(5)
 let levels[0] = 2
 let levels[1] = 1
 let levels[2] = 0.5
 let levels[3] = 0.2
 let levels[4] = 0.1
-let resolution = 999
-let k = 0
+let resolution = -1
+let resolution_lost = 0
 let good = 1
-while k < 5
-  let tpos = tstart + tcode*(2*k) + tcode - 2e-9
-  let tneg = tstart + tcode*(2*k+1) + tcode - 2e-9
+let k = 0
+while k lt 5
+  let tpos = tstart + tcode * (2 * k) + tcode - 2e-9
+  let tneg = tstart + tcode * (2 * k + 1) + tcode - 2e-9
   let m_pos = -999
   let m_neg = -999
-  meas tran m_pos find v(res_out) at=$&tpos
-  meas tran m_neg find v(res_out) at=$&tneg
-  if m_pos = -999
-    let failures = failures + 1
+  meas tran m_pos find v(res_out) at=$&tpos > /dev/null
+  meas tran m_neg find v(res_out) at=$&tneg > /dev/null
+  if (m_pos eq -999) | (m_neg eq -999)
+    let resolution_lost = resolution_lost + 1
   end
-  if m_neg = -999
-    let failures = failures + 1
-  end
-  if m_pos < 0.9
+  if m_pos lt half
     let good = 0
   end
-  if m_neg > 0.9
+  if m_neg gt half
     let good = 0
   end
-  if good = 1
+  if good eq 1
     let resolution = levels[k]
   end
   let k = k + 1
 end
 
-* Report
-let calc = cal
-if cal < 0
-  let calc = 0
+* print the DAC figures
+echo "tail_dac: results"
+if codes_lost eq 0
+  let value = itail[0] * 1e3
+  echo "i_tail_ma_0 = $&value"
+  let value = itail[15] * 1e3
+  echo "i_tail_ma_15 = $&value"
+  let value = itail[31] * 1e3
+  echo "i_tail_ma_31 = $&value"
+  let value = iprobe[15] * 40e3
+  echo "i_tail_07_ma_15 = $&value"
+  let value = lsb * 1e6
+  echo "lsb_ua = $&value"
+  echo "dnl_min_lsb = $&minstep"
+  echo "monotonic = $&monotonic"
+else
+  foreach figure i_tail_ma_0 i_tail_ma_15 i_tail_ma_31 i_tail_07_ma_15 lsb_ua dnl_min_lsb monotonic
+    echo "$figure = failed"
+  end
 end
-let v_ma = itail[0] * 1e3
-echo "i_tail_ma_0 = $&v_ma"
-let v_ma = itail[15] * 1e3
-echo "i_tail_ma_15 = $&v_ma"
-let v_ma = itail[31] * 1e3
-echo "i_tail_ma_31 = $&v_ma"
-echo "cal_code = $&cal"
-let v_ma = itail[calc] * 1e3
-echo "i_tail_ma_cal = $&v_ma"
-let v_ma = iprobe[calc] * 40e3
-echo "i_tail_07_ma_cal = $&v_ma"
-let v_ma = iprobe[15] * 40e3
-echo "i_tail_07_ma_15 = $&v_ma"
-let v_ua = lsb * 1e6
-echo "lsb_ua = $&v_ua"
-echo "dnl_min_lsb = $&minstep"
-echo "monotonic = $&monotonic"
-echo "cal_order_errors = $&order_errors"
-let v_ma = (-m_idd - m_iref) * 1e3
-echo "idd_ma = $&v_ma"
-let v_ua = m_iref * 1e6
-echo "iref_ua = $&v_ua"
-let v_ua = (-m_idd0 - m_iref0) * 1e6
-echo "idd_en0_ua = $&v_ua"
-echo "bias_ok_en0_v = $&m_ok0"
-let v_ns = (m_settle - 100e-9) * 1e9
-echo "bias_settle_ns = $&v_ns"
-echo "bias_ok_en1_v = $&m_ok1"
-let v_ua = -m_icmp * 1e6
-echo "cmp_avg_ua = $&v_ua"
-let v_ua = -m_icmp_idle * 1e6
-echo "cmp_idle_ua = $&v_ua"
-echo "cmp_resolution_mv = $&resolution"
-echo "meas_failures = $&failures"
+
+* print the replica against the reference at every code
+let n = 0
+while n lt 32
+  let value = margin[n] * 1e3
+  if codes_lost eq 0
+    echo "margin_mv_c$&n = $&value"
+  else
+    echo "margin_mv_c$&n = failed"
+  end
+  let n = n + 1
+end
+
+* print the calibration figures, which fail where no code trips the comparator
+if (codes_lost eq 0) & (cal ge 0)
+  echo "cal_code = $&cal"
+  let value = itail[cal] * 1e3
+  echo "i_tail_ma_cal = $&value"
+  let value = iprobe[cal] * 40e3
+  echo "i_tail_07_ma_cal = $&value"
+  echo "cal_order_errors = $&order_errors"
+else
+  foreach figure cal_code i_tail_ma_cal i_tail_07_ma_cal cal_order_errors
+    echo "$figure = failed"
+  end
+end
+
+* print the supply and bias figures
+if (m_idd ne -999) & (m_iref ne -999)
+  let value = (-m_idd - m_iref) * 1e3
+  echo "idd_ma = $&value"
+  let value = m_iref * 1e6
+  echo "iref_ua = $&value"
+else
+  echo "idd_ma = failed"
+  echo "iref_ua = failed"
+end
+if (m_idd0 ne -999) & (m_iref0 ne -999)
+  let value = (-m_idd0 - m_iref0) * 1e6
+  echo "idd_en0_ua = $&value"
+else
+  echo "idd_en0_ua = failed"
+end
+if m_ok0 ne -999
+  echo "bias_ok_en0_v = $&m_ok0"
+else
+  echo "bias_ok_en0_v = failed"
+end
+if m_ok1 ne -999
+  echo "bias_ok_en1_v = $&m_ok1"
+else
+  echo "bias_ok_en1_v = failed"
+end
+if (m_settle ne -999) & (codes_lost eq 0)
+  let value = (m_settle - 100e-9) * 1e9
+  echo "bias_settle_ns = $&value"
+else
+  echo "bias_settle_ns = failed"
+end
+if m_icmp ne -999
+  let value = -m_icmp * 1e6
+  echo "cmp_avg_ua = $&value"
+else
+  echo "cmp_avg_ua = failed"
+end
+if m_icmp_idle ne -999
+  let value = -m_icmp_idle * 1e6
+  echo "cmp_idle_ua = $&value"
+else
+  echo "cmp_idle_ua = failed"
+end
+if (resolution_lost eq 0) & (resolution gt 0)
+  echo "cmp_resolution_mv = $&resolution"
+else
+  echo "cmp_resolution_mv = failed"
+end
 .endc
 .end
