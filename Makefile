@@ -1,10 +1,11 @@
 # iseslew-tx
 
 CORNER ?= tt
+CASE ?= bringup
 CONFIG := signoff/lane.toml
 PYTHON ?= python3
 
-.PHONY: check test lane blocks train layout budget datasheet
+.PHONY: check test lane model blocks train budget layout datasheet
 
 # own tests, then the whole sign-off
 check: test
@@ -13,14 +14,26 @@ check: test
 test:
 	$(PYTHON) -m pytest -v tests
 
-# whole slice on transistors at one corner
+# whole slice on transistors at one corner, after the model has trained its code
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-# one block testbench at one corner, e.g. make blocks BLOCK=predriver CORNER=ss_cold
-blocks:
-	$(PYTHON) benches/blocks/run.py $(BLOCK) $(CORNER)
+# block runs, the model's parameters, training and the model's eyes at one corner
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
-train layout budget datasheet:
+# one block deck at one corner, e.g. make blocks BLOCK=predriver CORNER=ss_cold
+blocks:
+	LANE_BLOCKS=$(BLOCK) signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the real sequencer against the model, e.g. make train CORNER=ss or make train CASE=nocal
+train:
+	LANE_TRAIN=$(CASE) signoff sim $(CONFIG) model --corner $(CORNER)
+
+# jitter and timing budget from the typical model
+budget:
+	$(PYTHON) model/budget.py --params model/typical/params.txt --channel model/typical/channel_step.txt --png doc/bathtub.png
+
+layout datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1

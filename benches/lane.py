@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,8 +30,10 @@ LOGIC_DELAY = 1.0e-9
 TRIM = 0
 
 # bits of the sent stream used to lock, to check and to read the settled swing
+# The settled swing is read 76 to 80 ns into the held runs, where the line's
+# skin-effect tail has crept to within about 3 % of its DC level.
 LOCK_BITS = (30, 40)
-SETTLED_BITS = (20, 30)
+SETTLED_BITS = (190, 199)
 
 
 def say(text):
@@ -105,45 +108,136 @@ def data_sources(words, clock_word):
     return lines
 
 
-def calibrate(folder, header, netlist, vdd):
-    """Lowest DAC code at which the replica draws more than iref, by DC runs of the transistor DAC.
+MODEL_SOURCES = sorted((ROOT / "model").glob("*.sv"))
+TRIMS = range(4)
 
-    This stands in for the sequencer's search until it is trained on the model. Keeping the
-    lowest code with the comparator at 1 is the upper code of the bracket, which the replica's
-    half-LSB offset makes the nearer one.
-    """
-    lines = [
-        "* iseslew-tx tail calibration",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        "vslice vdd 0 {vdd}",
-        *[f"vdac{bit} dac{bit} 0 0" for bit in range(5)],
-        "ven en 0 {vdd}",
-        "iref iref 0 100u",
-        "rref iref 0 1meg",
-        "vtail tail 0 0.7",
-        "xdac vdd 0 en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_ok tail_dac",
-        "* one output-stage tail unit as the mirror's load",
-        "xunit tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        ".control",
-        "set num_threads=1",
-    ]
-    for code in range(32):
-        lines += [f"alter vdac{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(5)]
-        lines += ["op", f"echo code{code}_margin = $&v(ref_sense) $&v(rep_sense) $&i(vtail)"]
-    lines += ["quit", ".endc", ".end"]
-    (folder / "calibrate.sp").write_text("\n".join(lines) + "\n")
-    with open(folder / "calibrate.log", "w") as output:
-        done = subprocess.run(["ngspice", "-b", "calibrate.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = (folder / "calibrate.log").read_text(errors="replace")
-    found = {int(code): (float(reference), float(replica)) for code, reference, replica, _ in
-             re.findall(r"code(\d+)_margin = (\S+) (\S+) (\S+)", text)}
-    if done.returncode != 0 or sorted(found) != list(range(32)):
-        fail(f"the calibration runs did not finish; see {folder / 'calibrate.log'}")
-    above = [code for code in range(32) if found[code][0] > found[code][1]]
-    if not above or above[0] in (0, 31):
-        fail(f"calibration ends at the end of the DAC ({above[:1] or 'no code'})")
-    return above[0]
+
+def model_tool(command, folder, log):
+    """Run a model or logic tool and return its output; fail on a non-zero exit."""
+    with open(folder / log, "w") as output:
+        done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = (folder / log).read_text(errors="replace")
+    if done.returncode != 0:
+        fail(f"{' '.join(map(str, command))} exited with {done.returncode}; see {folder / log}")
+    return text
+
+
+def printed(text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        fail(f"expected one {name} in the output, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        fail(f"{name} = {found[0]} is not a number")
+
+
+def train(folder, case):
+    """Run the real sequencer against the model and return the code it keeps."""
+    trace = folder / f"training_{case}.txt"
+    command = ["python3", str(ROOT / "tb/run_logic.py"), "--params", "params.txt", "--channel", "channel_step.txt",
+               "--only", case, "--trace", str(trace)]
+    model_tool(command, folder, f"train_{case}.log")
+    lines = trace.read_text().splitlines() if trace.exists() else []
+    decisions = [line.split() for line in lines if line.strip() and not line.startswith("#")]
+    ends = [re.search(r"state (\d+), fault (\d+), ready (\d+), code (\d+)", line) for line in lines]
+    ends = [found for found in ends if found]
+    if not decisions or len(ends) != 1:
+        fail(f"the training trace {trace} holds no decisions or no end line")
+    for cycle, code, decision, state in decisions:
+        say(f"training: cycle {cycle:>6} code {code:>2} cmp_out {decision} state {state}")
+    state, fault, ready, code = (int(value) for value in ends[0].groups())
+    say(f"training ends in state {state}, fault {fault}, ready {ready}, code {code}")
+    return code, fault, ready, trace
+
+
+def plot_training(trace, out, corner, case):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = [line.split() for line in trace.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    cycle = np.array([int(row[0]) for row in rows])
+    code = np.array([int(row[1]) for row in rows])
+    decision = np.array([int(row[2]) for row in rows])
+    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=90)
+    axes.step(cycle * 4e-3, code, where="post", color="tab:blue")
+    axes.plot(cycle[decision == 1] * 4e-3, code[decision == 1], "^", color="tab:red", label="cmp_out 1")
+    axes.plot(cycle[decision == 0] * 4e-3, code[decision == 0], "v", color="tab:green", label="cmp_out 0")
+    axes.set_xlabel("time from reset release (us)")
+    axes.set_ylabel("DAC code")
+    axes.set_title(f"Training on the model, {corner}, case {case}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    say(f"wrote {out}")
+
+
+def model_eye(folder, words, bits, segments, code, trim, image):
+    """Far-end eye of the model on the lane's words, measured as the transistors' is."""
+    out = folder / f"far_model_t{trim}.txt"
+    model_tool(["vvp", "-n", str(image), f"+words={folder / 'words.txt'}", f"+out={out}", "+params=params.txt",
+                "+channel=channel_step.txt", f"+code={code}", f"+trim={trim}"], folder, f"model_eye_t{trim}.log")
+    table = measure.load_table(out, ["rx_diff", "rx_common"])
+    time, diff = measure.resample(table["time"], table["rx_diff"], STEP)
+    lane = measure.Lane(time, diff, UI, bits)
+    lane.lock(*LOCK_BITS, time[0], time[0] + 12e-9)
+    prbs = [index for index, name in enumerate(segments) if name == "prbs"]
+    height, width, _ = lane.eye(prbs[0], len(prbs))
+    return height, width
+
+
+def model_part(folder, corner, header, netlist, words, bits, segments):
+    """Block runs, the model's parameters, training, the model's eyes and the budget at one corner."""
+    say("running the block decks")
+    try:
+        result = characterise.characterise(folder, header, netlist, ROOT)
+    except characterise.CharacteriseError as error:
+        fail(str(error))
+    params = result["params"]
+    print(f"gm1_share_pct = {params['gm1_share_pct']:.2f}")
+    for key in ("i_gm1_ua", "i_gm2_ua", "gm2_rt", "edge_ps", "c_out_ff", "vcm_mv"):
+        print(f"{key} = {params[key]:.4g}")
+    for trim in TRIMS:
+        print(f"tau_d_ps_t{trim} = {params[f'tau_d_ps_t{trim}']:.4g}")
+
+    say("making the channel's step response from its netlist")
+    model_tool(["python3", str(ROOT / "model/channel.py"), "--params", "params.txt", "--out", "channel_step.txt",
+                "--folder", str(folder / "channel")], folder, "channel.log")
+
+    case = os.environ.get("LANE_TRAIN") or "bringup"
+    say(f"training the real sequencer on the model, case {case}")
+    code, fault, ready, trace = train(folder, case)
+    plot_training(trace, folder / "training.png", corner, case)
+    if case != "bringup":
+        say(f"case {case} ends with fault code {fault} and ready {ready}")
+        sys.exit(0)
+    dc_code = int(params["dc_code"])
+    print(f"trained_code = {code}")
+    print(f"dc_code = {dc_code}")
+    if fault != 0 or ready != 1:
+        fail(f"training ended with fault {fault}, ready {ready}")
+    if abs(code - dc_code) > 1:
+        fail(f"the trained code {code} and the DC search's code {dc_code} differ by more than one LSB")
+
+    say("running the model's eye for every trim")
+    image = folder / "model_eye.vvp"
+    model_tool(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tb/tb_model_eye.sv"), *map(str, MODEL_SOURCES)],
+               folder, "model_eye_build.log")
+    eyes = {}
+    try:
+        for trim in TRIMS:
+            eyes[trim] = model_eye(folder, words, bits, segments, code, trim, image)
+            print(f"model_eye_height_mv_t{trim} = {eyes[trim][0] * 1e3:.2f}")
+            print(f"model_eye_width_ui_t{trim} = {eyes[trim][1]:.3f}")
+    except measure.MeasureError as error:
+        fail(f"model eye: {error}")
+
+    say("estimating the 1e-12 eye width from the model")
+    text = model_tool(["python3", str(ROOT / "model/budget.py"), "--params", "params.txt", "--channel",
+                       "channel_step.txt", "--code", str(code), "--trim", str(TRIM)], folder, "budget.log")
+    print(f"eye_width_1e12_ui = {printed(text, 'eye_width_1e12_ui'):.3f}")
+    return code, eyes
 
 
 def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_code):
@@ -202,8 +296,9 @@ def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_cod
         "set num_threads=1",
         "run",
         f"meas tran slice_charge integ i(vslice) from={energy_window[0]:.4e} to={energy_window[1]:.4e}",
-        "linearize v(rx_p) v(rx_n) v(clk_word)",
+        "linearize v(rx_p) v(rx_n) v(clk_word) v(txp) v(txn)",
         "wrdata far.txt v(rx_p) v(rx_n) v(clk_word)",
+        "wrdata near.txt v(txp) v(txn)",
         "quit",
         ".endc",
         ".end",
@@ -236,29 +331,43 @@ def runs_of(bits, value, longer_than=20):
 
 
 def main():
+    mode = sys.argv[1] if len(sys.argv) == 2 else ""
+    if mode not in ("model", "lane"):
+        fail("usage: lane.py model|lane")
     corner = os.environ.get("SIGNOFF_CORNER")
     header, netlist, folder = (os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR"))
     if not (corner and header and netlist and folder):
         fail("run me through signoff (make lane CORNER=...), which sets SIGNOFF_CORNER, _HEADER, _NETLIST and _DIR")
     folder, vdd = Path(folder), float(os.environ["SIGNOFF_VDD"])
-    say(f"corner {corner}, vdd {vdd} V, run folder {folder}")
+    say(f"{mode} bench, corner {corner}, vdd {vdd} V, run folder {folder}")
+
+    # run single block decks while designing (make blocks)
+    blocks = os.environ.get("LANE_BLOCKS")
+    if blocks:
+        try:
+            figures = characterise.run_decks(blocks.split(","), folder, header, netlist, ROOT)
+        except characterise.CharacteriseError as error:
+            fail(str(error))
+        for name, value in sorted(figures.items()):
+            print(f"{name.replace('.', '_')} = {value:.6g}")
+        return
 
     say("running the pattern generator and gearbox in Icarus")
     words, bits, segments = make_words(folder)
     say(f"{len(words)} words, {len(bits)} bits")
+
+    code, eyes = model_part(folder, corner, header, netlist, words, bits, segments)
+    if mode == "model":
+        return
+
     kit_buffer(folder)
-
-    say("searching the DAC code on the transistor replica")
-    dac_code = calibrate(folder, header, netlist, vdd)
-    say(f"DAC code {dac_code}")
-
     clock_word, loads = schedule(len(words))
     stop = loads[len(words) - 1] + 10 * UI + 4e-9
     prbs = [index for index, name in enumerate(segments) if name == "prbs"]
     energy_window = (loads[prbs[0] // 10], loads[prbs[-1] // 10 + 1])
-    (folder / "lane.sp").write_text(deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_code))
+    (folder / "lane.sp").write_text(deck(header, netlist, words, clock_word, loads, stop, energy_window, code))
 
-    say(f"running ngspice to {stop * 1e9:.1f} ns")
+    say(f"running ngspice to {stop * 1e9:.1f} ns with the trained code {code} and trim {TRIM}")
     with open(folder / "ngspice.log", "w") as output:
         done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = (folder / "ngspice.log").read_text(errors="replace")
@@ -266,12 +375,14 @@ def main():
         fail(f"ngspice exited with {done.returncode}; see {folder / 'ngspice.log'}")
     charge = check_log(text)
 
-    say("measuring the far end")
+    say("measuring the far end and the pads")
     try:
         table = measure.load_table(folder / "far.txt", ["rx_p", "rx_n", "clk_word"])
         time, diff = measure.resample(table["time"], table["rx_p"] - table["rx_n"], STEP)
         _, common = measure.resample(table["time"], (table["rx_p"] + table["rx_n"]) / 2, STEP)
         _, word_clock = measure.resample(table["time"], table["clk_word"], STEP)
+        pads = measure.load_table(folder / "near.txt", ["txp", "txn"])
+        _, pad = measure.resample(pads["time"], pads["txp"] - pads["txn"], STEP)
 
         # check that clk_word rose where the words were launched from
         rising = time[1:][(word_clock[:-1] < vdd / 2) & (word_clock[1:] >= vdd / 2)]
@@ -298,21 +409,32 @@ def main():
         edges = [edge for edge in measure.edges_after_runs(bits) if square[0] <= edge <= ones + SETTLED_BITS[1]]
         overshoot = lane.overshoot(edges, vod)
         mismatch = lane.ui_mismatch(first, count)
+
+        # the same at the pads, locked on their own because the line delays the far end
+        near = measure.Lane(time, pad, UI, bits)
+        near.lock(*LOCK_BITS, loads[0] - 1.5e-9, loads[0] + 3.5e-9)
+        near_vod = (near.level(ones + SETTLED_BITS[0], ones + SETTLED_BITS[1])
+                    - near.level(zeros + SETTLED_BITS[0], zeros + SETTLED_BITS[1])) / 2
+        near_overshoot = near.overshoot(edges, near_vod)
     except measure.MeasureError as error:
         fail(str(error))
 
     energy = -charge * vdd / ((energy_window[1] - energy_window[0]) / UI)
     say(f"locked with bit 0 at {lane.start * 1e9:.3f} ns; {len(edges)} edges after eight equal bits")
-    (folder / "lock.txt").write_text(f"{lane.start:.6e} {first} {count} {dac_code} {TRIM}\n")
+    (folder / "lock.txt").write_text(f"{lane.start:.6e} {first} {count} {code} {TRIM}\n")
+    model_height, model_width = eyes[TRIM]
     print(f"bit_errors = {errors}")
     print(f"bits_checked = {checked}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {width:.3f}")
     print(f"overshoot_pct = {overshoot * 100:.2f}")
+    print(f"near_overshoot_pct = {near_overshoot * 100:.2f}")
     print(f"vod_mv = {vod * 1e3:.2f}")
     print(f"vcm_mv = {vcm * 1e3:.2f}")
     print(f"ui_mismatch_ps = {mismatch * 1e12:.2f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+    print(f"model_eye_height_error_pct = {abs(model_height - height) / height * 100:.2f}")
+    print(f"model_eye_width_error_pct = {abs(model_width - width) / width * 100:.2f}")
 
 
 if __name__ == "__main__":

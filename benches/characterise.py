@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+"""Block runs for the model"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = "benches/blocks"
+CODES = range(32)
+TRIMS = range(4)
+WORKERS = 4
+
+# output offset of the Gm2 slope in model_driver.sp, each way, and the termination
+SPREAD_V = 0.01
+TERMINATION_OHM = 100.0
+
+# No run gives the comparator's noise yet; the model reads this value.
+CMP_NOISE_MV = 0.5
+
+# Block decks and the figures each must print. The decks of the output stage,
+# pre-driver, comparator and CMFB come from their designers, and only the figures
+# that the parameters use are required of them.
+DECKS = {
+    "model_tail_dac": [f"margin_mv_c{code}" for code in CODES] + ["rep_settle_ns", "bias_ok_ns"],
+    "model_driver": ["vdd_v", "dc_code", "i_sum_ua", "i_gm1_ua", "i_spread_up_ua", "i_spread_down_ua",
+                     "i_aligned_ua", "i_opposed_ua", "near_common_mv", "pctrl_v",
+                     "i_stage_ma", "i_predriver_ma", "i_dac_ma",
+                     "headroom_tp1_mv", "headroom_tn1_mv", "headroom_tp2_mv", "headroom_tn2_mv"]
+                    + [f"diff_{data}_mv_c{code}" for data in ("one", "zero") for code in CODES]
+                    + [f"common_{data}_mv_c{code}" for data in ("one", "zero") for code in CODES],
+    "model_stage": ["dc_code", "edge_rise_ps", "edge_fall_ps", "c_out_ff"] + [f"tau_d_ps_t{trim}" for trim in TRIMS],
+    "output_stage": [],
+    "predriver": [],
+    "comparator": ["offset_mv"],
+    "cmfb_window": ["window_low_mv", "window_high_mv"],
+    "cmfb_loop": ["phase_margin_deg", "cm_settle_ns"],
+}
+
+# Own decks that stand in for the comparator and CMFB decks. They are not in the
+# sign-off run, and a designer can name them in --decks in place of those.
+STAND_INS = {
+    "model_comparator": ["offset_mv", "hysteresis_mv"],
+    "model_cmfb": ["window_low_mv", "window_high_mv", "cm_settle_ns", "cm_band_ns"],
+}
+EXPECTED = {**DECKS, **STAND_INS}
+
+# Figures that the design review asks the model bench to print at every corner
+REVIEW = ["model_driver.i_gm1_ua", "model_driver.i_gm2_ua", "model_driver.gm2_rt", "model_driver.gm1_share_pct",
+          "model_driver.headroom_tp1_mv", "model_driver.headroom_tn1_mv",
+          "model_driver.headroom_tp2_mv", "model_driver.headroom_tn2_mv",
+          "model_driver.i_stage_ma", "model_driver.i_predriver_ma", "model_driver.i_dac_ma",
+          "cmfb_window.window_low_mv", "cmfb_window.window_high_mv", "cmfb_loop.phase_margin_deg",
+          "model_cmfb.window_low_mv", "model_cmfb.window_high_mv"]
+
+# ngspice's ways of saying that a run went wrong
+ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|no such vector|not available|timestep too small|"
+                    r"singular matrix|aborted|unable to find definition|unknown subckt|could not find|"
+                    r"failed!|iteration limit", re.I)
+
+FIGURE = re.compile(r"^([A-Za-z_][\w.]*) = (\S.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+TEMPLATE_START = [".include {HEADER}", ".include {NETLIST}"]
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def say(text):
+    print(f"characterise: {text}", flush=True)
+
+
+def parse_figures(text, deck):
+    """Figures a deck printed, checked for ngspice errors and failed or garbled values."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if ERRORS.search(line):
+            raise CharacteriseError(f"{deck}: ngspice error at log line {number}: {line.strip()}")
+        found = FIGURE.match(line.rstrip())
+        if not found:
+            continue
+        name, value = found.groups()
+        if value == "failed":
+            raise CharacteriseError(f"{deck}: {name} failed")
+        if not NUMBER.match(value):
+            raise CharacteriseError(f"{deck}: unparsed figure line {number}: {line.strip()}")
+        if name in figures:
+            raise CharacteriseError(f"{deck}: {name} printed twice")
+        figures[name] = float(value)
+    return figures
+
+
+def check_expected(figures, deck, expected):
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise CharacteriseError(f"{deck}: no figure {', '.join(missing[:5])}" + (" ..." if len(missing) > 5 else ""))
+
+
+def render(template, deck, header, netlist, root):
+    lines = template.splitlines()
+    if [line.strip() for line in lines[1:3]] != TEMPLATE_START:
+        raise CharacteriseError(f"{deck}: not a block deck template; its lines after the title must be "
+                                f"'{TEMPLATE_START[0]}' and '{TEMPLATE_START[1]}'")
+    return template.replace("{HEADER}", str(header)).replace("{NETLIST}", str(netlist)).replace("{ROOT}", str(root))
+
+
+def run_deck(deck, folder, header, netlist, root):
+    """Run one template in its own folder and return its figures and CPU seconds."""
+    path = Path(root) / BLOCKS / f"{deck}.sp"
+    if not path.exists():
+        raise CharacteriseError(f"{deck}: no block deck {path}")
+    work = Path(folder) / deck
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{deck}.sp").write_text(render(path.read_text(), deck, header, netlist, root))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # Keep ngspice's notes apart from the figures, because stderr lines can land inside a stdout line.
+    try:
+        with open(work / "run.log", "w") as log, open(work / "run.err", "w") as notes:
+            process = subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=work, stdout=log,
+                                       stderr=notes, env=environment)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on the path") from None
+
+    # Reap the run with wait4 for its own CPU time. Every deck bounds its own
+    # searches by count, and the bench's sign-off limit stops a hung run.
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+
+    text = (work / "run.log").read_text(errors="replace")
+    figures = parse_figures(text, deck)
+    parse_figures((work / "run.err").read_text(errors="replace"), deck)
+    if process.returncode != 0:
+        raise CharacteriseError(f"{deck}: ngspice exited with {process.returncode}; see {work / 'run.log'}")
+    check_expected(figures, deck, EXPECTED[deck])
+    return figures, usage.ru_utime + usage.ru_stime
+
+
+def run_decks(decks, folder, header, netlist, root, workers=WORKERS):
+    """Run the decks a few at a time and return every figure as DECK.name."""
+    missing = [deck for deck in decks if not (Path(root) / BLOCKS / f"{deck}.sp").exists()]
+    if missing:
+        raise CharacteriseError(f"no block deck {', '.join(missing)} in {Path(root) / BLOCKS}")
+
+    # check every template before any run starts
+    for deck in decks:
+        render((Path(root) / BLOCKS / f"{deck}.sp").read_text(), deck, header, netlist, root)
+
+    figures = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {deck: pool.submit(run_deck, deck, folder, header, netlist, root) for deck in decks}
+        try:
+            for deck, job in jobs.items():
+                result, cpu = job.result()
+                say(f"{deck}: {len(result)} figures, CPU {cpu:.1f} s")
+                figures.update({f"{deck}.{name}": value for name, value in result.items()})
+        except CharacteriseError:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return figures
+
+
+# figure computations
+
+def vod_mv(diff_one, diff_zero):
+    """Half the difference of the far-end differential voltages with data 1 and data 0."""
+    vod = (diff_one - diff_zero) / 2
+    if diff_one <= 0 or diff_zero >= 0:
+        raise CharacteriseError(f"data polarity: differential {diff_one:g} mV with data 1 and {diff_zero:g} mV with data 0")
+    return vod
+
+
+def search_code(margins):
+    """Lowest code whose margin is above zero."""
+    for code, margin in enumerate(margins):
+        if margin > 0:
+            return code
+    raise CharacteriseError("no DAC code has a positive margin")
+
+
+def gm1_share_pct(aligned, opposed):
+    """Gm1's part of the fully steered current, from data with and against the held outputs."""
+    gm1 = (aligned - opposed) / 2
+    gm2 = (aligned + opposed) / 2
+    if gm1 <= 0 or gm2 < 0:
+        raise CharacteriseError(f"steered currents {aligned:g} and {opposed:g} uA give Gm1 {gm1:g} and Gm2 {gm2:g} uA")
+    return 100 * gm1 / (gm1 + gm2)
+
+
+def gm2_rt(up, down, offset=SPREAD_V, termination=TERMINATION_OHM):
+    """Slope of the delivered current (uA) across the differential output voltage, times the termination.
+
+    The outputs are held at the common mode plus and minus offset, so the
+    differential voltage steps by four offsets between the two points.
+    """
+    return termination * (up - down) * 1e-6 / (4 * offset)
+
+
+def pick(figures, names, sources, key):
+    """The first of several figures that a run printed, noting which one served."""
+    for name in names:
+        if name in figures:
+            sources[key] = name
+            return figures[name]
+    raise CharacteriseError(f"no run gave {' or '.join(names)}")
+
+
+def parameters(figures, sources=None):
+    """Model parameters from the block figures, and in sources the figure behind each picked one."""
+    sources = {} if sources is None else sources
+    driver = {name.split(".", 1)[1]: value for name, value in figures.items() if name.startswith("model_driver.")}
+    margins = [figures[f"model_tail_dac.margin_mv_c{code}"] for code in CODES]
+    code = search_code(margins)
+    for deck in ("model_driver", "model_stage"):
+        if f"{deck}.dc_code" in figures and figures[f"{deck}.dc_code"] != code:
+            raise CharacteriseError(f"{deck} found code {figures[f'{deck}.dc_code']:g} against {code} from model_tail_dac")
+
+    params = {"vdd_v": driver["vdd_v"]}
+    params.update({f"margin_mv_c{index}": margin for index, margin in enumerate(margins)})
+    params["rep_settle_ns"] = figures["model_tail_dac.rep_settle_ns"]
+    params["cmp_offset_mv"] = pick(figures, ["comparator.offset_mv", "model_comparator.offset_mv"], sources, "cmp_offset_mv")
+    params["cmp_noise_mv"] = CMP_NOISE_MV
+    params["bias_ok_ns"] = figures["model_tail_dac.bias_ok_ns"]
+    for index in CODES:
+        params[f"vod_mv_c{index}"] = vod_mv(driver[f"diff_one_mv_c{index}"], driver[f"diff_zero_mv_c{index}"])
+    params["vcm_mv"] = (driver[f"common_one_mv_c{code}"] + driver[f"common_zero_mv_c{code}"]) / 2
+    params["cm_settle_ns"] = pick(figures, ["cmfb_loop.cm_settle_ns", "model_cmfb.cm_settle_ns"], sources, "cm_settle_ns")
+    params["cm_window_low_mv"] = pick(figures, ["cmfb_window.window_low_mv", "model_cmfb.window_low_mv"],
+                                      sources, "cm_window_low_mv")
+    params["cm_window_high_mv"] = pick(figures, ["cmfb_window.window_high_mv", "model_cmfb.window_high_mv"],
+                                       sources, "cm_window_high_mv")
+    params["i_gm1_ua"] = driver["i_gm1_ua"]
+    params["i_gm2_ua"] = driver["i_sum_ua"] - driver["i_gm1_ua"]
+    params["gm1_share_pct"] = gm1_share_pct(driver["i_aligned_ua"], driver["i_opposed_ua"])
+    params["gm2_rt"] = gm2_rt(driver["i_spread_up_ua"], driver["i_spread_down_ua"])
+    for trim in TRIMS:
+        params[f"tau_d_ps_t{trim}"] = figures[f"model_stage.tau_d_ps_t{trim}"]
+    params["edge_ps"] = figures["model_stage.edge_rise_ps"]
+    params["c_out_ff"] = figures["model_stage.c_out_ff"]
+    params["dc_code"] = code
+
+    if params["cm_window_low_mv"] >= 0 or params["cm_window_high_mv"] <= 0:
+        raise CharacteriseError(f"cm_ok window {params['cm_window_low_mv']:g} to {params['cm_window_high_mv']:g} mV "
+                                "does not contain vref_cm")
+    for name in ["rep_settle_ns", "bias_ok_ns", "cm_settle_ns", "edge_ps", "c_out_ff"] + [f"tau_d_ps_t{trim}" for trim in TRIMS]:
+        if params[name] <= 0:
+            raise CharacteriseError(f"{name} is {params[name]:g}")
+    return params
+
+
+def write_params(path, params, sources=None):
+    lines = ["# Model parameters from the block decks in benches/blocks",
+             "# cmp_noise_mv is an assumption: no .noise run of the comparator gives it yet",
+             "# gm2_rt and the delivered currents are taken with data held at dc_code",
+             "# tau_d_ps is the 63 % time of one output's current after a step of the other output"]
+    lines += [f"# {key} from {name}" for key, name in (sources or {}).items()]
+    for name, value in params.items():
+        lines.append(f"{name} {value:d}" if isinstance(value, int) else f"{name} {value + 0.0:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def review(figures):
+    """Print the figures the design review asks for, each as DECK.name = value."""
+    for name in REVIEW:
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}", flush=True)
+
+
+def characterise(folder, header, netlist, root=ROOT, decks=None, workers=WORKERS):
+    """Run the block decks at one corner and write folder/params.txt."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise CharacteriseError(f"no file {path}")
+    decks = list(decks or DECKS)
+    needed = [deck for deck in ("model_tail_dac", "model_driver", "model_stage") if deck not in decks]
+    if needed:
+        raise CharacteriseError(f"the parameters need {', '.join(needed)}")
+    start = time.time()
+    before = os.times()
+    figures = run_decks(decks, folder, header, netlist, root, workers)
+    after = os.times()
+
+    # derived figures for the review print
+    figures["model_driver.i_gm2_ua"] = figures["model_driver.i_sum_ua"] - figures["model_driver.i_gm1_ua"]
+    figures["model_driver.gm2_rt"] = gm2_rt(figures["model_driver.i_spread_up_ua"], figures["model_driver.i_spread_down_ua"])
+    figures["model_driver.gm1_share_pct"] = gm1_share_pct(figures["model_driver.i_aligned_ua"],
+                                                          figures["model_driver.i_opposed_ua"])
+
+    sources = {}
+    params = parameters(figures, sources)
+    write_params(folder / "params.txt", params, sources)
+    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    say(f"{len(figures)} figures, CPU {cpu:.0f} s, wall {time.time() - start:.0f} s, parameters in {folder / 'params.txt'}")
+    review(figures)
+    return {"figures": figures, "params": params, "cpu_s": cpu}
+
+
+def leaf_netlist(path, root=ROOT):
+    """A netlist that includes every leaf cell of signoff/lane.toml from circuits/."""
+    config = tomllib.loads((Path(root) / "signoff/lane.toml").read_text())
+    cells = [cell["name"] for cell in config.get("cell", [])]
+    if not cells:
+        raise CharacteriseError("signoff/lane.toml lists no cells")
+    lines = ["* leaf cells of the slice"]
+    for cell in cells:
+        source = Path(root) / "circuits" / f"{cell}.sp"
+        if not source.is_file():
+            raise CharacteriseError(f"no schematic {source}")
+        lines.append(f".include {source}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Run the model's block decks at one corner and write params.txt.",
+        epilog="Example: python3 benches/characterise.py --header /path/to/tt.spice --out build/characterise/tt. "
+               "The header is a sign-off corner header that defines the models, temperature and .param vdd. "
+               "The netlist is built in DIR from the leaf cells of circuits/ that signoff/lane.toml lists, "
+               "and each deck runs in its own folder under DIR with its log. The command exits "
+               "with 1 when any deck fails.")
+    parser.add_argument("--header", required=True, metavar="FILE", help="corner header to include in every deck")
+    parser.add_argument("--out", required=True, metavar="DIR", help="folder for the decks, their logs and params.txt")
+    parser.add_argument("--decks", metavar="LIST", help="comma-separated decks to run in place of the sign-off list "
+                        f"({', '.join(DECKS)}); the stand-ins {', '.join(STAND_INS)} can replace "
+                        "the comparator and CMFB decks")
+    parser.add_argument("--jobs", type=int, default=WORKERS, metavar="N", help=f"decks run at once (default: {WORKERS})")
+    options = parser.parse_args()
+
+    out = Path(options.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    decks = options.decks.split(",") if options.decks else None
+    try:
+        unknown = [deck for deck in decks or [] if deck not in EXPECTED]
+        if unknown:
+            raise CharacteriseError(f"unknown deck {', '.join(unknown)}")
+        netlist = leaf_netlist(out / "netlist.spice")
+        characterise(out, Path(options.header).resolve(), netlist, ROOT, decks, options.jobs)
+    except CharacteriseError as error:
+        print(f"characterise: FAILED: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

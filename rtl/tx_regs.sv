@@ -1,0 +1,84 @@
+// Transmit control registers
+
+module tx_regs (
+  input  logic        clk_word,
+  input  logic        rst_n,
+  input  logic [2:0]  reg_addr,
+  input  logic [31:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [31:0] reg_rdata,
+  output logic        enable,
+  output logic        start,
+  output logic [1:0]  pattern,
+  output logic        check_prbs31,
+  output logic [19:0] word,
+  output logic [4:0]  dac_code,
+  output logic        override,
+  output logic [1:0]  trim,
+  input  logic [2:0]  state,
+  input  logic [2:0]  fault,
+  input  logic        ready,
+  input  logic [4:0]  found,
+  input  logic        check_locked,
+  input  logic [31:0] check_bits,
+  input  logic [31:0] check_errors
+);
+
+  localparam logic [2:0] ADDR_CONTROL = 3'd0;
+  localparam logic [2:0] ADDR_DAC     = 3'd1;
+  localparam logic [2:0] ADDR_TRIM    = 3'd2;
+  localparam logic [2:0] ADDR_WORD    = 3'd3;
+  localparam logic [2:0] ADDR_STATUS  = 3'd4;
+  localparam logic [2:0] ADDR_BITS    = 3'd5;
+  localparam logic [2:0] ADDR_ERRORS  = 3'd6;
+
+  // Write the registers
+  // start is a one-cycle pulse and reads back as 0.
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      enable       <= 1'b0;
+      start        <= 1'b0;
+      pattern      <= 2'd0;
+      check_prbs31 <= 1'b0;
+      word         <= '0;
+      dac_code     <= 5'd16;
+      override     <= 1'b0;
+      trim         <= 2'd0;
+    end else begin
+      start <= 1'b0;
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_CONTROL: begin
+            enable       <= reg_wdata[0];
+            start        <= reg_wdata[1];
+            pattern      <= reg_wdata[3:2];
+            check_prbs31 <= reg_wdata[4];
+          end
+          ADDR_DAC: begin
+            dac_code <= reg_wdata[4:0];
+            override <= reg_wdata[8];
+          end
+          ADDR_TRIM: trim <= reg_wdata[1:0];
+          ADDR_WORD: word <= reg_wdata[19:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // Read them back
+  always_comb begin
+    reg_rdata = '0;
+    case (reg_addr)
+      ADDR_CONTROL: reg_rdata = {27'd0, check_prbs31, pattern, 1'b0, enable};
+      ADDR_DAC:     reg_rdata = {23'd0, override, 3'd0, dac_code};
+      ADDR_TRIM:    reg_rdata = {30'd0, trim};
+      ADDR_WORD:    reg_rdata = {12'd0, word};
+      ADDR_STATUS:  reg_rdata = {15'd0, check_locked, 3'd0, found, ready, fault, 1'b0, state};
+      ADDR_BITS:    reg_rdata = check_bits;
+      ADDR_ERRORS:  reg_rdata = check_errors;
+      default:      reg_rdata = '0;
+    endcase
+  end
+
+endmodule

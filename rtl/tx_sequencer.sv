@@ -1,0 +1,295 @@
+// Bring-up sequencer
+
+module tx_sequencer #(
+  parameter int BIAS_LIMIT     = 4096,
+  parameter int CM_LIMIT       = 4096,
+  parameter int SETTLE_CYCLES  = 128,
+  parameter int DECISION_LIMIT = 64,
+  parameter int START_CODE     = 16
+) (
+  input  logic       clk_word,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       start,
+  input  logic       override,
+  input  logic [4:0] override_code,
+  input  logic       bias_ok,
+  input  logic       cmp_out,
+  input  logic       cm_ok,
+  output logic       en,
+  output logic [4:0] dac,
+  output logic       cmp_clk,
+  output logic [2:0] state,
+  output logic [2:0] fault,
+  output logic       ready,
+  output logic [4:0] found
+);
+
+  localparam logic [2:0] STATE_IDLE        = 3'd0;
+  localparam logic [2:0] STATE_BIAS        = 3'd1;
+  localparam logic [2:0] STATE_TRACK       = 3'd2;
+  localparam logic [2:0] STATE_CONFIRM     = 3'd3;
+  localparam logic [2:0] STATE_COMMON_MODE = 3'd4;
+  localparam logic [2:0] STATE_READY       = 3'd5;
+  localparam logic [2:0] STATE_FAULT       = 3'd6;
+
+  localparam logic [2:0] FAULT_NONE        = 3'd0;
+  localparam logic [2:0] FAULT_BIAS        = 3'd1;
+  localparam logic [2:0] FAULT_CAL_TIMEOUT = 3'd2;
+  localparam logic [2:0] FAULT_UNSTABLE    = 3'd3;
+  localparam logic [2:0] FAULT_DAC_END     = 3'd4;
+  localparam logic [2:0] FAULT_CM          = 3'd5;
+
+  localparam logic [4:0] CODE_TOP = 5'd31;
+
+  // Sequence state
+  logic [2:0]  state_next;
+  logic [2:0]  fault_next;
+  logic [4:0]  found_next;
+  logic [4:0]  code;
+  logic [4:0]  code_next;
+  logic [4:0]  bracket;
+  logic [4:0]  bracket_next;
+  logic [12:0] timer;
+  logic [12:0] timer_next;
+  logic [6:0]  decisions;
+  logic [6:0]  decisions_next;
+  logic        first_reading;
+  logic        first_reading_next;
+  logic        have_first;
+  logic        have_first_next;
+  logic        upper_phase;
+  logic        upper_phase_next;
+  logic [1:0]  agreed;
+  logic [1:0]  agreed_next;
+  logic        failed_once;
+  logic        failed_once_next;
+  logic        en_next;
+  logic [4:0]  dac_next;
+
+  // Decision pulses
+  logic [7:0]  settle;
+  logic        settled;
+  logic        restart_settle;
+  logic        decide;
+  logic        pulse_busy;
+  logic [2:0]  pulse_step;
+  logic        pulse_clean;
+  logic        pulse_done;
+  logic        decided;
+  logic        reading;
+  logic        cm_reading;
+
+  assign settled    = (settle == 8'(SETTLE_CYCLES));
+  assign pulse_done = pulse_busy && (pulse_step == 3'd7);
+  assign decided    = pulse_done && pulse_clean;
+  assign decide     = (state == STATE_TRACK) || (state == STATE_CONFIRM) || (state == STATE_COMMON_MODE);
+
+  // Choose the next state
+  always_comb begin
+    state_next         = state;
+    fault_next         = fault;
+    found_next         = found;
+    code_next          = code;
+    bracket_next       = bracket;
+    timer_next         = timer;
+    decisions_next     = decisions;
+    first_reading_next = first_reading;
+    have_first_next    = have_first;
+    upper_phase_next   = upper_phase;
+    agreed_next        = agreed;
+    failed_once_next   = failed_once;
+
+    case (state)
+      STATE_BIAS: begin
+        timer_next = timer + 13'd1;
+        if (bias_ok) begin
+          timer_next = '0;
+          if (override) begin
+            found_next = override_code;
+            state_next = STATE_COMMON_MODE;
+          end else begin
+            code_next       = 5'(START_CODE);
+            decisions_next  = '0;
+            have_first_next = 1'b0;
+            state_next      = STATE_TRACK;
+          end
+        end else if (timer == 13'(BIAS_LIMIT - 1)) begin
+          fault_next = FAULT_BIAS;
+          state_next = STATE_FAULT;
+        end
+      end
+
+      // Track one LSB per decision until the reading changes
+      STATE_TRACK: begin
+        if (decided) begin
+          decisions_next = decisions + 7'd1;
+          if (have_first && reading != first_reading) begin
+            bracket_next     = reading ? code - 5'd1 : code;
+            code_next        = reading ? code - 5'd1 : code;
+            upper_phase_next = 1'b0;
+            agreed_next      = '0;
+            state_next       = STATE_CONFIRM;
+          end else begin
+            first_reading_next = reading;
+            have_first_next    = 1'b1;
+            if (reading && code != 5'd0)
+              code_next = code - 5'd1;
+            else if (!reading && code != CODE_TOP)
+              code_next = code + 5'd1;
+            if (decisions == 7'(DECISION_LIMIT - 1)) begin
+              found_next = code;
+              fault_next = (!reading && code == CODE_TOP) ? FAULT_DAC_END : FAULT_CAL_TIMEOUT;
+              state_next = STATE_FAULT;
+            end
+          end
+        end
+      end
+
+      // Confirm the bracket, three readings of 0 below and three of 1 above
+      STATE_CONFIRM: begin
+        if (decided) begin
+          if (reading != upper_phase) begin
+            if (failed_once) begin
+              found_next = code;
+              fault_next = FAULT_UNSTABLE;
+              state_next = STATE_FAULT;
+            end else begin
+              failed_once_next = 1'b1;
+              code_next        = bracket;
+              decisions_next   = '0;
+              have_first_next  = 1'b0;
+              state_next       = STATE_TRACK;
+            end
+          end else if (agreed != 2'd2) begin
+            agreed_next = agreed + 2'd1;
+          end else if (!upper_phase) begin
+            agreed_next      = '0;
+            upper_phase_next = 1'b1;
+            code_next        = bracket + 5'd1;
+          end else begin
+            found_next = code;
+            timer_next = '0;
+            if (code == CODE_TOP || code == 5'd0) begin
+              fault_next = FAULT_DAC_END;
+              state_next = STATE_FAULT;
+            end else begin
+              state_next = STATE_COMMON_MODE;
+            end
+          end
+        end
+      end
+
+      // Accept only cm_ok sampled on an edge after the code has settled
+      STATE_COMMON_MODE: begin
+        timer_next = timer + 13'd1;
+        if (decided && cm_reading) begin
+          state_next = STATE_READY;
+        end else if (timer == 13'(CM_LIMIT - 1)) begin
+          fault_next = FAULT_CM;
+          state_next = STATE_FAULT;
+        end
+      end
+
+      default: ;
+    endcase
+
+    // Start or stop on the control bits
+    if (!enable) begin
+      state_next = STATE_IDLE;
+    end else if (start && (state == STATE_IDLE || state == STATE_READY || state == STATE_FAULT)) begin
+      state_next       = STATE_BIAS;
+      fault_next       = FAULT_NONE;
+      found_next       = '0;
+      timer_next       = '0;
+      failed_once_next = 1'b0;
+    end
+
+    en_next  = (state_next != STATE_IDLE) && (state_next != STATE_FAULT);
+    dac_next = override ? override_code : code_next;
+  end
+
+  // Wait the full settling time before every calibration decision, not only after
+  // a code change, so that no decision sees sense nodes still disturbed by the one
+  // before. The common-mode check pulses once a period once the code has settled.
+  assign restart_settle = (dac_next != dac) || (en_next != en) || (pulse_done && state != STATE_COMMON_MODE);
+
+  // Register the sequence
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= STATE_IDLE;
+      fault         <= FAULT_NONE;
+      found         <= '0;
+      code          <= 5'(START_CODE);
+      bracket       <= '0;
+      timer         <= '0;
+      decisions     <= '0;
+      first_reading <= 1'b0;
+      have_first    <= 1'b0;
+      upper_phase   <= 1'b0;
+      agreed        <= '0;
+      failed_once   <= 1'b0;
+      en            <= 1'b0;
+      dac           <= 5'(START_CODE);
+      ready         <= 1'b0;
+    end else begin
+      state         <= state_next;
+      fault         <= fault_next;
+      found         <= found_next;
+      code          <= code_next;
+      bracket       <= bracket_next;
+      timer         <= timer_next;
+      decisions     <= decisions_next;
+      first_reading <= first_reading_next;
+      have_first    <= have_first_next;
+      upper_phase   <= upper_phase_next;
+      agreed        <= agreed_next;
+      failed_once   <= failed_once_next;
+      en            <= en_next;
+      dac           <= dac_next;
+      ready         <= (state_next == STATE_READY);
+    end
+  end
+
+  // Pulse the comparator clock, four cycles high and four low
+  // The reading is taken as cmp_clk falls, four cycles after it rose, which leaves
+  // room for the decision and both synchroniser flops. A pulse during which the
+  // code or en moved is not used.
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      settle      <= '0;
+      pulse_busy  <= 1'b0;
+      pulse_step  <= '0;
+      pulse_clean <= 1'b0;
+      cmp_clk     <= 1'b0;
+      reading     <= 1'b0;
+      cm_reading  <= 1'b0;
+    end else begin
+      if (restart_settle)
+        settle <= '0;
+      else if (!settled)
+        settle <= settle + 8'd1;
+
+      if (!pulse_busy) begin
+        if (decide && settled && !restart_settle) begin
+          pulse_busy  <= 1'b1;
+          pulse_step  <= '0;
+          pulse_clean <= 1'b1;
+          cmp_clk     <= 1'b1;
+        end
+      end else begin
+        pulse_step <= pulse_step + 3'd1;
+        if (restart_settle)
+          pulse_clean <= 1'b0;
+        if (pulse_step == 3'd3) begin
+          cmp_clk    <= 1'b0;
+          reading    <= cmp_out;
+          cm_reading <= cm_ok;
+        end
+        if (pulse_step == 3'd7)
+          pulse_busy <= 1'b0;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,625 @@
+`timescale 1ps/1fs
+// Logic bench around the slice model
+
+module tb_logic;
+
+  localparam int CYCLE_PS = 4000;
+  localparam int UI_PS    = 400;
+
+  localparam int SETTLE_CYCLES  = 128;
+  localparam int DECISION_LIMIT = 64;
+  localparam int BIAS_LIMIT     = 4096;
+  localparam int CM_LIMIT       = 4096;
+
+  localparam logic [2:0] ADDR_CONTROL = 3'd0;
+  localparam logic [2:0] ADDR_DAC     = 3'd1;
+  localparam logic [2:0] ADDR_TRIM    = 3'd2;
+  localparam logic [2:0] ADDR_WORD    = 3'd3;
+  localparam logic [2:0] ADDR_STATUS  = 3'd4;
+  localparam logic [2:0] ADDR_BITS    = 3'd5;
+  localparam logic [2:0] ADDR_ERRORS  = 3'd6;
+
+  localparam logic [2:0] STATE_IDLE        = 3'd0;
+  localparam logic [2:0] STATE_BIAS        = 3'd1;
+  localparam logic [2:0] STATE_TRACK       = 3'd2;
+  localparam logic [2:0] STATE_CONFIRM     = 3'd3;
+  localparam logic [2:0] STATE_COMMON_MODE = 3'd4;
+  localparam logic [2:0] STATE_READY       = 3'd5;
+  localparam logic [2:0] STATE_FAULT       = 3'd6;
+
+  localparam logic [2:0] FAULT_NONE        = 3'd0;
+  localparam logic [2:0] FAULT_BIAS        = 3'd1;
+  localparam logic [2:0] FAULT_CAL_TIMEOUT = 3'd2;
+  localparam logic [2:0] FAULT_UNSTABLE    = 3'd3;
+  localparam logic [2:0] FAULT_DAC_END     = 3'd4;
+  localparam logic [2:0] FAULT_CM          = 3'd5;
+
+  localparam logic [1:0] PATTERN_WORD   = 2'd0;
+  localparam logic [1:0] PATTERN_PRBS7  = 2'd1;
+  localparam logic [1:0] PATTERN_PRBS31 = 2'd2;
+
+  // Slice and logic
+  logic        rst_n = 1'b1;
+  logic [2:0]  reg_addr = ADDR_STATUS;
+  logic [31:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic [31:0] reg_rdata;
+  logic        check_bit = 1'b0;
+  logic        check_bit_en = 1'b0;
+  logic [9:0]  data;
+  logic [4:0]  dac;
+  logic [1:0]  trim;
+  logic        en;
+  logic        cmp_clk;
+  logic        word_clk;
+  logic        clk_word;
+  logic        cmp_out;
+  logic        cm_ok;
+  logic        bias_ok;
+  real         rx_diff;
+  real         rx_common;
+
+  tx_logic dut (
+    .clk_word     (clk_word),
+    .rst_n        (rst_n),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_we       (reg_we),
+    .reg_rdata    (reg_rdata),
+    .bias_ok      (bias_ok),
+    .cmp_out      (cmp_out),
+    .cm_ok        (cm_ok),
+    .check_bit    (check_bit),
+    .check_bit_en (check_bit_en),
+    .data         (data),
+    .dac          (dac),
+    .trim         (trim),
+    .en           (en),
+    .cmp_clk      (cmp_clk),
+    .word_clk     (word_clk)
+  );
+
+  tx_model slice (
+    .en        (en),
+    .dac       (dac),
+    .trim      (trim),
+    .cmp_clk   (cmp_clk),
+    .data      (data),
+    .clk_word  (clk_word),
+    .cmp_out   (cmp_out),
+    .cm_ok     (cm_ok),
+    .bias_ok   (bias_ok),
+    .rx_diff   (rx_diff),
+    .rx_common (rx_common)
+  );
+
+  // Receiver and its own checker at the bit rate
+  logic        bit_clk = 1'b0;
+  logic        bit_rst_n = 1'b1;
+  logic        bit_value = 1'b0;
+  logic        bit_prbs31 = 1'b0;
+  logic        bit_locked;
+  logic [31:0] bit_checked;
+  logic [31:0] bit_errors;
+
+  prbs_check receiver_checker (
+    .clk_word     (bit_clk),
+    .rst_n        (bit_rst_n),
+    .bit_en       (1'b1),
+    .bit_in       (bit_value),
+    .prbs31       (bit_prbs31),
+    .locked       (bit_locked),
+    .bits_checked (bit_checked),
+    .errors       (bit_errors)
+  );
+
+  // Bench results
+  string case_name;
+  string params_name;
+  string trace_name;
+  integer trace_file;
+  int checks;
+  int failures;
+  int nocal_timeouts;
+  int bits_checked;
+  int shown;
+
+  task automatic check(input bit condition, input string message);
+    checks++;
+    if (!condition) begin
+      failures++;
+      if (shown < 40)
+        $display("FAIL at %0.1f ns: %s", $realtime / 1000.0, message);
+      shown++;
+    end
+  endtask
+
+  // Cycle count and status
+  longint cycle;
+  logic [31:0] status;
+  logic [2:0]  status_state;
+  logic [2:0]  status_fault;
+  logic        status_ready;
+  logic [4:0]  status_found;
+
+  always @(posedge clk_word)
+    cycle++;
+
+  assign status       = (reg_addr == ADDR_STATUS) ? reg_rdata : 'x;
+  assign status_state = status[2:0];
+  assign status_fault = status[6:4];
+  assign status_ready = status[7];
+  assign status_found = status[12:8];
+
+  // Decisions against the timing rules
+  // Every cmp_clk pulse must come at least 128 cycles after the code moved and
+  // at least 8 cycles after the pulse before it. A calibration pulse must also
+  // come 128 cycles after the pulse before it ended.
+  realtime last_code_change;
+  realtime last_cmp_rise;
+  realtime last_cmp_fall;
+  int      decisions;
+  int      cal_decisions;
+  int      cm_decisions;
+  logic [2:0] state_at_pulse;
+  logic [4:0] code_at_pulse;
+  bit         pulse_seen = 1'b0;
+
+  initial begin
+    last_code_change = 0;
+    last_cmp_rise    = -1.0e9;
+    last_cmp_fall    = -1.0e9;
+  end
+
+  always @(dac)
+    last_code_change = $realtime;
+
+  always @(posedge en)
+    last_code_change = $realtime;
+
+  always @(posedge cmp_clk) begin
+    pulse_seen     = 1'b1;
+    state_at_pulse = status_state;
+    code_at_pulse  = dac;
+    decisions++;
+    if (state_at_pulse == STATE_TRACK || state_at_pulse == STATE_CONFIRM) begin
+      cal_decisions++;
+      check($realtime - last_cmp_fall >= SETTLE_CYCLES * CYCLE_PS,
+            $sformatf("calibration pulse %0.0f ns after the pulse before it", ($realtime - last_cmp_fall) / 1000.0));
+    end
+    if (state_at_pulse == STATE_COMMON_MODE)
+      cm_decisions++;
+    check($realtime - last_code_change >= SETTLE_CYCLES * CYCLE_PS,
+          $sformatf("cmp_clk rose %0.0f ns after the code moved", ($realtime - last_code_change) / 1000.0));
+    check($realtime - last_cmp_rise >= 8 * CYCLE_PS,
+          $sformatf("cmp_clk period %0.0f ns", ($realtime - last_cmp_rise) / 1000.0));
+    check(en === 1'b1, "cmp_clk pulsed with en low");
+    last_cmp_rise = $realtime;
+  end
+
+  always @(negedge cmp_clk)
+    last_cmp_fall = $realtime;
+
+  // Write the training trace
+  always @(negedge cmp_clk)
+    if (trace_file != 0 && pulse_seen)
+      $fwrite(trace_file, "%0d %0d %0d %0d\n", cycle, code_at_pulse, cmp_out, state_at_pulse);
+
+  // Register access on the falling edge
+  task automatic write_register(input logic [2:0] address, input logic [31:0] value);
+    @(negedge clk_word);
+    reg_addr  = address;
+    reg_wdata = value;
+    reg_we    = 1'b1;
+    @(negedge clk_word);
+    reg_we    = 1'b0;
+    reg_addr  = ADDR_STATUS;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [31:0] value);
+    @(negedge clk_word);
+    reg_addr = address;
+    #1;
+    value = reg_rdata;
+    @(negedge clk_word);
+    reg_addr = ADDR_STATUS;
+  endtask
+
+  function automatic logic [31:0] control_word(input logic enable, input logic start,
+                                               input logic [1:0] pattern, input logic prbs31);
+    return {27'd0, prbs31, pattern, start, enable};
+  endfunction
+
+  // Parameters of the typical slice
+  real margin_mv [0:31];
+  real cmp_offset_mv;
+  int  dc_code;
+  int  expected_code;
+
+  task automatic read_params();
+    integer file;
+    string  line;
+    int     index;
+    real    value;
+    string  key;
+    for (int code = 0; code < 32; code++)
+      margin_mv[code] = 1.0e9;
+    cmp_offset_mv = 0.0;
+    dc_code       = -1;
+    file = $fopen(params_name, "r");
+    if (file == 0)
+      $fatal(1, "cannot open params file %s", params_name);
+    while ($fgets(line, file)) begin
+      if ($sscanf(line, "margin_mv_c%d %f", index, value) == 2 && index >= 0 && index < 32)
+        margin_mv[index] = value;
+      else if ($sscanf(line, "cmp_offset_mv %f", value) == 1)
+        cmp_offset_mv = value;
+      else if ($sscanf(line, "dc_code %d", index) == 1)
+        dc_code = index;
+    end
+    $fclose(file);
+    for (int code = 0; code < 32; code++)
+      if (margin_mv[code] > 1.0e8)
+        $fatal(1, "params file %s has no margin_mv_c%0d", params_name, code);
+
+    // Take the lowest code with margin above zero
+    expected_code = -1;
+    for (int code = 31; code >= 0; code--)
+      if (margin_mv[code] > 0.0)
+        expected_code = code;
+    $display("params %s: expected code %0d, dc_code %0d, comparator offset %0.2f mV",
+             params_name, expected_code, dc_code, cmp_offset_mv);
+  endtask
+
+  // Reset at power-up
+  // The falling edge at time 0 clears every flop before the model reads dac and trim.
+  initial rst_n = 1'b0;
+
+  // Reset the logic
+  task automatic reset_logic();
+    rst_n = 1'b0;
+    repeat (4) @(negedge clk_word);
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk_word);
+  endtask
+
+  // Start the bring-up and wait for its end
+  // Records the cycle at which each state was first seen, bounded by limit.
+  longint entered [0:7];
+
+  task automatic bring_up(input int limit, input logic [1:0] pattern, output int taken);
+    cal_decisions = 0;
+    cm_decisions  = 0;
+    decisions     = 0;
+    for (int state = 0; state < 8; state++)
+      entered[state] = -1;
+    write_register(ADDR_CONTROL, control_word(1'b1, 1'b1, pattern, 1'b0));
+    taken = 0;
+    do begin
+      @(negedge clk_word);
+      taken++;
+      if (entered[status_state] < 0)
+        entered[status_state] = cycle;
+    end while (status_state != STATE_READY && status_state != STATE_FAULT && taken < limit);
+    check(taken < limit, $sformatf("bring-up did not end within %0d cycles", limit));
+    $display("  bring-up ended in %0d cycles: state %0d, fault %0d, ready %0d, code %0d, dac %0d, en %0d, %0d calibration and %0d common-mode decisions",
+             taken, status_state, status_fault, status_ready, status_found, dac, en, cal_decisions, cm_decisions);
+  endtask
+
+  // Check the end of a bring-up that must reach ready with a code
+  task automatic expect_ready(input int code, input string label);
+    check(status_state == STATE_READY, $sformatf("%s: state %0d, not ready", label, status_state));
+    check(status_ready === 1'b1, $sformatf("%s: ready bit low", label));
+    check(status_fault == FAULT_NONE, $sformatf("%s: fault %0d", label, status_fault));
+    check(status_found == code, $sformatf("%s: code found %0d, expected %0d", label, status_found, code));
+    check(dac == code, $sformatf("%s: dac output %0d, expected %0d", label, dac, code));
+    check(en === 1'b1, $sformatf("%s: en low when ready", label));
+    check(cm_ok === 1'b1, $sformatf("%s: the model's cm_ok is low when ready", label));
+    check(last_cmp_rise >= last_code_change + SETTLE_CYCLES * CYCLE_PS,
+          $sformatf("%s: the cm_ok accepted was sampled %0.0f ns after the last code change", label,
+                    (last_cmp_rise - last_code_change) / 1000.0));
+  endtask
+
+  // Check the end of a bring-up that must end in a fault
+  task automatic expect_fault(input logic [2:0] code, input string label);
+    check(status_state == STATE_FAULT, $sformatf("%s: state %0d, not fault", label, status_state));
+    check(status_fault == code, $sformatf("%s: fault %0d, expected %0d", label, status_fault, code));
+    check(status_ready === 1'b0, $sformatf("%s: ready high with a fault", label));
+    @(negedge clk_word);
+    check(en === 1'b0, $sformatf("%s: en high with a fault", label));
+  endtask
+
+  // Registers read back and the status is read-only
+  task automatic check_registers();
+    logic [31:0] value;
+    logic [31:0] again;
+    $display("case registers: read back, read-only status, trim output");
+    write_register(ADDR_CONTROL, control_word(1'b0, 1'b1, 2'd3, 1'b1));
+    read_register(ADDR_CONTROL, value);
+    check(value == 32'h1c, $sformatf("control reads %h, expected 1c (start reads 0)", value));
+    write_register(ADDR_DAC, 32'h0000_011b);
+    read_register(ADDR_DAC, value);
+    check(value == 32'h11b, $sformatf("dac register reads %h, expected 11b", value));
+    write_register(ADDR_WORD, 32'hfff5_a3c9);
+    read_register(ADDR_WORD, value);
+    check(value == 32'h5_a3c9, $sformatf("word register reads %h, expected 5a3c9", value));
+    for (int code = 3; code >= 0; code--) begin
+      write_register(ADDR_TRIM, 32'(code));
+      read_register(ADDR_TRIM, value);
+      check(value == 32'(code), $sformatf("trim register reads %h, expected %0d", value, code));
+      @(negedge clk_word);
+      check(trim == code, $sformatf("trim output %0d, expected %0d", trim, code));
+    end
+    read_register(ADDR_STATUS, value);
+    write_register(ADDR_STATUS, 32'hffff_ffff);
+    read_register(ADDR_STATUS, again);
+    check(value == again, $sformatf("status changed by a write, %h then %h", value, again));
+    read_register(3'd7, value);
+    check(value == 32'd0, $sformatf("unused address reads %h", value));
+    check(en === 1'b0 && cmp_clk === 1'b0, "en or cmp_clk moved without a start");
+    write_register(ADDR_CONTROL, control_word(1'b0, 1'b0, PATTERN_WORD, 1'b0));
+    write_register(ADDR_DAC, 32'd16);
+    write_register(ADDR_WORD, 32'd0);
+  endtask
+
+  // Receiver
+  // Samples rx_diff once a UI at a fixed phase after each clk_word edge.
+  int      phase_ps;
+  bit      receiving;
+  real     eye_low [0:UI_PS / 20 - 1];
+  int      flip_at;
+  int      received;
+
+  task automatic sample_bit(input real level);
+    bit_value = (level > 0.0);
+    if (received == flip_at)
+      bit_value = ~bit_value;
+    #1 bit_clk = 1'b1;
+    #(UI_PS / 2) bit_clk = 1'b0;
+    #(UI_PS / 2 - 1);
+    received++;
+  endtask
+
+  // Find the sampling phase
+  // Takes the phase at which the smallest |rx_diff| over 400 bits of PRBS7 is largest,
+  // judged with its neighbours 40 ps either side so that a phase next to a crossing or
+  // to the model's update instant is not picked.
+  task automatic find_phase();
+    localparam int STEPS = UI_PS / 20;
+    real best;
+    real score;
+    for (int step = 0; step < STEPS; step++)
+      eye_low[step] = 1.0e9;
+    @(posedge clk_word);
+    for (int bit_number = 0; bit_number < 400; bit_number++) begin
+      for (int step = 0; step < STEPS; step++) begin
+        if ((rx_diff < 0.0 ? -rx_diff : rx_diff) < eye_low[step])
+          eye_low[step] = rx_diff < 0.0 ? -rx_diff : rx_diff;
+        #20;
+      end
+    end
+    best = -1.0;
+    for (int step = 0; step < STEPS; step++) begin
+      score = eye_low[step];
+      for (int offset = -2; offset <= 2; offset++)
+        if (eye_low[(step + offset + STEPS) % STEPS] < score)
+          score = eye_low[(step + offset + STEPS) % STEPS];
+      if (score > best) begin
+        best     = score;
+        phase_ps = step * 20;
+      end
+    end
+    $display("  sampling phase %0d ps after clk_word, smallest |rx_diff| %0.1f mV within 40 ps of it",
+             phase_ps, best * 1000.0);
+    check(best > 0.02, $sformatf("eye at the sampling phase only %0.1f mV", best * 1000.0));
+  endtask
+
+  // Check a run of PRBS bits through the channel
+  task automatic check_prbs(input logic [1:0] pattern, input int wanted, input string label);
+    int limit;
+    write_register(ADDR_CONTROL, control_word(1'b1, 1'b0, pattern, 1'b0));
+    repeat (40) @(posedge clk_word);
+    bit_prbs31 = (pattern == PATTERN_PRBS31);
+    bit_rst_n  = 1'b0;
+    #1 bit_rst_n = 1'b1;
+    received = 0;
+    flip_at  = 5000;
+    limit    = wanted + 1000;
+    @(posedge clk_word);
+    #(phase_ps);
+    while (bit_checked < wanted && received < limit)
+      sample_bit(rx_diff);
+    $display("  %s: %0d bits received, %0d checked, %0d errors (one placed at bit %0d), locked %0d",
+             label, received, bit_checked, bit_errors, flip_at, bit_locked);
+    check(bit_locked === 1'b1, $sformatf("%s: checker not locked", label));
+    check(bit_checked >= wanted, $sformatf("%s: only %0d bits checked", label, bit_checked));
+    check(bit_errors == 1, $sformatf("%s: %0d errors, expected only the one placed", label, bit_errors));
+    bits_checked += bit_checked;
+  endtask
+
+  // Cases
+
+  task automatic case_bringup();
+    int taken;
+    check_registers();
+    $display("case bringup: bias, training and the common-mode check to ready");
+    check(expected_code > 0 && expected_code < 31, $sformatf("params give no usable expected code (%0d)", expected_code));
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "bringup");
+    check(cal_decisions >= 7, $sformatf("bringup: only %0d calibration decisions", cal_decisions));
+    check(cm_decisions >= 1, "bringup: no cmp_clk pulse in the common-mode check");
+    decisions = 0;
+    repeat (200) @(negedge clk_word);
+    check(decisions == 0, $sformatf("bringup: %0d cmp_clk pulses after ready", decisions));
+  endtask
+
+  task automatic case_prbs();
+    int taken;
+    $display("case prbs: bring-up, then PRBS7 and PRBS31 through the model channel");
+    bring_up(20000, PATTERN_PRBS7, taken);
+    expect_ready(expected_code, "prbs bring-up");
+    repeat (100) @(posedge clk_word);
+    find_phase();
+    check_prbs(PATTERN_PRBS7, 100000, "PRBS7");
+    check_prbs(PATTERN_PRBS31, 100000, "PRBS31");
+  endtask
+
+  task automatic case_nocal();
+    int taken;
+    $display("case nocal: no reference current, calibration must time out");
+    bring_up(40000, PATTERN_WORD, taken);
+    expect_fault(FAULT_CAL_TIMEOUT, "nocal");
+    check(cal_decisions == DECISION_LIMIT,
+          $sformatf("nocal: %0d decisions before the time-out, expected %0d", cal_decisions, DECISION_LIMIT));
+    check(status_found == 0, $sformatf("nocal: code %0d, expected 0", status_found));
+    if (status_state == STATE_FAULT && status_fault == FAULT_CAL_TIMEOUT)
+      nocal_timeouts++;
+  endtask
+
+  task automatic case_chatter();
+    int taken;
+    $display("case chatter: decisions toggle, calibration must end unstable");
+    bring_up(40000, PATTERN_WORD, taken);
+    expect_fault(FAULT_UNSTABLE, "chatter");
+  endtask
+
+  // Random flips must end at the right code or unstable, never at a wrong code
+  task automatic case_flips();
+    int taken;
+    $display("case flips: 10 %% random decision flips");
+    bring_up(40000, PATTERN_WORD, taken);
+    if (status_state == STATE_READY) begin
+      $display("  flips: reached ready");
+      expect_ready(expected_code, "flips");
+    end else begin
+      $display("  flips: ended in a fault");
+      expect_fault(FAULT_UNSTABLE, "flips");
+    end
+  endtask
+
+  task automatic case_dac_end();
+    int taken;
+    $display("case dac_end: every margin negative, the crossing lies beyond code 31");
+    bring_up(40000, PATTERN_WORD, taken);
+    expect_fault(FAULT_DAC_END, "dac_end");
+    check(status_found == 31, $sformatf("dac_end: code %0d, expected 31", status_found));
+  endtask
+
+  // cm_ok settles only late after the last code change
+  task automatic case_cm_late(input real late_ns);
+    int      taken;
+    realtime ready_time;
+    $display("case cm_late: common mode in its window only %0.0f ns after the last code change", late_ns);
+    bring_up(40000, PATTERN_WORD, taken);
+    ready_time = $realtime;
+    expect_ready(expected_code, "cm_late");
+    check(ready_time - last_code_change >= late_ns * 1000.0,
+          $sformatf("cm_late: ready %0.0f ns after the last code change", (ready_time - last_code_change) / 1000.0));
+    check(cm_decisions >= 2, $sformatf("cm_late: %0d common-mode decisions", cm_decisions));
+  endtask
+
+  task automatic case_override();
+    int taken;
+    int code;
+    code = (expected_code + 7) % 31;
+    $display("case override: code %0d from the register, calibration skipped", code);
+    write_register(ADDR_DAC, 32'h100 | 32'(code));
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(code, "override");
+    check(cal_decisions == 0, $sformatf("override: %0d calibration decisions", cal_decisions));
+    $display("  override cleared, restart from ready");
+    write_register(ADDR_DAC, 32'(code));
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "restart");
+  endtask
+
+  task automatic case_bias_timeout();
+    int taken;
+    $display("case bias_timeout: bias_ok never rises");
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_fault(FAULT_BIAS, "bias_timeout");
+    check(entered[STATE_FAULT] - entered[STATE_BIAS] == BIAS_LIMIT,
+          $sformatf("bias_timeout: fault %0d cycles after en, expected %0d",
+                    entered[STATE_FAULT] - entered[STATE_BIAS], BIAS_LIMIT));
+  endtask
+
+  task automatic case_cm_timeout();
+    int taken;
+    $display("case cm_timeout: the common mode never reaches its window");
+    bring_up(40000, PATTERN_WORD, taken);
+    expect_fault(FAULT_CM, "cm_timeout");
+    check(entered[STATE_FAULT] - entered[STATE_COMMON_MODE] == CM_LIMIT,
+          $sformatf("cm_timeout: fault %0d cycles after the check began, expected %0d",
+                    entered[STATE_FAULT] - entered[STATE_COMMON_MODE], CM_LIMIT));
+  endtask
+
+  // Bound the whole run
+  localparam longint RUN_LIMIT_PS = 400_000_000;
+
+  initial begin
+    #(RUN_LIMIT_PS);
+    failures++;
+    $display("FAIL: run limit of %0d ns reached", RUN_LIMIT_PS / 1000);
+    $display("RESULT %s checks %0d failures %0d nocal_timeouts %0d bits_checked %0d", case_name, checks,
+             failures, nocal_timeouts, bits_checked);
+    $finish;
+  end
+
+  initial begin
+    real late_ns;
+    cycle          = 0;
+    checks         = 0;
+    failures       = 0;
+    nocal_timeouts = 0;
+    bits_checked   = 0;
+    shown          = 0;
+    trace_file     = 0;
+    if (!$value$plusargs("case=%s", case_name))
+      case_name = "bringup";
+    if (!$value$plusargs("params=%s", params_name))
+      $fatal(1, "no +params=FILE");
+    if (!$value$plusargs("cm_late_ns=%f", late_ns))
+      late_ns = 0.0;
+    if ($value$plusargs("trace=%s", trace_name)) begin
+      trace_file = $fopen(trace_name, "w");
+      if (trace_file == 0)
+        $fatal(1, "cannot open trace file %s", trace_name);
+      $fwrite(trace_file, "# cycle code cmp_out state\n");
+    end
+    read_params();
+    reset_logic();
+
+    if (case_name == "bringup")
+      case_bringup();
+    else if (case_name == "prbs")
+      case_prbs();
+    else if (case_name == "nocal")
+      case_nocal();
+    else if (case_name == "chatter")
+      case_chatter();
+    else if (case_name == "flips")
+      case_flips();
+    else if (case_name == "dac_end")
+      case_dac_end();
+    else if (case_name == "cm_late")
+      case_cm_late(late_ns);
+    else if (case_name == "override")
+      case_override();
+    else if (case_name == "bias_timeout")
+      case_bias_timeout();
+    else if (case_name == "cm_timeout")
+      case_cm_timeout();
+    else
+      $fatal(1, "unknown case %s", case_name);
+
+    if (trace_file != 0) begin
+      $fwrite(trace_file, "# end at cycle %0d: state %0d, fault %0d, ready %0d, code %0d\n", cycle, status_state,
+              status_fault, status_ready, status_found);
+      $fclose(trace_file);
+    end
+    $display("RESULT %s checks %0d failures %0d nocal_timeouts %0d bits_checked %0d", case_name, checks,
+             failures, nocal_timeouts, bits_checked);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,4 @@
+* output_stage and cmfb block bench
+.include corner.spice
+.include circuits/output_stage.sp
+.end

@@ -1,0 +1,5 @@
+* Small template
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/benches/channel.sp
+.end

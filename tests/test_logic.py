@@ -1,0 +1,226 @@
+"""Sequencer, registers and the logic bench"""
+
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL_NAMES = ("sync2.sv", "tx_regs.sv", "tx_sequencer.sv", "pattern_gen.sv", "gearbox.sv", "prbs_check.sv", "tx_logic.sv")
+RTL = [ROOT / "rtl" / name for name in RTL_NAMES]
+SUMMARY = ("failures", "nocal_timeouts", "bits_checked", "reset_unknown_outputs")
+
+STATE_READY = 5
+STATE_FAULT = 6
+FAULT_CAL_TIMEOUT = 2
+FAULT_UNSTABLE = 3
+FAULT_DAC_END = 4
+
+# A comparator that reads 1 from a fixed code up, or toggles
+STAND_IN = """
+`timescale 1ns/1ps
+module stand_in;
+  logic clk_word = 0, rst_n = 0, reg_we = 0, cmp_out = 0, cm_ok = 0, bias_ok = 0;
+  logic [2:0] reg_addr = 3'd4;
+  logic [31:0] reg_wdata = 0, reg_rdata;
+  logic [9:0] data;
+  logic [4:0] dac;
+  logic [1:0] trim;
+  logic en, cmp_clk, word_clk;
+  int threshold, toggle, decisions, cycles;
+  tx_logic dut (.clk_word(clk_word), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+                .reg_we(reg_we), .reg_rdata(reg_rdata), .bias_ok(bias_ok), .cmp_out(cmp_out),
+                .cm_ok(cm_ok), .check_bit(1'b0), .check_bit_en(1'b0), .data(data), .dac(dac),
+                .trim(trim), .en(en), .cmp_clk(cmp_clk), .word_clk(word_clk));
+  always #2 clk_word = ~clk_word;
+  always @(posedge en) #100 bias_ok = en;
+  always @(negedge en) bias_ok = 0;
+  always @(posedge cmp_clk) begin
+    decisions++;
+    cm_ok <= #1 en;
+    if (toggle) cmp_out <= #1 ~cmp_out;
+    else cmp_out <= #1 (dac >= threshold);
+  end
+  initial begin
+    if (!$value$plusargs("threshold=%d", threshold)) $fatal(1, "no threshold");
+    toggle = $test$plusargs("toggle");
+    #10 rst_n = 1;
+    #20 @(negedge clk_word);
+    reg_addr = 3'd0; reg_wdata = 32'h3; reg_we = 1;
+    @(negedge clk_word);
+    reg_we = 0; reg_addr = 3'd4;
+    decisions = 0;
+    cycles = 0;
+    while (reg_rdata[2:0] != 3'd5 && reg_rdata[2:0] != 3'd6 && cycles < 40000) begin
+      @(negedge clk_word);
+      cycles++;
+    end
+    $display("RESULT state %0d fault %0d found %0d dac %0d en %0d decisions %0d",
+             reg_rdata[2:0], reg_rdata[6:4], reg_rdata[12:8], dac, en, decisions);
+    $finish;
+  end
+endmodule
+"""
+
+
+def progress(message):
+    print(f"[test_logic] {message}", flush=True)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def run(command, folder, timeout=600):
+    progress("running " + " ".join(str(part) for part in command))
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    output = result.stdout + result.stderr
+    for line in output.splitlines()[-12:]:
+        progress("  " + line)
+    return result.returncode, output
+
+
+def load_bench():
+    specification = importlib.util.spec_from_file_location("run_logic", ROOT / "tb" / "run_logic.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def stand_in(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stand_in")
+    (folder / "stand_in.sv").write_text(STAND_IN)
+    image = folder / "stand_in.vvp"
+    code, _ = run([tool("iverilog"), "-g2012", "-s", "stand_in", "-o", str(image), str(folder / "stand_in.sv")]
+                  + [str(path) for path in RTL], folder)
+    assert code == 0, "the stand-in bench did not build"
+    return folder, image
+
+
+def sequence(stand_in, *plusargs):
+    folder, image = stand_in
+    code, output = run([tool("vvp"), "-n", str(image)] + list(plusargs), folder)
+    assert code == 0
+    match = re.search(r"^RESULT state (\d+) fault (\d+) found (\d+) dac (\d+) en (\d+) decisions (\d+)$",
+                      output, re.MULTILINE)
+    assert match, "the stand-in printed no result"
+    return dict(zip(("state", "fault", "found", "dac", "en", "decisions"), map(int, match.groups())))
+
+
+# Thresholds below and above the start code, so both directions of tracking are taken
+@pytest.mark.parametrize("threshold", [9, 23, 15, 17, 1])
+def test_sequencer_keeps_lowest_code_reading_one(stand_in, threshold):
+    result = sequence(stand_in, f"+threshold={threshold}")
+    progress(f"threshold {threshold}: {result}")
+    assert result["state"] == STATE_READY
+    assert result["fault"] == 0
+    assert result["found"] == threshold
+    assert result["dac"] == threshold
+    assert result["en"] == 1
+
+
+def test_sequencer_dac_at_end(stand_in):
+    result = sequence(stand_in, "+threshold=31")
+    assert (result["state"], result["fault"], result["found"], result["en"]) == (STATE_FAULT, FAULT_DAC_END, 31, 0)
+
+
+def test_sequencer_beyond_top_code(stand_in):
+    result = sequence(stand_in, "+threshold=32")
+    assert (result["state"], result["fault"], result["found"]) == (STATE_FAULT, FAULT_DAC_END, 31)
+    assert result["decisions"] == 64
+
+
+def test_sequencer_time_out(stand_in):
+    result = sequence(stand_in, "+threshold=0")
+    assert (result["state"], result["fault"], result["found"], result["en"]) == (STATE_FAULT, FAULT_CAL_TIMEOUT, 0, 0)
+    assert result["decisions"] == 64
+
+
+def test_sequencer_chatter(stand_in):
+    result = sequence(stand_in, "+threshold=9", "+toggle")
+    assert (result["state"], result["fault"], result["en"]) == (STATE_FAULT, FAULT_UNSTABLE, 0)
+
+
+def test_reset_test_finds_an_unreset_flop(tmp_path):
+    # Drop the trim register's reset in a copy, so trim stays unknown until written
+    copy = tmp_path / "tx_regs.sv"
+    text = (ROOT / "rtl" / "tx_regs.sv").read_text()
+    assert "      trim         <= 2'd0;\n" in text
+    copy.write_text(text.replace("      trim         <= 2'd0;\n", ""))
+    sources = [copy if path.name == "tx_regs.sv" else path for path in RTL]
+    image = tmp_path / "tb_reset.vvp"
+    code, _ = run([tool("iverilog"), "-g2012", "-s", "tb_reset", "-o", str(image), str(ROOT / "tb" / "tb_reset.sv")]
+                  + [str(path) for path in sources], tmp_path)
+    assert code == 0
+    code, output = run([tool("vvp"), "-n", str(image)], tmp_path)
+    match = re.search(r"reset_unknown_outputs (\d+)", output)
+    assert match and int(match.group(1)) >= 1, "the reset test missed an unknown output"
+
+
+def test_result_parser():
+    bench = load_bench()
+    good = "params x\nRESULT nocal checks 12 failures 0 nocal_timeouts 1 bits_checked 0\n"
+    assert bench.parse("nocal", 0, good) == {"checks": 12, "failures": 0, "nocal_timeouts": 1, "bits_checked": 0}
+    for label, code, output in [
+        ("crash", 1, good),
+        ("fatal", 0, "FATAL: model_params: bad key\n" + good),
+        ("none", 0, "params x\n"),
+        ("garbled", 0, "RESULT nocal checks twelve failures 0\n"),
+        ("twice", 0, good + good),
+        ("limit", 0, "FAIL: run limit of 400000 ns reached\n" + good),
+        ("empty", 0, "RESULT nocal checks 0 failures 0\n"),
+    ]:
+        with pytest.raises(bench.BenchError):
+            bench.parse(label, code, output)
+        progress(f"parser refuses the {label} case")
+
+
+def test_bench_fails_on_garbled_params(tmp_path):
+    garbled = tmp_path / "params.txt"
+    garbled.write_text("vdd_v 1.8\nmargin_mv_c0 -1\nthis is not a key value line\n")
+    command = [sys.executable, str(ROOT / "tb" / "run_logic.py"), "--params", str(garbled), "--only", "bringup"]
+    progress("running the logic bench on a garbled parameter file")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    code, output = result.returncode, result.stdout + result.stderr
+    progress(output.strip().splitlines()[-1])
+    assert code != 0
+    assert not re.search(r"^failures = ", output, re.MULTILINE)
+
+
+def test_logic_bench(tmp_path):
+    command = [sys.executable, str(ROOT / "tb" / "run_logic.py")]
+    progress("running the logic bench")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    for line in result.stdout.splitlines():
+        if not line.startswith("[logic]   "):
+            progress(line)
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for name in SUMMARY:
+        found = re.findall(rf"^{name} = (\d+)$", result.stdout, re.MULTILINE)
+        assert len(found) == 1, f"{name} printed {len(found)} times"
+        figures[name] = int(found[0])
+    assert figures["failures"] == 0
+    assert figures["nocal_timeouts"] >= 1
+    assert figures["bits_checked"] >= 200000
+    assert figures["reset_unknown_outputs"] == 0
+
+
+def test_synthesis(tmp_path):
+    sources = " ".join(str(path) for path in RTL)
+    code, output = run([tool("yosys"), "-p", f"read_slang {sources}; synth -top tx_logic"], tmp_path)
+    assert code == 0, "yosys failed on tx_logic"
+    assert not re.search(r"\$_DLATCH", output), "tx_logic has a latch"
+    cells = re.findall(r"^\s+(\d+) cells$", output, re.MULTILINE)
+    progress(f"tx_logic: {cells[-1] if cells else '?'} cells, no latch")

@@ -1,0 +1,314 @@
+"""Real-number model tests"""
+
+import importlib.util
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = sorted((ROOT / "model").glob("*.sv"))
+PARAMS = ROOT / "model" / "typical" / "params.txt"
+STEP_FILE = ROOT / "model" / "typical" / "channel_step.txt"
+
+SPEC = importlib.util.spec_from_file_location("model_channel", ROOT / "model" / "channel.py")
+channel = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(channel)
+
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+# A small bench around tx_model: hold zeros, switch to ones, read the far end, or run the comparator
+BENCH = r"""
+`timescale 1ps/1fs
+module tb_model_check;
+  logic en, cmp_clk;
+  logic [4:0] dac;
+  logic [1:0] trim;
+  logic [9:0] data;
+  logic clk_word, cmp_out, cm_ok, bias_ok;
+  real rx_diff, rx_common, early;
+  int code, samples;
+  string mode;
+
+  tx_model #(.RX_STEP_PS (20), .DC_START (1)) dut (.*);
+
+  initial begin
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
+    if (!$value$plusargs("code=%d", code)) code = 15;
+    en = (mode != "idle");
+    dac = code;
+    trim = 0;
+    cmp_clk = 0;
+    data = '0;
+    if (mode == "held" || mode == "idle") begin
+      // switch to ones after the fifth word clock and hold them
+      repeat (5) @(posedge clk_word);
+      #1000 data = 10'h3ff;
+      @(posedge dut.serial);
+      $display("switch = %.6e", $realtime * 1e-12);
+      #(20 * 400.0 + dut.peak_ps);
+      early = 0;
+      samples = 0;
+      repeat (200) begin
+        #20 early += rx_diff;
+        samples++;
+      end
+      $display("early = %.6e", early / samples);
+      #700000;
+      $display("held = %.6e", rx_diff);
+      $display("common = %.6e", rx_common);
+      $display("current_ma = %.6e", dut.current_ma);
+      $display("dc_v_per_ma = %.9e", dut.channel_dc_v_per_ma);
+      $finish;
+    end else if (mode == "comparator") begin
+      #200000;
+      repeat (4) begin
+        #16000 cmp_clk = 1;
+        #16000 cmp_clk = 0;
+      end
+      $display("cmp_out = %0d", cmp_out);
+      $display("cm_ok = %0d", cm_ok);
+      $finish;
+    end else begin
+      $fatal(1, "unknown mode %s", mode);
+    end
+  end
+endmodule
+"""
+
+
+def progress(message):
+    print(f"[test_model] {message}", flush=True)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def run(command, folder, timeout=600):
+    progress("running " + " ".join(str(part) for part in command))
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    output = done.stdout + done.stderr
+    for line in output.splitlines():
+        progress("  " + line)
+    return done.returncode, output
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+def params_value(key, path=PARAMS):
+    for line in path.read_text().split("\n"):
+        words = line.split("#")[0].split()
+        if len(words) == 2 and words[0] == key:
+            return float(words[1])
+    raise KeyError(key)
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    (folder / "tb_model_check.sv").write_text(BENCH)
+    code, _ = run([tool("iverilog"), "-g2012", "-o", "check.vvp", "tb_model_check.sv", *map(str, MODEL)], folder)
+    assert code == 0, "the model does not compile"
+    return folder / "check.vvp"
+
+
+def simulate(image, *plusargs, params=PARAMS, step=STEP_FILE):
+    return run([tool("vvp"), "-n", str(image), f"+params={params}", f"+channel={step}", *plusargs], image.parent)
+
+
+def test_eye_bench_compiles(tmp_path):
+    sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
+    code, output = run([tool("iverilog"), "-g2012", "-o", "eye.vvp", *map(str, sources)], tmp_path)
+    assert code == 0
+    assert "warning" not in output.lower()
+
+
+@pytest.mark.parametrize("code", [10, 20])
+def test_held_ones_give_the_vod_of_the_code(image, code):
+    status, output = simulate(image, "+mode=held", f"+code={code}")
+    assert status == 0
+    found = figures(output)
+    expected = params_value(f"vod_mv_c{code}") / 1000
+    progress(f"code {code}: held {found['held'] * 1e3:.2f} mV, early {found['early'] * 1e3:.2f} mV,"
+             f" expected {expected * 1e3:.2f} mV")
+    assert found["held"] == pytest.approx(expected, rel=0.003)
+
+    # the skin tail keeps bits 20 to 30 of the run below the held level
+    assert 0.85 * expected < found["early"] < 0.99 * expected
+    assert found["common"] == pytest.approx(params_value("vcm_mv") / 1000, abs=1e-4)
+
+
+def test_channel_level_is_the_files_last_value(image, tmp_path):
+    # a made-up step that creeps toward 79.1 mV, unlike the real channel's level
+    time = np.concatenate([np.arange(0, 16e-9, 2e-12), np.arange(16.1e-9, 100e-9, 100e-12)])
+    volts = np.where(time < 1e-9, 0.0, 0.0791 * (1 - 0.2 * np.exp(-(time - 1e-9) / 12e-9)))
+    last = 0.0791 * (1 - 0.2 * np.exp(-(time[-1] - 1e-9) / 12e-9))
+    step = tmp_path / "step.txt"
+    step.write_text("# made up for the test\n" + "\n".join(f"{t:.6e} {v:.9e}" for t, v in zip(time, volts)) + "\n")
+    status, output = simulate(image, "+mode=held", "+code=15", step=step)
+    assert status == 0
+    found = figures(output)
+    progress(f"dc {found['dc_v_per_ma']:.6e} V/mA against {last:.6e}")
+    assert found["dc_v_per_ma"] == pytest.approx(float(f"{last:.9e}"), rel=1e-6)
+    assert found["held"] == pytest.approx(found["current_ma"] * last, rel=2e-3)
+
+
+def test_no_swing_while_disabled(image):
+    status, output = simulate(image, "+mode=idle")
+    assert status == 0
+    found = figures(output)
+    assert found["held"] == 0.0 and found["current_ma"] == 0.0
+
+
+def test_gm2_rt_above_one_fires(image, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text(PARAMS.read_text().replace("gm2_rt 0.65", "gm2_rt 1.2"))
+    assert "gm2_rt 1.2" in params.read_text()
+    status, output = simulate(image, "+mode=held", params=params)
+    assert status != 0
+    assert "Gm2 R_T" in output
+    assert "held =" not in output
+
+
+@pytest.mark.parametrize("change", [
+    ("edge_ps 120\n", ""),
+    ("edge_ps 120", "edge_ps 1x0"),
+    ("vod_mv_c3 ", "vod_mv_c3 12 "),
+    ("tau_d_ps_t2 52", "tau_d_ps_t2 -52"),
+])
+def test_bad_params_fail(image, tmp_path, change):
+    params = tmp_path / "params.txt"
+    params.write_text(PARAMS.read_text().replace(*change))
+    status, output = simulate(image, "+mode=held", params=params)
+    assert status != 0
+    assert "held =" not in output
+
+
+def test_garbled_channel_fails(image, tmp_path):
+    step = tmp_path / "step.txt"
+    lines = STEP_FILE.read_text().split("\n")
+    lines[500] = "1.0e-9 volts"
+    step.write_text("\n".join(lines))
+    status, output = simulate(image, "+mode=held", step=step)
+    assert status != 0
+    assert "held =" not in output
+    status, output = simulate(image, "+mode=held", step=tmp_path / "absent.txt")
+    assert status != 0
+
+
+@pytest.mark.parametrize("code, options, expected", [
+    (15, [], 1),
+    (14, [], 0),
+    (15, ["+cmp_offset_mv=-20"], 0),
+    (14, ["+cmp_offset_mv=20"], 1),
+    (0, ["+no_reference=1"], 1),
+])
+def test_comparator(image, code, options, expected):
+    status, output = simulate(image, "+mode=comparator", f"+code={code}", *options)
+    assert status == 0
+    found = figures(output)
+    progress(f"code {code} {options}: cmp_out {found['cmp_out']:.0f}, cm_ok {found['cm_ok']:.0f}")
+    assert found["cmp_out"] == expected
+    assert found["cm_ok"] == 1
+
+
+def test_eye_bench_on_the_lane_words(tmp_path):
+    sources = [ROOT / "tb" / "tb_lane_words.sv", ROOT / "rtl" / "pattern_gen.sv", ROOT / "rtl" / "gearbox.sv"]
+    assert run([tool("iverilog"), "-g2012", "-o", "words.vvp", *map(str, sources)], tmp_path)[0] == 0
+    assert run([tool("vvp"), "-n", "words.vvp", "+words=words.txt", "+bits=bits.txt"], tmp_path)[0] == 0
+    sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
+    assert run([tool("iverilog"), "-g2012", "-o", "eye.vvp", *map(str, sources)], tmp_path)[0] == 0
+    status, _ = run([tool("vvp"), "-n", "eye.vvp", "+words=words.txt", "+out=far.txt", f"+params={PARAMS}",
+                     f"+channel={STEP_FILE}", "+trim=0", "+code=15"], tmp_path)
+    assert status == 0
+
+    # the lane's measurements read the file, and the stream arrives intact
+    table = measure.load_table(tmp_path / "far.txt", ["rx_diff", "rx_common"])
+    assert np.allclose(np.diff(table["time"]), 2e-12, rtol=1e-3)
+    bits = np.array([int(line.split()[0]) for line in (tmp_path / "bits.txt").read_text().split("\n") if line.strip()])
+    lane = measure.Lane(table["time"], table["rx_diff"], 400e-12, bits)
+    lane.lock(30, 40, 5.3e-9, 10.1e-9)
+    height, width, phase = lane.eye(80, 340)
+    errors, checked = lane.compare(80, 340, phase)
+    progress(f"model eye {height * 1e3:.1f} mV, {width:.2f} UI, {errors} errors in {checked} bits")
+    assert errors == 0
+    assert height > 0.2 and width > 0.6
+
+
+def test_eye_bench_fails_on_garbled_words(tmp_path):
+    (tmp_path / "words.txt").write_text("0101010101\n01010101x1\n")
+    sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
+    assert run([tool("iverilog"), "-g2012", "-o", "eye.vvp", *map(str, sources)], tmp_path)[0] == 0
+    status, output = run([tool("vvp"), "-n", "eye.vvp", "+words=words.txt", "+out=far.txt", f"+params={PARAMS}",
+                          f"+channel={STEP_FILE}", "+code=15"], tmp_path)
+    assert status != 0
+    assert "ten-bit word" in output
+
+
+def test_channel_step_from_ngspice(tmp_path):
+    tool("ngspice")
+    progress("ngspice step response of benches/channel.sp")
+    time, volts, level = channel.step_response(350.0, folder=tmp_path)
+    progress(f"dc {level * 1e3:.3f} mV, last {volts[-1] / level:.4f} of it at {time[-1] * 1e9:.0f} ns")
+
+    # 1 mA into the 100 ohm receiver, less what the line's shunt arm takes
+    assert level == pytest.approx(0.098, rel=0.01)
+    assert abs(volts[-1] / level - 1) < 0.01
+    assert np.all(np.diff(time) > 0)
+
+    # nothing arrives before the line's delay of 1.33 ns, half the level soon after
+    assert np.max(np.abs(volts[time < 1.2e-9])) < 1e-3 * level
+    assert np.interp(1.33e-9 + 0.5e-9, time, volts) > 0.5 * level
+
+
+def test_channel_fails_on_a_bad_netlist(tmp_path):
+    tool("ngspice")
+    netlist = tmp_path / "channel.sp"
+    netlist.write_text((ROOT / "benches" / "channel.sp").read_text().replace(".subckt channel pad_p", ".subckt lane pad_p"))
+    with pytest.raises(channel.ChannelError):
+        channel.step_response(350.0, netlist=netlist, folder=tmp_path)
+    with pytest.raises(channel.ChannelError):
+        channel.step_response(350.0, netlist=tmp_path / "absent.sp", folder=tmp_path)
+    with pytest.raises(channel.ChannelError):
+        channel.step_response(-1.0, folder=tmp_path)
+
+
+def test_budget_pulse_matches_the_model(tmp_path):
+    # One isolated one in zeros: the far end is -VOD plus twice the pulse of the budget's equations
+    words = ["0000000000"] * 12 + ["0000000001"] + ["0000000000"] * 12
+    (tmp_path / "words.txt").write_text("\n".join(words) + "\n")
+    sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
+    assert run([tool("iverilog"), "-g2012", "-o", "eye.vvp", *map(str, sources)], tmp_path)[0] == 0
+    status, _ = run([tool("vvp"), "-n", "eye.vvp", "+words=words.txt", "+out=far.txt", f"+params={PARAMS}",
+                     f"+channel={STEP_FILE}", "+trim=2", "+code=18"], tmp_path)
+    assert status == 0
+    table = measure.load_table(tmp_path / "far.txt", ["rx_diff", "rx_common"])
+    vod = params_value("vod_mv_c18") / 1000
+    model_pulse = (table["rx_diff"] + vod) / 2
+
+    spec = importlib.util.spec_from_file_location("model_budget", ROOT / "model" / "budget.py")
+    budget = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(budget)
+    params = budget.read_params(PARAMS)
+    step_time, step_volts = budget.read_step(STEP_FILE)
+    pulse, peak = budget.pulse_response(params, step_time, step_volts, code=18, trim=2)
+
+    # align on the peaks, then compare the shapes over 9.5 ns
+    offset = table["time"][np.argmax(model_pulse)] - peak * budget.STEP
+    grid = np.arange(peak - 1500, peak + 8000) * budget.STEP
+    model_on_grid = np.interp(grid + offset, table["time"], model_pulse)
+    progress(f"peaks {model_pulse.max() * 1e3:.2f} and {pulse[peak] * 1e3:.2f} mV,"
+             f" worst difference {np.max(np.abs(model_on_grid - pulse[peak - 1500:peak + 8000])) * 1e3:.2f} mV")
+    assert model_pulse.max() == pytest.approx(pulse[peak], rel=0.01)
+    assert np.max(np.abs(model_on_grid - pulse[peak - 1500:peak + 8000])) < 0.01 * pulse[peak]

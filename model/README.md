@@ -1,0 +1,58 @@
+# Real-number model
+
+The model stands in for tx_slice, its pads, the package, the channel and the 100 Ω receiver in Icarus (`iverilog -g2012`). Its top, `tx_model`, has the digital ports of tx_slice and gives the far-end differential and common-mode voltages as reals. Every block reads like its equation, and every number it uses comes from the parameter file (`+params=FILE`), which block runs through the corner's header write, or from the channel's step response (`+channel=FILE`), which `model/channel.py` makes with ngspice from `benches/channel.sp`.
+
+## Blocks
+
+| File | Module | What it does |
+|---|---|---|
+| `params.sv` | model_params | Reads every key of the parameter file and stops on a missing, unknown or garbled one. Gives the margin and VOD of the present code and τ_D of the present trim |
+| `bias_monitor.sv` | model_bias_monitor | bias_ok rises bias_ok_ns after en and falls with it |
+| `tail_dac.sv` | model_tail_dac | Replica margin m(t) = m_code + (m_start − m_code) exp(−t/rep_settle_ns) after each code change, held at each rising cmp_clk |
+| `comparator.sv` | model_comparator | cmp_out = (margin + cmp_offset_mv + noise > 0) 300 ps after the rising cmp_clk, noise Gaussian with cmp_noise_mv rms |
+| `serialiser.sv` | model_serialiser | clk_word at 250 MHz (high two ck periods in five), load on the fourth ck edge after it rises, bit 0 first from the mux one ck period after the load |
+| `predriver.sv` | model_predriver | Drives the Gm1 gates with a linear ramp whose 10–90 % time is edge_ps |
+| `output_stage.sv` | model_output_stage | Delivered differential current, Gm1 share i_gm1/(i_gm1 + i_gm2) with the ramp, the rest through the Gm2 pole τ_D/(1 − Gm2·R_T), scaled so that the held far-end VOD is vod_mv of the code |
+| `cmfb.sv` | model_cmfb | Common mode settling to vcm_mv with cm_settle_ns after the stage starts and after each code change; cm_ok is the window sampled on the rising cmp_clk |
+| `channel.sv` | model_channel | Far end by superposition of the step response, see below |
+| `receiver.sv` | model_receiver | Takes the far end once a UI at the pulse peak, or every N ps |
+| `tx_model.sv` | tx_model | The top |
+
+The Gm2 pair's gate follows the opposite output through R_D and C_D while its own current feeds the output, so the delayed current settles with the pole (1 − Gm2·R_T)/τ_D (A Slew Controlled LVDS Output Driver Circuit in 0.18 µm CMOS Technology, Section III-A, equations 6 and 7). The model drives that pole with the same ramp as Gm1. A far end with data held for long settles at vod_mv of the code, because the current is vod_mv divided by the step response's last value.
+
+## Channel
+
+A change ΔI of the stage's current at t_k adds ΔI·f(t − t_k) at the far end, where f is the step response convolved with the delivered current's shape. The channel builds f once for each shape (each trim) on a 1 ps table over the first 8 ns. Changes older than that go into four decaying exponentials fitted to the rest of the step file, because the skin-effect tail still creeps toward DC for tens of ns. The fit and its worst error are printed at the start, and the run stops if the error exceeds 1 % of the final value.
+
+## Plusargs and parameters
+
+| Plusarg or parameter | Meaning |
+|---|---|
+| `+params=FILE`, `+channel=FILE` | Parameter file and channel step response, both required |
+| `+rx_step_ps=N`, parameter RX_STEP_PS | Take the far end every N ps instead of once a UI |
+| parameter DC_START | Start from the enabled DC operating point, as ngspice does before a transient |
+| `+cmp_offset_mv=X` | Overrides the comparator offset |
+| `+cmp_chatter=1`, `+cmp_flip_pct=N`, `+seed=N` | Comparator decisions toggle, or flip at random with a seeded rate |
+| `+no_reference=1` | iref absent, so every code reads above the reference |
+| `+cm_late_ns=X` | The common mode reaches its window only X ns after each code change |
+
+With the default step, rx_diff changes once a UI and holds the bit's value at its pulse peak, so you can sample it anywhere inside the UI. 200000 PRBS7 bits take about 20 CPU s.
+
+## Commands
+
+    python3 model/channel.py --params params.txt --out channel_step.txt
+    iverilog -g2012 -o eye.vvp tb/tb_model_eye.sv model/*.sv
+    vvp -n eye.vvp +words=words.txt +out=far.txt +params=params.txt +channel=channel_step.txt +trim=0 +code=15
+    python3 model/budget.py --params params.txt --channel channel_step.txt --png doc/bathtub.png
+
+The eye bench writes time and rx_diff, then time and rx_common, at a 2 ps step, which `benches/measure.py` reads with `load_table`. The budget prints the random jitter, noise, ISI, even/odd mismatch and margin, and `eye_width_1e12_ui`. That width is an estimate from the model, assuming 3 ps rms clock jitter, 5 mV rms far-end noise and the specification's 20 ps even/odd mismatch, because the model has no even/odd path of its own. Random jitter is taken off as 2 × 7.03 σ on every bit boundary, as in the dual-Dirac model.
+
+`model/typical/` holds the files that the logic bench reads. Its `params.txt` is a hand-written placeholder until the block runs write it.
+
+## Approximations
+
+- The Gm1 edge is a linear ramp and Gm2 a linear pole on the same ramp. The nonlinear switching of both pairs, and the near-end load that Gm2 sees, are not modelled beyond that.
+- The far end has no differential offset, and its common mode follows the near end without the line's delay. A code change moves the common mode by half the change of VOD, which assumes that the controlled PMOS tail lags the whole change.
+- A code change reaches the far end with the same shape as a data edge.
+- The serialiser's latency (one ck period), the comparator's decision time (300 ps) and the 350 mV drop of iref on its load are fixed in the model, not read from block runs.
+- Changes of current and samples fall on a 1 ps grid.
