@@ -2,21 +2,41 @@
 
 .subckt comparator vdd vss clk inp inn out
 
+* Preamplifier
+* The preamplifier runs continuously on about 20 uA and gains 7.6 at tt. Its gain
+* divides the latch's offset, and its gates never switch, so the sense filters see
+* only what leaks back through its drain overlap.
+* about 35 kohm of tail puts its common source near 0.7 V at tt and 0.59 V at ss_cold
+xpre_tail pre_common vss vss sky130_fd_pr__res_high_po w=0.35 l=37
+* 32 um x 2 um per side (four 8 um fingers), 0.42 mV of threshold sigma per device.
+* Fingers are drawn with nf and the total width, because the kit draws one threshold
+* shift per instance and m= would give it the area of a single finger.
+xpre_p pre_n inp pre_common vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+xpre_n pre_p inn pre_common vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* about 40 kohm loads hold the latch inputs at 1.33 to 1.49 V over the corners
+xpre_load_p vdd pre_p vss sky130_fd_pr__res_high_po w=0.5 l=62
+xpre_load_n vdd pre_n vss sky130_fd_pr__res_high_po w=0.5 l=62
+* wire estimate, preamplifier to latch
+cw_pre_p pre_p vss 5f
+cw_pre_n pre_n vss 5f
+
 * Clocked tail
 * weak tail stretches the integration so the input, not the switching, sets the decision
 xtail common clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Input pair
-* 8 um x 0.5 um per side for low offset, since one LSB is about 10 mV at the sense nodes
-xin_p drain_p inp common vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_n drain_n inn common vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 um x 0.5 um per side in two fingers. Behind the preamplifier its offset counts
+* about an eighth, so it is kept small to limit the kick on pre_p and pre_n.
+xin_p drain_p pre_p common vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xin_n drain_n pre_n common vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * Cross-coupled latch
-* 2 um regenerates in about 0.3 ns, far inside a 32 ns period
-xlatch_np sa_n sa_p drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_nn sa_p sa_n drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_pp sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_pn sa_p sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L = 0.4 cuts the latch's threshold mismatch to a third of minimum length, and the
+* decision still takes under 1.2 ns at every corner
+xlatch_np sa_n sa_p drain_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlatch_nn sa_p sa_n drain_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlatch_pp sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlatch_pn sa_p sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Precharge while clk is low
 * 1 um restores every node within 1 ns
