@@ -1,0 +1,245 @@
+* Tail current calibration on transistors, one mismatch sample
+
+.include $ROOT/benches/channel.sp
+
+* supply
+vslice vdd 0 {vdd}
+
+* static controls, the code is set by the search below
+ven en 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vdac4 dac4 0 {vdd}
+vdac3 dac3 0 0
+vdac2 dac2 0 0
+vdac1 dac1 0 0
+vdac0 dac0 0 0
+
+* references
+iref iref 0 100u
+rref iref 0 1meg
+cref iref 0 1p
+vcm vref_src 0 0.9
+rcm vref_src vref_cm 1k
+
+* Hold the data static at the mux's levels and through its 0.82 kohm loads
+vdatap data_p 0 {vdd}
+vdatan data_n 0 {vdd-0.45}
+rdatap data_p mux_p 820
+rdatan data_n mux_n 820
+
+* comparator clock, 32 ns period, through a kit buffer
+vclock clock_src 0 pulse(0 {vdd} 2n 100p 100p 16n 32n)
+xclock clock_src 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+
+* slice blocks as tx_slice wires them
+xdac vdd 0 en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_ok tail_dac
+xcmp vdd 0 cmp_clk ref_sense rep_sense cmp_out comparator
+xpre vdd 0 en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
+xout vdd 0 en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn output_stage
+xcm vdd 0 en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
+xpadp vdd 0 txp pad_esd
+xpadn vdd 0 txn pad_esd
+
+* wire estimates as in tx_slice, and the flags' logic loads
+cwtxp txp 0 15f
+cwtxn txn 0 15f
+cwmuxp mux_p 0 3f
+cwmuxn mux_n 0 3f
+cflag_cmp cmp_out 0 5f
+cflag_cm cm_ok 0 5f
+cflag_bias bias_ok 0 5f
+
+* pads into the channel
+xch txp txn rx_p rx_n channel
+
+.csparam vhigh={vdd}
+.csparam vlow={vdd-0.45}
+
+* Keep only what the control block reads. The transients are written on the tran step's
+* grid, so a decision is read by index.
+.save v(cmp_out) v(ref_sense) v(rep_sense) v(rx_p) v(rx_n)
+.option interp
+
+.control
+set num_threads=1
+
+* Keep every counter in the const plot. A let made while a simulation plot is current
+* would put a second copy there and hide the first.
+setplot const
+let period = 32n
+let step = 20p
+let read_after = 4n
+let decision_stop = 2n + read_after + 1n
+let confirm_stop = 2n + 2*period + read_after + 1n
+let decisions = 0
+let failures = 0
+let previous = -1
+let kept = -1
+let ideal = -1
+let code = 0
+
+* find the ideal code from operating points
+while code lt 32 and ideal lt 0
+  let bits = code
+  let bit = 0
+  while bit lt 5
+    let level = (bits - 2*floor(bits/2)) * vhigh
+    alter vdac$&bit dc = level
+    let bits = floor(bits/2)
+    let bit = bit + 1
+  end
+  op
+  let sample_margin = v(ref_sense) - v(rep_sense)
+  set margin = "$&sample_margin"
+  destroy all
+  setplot const
+  if ideal lt 0
+    if $margin gt 0
+      let ideal = code
+    end
+  end
+  let code = code + 1
+end
+
+* Track the code from 16, one LSB a decision. Each tran starts from the operating point at
+* its code, which stands for the sequencer's 128 cycles of settling before a cmp_clk pulse.
+let code = 16
+while decisions lt 64
+  let bits = code
+  let bit = 0
+  while bit lt 5
+    let level = (bits - 2*floor(bits/2)) * vhigh
+    alter vdac$&bit dc = level
+    let bits = floor(bits/2)
+    let bit = bit + 1
+  end
+  tran $&step $&decision_stop
+  let read = floor((2n + read_after)/step + 0.5)
+  let sample_out = v(cmp_out)[read] gt vhigh/2
+  set decision = "$&sample_out"
+  destroy all
+  setplot const
+  let decision = $decision
+  let decisions = decisions + 1
+
+  * confirm a sign change with three decisions at each code of the bracket
+  if previous ge 0
+    if decision ne previous
+      let upper = code + (decision eq 0)
+      let ones_upper = 0
+      let ones_lower = 0
+      let side = 0
+      while side lt 2
+        let bits = upper - side
+        let bit = 0
+        while bit lt 5
+          let level = (bits - 2*floor(bits/2)) * vhigh
+          alter vdac$&bit dc = level
+          let bits = floor(bits/2)
+          let bit = bit + 1
+        end
+        tran $&step $&confirm_stop
+              let count = 0
+        let pulse = 0
+        while pulse lt 3
+          let read = floor((2n + pulse*period + read_after)/step + 0.5)
+          let count = count + (v(cmp_out)[read] gt vhigh/2)
+          let pulse = pulse + 1
+        end
+        set ones = "$&count"
+        destroy all
+        setplot const
+        if side eq 0
+          let ones_upper = $ones
+        else
+          let ones_lower = $ones
+        end
+        let decisions = decisions + 3
+        let side = side + 1
+      end
+      if ones_upper ge 2 and ones_lower le 1
+        let kept = upper
+        break
+      end
+      let failures = failures + 1
+      if failures ge 2
+        echo calibration: the bracket below code $&upper failed twice
+        break
+      end
+    end
+  end
+
+  * step toward the sign change, and stop at either end of the DAC
+  let previous = decision
+  let code = code - 2*decision + 1
+  if code lt 0 or code gt 31
+    echo calibration: the search ran off the end of the DAC
+    break
+  end
+end
+
+* read_afterd swing and common mode, data held in each polarity, at the kept code and then the ideal one
+let pass = 0
+while pass lt 2
+  let target = kept
+  if pass eq 1
+    let target = ideal
+  end
+  if target ge 0
+    let bits = target
+    let bit = 0
+    while bit lt 5
+      let level = (bits - 2*floor(bits/2)) * vhigh
+      alter vdac$&bit dc = level
+      let bits = floor(bits/2)
+      let bit = bit + 1
+    end
+    alter vdatap dc = vhigh
+    alter vdatan dc = vlow
+    op
+    let sample_diff = v(rx_p) - v(rx_n)
+    let sample_common = (v(rx_p) + v(rx_n))/2
+    set diff_high = "$&sample_diff"
+    set common_high = "$&sample_common"
+    destroy all
+    setplot const
+    alter vdatap dc = vlow
+    alter vdatan dc = vhigh
+    op
+    let sample_diff = v(rx_p) - v(rx_n)
+    let sample_common = (v(rx_p) + v(rx_n))/2
+    set diff_low = "$&sample_diff"
+    set common_low = "$&sample_common"
+    destroy all
+    setplot const
+    let vod = abs($diff_high - $diff_low)/2 * 1000
+    let vcm = ($common_high + $common_low)/2 * 1000
+    let offset = ($diff_high + $diff_low)/2 * 1000
+  end
+  if pass eq 0
+    if kept lt 0
+      echo code_kept = failed
+      echo vod_mv = failed
+      echo vcm_mv = failed
+    else
+      echo code_kept = $&kept
+      echo vod_mv = $&vod
+      echo vcm_mv = $&vcm
+      echo vod_offset_mv = $&offset
+    end
+  else
+    if ideal lt 0
+      echo ideal_code = failed
+    else
+      echo ideal_code = $&ideal
+      echo vod_ideal_mv = $&vod
+    end
+  end
+  let pass = pass + 1
+end
+echo decisions = $&decisions
+quit
+.endc
+
+.end
