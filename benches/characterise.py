@@ -36,7 +36,7 @@ DECKS = {
                     + [f"diff_{data}_mv_c{code}" for data in ("one", "zero") for code in CODES]
                     + [f"common_{data}_mv_c{code}" for data in ("one", "zero") for code in CODES],
     "model_stage": ["dc_code", "edge_rise_ps", "edge_fall_ps", "c_out_ff"] + [f"tau_d_ps_t{trim}" for trim in TRIMS],
-    "output_stage": [],
+    "output_stage": ["gm1_share_pct"],
     "predriver": [],
     "comparator": ["offset_mv"],
     "cmfb_window": ["window_low_mv", "window_high_mv"],
@@ -237,7 +237,10 @@ def parameters(figures, sources=None):
                                        sources, "cm_window_high_mv")
     params["i_gm1_ua"] = driver["i_gm1_ua"]
     params["i_gm2_ua"] = driver["i_sum_ua"] - driver["i_gm1_ua"]
-    params["gm1_share_pct"] = gm1_share_pct(driver["i_aligned_ua"], driver["i_opposed_ua"])
+    # The row holds the share of the tail current, which the output stage's deck reads from its
+    # tails. The share of the fully steered currents at the ports (model_driver.gm1_share_pct)
+    # is printed beside it, because it also counts a Gm2 pair that does not steer its whole tail.
+    params["gm1_share_pct"] = pick(figures, ["output_stage.gm1_share_pct"], sources, "gm1_share_pct")
     params["gm2_rt"] = gm2_rt(driver["i_spread_up_ua"], driver["i_spread_down_ua"])
     for trim in TRIMS:
         params[f"tau_d_ps_t{trim}"] = figures[f"model_stage.tau_d_ps_t{trim}"]

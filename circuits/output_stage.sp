@@ -21,24 +21,26 @@ xsbp nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12
 xsbn nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * Gm1 PMOS tail, fixed and controlled parts
-xtp1 tp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=24 ad=6.96 as=6.96 pd=49.16 ps=49.16
-* CMFB range 0 to 8 units, about 4 at balance
+xtp1 tp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=22 ad=6.96 as=6.96 pd=49.16 ps=49.16
+* CMFB range 0 to 8 units, about 5 at balance
 xtpc tp1 pctrl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=8 ad=6.96 as=6.96 pd=49.16 ps=49.16
 * wire estimate
 cwtp1 tp1 vss 4f
 
 * Gm1 switches
 * PMOS switch wells sit on their own tail node to avoid 0.1 V of body effect at ss_cold
-* 2.6 mA with the tail keeping its Vdsat at a 0.35 V gate, ss_cold
+* 2.6 mA with the tail 0.18 V above its Vdsat at a 0.17 V gate, ss_cold
 xsp1p txp gate_pp tp1 tp1 sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
 xsp1n txn gate_pn tp1 tp1 sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
-* 2.6 mA with the tail drain near 0.22 V at a 1.1 V gate, ss_cold
+* 2.6 mA with the tail drain near 0.42 V at a 1.39 V gate, ss_cold
 xsn1p txp gate_np tn1 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
 xsn1n txn gate_nn tn1 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
 
-* Gm1 NMOS tail, 29 units
-* Tails at 0.25 V carry about 8 % less than the DAC diode, so the stage uses 46 units and not 40, which centres the calibrated VOD near 350 mV.
-xtn1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=29 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Gm1 NMOS tail, 27 units
+* The stage delivers about 7 % less than the count times the calibrated unit current (tail headroom, switch leakage),
+* so 44 units rather than 40 put the far-end VOD with data held at 336 to 358 mV over the corners.
+* 27 of 44 is 61.4 % by count. The Gm2 tails sit at lower Vds, so the Gm1 share measures about 62.1 %.
+xtn1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wire estimate
 cwtn1 tn1 vss 4f
 
@@ -47,7 +49,7 @@ xtp2 tp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=17 ad=6.96 as=6
 xtn2 tn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gm2 cross-coupled pairs
-* Gm2 x R_T about 0.65 at balance at tt
+* Gm2 x R_T at balance is 0.64 at tt, 0.54 at ss and 0.77 at ff
 xsp2p txp gp2p tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 xsp2n txn gp2n tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 xsn2p txp gn2p tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
@@ -60,7 +62,8 @@ xrdlyp txn dlyp vss sky130_fd_pr__res_high_po w=5.73 l=1.5 m=2
 xupp gn2p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrupp gn2p dlyp vss sky130_fd_pr__res_high_po w=0.35 l=10.4
 xcupp gn2p dlyp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrdnp dlyp gp2p vss sky130_fd_pr__res_high_po w=0.35 l=19.5
+* 17.9 kohm. A larger shift leaves the off-side Gm2 PMOS conducting at ss, a smaller one takes its tail out of saturation at ss_cold.
+xrdnp dlyp gp2p vss sky130_fd_pr__res_high_po w=0.35 l=17
 xcdnp dlyp gp2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdnp gp2p nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
@@ -69,7 +72,7 @@ xrdlyn txp dlyn vss sky130_fd_pr__res_high_po w=5.73 l=1.5 m=2
 xupn gn2n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrupn gn2n dlyn vss sky130_fd_pr__res_high_po w=0.35 l=10.4
 xcupn gn2n dlyn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrdnn dlyn gp2n vss sky130_fd_pr__res_high_po w=0.35 l=19.5
+xrdnn dlyn gp2n vss sky130_fd_pr__res_high_po w=0.35 l=17
 xcdnn dlyn gp2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdnn gp2n nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 

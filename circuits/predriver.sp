@@ -29,23 +29,25 @@ cws1n s1n vss 3f $ wire estimate
 
 * stage 2 tail and pair
 xtail2 tail2 bias vss vss sky130_fd_pr__nfet_01v8 w=264 l=0.3 nf=66 ad=76.56 as=76.56 pd=566.28 ps=566.28 $ 66 units, 3.0 mA at tt
-xin2_p gate_np s1p tail2 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 3.0 mA in triode with the drain at 0.45 V, kept narrow because its drain cap slows the edges
+xin2_p gate_np s1p tail2 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ steers 3.0 mA on stage 1's 0.55 V swing, kept narrow because its drain cap slows the edges
 xin2_n gate_nn s1n tail2 vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
 cwtail2 tail2 vss 2f $ wire estimate
 
 * stage 2 loads with the common-mode shift
-xrcm2 vdd c2 vss sky130_fd_pr__res_high_po w=8 l=1.2 $ 0.10 kohm, puts the high level near 1.45 V
-xrl2_p c2 gate_np vss sky130_fd_pr__res_high_po w=2 l=0.89 $ 0.35 kohm, 1.0 V swing
-xrl2_n c2 gate_nn vss sky130_fd_pr__res_high_po w=2 l=0.89
+* The Gm1 gates swing only what steering needs (0.55 V), so tn1 and tp1 stay near their settled levels through an edge.
+xrcm2 vdd c2 vss sky130_fd_pr__res_high_po w=8 l=1.4 $ 0.11 kohm, puts the high level near 1.44 V and tn1 near 0.5 V
+xrl2_p c2 gate_np vss sky130_fd_pr__res_high_po w=6 l=2.0 $ 0.18 kohm, 0.55 V swing at 3.0 mA, wide so the heads stay a small part
+xrl2_n c2 gate_nn vss sky130_fd_pr__res_high_po w=6 l=2.0
 
 * PMOS gate level shifts
-* A run of equal bits keeps the shift because the resistor carries the sink current at DC.
-* The bypass capacitor is about 20 times the PMOS gate load, so an edge loses only 5 % before the resistor restores it.
-xrs_p gate_np gate_pp vss sky130_fd_pr__res_high_po w=1 l=13 $ 4.6 kohm, 0.23 V shift at 50 uA
-xcs_p gate_np gate_pp sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4.0 pF
-xsink_p gate_pp bias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 50 uA, long channel holds it within 10 % from 0.2 V to 1.2 V
-xrs_n gate_nn gate_pn vss sky130_fd_pr__res_high_po w=1 l=13
-xcs_n gate_nn gate_pn sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* The shift is the Vgs of a wide NMOS diode, so it grows where the thresholds rise (0.67 V at tt, 0.72 V at ss_cold)
+* and the PMOS tail keeps its headroom at ss_cold. The diode's body effect takes about 0.09 V off the PMOS swing at DC.
+* The bypass capacitor is about 6 times the PMOS gate load and carries the edge, and the diode restores the level within a few ns.
+xds_p gate_np gate_np gate_pp vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ near weak inversion at 45 uA, lowest Vgs for the size
+xcs_p gate_np gate_pp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF
+xsink_p gate_pp bias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 45 uA, long channel holds it with the drain down to 0.15 V
+xds_n gate_nn gate_nn gate_pn vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xcs_n gate_nn gate_pn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xsink_n gate_pn bias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * wire estimate, pre-driver to the Gm1 switches (about 100 um)

@@ -58,7 +58,7 @@ xcell4 cell4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 
 xsw4 vbn dac4_b cell4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Tail unit diode
-* one output tail unit; the output stage mirrors 46 of it
+* one output tail unit; the output stage mirrors 44 of it
 xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wire estimate
 cwvbn vbn vss 5f

@@ -180,6 +180,7 @@ def synthetic_figures():
     stage = {"dc_code": 15, "edge_rise_ps": 136.0, "c_out_ff": 980.0}
     stage.update({f"tau_d_ps_t{trim}": 45.0 + 22 * trim for trim in range(4)})
     figures.update({f"model_stage.{name}": value for name, value in stage.items()})
+    figures["output_stage.gm1_share_pct"] = 61.4
     figures.update({"comparator.offset_mv": 0.8, "cmfb_window.window_low_mv": -45.0,
                     "cmfb_window.window_high_mv": 47.0, "cmfb_loop.cm_settle_ns": 80.0,
                     "model_comparator.offset_mv": -0.3, "model_cmfb.window_low_mv": -49.0})
@@ -194,6 +195,7 @@ def test_parameters_hold_every_key(tmp_path):
     assert params["vcm_mv"] == pytest.approx(903.0)
     assert params["i_gm2_ua"] == pytest.approx(1350.0)
     assert params["gm2_rt"] == pytest.approx(0.65)
+    assert params["gm1_share_pct"] == 61.4
     assert params["cmp_offset_mv"] == 0.8
     assert params["cm_window_low_mv"] == -45.0
     characterise.write_params(tmp_path / "params.txt", params)

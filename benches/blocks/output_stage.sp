@@ -1,285 +1,258 @@
-* output_stage and cmfb block bench
-.include corner.spice
-.include circuits/output_stage.sp
-.include circuits/cmfb.sp
-.include circuits/pad_esd.sp
-.include circuits/../benches/channel.sp
+* Output stage block testbench
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/benches/channel.sp
 
-.param trimcode=0
-.param rhold=1e9
-.param enlow=0
-.param refstep=1
-.param datahold=0
-.param trimb1={floor(trimcode/2)}
-.param trimb0={trimcode-2*trimb1}
+* supplies, the stage on its own source
+vslice vdd 0 {vdd}
+vstage vdd_stage 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
 
-* supply and controls
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-ven en 0 dc {vdd} pwl(0 {vdd*(1-enlow)} 1n {vdd*(1-enlow)} 1.1n {vdd})
-vt0 trim0 0 {vdd*trimb0}
-vt1 trim1 0 {vdd*trimb1}
-vclk cmp_clk 0 pulse(0 {vdd} 8n 100p 100p 15.9n 32n)
+* data, ones held until 2 ns, then 8 zeros, 8 ones, 8 zeros, 10101010 and ones
+vdata dsrc 0 pwl(0n 1 2.000n 1 2.080n 0 5.200n 0 5.280n 1 8.400n 1 8.480n 0 11.600n 0 11.680n 1
++ 12.000n 1 12.080n 0 12.400n 0 12.480n 1 12.800n 1 12.880n 0 13.200n 0 13.280n 1 13.600n 1 13.680n 0
++ 14.000n 0 14.080n 1 14.400n 1 14.480n 0 14.800n 0 14.880n 1)
 
-* DAC stand-in, one diode-connected tail unit
-ibn vdd vbn 87.5u
-xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mux outputs, 0.45 V below vdd through the mux's own 0.82 kohm loads
+bmux_p mux_src_p 0 v = {vdd} - 0.45*(1 - v(dsrc))
+bmux_n mux_src_n 0 v = {vdd} - 0.45*v(dsrc)
+rmux_p mux_src_p mux_p 820
+rmux_n mux_src_n mux_n 820
+cmux_p mux_p 0 3f
+cmux_n mux_n 0 3f
 
-* common-mode reference through 1 kohm, 20 mV step from 14 ns to 24 ns
-vref vref_src 0 dc 0.9 pwl(0 0.9 14n 0.9 14.1n {0.9+0.02*refstep} 24n {0.9+0.02*refstep} 24.1n 0.9)
+* pre-driver and the stage under test
+xpre vdd vss en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
+xos vdd_stage vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txo_p txo_n output_stage
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vout_p txo_p txp 0
+vout_n txo_n txn 0
+
+* common-mode loop, comparator clock stopped
+vref vref_src 0 0.9
 rref vref_src vref_cm 1k
-
-* data, 1 until 32 ns, then PRBS7, two square8 bursts, 32 ones, 32 zeros
-vdata dsrc 0 dc 1 pwl(
-+ 0n 1 32n 1 32.13n 0 32.8n 0 32.93n 1 33.2n 1 33.33n 0 34.4n 0 34.53n 1 34.8n 1 34.93n 0
-+ 35.2n 0 35.33n 1 36n 1 36.13n 0 36.8n 0 36.93n 1 38n 1 38.13n 0 38.4n 0 38.53n 1 38.8n 1
-+ 38.93n 0 39.2n 0 39.33n 1 39.6n 1 39.73n 0 40.4n 0 40.53n 1 42.4n 1 42.53n 0 42.8n 0
-+ 42.93n 1 43.2n 1 43.33n 0 44.8n 0 44.93n 1 46n 1 46.13n 0 47.2n 0 47.33n 1 47.6n 1
-+ 47.73n 0 48.4n 0 48.53n 1 48.8n 1 48.93n 0 49.6n 0 49.73n 1 50.4n 1 50.53n 0 50.8n 0
-+ 50.93n 1 51.6n 1 51.73n 0 52n 0 52.13n 1 52.4n 1 52.53n 0 52.8n 0 52.93n 1 53.6n 1
-+ 53.73n 0 54n 0 54.13n 1 55.6n 1 55.73n 0 56n 0 56.12n 1 56.8n 1 56.93n 0 58n 0 58.13n 1
-+ 58.8n 1 58.93n 0 59.2n 0 59.33n 1 59.6n 1 59.73n 0 60.4n 0 60.52n 1 60.8n 1 60.92n 0
-+ 61.2n 0 61.33n 1 62.4n 1 62.52n 0 62.8n 0 62.93n 1 64n 1 64.12n 0 64.8n 0 64.92n 1
-+ 65.6n 1 65.72n 0 66.4n 0 66.53n 1 66.8n 1 66.92n 0 67.2n 0 67.33n 1 67.6n 1 67.72n 0
-+ 68n 0 68.12n 1 68.4n 1 68.53n 0 68.8n 0 68.92n 1 71.6n 1 71.73n 0 74n 0 74.12n 1 74.4n 1
-+ 74.53n 0 76.4n 0 76.52n 1 77.2n 1 77.33n 0 78.8n 0 78.92n 1 79.2n 1 79.32n 0 79.6n 0
-+ 79.72n 1 80n 1 80.12n 0 81.2n 0 81.33n 1 86n 1 86.12n 0 89.2n 0 89.33n 1 92.4n 1
-+ 92.53n 0 95.6n 0 95.73n 1 108.4n 1 108.5n 0 121.2n 0 121.3n 1 121.6n 1 121.7n 0 122n 0
-+ 122.1n 1 122.4n 1 122.5n 0 122.8n 0 122.9n 1 123.2n 1 123.3n 0 123.6n 0 123.7n 1 124n 1
-+ 124.1n 0
-+ )
-
-* gate drive at the contract levels through 300 ohm, held at data 1 for the start-up run
-bpp gpp_src 0 v = 1.1 - 0.75*(datahold + (1 - datahold)*v(dsrc))
-bpn gpn_src 0 v = 0.35 + 0.75*(datahold + (1 - datahold)*v(dsrc))
-bnp gnp_src 0 v = 1.1 - 0.5*(datahold + (1 - datahold)*v(dsrc))
-bnn gnn_src 0 v = 0.6 + 0.5*(datahold + (1 - datahold)*v(dsrc))
-vipp gpp_src gpp_r 0
-vinp gnp_src gnp_r 0
-rpp gpp_r gate_pp 300
-rpn gpn_src gate_pn 300
-rnp gnp_r gate_np 300
-rnn gnn_src gate_nn 300
-
-* blocks under test
-xos vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txo_p txo_n output_stage
-vap txo_p txp 0
-van txo_n txn 0
+vcmp cmp_clk 0 0
 xcm vdd vss en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
-ccmok cm_ok vss 5f
 
-* output hold for the DC checks, open during transients
-bhp hold_p 0 v = v(vcm_set) + v(vdm)/2
-bhn hold_n 0 v = v(vcm_set) - v(vdm)/2
-vcmset vcm_set 0 0.9
-vdm vdm 0 0
-rhp hold_p txp {rhold}
-rhn hold_n txn {rhold}
+* tail DAC against the 100 uA reference, code bits set from the control block
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+bdac0 dac0 0 v = {vdd}*v(code0)
+bdac1 dac1 0 v = {vdd}*v(code1)
+bdac2 dac2 0 v = {vdd}*v(code2)
+bdac3 dac3 0 v = {vdd}*v(code3)
+bdac4 dac4 0 v = {vdd}*v(code4)
+iref iref 0 100u
+rref_pin iref 0 1meg
+xdac vdd vss en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_ok tail_dac
 
-* pads and channel
-xpadp vdd vss txp pad_esd
-xpadn vdd vss txn pad_esd
+* pads, output wires and the channel
+xpad_p vdd vss txp pad_esd
+xpad_n vdd vss txn pad_esd
+cwire_p txp vss 15f
+cwire_n txn vss 15f
 xch txp txn rx_p rx_n channel
+
+* output hold for Gm2 x R_T, open until the control block closes it
+bhold_p hold_p 0 v = v(hold_cm) + v(hold_dm)/2
+bhold_n hold_n 0 v = v(hold_cm) - v(hold_dm)/2
+vhold_cm hold_cm 0 0.9
+vhold_dm hold_dm 0 0
+rhold_p hold_p txp 1e12
+rhold_n hold_n txn 1e12
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-* Gm2 at balance, outputs held at the common mode
-echo "step: Gm2 x R_T with the outputs held"
-alterparam rhold=0.01
-reset
-dc vdm -0.02 0.02 0.02
-let inject = (i(vap) - i(van))/2
-let gm2_rt = 100*(inject[2] - inject[0])/0.04
-print gm2_rt
 
-* cm_ok window edges from a held common-mode sweep
-echo "step: cm_ok window"
-dc vcmset 0.75 1.05 0.002
-let cm_lo = 0
-let cm_hi = 0
-meas dc cm_lo when v(xcm.cm_bad)=0.9 fall=1
-meas dc cm_hi when v(xcm.cm_bad)=0.9 rise=1
-let window_missing = (cm_lo = 0) + (cm_hi = 0)
-print window_missing
-let cm_window_lo_mv = 1000*(cm_lo - 0.9)
-let cm_window_hi_mv = 1000*(cm_hi - 0.9)
-print cm_window_lo_mv cm_window_hi_mv
+* find the lowest code at which the replica draws more than the reference
+let code = 0
+let dc_code = -1
+repeat 32
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit4 = floor(code/16)
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  alter vcode3 dc = $&bit3
+  alter vcode4 dc = $&bit4
+  op
+  let vod_code = 1000*(v(rx_p) - v(rx_n))
+  echo vod_mv_c$&code = $&vod_code
+  if v(ref_sense) > v(rep_sense)
+    if dc_code < 0
+      let dc_code = code
+    end
+  end
+  let code = code + 1
+end
+if dc_code < 0
+  echo dc_code = failed
+  quit 1
+end
+echo dc_code = $&dc_code
 
-* settled operating point, data 1
-echo "step: operating point with the channel"
-alterparam rhold=1e9
-reset
+* set that code and read the held operating point
+let bit0 = dc_code - 2*floor(dc_code/2)
+let bit1 = floor(dc_code/2) - 2*floor(dc_code/4)
+let bit2 = floor(dc_code/4) - 2*floor(dc_code/8)
+let bit3 = floor(dc_code/8) - 2*floor(dc_code/16)
+let bit4 = floor(dc_code/16)
+alter vcode0 dc = $&bit0
+alter vcode1 dc = $&bit1
+alter vcode2 dc = $&bit2
+alter vcode3 dc = $&bit3
+alter vcode4 dc = $&bit4
 op
-let hr_tail_gm1_n = @m.xos.xtn1.msky130_fd_pr__nfet_01v8[vds] - @m.xos.xtn1.msky130_fd_pr__nfet_01v8[vdsat]
-let hr_tail_gm2_n = @m.xos.xtn2.msky130_fd_pr__nfet_01v8[vds] - @m.xos.xtn2.msky130_fd_pr__nfet_01v8[vdsat]
-let hr_tail_gm1_p = @m.xos.xtp1.msky130_fd_pr__pfet_01v8[vds] - @m.xos.xtp1.msky130_fd_pr__pfet_01v8[vdsat]
-let hr_tail_gm2_p = @m.xos.xtp2.msky130_fd_pr__pfet_01v8[vds] - @m.xos.xtp2.msky130_fd_pr__pfet_01v8[vdsat]
-let hr_tail_ctrl_p = @m.xos.xtpc.msky130_fd_pr__pfet_01v8[vds] - @m.xos.xtpc.msky130_fd_pr__pfet_01v8[vdsat]
-print hr_tail_gm1_n hr_tail_gm2_n hr_tail_gm1_p hr_tail_gm2_p hr_tail_ctrl_p
+let vod_mv = 1000*(v(rx_p) - v(rx_n))
+let vcm_mv = 500*(v(rx_p) + v(rx_n))
+let pad_held = v(txp) - v(txn)
+let near_cm = (v(txp) + v(txn))/2
+let tp1_held = v(xos.tp1)
+let tn1_held = v(xos.tn1)
+let i_stage_ma = -1000*i(vstage)
+let headroom_tp1_mv = 1000*(@m.xos.xtp1.msky130_fd_pr__pfet_01v8[vds] - @m.xos.xtp1.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom_tn1_mv = 1000*(@m.xos.xtn1.msky130_fd_pr__nfet_01v8[vds] - @m.xos.xtn1.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_tp2_mv = 1000*(@m.xos.xtp2.msky130_fd_pr__pfet_01v8[vds] - @m.xos.xtp2.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom_tn2_mv = 1000*(@m.xos.xtn2.msky130_fd_pr__nfet_01v8[vds] - @m.xos.xtn2.msky130_fd_pr__nfet_01v8[vdsat])
+
+* delivered currents, on side minus off side, PMOS and NMOS averaged
+* Data held at one turns on the PMOS switches on txp and the NMOS switches on txn, in both pairs.
+let p1_on = @m.xos.xsp1p.msky130_fd_pr__pfet_01v8[id]
+let p1_off = @m.xos.xsp1n.msky130_fd_pr__pfet_01v8[id]
+let n1_on = @m.xos.xsn1n.msky130_fd_pr__nfet_01v8[id]
+let n1_off = @m.xos.xsn1p.msky130_fd_pr__nfet_01v8[id]
+let p2_on = @m.xos.xsp2p.msky130_fd_pr__pfet_01v8[id]
+let p2_off = @m.xos.xsp2n.msky130_fd_pr__pfet_01v8[id]
+let n2_on = @m.xos.xsn2n.msky130_fd_pr__nfet_01v8[id]
+let n2_off = @m.xos.xsn2p.msky130_fd_pr__nfet_01v8[id]
+let i_gm1_ua = 1e6*((p1_on - p1_off) + (n1_on - n1_off))/2
+let i_gm2_ua = 1e6*((p2_on - p2_off) + (n2_on - n2_off))/2
+let i_gm2_p_off_ua = 1e6*p2_off
 let gm1_tail = @m.xos.xtn1.msky130_fd_pr__nfet_01v8[id]
 let gm2_tail = @m.xos.xtn2.msky130_fd_pr__nfet_01v8[id]
 let gm1_share_pct = 100*gm1_tail/(gm1_tail + gm2_tail)
-let tail_ma = 1000*(gm1_tail + gm2_tail)
-let vod_dc_mv = 1000*(v(rx_p) - v(rx_n))
-let pctrl_v = v(pctrl)
-print gm1_share_pct tail_ma vod_dc_mv pctrl_v
+echo vod_mv = $&vod_mv
+echo vcm_mv = $&vcm_mv
+echo i_stage_ma = $&i_stage_ma
+echo headroom_tp1_mv = $&headroom_tp1_mv
+echo headroom_tn1_mv = $&headroom_tn1_mv
+echo headroom_tp2_mv = $&headroom_tp2_mv
+echo headroom_tn2_mv = $&headroom_tn2_mv
+echo i_gm1_ua = $&i_gm1_ua
+echo i_gm2_ua = $&i_gm2_ua
+echo i_gm2_p_off_ua = $&i_gm2_p_off_ua
+echo gm1_share_pct = $&gm1_share_pct
 
-* transients, one per trim code
-foreach code 0 1 2 3
-  echo "step: transient at trim $code"
-  alterparam trimcode=$code
-  reset
-  save v(rx_p) v(rx_n) v(txp) v(txn) v(gate_pp) v(gate_np) v(cm_ok) i(vipp) i(vinp) i(vvdd)
-  save @m.xos.xsn2n.msky130_fd_pr__nfet_01v8[id] @m.xos.xsp2p.msky130_fd_pr__pfet_01v8[id]
-  tran 2p 125n
-  let vdiff = v(rx_p) - v(rx_n)
-  let vcmfar = (v(rx_p) + v(rx_n))/2
-  let vcmnear = (v(txp) + v(txn))/2
-  let idn = @m.xos.xsn2n.msky130_fd_pr__nfet_01v8[id]
-  let idp = @m.xos.xsp2p.msky130_fd_pr__pfet_01v8[id]
+* carry the held values into the later plots
+set p1_on_held = $&p1_on
+set n1_on_held = $&n1_on
+set tp1_held = $&tp1_held
+set tn1_held = $&tn1_held
+set pad_held = $&pad_held
+set near_cm = $&near_cm
 
-  * channel delay from the second burst edge
-  let tcross = 0
-  meas tran tcross when vdiff=0 rise=1 from=89.2n
-  let tdly = tcross - 89.2n - 62.5p
-  let fromv = 103.6n + tdly
-  let tov = 108.0n + tdly
+* hold both outputs at the common mode and sweep 40 mV across them
+* The sweep point at 0 V sits exactly at balance, and the stage's own current is read ahead of the pads.
+alter vhold_cm dc = $near_cm
+alter rhold_p = 0.01
+alter rhold_n = 0.01
+dc vhold_dm -0.02 0.02 0.02
+let inject = (i(vout_p) - i(vout_n))/2
+let gm2_rt = 100*(inject[2] - inject[0])/0.04
+echo gm2_rt = $&gm2_rt
+alter rhold_p = 1e12
+alter rhold_n = 1e12
 
-  * settled swing and common mode, bits 20 to 30 of the long runs
-  let vod_ones = 0
-  let vod_zeros = 0
-  let vcm_avg = 0
-  meas tran vod_ones avg vdiff from=$&fromv to=$&tov
-  meas tran vcm_avg avg vcmfar from=$&fromv to=$&tov
-  let fromz = fromv + 12.8n
-  let toz = tov + 12.8n
-  meas tran vod_zeros avg vdiff from=$&fromz to=$&toz
-  let vod_mv = 1000*vod_ones
-  let vod_zeros_mv = -1000*vod_zeros
-  let vcm_mv = 1000*vcm_avg
+* edges from held data
+save v(txp) v(txn) v(xos.tp1) v(xos.tn1) v(gate_np) v(gate_nn) v(gate_pp) v(gate_pn)
+save @m.xos.xsp1p.msky130_fd_pr__pfet_01v8[id] @m.xos.xsp1n.msky130_fd_pr__pfet_01v8[id]
+save @m.xos.xsn1p.msky130_fd_pr__nfet_01v8[id] @m.xos.xsn1n.msky130_fd_pr__nfet_01v8[id]
+tran 1p 18n
+let pad = v(txp) - v(txn)
+let ip1 = @m.xos.xsp1p.msky130_fd_pr__pfet_01v8[id]
+let ip2 = @m.xos.xsp1n.msky130_fd_pr__pfet_01v8[id]
+let in1 = @m.xos.xsn1p.msky130_fd_pr__nfet_01v8[id]
+let in2 = @m.xos.xsn1n.msky130_fd_pr__nfet_01v8[id]
 
-  * overshoot after the square8 edges
-  let pk1 = 0
-  let pk2 = 0
-  let pk3 = 0
-  let w1 = 86.0n + tdly
-  let w2 = 89.2n + tdly
-  let w3 = 92.4n + tdly
-  let w4 = 95.6n + tdly
-  meas tran pk1 min vdiff from=$&w1 to=$&w2
-  meas tran pk2 max vdiff from=$&w2 to=$&w3
-  meas tran pk3 min vdiff from=$&w3 to=$&w4
-  let os1 = (-pk1 - vod_zeros_mv/1000)/(vod_zeros_mv/1000)
-  let os2 = (pk2 - vod_ones)/vod_ones
-  let os3 = (-pk3 - vod_zeros_mv/1000)/(vod_zeros_mv/1000)
-  let overshoot_pct = 100*os2
-  if os1 > os2
-    let overshoot_pct = 100*os1
-  end
-  if 100*os3 > overshoot_pct
-    let overshoot_pct = 100*os3
-  end
-
-  * Gm2 current to 90 % after the Gm1 edge at 89.2 ns
-  let tg = 0
-  let ilo_n = 0
-  let ihi_n = 0
-  let ilo_p = 0
-  let ihi_p = 0
-  meas tran tg when v(gate_np)=0.85 fall=1 from=89.1n
-  meas tran ilo_n find idn at=89.1n
-  meas tran ihi_n find idn at=92.3n
-  meas tran ilo_p find idp at=89.1n
-  meas tran ihi_p find idp at=92.3n
-  let thr_n = ilo_n + 0.9*(ihi_n - ilo_n)
-  let thr_p = ilo_p + 0.9*(ihi_p - ilo_p)
-  let t90n = 0
-  let t90p = 0
-  meas tran t90n when idn=$&thr_n rise=1 from=89.2n
-  meas tran t90p when idp=$&thr_p rise=1 from=89.2n
-  let gm2n_t90_ps = 1e12*(t90n - tg)
-  let gm2p_t90_ps = 1e12*(t90p - tg)
-
-  * gate charge over swing on the txp leg
-  let qpp = 0
-  let qnp = 0
-  let vpp0 = 0
-  let vpp1 = 0
-  let vnp0 = 0
-  let vnp1 = 0
-  meas tran qpp integ i(vipp) from=89.1n to=91.0n
-  meas tran qnp integ i(vinp) from=89.1n to=91.0n
-  meas tran vpp0 find v(gate_pp) at=89.1n
-  meas tran vpp1 find v(gate_pp) at=91.0n
-  meas tran vnp0 find v(gate_np) at=89.1n
-  meas tran vnp1 find v(gate_np) at=91.0n
-  let cin_pp_pf = 1e12*qpp/(vpp1 - vpp0)
-  let cin_np_pf = 1e12*qnp/(vnp1 - vnp0)
-  let cin_pf = cin_pp_pf + cin_np_pf
-
-  * common-mode loop: settling after en, and the 20 mV reference step
-  let vcm0 = 0
-  let vcm1 = 0
-  let vcmpk = 0
-  meas tran vcm0 avg vcmnear from=12n to=14n
-  meas tran vcm1 avg vcmnear from=22n to=24n
-  meas tran vcmpk max vcmnear from=14n to=24n
-  let cm_step_os = (vcmpk - vcm1)/(vcm1 - vcm0)
-  let cm_step_overshoot_pct = 100*cm_step_os
-  if cm_step_os < 0.001
-    let cm_step_os = 0.001
-  end
-  let lnos = ln(cm_step_os)
-  let zeta = -lnos/sqrt(pi*pi + lnos*lnos)
-  let cm_phase_margin_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-
-  * supply current and the sampled flag
-  let idd = 0
-  let cmok_end = 0
-  meas tran idd avg i(vvdd) from=$&fromv to=$&tov
-  meas tran cmok_end find v(cm_ok) at=124n
-  let idd_ma = -1000*idd
-
-  * count measures that did not run
-  let missing = (tcross = 0) + (vod_ones = 0) + (vod_zeros = 0) + (vcm_avg = 0) + (pk1 = 0) + (pk2 = 0) + (pk3 = 0)
-  let missing = missing + (tg = 0) + (ihi_n = 0) + (ihi_p = 0) + (t90n = 0) + (t90p = 0) + (qpp = 0) + (qnp = 0)
-  let missing = missing + (vpp1 = 0) + (vnp1 = 0) + (vcm1 = 0) + (vcmpk = 0) + (idd = 0) + (cmok_end = 0)
-
-  echo "trim = $code"
-  print vod_mv vod_zeros_mv vcm_mv overshoot_pct gm2n_t90_ps gm2p_t90_ps
-  print cin_pp_pf cin_np_pf cin_pf cm_step_overshoot_pct cm_phase_margin_deg
-  print idd_ma cmok_end tdly missing
-  wrdata eye_trim$code vdiff
+* Gm1 current peak against the held on current
+let peak_p1 = -1
+let peak_p2 = -1
+let peak_n1 = -1
+let peak_n2 = -1
+meas tran peak_p1 max ip1 from=1.9n to=18n > /dev/null
+meas tran peak_p2 max ip2 from=1.9n to=18n > /dev/null
+meas tran peak_n1 max in1 from=1.9n to=18n > /dev/null
+meas tran peak_n2 max in2 from=1.9n to=18n > /dev/null
+let gm1_peak_ratio = peak_p1/$p1_on_held
+if peak_p2/$p1_on_held > gm1_peak_ratio
+  let gm1_peak_ratio = peak_p2/$p1_on_held
+end
+if peak_n1/$n1_on_held > gm1_peak_ratio
+  let gm1_peak_ratio = peak_n1/$n1_on_held
+end
+if peak_n2/$n1_on_held > gm1_peak_ratio
+  let gm1_peak_ratio = peak_n2/$n1_on_held
+end
+if (peak_p1 < 0) | (peak_p2 < 0) | (peak_n1 < 0) | (peak_n2 < 0)
+  echo gm1_peak_ratio = failed
+  else
+  echo gm1_peak_ratio = $&gm1_peak_ratio
 end
 
-* start-up of the common-mode loop after en rises at 1 ns
-echo "step: start-up after en"
-alterparam enlow=1
-alterparam refstep=0
-alterparam datahold=1
-alterparam trimcode=0
-reset
-save v(rx_p) v(rx_n) v(cm_ok)
-tran 5p 150n
-let vcmfar = (v(rx_p) + v(rx_n))/2
-let vfinal = 0
-meas tran vfinal avg vcmfar from=130n to=149n
-let bandhi = vfinal + 0.01
-let bandlo = vfinal - 0.01
-let tsh = 0
-let tsl = 0
-meas tran tsh when vcmfar=$&bandhi cross=last from=1n to=149n
-meas tran tsl when vcmfar=$&bandlo cross=last from=1n to=149n
-let ts = tsh
-if tsl > tsh
-  let ts = tsl
+* common-source node excursions from the held level
+let tp1_max = -1
+let tp1_min = -1
+let tn1_max = -1
+let tn1_min = -1
+meas tran tp1_max max v(xos.tp1) from=1.9n to=18n > /dev/null
+meas tran tp1_min min v(xos.tp1) from=1.9n to=18n > /dev/null
+meas tran tn1_max max v(xos.tn1) from=1.9n to=18n > /dev/null
+meas tran tn1_min min v(xos.tn1) from=1.9n to=18n > /dev/null
+let tp1_excursion_mv = 1000*(tp1_max - $tp1_held)
+if $tp1_held - tp1_min > tp1_max - $tp1_held
+  let tp1_excursion_mv = -1000*($tp1_held - tp1_min)
 end
-let cm_settle_ns = 1e9*(ts - 1n)
-let cm_settled_mv = 1000*vfinal
-let startup_missing = (vfinal = 0) + (ts = 0)
-print cm_settle_ns cm_settled_mv startup_missing
+let tn1_excursion_mv = 1000*(tn1_max - $tn1_held)
+if $tn1_held - tn1_min > tn1_max - $tn1_held
+  let tn1_excursion_mv = -1000*($tn1_held - tn1_min)
+end
+if (tp1_min < 0) | (tn1_min < 0)
+  echo tp1_excursion_mv = failed
+  echo tn1_excursion_mv = failed
+  else
+  echo tp1_excursion_mv = $&tp1_excursion_mv
+  echo tn1_excursion_mv = $&tn1_excursion_mv
+end
+
+* pad peak in the eight bits after each edge that follows eight equal bits
+* The value is negative when every peak stays under the held swing.
+let low1 = 1
+let high2 = -1
+let low3 = 1
+meas tran low1 min pad from=2n to=5.2n > /dev/null
+meas tran high2 max pad from=5.2n to=8.4n > /dev/null
+meas tran low3 min pad from=8.4n to=11.6n > /dev/null
+let worst = high2
+if -low1 > worst
+  let worst = -low1
+end
+if -low3 > worst
+  let worst = -low3
+end
+let pad_overshoot_pct = 100*(worst - $pad_held)/$pad_held
+if (low1 > 0) | (high2 < 0) | (low3 > 0)
+  echo pad_overshoot_pct = failed
+  else
+  echo pad_overshoot_pct = $&pad_overshoot_pct
+end
+
 .endc
-
 .end
