@@ -36,11 +36,13 @@ DECKS = {
                     + [f"diff_{data}_mv_c{code}" for data in ("one", "zero") for code in CODES]
                     + [f"common_{data}_mv_c{code}" for data in ("one", "zero") for code in CODES],
     "model_stage": ["dc_code", "edge_rise_ps", "edge_fall_ps", "c_out_ff"] + [f"tau_d_ps_t{trim}" for trim in TRIMS],
-    "output_stage": ["gm1_share_pct"],
-    "predriver": [],
-    "comparator": ["offset_mv"],
+    "output_stage": ["gm1_share_pct", "i_gm1_ua", "i_gm2_ua", "i_gm2_p_off_ua", "gm2_rt", "gm1_peak_ratio",
+                     "tp1_excursion_mv", "tn1_excursion_mv", "headroom_tp1_mv", "headroom_tn1_mv",
+                     "headroom_tp2_mv", "headroom_tn2_mv", "pad_overshoot_pct", "vod_mv"],
+    "predriver": ["swing_n_v", "swing_p_v", "edge_rise_ps", "edge_fall_ps"],
+    "comparator": ["offset_mv", "decision_ns"],
     "cmfb_window": ["window_low_mv", "window_high_mv"],
-    "cmfb_loop": ["phase_margin_deg", "cm_settle_ns"],
+    "cmfb_loop": ["phase_margin_deg", "crossover_mhz", "cm_settle_ns"],
 }
 
 # Own decks that stand in for the comparator and CMFB decks. They are not in the
@@ -52,12 +54,16 @@ STAND_INS = {
 EXPECTED = {**DECKS, **STAND_INS}
 
 # Figures that the design review asks the model bench to print at every corner
-REVIEW = ["model_driver.i_gm1_ua", "model_driver.i_gm2_ua", "model_driver.gm2_rt", "model_driver.gm1_share_pct",
-          "model_driver.headroom_tp1_mv", "model_driver.headroom_tn1_mv",
-          "model_driver.headroom_tp2_mv", "model_driver.headroom_tn2_mv",
-          "model_driver.i_stage_ma", "model_driver.i_predriver_ma", "model_driver.i_dac_ma",
-          "cmfb_window.window_low_mv", "cmfb_window.window_high_mv", "cmfb_loop.phase_margin_deg",
-          "model_cmfb.window_low_mv", "model_cmfb.window_high_mv"]
+REVIEW = ["output_stage.i_gm1_ua", "output_stage.i_gm2_ua", "output_stage.i_gm2_p_off_ua", "output_stage.gm2_rt",
+          "output_stage.gm1_peak_ratio", "output_stage.tp1_excursion_mv", "output_stage.tn1_excursion_mv",
+          "output_stage.headroom_tp1_mv", "output_stage.headroom_tn1_mv",
+          "output_stage.headroom_tp2_mv", "output_stage.headroom_tn2_mv",
+          "output_stage.pad_overshoot_pct", "output_stage.vod_mv",
+          "model_driver.gm1_share_pct", "model_driver.i_stage_ma", "model_driver.i_predriver_ma", "model_driver.i_dac_ma",
+          "predriver.swing_n_v", "predriver.swing_p_v", "predriver.edge_rise_ps", "predriver.edge_fall_ps",
+          "comparator.offset_mv", "comparator.decision_ns",
+          "cmfb_window.window_low_mv", "cmfb_window.window_high_mv",
+          "cmfb_loop.phase_margin_deg", "cmfb_loop.crossover_mhz", "cmfb_loop.cm_settle_ns"]
 
 # ngspice's ways of saying that a run went wrong
 ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|no such vector|not available|timestep too small|"
@@ -269,10 +275,9 @@ def write_params(path, params, sources=None):
 
 
 def review(figures):
-    """Print the figures the design review asks for, each as DECK.name = value."""
+    """Print the figures the design review asks for, each as DECK_name = value."""
     for name in REVIEW:
-        if name in figures:
-            print(f"{name} = {figures[name]:.6g}", flush=True)
+        print(f"{name.replace('.', '_')} = {figures[name]:.6g}", flush=True)
 
 
 def characterise(folder, header, netlist, root=ROOT, decks=None, workers=WORKERS):

@@ -31,7 +31,8 @@ def read(name):
 def test_figures_from_a_log():
     figures = characterise.parse_figures(read("good.log"), "model_stage")
     assert figures == {"dc_code": 15, "edge_rise_ps": 136.279, "edge_fall_ps": 129.286,
-                       "tau_d_ps_t0": 44.4713, "c_out_ff": 985.643, "offset_mv": 0.0}
+                       "tau_d_ps_t0": 44.4713, "c_out_ff": 985.643, "offset_mv": 0.0,
+                       "decision_ns": 0.78}
 
 
 def test_measure_echo_is_not_a_figure():
