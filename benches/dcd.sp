@@ -91,11 +91,12 @@ xch txp txn rx_p rx_n channel
 .ic v(xtx.xser.xo4.ma)={odd_level} v(xtx.xser.xo4.mb)={even_level} v(xtx.xser.xo4.sa)={even_level}
 .ic v(xtx.xmux.odd_hold)={odd_level}
 
-* Start the line and the pre-driver's gates where a long 1010 pattern leaves them on average.
-* From a static level at the operating point, the line's skin-effect tail and the 20 ns
-* level-shift capacitors on the PMOS gates would move the crossings through the measured bits.
+* Start the line and the pre-driver's gates where a long 1010 pattern leaves them on average
+* at tt (NMOS gates 0.89 and 1.44 V, PMOS gates 0.22 and 0.68 V). From a static level at the
+* operating point, the line's skin-effect tail and the PMOS gates' level-shift capacitors would
+* move the crossings through the measured bits.
 .ic v(txp)=0.9 v(txn)=0.9
-.ic v(xtx.gate_np)={vdd-0.85} v(xtx.gate_nn)={vdd-0.85} v(xtx.gate_pp)={vdd-1.085} v(xtx.gate_pn)={vdd-1.085}
+.ic v(xtx.gate_np)={vdd-0.635} v(xtx.gate_nn)={vdd-0.635} v(xtx.gate_pp)={vdd-1.35} v(xtx.gate_pn)={vdd-1.35}
 
 .control
 set num_threads=1

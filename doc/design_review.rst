@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan of the slice was given, with the requirements alone, to reviewers who had no part in it. They worked concrete cases through it by reading and calculation, without simulation. A second reading of the plan and the specification added the cases C1 to C5. Each row below gives the failing case as it was found, its severity, what the design does about it, and the test or run that covers it. Runs named ``make blocks BLOCK=... CORNER=...`` are the block testbenches in ``benches/blocks``, and ``make lane CORNER=...`` is the whole slice on transistors.
+Before design work, the plan of the slice was given, with the requirements alone, to reviewers who had no part in it. They worked concrete cases through it by reading and calculation, without simulation. A second reading of the plan and the specification added the cases C1 to C5. Each row below gives the failing case as it was found, its severity, what the design does about it, and the test or run that covers it. Runs named ``make blocks BLOCK=... CORNER=...`` are the block testbenches in ``benches/blocks``, run on the sign-off corners through the model bench, ``make model`` is that bench (block runs, model parameters, training and the model's eyes), and ``make lane CORNER=...`` is the whole slice on transistors with the trained code.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Before design work, the plan of the slice was given, with the requirements alone
    * - R1
      - With its gate on the low leg (0.725 V) at ss_cold, the Gm2 PMOS leaves its tail under 0.1 V, so the lost current drags the common mode down or pushes the Gm1 share above 65 %. Widening it instead breaks the stability bound at ff.
      - high
-     - The Gm2 PMOS gate follows the opposite leg through R_D and a DC level shift (a res_high_po carrying a small sink current), so it sits about 0.45 V below that leg at every data pattern. Gm2 x R_T was sized for 0.65 at tt. The block testbench read 0.54 at ss and 0.80 at ff with 18-unit Gm2 tails (now 17), outside 0.6 to 0.75, which stays open in ``signoff/pending``.
-     - ``make blocks BLOCK=output_stage`` at every corner (tail headroom, gm1 share, Gm2 x R_T). ``make lane CORNER=ss_cold`` (vod, vcm).
+     - The Gm2 PMOS gate follows the opposite leg through R_D and a DC level shift (a res_high_po carrying a small sink current), so it sits about 0.45 V below that leg at every data pattern. Gm2 x R_T was sized for 0.65 at tt. The output stage's block deck reads 0.54 at ss and 0.77 at ff with 17-unit Gm2 tails, outside 0.6 to 0.75 though below 1 at every corner, which stays open in ``signoff/pending``.
+     - ``make model`` at every corner (tail headroom, gm1 share, Gm2 x R_T, printed by the model bench in CI). ``make lane CORNER=ss_cold`` (vod, vcm).
    * - R2
      - One pre-driver output can't give both the PMOS Gm1 gates (low at or below 0.35 V) and the NMOS Gm1 gates (high at or above 1.1 V) their levels.
      - high
@@ -35,7 +35,7 @@ Before design work, the plan of the slice was given, with the requirements alone
    * - R5
      - The Gm1 switches load the pre-driver with 0.45 to 0.6 pF per leg, not 0.33 pF, so its edges take longer than a third of a UI.
      - medium
-     - The pre-driver is sized for the real load and tested with the output stage as its load. At ss its rising edge still takes 394 to 400 ps (10 to 90 %), which stays open in ``doc/failures/predriver-gate-load.md``.
+     - The pre-driver is sized for the real load and tested with the output stage as its load. With the halved second-stage swing its slowest edge takes 245 to 278 ps (10 to 90 %) at ss, over UI/3 on the 0.55 V swing but inside a UI, which stays open in ``signoff/pending``.
      - ``make blocks BLOCK=output_stage`` (input capacitance), ``make blocks BLOCK=predriver``.
    * - R6
      - A clock duty error read as the high time's distance from 400 ps counts twice, and the even and odd UI budget then has no room.
@@ -51,12 +51,12 @@ Before design work, the plan of the slice was given, with the requirements alone
      - A synchronous reset on the load counter, which makes the logic's own clock, never acts, and an asynchronous release races the first clk_word edge.
      - medium
      - The load counter has no reset and leaves any start state within two ck cycles.
-     - ``make blocks BLOCK=serialiser`` from the three states outside the cycle. The logic's reset test in Icarus is in ``tb/tb_pattern.sv``.
+     - ``make blocks BLOCK=serialiser`` from the three states outside the cycle. The logic's reset test in Icarus is ``tb/tb_reset.sv`` (reset_unknown_outputs of the logic bench).
    * - R9
      - Calibration that stops at the first sign change ends far from the true code when one comparator decision flips.
      - medium
-     - Not built yet: the sequencer confirms the bracket with three decisions at each code and raises its faults. It is listed in ``signoff/pending``.
-     - Pending with the sequencer and its logic bench.
+     - The sequencer confirms the bracket with three decisions at each code, all three of which must agree, and raises "comparator unstable" after two failed brackets, "DAC at end" at code 31 and the calibration time-out after 64 decisions. With 10 % random flips a run can also reach ready, and then always on the right code, so that case checks that no wrong code is kept rather than that every run faults.
+     - ``tb/tb_logic.sv`` through ``tb/run_logic.py`` (the logic bench): chatter, flips, dac_end and nocal cases.
    * - R10
      - A checker that locks on seven received bits of a 254-bit run compares only 247 bits.
      - low
@@ -80,8 +80,8 @@ Before design work, the plan of the slice was given, with the requirements alone
    * - C3
      - A common-mode check that is never clocked after calibration reads a stale result.
      - medium
-     - cm_ok is a window sampled on each rising edge of cmp_clk. Not built yet: the sequencer must keep pulsing cmp_clk in its common-mode wait and accept only a cm_ok sampled after the final code has settled. It is listed in ``signoff/pending``.
-     - ``make blocks BLOCK=output_stage`` (cm_ok). The sequencer's part is pending.
+     - cm_ok is a window sampled on each rising edge of cmp_clk. The sequencer keeps pulsing cmp_clk in its common-mode wait and accepts only a cm_ok sampled at least 128 cycles after the last code change.
+     - ``make blocks BLOCK=cmfb_window`` (cm_ok sampled on cmp_clk). The logic bench's cm_late case.
    * - C4
      - Switches in series with R_D sit at the output common mode and can't turn on at ss_cold, so every trim gives the longest delay.
      - medium
@@ -90,5 +90,66 @@ Before design work, the plan of the slice was given, with the requirements alone
    * - C5
      - The replica's offset sign and the code that calibration keeps are not tied, so the kept code can be 1.5 LSB off.
      - medium
-     - The replica reads half an LSB high and the calibration keeps the upper code of the bracket, the lowest code at which the comparator reads 1. The lane's own search uses that rule. Not built yet: the sequencer, which must use the same rule.
-     - ``make blocks BLOCK=tail_dac`` (cal_code at every corner). ``make lane`` (its DC search). The sequencer is pending.
+     - The replica reads half an LSB high and the calibration keeps the upper code of the bracket, the lowest code at which the comparator reads 1. The sequencer, the calibration bench's transistor search and the model bench's DC cross-check use that rule.
+     - ``make blocks BLOCK=tail_dac`` (cal_code at every corner). The model bench (trained_code beside dc_code at every corner). The calibration bench (code_kept beside ideal_code in 20 samples).
+
+Review of the landed lane
+-------------------------
+
+The first landed lane was read as netlists and waveforms, with its operating points, a channel step, DC sweeps of the DAC and the cm_ok window, the CMFB's loop gain and 20 unseeded mismatch samples. Every lane row held at every corner. These rows are what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The Gm1 gate swings were about twice what steering needs, so tp1 and tn1 pumped by about 0.2 V through each edge, the PMOS Gm1 current peaked at 1.5 times its settled value and the pad at 521 mV against 410 mV.
+     - medium
+     - The pre-driver's second stage swings 0.55 V (loads 0.18 kohm), and the PMOS gates follow through the Vgs of a wide NMOS diode, which tracks the thresholds. The Gm1 current peak fell to 1.10 to 1.32 of settled and the tail nodes move 40 to 150 mV. The far-end eye lost about 50 mV at tt, because the old peak was an unplanned transition boost.
+     - The model bench prints output_stage_gm1_peak_ratio and the tp1 and tn1 excursions at every corner. The lane prints near_overshoot_pct.
+   * - RV2
+     - At ss the off-side Gm2 PMOS kept 0.28 mA of 1.38 mA, so the delayed share fell and the DAC made up the swing.
+     - low
+     - The Gm2 PMOS level-shift resistors went from 20.4 to 17.9 kohm, which took the off current at ss to about 0.16 mA. The model takes the delivered Gm1 and Gm2 currents from block runs, not the tail currents.
+     - The model bench prints output_stage_i_gm1_ua, output_stage_i_gm2_ua and output_stage_i_gm2_p_off_ua at every corner.
+   * - RV3
+     - The lane's code came from DC node voltages, so the comparator's offset, kickback and clocked decision never entered it.
+     - medium
+     - The real sequencer trains the code on the model at each corner, and the lane uses it. The DC search is printed beside it (dc_code), and the run fails when they differ by more than one code. The calibration bench makes the same search with clocked decisions of the transistor comparator.
+     - The model and lane benches (trained_code, dc_code). The calibration bench, 20 samples. The logic bench's chatter case.
+   * - RV4
+     - The block testbenches built their own corner headers beside the locked corners, and some block figures were stale.
+     - low
+     - The block decks are templates that the model bench runs through sign-off's header and netlist, and ``make blocks`` runs one of them through that bench. The runner that built its own headers is gone.
+     - The model bench at every corner.
+   * - RV5
+     - The line is a fitted loss section behind lossless lines, not the specified coupled RLGC ladder, and its even mode is wrong.
+     - low
+     - Not fixed yet: the coupled ladder is part of the later work and is listed in ``signoff/pending``. The model already makes its channel response from the channel netlist at run time, so it will follow the ladder.
+     - ``model/channel.py`` in the model bench. The channel test is pending with the ladder.
+   * - RV6
+     - Settled VOD was read at bits 20 to 30 of a run, where the skin-effect tail is at about 91 % of DC, so the held VOD was 370 to 377 mV and 5 of 20 mismatch samples were over 380 mV.
+     - high
+     - The lane reads VOD 76 to 80 ns into runs of 200 ones and 200 zeros, and the calibration bench at DC. The tail went from 46 to 44 units (27 + 17), which puts the held VOD near 350 mV at tt, ss_cold and ff and near 336 mV at ss, where Gm2 steers least.
+     - lane.vod_mv at every corner, calibration.vod_mv in 20 samples.
+   * - RV7
+     - The comparator's offset under mismatch (sigma 4.3 mV) was as large as the replica's half-LSB margin, so 5 of 20 samples kept a neighbouring code.
+     - medium
+     - A resistor-loaded preamplifier (32 um by 2 um pair, gain about 7.6) sits in front of the StrongARM latch, whose devices are longer. Drawn with nf so that each finger draws its own mismatch, the offset sigma fell to 0.67 mV over the 20 fixed seeds, and the calibration bench keeps the ideal code in every sample.
+     - The calibration bench (code_kept beside ideal_code). ``make blocks BLOCK=comparator``.
+   * - RV8
+     - cm_ok's window edges followed vdd - Vgs and reached +65.5 mV under mismatch at ff, so cm_ok passed 0.96 V.
+     - medium
+     - The thresholds are 0.95 and 1.05 of vref_cm from a res_high_po ladder, compared with a 20/21 divider of the output common mode by larger pairs. The edges sit at -46 and +43 mV at every corner, and 20 seeded mismatch samples at ff spread them over -49.1 to -43.5 and +38.4 to +46.5 mV.
+     - The model bench prints cmfb_window_window_low_mv and _high_mv at every corner. The ff samples were a one-off design run (the ff header with mismatch on and seeds 1 to 20), not a CI bench.
+   * - RV9
+     - The CMFB loop had 39 degrees of phase margin at ff.
+     - low
+     - R_C went from 9 to 3.9 kohm and C_C from 2 to 12.3 pF, a third of it returned to a node that falls when en rises, to keep start-up short. The margin is 66 to 79 degrees over the corners, and 62 degrees at ff with 0.2 pF more on pctrl.
+     - The model bench prints cmfb_loop_phase_margin_deg at every corner (Middlebrook injection with the stage, pads and channel in the loop).
+

@@ -10,8 +10,8 @@ The figure is the mean of the two patterns' |even UI - odd UI|, which comes to a
 
 ## Fix
 
-None yet. The bench prints both parts (ui_even_odd_ps and ui_high_low_ps) so that the pre-driver's owner can see which one moves.
+The figure was a mean of absolute values, which lets a high/low skew count as an even/odd mismatch. A 1010 pattern and its one-bit shift put the high bits on the even UIs in one and on the odd UIs in the other, so ui_mismatch_ps is now the mean of the two signed figures, which keeps the even/odd part alone. The high/low part is still printed (ui_high_low_ps). With the pre-driver's halved second-stage swing and its diode level shift, the 20 samples read an even/odd mismatch of 0.03 to 2.5 ps and a high/low part of -20.5 to +12.5 ps (sigma 7.9 ps). The high/low part is not a row of the specification, and it stays open in `signoff/pending` until the device pairs behind it are found.
 
 ## Run
 
-`signoff sim signoff/lane.toml dcd --corner tt --samples 20` (`/work/runs/h7/dcd_samples_final2/spec/dcd/tt_sample_*`), and `/work/runs/h7/t/long2` and `long3` (sample 6, each pattern for 60 ns and 36 ns).
+`signoff sim signoff/lane.toml dcd --corner tt --samples 20` before and after the pre-driver change (`/work/runs/h7/dcd_samples_final2/spec/dcd/tt_sample_*`), and `/work/runs/h7/t/long2` and `long3` (sample 6, each pattern for 60 ns and 36 ns).
