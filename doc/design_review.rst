@@ -35,7 +35,7 @@ Before design work, the plan of the slice was given, with the requirements alone
    * - R5
      - The Gm1 switches load the pre-driver with 0.45 to 0.6 pF per leg, not 0.33 pF, so its edges take longer than a third of a UI.
      - medium
-     - The pre-driver is sized for the real load and tested with the output stage as its load. With the halved second-stage swing its slowest edge takes 245 to 278 ps (10 to 90 %) at ss, over UI/3 on the 0.55 V swing but inside a UI, which stays open in ``signoff/pending``.
+     - The pre-driver is sized for the real load and tested with the output stage as its load. With the halved second-stage swing its slowest edge takes 246 to 285 ps (10 to 90 %) at ss, over UI/3 on the 0.55 V swing but inside a UI, which stays open in ``signoff/pending``.
      - ``make blocks BLOCK=output_stage`` (input capacitance), ``make blocks BLOCK=predriver``.
    * - R6
      - A clock duty error read as the high time's distance from 400 ps counts twice, and the even and odd UI budget then has no room.
@@ -96,7 +96,7 @@ Before design work, the plan of the slice was given, with the requirements alone
 Review of the landed lane
 -------------------------
 
-The first landed lane was read as netlists and waveforms, with its operating points, a channel step, DC sweeps of the DAC and the cm_ok window, the CMFB's loop gain and 20 unseeded mismatch samples. Every lane row held at every corner. These rows are what it found.
+The first landed lane was read as netlists and waveforms, with its operating points, a channel step, DC sweeps of the DAC and the cm_ok window, the CMFB's loop gain and 20 unseeded mismatch samples. Every lane row held at every corner. These rows are what it found. Figures in the fix column come from the model bench of the CI run on a clean clone of commit af11451 where that bench prints them, and otherwise from the design run that the covering column names.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The first landed lane was read as netlists and waveforms, with its operating poi
    * - RV1
      - The Gm1 gate swings were about twice what steering needs, so tp1 and tn1 pumped by about 0.2 V through each edge, the PMOS Gm1 current peaked at 1.5 times its settled value and the pad at 521 mV against 410 mV.
      - medium
-     - The pre-driver's second stage swings 0.55 V (loads 0.18 kohm), and the PMOS gates follow through the Vgs of a wide NMOS diode, which tracks the thresholds. The Gm1 current peak fell to 1.10 to 1.32 of settled and the tail nodes move 40 to 150 mV. The far-end eye lost about 50 mV at tt, because the old peak was an unplanned transition boost.
+     - The pre-driver's second stage swings 0.55 V (loads 0.18 kohm), and the PMOS gates follow through the Vgs of a wide NMOS diode, which tracks the thresholds. The Gm1 current peak fell to 1.09 to 1.30 of settled and the tail nodes move 40 to 145 mV. The far-end eye lost about 50 mV at tt, because the old peak was an unplanned transition boost.
      - The model bench prints output_stage_gm1_peak_ratio and the tp1 and tn1 excursions at every corner. The lane prints near_overshoot_pct.
    * - RV2
      - At ss the off-side Gm2 PMOS kept 0.28 mA of 1.38 mA, so the delayed share fell and the DAC made up the swing.
@@ -140,7 +140,7 @@ The first landed lane was read as netlists and waveforms, with its operating poi
    * - RV7
      - The comparator's offset under mismatch (sigma 4.3 mV) was as large as the replica's half-LSB margin, so 5 of 20 samples kept a neighbouring code.
      - medium
-     - A resistor-loaded preamplifier (32 um by 2 um pair, gain about 7.6) sits in front of the StrongARM latch, whose devices are longer. Drawn with nf so that each finger draws its own mismatch, the offset sigma fell to 0.67 mV over the 20 fixed seeds, and the calibration bench keeps the ideal code in every sample.
+     - A resistor-loaded preamplifier (32 um by 2 um pair, gain about 7.6) sits in front of the StrongARM latch, whose devices are longer. Drawn with nf so that each finger draws its own mismatch, the offset sigma fell to 0.67 mV over the 20 fixed seeds (the comparator deck on each sample's header, a design run), and the calibration bench keeps the ideal code in every sample.
      - The calibration bench (code_kept beside ideal_code). ``make blocks BLOCK=comparator``.
    * - RV8
      - cm_ok's window edges followed vdd - Vgs and reached +65.5 mV under mismatch at ff, so cm_ok passed 0.96 V.

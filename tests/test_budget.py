@@ -1,6 +1,7 @@
 """Jitter budget on pulses with known answers"""
 
 import importlib.util
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -110,7 +111,8 @@ def test_negative_inputs_fail():
 def test_garbled_params_fail(tmp_path):
     good = (ROOT / "model" / "typical" / "params.txt").read_text()
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text(good.replace("edge_ps 120", "edge_ps 12O"))
+    garbled.write_text(re.sub(r"^edge_ps \S+", "edge_ps 12O", good, flags=re.M))
+    assert "edge_ps 12O" in garbled.read_text()
     with pytest.raises(budget.BudgetError):
         budget.read_params(garbled)
     missing = tmp_path / "missing.txt"

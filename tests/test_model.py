@@ -171,9 +171,16 @@ def test_no_swing_while_disabled(image):
     assert found["held"] == 0.0 and found["current_ma"] == 0.0
 
 
+def edit(text, key, value):
+    """The parameter file with one key's value replaced, or its line dropped for None."""
+    line = re.compile(rf"^{key} \S+\n", re.M)
+    assert line.search(text), f"no {key} in the parameter file"
+    return line.sub("" if value is None else f"{key} {value}\n", text)
+
+
 def test_gm2_rt_above_one_fires(image, tmp_path):
     params = tmp_path / "params.txt"
-    params.write_text(PARAMS.read_text().replace("gm2_rt 0.65", "gm2_rt 1.2"))
+    params.write_text(edit(PARAMS.read_text(), "gm2_rt", "1.2"))
     assert "gm2_rt 1.2" in params.read_text()
     status, output = simulate(image, "+mode=held", params=params)
     assert status != 0
@@ -182,14 +189,14 @@ def test_gm2_rt_above_one_fires(image, tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    ("edge_ps 120\n", ""),
-    ("edge_ps 120", "edge_ps 1x0"),
-    ("vod_mv_c3 ", "vod_mv_c3 12 "),
-    ("tau_d_ps_t2 52", "tau_d_ps_t2 -52"),
+    ("edge_ps", None),
+    ("edge_ps", "1x0"),
+    ("vod_mv_c3", "12 350"),
+    ("tau_d_ps_t2", "-52"),
 ])
 def test_bad_params_fail(image, tmp_path, change):
     params = tmp_path / "params.txt"
-    params.write_text(PARAMS.read_text().replace(*change))
+    params.write_text(edit(PARAMS.read_text(), *change))
     status, output = simulate(image, "+mode=held", params=params)
     assert status != 0
     assert "held =" not in output

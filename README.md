@@ -1,6 +1,6 @@
 # iseslew-tx
 
-iseslew-tx is the transmit slice of a 2.5 Gb/s NRZ port on SKY130, at 1.8 V ±5 % from −40 to 125 °C. A switch ASIC uses it to reach a neighbouring retimer on the same board over 20 cm of stripline. The logic hands it 20-bit words at 125 MHz. A gearbox makes 10-bit words at 250 MHz, a load-and-shift serialiser and a half-rate mux make the 2.5 Gb/s stream, and a two-stage source-coupled pre-driver drives a current-steering output stage.
+iseslew-tx is the transmit slice of a 2.5 Gb/s NRZ port on SKY130, at 1.8 V ±5 % from −40 to 125 °C. A switch ASIC uses it to reach a neighbouring retimer on the same board over 20 cm of stripline. The logic hands it 20-bit words at 125 MHz. A gearbox makes 10-bit words at 250 MHz, a load-and-shift serialiser and a half-rate mux make the 2.5 Gb/s stream, and a two-stage source-coupled pre-driver drives a current-steering output stage. A bring-up sequencer enables the slice, trains the tail DAC against a replica and a clocked comparator, and checks the output common mode before it sets ready.
 
 The output stage is what sets the design apart. Its input-driven switch pair (Gm1) carries 62.5 % of the tail current. A cross-coupled PMOS/NMOS pair (Gm2), whose gates follow the opposite output through R_D and their own capacitance C_D, delivers the remaining 37.5 % one time constant later. The stage has no source termination, and the delayed current is what damps the ringing of pad, package lead and line while the pre-driver sees only the Gm1 gates (A Slew Controlled LVDS Output Driver Circuit in 0.18 µm CMOS Technology, Section III-A). No LVDS compliance is claimed.
 
@@ -11,50 +11,107 @@ The output stage is what sets the design apart. Its input-driven switch pair (Gm
  PRBS7/31, square8 ----+       +------------+          +-----+      +------------+   +--------------+   +-----+    100 ohm receiver
                       clk_word ^      ^ ck, ckb         ^                 ^             ^    ^   ^
  clk_p/clk_n -----> clock buffer -----+-----------------+                 |  tail DAC --+    |   +--- CMFB <-- vref_cm
- dac[4:0], trim[1:0], en, cmp_clk ---------------------------------------+  replica + comparator <-- iref
+ registers, sequencer --> dac[4:0], trim[1:0], en, cmp_clk  <-- cmp_out, cm_ok, bias_ok    replica + comparator <-- iref
 ```
 
 ## Results
 
-Every figure below comes from the whole slice on transistors (schematic, with junction areas and estimated wire loads; nothing is extracted yet), carrying the RTL's PRBS7 through pads, package and channel in ngspice. Every figure was made by the lane bench in one `make check` run (`signoff run signoff/lane.toml`, all four corners) on a clean clone of commit 1c8a222, with trim 0 and the DAC code from the lane's own search on the transistor replica. Overshoot reads 0 because no peak in the eight bits after an edge rose above the settled swing. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit af11451, which ended SIGNOFF OPEN with only the seven flow rows open. The lane figures are the whole slice on transistors (schematic, with junction areas and estimated wire loads; nothing is extracted yet), carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | Bit errors / bits checked (PRBS7) | 0 / at least 254 | 0 / 340 | 0 / 340 | 0 / 340 | 0 / 340 |
-| Inner eye height (mVppd) | at least 200 | 398 | 350 | 355 | 382 |
-| Eye width (UI) | at least 0.65 | 0.88 | 0.83 | 0.84 | 0.91 |
+| Inner eye height (mVppd) | at least 200 | 327 | 299 | 337 | 317 |
+| Eye width (UI) | at least 0.65 | 0.89 | 0.85 | 0.89 | 0.91 |
 | Overshoot after eight equal bits (%) | at most 10 | 0 | 0 | 0 | 0 |
-| Settled VOD (mV) | 320 to 380 | 355 | 336 | 353 | 349 |
-| Output common mode (mV) | 840 to 960 | 902 | 901 | 909 | 903 |
-| Even/odd UI mismatch (ps) | at most 20 | 3.3 | 4.5 | 4.8 | 2.4 |
-| Energy (pJ/bit) | at most 10 (stretch, tt) | 7.07 | 6.04 | 6.02 | 8.29 |
-| DAC code found | | 15 | 23 | 23 | 8 |
+| Settled VOD, data held (mV) | 320 to 380 | 352 | 330 | 351 | 347 |
+| Output common mode (mV) | 840 to 960 | 901 | 900 | 900 | 900 |
+| Even/odd UI mismatch (ps) | at most 20 | 3.1 | 4.0 | 2.7 | 2.6 |
+| Energy (pJ/bit) | at most 10 (stretch, tt) | 7.01 | 6.00 | 5.95 | 8.24 |
+| Pad overshoot, not a row (%) | | 38 | 8 | 41 | 62 |
+| DAC code trained on the model (DC cross-check) | | 15 (15) | 23 (23) | 23 (23) | 8 (8) |
 
-The rows of the specification that are not met yet, and every part not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The most important of them are the real-number model and the sequencer that trains the DAC code on it, the mismatch benches, the logic bench and flow, and the layout of the output stage and its common-mode feedback.
+Overshoot reads 0 because no far-end peak in the eight bits after an edge rose above the settled swing. The pad's own overshoot is mostly the 4 nH lead against the 1 pF ball, which the line filters out.
+
+The model bench runs the block decks at each corner, hands their figures to the real-number model, trains the code and takes the model's eye on the lane's own words. Its figures come from the model and are estimates.
+
+| Figure (model) | Limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| Model eye height, trim 0 (mVppd) | | 313 | 296 | 298 | 298 |
+| Model against transistors, eye height (%) | at most 20 | 4.3 | 1.0 | 11.6 | 6.1 |
+| Model against transistors, eye width (%) | at most 20 | 1.1 | 3.5 | 1.1 | 2.2 |
+| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.665 | 0.645 | 0.643 | 0.638 |
+| Gm1 share of the tail current (%), schematic block run | 60 to 65 | 62.2 | 62.1 | 62.1 | 62.3 |
+| Model eye height, trims 1 / 2 / 3 (mVppd) | | 292 / 265 / 243 | 275 / 248 / 228 | 264 / 226 / 199 | 271 / 240 / 219 |
+
+The mismatch benches run 20 fixed-seed samples at tt on transistors.
+
+| Bench | Figure | Limit | 20 samples |
+|---|---|---|---|
+| calibration | Settled VOD after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 345 to 366 |
+| calibration | Output common mode (mV) | 840 to 960 | 892 to 904 |
+| calibration | Code kept against the ideal code | | equal in all 20, codes 13 to 19 |
+| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift (ps) | at most 20 | 0.03 to 2.5 |
+| dcd | High bits longer than low ones, not a row (ps) | | −20.5 to +12.5 |
+
+The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, and left no output unknown after reset. The faults check planted three slips, each in a copy: a Gm2 tail that takes the Gm1 tail's unit count (caught by the Gm1 share), a replica tail drawn at the unit width (caught by the calibration bench's VOD) and a sequencer decision counter that never advances (caught by the logic bench's time-out count).
+
+That CI run took 30 min 49 s on 8 cores and 164 CPU minutes (user and system time of `.ci/run` and its children).
+
+The rows of the specification that are not met yet, the parts not built yet, and the open design items are listed with their reasons in `signoff/pending`, which CI prints. The most important of them are the layout of the output stage and its common-mode feedback (the eye, width, overshoot and UI mismatch rows are specified on it, so today's figures are schematic only), the logic's OpenROAD flow, the coupled channel ladder and the datasheet.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-`doc/eye_tt.png` is made by `benches/plot_eye.py` from the tt run of that `make check`. `doc/channel_loss.png` is made by `benches/channel.py --plot`.
+`doc/eye_tt.png` is made by `benches/plot_eye.py` from the tt lane run of that CI run. `doc/bathtub.png` is made by `make budget`, `doc/training_bringup_tt.png` and `doc/training_nocal_tt.png` by `make train` and `make train CASE=nocal`, all three on commit 1de5e99 from the typical parameters that `make typical` wrote from the model bench at tt. `doc/channel_loss.png` is made by `benches/channel.py --plot`.
 
 ## Using the slice
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | Runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch and energy. It takes about five minutes. |
-| `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block's testbench from `benches/blocks` at one corner. |
-| `make test` | Runs the project's own tests (measurements, channel, logic, device rules). |
+| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 17 minutes. |
+| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every trim and the 1e-12 estimate at one corner, in about 2 minutes. |
+| `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block deck from `benches/blocks` at one corner through the model bench, with sign-off's header. |
+| `make train CORNER=tt` | Runs the real sequencer against the model at that corner, prints each decision and the code kept, and writes `doc/training_bringup_tt.png`. `make train CASE=nocal` shows the calibration time-out and its fault code. |
+| `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model and writes `doc/bathtub.png`. |
+| `make typical` | Regenerates `model/typical/`, the parameters that the logic bench and the budget read, from the model bench at tt. |
+| `make test` | Runs the project's own tests (measurements, channel, model, budget, block runner, logic, device rules). |
 | `make check` | Runs the tests and then `signoff run signoff/lane.toml`. This is the test command that CI calls. |
-| `make train`, `make layout`, `make budget`, `make datasheet` | Not built yet. Each fails and points to `signoff/pending`. |
+| `make layout`, `make datasheet` | Not built yet. Each fails and points to `signoff/pending`. |
 
 ### Tools
 
-You need ngspice 45, Icarus Verilog, Python 3 with numpy, pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` runs the project's benches at the locked corners and holds every figure to the locked limits in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy, pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` runs the project's benches at the locked corners and holds every figure to the locked limits in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 `.ci/run` installs the Python packages, checks the tools and runs `make check` from a clean clone.
 
+## Bring-up and registers
+
+The logic (`rtl/tx_logic.sv`) runs on clk_word in one clock domain. Its reset is asserted asynchronously and released through two flops, and cmp_out, cm_ok and bias_ok pass through two-flop synchronisers. After start, the sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1, because the replica reads half an LSB high. Last it keeps pulsing cmp_clk and accepts only a cm_ok sampled at least 128 cycles after the last code change. A fault leaves en low, ready low and its code in the status register.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CONTROL | [0] enable, [1] start (write 1), [3:2] pattern (0 word, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31 |
+| 1 | DAC | [4:0] code (16 after reset), [8] override, which skips calibration |
+| 2 | TRIM | [1:0] C_D trim |
+| 3 | WORD | [19:0] word for the word pattern |
+| 4 | STATUS (read) | [2:0] state, [6:4] fault, [7] ready, [12:8] code found, [16] checker locked |
+| 5, 6 | checker (read) | bits checked, bit errors |
+
+| State | Code | | Fault | Code | Raised when |
+|---|---|---|---|---|---|
+| idle | 0 | | none | 0 | |
+| bias | 1 | | bias time-out | 1 | no bias_ok within 4096 cycles |
+| track | 2 | | calibration time-out | 2 | 64 decisions with no change of cmp_out |
+| confirm | 3 | | comparator unstable | 3 | a bracket fails its confirmation twice |
+| common mode | 4 | | DAC at end | 4 | the kept code is 31, or the code is stuck at 31 reading 0 |
+| ready | 5 | | common-mode time-out | 5 | no good cm_ok within 4096 cycles |
+| fault | 6 | | | | |
+
 ## How the lane bench works
 
-`benches/lane.py` is one command bench of `signoff/lane.toml`. It runs the real pattern generator and gearbox (`rtl/`) in Icarus for the lane's sequence: 80 bits of PRBS7 warm-up, 340 checked PRBS7 bits, square8 bursts, then runs of 48 ones and 40 zeros. The words are launched 1 ns after each rising edge of the slice's own clk_word through the kit's buf_2 cells, so the load counter is started in a known state to fix clk_word's phase, and the bench fails if clk_word does not rise where the words assumed. Clocks reach clk_p and clk_n through 50 Ω with 50 ps edges and 100 fF of pin. Before the transient, DC runs of the transistor tail DAC find the lowest code at which the replica draws more than the reference, which is the upper code of the bracket. This stands in for the sequencer until it is trained on the model.
+`benches/lane.py` serves two command benches of `signoff/lane.toml`. As `model` it runs the block decks of `benches/blocks` through sign-off's header and netlist (`benches/characterise.py`), writes the model's parameters, makes the channel's step response from `benches/channel.sp` (`model/channel.py`), trains the code with the real sequencer against the model (`tb/run_logic.py`), takes the model's eye on the lane's words for every trim (`tb/tb_model_eye.sv`) and estimates the 1e-12 eye width (`model/budget.py`). The run fails if the trained code and the DC search of the replica differ by more than one code. As `lane` it goes on to the whole slice on transistors with the trained code.
+
+The lane's words come from the real pattern generator and gearbox (`rtl/`) in Icarus: 80 bits of PRBS7 warm-up, 340 checked PRBS7 bits, square8 bursts, then 208 ones and 200 zeros, which hold the data for 80 ns. The words are launched 1 ns after each rising edge of the slice's own clk_word through the kit's buf_2 cells, so the load counter is started in a known state to fix clk_word's phase, and the bench fails if clk_word does not rise where the words assumed. Clocks reach clk_p and clk_n through 50 Ω with 50 ps edges and 100 fF of pin.
 
 The far-end waveform is locked to the sent stream on 40 warm-up bits. The figures are defined as follows.
 
@@ -63,11 +120,19 @@ The far-end waveform is locked to the sent stream on 40 warm-up bits. The figure
 | bit_errors, bits_checked | Far-end signs at the best eye phase against the 340 sent PRBS7 bits |
 | eye_height_mv | Lowest one minus highest zero at the best phase, over the 340 bits |
 | eye_width_ui | The span of phases through the best one at which every one is above 0 V and every zero below |
-| vod_mv | Half the difference of the mean levels over bits 20 to 30 of the long runs of ones and of zeros |
+| vod_mv | Half the difference of the mean levels over bits 190 to 199 of the held runs of ones and of zeros, 76 to 80 ns into each, because the line's skin-effect tail still creeps toward DC for tens of ns |
 | vcm_mv | Mean of (rx_p + rx_n)/2 over the same bits |
 | overshoot_pct | Worst peak in the eight bits after each edge that follows eight equal bits, above the settled VOD, as a share of it (0 where the peak stays below) |
+| near_overshoot_pct | The same at the pads, against the pads' own settled swing |
 | ui_mismatch_ps | Twice the difference of the mean zero-crossing offsets at odd and even bit boundaries |
 | energy_pj_per_bit | Charge drawn from the slice's supply over the PRBS7 stretch, times vdd, per bit. It counts every block of the slice, clock buffer included, and none of the bench's sources |
+| model_eye_height_error_pct, model_eye_width_error_pct | abs(model - transistors) / transistors x 100, for the model's eye on the same words at the same corner and trim |
+
+The calibration bench (`benches/calibration.sp`) makes the sequencer's search in its control block with clocked decisions of the transistor comparator, in one mismatch sample, then reads VOD and VCM from operating points with data held in each polarity. The dcd bench (`benches/dcd.sp`, `benches/dcd_post.py`) runs the whole data path on a 1010 pattern and then on its one-bit shift. The even UIs are high in one and low in the other, so the mean of the two signed even-minus-odd figures is the even/odd mismatch, and half their difference is the high/low skew.
+
+## Model
+
+The real-number model (`model/`) is described in `model/README.md`. Its blocks read like their equations, and every number it uses comes from the block decks at the corner or from the channel's step response. The Gm2 current is delivered with the pole (1 − Gm2·R_T)/τ_D of the paper's equations 6 and 7, and the far end is the superposition of the step response for each change of the stage's current. The logic bench (`tb/tb_logic.sv`, run by `tb/run_logic.py`) closes the sequencer's loops around it with the typical parameters in `model/typical/`, which `make typical` writes.
 
 ## Channel
 
@@ -80,8 +145,9 @@ The channel is the project's own model (`benches/channel.sp`, written by `benche
 | Folder | Contents |
 |---|---|
 | `circuits/` | One subcircuit a block, hand-written SPICE. `tx_slice.sp` and `serialiser.sp` are parents. |
-| `benches/` | The lane bench, its measurements, the channel, and block testbenches in `benches/blocks/`. |
-| `rtl/`, `tb/` | Pattern generator, gearbox and PRBS checker, and their Icarus benches. |
+| `benches/` | The lane and model bench, the block runner, the calibration and dcd decks, the measurements, the channel, and the block decks in `benches/blocks/`. |
+| `rtl/`, `tb/` | Sequencer, registers, synchronisers, pattern generator, gearbox and PRBS checker, and their Icarus benches. |
+| `model/` | The real-number model, its channel response and the jitter budget. |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list. |
-| `tests/` | The project's own tests. |
+| `tests/` | The project's own tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/`. |
 | `doc/` | Design review, failure notes in `doc/failures/`, plots. |
