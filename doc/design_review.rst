@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan of the slice was given, with the requirements alone, to reviewers who had no part in it. They worked concrete cases through it by reading and calculation, without simulation. A second reading of the plan and the specification added the cases C1 to C5. Each row below gives the failing case as it was found, its severity, what the design does about it, and the test or run that covers it. Runs named ``make blocks BLOCK=... CORNER=...`` are the block testbenches in ``benches/blocks``, run on the sign-off corners through the model bench, ``make model`` is that bench (block runs, model parameters, training and the model's eyes), and ``make lane CORNER=...`` is the whole slice on transistors with the trained code.
+Before design work, the plan of the slice was given, with the requirements alone, to reviewers who had no part in it. They worked concrete cases through it by reading and calculation, without simulation. A second reading of the plan and the specification added the cases C1 to C5. Each row below gives the failing case as it was found, its severity, what the design does about it, and the test or run that covers it. Figures on the present circuits (R1 and R5) come from the model bench of the CI run on a clean clone of commit af11451, schematic only. Runs named ``make blocks BLOCK=... CORNER=...`` are the block testbenches in ``benches/blocks``, run on the sign-off corners through the model bench, ``make model`` is that bench (block runs, model parameters, training and the model's eyes), and ``make lane CORNER=...`` is the whole slice on transistors with the trained code.
 
 .. list-table::
    :header-rows: 1

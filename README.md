@@ -68,8 +68,8 @@ The rows of the specification that are not met yet, the parts not built yet, and
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 17 minutes. |
-| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every trim and the 1e-12 estimate at one corner, in about 2 minutes. |
+| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. The ss run took 14 minutes while designing. |
+| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every trim and the 1e-12 estimate at one corner. The ss run took 1 min 37 s while designing. |
 | `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block deck from `benches/blocks` at one corner through the model bench, with sign-off's header. |
 | `make train CORNER=tt` | Runs the real sequencer against the model at that corner, prints each decision and the code kept, and writes `doc/training_bringup_tt.png`. `make train CASE=nocal` shows the calibration time-out and its fault code. |
 | `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model and writes `doc/bathtub.png`. |

@@ -36,7 +36,7 @@ A change ΔI of the stage's current at t_k adds ΔI·f(t − t_k) at the far end
 | `+no_reference=1` | iref absent, so every code reads above the reference |
 | `+cm_late_ns=X` | The common mode reaches its window only X ns after each code change |
 
-With the default step, rx_diff changes once a UI and holds the bit's value at its pulse peak, so you can sample it anywhere inside the UI. 200000 PRBS7 bits take about 20 CPU s.
+With the default step, rx_diff changes once a UI and holds the bit's value at its pulse peak, so you can sample it anywhere inside the UI. The logic bench's 200000 PRBS7 and PRBS31 bits took 50 CPU s of simulation in all its cases together in the CI run on commit af11451 (`tb/run_logic.py`).
 
 ## Commands
 
