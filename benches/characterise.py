@@ -114,7 +114,86 @@ def render(template, deck, header, netlist, root):
     if [line.strip() for line in lines[1:3]] != TEMPLATE_START:
         raise CharacteriseError(f"{deck}: not a block deck template; its lines after the title must be "
                                 f"'{TEMPLATE_START[0]}' and '{TEMPLATE_START[1]}'")
-    return template.replace("{HEADER}", str(header)).replace("{NETLIST}", str(netlist)).replace("{ROOT}", str(root))
+    text = template.replace("{HEADER}", str(header)).replace("{NETLIST}", str(netlist)).replace("{ROOT}", str(root))
+    if PROBE.search(text):
+        text = expand_probes(text, read_transistors(netlist), deck)
+    return text
+
+
+# Transistor probes by connection
+# An extracted block renumbers its devices, so a deck names a transistor by its
+# drain, gate and source nets, as {id:INSTANCE:DRAIN:GATE:SOURCE}, and the runner
+# writes the ngspice vectors of every device so connected in the netlist that is
+# simulated: the sum of their drain currents (id), the saturation voltage of one
+# of them (vdsat) or the list to save before a transient (save). A gate of *
+# matches any gate.
+PROBE = re.compile(r"\{(id|vdsat|save):(\w+):(\w+):(\w+|\*):(\w+)\}")
+MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8")
+
+
+def read_transistors(netlist):
+    """Every MOS device of each subcircuit: name, drain, gate, source and model."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacteriseError(f"no netlist {path}")
+    joined = []
+    for line in path.read_text(errors="replace").splitlines():
+        line = re.split(r"\s[$;]", line)[0]
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    subckts, current = {}, None
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = subckts.setdefault(words[1].lower(), [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            if len(nodes) == 5 and MOS.fullmatch(nodes[4]):
+                current.append((keyword, nodes[0], nodes[1], nodes[2], nodes[4]))
+    return subckts
+
+
+def instance_subckt(text, instance, deck):
+    """The subcircuit that a deck's instance line names."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            names = [word for word in words[1:] if "=" not in word]
+            if names:
+                return names[-1].lower()
+    raise CharacteriseError(f"{deck}: no instance {instance} for a probe")
+
+
+def expand_probes(text, subckts, deck):
+    """Replace each transistor probe with the vectors of the devices that it names."""
+    def vectors(found):
+        kind, instance, drain, gate, source = (word.lower() for word in found.groups())
+        subckt = instance_subckt(text, instance, deck)
+        if subckt not in subckts:
+            raise CharacteriseError(f"{deck}: the netlist has no subcircuit {subckt}")
+        terms = []
+        for name, d, g, s, model in subckts[subckt]:
+            if gate != "*" and g != gate:
+                continue
+            # BSIM4's id and vdsat follow the operating mode, so they read alike whichever
+            # diffusion the extraction calls the drain.
+            if {d, s} == {drain, source}:
+                terms.append(f"@m.{instance}.{name}.m{model}")
+        if not terms:
+            raise CharacteriseError(f"{deck}: no transistor in {subckt} from {drain} to {source} under gate {gate}")
+        if kind == "vdsat":
+            return f"abs({terms[0]}[vdsat])"
+        if kind == "save":
+            return " ".join(f"{vector}[id]" for vector in terms)
+        return "(" + " + ".join(f"{vector}[id]" for vector in terms) + ")"
+    return PROBE.sub(vectors, text)
 
 
 def run_deck(deck, folder, header, netlist, root):
@@ -122,9 +201,16 @@ def run_deck(deck, folder, header, netlist, root):
     path = Path(root) / BLOCKS / f"{deck}.sp"
     if not path.exists():
         raise CharacteriseError(f"{deck}: no block deck {path}")
-    work = Path(folder) / deck
+    figures, cpu = run_deck_text(render(path.read_text(), deck, header, netlist, root), deck, Path(folder) / deck)
+    check_expected(figures, deck, EXPECTED[deck])
+    return figures, cpu
+
+
+def run_deck_text(text, deck, work):
+    """Run a rendered deck in the folder work and return its figures and CPU seconds."""
+    work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    (work / f"{deck}.sp").write_text(render(path.read_text(), deck, header, netlist, root))
+    (work / f"{deck}.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     # Keep ngspice's notes apart from the figures, because stderr lines can land inside a stdout line.
     try:
@@ -139,12 +225,10 @@ def run_deck(deck, folder, header, netlist, root):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
 
-    text = (work / "run.log").read_text(errors="replace")
-    figures = parse_figures(text, deck)
+    figures = parse_figures((work / "run.log").read_text(errors="replace"), deck)
     parse_figures((work / "run.err").read_text(errors="replace"), deck)
     if process.returncode != 0:
         raise CharacteriseError(f"{deck}: ngspice exited with {process.returncode}; see {work / 'run.log'}")
-    check_expected(figures, deck, EXPECTED[deck])
     return figures, usage.ru_utime + usage.ru_stime
 
 

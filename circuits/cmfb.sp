@@ -23,7 +23,6 @@ xa2 pctrl vref_cm atail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd
 xam1 amir amir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xam2 pctrl amir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcoff pctrl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the controlled tail off while en is low
-cwpctrl pctrl vss 10f $ wire estimate, about 100 um to the stage
 
 * loop compensation
 * The low R_C keeps the crossover near 20 MHz at ff, below the excess phase of the line's common-mode load, and moves its pole with the controlled tail gates away from the crossover. The zero sits near 3.3 MHz.

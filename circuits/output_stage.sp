@@ -24,8 +24,6 @@ xsbn nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 p
 xtp1 tp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=22 ad=6.96 as=6.96 pd=49.16 ps=49.16
 * CMFB range 0 to 8 units, about 5 at balance
 xtpc tp1 pctrl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=8 ad=6.96 as=6.96 pd=49.16 ps=49.16
-* wire estimate
-cwtp1 tp1 vss 4f
 
 * Gm1 switches
 * PMOS switch wells sit on their own tail node to avoid 0.1 V of body effect at ss_cold
@@ -41,8 +39,6 @@ xsn1n txn gate_nn tn1 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=
 * so 44 units rather than 40 put the far-end VOD with data held at 336 to 358 mV over the corners.
 * 27 of 44 is 61.4 % by count. The Gm2 tails sit at lower Vds, so the Gm1 share measures about 62.1 %.
 xtn1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wire estimate
-cwtn1 tn1 vss 4f
 
 * Gm2 tails, 17 units each
 xtp2 tp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=17 ad=6.96 as=6.96 pd=49.16 ps=49.16

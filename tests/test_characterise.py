@@ -1,5 +1,6 @@
 """Block runs for the model: parsing, failures and figure computations"""
 
+import os
 import shutil
 import stat
 import sys
@@ -228,3 +229,69 @@ def test_disagreeing_search_codes_fail():
     figures["model_stage.dc_code"] = 16
     with pytest.raises(CharacteriseError, match="model_stage found code 16"):
         characterise.parameters(figures)
+
+
+# transistor probes by connection
+
+def probe_text(line):
+    return f"* probe\n.include {{HEADER}}\n.include {{NETLIST}}\nxb tn_b vbn 0 stage_drawn\n{line}\n"
+
+
+def test_probe_sums_every_unit_in_either_orientation():
+    text = characterise.render(probe_text("let i = {id:xb:tn1:vbn:vss}"), "probe", "h",
+                               CASES / "probe_cells.spice", "r")
+    expression = text.splitlines()[-1]
+    assert expression == ("let i = (@m.xb.x0.msky130_fd_pr__nfet_01v8[id] + @m.xb.x1.msky130_fd_pr__nfet_01v8[id]"
+                          " + @m.xb.x2.msky130_fd_pr__nfet_01v8[id])")
+
+
+def test_probe_with_any_gate_takes_the_off_unit_too():
+    text = characterise.render(probe_text("save {save:xb:tn1:*:vss}"), "probe", "h", CASES / "probe_cells.spice", "r")
+    assert text.splitlines()[-1].split()[1:] == [f"@m.xb.x{unit}.msky130_fd_pr__nfet_01v8[id]" for unit in (0, 1, 2, 4)]
+
+
+def test_probe_of_a_schematic_array_keeps_its_name():
+    text = characterise.render(probe_text("let v = {vdsat:xa:tn1:vbn:vss}").replace("xb tn_b vbn 0 stage_drawn",
+                                                                                   "xa tn_a vbn 0 stage_schematic"),
+                               "probe", "h", CASES / "probe_cells.spice", "r")
+    assert text.splitlines()[-1] == "let v = abs(@m.xa.xtn1.msky130_fd_pr__nfet_01v8[vdsat])"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("let i = {id:xb:tn2:vbn:vss}", "no transistor in stage_drawn from tn2 to vss"),
+    ("let i = {id:xc:tn1:vbn:vss}", "no instance xc"),
+])
+def test_probe_that_finds_nothing_fails(line, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.render(probe_text(line), "probe", "h", CASES / "probe_cells.spice", "r")
+
+
+def test_probe_of_a_missing_subcircuit_fails():
+    with pytest.raises(CharacteriseError, match="no subcircuit stage_drawn"):
+        characterise.render(probe_text("let i = {id:xb:tn1:vbn:vss}"), "probe", "h", CASES / "template.sp", "r")
+
+
+def test_probe_without_a_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no netlist"):
+        characterise.render(probe_text("let i = {id:xb:tn1:vbn:vss}"), "probe", "h", tmp_path / "none.spice", "r")
+
+
+def test_probe_reads_the_current_that_the_source_delivers(tmp_path):
+    """Three units drawn with one reversed read as the schematic's three, and as the source that holds them."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
+    assert kit.is_dir(), f"no kit models in {kit}"
+    header = tmp_path / "tt.spice"
+    header.write_text("* tt\n.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
+                      + "".join(f".include {kit}/{name}\n" for name in (
+        "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+        "continuous/parameters_cap_nom.spice", "continuous/models_global.spice", "continuous/models_fet.spice",
+        "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/tt.spice",
+        "rescap/res_typical__cap_typical.spice")))
+    figures, _ = characterise.run_deck_text(characterise.render((CASES / "probe_deck.sp").read_text(), "probe",
+                                                                header, CASES / "probe_cells.spice", ROOT),
+                                            "probe", tmp_path)
+    assert figures["source_a"] > 50e-6
+    assert figures["probe_a"] == pytest.approx(figures["source_a"], rel=1e-4)
+    assert figures["probe_b"] == pytest.approx(figures["source_b"], rel=1e-4)
+    assert figures["probe_b"] == pytest.approx(figures["probe_a"], rel=1e-4)
+    assert 0.05 < figures["vdsat_b"] < 0.4

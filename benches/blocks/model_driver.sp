@@ -133,14 +133,14 @@ echo "i_predriver_ma = $&current"
 let current = -1000*(i(vdd_dac) + i(viref))
 echo "i_dac_ma = $&current"
 
-* tail headroom by the schematic's device names, which a layout renumbers
-let room = 1000*(@m.xstage.xtp1.msky130_fd_pr__pfet_01v8[vds] - @m.xstage.xtp1.msky130_fd_pr__pfet_01v8[vdsat])
+* tail headroom, |Vds| - |Vdsat| of a unit on each tail node
+let room = 1000*(v(vdd_stage) - v(xstage.tp1) - {vdsat:xstage:tp1:pbias:vdd})
 echo "headroom_tp1_mv = $&room"
-let room = 1000*(@m.xstage.xtn1.msky130_fd_pr__nfet_01v8[vds] - @m.xstage.xtn1.msky130_fd_pr__nfet_01v8[vdsat])
+let room = 1000*(v(xstage.tn1) - {vdsat:xstage:tn1:vbn:vss})
 echo "headroom_tn1_mv = $&room"
-let room = 1000*(@m.xstage.xtp2.msky130_fd_pr__pfet_01v8[vds] - @m.xstage.xtp2.msky130_fd_pr__pfet_01v8[vdsat])
+let room = 1000*(v(vdd_stage) - v(xstage.tp2) - {vdsat:xstage:tp2:pbias:vdd})
 echo "headroom_tp2_mv = $&room"
-let room = 1000*(@m.xstage.xtn2.msky130_fd_pr__nfet_01v8[vds] - @m.xstage.xtn2.msky130_fd_pr__nfet_01v8[vdsat])
+let room = 1000*(v(xstage.tn2) - {vdsat:xstage:tn2:vbn:vss})
 echo "headroom_tn2_mv = $&room"
 destroy
 

@@ -118,26 +118,27 @@ let near_cm = (v(txp) + v(txn))/2
 let tp1_held = v(xos.tp1)
 let tn1_held = v(xos.tn1)
 let i_stage_ma = -1000*i(vstage)
-let headroom_tp1_mv = 1000*(@m.xos.xtp1.msky130_fd_pr__pfet_01v8[vds] - @m.xos.xtp1.msky130_fd_pr__pfet_01v8[vdsat])
-let headroom_tn1_mv = 1000*(@m.xos.xtn1.msky130_fd_pr__nfet_01v8[vds] - @m.xos.xtn1.msky130_fd_pr__nfet_01v8[vdsat])
-let headroom_tp2_mv = 1000*(@m.xos.xtp2.msky130_fd_pr__pfet_01v8[vds] - @m.xos.xtp2.msky130_fd_pr__pfet_01v8[vdsat])
-let headroom_tn2_mv = 1000*(@m.xos.xtn2.msky130_fd_pr__nfet_01v8[vds] - @m.xos.xtn2.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_tp1_mv = 1000*(v(vdd_stage) - v(xos.tp1) - {vdsat:xos:tp1:pbias:vdd})
+let headroom_tn1_mv = 1000*(v(xos.tn1) - {vdsat:xos:tn1:vbn:vss})
+let headroom_tp2_mv = 1000*(v(vdd_stage) - v(xos.tp2) - {vdsat:xos:tp2:pbias:vdd})
+let headroom_tn2_mv = 1000*(v(xos.tn2) - {vdsat:xos:tn2:vbn:vss})
 
 * delivered currents, on side minus off side, PMOS and NMOS averaged
 * Data held at one turns on the PMOS switches on txp and the NMOS switches on txn, in both pairs.
-let p1_on = @m.xos.xsp1p.msky130_fd_pr__pfet_01v8[id]
-let p1_off = @m.xos.xsp1n.msky130_fd_pr__pfet_01v8[id]
-let n1_on = @m.xos.xsn1n.msky130_fd_pr__nfet_01v8[id]
-let n1_off = @m.xos.xsn1p.msky130_fd_pr__nfet_01v8[id]
-let p2_on = @m.xos.xsp2p.msky130_fd_pr__pfet_01v8[id]
-let p2_off = @m.xos.xsp2n.msky130_fd_pr__pfet_01v8[id]
-let n2_on = @m.xos.xsn2n.msky130_fd_pr__nfet_01v8[id]
-let n2_off = @m.xos.xsn2p.msky130_fd_pr__nfet_01v8[id]
+* Transistors are named by their nets inside the stage, because the extraction renumbers them.
+let p1_on = {id:xos:txp:gate_pp:tp1}
+let p1_off = {id:xos:txn:gate_pn:tp1}
+let n1_on = {id:xos:txn:gate_nn:tn1}
+let n1_off = {id:xos:txp:gate_np:tn1}
+let p2_on = {id:xos:txp:*:tp2}
+let p2_off = {id:xos:txn:*:tp2}
+let n2_on = {id:xos:txn:*:tn2}
+let n2_off = {id:xos:txp:*:tn2}
 let i_gm1_ua = 1e6*((p1_on - p1_off) + (n1_on - n1_off))/2
 let i_gm2_ua = 1e6*((p2_on - p2_off) + (n2_on - n2_off))/2
 let i_gm2_p_off_ua = 1e6*p2_off
-let gm1_tail = @m.xos.xtn1.msky130_fd_pr__nfet_01v8[id]
-let gm2_tail = @m.xos.xtn2.msky130_fd_pr__nfet_01v8[id]
+let gm1_tail = {id:xos:tn1:vbn:vss}
+let gm2_tail = {id:xos:tn2:vbn:vss}
 let gm1_share_pct = 100*gm1_tail/(gm1_tail + gm2_tail)
 echo vod_mv = $&vod_mv
 echo vcm_mv = $&vcm_mv
@@ -173,14 +174,14 @@ alter rhold_n = 1e12
 
 * edges from held data
 save v(txp) v(txn) v(xos.tp1) v(xos.tn1) v(gate_np) v(gate_nn) v(gate_pp) v(gate_pn)
-save @m.xos.xsp1p.msky130_fd_pr__pfet_01v8[id] @m.xos.xsp1n.msky130_fd_pr__pfet_01v8[id]
-save @m.xos.xsn1p.msky130_fd_pr__nfet_01v8[id] @m.xos.xsn1n.msky130_fd_pr__nfet_01v8[id]
+save {save:xos:txp:gate_pp:tp1} {save:xos:txn:gate_pn:tp1}
+save {save:xos:txp:gate_np:tn1} {save:xos:txn:gate_nn:tn1}
 tran 1p 18n
 let pad = v(txp) - v(txn)
-let ip1 = @m.xos.xsp1p.msky130_fd_pr__pfet_01v8[id]
-let ip2 = @m.xos.xsp1n.msky130_fd_pr__pfet_01v8[id]
-let in1 = @m.xos.xsn1p.msky130_fd_pr__nfet_01v8[id]
-let in2 = @m.xos.xsn1n.msky130_fd_pr__nfet_01v8[id]
+let ip1 = {id:xos:txp:gate_pp:tp1}
+let ip2 = {id:xos:txn:gate_pn:tp1}
+let in1 = {id:xos:txp:gate_np:tn1}
+let in2 = {id:xos:txn:gate_nn:tn1}
 
 * Gm1 current peak against the held on current
 let peak_p1 = -1

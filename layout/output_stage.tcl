@@ -1,0 +1,716 @@
+# Output stage layout
+
+drc off
+load output_stage
+units microns
+snap internal
+file mkdir build/gds
+
+# set the tail unit counts
+set gm1_ntail 27
+set gm1_ptail_fixed 22
+set gm1_ptail_ctrl 8
+set gm2_ntail 17
+set gm2_ptail 17
+
+# The kit allows 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3 at 90 C.
+# Every strap that carries tail or output current is held to 1 mA/um at 125 C to leave margin for the higher temperature.
+
+set tracks [dict create]
+set vias {}
+set right_edge 0
+
+proc on_grid {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    box values [on_grid $xa]um [on_grid $ya]um [on_grid $xb]um [on_grid $yb]um
+    paint $layer
+}
+
+# Contacts are painted last so that no wire paints over them.
+proc via {type x1 y1 x2 y2} {
+    global vias
+    lappend vias [list $type $x1 $y1 $x2 $y2]
+}
+
+proc note_right {x} {
+    global right_edge
+    if {$x > $right_edge} {set right_edge $x}
+}
+
+# stack tracks from an edge, giving {net ylo yhi} rows and the far edge
+proc stack_tracks {specs y direction} {
+    set rows {}
+    foreach spec $specs {
+        lassign $spec net width
+        if {$direction eq "down"} {
+            lappend rows [list $net [expr {$y - $width}] $y]
+            set y [expr {$y - $width - 0.5}]
+        } else {
+            lappend rows [list $net $y [expr {$y + $width}]]
+            set y [expr {$y + $width + 0.5}]
+        }
+    }
+    return [list $rows $y]
+}
+
+proc add_tracks {rows} {
+    global tracks
+    foreach row $rows {
+        lassign $row net ylo yhi
+        dict lappend tracks $net [list $ylo $yhi]
+    }
+}
+
+proc find_track {rows net} {
+    foreach row $rows {
+        if {[lindex $row 0] eq $net} {return $row}
+    }
+    error "no track for $net"
+}
+
+# drop a terminal on met1 to its track
+proc drop_to {rows net x width ytop} {
+    lassign [find_track $rows $net] name ylo yhi
+    rect metal1 [expr {$x - $width / 2.0}] $ylo [expr {$x + $width / 2.0}] $ytop
+    via via1 [expr {$x - 0.13}] [expr {$ylo + 0.1}] [expr {$x + 0.13}] [expr {$yhi - 0.1}]
+}
+
+# raise a terminal on met1 to its track
+proc rise_to {rows net x width ybottom} {
+    lassign [find_track $rows $net] name ylo yhi
+    rect metal1 [expr {$x - $width / 2.0}] $ybottom [expr {$x + $width / 2.0}] $yhi
+    via via1 [expr {$x - 0.13}] [expr {$ylo + 0.1}] [expr {$x + 0.13}] [expr {$yhi - 0.1}]
+}
+
+# draw a tap ring on li
+proc ring {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {
+        set diff psd
+        set cont psc
+    } else {
+        set diff nsd
+        set cont nsc
+    }
+    foreach side [list \
+            [list [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}] h] \
+            [list [expr {$x1 - 0.085}] [expr {$y2 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}] h] \
+            [list [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}] v] \
+            [list [expr {$x2 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}] v]] {
+        lassign $side a b c d dir
+        rect li $a $b $c $d
+        if {$dir eq "h"} {
+            rect $cont [expr {$a + 0.3}] $b [expr {$c - 0.3}] $d
+        } else {
+            rect $cont $a [expr {$b + 0.3}] $c [expr {$d - 0.3}]
+        }
+        rect $diff $a $b $c $d
+    }
+}
+
+# tie a ring to its track at the right-hand side
+proc ring_tie {rows net x y1 y2} {
+    via mcon [expr {$x - 0.085}] [expr {$y1 + 0.4}] [expr {$x + 0.085}] [expr {$y2 - 0.4}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y1 + 0.34}] [expr {$x + 0.115}] [expr {$y2 - 0.34}]
+    drop_to $rows $net [expr {$x + 0.5}] 0.3 [expr {$y1 + 0.6}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y1 + 0.34}] [expr {$x + 0.65}] [expr {$y1 + 0.7}]
+}
+
+# interleave unit kinds symmetrically, the last kind at the centre
+proc interleave {counts} {
+    set half {}
+    set centre {}
+    set spread {}
+    set total 0
+    foreach pair [lrange $counts 0 end-1] {
+        lassign $pair type n
+        lappend spread [list $type [expr {$n / 2}]]
+        incr total [expr {$n / 2}]
+        if {$n % 2} {lappend centre $type}
+    }
+    set placed [dict create]
+    foreach pair $spread {dict set placed [lindex $pair 0] 0}
+    for {set i 1} {$i <= $total} {incr i} {
+        set best ""
+        set lag -1e9
+        foreach pair $spread {
+            lassign $pair type n
+            set want [expr {double($n) * $i / $total - [dict get $placed $type]}]
+            if {$want > $lag} {
+                set lag $want
+                set best $type
+            }
+        }
+        lappend half $best
+        dict incr placed $best
+    }
+    # Lay out the centre so that alternate units of the last kind fall in alternate rows.
+    lassign [lindex $counts end] type n
+    set inner {}
+    for {set i 0} {$i < $n} {incr i} {lappend inner $type}
+    if {[llength $centre] % 2 == 0} {
+        set centre [concat [lrange $inner 0 [expr {$n / 2 - 1}]] $centre [lrange $inner [expr {$n / 2}] end]]
+    } else {
+        set centre [concat $centre $inner]
+    }
+    return [concat $half $centre [lreverse $half]]
+}
+
+# order two matched halves A B B A
+proc pair_order {n} {
+    set order {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {$i % 2} {lappend order B A} else {lappend order A B}
+    }
+    return $order
+}
+
+# measure rows before drawing them
+proc mos_row_width {kind units} {
+    set well [expr {$kind eq "pfet" ? 0.18 : 0}]
+    set gap [expr {$kind eq "pfet" ? 0.1 : 0.4}]
+    set width 1.8
+    foreach unit $units {
+        lassign $unit name w l nf
+        set width [expr {$width + $nf * ($l + 0.29) + 0.29 + 2 * $well + $gap}]
+    }
+    return [expr {$width - $gap + 1.0}]
+}
+
+proc res_row_width {units} {
+    set width 1.5
+    foreach unit $units {
+        set width [expr {$width + ([lindex $unit 1] eq "5p73" ? 5.73 : 0.35) + 1.5}]
+    }
+    return [expr {$width + 1.0}]
+}
+
+# set a row against the widest row so far
+proc flush_right {width} {
+    global right_edge
+    return [expr {max(0.0, $right_edge - $width)}]
+}
+
+# draw a row of transistors, gate tracks above and source and drain tracks below
+# A unit is {name w l nf gate drain source}. Gates are contacted on top only, which leaves the space below free for the source and drain tracks.
+proc mos_row {kind units gate_specs sd_specs ring_net x0 ytop {to_spines 1}} {
+    global row_gate row_sd row_right
+    if {$kind eq "pfet"} {
+        set below 0.31
+        set padlo 0.205
+        set padhi 0.435
+        set well 0.18
+        set gap 0.1
+    } else {
+        set below 0.13
+        set padlo 0.16
+        set padhi 0.39
+        set well 0
+        set gap 0.4
+    }
+
+    # keep the tracks this row uses
+    set gate_nets {}
+    set sd_nets [list $ring_net]
+    foreach unit $units {
+        lappend gate_nets [lindex $unit 4]
+        lappend sd_nets [lindex $unit 5] [lindex $unit 6]
+    }
+    set used_gate {}
+    foreach spec $gate_specs {
+        if {[lindex $spec 0] in $gate_nets} {lappend used_gate $spec}
+    }
+    set used_sd {}
+    foreach spec $sd_specs {
+        if {[lindex $spec 0] in $sd_nets} {lappend used_sd $spec}
+    }
+    set gate_specs $used_gate
+    set sd_specs $used_sd
+
+    # stack the row from the top
+    set maxw 0
+    foreach unit $units {
+        set w [lindex $unit 1]
+        if {$w > $maxw} {set maxw $w}
+    }
+    set gate_height 0
+    foreach spec $gate_specs {set gate_height [expr {$gate_height + [lindex $spec 1] + 0.5}]}
+    set gate_bottom [expr {$ytop - $gate_height}]
+    lassign [stack_tracks [lreverse $gate_specs] $gate_bottom up] gate_rows
+    set ring_top [expr {$gate_bottom - 0.8}]
+    set ybot [expr {$ring_top - 0.8 - $padhi - $maxw}]
+    set ring_bottom [expr {$ybot - $below - 0.8}]
+    lassign [stack_tracks $sd_specs [expr {$ring_bottom - 1.0}] down] sd_rows next_top
+
+    # place the units
+    set x [expr {$x0 + 0.9}]
+    foreach unit $units {
+        lassign $unit name w l nf gate drain source
+        set pitch [expr {$l + 0.29}]
+        set half [expr {$nf * $pitch / 2.0 + 0.145 + $well}]
+        set cx [expr {$x + $half}]
+        box [on_grid [expr {$cx - $half}]] [on_grid [expr {$ybot - $below}]] [on_grid [expr {$cx - $half}]] [on_grid [expr {$ybot - $below}]]
+        magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf m 1 guard 0 topc 1 botc 0
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        if {abs($bx1 - ($cx - $half)) > 0.01 || abs($by1 - ($ybot - $below)) > 0.01} {
+            error "$name placed at $bx1 $by1, expected [expr {$cx - $half}] [expr {$ybot - $below}]"
+        }
+        select clear
+
+        # take sources and drains down and gates up
+        for {set k 0} {$k <= $nf} {incr k} {
+            set column_x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+            set net [expr {$k % 2 ? $source : $drain}]
+            drop_to $sd_rows $net $column_x 0.23 [expr {$ybot + 0.3}]
+        }
+        set pad_width [expr {max(0.29, $l - 0.04)}]
+        for {set j 0} {$j < $nf} {incr j} {
+            set gate_x [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch}]
+            rise_to $gate_rows $gate $gate_x $pad_width [expr {$ybot + $w + $padlo}]
+        }
+        set x [expr {$cx + $half + $gap}]
+    }
+
+    # ring the row and tie the ring
+    set ring_right [expr {$x - $gap + 0.9}]
+    ring [expr {$kind eq "pfet" ? "n" : "p"}] $x0 $ring_bottom $ring_right $ring_top
+    if {$kind eq "pfet"} {
+        rect nwell [expr {$x0 - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
+    }
+    ring_tie $sd_rows $ring_net $ring_right $ring_bottom $ring_top
+    note_right [expr {$ring_right + 1.0}]
+
+    puts "output_stage: [llength $units] transistors in the row at y [on_grid $ytop]"
+    set row_gate $gate_rows
+    set row_sd $sd_rows
+    set row_right [expr {$ring_right + 1.0}]
+    if {$to_spines} {
+        add_tracks $gate_rows
+        add_tracks $sd_rows
+    }
+    return $next_top
+}
+
+# find how far a track's contacts reach
+proc track_reach {tlo thi} {
+    global vias
+    set xmin 1e9
+    set xmax -1e9
+    foreach v $vias {
+        lassign $v type x1 y1 x2 y2
+        if {$y1 >= $tlo && $y2 <= $thi} {
+            set xmin [expr {min($xmin, $x1)}]
+            set xmax [expr {max($xmax, $x2)}]
+        }
+    }
+    return [list [expr {$xmin - 0.2}] [expr {$xmax + 0.2}]]
+}
+
+# strap a lower row's track to the upper row's on met3
+proc join_rows {upper lower net width x} {
+    lassign [find_track $upper $net] name alo ahi
+    lassign [find_track $lower $net] name blo bhi
+    lassign [track_reach $blo $bhi] reach_lo reach_hi
+    rect metal2 $reach_lo $blo [expr {$x + $width}] $bhi
+    rect metal3 $x $blo [expr {$x + $width}] $ahi
+    via via2 [expr {$x + 0.1}] [expr {$blo + 0.1}] [expr {$x + $width - 0.1}] [expr {$bhi - 0.1}]
+    via via2 [expr {$x + 0.1}] [expr {$alo + 0.1}] [expr {$x + $width - 0.1}] [expr {$ahi - 0.1}]
+    return [expr {$x + $width + 0.8}]
+}
+
+# draw poly resistors standing in a row, one end up to its track and the other down
+# A resistor is {name type l top bottom}.
+proc res_row {units gate_specs sd_specs x0 ytop} {
+    set gate_height 0
+    foreach spec $gate_specs {set gate_height [expr {$gate_height + [lindex $spec 1] + 0.5}]}
+    set gate_bottom [expr {$ytop - $gate_height}]
+    lassign [stack_tracks [lreverse $gate_specs] $gate_bottom up] gate_rows
+    set ring_top [expr {$gate_bottom - 0.8}]
+    set maxh 0
+    foreach unit $units {
+        set h [expr {[lindex $unit 2] + 4.32}]
+        if {$h > $maxh} {set maxh $h}
+    }
+    set ybot [expr {$ring_top - 1.5 - $maxh}]
+    set ring_bottom [expr {$ybot - 1.5}]
+    lassign [stack_tracks $sd_specs [expr {$ring_bottom - 1.0}] down] sd_rows next_top
+
+    set x [expr {$x0 + 1.5}]
+    foreach unit $units {
+        lassign $unit name type l top bottom
+        box [on_grid $x] [on_grid $ybot] [on_grid $x] [on_grid $ybot]
+        magic::gencell sky130::sky130_fd_pr__res_high_po_$type $name l $l guard 0
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        select clear
+        set cx [expr {($bx1 + $bx2) / 2.0}]
+        set width [expr {min(0.25, $bx2 - $bx1)}]
+        if {$bx2 - $bx1 > 1} {set width 1.0}
+        drop_to $sd_rows $bottom $cx $width [expr {$by1 + 0.6}]
+        rise_to $gate_rows $top $cx $width [expr {$by2 - 0.6}]
+        set x [expr {$bx2 + 1.5}]
+    }
+    set ring_right [expr {$x}]
+    ring p $x0 $ring_bottom $ring_right $ring_top
+    ring_tie $sd_rows vss $ring_right $ring_bottom $ring_top
+    puts "output_stage: [llength $units] resistors in the row at y [on_grid $ytop]"
+    note_right [expr {$ring_right + 1.0}]
+    add_tracks $gate_rows
+    add_tracks $sd_rows
+    return $next_top
+}
+
+# draw MIM capacitors in a row, both plates taken down to tracks
+# A capacitor is {name w l top bottom}.
+proc cap_row {units sd_specs x0 ytop} {
+    set maxh 0
+    foreach unit $units {
+        set h [lindex $unit 2]
+        if {$h > $maxh} {set maxh $h}
+    }
+    set ybot [expr {$ytop - $maxh - 0.4}]
+    set plate_gap 3.0
+    lassign [stack_tracks $sd_specs [expr {$ybot - $plate_gap - 0.5}] down] sd_rows next_top
+    set x [expr {$x0}]
+    foreach unit $units {
+        lassign $unit name w l top bottom
+        box [on_grid $x] [on_grid $ybot] [on_grid $x] [on_grid $ybot]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        select clear
+
+        # take the bottom plate down on met3
+        set bx [expr {$bx1 + 1.0}]
+        lassign [find_track $sd_rows $bottom] net ylo yhi
+        rect metal3 [expr {$bx - 0.5}] $ylo [expr {$bx + 0.5}] [expr {$by1 + 0.5}]
+        via via2 [expr {$bx - 0.35}] [expr {$ylo + 0.1}] [expr {$bx + 0.35}] [expr {$yhi - 0.1}]
+
+        # take the top plate out on met4 and down on met3
+        # The met3 of the top plate stays 1.6 um clear of the plate, beyond the capm.11 spacing.
+        set tx [expr {($bx1 + $bx2) / 2.0}]
+        rect metal4 [expr {$tx - 0.5}] [expr {$by1 - 2.4}] [expr {$tx + 0.5}] [expr {$by1 + 1.0}]
+        via via3 [expr {$tx - 0.3}] [expr {$by1 - 2.3}] [expr {$tx + 0.3}] [expr {$by1 - 1.7}]
+        lassign [find_track $sd_rows $top] net ylo yhi
+        rect metal3 [expr {$tx - 0.5}] $ylo [expr {$tx + 0.5}] [expr {$by1 - 1.6}]
+        via via2 [expr {$tx - 0.35}] [expr {$ylo + 0.1}] [expr {$tx + 0.35}] [expr {$yhi - 0.1}]
+        set x [expr {$bx2 + 2.0}]
+    }
+    puts "output_stage: [llength $units] capacitors in the row at y [on_grid $ytop]"
+    note_right [expr {$x + 1.0}]
+    add_tracks $sd_rows
+    return $next_top
+}
+
+# deal a tail array's units to two rows
+# Each kind is dealt alternately, so both rows hold the same mix and see the same gradient.
+proc split_rows {sequence dummy} {
+    set base [lindex $dummy 0]
+    set rest [lrange $dummy 1 end]
+    set rows {{} {}}
+    set seen [dict create]
+    foreach unit $sequence {
+        set type [regsub {_[0-9]+$} [lindex $unit 0] ""]
+        dict incr seen $type
+        lset rows [expr {[dict get $seen $type] % 2}] end+1 $unit
+    }
+    set result {}
+    foreach row $rows side {a b} {
+        lappend result [concat [list [concat ${base}_${side}1 $rest]] $row [list [concat ${base}_${side}2 $rest]]]
+    }
+    return $result
+}
+
+# draw the PMOS tail array, Gm1 and Gm2 units interleaved around the reference diode
+set sequence {}
+set count [dict create]
+foreach type [interleave [list [list tp1 $gm1_ptail_fixed] [list tpc $gm1_ptail_ctrl] [list tp2 $gm2_ptail] [list ref 2]]] {
+    dict incr count $type
+    set name xp${type}_[dict get $count $type]
+    switch $type {
+        ref {lappend sequence [list $name 12 0.5 2 pbias pbias vdd]}
+        tp1 {lappend sequence [list $name 12 0.5 2 pbias tp1 vdd]}
+        tpc {lappend sequence [list $name 12 0.5 2 pctrl tp1 vdd]}
+        tp2 {lappend sequence [list $name 12 0.5 2 pbias tp2 vdd]}
+    }
+}
+set y 0
+# met2 at 125 C: vdd 4.5 um for 4.2 mA (0.93 mA/um), tp1 3 um for 2.6 mA (0.87 mA/um), tp2 1.5 um for 1.5 mA (1 mA/um)
+set rows {}
+foreach units [split_rows $sequence {xpdummy 12 0.5 2 vdd vdd vdd}] {
+    set y [mos_row pfet $units {{pbias 0.6} {pctrl 0.6} {vdd 0.6}} \
+            {{tp1 3.0} {tp2 1.5} {pbias 0.6} {vdd 4.5}} vdd 0 $y [expr {[llength $rows] == 0}]]
+    lappend rows [list $row_gate $row_sd]
+    set y [expr {$y - 1.5}]
+}
+
+# join the lower tail row to the upper one beside the array
+# met3 at 125 C: vdd 3 um for 2.1 mA (0.7 mA/um), tp1 2 um for 1.3 mA (0.65 mA/um)
+lassign $rows upper lower
+set x $row_right
+set x [join_rows [lindex $upper 0] [lindex $lower 0] pbias 0.6 $x]
+set x [join_rows [lindex $upper 0] [lindex $lower 0] pctrl 0.6 $x]
+set x [join_rows [lindex $upper 0] [lindex $lower 0] vdd 0.6 $x]
+set x [join_rows [lindex $upper 1] [lindex $lower 1] tp1 2.0 $x]
+set x [join_rows [lindex $upper 1] [lindex $lower 1] tp2 1.0 $x]
+set x [join_rows [lindex $upper 1] [lindex $lower 1] pbias 0.6 $x]
+set x [join_rows [lindex $upper 1] [lindex $lower 1] vdd 3.0 $x]
+note_right $x
+
+# draw the Gm1 PMOS switches in their own well on tp1
+# met2 at 125 C: txp and txn 5 um for 4 mA peak (0.8 mA/um), tp1 3.5 um for 2.6 mA (0.75 mA/um)
+set units {}
+set i 0
+foreach side [concat dummy [pair_order 24] dummy] {
+    incr i
+    switch $side {
+        dummy {lappend units [list xsp1d_$i 10 0.15 1 tp1 tp1 tp1]}
+        A {lappend units [list xsp1p_$i 10 0.15 1 gate_pp txp tp1]}
+        B {lappend units [list xsp1n_$i 10 0.15 1 gate_pn txn tp1]}
+    }
+}
+set y [mos_row pfet $units {{gate_pp 0.6} {gate_pn 0.6} {tp1 0.6}} \
+        {{txp 5.0} {txn 5.0} {tp1 3.5}} tp1 0 $y]
+set y [expr {$y - 1.5}]
+
+# draw the Gm2 PMOS pair in its own well on tp2
+# met2 at 125 C: txp and txn 3 um for 2.3 mA peak (0.77 mA/um), tp2 2 um for 1.5 mA (0.75 mA/um)
+set units {}
+set i 0
+foreach side [concat dummy [pair_order 16] dummy] {
+    incr i
+    switch $side {
+        dummy {lappend units [list xsp2d_$i 10 0.15 1 tp2 tp2 tp2]}
+        A {lappend units [list xsp2p_$i 10 0.15 1 gp2p txp tp2]}
+        B {lappend units [list xsp2n_$i 10 0.15 1 gp2n txn tp2]}
+    }
+}
+set y [mos_row pfet $units {{gp2p 0.6} {gp2n 0.6} {tp2 0.6}} \
+        {{txp 3.0} {txn 3.0} {tp2 2.0}} tp2 [flush_right [mos_row_width pfet $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the sinks for the Gm2 PMOS gates
+set units {
+    {xdnp 8 1 2 nsink gp2p vss}
+    {xsbn 8 1 2 nsink nsink vss}
+    {xdnn 8 1 2 nsink gp2n vss}
+}
+set y [mos_row nfet $units {{nsink 0.6}} {{gp2p 0.6} {nsink 0.6} {gp2n 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the delay and level-shift resistors
+set units {
+    {xrdlyp_1 5p73 1.5 dlyp txn}
+    {xrdlyp_2 5p73 1.5 dlyp txn}
+    {xrupp 0p35 10.4 dlyp gn2p}
+    {xrdnp 0p35 17 dlyp gp2p}
+    {xrdnn 0p35 17 dlyn gp2n}
+    {xrupn 0p35 10.4 dlyn gn2n}
+    {xrdlyn_1 5p73 1.5 dlyn txp}
+    {xrdlyn_2 5p73 1.5 dlyn txp}
+}
+set y [res_row $units {{dlyp 0.6} {dlyn 0.6}} \
+        {{txn 0.6} {txp 0.6} {gn2p 0.6} {gp2p 0.6} {gp2n 0.6} {gn2n 0.6} {vss 0.6}} [flush_right [res_row_width $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the delay capacitors and the C_D trim banks, one row a side
+set units {
+    {xct1p 13.2 13.2 dlyp s1p}
+    {xct0p 8.9 8.9 dlyp s0p}
+    {xcupp 16 16 gn2p dlyp}
+    {xcdnp 22 22 dlyp gp2p}
+}
+set y [cap_row $units {{s1p 0.6} {s0p 0.6} {gn2p 0.6} {dlyp 0.6} {gp2p 0.6}} 0 $y]
+set y [expr {$y - 1.5}]
+set units {
+    {xct1n 13.2 13.2 dlyn s1n}
+    {xct0n 8.9 8.9 dlyn s0n}
+    {xcupn 16 16 gn2n dlyn}
+    {xcdnn 22 22 dlyn gp2n}
+}
+set y [cap_row $units {{s1n 0.6} {s0n 0.6} {gn2n 0.6} {dlyn 0.6} {gp2n 0.6}} 0 $y]
+set y [expr {$y - 1.5}]
+
+# draw the level-shift sources, sink bias, pull-off and enable inverter
+set units {
+    {xupp 6 0.5 1 pbias gn2p vdd}
+    {xsbp 6 0.5 1 pbias nsink vdd}
+    {xupn 6 0.5 1 pbias gn2n vdd}
+    {xpoff 2 0.15 1 en pbias vdd}
+    {xenp 1 0.15 1 en enb vdd}
+}
+set y [mos_row pfet $units {{pbias 0.6} {en 0.6}} \
+        {{gn2p 0.6} {nsink 0.6} {gn2n 0.6} {pbias 0.6} {enb 0.6} {vdd 1.0}} vdd [flush_right [mos_row_width pfet $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the Gm2 NMOS pair
+# met2 at 125 C: txp and txn 3 um for 2.3 mA peak (0.77 mA/um), tn2 2 um for 1.5 mA (0.75 mA/um)
+set units {}
+set i 0
+foreach side [concat dummy [pair_order 4] dummy] {
+    incr i
+    switch $side {
+        dummy {lappend units [list xsn2d_$i 10 0.15 1 tn2 tn2 tn2]}
+        A {lappend units [list xsn2p_$i 10 0.15 1 gn2p txp tn2]}
+        B {lappend units [list xsn2n_$i 10 0.15 1 gn2n txn tn2]}
+    }
+}
+set y [mos_row nfet $units {{gn2p 0.6} {gn2n 0.6} {tn2 0.6}} \
+        {{txp 3.0} {txn 3.0} {tn2 2.0} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the Gm1 NMOS switches
+# met2 at 125 C: txp and txn 5 um for 4 mA peak (0.8 mA/um), tn1 3.5 um for 2.4 mA (0.69 mA/um)
+set units {}
+set i 0
+foreach side [concat dummy [pair_order 15] dummy] {
+    incr i
+    switch $side {
+        dummy {lappend units [list xsn1d_$i 10 0.15 1 tn1 tn1 tn1]}
+        A {lappend units [list xsn1p_$i 10 0.15 1 gate_np txp tn1]}
+        B {lappend units [list xsn1n_$i 10 0.15 1 gate_nn txn tn1]}
+    }
+}
+set y [mos_row nfet $units {{gate_np 0.6} {gate_nn 0.6} {tn1 0.6}} \
+        {{txp 5.0} {txn 5.0} {tn1 3.5} {vss 1.0}} vss 0 $y]
+set y [expr {$y - 1.5}]
+
+# draw the NMOS tail array, Gm1 and Gm2 units interleaved around the reference
+set sequence {}
+set count [dict create]
+foreach type [interleave [list [list tn1 $gm1_ntail] [list tn2 $gm2_ntail] [list ref 2]]] {
+    dict incr count $type
+    set name xn${type}_[dict get $count $type]
+    switch $type {
+        ref {lappend sequence [list $name 4 0.5 1 vbn ncopy vss]}
+        tn1 {lappend sequence [list $name 4 0.5 1 vbn tn1 vss]}
+        tn2 {lappend sequence [list $name 4 0.5 1 vbn tn2 vss]}
+    }
+}
+# met2 at 125 C: vss 4.5 um for 4.2 mA (0.93 mA/um), tn1 3 um for 2.4 mA (0.8 mA/um), tn2 1.5 um for 1.5 mA (1 mA/um)
+set rows {}
+foreach units [split_rows $sequence {xndummy 4 0.5 1 vss vss vss}] {
+    set y [mos_row nfet $units {{vbn 0.6} {vss 0.6}} \
+            {{tn1 3.0} {tn2 1.5} {ncopy 0.6} {vss 4.5}} vss 0 $y [expr {[llength $rows] == 0}]]
+    lappend rows [list $row_gate $row_sd]
+    set y [expr {$y - 1.5}]
+}
+
+# join the lower tail row to the upper one beside the array
+# met3 at 125 C: vss 3 um for 2.1 mA (0.7 mA/um), tn1 2 um for 1.2 mA (0.6 mA/um)
+lassign $rows upper lower
+set x $row_right
+set x [join_rows [lindex $upper 0] [lindex $lower 0] vbn 0.6 $x]
+set x [join_rows [lindex $upper 0] [lindex $lower 0] vss 0.6 $x]
+set x [join_rows [lindex $upper 1] [lindex $lower 1] tn1 2.0 $x]
+set x [join_rows [lindex $upper 1] [lindex $lower 1] tn2 1.0 $x]
+set x [join_rows [lindex $upper 1] [lindex $lower 1] ncopy 0.6 $x]
+set x [join_rows [lindex $upper 1] [lindex $lower 1] vss 3.0 $x]
+note_right $x
+
+# draw the reference switch, enable inverter and trim switches
+set units {
+    {xenn 0.5 0.15 1 en enb vss}
+    {xrefsw 8 0.15 1 en pbias ncopy}
+    {xst0p_1 10 0.15 1 trim0 s0p vss}
+    {xst0p_2 10 0.15 1 trim0 s0p vss}
+    {xst1p_1 10 0.15 1 trim1 s1p vss}
+    {xst1p_2 10 0.15 1 trim1 s1p vss}
+    {xst1p_3 10 0.15 1 trim1 s1p vss}
+    {xst1p_4 10 0.15 1 trim1 s1p vss}
+    {xst1n_1 10 0.15 1 trim1 s1n vss}
+    {xst1n_2 10 0.15 1 trim1 s1n vss}
+    {xst1n_3 10 0.15 1 trim1 s1n vss}
+    {xst1n_4 10 0.15 1 trim1 s1n vss}
+    {xst0n_1 10 0.15 1 trim0 s0n vss}
+    {xst0n_2 10 0.15 1 trim0 s0n vss}
+}
+set y [mos_row nfet $units {{en 0.6} {trim0 0.6} {trim1 0.6}} \
+        {{enb 0.6} {pbias 0.6} {ncopy 0.6} {s0p 0.6} {s1p 0.6} {s1n 0.6} {s0n 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
+
+# run a met3 spine for each net
+# The outputs run down the left edge and the Gm1 gates enter beside them, short to keep the pre-driver's load down.
+# Every other net runs down the right, and its port reaches the top edge.
+# The Gm2 gate spines come first and stand 2 um from their neighbours, because wire load on them cuts
+# the fast part of the Gm2 gate swing that the delay capacitors divide down.
+# met3 at 125 C: txp and txn 6 um for 4 mA peak (0.67 mA/um), tp1 and tn1 4 um for 2.6 and 2.4 mA (0.65 mA/um or less),
+# tp2 and tn2 3 um for 1.5 mA (0.5 mA/um), vdd and vss 8 um for 4.2 mA (0.53 mA/um)
+set spines {
+    {gate_pp 0.6 left} {gate_pn 0.6 left} {gate_np 0.6 left} {gate_nn 0.6 left}
+    {txp 6 left} {txn 6 left}
+    {gp2p 0.6 gate} {gn2p 0.6 gate} {gp2n 0.6 gate} {gn2n 0.6 gate}
+    {dlyp 0.6 inner} {dlyn 0.6 inner}
+    {tp1 4 inner} {tp2 3 inner} {tn1 4 inner} {tn2 3 inner}
+    {pbias 0.6 inner} {ncopy 0.6 inner} {nsink 0.6 inner} {enb 0.6 inner}
+    {s0p 0.6 inner} {s1p 0.6 inner} {s0n 0.6 inner} {s1n 0.6 inner}
+    {en 0.6 port} {vbn 0.6 port} {pctrl 0.6 port} {trim1 0.6 port} {trim0 0.6 port}
+    {vdd 8 port} {vss 8 port}
+}
+foreach net [dict keys $tracks] {
+    if {[lsearch -index 0 $spines $net] < 0} {error "no spine for $net"}
+}
+
+set top_edge 0
+set right_x [expr {$right_edge + 2.0}]
+set left_x -2.0
+foreach spine $spines {
+    lassign $spine net width role
+    if {$role eq "left"} {
+        set x2 $left_x
+        set x1 [expr {$x2 - $width}]
+        set left_x [expr {$x1 - 0.8}]
+    } elseif {$role eq "gate"} {
+        set x1 [expr {$right_x + 1.2}]
+        set x2 [expr {$x1 + $width}]
+        set right_x [expr {$x2 + 2.0}]
+    } else {
+        set x1 $right_x
+        set x2 [expr {$x1 + $width}]
+        set right_x [expr {$x2 + 0.8}]
+    }
+    set ylo 1e9
+    set yhi -1e9
+    foreach track [dict get $tracks $net] {
+        lassign $track tlo thi
+        lassign [track_reach $tlo $thi] reach_lo reach_hi
+        if {$reach_lo > $reach_hi} {error "track of $net at $tlo has no contact"}
+        if {$role eq "left"} {
+            rect metal2 $x1 $tlo $reach_hi $thi
+        } else {
+            rect metal2 $reach_lo $tlo $x2 $thi
+        }
+        via via2 [expr {$x1 + 0.1}] [expr {$tlo + 0.1}] [expr {$x2 - 0.1}] [expr {$thi - 0.1}]
+        set ylo [expr {min($ylo, $tlo)}]
+        set yhi [expr {max($yhi, $thi)}]
+    }
+    if {$role eq "port"} {set yhi $top_edge}
+    set yhi [expr {max($yhi, $ylo + 2.0)}]
+    rect metal3 $x1 $ylo $x2 $yhi
+    dict set spine_box $net [list $x1 $ylo $x2 $yhi]
+}
+
+# paint the contacts
+foreach v $vias {
+    lassign $v type x1 y1 x2 y2
+    rect $type $x1 $y1 $x2 $y2
+}
+
+# label each spine at its top
+foreach spine $spines {
+    lassign $spine net width role
+    lassign [dict get $spine_box $net] x1 ylo x2 yhi
+    box [on_grid $x1] [on_grid [expr {$yhi - 1.0}]] [on_grid $x2] [on_grid $yhi]
+    label $net center metal3
+}
+
+select top cell
+puts "output_stage: bounding box [box values]"
+gds write build/gds/output_stage.gds
+quit -noprompt
