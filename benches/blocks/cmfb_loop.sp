@@ -95,7 +95,8 @@ echo "step: start-up after en"
 alterparam enlow=1
 reset
 save v(rx_p) v(rx_n) v(pctrl)
-tran 50p 1.5u
+* Steps up to 0.5 ns follow a loop that settles in tens of ns.
+tran 50p 1.5u 0 0.5n
 let vcmfar = (v(rx_p) + v(rx_n))/2
 let vfinal = 0
 let vpeak = 0

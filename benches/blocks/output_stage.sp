@@ -176,7 +176,8 @@ alter rhold_n = 1e12
 save v(txp) v(txn) v(xos.tp1) v(xos.tn1) v(gate_np) v(gate_nn) v(gate_pp) v(gate_pn)
 save {save:xos:txp:gate_pp:tp1} {save:xos:txn:gate_pn:tp1}
 save {save:xos:txp:gate_np:tn1} {save:xos:txn:gate_nn:tn1}
-tran 1p 18n
+* Steps up to 5 ps resolve the 100 ps edges, where the 1 ps print step alone would set the limit.
+tran 1p 18n 0 5p
 let pad = v(txp) - v(txn)
 let ip1 = {id:xos:txp:gate_pp:tp1}
 let ip2 = {id:xos:txn:gate_pn:tp1}

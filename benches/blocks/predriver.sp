@@ -81,7 +81,8 @@ echo swing_p_v = $&swing_p_v
 
 * edges after eight equal bits, 10-90 % of the held levels
 save v(gate_np) v(gate_nn) v(gate_pp) v(gate_pn)
-tran 1p 11n
+* Steps up to 5 ps resolve the 200 ps edges, where the 1 ps print step alone would set the limit.
+tran 1p 11n 0 5p
 let missing = 0
 
 * data 0 to 1 at 5.2 ns and back at 8.4 ns, each net taken in turn
