@@ -60,7 +60,7 @@ xrupp gn2p dlyp vss sky130_fd_pr__res_high_po w=0.35 l=10.4
 xcupp gn2p dlyp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 17.9 kohm. A larger shift leaves the off-side Gm2 PMOS conducting at ss, a smaller one takes its tail out of saturation at ss_cold.
 xrdnp dlyp gp2p vss sky130_fd_pr__res_high_po w=0.35 l=17
-xcdnp dlyp gp2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdnp gp2p dlyp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdnp gp2p nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * Delay and level shift for the txn-leg Gm2 gates (follows txp)
@@ -69,7 +69,7 @@ xupn gn2n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.
 xrupn gn2n dlyn vss sky130_fd_pr__res_high_po w=0.35 l=10.4
 xcupn gn2n dlyn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrdnn dlyn gp2n vss sky130_fd_pr__res_high_po w=0.35 l=17
-xcdnn dlyn gp2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdnn gp2n dlyn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdnn gp2n nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * C_D trim banks

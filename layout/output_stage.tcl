@@ -17,6 +17,7 @@ set gm2_ptail 17
 # Every strap that carries tail or output current is held to 1 mA/um at 125 C to leave margin for the higher temperature.
 
 set tracks [dict create]
+set cap_tabs [dict create]
 set vias {}
 set right_edge 0
 
@@ -45,16 +46,19 @@ proc note_right {x} {
 }
 
 # stack tracks from an edge, giving {net ylo yhi} rows and the far edge
+# A spec is {net width} or {net width space}, the space added to the usual 0.5 um above the track.
 proc stack_tracks {specs y direction} {
     set rows {}
     foreach spec $specs {
-        lassign $spec net width
+        lassign $spec net width space
+        if {$space eq ""} {set space 0}
         if {$direction eq "down"} {
+            set y [expr {$y - $space}]
             lappend rows [list $net [expr {$y - $width}] $y]
             set y [expr {$y - $width - 0.5}]
         } else {
             lappend rows [list $net $y [expr {$y + $width}]]
-            set y [expr {$y + $width + 0.5}]
+            set y [expr {$y + $width + 0.5 + $space}]
         }
     }
     return [list $rows $y]
@@ -162,6 +166,13 @@ proc interleave {counts} {
     return [concat $half $centre [lreverse $half]]
 }
 
+# give a switch finger its drain and source, mirrored in every other unit
+# Neighbouring units then face each other with the same net, output to output and tail to tail.
+proc flip {i drain source} {
+    if {$i % 2} {return [list $source $drain]}
+    return [list $drain $source]
+}
+
 # order two matched halves A B B A
 proc pair_order {n} {
     set order {}
@@ -198,8 +209,9 @@ proc flush_right {width} {
 }
 
 # draw a row of transistors, gate tracks above and source and drain tracks below
+# With all_gates set, every gate track is kept, so that rows side by side share their track heights.
 # A unit is {name w l nf gate drain source}. Gates are contacted on top only, which leaves the space below free for the source and drain tracks.
-proc mos_row {kind units gate_specs sd_specs ring_net x0 ytop {to_spines 1}} {
+proc mos_row {kind units gate_specs sd_specs ring_net x0 ytop {to_spines 1} {all_gates 0}} {
     global row_gate row_sd row_right
     if {$kind eq "pfet"} {
         set below 0.31
@@ -224,7 +236,7 @@ proc mos_row {kind units gate_specs sd_specs ring_net x0 ytop {to_spines 1}} {
     }
     set used_gate {}
     foreach spec $gate_specs {
-        if {[lindex $spec 0] in $gate_nets} {lappend used_gate $spec}
+        if {$all_gates || [lindex $spec 0] in $gate_nets} {lappend used_gate $spec}
     }
     set used_sd {}
     foreach spec $sd_specs {
@@ -240,7 +252,7 @@ proc mos_row {kind units gate_specs sd_specs ring_net x0 ytop {to_spines 1}} {
         if {$w > $maxw} {set maxw $w}
     }
     set gate_height 0
-    foreach spec $gate_specs {set gate_height [expr {$gate_height + [lindex $spec 1] + 0.5}]}
+    foreach spec $gate_specs {set gate_height [expr {$gate_height + [lindex $spec 1] + 0.5 + max(0, [lindex [concat $spec 0] 2])}]}
     set gate_bottom [expr {$ytop - $gate_height}]
     lassign [stack_tracks [lreverse $gate_specs] $gate_bottom up] gate_rows
     set ring_top [expr {$gate_bottom - 0.8}]
@@ -329,7 +341,7 @@ proc join_rows {upper lower net width x} {
 # A resistor is {name type l top bottom}.
 proc res_row {units gate_specs sd_specs x0 ytop} {
     set gate_height 0
-    foreach spec $gate_specs {set gate_height [expr {$gate_height + [lindex $spec 1] + 0.5}]}
+    foreach spec $gate_specs {set gate_height [expr {$gate_height + [lindex $spec 1] + 0.5 + max(0, [lindex [concat $spec 0] 2])}]}
     set gate_bottom [expr {$ytop - $gate_height}]
     lassign [stack_tracks [lreverse $gate_specs] $gate_bottom up] gate_rows
     set ring_top [expr {$gate_bottom - 0.8}]
@@ -367,9 +379,18 @@ proc res_row {units gate_specs sd_specs x0 ytop} {
     return $next_top
 }
 
+proc cap_row_width {units} {
+    set width -1.0
+    foreach unit $units {
+        set width [expr {$width + [lindex $unit 1] + 1.86 + 2.0}]
+    }
+    return $width
+}
+
 # draw MIM capacitors in a row, both plates taken down to tracks
-# A capacitor is {name w l top bottom}.
+# A capacitor is {name w l top bottom} or {name w l top bottom ccov}.
 proc cap_row {units sd_specs x0 ytop} {
+    global cap_tabs
     set maxh 0
     foreach unit $units {
         set h [lindex $unit 2]
@@ -380,18 +401,23 @@ proc cap_row {units sd_specs x0 ytop} {
     lassign [stack_tracks $sd_specs [expr {$ybot - $plate_gap - 0.5}] down] sd_rows next_top
     set x [expr {$x0}]
     foreach unit $units {
-        lassign $unit name w l top bottom
+        lassign $unit name w l top bottom ccov
+        if {$ccov eq ""} {set ccov 100}
         box [on_grid $x] [on_grid $ybot] [on_grid $x] [on_grid $ybot]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l ccov $ccov
         select cell $name
         lassign [box values] bx1 by1 bx2 by2
         select clear
 
-        # take the bottom plate down on met3
+        # take the bottom plate down on met3, or leave it for a strap drawn later
         set bx [expr {$bx1 + 1.0}]
+        if {[lsearch -index 0 $sd_rows $bottom] < 0} {
+            dict set cap_tabs $name [list $bx $by1]
+        } else {
         lassign [find_track $sd_rows $bottom] net ylo yhi
         rect metal3 [expr {$bx - 0.5}] $ylo [expr {$bx + 0.5}] [expr {$by1 + 0.5}]
         via via2 [expr {$bx - 0.35}] [expr {$ylo + 0.1}] [expr {$bx + 0.35}] [expr {$yhi - 0.1}]
+        }
 
         # take the top plate out on met4 and down on met3
         # The met3 of the top plate stays 1.6 um clear of the plate, beyond the capm.11 spacing.
@@ -464,21 +490,36 @@ set x [join_rows [lindex $upper 1] [lindex $lower 1] pbias 0.6 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] vdd 3.0 $x]
 note_right $x
 
-# draw the Gm1 PMOS switches in their own well on tp1
-# met2 at 125 C: txp and txn 5 um for 4 mA peak (0.8 mA/um), tp1 3.5 um for 2.6 mA (0.75 mA/um)
-set units {}
-set i 0
-foreach side [concat dummy [pair_order 24] dummy] {
-    incr i
-    switch $side {
-        dummy {lappend units [list xsp1d_$i 10 0.15 1 tp1 tp1 tp1]}
-        A {lappend units [list xsp1p_$i 10 0.15 1 gate_pp txp tp1]}
-        B {lappend units [list xsp1n_$i 10 0.15 1 gate_pn txn tp1]}
-    }
+# draw the Gm2 PMOS gate shift resistors
+set units {
+    {xrdnp 0p35 17 dlyp gp2p}
+    {xrdnn 0p35 17 dlyn gp2n}
 }
-set y [mos_row pfet $units {{gate_pp 0.6} {gate_pn 0.6} {tp1 0.6}} \
-        {{txp 5.0} {txn 5.0} {tp1 3.5}} tp1 0 $y]
+set y [res_row $units {{dlyp 0.6} {dlyn 0.6 1.0}} {{gp2p 0.6} {gp2n 0.6 1.5} {vss 0.6 1.0}} [flush_right [res_row_width $units]] $y]
 set y [expr {$y - 1.5}]
+
+# draw the Gm2 PMOS delay capacitors
+# The Gm2 gates take the top plates, so the bottom plates load the delay nodes instead.
+# A contact stripe of a tenth of the plate keeps met4 off most of the top plate, which Magic
+# otherwise extracts as met4 to met3 wiring in parallel with the capacitor.
+set units {
+    {xcdnp 22 22 gp2p dlyp 10}
+    {xcdnn 22 22 gp2n dlyn 10}
+}
+set y [cap_row $units {{dlyp 0.6} {gp2p 0.6 1.0} {gp2n 0.6 1.5} {dlyn 0.6 1.0}} [flush_right [cap_row_width $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the Gm2 PMOS gate sinks
+set units {
+    {xdnp 8 1 2 nsink gp2p vss}
+    {xsbn 8 1 2 nsink nsink vss}
+    {xdnn 8 1 2 nsink gp2n vss}
+}
+set y [mos_row nfet $units {{nsink 0.6}} {{gp2p 0.6} {gp2n 0.6 1.5} {nsink 0.6 1.0} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
+set y [expr {$y - 1.5}]
+
+# The switch rows below sit against the left edge, where the outputs run on met3.
+# In each row the tail track lies next to the devices and the output tracks 2 um beyond it.
 
 # draw the Gm2 PMOS pair in its own well on tp2
 # met2 at 125 C: txp and txn 3 um for 2.3 mA peak (0.77 mA/um), tp2 2 um for 1.5 mA (0.75 mA/um)
@@ -488,66 +529,57 @@ foreach side [concat dummy [pair_order 16] dummy] {
     incr i
     switch $side {
         dummy {lappend units [list xsp2d_$i 10 0.15 1 tp2 tp2 tp2]}
-        A {lappend units [list xsp2p_$i 10 0.15 1 gp2p txp tp2]}
-        B {lappend units [list xsp2n_$i 10 0.15 1 gp2n txn tp2]}
+        A {lappend units [list xsp2p_$i 10 0.15 1 gp2p {*}[flip $i txp tp2]]}
+        B {lappend units [list xsp2n_$i 10 0.15 1 gp2n {*}[flip $i txn tp2]]}
     }
 }
-set y [mos_row pfet $units {{gp2p 0.6} {gp2n 0.6} {tp2 0.6}} \
-        {{txp 3.0} {txn 3.0} {tp2 2.0}} tp2 [flush_right [mos_row_width pfet $units]] $y]
+set y [mos_row pfet $units {{tp2 0.6} {gp2p 0.6 1.0} {gp2n 0.6 1.5}} \
+        {{tp2 2.0} {txp 3.0 1.5} {txn 3.0}} tp2 0 $y]
 set y [expr {$y - 1.5}]
 
-# draw the sinks for the Gm2 PMOS gates
-set units {
-    {xdnp 8 1 2 nsink gp2p vss}
-    {xsbn 8 1 2 nsink nsink vss}
-    {xdnn 8 1 2 nsink gp2n vss}
+# draw the Gm1 PMOS switches in their own well on tp1
+# The Gm1 fingers of each side are grouped rather than interleaved, so that neither output's drains
+# cross the other output's track. The Gm1 pairs switch fully, and the Gm2 pairs, whose gates swing
+# little, stay interleaved.
+# met2 at 125 C: txp and txn 5 um for 4 mA peak (0.8 mA/um), tp1 3.5 um for 2.6 mA (0.75 mA/um)
+set units {}
+set i 0
+foreach side [concat dummy [lrepeat 24 A] [lrepeat 24 B] dummy] {
+    incr i
+    switch $side {
+        dummy {lappend units [list xsp1d_$i 10 0.15 1 tp1 tp1 tp1]}
+        A {lappend units [list xsp1p_$i 10 0.15 1 gate_pp {*}[flip $i txp tp1]]}
+        B {lappend units [list xsp1n_$i 10 0.15 1 gate_pn {*}[flip $i txn tp1]]}
+    }
 }
-set y [mos_row nfet $units {{nsink 0.6}} {{gp2p 0.6} {nsink 0.6} {gp2n 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
+set y [mos_row pfet $units {{tp1 0.6} {gate_pp 0.6} {gate_pn 0.6}} \
+        {{tp1 3.5} {txp 5.0 1.5} {txn 5.0}} tp1 0 $y]
 set y [expr {$y - 1.5}]
 
-# draw the delay and level-shift resistors
+# draw the delay resistors between the switch rows
 set units {
-    {xrdlyp_1 5p73 1.5 dlyp txn}
-    {xrdlyp_2 5p73 1.5 dlyp txn}
-    {xrupp 0p35 10.4 dlyp gn2p}
-    {xrdnp 0p35 17 dlyp gp2p}
-    {xrdnn 0p35 17 dlyn gp2n}
-    {xrupn 0p35 10.4 dlyn gn2n}
-    {xrdlyn_1 5p73 1.5 dlyn txp}
-    {xrdlyn_2 5p73 1.5 dlyn txp}
+    {xrdlyp_1 5p73 1.5 txn dlyp}
+    {xrdlyp_2 5p73 1.5 txn dlyp}
+    {xrdlyn_1 5p73 1.5 txp dlyn}
+    {xrdlyn_2 5p73 1.5 txp dlyn}
 }
-set y [res_row $units {{dlyp 0.6} {dlyn 0.6}} \
-        {{txn 0.6} {txp 0.6} {gn2p 0.6} {gp2p 0.6} {gp2n 0.6} {gn2n 0.6} {vss 0.6}} [flush_right [res_row_width $units]] $y]
+set y [res_row $units {{txp 0.6} {txn 0.6}} {{dlyp 0.6} {dlyn 0.6} {vss 0.6}} 0 $y]
 set y [expr {$y - 1.5}]
 
-# draw the delay capacitors and the C_D trim banks, one row a side
-set units {
-    {xct1p 13.2 13.2 dlyp s1p}
-    {xct0p 8.9 8.9 dlyp s0p}
-    {xcupp 16 16 gn2p dlyp}
-    {xcdnp 22 22 dlyp gp2p}
+# draw the Gm1 NMOS switches
+# met2 at 125 C: txp and txn 5 um for 4 mA peak (0.8 mA/um), tn1 3.5 um for 2.4 mA (0.69 mA/um)
+set units {}
+set i 0
+foreach side [concat dummy [lrepeat 15 A] [lrepeat 15 B] dummy] {
+    incr i
+    switch $side {
+        dummy {lappend units [list xsn1d_$i 10 0.15 1 tn1 tn1 tn1]}
+        A {lappend units [list xsn1p_$i 10 0.15 1 gate_np {*}[flip $i txp tn1]]}
+        B {lappend units [list xsn1n_$i 10 0.15 1 gate_nn {*}[flip $i txn tn1]]}
+    }
 }
-set y [cap_row $units {{s1p 0.6} {s0p 0.6} {gn2p 0.6} {dlyp 0.6} {gp2p 0.6}} 0 $y]
-set y [expr {$y - 1.5}]
-set units {
-    {xct1n 13.2 13.2 dlyn s1n}
-    {xct0n 8.9 8.9 dlyn s0n}
-    {xcupn 16 16 gn2n dlyn}
-    {xcdnn 22 22 dlyn gp2n}
-}
-set y [cap_row $units {{s1n 0.6} {s0n 0.6} {gn2n 0.6} {dlyn 0.6} {gp2n 0.6}} 0 $y]
-set y [expr {$y - 1.5}]
-
-# draw the level-shift sources, sink bias, pull-off and enable inverter
-set units {
-    {xupp 6 0.5 1 pbias gn2p vdd}
-    {xsbp 6 0.5 1 pbias nsink vdd}
-    {xupn 6 0.5 1 pbias gn2n vdd}
-    {xpoff 2 0.15 1 en pbias vdd}
-    {xenp 1 0.15 1 en enb vdd}
-}
-set y [mos_row pfet $units {{pbias 0.6} {en 0.6}} \
-        {{gn2p 0.6} {nsink 0.6} {gn2n 0.6} {pbias 0.6} {enb 0.6} {vdd 1.0}} vdd [flush_right [mos_row_width pfet $units]] $y]
+set y [mos_row nfet $units {{tn1 0.6} {gate_np 0.6} {gate_nn 0.6}} \
+        {{tn1 3.5} {txp 5.0 1.5} {txn 5.0} {vss 1.0}} vss 0 $y]
 set y [expr {$y - 1.5}]
 
 # draw the Gm2 NMOS pair
@@ -558,28 +590,80 @@ foreach side [concat dummy [pair_order 4] dummy] {
     incr i
     switch $side {
         dummy {lappend units [list xsn2d_$i 10 0.15 1 tn2 tn2 tn2]}
-        A {lappend units [list xsn2p_$i 10 0.15 1 gn2p txp tn2]}
-        B {lappend units [list xsn2n_$i 10 0.15 1 gn2n txn tn2]}
+        A {lappend units [list xsn2p_$i 10 0.15 1 gn2p {*}[flip $i txp tn2]]}
+        B {lappend units [list xsn2n_$i 10 0.15 1 gn2n {*}[flip $i txn tn2]]}
     }
 }
-set y [mos_row nfet $units {{gn2p 0.6} {gn2n 0.6} {tn2 0.6}} \
-        {{txp 3.0} {txn 3.0} {tn2 2.0} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
+set y [mos_row nfet $units {{tn2 0.6} {gn2p 0.6 1.0} {gn2n 0.6 1.5}} \
+        {{tn2 2.0} {txp 3.0 1.5} {txn 3.0} {vss 1.0}} vss 0 $y]
 set y [expr {$y - 1.5}]
 
-# draw the Gm1 NMOS switches
-# met2 at 125 C: txp and txn 5 um for 4 mA peak (0.8 mA/um), tn1 3.5 um for 2.4 mA (0.69 mA/um)
-set units {}
-set i 0
-foreach side [concat dummy [pair_order 15] dummy] {
-    incr i
-    switch $side {
-        dummy {lappend units [list xsn1d_$i 10 0.15 1 tn1 tn1 tn1]}
-        A {lappend units [list xsn1p_$i 10 0.15 1 gate_np txp tn1]}
-        B {lappend units [list xsn1n_$i 10 0.15 1 gate_nn txn tn1]}
-    }
+# draw the level-shift sources, sink bias, pull-off and enable inverter
+set units {
+    {xupp 6 0.5 1 pbias gn2p vdd}
+    {xupn 6 0.5 1 pbias gn2n vdd}
+    {xsbp 6 0.5 1 pbias nsink vdd}
+    {xpoff 2 0.15 1 en pbias vdd}
+    {xenp 1 0.15 1 en enb vdd}
 }
-set y [mos_row nfet $units {{gate_np 0.6} {gate_nn 0.6} {tn1 0.6}} \
-        {{txp 5.0} {txn 5.0} {tn1 3.5} {vss 1.0}} vss 0 $y]
+set y [mos_row pfet $units {{pbias 0.6} {en 0.6}} \
+        {{gn2p 0.6} {gn2n 0.6 1.5} {nsink 0.6 1.0} {pbias 0.6} {enb 0.6} {vdd 1.0}} vdd 0 $y]
+set y [expr {$y - 1.5}]
+
+# draw the Gm2 NMOS delay capacitors
+set units {
+    {xcupp 16 16 gn2p dlyp 10}
+    {xcupn 16 16 gn2n dlyn 10}
+}
+set y [cap_row $units {{gn2p 0.6} {gn2n 0.6 1.5} {dlyp 0.6 1.0} {dlyn 0.6 1.0}} [flush_right [cap_row_width $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the Gm2 NMOS gate shift resistors
+set units {
+    {xrupp 0p35 10.4 gn2p dlyp}
+    {xrupn 0p35 10.4 gn2n dlyn}
+}
+set y [res_row $units {{gn2p 0.6} {gn2n 0.6 1.5}} {{dlyp 0.6} {dlyn 0.6 1.0} {vss 0.6}} [flush_right [res_row_width $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the C_D trim banks
+# Each bank's switches sit under it and its bottom plate comes straight down to them,
+# because wire load on a switch node adds to the delay node while the switch is off.
+set units {
+    {xct1p 13.2 13.2 dlyp s1p 10}
+    {xct0p 8.9 8.9 dlyp s0p 10}
+    {xct0n 8.9 8.9 dlyn s0n 10}
+    {xct1n 13.2 13.2 dlyn s1n 10}
+}
+set y [cap_row $units {{dlyp 0.6} {dlyn 0.6 1.0}} [flush_right [cap_row_width $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the trim switches under their banks
+foreach {cap node gate count} {xct1p s1p trim1 4 xct0p s0p trim0 2 xct0n s0n trim0 2 xct1n s1n trim1 4} {
+    set units {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend units [list [string map {xct xst} $cap]_$i 10 0.15 1 $gate $node vss]
+    }
+    lassign [dict get $cap_tabs $cap] tab_x tab_y
+    set x0 [expr {$tab_x - 1.5}]
+    set next [mos_row nfet $units {{trim1 0.6} {trim0 0.6}} [list [list $node 0.6] {vss 1.0}] vss $x0 $y 0 1]
+    add_tracks [lsearch -all -inline -index 0 $row_gate $gate]
+    add_tracks [lrange $row_sd 1 end]
+
+    # join the switch drains to the plate
+    lassign [lindex $row_sd 0] net ylo yhi
+    rect metal2 [expr {$tab_x - 0.5}] $ylo [expr {$row_right - 1.0}] $yhi
+    rect metal3 [expr {$tab_x - 0.5}] $ylo [expr {$tab_x + 0.5}] [expr {$tab_y + 0.5}]
+    via via2 [expr {$tab_x - 0.35}] [expr {$ylo + 0.1}] [expr {$tab_x + 0.35}] [expr {$yhi - 0.1}]
+}
+set y [expr {$next - 1.5}]
+
+# draw the reference switch and enable inverter
+set units {
+    {xenn 0.5 0.15 1 en enb vss}
+    {xrefsw 8 0.15 1 en pbias ncopy}
+}
+set y [mos_row nfet $units {{en 0.6}} {{enb 0.6} {pbias 0.6} {ncopy 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
 set y [expr {$y - 1.5}]
 
 # draw the NMOS tail array, Gm1 and Gm2 units interleaved around the reference
@@ -615,43 +699,22 @@ set x [join_rows [lindex $upper 1] [lindex $lower 1] ncopy 0.6 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] vss 3.0 $x]
 note_right $x
 
-# draw the reference switch, enable inverter and trim switches
-set units {
-    {xenn 0.5 0.15 1 en enb vss}
-    {xrefsw 8 0.15 1 en pbias ncopy}
-    {xst0p_1 10 0.15 1 trim0 s0p vss}
-    {xst0p_2 10 0.15 1 trim0 s0p vss}
-    {xst1p_1 10 0.15 1 trim1 s1p vss}
-    {xst1p_2 10 0.15 1 trim1 s1p vss}
-    {xst1p_3 10 0.15 1 trim1 s1p vss}
-    {xst1p_4 10 0.15 1 trim1 s1p vss}
-    {xst1n_1 10 0.15 1 trim1 s1n vss}
-    {xst1n_2 10 0.15 1 trim1 s1n vss}
-    {xst1n_3 10 0.15 1 trim1 s1n vss}
-    {xst1n_4 10 0.15 1 trim1 s1n vss}
-    {xst0n_1 10 0.15 1 trim0 s0n vss}
-    {xst0n_2 10 0.15 1 trim0 s0n vss}
-}
-set y [mos_row nfet $units {{en 0.6} {trim0 0.6} {trim1 0.6}} \
-        {{enb 0.6} {pbias 0.6} {ncopy 0.6} {s0p 0.6} {s1p 0.6} {s1n 0.6} {s0n 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
 
 # run a met3 spine for each net
-# The outputs run down the left edge and the Gm1 gates enter beside them, short to keep the pre-driver's load down.
+# The outputs run down the left edge beside the switch rows and nothing else reaches that side.
 # Every other net runs down the right, and its port reaches the top edge.
-# The Gm2 gate spines come first and stand 2 um from their neighbours, because wire load on them cuts
-# the fast part of the Gm2 gate swing that the delay capacitors divide down.
-# met3 at 125 C: txp and txn 6 um for 4 mA peak (0.67 mA/um), tp1 and tn1 4 um for 2.6 and 2.4 mA (0.65 mA/um or less),
-# tp2 and tn2 3 um for 1.5 mA (0.5 mA/um), vdd and vss 8 um for 4.2 mA (0.53 mA/um)
+# The Gm2 gate and delay spines come first and stand 2 um from their neighbours, because wire load on
+# them cuts the fast part of the Gm2 gate swing that the delay capacitors divide down.
+# met3 at 125 C: txp and txn 4.5 um for 4 mA peak (0.89 mA/um), tp1 and tn1 3 um for 2.6 and 2.4 mA (0.87 mA/um or less),
+# tp2 and tn2 3 um for 1.5 mA (0.5 mA/um), vdd and vss 5 um for 4.2 mA (0.84 mA/um)
 set spines {
-    {gate_pp 0.6 left} {gate_pn 0.6 left} {gate_np 0.6 left} {gate_nn 0.6 left}
-    {txp 6 left} {txn 6 left}
-    {gp2p 0.6 gate} {gn2p 0.6 gate} {gp2n 0.6 gate} {gn2n 0.6 gate}
-    {dlyp 0.6 inner} {dlyn 0.6 inner}
-    {tp1 4 inner} {tp2 3 inner} {tn1 4 inner} {tn2 3 inner}
+    {txp 4.5 left} {txn 4.5 left}
+    {gp2p 0.6 gate} {gp2n 0.6 gate} {gn2p 0.6 gate} {gn2n 0.6 gate} {dlyp 0.6 gate} {dlyn 0.6 gate}
+    {gate_pp 0.6 inner} {gate_pn 0.6 inner} {gate_np 0.6 inner} {gate_nn 0.6 inner}
+    {tp1 3 inner} {tp2 3 inner} {tn1 3 inner} {tn2 3 inner}
     {pbias 0.6 inner} {ncopy 0.6 inner} {nsink 0.6 inner} {enb 0.6 inner}
-    {s0p 0.6 inner} {s1p 0.6 inner} {s0n 0.6 inner} {s1n 0.6 inner}
     {en 0.6 port} {vbn 0.6 port} {pctrl 0.6 port} {trim1 0.6 port} {trim0 0.6 port}
-    {vdd 8 port} {vss 8 port}
+    {vdd 5 port} {vss 5 port}
 }
 foreach net [dict keys $tracks] {
     if {[lsearch -index 0 $spines $net] < 0} {error "no spine for $net"}
@@ -665,7 +728,7 @@ foreach spine $spines {
     if {$role eq "left"} {
         set x2 $left_x
         set x1 [expr {$x2 - $width}]
-        set left_x [expr {$x1 - 0.8}]
+        set left_x [expr {$x1 - 2.0}]
     } elseif {$role eq "gate"} {
         set x1 [expr {$right_x + 1.2}]
         set x2 [expr {$x1 + $width}]
