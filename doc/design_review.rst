@@ -153,3 +153,38 @@ The first landed lane was read as netlists and waveforms, with its operating poi
      - R_C went from 9 to 3.9 kohm and C_C from 2 to 12.3 pF, a third of it returned to a node that falls when en rises, to keep start-up short. The margin is 66 to 79 degrees over the corners, and 62 degrees at ff with 0.2 pF more on pctrl.
      - The model bench prints cmfb_loop_phase_margin_deg at every corner (Middlebrook injection with the stage, pads and channel in the loop).
 
+
+Review of the drawn blocks
+--------------------------
+
+The output stage and the CMFB were drawn in Magic from the kit's device generators (``layout/``), checked by ``signoff run signoff/driver.toml`` (DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen) and extracted for capacitance. The block decks and the lane then ran on the extraction and were compared with the schematic at the same corner. Figures in the fix column come from ``make blocks BLOCK=output_stage,model_stage CORNER=tt`` and ``make lane CORNER=ss`` on each drawing, design runs that the rows name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The block decks read the tail currents, switch currents and tail headroom by the schematic's device names, which the extraction renumbers, so the Gm1 share could no longer be measured on the drawn stage.
+     - high
+     - A deck names a transistor by its drain, gate and source nets (``{id:xos:tn1:vbn:vss}``), and the block runner writes the vectors of every device so connected in the netlist that is simulated, summing the units of an array. The probed inner nets are labelled in the top cell.
+     - ``tests/test_characterise.py`` (three units, one of them reversed, read as the source that holds them). The tail ratio fault, which now changes the schematic and the layout script together.
+   * - D2
+     - The first floor plan of the output stage ran txp and txn over the tail straps and the Gm2 gate nets across the block. Its extraction carried 417 and 480 fF of wiring on the outputs, the pin capacitance rose from 957 to 1608 fF and R_D C_D at trim 0 from 30 to 48 ps at tt, and the far-end eye at ss fell from 299 to 250 mVppd.
+     - medium
+     - The switch rows were moved together against the output edge with short met3 outputs, each trim bank got its switches directly under it, the MIM capacitors got narrow top-plate contacts, and the Gm2 delay capacitors were turned so that the Gm2 gates sit on the top plate and the bottom plate's capacitance goes to the delay node, which R_D drives. The outputs came to 249 and 264 fF, the pin to 1507 fF and R_D C_D to 46 ps. Source-to-drain coupling inside the 59 switch fingers on each output, about 100 fF, and the long delay-node straps keep the schematic's figures out of reach with this floor plan, which stays open in ``signoff/pending``.
+     - The model bench prints param_c_out_ff and param_tau_d_ps at every corner. The lane's eye, width and overshoot rows at every corner, on the extraction.
+   * - D3
+     - The CMFB's sampled flag moved 1.55 ns after cmp_clk on the first floor plan, because the latch and clock nets of minimum-size gates ran on 25 to 37 fF tracks.
+     - low
+     - The flag logic has its own short channel, PMOS row and rail, and its nets carry 7 to 14 fF. cm_ok moves at most 0.96 ns after the edge (ss_cold), and the window edges equal the schematic's at every corner.
+     - ``make blocks BLOCK=cmfb_window`` at every corner, on the extraction.
+   * - D4
+     - The Gm1 switch fingers of each side are grouped rather than interdigitated with the other side's, which removed the crossings of the two outputs.
+     - low
+     - Kept, because the switches are fully steered and their mismatch only moves edge timing, which the dcd bench measures on the extraction in 20 samples. The tail arrays, which set the current, stay interleaved Gm1 and Gm2 units in one orientation with the reference units at their centre and dummies at the row ends.
+     - The dcd bench (ui_mismatch_ps, 20 samples). The calibration bench (vod_mv, 20 samples).

@@ -75,12 +75,15 @@ The rows of the specification that are not met yet, the parts not built yet, and
 | `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model and writes `doc/bathtub.png`. |
 | `make typical` | Regenerates `model/typical/`, the parameters that the logic bench and the budget read, from the model bench at tt. |
 | `make test` | Runs the project's own tests (measurements, channel, model, budget, block runner, logic, device rules). |
-| `make check` | Runs the tests and then `signoff run signoff/lane.toml`. This is the test command that CI calls. |
-| `make layout`, `make datasheet` | Not built yet. Each fails and points to `signoff/pending`. |
+| `make layout CORNER=tt` | Draws the output stage and the CMFB from their Magic scripts into `build/gds/`, runs DRC, LVS and extraction through `signoff run signoff/driver.toml --only drc,lvs,pex`, then runs the lane at one corner on the extracted blocks. |
+| `make gds` | Draws both blocks only. Every bench target draws them first, because the lane and the model simulate their extraction. |
+| `make layout-plots` | Writes `doc/layout_output_stage.png` and `doc/layout_cmfb.png` from the built GDS with KLayout's Python module (`doc/layout_plot.py`, run by `$PYTHON_EXE`). |
+| `make check` | Runs the tests, draws both blocks, then runs `signoff run signoff/driver.toml` and `signoff run signoff/lane.toml`. Both run even when the first fails, and either failing fails the target. This is the test command that CI calls. |
+| `make datasheet` | Not built yet. It fails and points to `signoff/pending`. |
 
 ### Tools
 
-You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy, pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff run` runs the project's benches at the locked corners and holds every figure to the locked limits in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 and Netgen 1.5, Python 3 with numpy, pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. The layout plots also need a Python with KLayout's module, named by `$PYTHON_EXE`. `signoff run` runs the project's benches at the locked corners and holds every figure to the locked limits in `signoff/lane.limits.toml` and `signoff/driver.limits.toml`. For the drawn blocks it also runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 `.ci/run` installs the Python packages, checks the tools and runs `make check` from a clean clone.
 
@@ -130,6 +133,21 @@ The far-end waveform is locked to the sent stream on 40 warm-up bits. The figure
 
 The calibration bench (`benches/calibration.sp`) makes the sequencer's search in its control block with clocked decisions of the transistor comparator, in one mismatch sample, then reads VOD and VCM from operating points with data held in each polarity. The dcd bench (`benches/dcd.sp`, `benches/dcd_post.py`) runs the whole data path on a 1010 pattern and then on its one-bit shift. The even UIs are high in one and low in the other, so the mean of the two signed even-minus-odd figures is the even/odd mismatch, and half their difference is the high/low skew.
 
+## Layout
+
+The output stage and its CMFB are drawn by one Magic Tcl script each (`layout/output_stage.tcl`, `layout/cmfb.tcl`), which places the kit's device generators and draws every wire, via and label. The GDS goes to `build/gds/` and is never committed. The lane, the model's block runs, the calibration and dcd benches all simulate the extraction of both blocks (capacitance only) at every corner, and every other block stays schematic, with junction areas and estimated wire loads.
+
+| Block | Area (um²) | Wiring capacitance (fF) | Drawn as |
+|---|---|---|---|
+| output_stage | AREA_OS | WIRING_OS | Switch rows against the output edge, txp and txn leaving on met3. The PMOS and NMOS tail arrays are two rows each of unit devices in one orientation, Gm1 and Gm2 units interleaved with the two reference units at the centre and dummies at the ends. Each n-well has its own ring on its own net (tp1, tp2 or vdd), and only vss taps the substrate. |
+| cmfb | AREA_CM | WIRING_CM | One row of NMOS and one of PMOS with a routing channel between them, the compensation capacitor as six MIM units, the window divider and reference ladder as one array of equal res_high_po units with dummies at its ends, and the flag logic in a section of its own. |
+
+Every strap that carries tail or output current is held to about 1 mA/um, which leaves margin at 125 °C under the kit's 2.8 mA/um for met1 and met2 and 6.8 mA/um for met3 at 90 °C. The width and density of each are written beside it in the script. `signoff/driver.toml` judges both blocks alone: DRC, LVS, extraction and the output common mode into 100 Ω differential with 1 pF per leg (`benches/driver.sp`). The output stage's script carries a planted fault, a cut strap in the NMOS tail array (`tests/faults/output_stage_cut_strap.patch`), which LVS must catch.
+
+![Output stage layout](doc/layout_output_stage.png)
+
+![CMFB layout](doc/layout_cmfb.png)
+
 ## Model
 
 The real-number model (`model/`) is described in `model/README.md`. Its blocks read like their equations, and every number it uses comes from the block decks at the corner or from the channel's step response. The Gm2 current is delivered with the pole (1 − Gm2·R_T)/τ_D of the paper's equations 6 and 7, and the far end is the superposition of the step response for each change of the stage's current. The logic bench (`tb/tb_logic.sv`, run by `tb/run_logic.py`) closes the sequencer's loops around it with the typical parameters in `model/typical/`, which `make typical` writes.
@@ -145,9 +163,10 @@ The channel is the project's own model (`benches/channel.sp`, written by `benche
 | Folder | Contents |
 |---|---|
 | `circuits/` | One subcircuit a block, hand-written SPICE. `tx_slice.sp` and `serialiser.sp` are parents. |
+| `layout/` | The Magic scripts that draw the output stage and the CMFB. |
 | `benches/` | The lane and model bench, the block runner, the calibration and dcd decks, the measurements, the channel, and the block decks in `benches/blocks/`. |
 | `rtl/`, `tb/` | Sequencer, registers, synchronisers, pattern generator, gearbox and PRBS checker, and their Icarus benches. |
 | `model/` | The real-number model, its channel response and the jitter budget. |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list. |
+| `signoff/` | The two sign-off configurations (the lane, and the drawn blocks alone), the locked limits and the pending list. |
 | `tests/` | The project's own tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/`. |
-| `doc/` | Design review, failure notes in `doc/failures/`, plots. |
+| `doc/` | Design review, failure notes in `doc/failures/`, plots and the layout plot script. |
