@@ -16,49 +16,53 @@ The output stage is what sets the design apart. Its input-driven switch pair (Gm
 
 ## Results
 
-Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit af11451, which ended SIGNOFF OPEN with only the seven flow rows open. The lane figures are the whole slice on transistors (schematic, with junction areas and estimated wire loads; nothing is extracted yet), carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 3168681, which ended SIGNOFF PASS for the drawn blocks (`signoff/driver.toml`) and SIGNOFF OPEN for the lane (`signoff/lane.toml`) with only the seven flow rows open. The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | Bit errors / bits checked (PRBS7) | 0 / at least 254 | 0 / 340 | 0 / 340 | 0 / 340 | 0 / 340 |
-| Inner eye height (mVppd) | at least 200 | 327 | 299 | 337 | 317 |
-| Eye width (UI) | at least 0.65 | 0.89 | 0.85 | 0.89 | 0.91 |
-| Overshoot after eight equal bits (%) | at most 10 | 0 | 0 | 0 | 0 |
+| Inner eye height, extracted (mVppd) | at least 200 | 323 | 257 | 333 | 346 |
+| Eye width, extracted (UI) | at least 0.65 | 0.81 | 0.76 | 0.81 | 0.83 |
+| Overshoot after eight equal bits, extracted (%) | at most 10 | 0 | 0 | 0 | 0 |
 | Settled VOD, data held (mV) | 320 to 380 | 352 | 330 | 351 | 347 |
-| Output common mode (mV) | 840 to 960 | 901 | 900 | 900 | 900 |
-| Even/odd UI mismatch (ps) | at most 20 | 3.1 | 4.0 | 2.7 | 2.6 |
-| Energy (pJ/bit) | at most 10 (stretch, tt) | 7.01 | 6.00 | 5.95 | 8.24 |
-| Pad overshoot, not a row (%) | | 38 | 8 | 41 | 62 |
+| Output common mode (mV) | 840 to 960 | 900 | 899 | 900 | 900 |
+| Even/odd UI mismatch, extracted (ps) | at most 20 | 5.3 | 6.4 | 4.9 | 4.7 |
+| Energy (pJ/bit) | at most 10 (stretch, tt) | 7.00 | 5.99 | 5.94 | 8.24 |
+| Pad overshoot, not a row (%) | | 2.2 | 0 | 5.0 | 10.2 |
 | DAC code trained on the model (DC cross-check) | | 15 (15) | 23 (23) | 23 (23) | 8 (8) |
 
-Overshoot reads 0 because no far-end peak in the eight bits after an edge rose above the settled swing. The pad's own overshoot is mostly the 4 nH lead against the 1 pF ball, which the line filters out.
+Overshoot reads 0 because no far-end peak in the eight bits after an edge rose above the settled swing. On the schematic stage the pads overshot by 8 to 62 %, mostly the 4 nH lead against the 1 pF ball. The drawn stage's extra pin capacitance damps that to 10 % at most, and the far-end eye at ss is 42 mVppd lower than on the schematic.
 
 The model bench runs the block decks at each corner, hands their figures to the real-number model, trains the code and takes the model's eye on the lane's own words. Its figures come from the model and are estimates.
 
 | Figure (model) | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| Model eye height, trim 0 (mVppd) | | 313 | 296 | 298 | 298 |
-| Model against transistors, eye height (%) | at most 20 | 4.3 | 1.0 | 11.6 | 6.1 |
-| Model against transistors, eye width (%) | at most 20 | 1.1 | 3.5 | 1.1 | 2.2 |
-| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.665 | 0.645 | 0.643 | 0.638 |
-| Gm1 share of the tail current (%), schematic block run | 60 to 65 | 62.2 | 62.1 | 62.1 | 62.3 |
-| Model eye height, trims 1 / 2 / 3 (mVppd) | | 292 / 265 / 243 | 275 / 248 / 228 | 264 / 226 / 199 | 271 / 240 / 219 |
+| Model eye height, trim 0 (mVppd) | | 286 | 271 | 253 | 250 |
+| Model against transistors, eye height (%) | at most 20 | 11.6 | 5.7 | 23.9 (missed) | 27.6 (missed) |
+| Model against transistors, eye width (%) | at most 20 | 2.5 | 10.5 | 0.0 | 2.4 |
+| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.572 | 0.561 | 0.527 | 0.535 |
+| Gm1 share of the tail current (%), extracted block run | 60 to 65 | 62.2 | 62.1 | 62.1 | 62.3 |
+| Model eye height, trims 1 / 2 / 3 (mVppd) | | 263 / 237 / 219 | 252 / 227 / 210 | 223 / 194 / 175 | 228 / 203 / 187 |
+
+On the extracted stage the model loses about 40 mVppd of eye at ss_cold and ff that the transistors keep, so its eye height misses by more than 20 % at those two corners. That row stands in `signoff/pending`, and the model's eyes and 1e-12 widths above are pessimistic there.
 
 The mismatch benches run 20 fixed-seed samples at tt on transistors.
 
 | Bench | Figure | Limit | 20 samples |
 |---|---|---|---|
-| calibration | Settled VOD after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 345 to 366 |
-| calibration | Output common mode (mV) | 840 to 960 | 892 to 904 |
+| calibration | Settled VOD after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 348 to 364 |
+| calibration | Output common mode (mV) | 840 to 960 | 890 to 906 |
 | calibration | Code kept against the ideal code | | equal in all 20, codes 13 to 19 |
-| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift (ps) | at most 20 | 0.03 to 2.5 |
-| dcd | High bits longer than low ones, not a row (ps) | | −20.5 to +12.5 |
+| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.03 to 2.5 |
+| dcd | High bits longer than low ones, not a row (ps) | | −18.9 to +9.6 |
+
+The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS. Their output common mode into 100 Ω differential with 1 pF per leg reads 900.5, 901.4, 899.5 and 899.7 mV at tt, ss, ss_cold and ff (limit 840 to 960).
 
 The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, and left no output unknown after reset. The faults check planted three slips, each in a copy: a Gm2 tail that takes the Gm1 tail's unit count (caught by the Gm1 share), a replica tail drawn at the unit width (caught by the calibration bench's VOD) and a sequencer decision counter that never advances (caught by the logic bench's time-out count).
 
 That CI run took 30 min 49 s on 8 cores and 164 CPU minutes (user and system time of `.ci/run` and its children).
 
-The rows of the specification that are not met yet, the parts not built yet, and the open design items are listed with their reasons in `signoff/pending`, which CI prints. The most important of them are the layout of the output stage and its common-mode feedback (the eye, width, overshoot and UI mismatch rows are specified on it, so today's figures are schematic only), the logic's OpenROAD flow, the coupled channel ladder and the datasheet.
+The rows of the specification that are not met yet, the parts not built yet, and the open design items are listed with their reasons in `signoff/pending`, which CI prints. The most important of them are the logic's OpenROAD flow, the coupled channel ladder, the datasheet and the drawn output stage's parasitics, which load each output pin with about 0.55 pF more than the schematic.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
@@ -68,8 +72,8 @@ The rows of the specification that are not met yet, the parts not built yet, and
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. The ss run took 14 minutes while designing. |
-| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every trim and the 1e-12 estimate at one corner. The ss run took 1 min 37 s while designing. |
+| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. With the extracted output stage the slice's transient alone takes about 30 CPU minutes at each corner. |
+| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every trim and the 1e-12 estimate at one corner. The tt run took 6 minutes on the extracted blocks while designing. |
 | `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block deck from `benches/blocks` at one corner through the model bench, with sign-off's header. |
 | `make train CORNER=tt` | Runs the real sequencer against the model at that corner, prints each decision and the code kept, and writes `doc/training_bringup_tt.png`. `make train CASE=nocal` shows the calibration time-out and its fault code. |
 | `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model and writes `doc/bathtub.png`. |
@@ -139,8 +143,8 @@ The output stage and its CMFB are drawn by one Magic Tcl script each (`layout/ou
 
 | Block | Area (um²) | Wiring capacitance (fF) | Drawn as |
 |---|---|---|---|
-| output_stage | AREA_OS | WIRING_OS | Switch rows against the output edge, txp and txn leaving on met3. The PMOS and NMOS tail arrays are two rows each of unit devices in one orientation, Gm1 and Gm2 units interleaved with the two reference units at the centre and dummies at the ends. Each n-well has its own ring on its own net (tp1, tp2 or vdd), and only vss taps the substrate. |
-| cmfb | AREA_CM | WIRING_CM | One row of NMOS and one of PMOS with a routing channel between them, the compensation capacitor as six MIM units, the window divider and reference ladder as one array of equal res_high_po units with dummies at its ends, and the flag logic in a section of its own. |
+| output_stage | 84178 | 2808 | Switch rows against the output edge, txp and txn leaving on met3. The PMOS and NMOS tail arrays are two rows each of unit devices in one orientation, Gm1 and Gm2 units interleaved with the two reference units at the centre and dummies at the ends. Each n-well has its own ring on its own net (tp1, tp2 or vdd), and only vss taps the substrate. |
+| cmfb | 30400 | 1207 | One row of NMOS and one of PMOS with a routing channel between them, the compensation capacitor as six MIM units, the window divider and reference ladder as one array of equal res_high_po units with dummies at its ends, and the flag logic in a section of its own. |
 
 Every strap that carries tail or output current is held to about 1 mA/um, which leaves margin at 125 °C under the kit's 2.8 mA/um for met1 and met2 and 6.8 mA/um for met3 at 90 °C. The width and density of each are written beside it in the script. `signoff/driver.toml` judges both blocks alone: DRC, LVS, extraction and the output common mode into 100 Ω differential with 1 pF per leg (`benches/driver.sp`). The output stage's script carries a planted fault, a cut strap in the NMOS tail array (`tests/faults/output_stage_cut_strap.patch`), which LVS must catch.
 
