@@ -36,7 +36,7 @@ def main():
     axes.set_xlim(-0.5 * UI * 1e12, 1.5 * UI * 1e12)
     axes.set_xlabel("time in the UI (ps)")
     axes.set_ylabel("rx_p - rx_n (mV)")
-    axes.set_title(f"Far-end eye, {corner}, schematic, PRBS7 {count} bits, code {int(code)}, trim {int(trim)}", fontsize=9)
+    axes.set_title(f"Far-end eye, {corner}, extracted stage and CMFB, PRBS7 {count} bits, code {int(code)}, trim {int(trim)}", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
