@@ -60,7 +60,7 @@ The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout d
 
 The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, and left no output unknown after reset. The faults checks planted four slips, each in a copy, and caught all four: a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share, 51 % on the extraction), a replica tail at the unit width (caught by the calibration bench's VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
 
-That CI run ended SIGNOFF FAIL for the lane only because the model's eye height missed at ss_cold and ff, a row that now stands in `signoff/pending`, so the same run on the next commit ends SIGNOFF OPEN. It took 81 min 42 s on 8 cores and 420 CPU minutes (user and system time of `.ci/run` and its children), against 31 minutes and 164 CPU minutes on the schematic stage, because the extracted output stage has 307 MOS devices where the schematic has about 55 instances. Cutting that cost is the first open item.
+That CI run ended SIGNOFF FAIL for the lane only because the model's eye height missed at ss_cold and ff, a row that now stands in `signoff/pending`. With it listed, every failed item of that run is pending, which signoff reports as SIGNOFF OPEN; the whole run was not repeated after the listing. It took 81 min 42 s on 8 cores and 420 CPU minutes (user and system time of `.ci/run` and its children), against 31 minutes and 164 CPU minutes on the schematic stage, because the extracted output stage has 307 MOS devices where the schematic has about 55 instances. Cutting that cost is the first open item.
 
 The rows of the specification that are not met yet, the parts not built yet, and the open design items are listed with their reasons in `signoff/pending`, which CI prints. The most important of them are the logic's OpenROAD flow, the coupled channel ladder, the datasheet and the drawn output stage's parasitics, which load each output pin with about 0.55 pF more than the schematic.
 
