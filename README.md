@@ -16,7 +16,7 @@ The output stage is what sets the design apart. Its input-driven switch pair (Gm
 
 ## Results
 
-Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 3168681, which ended SIGNOFF PASS for the drawn blocks (`signoff/driver.toml`) and SIGNOFF OPEN for the lane (`signoff/lane.toml`) with only the seven flow rows open. The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 3168681, which ended SIGNOFF PASS for the drawn blocks (`signoff/driver.toml`) and SIGNOFF FAIL for the lane (`signoff/lane.toml`), whose failed rows were the seven flow rows and the model's eye height at ss_cold and ff. The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The rows of the specification that are not met yet, the parts not built yet, and
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-`doc/eye_tt.png` is made by `benches/plot_eye.py` from the tt lane run of that CI run. `doc/bathtub.png` is made by `make budget`, `doc/training_bringup_tt.png` and `doc/training_nocal_tt.png` by `make train` and `make train CASE=nocal`, all three on commit 1de5e99 from the typical parameters that `make typical` wrote from the model bench at tt. `doc/channel_loss.png` is made by `benches/channel.py --plot`.
+`doc/eye_tt.png` is made by `benches/plot_eye.py` from the tt lane run of that CI run. `doc/bathtub.png` is made by `make budget`, `doc/training_bringup_tt.png` and `doc/training_nocal_tt.png` by `make train` and `make train CASE=nocal`, all three on commit 1de5e99 from the typical parameters that `make typical` wrote from the model bench at tt on the schematic stage; `model/typical/` has not been regenerated from the extracted stage. `doc/channel_loss.png` is made by `benches/channel.py --plot`.
 
 ## Using the slice
 
@@ -151,6 +151,8 @@ Every strap that carries tail or output current is held to about 1 mA/um, which 
 ![Output stage layout](doc/layout_output_stage.png)
 
 ![CMFB layout](doc/layout_cmfb.png)
+
+Both pictures were made by `make layout-plots` on commit 516af7e, and the layout scripts have not changed since.
 
 ## Model
 
