@@ -60,6 +60,7 @@ xrupp gn2p dlyp vss sky130_fd_pr__res_high_po w=0.35 l=10.4
 xcupp gn2p dlyp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 17.9 kohm. A larger shift leaves the off-side Gm2 PMOS conducting at ss, a smaller one takes its tail out of saturation at ss_cold.
 xrdnp dlyp gp2p vss sky130_fd_pr__res_high_po w=0.35 l=17
+* The top plate is on the Gm2 gate, so the bottom plate's capacitance loads the delay node, which R_D drives.
 xcdnp gp2p dlyp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdnp gp2p nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
