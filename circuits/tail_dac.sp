@@ -14,11 +14,12 @@ xbias_sw bias_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xbias_r bias_top nbias vss sky130_fd_pr__res_high_po w=0.35 l=413
 * L=4 keeps the fingers out of weak inversion for matching, and seven fingers
 * make the half-LSB sink a whole number of them
-xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Every array repeats its count in mult, which the kit's mismatch divides by and m does not.
+xbias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Mirror to the PMOS side
 * 1:1 with the bias diode
-xmir_n pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmir_n pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * one LSB cell, 2.65 uA at about 0.27 V overdrive
 xmir_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -29,7 +30,7 @@ xoff_pbias pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xoff_vbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Base current, 18 LSB
-xcell_base vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcell_base vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=18 mult=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Invert the code bits
 * minimum-size logic, static inputs
@@ -48,13 +49,13 @@ xinv4_p dac4_b dac4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * unit cell as the PMOS diode. The 2 um switches drop under 20 mV at the 42 uA MSB.
 xcell0 cell0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw0 vbn dac0_b cell0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcell1 cell1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcell1 cell1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1 vbn dac1_b cell1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcell2 cell2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcell2 cell2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw2 vbn dac2_b cell2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcell3 cell3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcell3 cell3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw3 vbn dac3_b cell3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcell4 cell4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcell4 cell4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw4 vbn dac4_b cell4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Tail unit diode
@@ -72,7 +73,7 @@ xrep_sw rep_load en rep_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1
 * so 4.5 um rather than 4.571 um matches the ratio to within 1 % at every corner.
 xrep_tail rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * four of seven bias fingers draw I_lsb/70, so the replica reads half an LSB high
-xrep_half rep_load nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_half rep_load nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reference load, matched to the replica load
 * same w, l and orientation as xrep_r
@@ -88,7 +89,7 @@ xref_cap ref_sense vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Bias monitor
 * full bias-diode copy, 2.65 uA
-xok_sink ok_sense nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xok_sink ok_sense nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak load, under 1.1 uA against the 2.6 uA sink at every corner
 xok_load ok_sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum-size output inverter
