@@ -82,6 +82,6 @@ layout: $(MERGED)
 layout-plots: $(GDS)
 	$(PYTHON_EXE) doc/layout_plot.py $(GDS:%=--gds %) --out doc
 
+# datasheet from the last whole sign-off run, or from its committed record on a clean clone
 datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+	$(PYTHON) doc/make_datasheet.py
