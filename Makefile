@@ -11,7 +11,7 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test lane model blocks train budget typical layout gds merged layout-plots datasheet
+.PHONY: check test lane model blocks train budget typical layout gds merged layout-plots flow datasheet
 
 # own tests, then the whole sign-off of the drawn blocks and of the lane
 # Both configurations run even when the first fails, and either failing fails the target.
@@ -33,6 +33,7 @@ model: $(MERGED)
 # The model bench's rows stay unmeasured here, so the deck's own failure decides.
 blocks: $(MERGED)
 	LANE_BLOCKS=$(BLOCK) signoff sim $(CONFIG) model --corner $(CORNER) || true
+	grep -q 'lane: blocks done' $(MODEL_RUN)/command.log
 	! grep -q 'lane: FAILED' $(MODEL_RUN)/command.log
 
 # the real sequencer against the model, e.g. make train CORNER=ss or make train CASE=nocal
@@ -81,6 +82,10 @@ layout: $(MERGED)
 # pictures of the drawn blocks for the documents
 layout-plots: $(GDS)
 	$(PYTHON_EXE) doc/layout_plot.py $(GDS:%=--gds %) --out doc
+
+# the logic through the stock OpenROAD flow, slow and fast corners, in build/flow
+flow:
+	flow/run.sh
 
 # datasheet from the last whole sign-off run, or from its committed record on a clean clone
 datasheet:
