@@ -51,7 +51,11 @@ cflag_cm cm_ok 0 5f
 cflag_bias bias_ok 0 5f
 
 * pads into the channel
-xch txp txn rx_p rx_n channel
+* The search runs many analyses in one session and reads settled levels only. The
+* channel's T lines and coupled inductors keep their state between analyses, which made
+* later ones wrong or crash, so this bench takes the same ladder with its lossless delays
+* shorted and its legs uncoupled, which is the line at DC.
+xch txp txn rx_p rx_n channel_static
 
 .csparam vhigh={vdd}
 .csparam vlow={vdd-0.45}

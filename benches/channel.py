@@ -248,32 +248,39 @@ def netlist_lines(values):
         f" {', '.join(v(weight * values['t_delay'] * 1e12) for weight in T_WEIGHTS)} ps",
         f"* Loss {v(LOSS_DB)} dB differential at {v(F_LOSS / 1e9)} GHz, within"
         f" {values['fit_error_db']:.2f} dB of the distributed line up to 3 GHz",
-        "",
-        "* bare line between 50 ohm legs",
-        ".subckt channel_line near_p near_n far_p far_n",
     ]
-    for segment in range(SEGMENTS):
-        lines += segment_lines(segment, values)
-    lines += [
-        ".ends channel_line",
-        "",
-        "* package, line and receiver",
-        ".subckt channel pad_p pad_n rx_p rx_n",
-        f"lpackage_p pad_p ball_p {v(L_PACKAGE)}",
-        f"lpackage_n pad_n ball_n {v(L_PACKAGE)}",
-        f"cball_p ball_p 0 {v(C_BALL)}",
-        f"cball_n ball_n 0 {v(C_BALL)}",
-        "xline ball_p ball_n rx_p rx_n channel_line",
-        f"rreceiver rx_p rx_n {v(R_RECEIVER)}",
-        f"creceiver_p rx_p 0 {v(C_RECEIVER)}",
-        f"creceiver_n rx_n 0 {v(C_RECEIVER)}",
-        ".ends channel",
-        "",
-    ]
+    for name, delayed in (("channel", True), ("channel_static", False)):
+        lines.append("")
+        if delayed:
+            lines.append("* bare line between 50 ohm legs")
+        else:
+            # ngspice's T lines and coupled inductors keep their state from one analysis to the
+            # next, so a bench that runs many analyses in one session and reads only settled
+            # levels takes this copy, which equals the line at DC
+            lines.append("* the same line with its lossless delays shorted and its legs uncoupled, for benches of settled levels")
+        lines.append(f".subckt {name}_line near_p near_n far_p far_n")
+        for segment in range(SEGMENTS):
+            lines += segment_lines(segment, values, delayed)
+        lines += [
+            f".ends {name}_line",
+            "",
+            "* package, line and receiver",
+            f".subckt {name} pad_p pad_n rx_p rx_n",
+            f"lpackage_p pad_p ball_p {v(L_PACKAGE)}",
+            f"lpackage_n pad_n ball_n {v(L_PACKAGE)}",
+            f"cball_p ball_p 0 {v(C_BALL)}",
+            f"cball_n ball_n 0 {v(C_BALL)}",
+            f"xline ball_p ball_n rx_p rx_n {name}_line",
+            f"rreceiver rx_p rx_n {v(R_RECEIVER)}",
+            f"creceiver_p rx_p 0 {v(C_RECEIVER)}",
+            f"creceiver_n rx_n 0 {v(C_RECEIVER)}",
+            f".ends {name}",
+        ]
+    lines.append("")
     return lines
 
 
-def segment_lines(segment, values):
+def segment_lines(segment, values, delayed=True):
     v = format_value
     s = segment
     n = SECTIONS
@@ -321,9 +328,13 @@ def segment_lines(segment, values):
                     f"rskin{s}_{k}_{j}_{leg} {chain[j + 2]} {chain[j + 3]} {v(r)}",
                     f"lskin{s}_{k}_{j}_{leg} {chain[j + 2]} {chain[j + 3]} {v(inductance)}",
                 ]
-        lines.append(f"kline{s}_{k} lline{s}_{k}_p lline{s}_{k}_n {v(values['coupling'])}")
+        if delayed:
+            lines.append(f"kline{s}_{k} lline{s}_{k}_p lline{s}_{k}_n {v(values['coupling'])}")
 
     far = "far" if s == SEGMENTS - 1 else f"segment{s + 1}"
+    if not delayed:
+        return lines + ["", f"* segment {s}, lossless line shorted",
+                        f"rshort{s}_p ladder{s}_p {far}_p 1m", f"rshort{s}_n ladder{s}_n {far}_n 1m"]
     t_delay = v(T_WEIGHTS[s] * values["t_delay"])
     z_return = v((Z_EVEN - Z_ODD) / 2)
     lines += [

@@ -435,3 +435,33 @@ def test_peak_refines_between_samples():
     time, value = peak(t, v)
     assert abs(time - 4.3e-12) < 1e-16
     assert abs(value - 1) < 1e-9
+
+
+def test_static_copy_has_the_same_settled_levels(tmp_path):
+    """The copy with shorted delays must give the channel's own DC levels, in both legs."""
+    report("channel: operating points of channel and channel_static")
+    text = f"""channel against its static copy
+.include {NETLIST}
+ip_a 0 pad_a_p dc 1.3m
+in_a pad_a_n 0 dc 0.7m
+rcm_a_p pad_a_p vcm 10k
+rcm_a_n pad_a_n vcm 10k
+xa pad_a_p pad_a_n rx_a_p rx_a_n channel
+ip_b 0 pad_b_p dc 1.3m
+in_b pad_b_n 0 dc 0.7m
+rcm_b_p pad_b_p vcm 10k
+rcm_b_n pad_b_n vcm 10k
+xb pad_b_p pad_b_n rx_b_p rx_b_n channel_static
+vcm vcm 0 0.9
+.control
+set num_threads=1
+op
+wrdata static.txt v(rx_a_p) v(rx_a_n) v(rx_b_p) v(rx_b_n)
+.endc
+.end
+"""
+    table = run_deck(tmp_path, "static", text, ["static.txt"])["static.txt"][0]
+    delayed_p, delayed_n, static_p, static_n = table[1], table[3], table[5], table[7]
+    report(f"channel.static_against_delayed_uv = {1e6 * max(abs(static_p - delayed_p), abs(static_n - delayed_n)):.3f}")
+    assert delayed_p - delayed_n > 0.05
+    assert abs(static_p - delayed_p) < 1e-5 and abs(static_n - delayed_n) < 1e-5

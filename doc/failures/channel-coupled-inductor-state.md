@@ -1,0 +1,10 @@
+# Calibration read the swing wrong on the coupled ladder
+
+## Symptom
+On the coupled RLGC ladder, the calibration bench's 20 samples at tt read a held swing of 253 to 264 mV, against 347 to 370 mV on the fitted section it replaced, and four samples lost their search ("the bracket below code 14 failed twice"). An operating point of the same sample at code 15, alone in a session, read 370 mV.
+
+## Cause
+The bench runs one search in one ngspice session: operating points, then up to 64 short transients, then four operating points for the held levels. After a transient, ngspice solved the next operating point and the next transient's start with the coupled inductors' (K) state left from the run before. In a test deck, an operating point after a 2 ns transient put 1.54 V across the pads and -0.43 V across the receiver. With the K elements removed the same sequence read 370 mV both times. Shorting the T lines alone did not change it.
+
+## Fix
+`benches/channel.py` also writes `channel_static`, the same ladder with its lossless delays shorted and its legs uncoupled. At DC it equals the line (the test `test_static_copy_has_the_same_settled_levels` compares both within 10 uV). The calibration bench reads settled levels only, so it takes this copy. Every other bench that includes the channel runs one transient after its operating points, or resets before a second one.
