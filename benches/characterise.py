@@ -202,7 +202,8 @@ def run_deck(deck, folder, header, netlist, root):
     if not path.exists():
         raise CharacteriseError(f"{deck}: no block deck {path}")
     figures, cpu = run_deck_text(render(path.read_text(), deck, header, netlist, root), deck, Path(folder) / deck)
-    check_expected(figures, deck, EXPECTED[deck])
+    # decks that the parameters don't read are judged by their own failed lines
+    check_expected(figures, deck, EXPECTED.get(deck, []))
     return figures, cpu
 
 

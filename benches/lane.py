@@ -350,6 +350,7 @@ def main():
             fail(str(error))
         for name, value in sorted(figures.items()):
             print(f"{name.replace('.', '_')} = {value:.6g}")
+        say(f"blocks done: {blocks}")
         return
 
     say("running the pattern generator and gearbox in Icarus")
