@@ -1,6 +1,7 @@
 """Channel ladder against its own S21"""
 
 import importlib.util
+import re
 import subprocess
 from pathlib import Path
 
@@ -465,3 +466,28 @@ wrdata static.txt v(rx_a_p) v(rx_a_n) v(rx_b_p) v(rx_b_n)
     report(f"channel.static_against_delayed_uv = {1e6 * max(abs(static_p - delayed_p), abs(static_n - delayed_n)):.3f}")
     assert delayed_p - delayed_n > 0.05
     assert abs(static_p - delayed_p) < 1e-5 and abs(static_n - delayed_n) < 1e-5
+
+
+def spice_seconds(word):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", word.lower())
+    assert match, f"not a time: {word}"
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def test_transients_through_the_line_step_under_its_shortest_delay():
+    """Steps longer than a T line's delay let ngspice pump energy into the line (a 19 mV limit cycle)."""
+    delays = [spice_seconds(word.split("=")[1]) for word in NETLIST.read_text().split() if word.startswith("td=")]
+    assert delays, "no T line in the channel"
+    shortest = min(delays)
+    decks = [path for path in sorted((ROOT / "benches").rglob("*.sp"))
+             if re.search(r"^x\w+\s.*\schannel\s*$", path.read_text(), re.M | re.I)]
+    assert decks, "no bench drives the channel"
+    for path in decks:
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if not fields or fields[0].lower() not in ("tran", ".tran"):
+                continue
+            assert len(fields) >= 5, f"{path.name}: '{line.strip()}' has no maximum step"
+            report(f"channel: {path.name} steps at most {fields[4]} against {shortest * 1e12:.0f} ps")
+            assert spice_seconds(fields[4]) <= shortest, f"{path.name}: '{line.strip()}' steps past the line's delay"

@@ -95,8 +95,9 @@ echo "step: start-up after en"
 alterparam enlow=1
 reset
 save v(rx_p) v(rx_n) v(pctrl)
-* Steps up to 0.5 ns follow a loop that settles in tens of ns.
-tran 50p 1.5u 0 0.5n
+* Steps stay under the channel's shortest T line (127 ps). Steps of 0.5 ns let the T lines
+* pump a 19 mV limit cycle into the common mode that a 0.1 ns bound removes.
+tran 50p 1.5u 0 0.1n
 let vcmfar = (v(rx_p) + v(rx_n))/2
 let vfinal = 0
 let vpeak = 0

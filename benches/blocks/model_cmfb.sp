@@ -162,7 +162,8 @@ set settled = "$&common"
 destroy
 alter ven dc = 0
 alter @ven_step[pwl] = [ 0 0 10n 0 10.1n $&supply ]
-tran 0.2n 1.2u 0 0.5n
+* Steps stay under the channel's shortest T line (127 ps).
+tran 0.2n 1.2u 0 0.1n
 let common = (v(rx_p) + v(rx_n))/2
 let initial = -1
 let final = -1
