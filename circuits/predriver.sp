@@ -40,14 +40,15 @@ xrl2_p c2 gate_np vss sky130_fd_pr__res_high_po w=6 l=2.0 $ 0.18 kohm, 0.55 V sw
 xrl2_n c2 gate_nn vss sky130_fd_pr__res_high_po w=6 l=2.0
 
 * PMOS gate level shifts
-* The shift is the Vgs of a wide NMOS diode, so it grows where the thresholds rise (0.67 V at tt, 0.72 V at ss_cold)
-* and the PMOS tail keeps its headroom at ss_cold. The diode's body effect takes about 0.09 V off the PMOS swing at DC.
-* The bypass capacitor is about 6 times the PMOS gate load and carries the edge, and the diode restores the level within a few ns.
-xds_p gate_np gate_np gate_pp vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ near weak inversion at 45 uA, lowest Vgs for the size
-xcs_p gate_np gate_pp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF
+* The shift is the Vsg of a PMOS diode at the switches' length in its own well, so the PMOS gate levels follow the
+* switch threshold, and the off-side switch stays below it by the PMOS swing less the on side's overdrive at every corner.
+* The diode passes nearly all of the stage-2 swing at DC, so the coupling capacitor must carry about 95 % of it on the edge,
+* or the last part arrives through the diode and sink over a few ns. At ss_cold the low level rests near 0.04 V with the sink in triode.
+xds_p gate_pp gate_pp gate_np gate_np sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ near threshold at 45 uA, levels 0.18 and 0.70 V at tt
+xcs_p gate_np gate_pp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4.0 pF, about 20 times the PMOS gate load
 xsink_p gate_pp bias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 45 uA, long channel holds it with the drain down to 0.15 V
-xds_n gate_nn gate_nn gate_pn vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-xcs_n gate_nn gate_pn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xds_n gate_pn gate_pn gate_nn gate_nn sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+xcs_n gate_nn gate_pn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 xsink_n gate_pn bias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * wire estimate, pre-driver to the Gm1 switches (about 100 um)
@@ -55,5 +56,11 @@ cwgate_np gate_np vss 10f
 cwgate_nn gate_nn vss 10f
 cwgate_pp gate_pp vss 10f
 cwgate_pn gate_pn vss 10f
+
+* diode wells and capacitor bottom plates, estimated
+cwwell_p gate_np vss 10f
+cwwell_n gate_nn vss 10f
+cwplate_p gate_pp vss 30f
+cwplate_n gate_pn vss 30f
 
 .ends predriver

@@ -57,6 +57,8 @@ set np_one = $&v(gate_np)
 set nn_one = $&v(gate_nn)
 set pp_one = $&v(gate_pp)
 set pn_one = $&v(gate_pn)
+let p_off = {id:xos:txn:gate_pn:tp1}
+set p_off_one = $&p_off
 echo i_predriver_ma = $&i_predriver_ma
 alter vflip dc = -1
 op
@@ -64,6 +66,8 @@ set np_zero = $&v(gate_np)
 set nn_zero = $&v(gate_nn)
 set pp_zero = $&v(gate_pp)
 set pn_zero = $&v(gate_pn)
+let p_off = {id:xos:txp:gate_pp:tp1}
+set p_off_zero = $&p_off
 alter vflip dc = 0
 
 let gate_np_high_v = $np_zero
@@ -78,6 +82,15 @@ echo gate_pp_high_v = $&gate_pp_high_v
 echo gate_pp_low_v = $&gate_pp_low_v
 echo swing_n_v = $&swing_n_v
 echo swing_p_v = $&swing_p_v
+
+* off-side Gm1 PMOS current, the larger of the two held states
+let off_one = $p_off_one
+let off_zero = $p_off_zero
+let i_gm1_p_off_ua = 1e6*off_one
+if off_zero > off_one
+  let i_gm1_p_off_ua = 1e6*off_zero
+end
+echo i_gm1_p_off_ua = $&i_gm1_p_off_ua
 
 * edges after eight equal bits, 10-90 % of the held levels
 save v(gate_np) v(gate_nn) v(gate_pp) v(gate_pn)

@@ -15,3 +15,5 @@ The shift is the Vgs of a w=64, l=0.5 NMOS diode (0.67 V at tt, 0.72 V at ss_col
 ## Run
 
 Scratch operating-point deck of pre-driver, output stage, CMFB, DAC, pads and channel with data held, at tt, ss, ss_cold and ff.
+
+The NMOS diode was later replaced by a PMOS diode in its own well, because its level did not follow the PMOS threshold at ff and 125 C (see Pre-driver: PMOS gate level that follows the PMOS threshold).
