@@ -51,11 +51,7 @@ cflag_cm cm_ok 0 5f
 cflag_bias bias_ok 0 5f
 
 * pads into the channel
-* The search runs many analyses in one session and reads settled levels only. The
-* channel's T lines and coupled inductors keep their state between analyses, which made
-* later ones wrong or crash, so this bench takes the same ladder with its lossless delays
-* shorted and its legs uncoupled, which is the line at DC.
-xch txp txn rx_p rx_n channel_static
+xch txp txn rx_p rx_n channel
 
 .csparam vhigh={vdd}
 .csparam vlow={vdd-0.45}
@@ -118,7 +114,7 @@ while decisions lt 64
     let bits = floor(bits/2)
     let bit = bit + 1
   end
-  tran $&step $&decision_stop
+  tran $&step $&decision_stop 0 20p
   let read = floor((2n + read_after)/step + 0.5)
   let sample_out = v(cmp_out)[read] gt vhigh/2
   set decision = "$&sample_out"
@@ -143,7 +139,7 @@ while decisions lt 64
           let bits = floor(bits/2)
           let bit = bit + 1
         end
-        tran $&step $&confirm_stop
+        tran $&step $&confirm_stop 0 20p
               let count = 0
         let pulse = 0
         while pulse lt 3

@@ -30,10 +30,10 @@ LOGIC_DELAY = 1.0e-9
 TRIM = 0
 
 # bits of the sent stream used to lock, to check and to read the settled swing
-# The settled swing is read 28 to 32 ns into the held runs, where the line's
-# far-end step under the stage's current drive is within 0.3 % of its DC level.
+# The settled swing is read 76 to 80 ns into the held runs, where the line's
+# skin-effect tail has crept to within about 3 % of its DC level.
 LOCK_BITS = (30, 40)
-SETTLED_BITS = (70, 79)
+SETTLED_BITS = (190, 199)
 
 
 def say(text):

@@ -10,10 +10,11 @@ module tb_lane_words;
   localparam int WARMUP_BITS = 80;
   localparam int PRBS_BITS   = 340;
   localparam int SQUARE_BITS = 32;
-  // The runs of ones and zeros last 32 ns. The settled swing is read at their
-  // ends, where the coupled line's far end sits within 0.3 % of its DC level.
-  localparam int ONES_BITS   = 80;
-  localparam int ZEROS_BITS  = 80;
+  // The runs of ones and zeros last 80 ns, because the line's skin-effect tail
+  // still creeps toward its DC level for tens of ns and the settled swing is
+  // read at their ends.
+  localparam int ONES_BITS   = 200;
+  localparam int ZEROS_BITS  = 200;
 
   localparam int SEGMENTS  = 5;
   localparam int WORD_BITS = 20;

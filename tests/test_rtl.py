@@ -12,7 +12,7 @@ RTL = [ROOT / "rtl" / name for name in ("pattern_gen.sv", "gearbox.sv", "prbs_ch
 WORD_BITS = 20
 
 # Lane segments as asked, in bits
-SEGMENTS = [("warmup", 80), ("prbs", 340), ("square", 32), ("ones", 80), ("zeros", 80)]
+SEGMENTS = [("warmup", 80), ("prbs", 340), ("square", 32), ("ones", 200), ("zeros", 200)]
 
 
 def progress(message):

@@ -7,4 +7,4 @@ On the coupled RLGC ladder, the calibration bench's 20 samples at tt read a held
 The bench runs one search in one ngspice session: operating points, then up to 64 short transients, then four operating points for the held levels. After a transient, ngspice solved the next operating point and the next transient's start with the coupled inductors' (K) state left from the run before. In a test deck, an operating point after a 2 ns transient put 1.54 V across the pads and -0.43 V across the receiver. With the K elements removed the same sequence read 370 mV both times. Shorting the T lines alone did not change it.
 
 ## Fix
-`benches/channel.py` also writes `channel_static`, the same ladder with its lossless delays shorted and its legs uncoupled. At DC it equals the line (the test `test_static_copy_has_the_same_settled_levels` compares both within 10 uV). The calibration bench reads settled levels only, so it takes this copy. Every other bench that includes the channel runs one transient after its operating points, or resets before a second one.
+`benches/channel_ladder.py` also writes `channel_static`, the same ladder with its lossless delays shorted and its legs uncoupled. At DC it equals the line (`test_static_copy_has_the_same_settled_levels` compares both within 10 uV). The calibration bench reads settled levels only, so it takes this copy once the lane moves to the ladder. The lane and every bench stay on the fitted loss section for now (see `channel-ladder-eye.md`), which has no coupled inductors, and the calibration bench read 347 to 370 mV on it.
