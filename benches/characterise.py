@@ -11,6 +11,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = "benches/blocks"
 CODES = range(32)
@@ -36,6 +38,7 @@ DECKS = {
                     + [f"diff_{data}_mv_c{code}" for data in ("one", "zero") for code in CODES]
                     + [f"common_{data}_mv_c{code}" for data in ("one", "zero") for code in CODES],
     "model_stage": ["dc_code", "edge_rise_ps", "edge_fall_ps", "c_out_ff"] + [f"tau_d_ps_t{trim}" for trim in TRIMS],
+    "model_gm2_lag": ["dc_code"] + [f"gm2_lag_ps_t{trim}" for trim in TRIMS],
     "output_stage": ["gm1_share_pct", "i_gm1_ua", "i_gm2_ua", "i_gm2_p_off_ua", "gm2_rt", "gm1_peak_ratio",
                      "tp1_excursion_mv", "tn1_excursion_mv", "headroom_tp1_mv", "headroom_tn1_mv",
                      "headroom_tp2_mv", "headroom_tn2_mv", "pad_overshoot_pct", "vod_mv"],
@@ -64,6 +67,12 @@ REVIEW = ["output_stage.i_gm1_ua", "output_stage.i_gm2_ua", "output_stage.i_gm2_
           "comparator.offset_mv", "comparator.decision_ns",
           "cmfb_window.window_low_mv", "cmfb_window.window_high_mv",
           "cmfb_loop.phase_margin_deg", "cmfb_loop.crossover_mhz", "cmfb_loop.cm_settle_ns"]
+
+# Gm2 lag: each edge's span starts this long before Gm1 crosses zero, and each level
+# before and after an edge is the mean over this long
+LAG_LEAD = 150e-12
+LAG_HOLD = 150e-12
+LAG_GRID = 1e-12
 
 # ngspice's ways of saying that a run went wrong
 ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|no such vector|not available|timestep too small|"
@@ -201,7 +210,13 @@ def run_deck(deck, folder, header, netlist, root):
     path = Path(root) / BLOCKS / f"{deck}.sp"
     if not path.exists():
         raise CharacteriseError(f"{deck}: no block deck {path}")
-    figures, cpu = run_deck_text(render(path.read_text(), deck, header, netlist, root), deck, Path(folder) / deck)
+    work = Path(folder) / deck
+    figures, cpu = run_deck_text(render(path.read_text(), deck, header, netlist, root), deck, work)
+    if deck in WAVEFORMS:
+        for name, value in WAVEFORMS[deck](work).items():
+            if name in figures:
+                raise CharacteriseError(f"{deck}: {name} printed twice")
+            figures[name] = value
     # decks that the parameters don't read are judged by their own failed lines
     check_expected(figures, deck, EXPECTED.get(deck, []))
     return figures, cpu
@@ -257,6 +272,79 @@ def run_decks(decks, folder, header, netlist, root, workers=WORKERS):
     return figures
 
 
+# figures from waveform files
+
+def read_currents(path):
+    """Time and the Gm1 and Gm2 delivered currents from an ngspice wrdata file of two vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no currents file {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise CharacteriseError(f"{path.name} is garbled: {error}") from None
+    if table.shape[0] < 100 or table.shape[1] != 4:
+        raise CharacteriseError(f"{path.name} holds {table.shape[0]} rows of {table.shape[1]} columns, "
+                                "not time and two currents")
+    if not np.all(np.isfinite(table)) or not np.array_equal(table[:, 0], table[:, 2]):
+        raise CharacteriseError(f"{path.name} holds non-finite values or two time columns that differ")
+    if not np.all(np.diff(table[:, 0]) > 0):
+        raise CharacteriseError(f"{path.name} has a time column that does not rise")
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
+def gm2_lag_ps(time, gm1, gm2, lead=LAG_LEAD, hold=LAG_HOLD):
+    """Mean lag (ps) of Gm2's delivered current behind Gm1's over every edge of a record.
+
+    An edge is where Gm1's current crosses zero. Over each edge, each pair's current is
+    normalised to its own swing, from its mean over the hold before the span to its mean
+    over the hold at the span's end, and the lag is the area between the two.
+    """
+    grid = np.arange(time[0], time[-1], LAG_GRID)
+    first = np.interp(grid, time, gm1)
+    second = np.interp(grid, time, gm2)
+    crossings = grid[1:][np.sign(first[1:]) * np.sign(first[:-1]) < 0]
+    if len(crossings) == 0:
+        raise CharacteriseError("Gm1's current never changes sign, so the record holds no edge")
+    starts = crossings - lead
+    ends = np.append(starts[1:], grid[-1])
+    lags = []
+    for start, end in zip(starts, ends):
+        if start - hold < grid[0] or end - start < 3 * hold:
+            raise CharacteriseError(f"the edge at {start + lead:.4g} s leaves too little record around it")
+        span = (grid >= start) & (grid < end)
+        levels = []
+        for current in (first, second):
+            before = current[(grid >= start - hold) & (grid < start)].mean()
+            after = current[(grid >= end - hold) & (grid < end)].mean()
+            levels.append((before, after))
+        (before1, after1), (before2, after2) = levels
+        if (after2 - before2) * (after1 - before1) <= 0:
+            raise CharacteriseError(f"Gm2 does not follow Gm1 over the edge at {start + lead:.4g} s")
+        ahead = (first[span] - before1) / (after1 - before1) - (second[span] - before2) / (after2 - before2)
+        lags.append(np.sum(ahead) * LAG_GRID)
+    lag = float(np.mean(lags)) * 1e12
+    if lag <= 0:
+        raise CharacteriseError(f"Gm2 leads Gm1 by {-lag:.3g} ps")
+    return lag
+
+
+def gm2_lag_figures(work):
+    """gm2_lag_ps_tN from the currents file of each trim that model_gm2_lag.sp writes."""
+    figures = {}
+    for trim in TRIMS:
+        path = Path(work) / f"gm2_lag_t{trim}.txt"
+        try:
+            figures[f"gm2_lag_ps_t{trim}"] = gm2_lag_ps(*read_currents(path))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"model_gm2_lag: trim {trim}: {error}") from None
+    return figures
+
+
+# Decks that write waveforms, and what turns them into figures
+WAVEFORMS = {"model_gm2_lag": gm2_lag_figures}
+
+
 # figure computations
 
 def vod_mv(diff_one, diff_zero):
@@ -308,7 +396,7 @@ def parameters(figures, sources=None):
     driver = {name.split(".", 1)[1]: value for name, value in figures.items() if name.startswith("model_driver.")}
     margins = [figures[f"model_tail_dac.margin_mv_c{code}"] for code in CODES]
     code = search_code(margins)
-    for deck in ("model_driver", "model_stage"):
+    for deck in ("model_driver", "model_stage", "model_gm2_lag"):
         if f"{deck}.dc_code" in figures and figures[f"{deck}.dc_code"] != code:
             raise CharacteriseError(f"{deck} found code {figures[f'{deck}.dc_code']:g} against {code} from model_tail_dac")
 
@@ -332,9 +420,8 @@ def parameters(figures, sources=None):
     # tails. The share of the fully steered currents at the ports (model_driver.gm1_share_pct)
     # is printed beside it, because it also counts a Gm2 pair that does not steer its whole tail.
     params["gm1_share_pct"] = pick(figures, ["output_stage.gm1_share_pct"], sources, "gm1_share_pct")
-    params["gm2_rt"] = gm2_rt(driver["i_spread_up_ua"], driver["i_spread_down_ua"])
     for trim in TRIMS:
-        params[f"tau_d_ps_t{trim}"] = figures[f"model_stage.tau_d_ps_t{trim}"]
+        params[f"gm2_lag_ps_t{trim}"] = figures[f"model_gm2_lag.gm2_lag_ps_t{trim}"]
     params["edge_ps"] = figures["model_stage.edge_rise_ps"]
     params["c_out_ff"] = figures["model_stage.c_out_ff"]
     params["dc_code"] = code
@@ -342,7 +429,7 @@ def parameters(figures, sources=None):
     if params["cm_window_low_mv"] >= 0 or params["cm_window_high_mv"] <= 0:
         raise CharacteriseError(f"cm_ok window {params['cm_window_low_mv']:g} to {params['cm_window_high_mv']:g} mV "
                                 "does not contain vref_cm")
-    for name in ["rep_settle_ns", "bias_ok_ns", "cm_settle_ns", "edge_ps", "c_out_ff"] + [f"tau_d_ps_t{trim}" for trim in TRIMS]:
+    for name in ["rep_settle_ns", "bias_ok_ns", "cm_settle_ns", "edge_ps", "c_out_ff"] + [f"gm2_lag_ps_t{trim}" for trim in TRIMS]:
         if params[name] <= 0:
             raise CharacteriseError(f"{name} is {params[name]:g}")
     return params
@@ -351,8 +438,8 @@ def parameters(figures, sources=None):
 def write_params(path, params, sources=None):
     lines = ["# Model parameters from the block decks in benches/blocks",
              "# cmp_noise_mv is an assumption: no .noise run of the comparator gives it yet",
-             "# gm2_rt and the delivered currents are taken with data held at dc_code",
-             "# tau_d_ps is the 63 % time of one output's current after a step of the other output"]
+             "# the delivered currents are taken with data held at dc_code",
+             "# gm2_lag_ps is the mean lag of Gm2's delivered current behind Gm1's, the stage driving the channel"]
     lines += [f"# {key} from {name}" for key, name in (sources or {}).items()]
     for name, value in params.items():
         lines.append(f"{name} {value:d}" if isinstance(value, int) else f"{name} {value + 0.0:.6g}")
@@ -373,7 +460,7 @@ def characterise(folder, header, netlist, root=ROOT, decks=None, workers=WORKERS
         if not Path(path).is_file():
             raise CharacteriseError(f"no file {path}")
     decks = list(decks or DECKS)
-    needed = [deck for deck in ("model_tail_dac", "model_driver", "model_stage") if deck not in decks]
+    needed = [deck for deck in ("model_tail_dac", "model_driver", "model_stage", "model_gm2_lag") if deck not in decks]
     if needed:
         raise CharacteriseError(f"the parameters need {', '.join(needed)}")
     start = time.time()

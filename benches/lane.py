@@ -196,10 +196,11 @@ def model_part(folder, corner, header, netlist, words, bits, segments):
         fail(str(error))
     params = result["params"]
     print(f"gm1_share_pct = {params['gm1_share_pct']:.2f}")
-    for key in ("i_gm1_ua", "i_gm2_ua", "gm2_rt", "edge_ps", "c_out_ff", "vcm_mv", "cmp_offset_mv"):
+    for key in ("i_gm1_ua", "i_gm2_ua", "edge_ps", "c_out_ff", "vcm_mv", "cmp_offset_mv"):
         print(f"param_{key} = {params[key]:.4g}")
     for trim in TRIMS:
-        print(f"param_tau_d_ps_t{trim} = {params[f'tau_d_ps_t{trim}']:.4g}")
+        print(f"param_gm2_lag_ps_t{trim} = {params[f'gm2_lag_ps_t{trim}']:.4g}")
+        print(f"model_stage_tau_d_ps_t{trim} = {result['figures'][f'model_stage.tau_d_ps_t{trim}']:.4g}")
 
     say("making the channel's step response from its netlist")
     model_tool(["python3", str(ROOT / "model/channel.py"), "--params", "params.txt", "--out", "channel_step.txt",

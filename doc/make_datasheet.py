@@ -496,7 +496,7 @@ def record_plots():
     return plots
 
 
-def make_record(build):
+def make_record(build, pending_path=ROOT / "signoff" / "pending"):
     """The record of the run in build, or None with the reason it is left alone."""
     reports, folders = {}, {}
     for name in CONFIGURATIONS:
@@ -516,7 +516,7 @@ def make_record(build):
             raise DatasheetError(f"the {name} run read {len(changed)} files that differ from commit {commit[:7]} "
                                  f"({', '.join(changed[:5])}); commit them and run again")
 
-    pending = read_pending(ROOT / "signoff" / "pending")
+    pending = read_pending(pending_path)
     decks = deck_figures()
     record = {
         "generated": f"by {GENERATOR} from the reports of the last whole signoff run in {show(build)}; do not edit",
@@ -816,10 +816,11 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff", help="folder of the sign-off runs")
     parser.add_argument("--record", type=Path, default=ROOT / "doc" / "signoff-record.json")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending", help="pending list of the run")
     args = parser.parse_args(argv)
     try:
         # record the run, if it is whole
-        record, why = make_record(args.build)
+        record, why = make_record(args.build, args.pending)
         if record is None:
             say(f"{why}; {show(args.record)} is left as it is")
         else:

@@ -18,7 +18,7 @@ PHASES = 200              # sampling phases across one UI
 BIN = 0.2e-3              # V, histogram bin of the ISI distribution
 PRE_CURSORS = 2
 
-PARAM_SCALARS = ("i_gm1_ua", "i_gm2_ua", "gm2_rt", "edge_ps", "dc_code")
+PARAM_SCALARS = ("i_gm1_ua", "i_gm2_ua", "edge_ps", "dc_code")
 
 
 class BudgetError(Exception):
@@ -48,11 +48,11 @@ def read_params(path):
             raise BudgetError(f"{path} line {number} is not a key and a number: {line!r}") from None
     missing = [key for key in PARAM_SCALARS if key not in values]
     missing += [f"vod_mv_c{code}" for code in range(32) if f"vod_mv_c{code}" not in values]
-    missing += [f"tau_d_ps_t{trim}" for trim in range(4) if f"tau_d_ps_t{trim}" not in values]
+    missing += [f"gm2_lag_ps_t{trim}" for trim in range(4) if f"gm2_lag_ps_t{trim}" not in values]
     if missing:
         raise BudgetError(f"{path} lacks {', '.join(missing[:4])}")
-    if not 0 < values["gm2_rt"] < 1:
-        raise BudgetError(f"gm2_rt {values['gm2_rt']} must lie between 0 and 1 for a stable cross-coupled pair")
+    if any(values[f"gm2_lag_ps_t{trim}"] <= 0 for trim in range(4)):
+        raise BudgetError("every gm2_lag_ps must be positive")
     if values["edge_ps"] <= 0 or values["i_gm1_ua"] <= 0 or values["i_gm2_ua"] < 0:
         raise BudgetError("edge_ps and the Gm1 current must be positive")
     return values
@@ -74,21 +74,11 @@ def read_step(path):
     return time, volts
 
 
-def delivered_current(ramp, fraction, pole, length):
-    """Share of a current change delivered after each STEP: Gm1's ramp, Gm2 through its pole."""
-    count = int(round(length / STEP))
-    time = np.arange(count) * STEP
+def delivered_current(ramp, fraction, lag, length):
+    """Share of a current change delivered after each STEP: Gm1's ramp, then Gm2's the lag later."""
+    time = np.arange(int(round(length / STEP))) * STEP
     edge = np.clip(time / ramp, 0, 1)
-
-    # Gm2 follows the same ramp through the pole tau_D / (1 - Gm2 R_T)
-    delayed = np.zeros(count)
-    decay = math.exp(-STEP / pole)
-    level = 0.0
-    previous = 0.0
-    for index in range(count):
-        level = decay * level + (1 - decay) * 0.5 * (edge[index] + previous)
-        previous = edge[index]
-        delayed[index] = level
+    delayed = np.clip((time - round(lag / STEP) * STEP) / ramp, 0, 1)
     return fraction * edge + (1 - fraction) * delayed
 
 
@@ -96,13 +86,13 @@ def pulse_response(params, step_time, step_volts, code=None, trim=0):
     """Far-end one-UI pulse (V) on the STEP grid for the code's held swing, and its peak index."""
     code = int(params["dc_code"] if code is None else code)
     fraction = params["i_gm1_ua"] / (params["i_gm1_ua"] + params["i_gm2_ua"])
-    pole = params[f"tau_d_ps_t{trim}"] * 1e-12 / (1 - params["gm2_rt"])
+    lag = params[f"gm2_lag_ps_t{trim}"] * 1e-12
     ramp = params["edge_ps"] * 1e-12 / 0.8
 
     # step on a uniform grid, then convolved with the delivered current's derivative
     grid = np.arange(0, step_time[-1], STEP)
     step = np.interp(grid, step_time, step_volts, left=0.0)
-    shape = delivered_current(ramp, fraction, pole, ramp + 30 * pole)
+    shape = delivered_current(ramp, fraction, lag, 2 * (ramp + lag))
     derivative = np.diff(np.concatenate(([0.0], shape)))
     size = 1 << int(math.ceil(math.log2(len(grid) + len(derivative))))
     response = np.fft.irfft(np.fft.rfft(step, size) * np.fft.rfft(derivative, size), size)[:len(grid)]

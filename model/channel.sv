@@ -9,7 +9,7 @@ module model_channel #(
   input  real  current_ma,
   input  real  ramp_ps,
   input  real  gm1_fraction,
-  input  real  tau_pole_ps,
+  input  real  gm2_lag_ps,
   output real  dc_v_per_ma,
   output real  peak_ps,
   output real  diff_v
@@ -44,7 +44,7 @@ module model_channel #(
   real shape_table [0:SHAPES*POINTS-1];
   real shape_ramp [0:SHAPES-1];
   real shape_fraction [0:SHAPES-1];
-  real shape_pole [0:SHAPES-1];
+  real shape_lag [0:SHAPES-1];
   real shape_weight [0:SHAPES*TERMS-1];
   real shape_peak [0:SHAPES-1];
   int  shape_count;
@@ -199,64 +199,60 @@ module model_channel #(
     assert (worst < 0.01 * final_v) else $fatal(1, "model_channel: the tail fit misses by %g V", worst);
   endtask
 
+  // Share of a change delivered along the ramp, a given number of points after it starts
+  function automatic real ramp_share(int point, int ramp_points);
+    if (point <= 0)
+      return 0.0;
+    return (point >= ramp_points) ? 1.0 : point / real'(ramp_points);
+  endfunction
+
   // Build the far-end response to one change of the stage's current
-  // The stage delivers u(t) = r1 ramp(t) + (1 - r1) p(t) of the change, where ramp(t) is the
-  // Gm1 edge and p(t) is the ramp through the Gm2 pole. The far end is the step response
-  // convolved with u'(t): the ramp averages the step over the edge, and the pole filters that.
-  function automatic int shape_index(real ramp, real fraction, real pole);
+  // The stage delivers u(t) = r1 ramp(t) + (1 - r1) ramp(t - lag) of the change, where ramp(t)
+  // is the Gm1 edge and the Gm2 pair follows it lag later. The far end is the step response
+  // convolved with u'(t), so the ramp averages the step over the edge.
+  function automatic int shape_index(real ramp, real fraction, real lag);
     real sum [0:POINTS-1];
     real running;
-    real averaged;
-    real filtered;
+    real averaged [0:POINTS-1];
+    real lagged;
     real previous;
-    real decay;
-    real drive_ramp;
-    real drive_pole;
-    real drive_previous;
     real delivered;
     real weight;
     real closed;
     int  ramp_points;
+    int  lag_points;
     int  base;
     for (int shape = 0; shape < shape_count; shape++)
-      if (shape_ramp[shape] == ramp && shape_fraction[shape] == fraction && shape_pole[shape] == pole)
+      if (shape_ramp[shape] == ramp && shape_fraction[shape] == fraction && shape_lag[shape] == lag)
         return shape;
     assert (shape_count < SHAPES) else $fatal(1, "model_channel: more than %0d stage shapes", SHAPES);
-    assert (ramp > 0.0 && pole > 0.0 && fraction > 0.0 && fraction <= 1.0)
-      else $fatal(1, "model_channel: bad stage shape (ramp %g ps, Gm1 fraction %g, pole %g ps)", ramp, fraction, pole);
+    assert (ramp > 0.0 && lag >= 0.0 && fraction > 0.0 && fraction <= 1.0)
+      else $fatal(1, "model_channel: bad stage shape (ramp %g ps, Gm1 fraction %g, Gm2 lag %g ps)", ramp, fraction, lag);
 
     base = shape_count * POINTS;
     ramp_points = $rtoi(ramp / STEP + 0.5);
     if (ramp_points < 1)
       ramp_points = 1;
-    decay = $exp(-STEP / pole);
+    lag_points = $rtoi(lag / STEP + 0.5);
 
-    // running sum of the step, then the ramp average and the pole
+    // running sum of the step, then the ramp average, once as it is and once lagged
     running = 0.0;
     for (int point = 0; point < POINTS; point++) begin
       running += step_head[point];
       sum[point] = running;
     end
-    filtered = 0.0;
-    previous = 0.0;
     for (int point = 0; point < POINTS; point++) begin
-      averaged = (sum[point] - (point >= ramp_points ? sum[point - ramp_points] : 0.0)) / ramp_points;
-      filtered = decay * filtered + (1.0 - decay) * 0.5 * (averaged + previous);
-      previous = averaged;
-      shape_table[base + point] = fraction * averaged + (1.0 - fraction) * filtered;
+      averaged[point] = (sum[point] - (point >= ramp_points ? sum[point - ramp_points] : 0.0)) / ramp_points;
+      lagged = (point >= lag_points) ? averaged[point - lag_points] : 0.0;
+      shape_table[base + point] = fraction * averaged[point] + (1.0 - fraction) * lagged;
     end
 
     // weights of the tail: integral of u'(t) exp(t / tau_j), then scaled to meet the table at HEAD
     for (int term = 0; term < TERMS; term++) begin
-      drive_pole = 0.0;
-      drive_previous = 0.0;
       weight = 0.0;
       previous = 0.0;
       for (int point = 1; point < POINTS; point++) begin
-        drive_ramp = (point >= ramp_points) ? 1.0 : point / real'(ramp_points);
-        drive_pole = decay * drive_pole + (1.0 - decay) * 0.5 * (drive_ramp + drive_previous);
-        drive_previous = drive_ramp;
-        delivered = fraction * drive_ramp + (1.0 - fraction) * drive_pole;
+        delivered = fraction * ramp_share(point, ramp_points) + (1.0 - fraction) * ramp_share(point - lag_points, ramp_points);
         weight += (delivered - previous) * $exp(point * STEP / tail_tau[term] - HEAD / tail_tau[term]);
         previous = delivered;
       end
@@ -278,9 +274,9 @@ module model_channel #(
 
     shape_ramp[shape_count] = ramp;
     shape_fraction[shape_count] = fraction;
-    shape_pole[shape_count] = pole;
-    $display("model_channel: stage shape %0d: Gm1 %.1f %% with a %g ps ramp, Gm2 pole %g ps, pulse peak at %g ps",
-             shape_count, 100.0 * fraction, ramp, pole, shape_peak[shape_count]);
+    shape_lag[shape_count] = lag;
+    $display("model_channel: stage shape %0d: Gm1 %.1f %% with a %g ps ramp, Gm2 %g ps later, pulse peak at %g ps",
+             shape_count, 100.0 * fraction, ramp, lag, shape_peak[shape_count]);
     shape_count++;
     return shape_count - 1;
   endfunction
@@ -307,7 +303,7 @@ module model_channel #(
     dc_v_per_ma = final_v;
     wait (loaded === 1'b1);
     #0;
-    shape_now = shape_index(ramp_ps, gm1_fraction, tau_pole_ps);
+    shape_now = shape_index(ramp_ps, gm1_fraction, gm2_lag_ps);
     peak_ps = shape_peak[shape_now];
 
     // A current set before now is either settled long ago or starts here.
@@ -323,10 +319,10 @@ module model_channel #(
     ready = 1'b1;
   end
 
-  // Take the stage's shape whenever the trim moves its pole
-  always @(ramp_ps, gm1_fraction, tau_pole_ps)
+  // Take the stage's shape whenever the trim moves its lag
+  always @(ramp_ps, gm1_fraction, gm2_lag_ps)
     if (ready) begin
-      shape_now = shape_index(ramp_ps, gm1_fraction, tau_pole_ps);
+      shape_now = shape_index(ramp_ps, gm1_fraction, gm2_lag_ps);
       peak_ps = shape_peak[shape_now];
     end
 

@@ -9,21 +9,16 @@ module model_output_stage (
   input  real        vod_mv,
   input  real        i_gm1_ua,
   input  real        i_gm2_ua,
-  input  real        gm2_rt,
-  input  real        tau_d_ps,
   input  real        channel_dc_v_per_ma,
   output real        current_ma,
-  output real        gm1_fraction,
-  output real        tau_pole_ps
+  output real        gm1_fraction
 );
 
   // Gm1 share of the delivered current
+  // Gm2 delivers the rest along the same ramp, gm2_lag_ps later, because its gates follow the
+  // opposite output through R_D C_D and it switches once that output has crossed. The channel's
+  // shape table applies the lag.
   assign gm1_fraction = i_gm1_ua / (i_gm1_ua + i_gm2_ua);
-
-  // Gm2 pole: its gate follows the output through R_D C_D while Gm2 R_T feeds back,
-  // so the delayed current settles with tau_D / (1 - Gm2 R_T) (A Slew Controlled LVDS Output
-  // Driver Circuit in 0.18 um CMOS Technology, Section III-A, equations 6 and 7)
-  assign tau_pole_ps = tau_d_ps / (1.0 - gm2_rt);
 
   // Held current, scaled so that the far end settles at the code's VOD
   always @(drive, vod_mv, channel_dc_v_per_ma, loaded) begin
@@ -37,9 +32,6 @@ module model_output_stage (
   always @(trim, en)
     if (en === 1'b1)
       assert (!$isunknown(trim)) else $fatal(1, "model_output_stage: trim %b unknown with en high at %t", trim, $realtime);
-  always @(gm2_rt, loaded)
-    if (loaded)
-      assert (gm2_rt > 0.0 && gm2_rt < 1.0) else $fatal(1, "model_output_stage: Gm2 R_T = %g, must be below 1", gm2_rt);
   // The pre-driver follows en within the same time step, so look 1 ps later.
   always @(current_ma, en) begin
     #1;

@@ -19,21 +19,20 @@ module model_params (
   output real        i_gm1_ua,
   output real        i_gm2_ua,
   output real        gm1_share_pct,
-  output real        gm2_rt,
-  output real        tau_d_ps,
+  output real        gm2_lag_ps,
   output real        edge_ps,
   output real        c_out_ff,
   output int         dc_code
 );
 
-  localparam int SCALARS = 16;
+  localparam int SCALARS = 15;
 
   real margin_table [0:31];
   real vod_table    [0:31];
-  real tau_d_table  [0:3];
+  real lag_table    [0:3];
   bit  margin_seen  [0:31];
   bit  vod_seen     [0:31];
-  bit  tau_d_seen   [0:3];
+  bit  lag_seen     [0:3];
   bit  scalar_seen  [0:SCALARS-1];
 
   string file_name;
@@ -65,10 +64,9 @@ module model_params (
     if (name == "i_gm1_ua") return 9;
     if (name == "i_gm2_ua") return 10;
     if (name == "gm1_share_pct") return 11;
-    if (name == "gm2_rt") return 12;
-    if (name == "edge_ps") return 13;
-    if (name == "c_out_ff") return 14;
-    if (name == "dc_code") return 15;
+    if (name == "edge_ps") return 12;
+    if (name == "c_out_ff") return 13;
+    if (name == "dc_code") return 14;
     return -1;
   endfunction
 
@@ -99,10 +97,9 @@ module model_params (
         9:  i_gm1_ua          = number;
         10: i_gm2_ua          = number;
         11: gm1_share_pct     = number;
-        12: gm2_rt            = number;
-        13: edge_ps           = number;
-        14: c_out_ff          = number;
-        15: dc_code           = int'(number);
+        12: edge_ps           = number;
+        13: c_out_ff          = number;
+        14: dc_code           = int'(number);
       endcase
     end else if ($sscanf(name, "margin_mv_c%d%s", code, tail) == 1 && code >= 0 && code < 32) begin
       margin_table[code] = number;
@@ -110,9 +107,9 @@ module model_params (
     end else if ($sscanf(name, "vod_mv_c%d%s", code, tail) == 1 && code >= 0 && code < 32) begin
       vod_table[code] = number;
       vod_seen[code] = 1'b1;
-    end else if ($sscanf(name, "tau_d_ps_t%d%s", code, tail) == 1 && code >= 0 && code < 4) begin
-      tau_d_table[code] = number;
-      tau_d_seen[code] = 1'b1;
+    end else if ($sscanf(name, "gm2_lag_ps_t%d%s", code, tail) == 1 && code >= 0 && code < 4) begin
+      lag_table[code] = number;
+      lag_seen[code] = 1'b1;
     end else begin
       $fatal(1, "model_params: %s line %0d: unknown key %s", file_name, line_number, name);
     end
@@ -146,7 +143,7 @@ module model_params (
       assert (vod_seen[index]) else $fatal(1, "model_params: %s lacks vod_mv_c%0d", file_name, index);
     end
     for (index = 0; index < 4; index++)
-      assert (tau_d_seen[index]) else $fatal(1, "model_params: %s lacks tau_d_ps_t%0d", file_name, index);
+      assert (lag_seen[index]) else $fatal(1, "model_params: %s lacks gm2_lag_ps_t%0d", file_name, index);
 
     // Bench override of the comparator offset
     if ($value$plusargs("cmp_offset_mv=%f", override)) begin
@@ -156,8 +153,6 @@ module model_params (
 
     // Check the ranges
     assert (vdd_v > 1.5 && vdd_v < 2.1) else $fatal(1, "model_params: vdd_v %g out of range", vdd_v);
-    assert (gm2_rt > 0.0 && gm2_rt < 1.0)
-      else $fatal(1, "model_params: gm2_rt %g; the cross-coupled pair needs Gm2 R_T below 1", gm2_rt);
     assert (dc_code >= 0 && dc_code < 32) else $fatal(1, "model_params: dc_code %0d out of range", dc_code);
     assert (i_gm1_ua > 0.0 && i_gm2_ua >= 0.0) else $fatal(1, "model_params: Gm1 and Gm2 currents must be positive");
     assert (edge_ps > 0.0 && c_out_ff > 0.0) else $fatal(1, "model_params: edge_ps and c_out_ff must be positive");
@@ -169,10 +164,10 @@ module model_params (
     for (index = 0; index < 32; index++)
       assert (vod_table[index] > 0.0) else $fatal(1, "model_params: vod_mv_c%0d must be positive", index);
     for (index = 0; index < 4; index++)
-      assert (tau_d_table[index] > 0.0) else $fatal(1, "model_params: tau_d_ps_t%0d must be positive", index);
+      assert (lag_table[index] > 0.0) else $fatal(1, "model_params: gm2_lag_ps_t%0d must be positive", index);
 
-    $display("model_params: %s, dc_code %0d, VOD %g mV at it, gm2_rt %g, edge %g ps",
-             file_name, dc_code, vod_table[dc_code], gm2_rt, edge_ps);
+    $display("model_params: %s, dc_code %0d, VOD %g mV at it, edge %g ps, Gm2 lag %g ps at trim 0",
+             file_name, dc_code, vod_table[dc_code], edge_ps, lag_table[0]);
     loaded = 1'b1;
   end
 
@@ -181,9 +176,9 @@ module model_params (
     // An unknown code reads as code 0 and an unknown trim as trim 0 until the logic drives
     // them, and the blocks stop the run if either is unknown while en is high.
     if (loaded) begin
-      margin_mv = margin_table[$isunknown(dac) ? 5'd0 : dac];
-      vod_mv    = vod_table[$isunknown(dac) ? 5'd0 : dac];
-      tau_d_ps  = tau_d_table[$isunknown(trim) ? 2'd0 : trim];
+      margin_mv  = margin_table[$isunknown(dac) ? 5'd0 : dac];
+      vod_mv     = vod_table[$isunknown(dac) ? 5'd0 : dac];
+      gm2_lag_ps = lag_table[$isunknown(trim) ? 2'd0 : trim];
     end
   end
 

@@ -38,8 +38,7 @@ module tx_model #(
   real  i_gm1_ua;
   real  i_gm2_ua;
   real  gm1_share_pct;
-  real  gm2_rt;
-  real  tau_d_ps;
+  real  gm2_lag_ps;
   real  edge_ps;
   real  c_out_ff;
   int   dc_code;
@@ -47,7 +46,6 @@ module tx_model #(
   real  ramp_ps;
   real  current_ma;
   real  gm1_fraction;
-  real  tau_pole_ps;
   real  channel_dc_v_per_ma;
   real  far_diff_v;
   real  far_common_v;
@@ -59,7 +57,7 @@ module tx_model #(
     .vod_mv (vod_mv), .vcm_mv (vcm_mv), .cm_settle_ns (cm_settle_ns),
     .cm_window_low_mv (cm_window_low_mv), .cm_window_high_mv (cm_window_high_mv),
     .i_gm1_ua (i_gm1_ua), .i_gm2_ua (i_gm2_ua), .gm1_share_pct (gm1_share_pct),
-    .gm2_rt (gm2_rt), .tau_d_ps (tau_d_ps), .edge_ps (edge_ps), .c_out_ff (c_out_ff),
+    .gm2_lag_ps (gm2_lag_ps), .edge_ps (edge_ps), .c_out_ff (c_out_ff),
     .dc_code (dc_code)
   );
 
@@ -87,9 +85,8 @@ module tx_model #(
 
   model_output_stage stage (
     .loaded (loaded), .en (en), .trim (trim), .drive (drive), .vod_mv (vod_mv), .i_gm1_ua (i_gm1_ua),
-    .i_gm2_ua (i_gm2_ua), .gm2_rt (gm2_rt), .tau_d_ps (tau_d_ps),
-    .channel_dc_v_per_ma (channel_dc_v_per_ma), .current_ma (current_ma),
-    .gm1_fraction (gm1_fraction), .tau_pole_ps (tau_pole_ps)
+    .i_gm2_ua (i_gm2_ua), .channel_dc_v_per_ma (channel_dc_v_per_ma), .current_ma (current_ma),
+    .gm1_fraction (gm1_fraction)
   );
 
   model_cmfb #(.DC_START (DC_START)) cmfb (
@@ -101,7 +98,7 @@ module tx_model #(
 
   model_channel #(.DC_START (DC_START)) channel (
     .loaded (loaded), .sample (sample), .current_ma (current_ma), .ramp_ps (ramp_ps),
-    .gm1_fraction (gm1_fraction), .tau_pole_ps (tau_pole_ps),
+    .gm1_fraction (gm1_fraction), .gm2_lag_ps (gm2_lag_ps),
     .dc_v_per_ma (channel_dc_v_per_ma), .peak_ps (peak_ps), .diff_v (far_diff_v)
   );
 

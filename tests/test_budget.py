@@ -123,6 +123,28 @@ def test_garbled_params_fail(tmp_path):
         budget.read_params(tmp_path / "absent.txt")
 
 
+@pytest.mark.parametrize("lag_ps", [150.0, 300.0])
+def test_delivered_current_is_gm1_then_gm2_the_lag_later(lag_ps):
+    # ramp 120 ps, Gm1 62.5 %: Gm1's ramp alone until the lag, then Gm2's the same way
+    shape = budget.delivered_current(120e-12, 0.625, lag_ps * 1e-12, 600e-12)
+    at = lambda ps: shape[int(round(ps * 1e-12 / budget.STEP))]
+    progress(f"lag {lag_ps:g} ps: {at(60):.4f} at 60 ps, {at(lag_ps):.4f} at the lag, "
+             f"{at(lag_ps + 60):.4f} 60 ps later, {at(lag_ps + 120):.4f} at its end")
+    assert at(60) == pytest.approx(0.3125)
+    assert at(lag_ps) == pytest.approx(0.625)
+    assert at(lag_ps + 60) == pytest.approx(0.8125)
+    assert at(lag_ps + 120) == pytest.approx(1.0)
+
+
+def test_negative_lag_fails(tmp_path):
+    params = tmp_path / "params.txt"
+    good = (ROOT / "model" / "typical" / "params.txt").read_text()
+    params.write_text(re.sub(r"^gm2_lag_ps_t2 \S+", "gm2_lag_ps_t2 -40", good, flags=re.M))
+    assert "gm2_lag_ps_t2 -40" in params.read_text()
+    with pytest.raises(budget.BudgetError, match="gm2_lag_ps"):
+        budget.read_params(params)
+
+
 def test_garbled_step_fails(tmp_path):
     step = tmp_path / "step.txt"
     step.write_text("\n".join(f"{k * 1e-11:.3e} {min(k, 50) * 1e-3:.3e}" for k in range(200)) + "\n0 x\n")
@@ -150,7 +172,7 @@ def test_command(tmp_path):
 
 def test_command_fails_on_garbled_params(tmp_path):
     params = tmp_path / "params.txt"
-    params.write_text("gm2_rt 1.2 3\n")
+    params.write_text("edge_ps 120 3\n")
     done = subprocess.run([sys.executable, str(ROOT / "model" / "budget.py"), "--params", str(params),
                            "--channel", str(ROOT / "model" / "typical" / "channel_step.txt")],
                           capture_output=True, text=True, timeout=60)

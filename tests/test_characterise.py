@@ -6,6 +6,7 @@ import stat
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +20,7 @@ KEYS = (["vdd_v"] + [f"margin_mv_c{code}" for code in range(32)]
         + ["rep_settle_ns", "cmp_offset_mv", "cmp_noise_mv", "bias_ok_ns"]
         + [f"vod_mv_c{code}" for code in range(32)]
         + ["vcm_mv", "cm_settle_ns", "cm_window_low_mv", "cm_window_high_mv", "i_gm1_ua", "i_gm2_ua",
-           "gm1_share_pct", "gm2_rt"] + [f"tau_d_ps_t{trim}" for trim in range(4)]
+           "gm1_share_pct"] + [f"gm2_lag_ps_t{trim}" for trim in range(4)]
         + ["edge_ps", "c_out_ff", "dc_code"])
 
 
@@ -182,6 +183,8 @@ def synthetic_figures():
     stage = {"dc_code": 15, "edge_rise_ps": 136.0, "c_out_ff": 980.0}
     stage.update({f"tau_d_ps_t{trim}": 45.0 + 22 * trim for trim in range(4)})
     figures.update({f"model_stage.{name}": value for name, value in stage.items()})
+    figures["model_gm2_lag.dc_code"] = 15
+    figures.update({f"model_gm2_lag.gm2_lag_ps_t{trim}": 130.0 + 20 * trim for trim in range(4)})
     figures["output_stage.gm1_share_pct"] = 61.4
     figures.update({"comparator.offset_mv": 0.8, "cmfb_window.window_low_mv": -45.0,
                     "cmfb_window.window_high_mv": 47.0, "cmfb_loop.cm_settle_ns": 80.0,
@@ -196,7 +199,7 @@ def test_parameters_hold_every_key(tmp_path):
     assert params["vod_mv_c15"] == pytest.approx(365.0)
     assert params["vcm_mv"] == pytest.approx(903.0)
     assert params["i_gm2_ua"] == pytest.approx(1350.0)
-    assert params["gm2_rt"] == pytest.approx(0.65)
+    assert [params[f"gm2_lag_ps_t{trim}"] for trim in range(4)] == [130.0, 150.0, 170.0, 190.0]
     assert params["gm1_share_pct"] == 61.4
     assert params["cmp_offset_mv"] == 0.8
     assert params["cm_window_low_mv"] == -45.0
@@ -229,6 +232,160 @@ def test_disagreeing_search_codes_fail():
     figures["model_stage.dc_code"] = 16
     with pytest.raises(CharacteriseError, match="model_stage found code 16"):
         characterise.parameters(figures)
+    figures = synthetic_figures()
+    figures["model_gm2_lag.dc_code"] = 14
+    with pytest.raises(CharacteriseError, match="model_gm2_lag found code 14"):
+        characterise.parameters(figures)
+
+
+def test_missing_lag_fails():
+    figures = synthetic_figures()
+    del figures["model_gm2_lag.gm2_lag_ps_t3"]
+    with pytest.raises(KeyError, match="gm2_lag_ps_t3"):
+        characterise.parameters(figures)
+
+
+# Gm2 lag from the pairs' currents
+
+def edge_pair(lags, gm2_first=False, pole=0.0, step=1e-12):
+    """Currents of one edge down at 250 ps and one up at 1850 ps, each a 100 ps ramp.
+
+    Gm2 follows each Gm1 edge by the edge's lag, or through a pole; with gm2_first the
+    two pairs trade places, so Gm2 leads.
+    """
+    time = np.arange(0, 3.4e-9, step)
+
+    def ramps(delays):
+        level = np.full_like(time, 1.0)
+        for edge, delay, sign in zip((250e-12, 1850e-12), delays, (-2.0, 2.0)):
+            level += sign * np.clip((time - edge - delay) / 100e-12, 0, 1)
+        return level
+
+    first, second = ramps((0.0, 0.0)), ramps(lags)
+    if pole > 0:
+        decay = np.exp(-step / pole)
+        filtered = np.empty_like(second)
+        filtered[0] = second[0]
+        for index in range(1, len(second)):
+            filtered[index] = decay * filtered[index - 1] + (1 - decay) * 0.5 * (second[index] + second[index - 1])
+        second = filtered
+    if gm2_first:
+        first, second = second, first
+    return time, 2.3e-3 * first, 1.3e-3 * second
+
+
+@pytest.mark.parametrize("lag_ps", [60.0, 120.0, 240.0])
+def test_lag_of_a_delayed_copy(lag_ps):
+    lag = characterise.gm2_lag_ps(*edge_pair((lag_ps * 1e-12, lag_ps * 1e-12)))
+    print(f"Gm2 {lag_ps:g} ps behind Gm1 reads {lag:.2f} ps", flush=True)
+    assert lag == pytest.approx(lag_ps, abs=1.0)
+
+
+def test_lag_of_a_pole_is_its_time_constant():
+    lag = characterise.gm2_lag_ps(*edge_pair((0.0, 0.0), pole=70e-12))
+    print(f"Gm2 through a 70 ps pole reads {lag:.2f} ps", flush=True)
+    assert lag == pytest.approx(70.0, abs=1.5)
+
+
+def test_lag_is_the_mean_of_both_edges_in_either_order():
+    falling_first = characterise.gm2_lag_ps(*edge_pair((100e-12, 160e-12)))
+    rising_first = characterise.gm2_lag_ps(*edge_pair((160e-12, 100e-12)))
+    print(f"edges 100 and 160 ps read {falling_first:.2f} and {rising_first:.2f} ps", flush=True)
+    assert falling_first == pytest.approx(130.0, abs=1.0)
+    assert rising_first == pytest.approx(130.0, abs=1.0)
+
+
+def test_lag_reads_on_an_uneven_time_step():
+    time, first, second = edge_pair((120e-12, 120e-12))
+    keep = np.sort(np.unique(np.concatenate([np.arange(0, len(time), 7), np.arange(0, len(time), 3)[::5],
+                                             [len(time) - 1]])))
+    assert characterise.gm2_lag_ps(time[keep], first[keep], second[keep]) == pytest.approx(120.0, abs=1.5)
+
+
+def test_gm2_ahead_of_gm1_fails():
+    with pytest.raises(CharacteriseError, match="Gm2 leads Gm1"):
+        characterise.gm2_lag_ps(*edge_pair((120e-12, 120e-12), gm2_first=True))
+
+
+def test_lag_without_an_edge_fails():
+    time, first, second = edge_pair((120e-12, 120e-12))
+    with pytest.raises(CharacteriseError, match="no edge"):
+        characterise.gm2_lag_ps(time, np.abs(first) + 1e-4, second)
+
+
+def test_lag_with_a_still_gm2_fails():
+    time, first, second = edge_pair((120e-12, 120e-12))
+    with pytest.raises(CharacteriseError, match="Gm2 does not follow Gm1"):
+        characterise.gm2_lag_ps(time, first, np.full_like(second, 1.3e-3))
+
+
+def test_lag_of_an_edge_at_the_record_start_fails():
+    time, first, second = edge_pair((120e-12, 120e-12))
+    keep = time > 150e-12
+    with pytest.raises(CharacteriseError, match="too little record"):
+        characterise.gm2_lag_ps(time[keep], first[keep], second[keep])
+
+
+def write_currents(path, time, first, second):
+    path.write_text("".join(f" {t:.8e}  {a:.8e}  {t:.8e}  {b:.8e} \n" for t, a, b in zip(time, first, second)))
+
+
+def test_currents_file_reads_back(tmp_path):
+    time, first, second = edge_pair((90e-12, 90e-12), step=2e-12)
+    write_currents(tmp_path / "gm2_lag_t0.txt", time, first, second)
+    read_time, read_first, read_second = characterise.read_currents(tmp_path / "gm2_lag_t0.txt")
+    assert np.allclose(read_time, time) and np.allclose(read_first, first) and np.allclose(read_second, second)
+    assert characterise.gm2_lag_ps(read_time, read_first, read_second) == pytest.approx(90.0, abs=1.0)
+
+
+def test_missing_or_garbled_currents_fail(tmp_path):
+    with pytest.raises(CharacteriseError, match="no currents file"):
+        characterise.read_currents(tmp_path / "absent.txt")
+    time, first, second = edge_pair((90e-12, 90e-12), step=5e-12)
+    path = tmp_path / "currents.txt"
+    write_currents(path, time, first, second)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:300] + [lines[300].replace("e-03", "e-O3", 1)] + lines[301:]) + "\n")
+    with pytest.raises(CharacteriseError, match="garbled"):
+        characterise.read_currents(path)
+    path.write_text("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
+    with pytest.raises(CharacteriseError, match="not time and two currents"):
+        characterise.read_currents(path)
+    path.write_text("\n".join(lines[::-1]) + "\n")
+    with pytest.raises(CharacteriseError, match="does not rise"):
+        characterise.read_currents(path)
+
+
+def test_lag_figures_need_every_trim(tmp_path):
+    for trim, lag in enumerate((100e-12, 120e-12, 140e-12)):
+        write_currents(tmp_path / f"gm2_lag_t{trim}.txt", *edge_pair((lag, lag), step=2e-12))
+    with pytest.raises(CharacteriseError, match="trim 3: no currents file"):
+        characterise.gm2_lag_figures(tmp_path)
+    write_currents(tmp_path / "gm2_lag_t3.txt", *edge_pair((160e-12, 160e-12), step=2e-12))
+    figures = characterise.gm2_lag_figures(tmp_path)
+    assert [round(figures[f"gm2_lag_ps_t{trim}"]) for trim in range(4)] == [100, 120, 140, 160]
+
+
+def test_run_adds_the_lag_figures(tmp_path, monkeypatch):
+    waves = tmp_path / "waves"
+    waves.mkdir()
+    for trim in range(4):
+        write_currents(waves / f"gm2_lag_t{trim}.txt", *edge_pair((110e-12, 110e-12), step=2e-12))
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\ncp {waves}/*.txt .\necho 'dc_code = 15'\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    blocks = tmp_path / "benches" / "blocks"
+    blocks.mkdir(parents=True)
+    shutil.copy(CASES / "template.sp", blocks / "model_gm2_lag.sp")
+    figures = characterise.run_decks(["model_gm2_lag"], tmp_path / "run", "h", "n", tmp_path)
+    assert figures["model_gm2_lag.dc_code"] == 15
+    assert figures["model_gm2_lag.gm2_lag_ps_t2"] == pytest.approx(110.0, abs=1.0)
+    (waves / "gm2_lag_t2.txt").unlink()
+    with pytest.raises(CharacteriseError, match="trim 2: no currents file"):
+        characterise.run_decks(["model_gm2_lag"], tmp_path / "again", "h", "n", tmp_path)
 
 
 # transistor probes by connection

@@ -20,7 +20,8 @@ import make_datasheet  # noqa: E402
 
 
 def run(build, record, out):
-    done = subprocess.run([sys.executable, str(GENERATOR), "--build", str(build), "--record", str(record), "--out", str(out)],
+    done = subprocess.run([sys.executable, str(GENERATOR), "--build", str(build), "--record", str(record), "--out", str(out),
+                           "--pending", str(CASES / "pending")],
                           capture_output=True, text=True)
     print(done.stdout + done.stderr)
     return done

@@ -178,21 +178,56 @@ def edit(text, key, value):
     return line.sub("" if value is None else f"{key} {value}\n", text)
 
 
-def test_gm2_rt_above_one_fires(image, tmp_path):
-    params = tmp_path / "params.txt"
-    params.write_text(edit(PARAMS.read_text(), "gm2_rt", "1.2"))
-    assert "gm2_rt 1.2" in params.read_text()
-    status, output = simulate(image, "+mode=held", params=params)
-    assert status != 0
-    assert "Gm2 R_T" in output
-    assert "held =" not in output
+def far_edge(folder, lag_ps):
+    """Far end of one rising edge through a channel that passes a step at once, Gm2 lag_ps behind Gm1."""
+    time = np.concatenate([np.arange(0, 16e-9, 2e-12), np.arange(16.1e-9, 100e-9, 100e-12)])
+    volts = np.where(time < 1e-9, 0.0, 0.08 * (1 - 0.2 * np.exp(-(time - 1e-9) / 12e-9)))
+    step = folder / "step.txt"
+    step.write_text("# made up for the test\n" + "\n".join(f"{t:.6e} {v:.9e}" for t, v in zip(time, volts)) + "\n")
+    params = folder / f"params_{lag_ps:g}.txt"
+    params.write_text(edit(PARAMS.read_text(), "gm2_lag_ps_t0", f"{lag_ps:g}"))
+    (folder / "words.txt").write_text("\n".join(["0000000000"] * 12 + ["1111111111"] * 12) + "\n")
+    if not (folder / "eye.vvp").exists():
+        sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
+        assert run([tool("iverilog"), "-g2012", "-o", "eye.vvp", *map(str, sources)], folder)[0] == 0
+    out = f"far_{lag_ps:g}.txt"
+    status, _ = run([tool("vvp"), "-n", "eye.vvp", "+words=words.txt", f"+out={out}", f"+params={params}",
+                     f"+channel={step}", "+trim=0", "+code=15"], folder)
+    assert status == 0
+    table = measure.load_table(folder / out, ["rx_diff", "rx_common"])
+    return table["time"], table["rx_diff"]
+
+
+def crossing(time, value, level):
+    index = int(np.argmax(value >= level))
+    assert index > 0, f"the far end never reaches {level}"
+    return time[index - 1] + (level - value[index - 1]) / (value[index] - value[index - 1]) * (time[index] - time[index - 1])
+
+
+@pytest.mark.parametrize("lag_ps", [150.0, 300.0])
+def test_gm2_share_arrives_the_lag_after_gm1(tmp_path, lag_ps):
+    # The far end climbs Gm1's share along the ramp, waits, then climbs Gm2's share lag_ps later.
+    time, far = far_edge(tmp_path, lag_ps)
+    low = far[0]
+    start = crossing(time, far, low + 0.01 * (far.max() - low))
+    high = np.interp(start + (lag_ps + 400) * 1e-12, time, far)
+    share = params_value("i_gm1_ua") / (params_value("i_gm1_ua") + params_value("i_gm2_ua"))
+    normal = (far - low) / (high - low)
+    gm1_half = crossing(time, normal, share / 2)
+    gm2_half = crossing(time, normal, share + (1 - share) / 2)
+    plateau = np.interp((gm1_half + gm2_half) / 2, time, normal)
+    progress(f"lag {lag_ps:g} ps: halves {(gm2_half - gm1_half) * 1e12:.1f} ps apart, plateau {plateau:.3f}"
+             f" against a Gm1 share of {share:.3f}")
+    assert (gm2_half - gm1_half) * 1e12 == pytest.approx(lag_ps, abs=6)
+    assert plateau == pytest.approx(share, abs=0.02)
 
 
 @pytest.mark.parametrize("change", [
     ("edge_ps", None),
     ("edge_ps", "1x0"),
     ("vod_mv_c3", "12 350"),
-    ("tau_d_ps_t2", "-52"),
+    ("gm2_lag_ps_t2", "-52"),
+    ("gm2_lag_ps_t1", None),
 ])
 def test_bad_params_fail(image, tmp_path, change):
     params = tmp_path / "params.txt"

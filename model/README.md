@@ -6,19 +6,19 @@ The model stands in for tx_slice, its pads, the package, the channel and the 100
 
 | File | Module | What it does |
 |---|---|---|
-| `params.sv` | model_params | Reads every key of the parameter file and stops on a missing, unknown or garbled one. Gives the margin and VOD of the present code and τ_D of the present trim |
+| `params.sv` | model_params | Reads every key of the parameter file and stops on a missing, unknown or garbled one. Gives the margin and VOD of the present code and the Gm2 lag of the present trim |
 | `bias_monitor.sv` | model_bias_monitor | bias_ok rises bias_ok_ns after en and falls with it |
 | `tail_dac.sv` | model_tail_dac | Replica margin m(t) = m_code + (m_start − m_code) exp(−t/rep_settle_ns) after each code change, held at each rising cmp_clk |
 | `comparator.sv` | model_comparator | cmp_out = (margin + cmp_offset_mv + noise > 0) 300 ps after the rising cmp_clk, noise Gaussian with cmp_noise_mv rms |
 | `serialiser.sv` | model_serialiser | clk_word at 250 MHz (high two ck periods in five), load on the fourth ck edge after it rises, bit 0 first from the mux one ck period after the load |
 | `predriver.sv` | model_predriver | Drives the Gm1 gates with a linear ramp whose 10–90 % time is edge_ps |
-| `output_stage.sv` | model_output_stage | Delivered differential current, Gm1 share i_gm1/(i_gm1 + i_gm2) with the ramp, the rest through the Gm2 pole τ_D/(1 − Gm2·R_T), scaled so that the held far-end VOD is vod_mv of the code |
+| `output_stage.sv` | model_output_stage | Delivered differential current, Gm1 share i_gm1/(i_gm1 + i_gm2) with the ramp and the rest along the same ramp gm2_lag_ps later, scaled so that the held far-end VOD is vod_mv of the code |
 | `cmfb.sv` | model_cmfb | Common mode settling to vcm_mv with cm_settle_ns after the stage starts and after each code change; cm_ok is the window sampled on the rising cmp_clk |
 | `channel.sv` | model_channel | Far end by superposition of the step response, see below |
 | `receiver.sv` | model_receiver | Takes the far end once a UI at the pulse peak, or every N ps |
 | `tx_model.sv` | tx_model | The top |
 
-The Gm2 pair's gate follows the opposite output through R_D and C_D while its own current feeds the output, so the delayed current settles with the pole (1 − Gm2·R_T)/τ_D (A Slew Controlled LVDS Output Driver Circuit in 0.18 µm CMOS Technology, Section III-A, equations 6 and 7). The model drives that pole with the same ramp as Gm1. A far end with data held for long settles at vod_mv of the code, because the current is vod_mv divided by the step response's last value.
+The Gm2 pair's gates follow the opposite output through R_D and C_D, so its current starts only once the output has crossed (A Slew Controlled LVDS Output Driver Circuit in 0.18 µm CMOS Technology, Section III-A). Driven by the full swing, the pair then switches about as fast as Gm1, so the model delivers Gm2's share along the same ramp as Gm1, gm2_lag_ps later. The lag is measured for each trim in `benches/blocks/model_gm2_lag.sp`, with the stage driving its pads and the channel: each pair's delivered current is normalised to its own swing over an edge, and the lag is the area between the two, averaged over one edge each way. The small-signal pole (1 − Gm2·R_T)/τ_D of the paper's equation 7 describes the pair at balance only, and it read Gm2 up to 1.7 times too slow on the drawn stage, where Gm2·R_T reaches 0.77. A far end with data held for long settles at vod_mv of the code, because the current is vod_mv divided by the step response's last value.
 
 ## Channel
 
@@ -47,11 +47,11 @@ With the default step, rx_diff changes once a UI and holds the bit's value at it
 
 The eye bench writes time and rx_diff, then time and rx_common, at a 2 ps step, which `benches/measure.py` reads with `load_table`. The budget prints the random jitter, noise, ISI, even/odd mismatch and margin, and `eye_width_1e12_ui`. That width is an estimate from the model, assuming 3 ps rms clock jitter, 5 mV rms far-end noise and the specification's 20 ps even/odd mismatch, because the model has no even/odd path of its own. Random jitter is taken off as 2 × 7.03 σ on every bit boundary, as in the dual-Dirac model.
 
-`model/typical/` holds the files that the logic bench reads. Its `params.txt` is a hand-written placeholder until the block runs write it.
+`model/typical/` holds the files that the logic bench and `make budget` read. `make typical` writes them from the model bench at tt.
 
 ## Approximations
 
-- The Gm1 edge is a linear ramp and Gm2 a linear pole on the same ramp. The nonlinear switching of both pairs, and the near-end load that Gm2 sees, are not modelled beyond that.
+- The Gm1 edge is a linear ramp, and Gm2 the same ramp delayed by its lag. The lag is taken after data held for long, so its change with the pattern and the slower settling of Gm2 at ss are not modelled.
 - The far end has no differential offset, and its common mode follows the near end without the line's delay. A code change moves the common mode by half the change of VOD, which assumes that the controlled PMOS tail lags the whole change.
 - A code change reaches the far end with the same shape as a data edge.
 - The serialiser's latency (one ck period), the comparator's decision time (300 ps) and the 350 mV drop of iref on its load are fixed in the model, not read from block runs.
