@@ -83,12 +83,13 @@ LOGIC_PORTS = [
     ("reg_addr", "input", 3, "register address"),
     ("reg_wdata", "input", 32, "register write data"),
     ("reg_we", "input", 1, "register write strobe, sampled on clk_word"),
-    ("reg_rdata", "output", 32, "read data of the addressed register, combinational"),
+    ("reg_rdata", "output", 32, "read data of the addressed register, registered: one cycle after reg_addr"),
     ("bias_ok", "input", 1, "from tx_slice, through a two-flop synchroniser"),
     ("cmp_out", "input", 1, "from tx_slice, through a two-flop synchroniser"),
     ("cm_ok", "input", 1, "from tx_slice, through a two-flop synchroniser"),
     ("check_bit", "input", 1, "received bit for the PRBS checker"),
     ("check_bit_en", "input", 1, "qualifies check_bit"),
+    ("tx_word", "input", 20, "your 20-bit word, launched on word_clk, sent when CONTROL bit 5 is set"),
     ("data", "output", 10, "10-bit word to tx_slice"),
     ("dac", "output", 5, "tail DAC code to tx_slice"),
     ("trim", "output", 2, "C_D trim to tx_slice"),
@@ -99,7 +100,7 @@ LOGIC_PORTS = [
 
 # registers (rtl/tx_regs.sv): identifier, address, name, bits
 REGISTERS = [
-    ("ADDR_CONTROL", 0, "CONTROL", "[0] enable, [1] start (write 1, reads 0), [3:2] pattern (0 WORD register, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31"),
+    ("ADDR_CONTROL", 0, "CONTROL", "[0] enable, [1] start (write 1, reads 0), [3:2] pattern (0 WORD register, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern"),
     ("ADDR_DAC", 1, "DAC", "[4:0] code (16 after reset), [8] override, which skips calibration"),
     ("ADDR_TRIM", 2, "TRIM", "[1:0] C_D trim (0 after reset)"),
     ("ADDR_WORD", 3, "WORD", "[19:0] word sent with pattern 0"),
@@ -652,8 +653,7 @@ def render(record):
         "## Ports",
         "",
         "You connect tx_logic (`rtl/tx_logic.sv`) to tx_slice (`circuits/tx_slice.sp`) pin for pin: data, dac, trim, en and cmp_clk go to the slice, "
-        "and clk_word, cmp_out, cm_ok and bias_ok come back. Note that in this version the logic sends only its own patterns "
-        "(the WORD register, PRBS7, PRBS31 and square8), because it has no input for your words.",
+        "and clk_word, cmp_out, cm_ok and bias_ok come back. With CONTROL bit 5 set the logic sends your words from tx_word, and otherwise one of its own patterns.",
         "",
         *table(["tx_slice port", "Direction", "Description"],
                [[", ".join(names) if len(names) < 4 else f"{names[0]} to {names[-1]}", direction, text] for names, direction, text in SLICE_PORTS]),

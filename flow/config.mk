@@ -20,6 +20,19 @@ export ADDER_MAP_FILE :=
 # read for ABC.
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 
+# Keep ABC off the slowest cells at the slow corner
+# ABC maps with the typical Liberty, where they look cheap, but at the slow
+# corner an or4 or or3 takes 1.0 to 1.7 ns through its PMOS stack, an a2111oi
+# 0.7 to 1.0 ns and a mux2 0.65 to 0.8 ns, a quarter of the period, and repair
+# can only resize them. NAND, NOR and inverting mux trees do the same work in
+# about half the time, for the same area.
+export DONT_USE_CELLS = \
+  sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* \
+  sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
+  sky130_fd_sc_hd__xor3_* sky130_fd_sc_hd__xnor3_* \
+  sky130_fd_sc_hd__o41a_* sky130_fd_sc_hd__a2111o_* sky130_fd_sc_hd__a2111oi_* \
+  sky130_fd_sc_hd__mux2_*
+
 # corners
 # The flow repairs every corner it reads, so both extremes go in. The slow one
 # is the kit's ss at 100 C and 1.60 V, under the slice's 1.71 V.
@@ -37,7 +50,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # floorplan and placement
-export CORE_UTILIZATION = 40
+# At 55 % the core is a fifth smaller than at 40 % and still routes with no
+# violation. At 65 % detailed routing had more violations to clear and took longer.
+export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.60
 
 # run

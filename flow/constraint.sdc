@@ -43,6 +43,20 @@ set_input_delay {*}$outside -min 0.3 $synchronous_inputs
 set_output_delay {*}$outside -max 1.0 $synchronous_outputs
 set_output_delay {*}$outside -min 0.0 $synchronous_outputs
 
+# words from the switch ASIC
+# The ASIC launches tx_word on the rising word_clk, which leaves on the clk_word
+# edge that samples a word, and the generator samples the next word two edges
+# later. word_clk is out by 3.0 ns under its own output budget, and the ASIC's
+# clock-to-output and both board flights get 2.0 ns more, so the word arrives
+# by 5.0 ns. It cannot change before word_clk has left, 0.3 ns at the earliest.
+# The word register loads only on the sampling edges, so setup is checked on
+# the second edge and hold stays on the launching one.
+set asic_inputs [get_ports {tx_word[*]}]
+set_input_delay {*}$outside -max 5.0 $asic_inputs
+set_input_delay {*}$outside -min 0.3 $asic_inputs
+set_multicycle_path -setup 2 -from $asic_inputs
+set_multicycle_path -hold 1 -from $asic_inputs
+
 # asynchronous flags
 # bias_ok, cmp_out and cm_ok come from the slice's analog blocks with no clock
 # and each enters a two-flop synchroniser, so the path to its first flop has no

@@ -12,6 +12,16 @@ for variable in FLOW_HOME PDK_ROOT; do
   fi
 done
 
+# Run the tools on jemalloc where it is installed
+# Pin access in global and detailed routing spends most of its time in malloc
+# and free, and takes a half to two thirds of the time on jemalloc. The allocator
+# changes no result.
+jemalloc=/lib/x86_64-linux-gnu/libjemalloc.so.2
+if [ -r "$jemalloc" ]; then
+  echo "flow: running on $jemalloc"
+  export LD_PRELOAD="$jemalloc${LD_PRELOAD:+:$LD_PRELOAD}"
+fi
+
 # Run make from the work folder, so nothing lands in the flow's own tree.
 mkdir -p "$work"
 cd "$work"

@@ -6,12 +6,13 @@ module tx_logic (
   input  logic [2:0]  reg_addr,
   input  logic [31:0] reg_wdata,
   input  logic        reg_we,
-  output logic [31:0] reg_rdata,
+  output logic [31:0] reg_rdata,     // registered, one cycle after reg_addr
   input  logic        bias_ok,
   input  logic        cmp_out,
   input  logic        cm_ok,
   input  logic        check_bit,
   input  logic        check_bit_en,
+  input  logic [19:0] tx_word,       // from the switch ASIC, launched on word_clk
   output logic [9:0]  data,
   output logic [4:0]  dac,
   output logic [1:0]  trim,
@@ -19,6 +20,8 @@ module tx_logic (
   output logic        cmp_clk,
   output logic        word_clk
 );
+
+  localparam logic [1:0] PATTERN_WORD = 2'd0;
 
   logic        reset_first;
   logic        core_rst_n;
@@ -29,7 +32,10 @@ module tx_logic (
   logic        start;
   logic [1:0]  pattern;
   logic        check_prbs31;
+  logic        use_tx_word;
   logic [19:0] word;
+  logic [1:0]  pattern_sent;
+  logic [19:0] word_sent;
   logic [4:0]  dac_code;
   logic        override;
   logic [2:0]  state;
@@ -69,6 +75,7 @@ module tx_logic (
     .start        (start),
     .pattern      (pattern),
     .check_prbs31 (check_prbs31),
+    .use_tx_word  (use_tx_word),
     .word         (word),
     .dac_code     (dac_code),
     .override     (override),
@@ -101,11 +108,17 @@ module tx_logic (
     .found         (found)
   );
 
+  // Send the ASIC's words in place of the pattern
+  // tx_word goes through the generator's word mode, so it is sampled with the
+  // same enable as the WORD register.
+  assign pattern_sent = use_tx_word ? PATTERN_WORD : pattern;
+  assign word_sent    = use_tx_word ? tx_word : word;
+
   pattern_gen generator (
     .clk_word (clk_word),
     .rst_n    (core_rst_n),
-    .pattern  (pattern),
-    .word     (word),
+    .pattern  (pattern_sent),
+    .word     (word_sent),
     .word_en  (word_en),
     .word_out (word_out)
   );

@@ -6,11 +6,12 @@ module tx_regs (
   input  logic [2:0]  reg_addr,
   input  logic [31:0] reg_wdata,
   input  logic        reg_we,
-  output logic [31:0] reg_rdata,
+  output logic [31:0] reg_rdata,     // one cycle after reg_addr
   output logic        enable,
   output logic        start,
   output logic [1:0]  pattern,
   output logic        check_prbs31,
+  output logic        use_tx_word,
   output logic [19:0] word,
   output logic [4:0]  dac_code,
   output logic        override,
@@ -40,6 +41,7 @@ module tx_regs (
       start        <= 1'b0;
       pattern      <= 2'd0;
       check_prbs31 <= 1'b0;
+      use_tx_word  <= 1'b0;
       word         <= '0;
       dac_code     <= 5'd16;
       override     <= 1'b0;
@@ -53,6 +55,7 @@ module tx_regs (
             start        <= reg_wdata[1];
             pattern      <= reg_wdata[3:2];
             check_prbs31 <= reg_wdata[4];
+            use_tx_word  <= reg_wdata[5];
           end
           ADDR_DAC: begin
             dac_code <= reg_wdata[4:0];
@@ -67,18 +70,23 @@ module tx_regs (
   end
 
   // Read them back
-  always_comb begin
-    reg_rdata = '0;
-    case (reg_addr)
-      ADDR_CONTROL: reg_rdata = {27'd0, check_prbs31, pattern, 1'b0, enable};
-      ADDR_DAC:     reg_rdata = {23'd0, override, 3'd0, dac_code};
-      ADDR_TRIM:    reg_rdata = {30'd0, trim};
-      ADDR_WORD:    reg_rdata = {12'd0, word};
-      ADDR_STATUS:  reg_rdata = {15'd0, check_locked, 3'd0, found, ready, fault, 1'b0, state};
-      ADDR_BITS:    reg_rdata = check_bits;
-      ADDR_ERRORS:  reg_rdata = check_errors;
-      default:      reg_rdata = '0;
-    endcase
+  // Reading takes one cycle, so reg_rdata holds the register addressed before
+  // the last clk_word edge.
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      reg_rdata <= '0;
+    end else begin
+      case (reg_addr)
+        ADDR_CONTROL: reg_rdata <= {26'd0, use_tx_word, check_prbs31, pattern, 1'b0, enable};
+        ADDR_DAC:     reg_rdata <= {23'd0, override, 3'd0, dac_code};
+        ADDR_TRIM:    reg_rdata <= {30'd0, trim};
+        ADDR_WORD:    reg_rdata <= {12'd0, word};
+        ADDR_STATUS:  reg_rdata <= {15'd0, check_locked, 3'd0, found, ready, fault, 1'b0, state};
+        ADDR_BITS:    reg_rdata <= check_bits;
+        ADDR_ERRORS:  reg_rdata <= check_errors;
+        default:      reg_rdata <= '0;
+      endcase
+    end
   end
 
 endmodule

@@ -71,7 +71,11 @@ module tx_sequencer #(
   logic [7:0]  settle;
   logic        settled;
   logic        restart_settle;
+  logic        moved;
+  logic        dac_moved;
+  logic        en_last;
   logic        decide;
+  logic        checking_cm;
   logic        pulse_busy;
   logic [2:0]  pulse_step;
   logic        pulse_clean;
@@ -80,10 +84,16 @@ module tx_sequencer #(
   logic        reading;
   logic        cm_reading;
 
-  assign settled    = (settle == 8'(SETTLE_CYCLES));
-  assign pulse_done = pulse_busy && (pulse_step == 3'd7);
-  assign decided    = pulse_done && pulse_clean;
-  assign decide     = (state == STATE_TRACK) || (state == STATE_CONFIRM) || (state == STATE_COMMON_MODE);
+  // Decision flags
+  logic        code_bottom;
+  logic        code_top;
+  logic        last_decision;
+
+  assign settled     = (settle == 8'(SETTLE_CYCLES));
+  assign pulse_done  = pulse_busy && (pulse_step == 3'd7);
+  assign decide      = (state == STATE_TRACK) || (state == STATE_CONFIRM) || (state == STATE_COMMON_MODE);
+  assign checking_cm = (state == STATE_COMMON_MODE);
+  assign ready       = (state == STATE_READY);
 
   // Choose the next state
   always_comb begin
@@ -133,13 +143,13 @@ module tx_sequencer #(
           end else begin
             first_reading_next = reading;
             have_first_next    = 1'b1;
-            if (reading && code != 5'd0)
+            if (reading && !code_bottom)
               code_next = code - 5'd1;
-            else if (!reading && code != CODE_TOP)
+            else if (!reading && !code_top)
               code_next = code + 5'd1;
-            if (decisions == 7'(DECISION_LIMIT - 1)) begin
+            if (last_decision) begin
               found_next = code;
-              fault_next = (!reading && code == CODE_TOP) ? FAULT_DAC_END : FAULT_CAL_TIMEOUT;
+              fault_next = (!reading && code_top) ? FAULT_DAC_END : FAULT_CAL_TIMEOUT;
               state_next = STATE_FAULT;
             end
           end
@@ -170,7 +180,7 @@ module tx_sequencer #(
           end else begin
             found_next = code;
             timer_next = '0;
-            if (code == CODE_TOP || code == 5'd0) begin
+            if (code_top || code_bottom) begin
               fault_next = FAULT_DAC_END;
               state_next = STATE_FAULT;
             end else begin
@@ -205,14 +215,23 @@ module tx_sequencer #(
       failed_once_next = 1'b0;
     end
 
-    en_next  = (state_next != STATE_IDLE) && (state_next != STATE_FAULT);
-    dac_next = override ? override_code : code_next;
+    en_next = (state_next != STATE_IDLE) && (state_next != STATE_FAULT);
   end
+
+  // Drive the DAC from the registered code
+  // dac follows code a cycle late, which keeps the next-state logic off its path.
+  assign dac_next = override ? override_code : code;
 
   // Wait the full settling time before every calibration decision, not only after
   // a code change, so that no decision sees sense nodes still disturbed by the one
   // before. The common-mode check pulses once a period once the code has settled.
-  assign restart_settle = (dac_next != dac) || (en_next != en) || (pulse_done && state != STATE_COMMON_MODE);
+  // A move of dac or en is seen from their registered copies a cycle late, which
+  // keeps the next-state logic out of the settle and pulse paths. That cycle still
+  // holds off a pulse and spoils the pulse in flight. The count is held at zero
+  // in every state that takes no decision, so the code set on entering tracking
+  // cannot meet a count that ran on through the bias wait.
+  assign moved          = dac_moved || (en != en_last);
+  assign restart_settle = moved || !decide || (pulse_done && !checking_cm);
 
   // Register the sequence
   always_ff @(posedge clk_word or negedge rst_n) begin
@@ -231,7 +250,6 @@ module tx_sequencer #(
       failed_once   <= 1'b0;
       en            <= 1'b0;
       dac           <= 5'(START_CODE);
-      ready         <= 1'b0;
     end else begin
       state         <= state_next;
       fault         <= fault_next;
@@ -247,14 +265,34 @@ module tx_sequencer #(
       failed_once   <= failed_once_next;
       en            <= en_next;
       dac           <= dac_next;
-      ready         <= (state_next == STATE_READY);
+    end
+  end
+
+  // Register the decision flags
+  // They lag code and decisions by a cycle. Each is read only on a decision,
+  // which comes a full settling time after either last changed. dac_moved is
+  // high in the cycle after dac changed.
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      dac_moved     <= 1'b0;
+      en_last       <= 1'b0;
+      code_bottom   <= (5'(START_CODE) == 5'd0);
+      code_top      <= (5'(START_CODE) == CODE_TOP);
+      last_decision <= (DECISION_LIMIT == 1);
+    end else begin
+      dac_moved     <= (dac_next != dac);
+      en_last       <= en;
+      code_bottom   <= (code == 5'd0);
+      code_top      <= (code == CODE_TOP);
+      last_decision <= (decisions == 7'(DECISION_LIMIT - 1));
     end
   end
 
   // Pulse the comparator clock, four cycles high and four low
   // The reading is taken as cmp_clk falls, four cycles after it rose, which leaves
   // room for the decision and both synchroniser flops. A pulse during which the
-  // code or en moved is not used.
+  // code or en moved is not used. The decision is registered, so the sequence
+  // acts on it a cycle after the pulse, and no pulse starts in that cycle.
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
       settle      <= '0;
@@ -264,14 +302,17 @@ module tx_sequencer #(
       cmp_clk     <= 1'b0;
       reading     <= 1'b0;
       cm_reading  <= 1'b0;
+      decided     <= 1'b0;
     end else begin
+      decided <= pulse_done && pulse_clean && !moved;
+
       if (restart_settle)
         settle <= '0;
       else if (!settled)
         settle <= settle + 8'd1;
 
       if (!pulse_busy) begin
-        if (decide && settled && !restart_settle) begin
+        if (decide && settled && !restart_settle && !decided) begin
           pulse_busy  <= 1'b1;
           pulse_step  <= '0;
           pulse_clean <= 1'b1;

@@ -15,7 +15,7 @@ RTL = [ROOT / "rtl" / name for name in
        ("sync2.sv", "tx_regs.sv", "tx_sequencer.sv", "pattern_gen.sv", "gearbox.sv", "prbs_check.sv", "tx_logic.sv")]
 TYPICAL = ROOT / "model" / "typical"
 
-# A run that takes longer than this has hung; it is a failure, never a pass.
+# Run two simulations at a time
 WORKERS = 2
 
 RESULT = re.compile(r"^RESULT (\S+)((?: \S+ -?\d+)+)\s*$")
@@ -170,17 +170,19 @@ def main():
 
     logic_image = build(folder, "tb_logic", [ROOT / "tb" / "tb_logic.sv"] + RTL + model_sources(ROOT))
     reset_image = build(folder, "tb_reset", [ROOT / "tb" / "tb_reset.sv"] + RTL)
+    mission_image = build(folder, "tb_mission", [ROOT / "tb" / "tb_mission.sv"] + RTL)
 
     # List the runs
     runs = [(label, logic_image, [f"+case={name}"] + plusargs, name)
             for label, name, plusargs in cases(folder, arguments.params.resolve(), arguments.channel.resolve())]
     runs.append(("reset", reset_image, ["+seed=1"], "reset"))
+    runs.append(("mission", mission_image, [], "mission"))
     if arguments.only:
         runs = [run for run in runs if run[0] in arguments.only or run[3] in arguments.only]
         if not runs:
             raise BenchError(f"no case named {' '.join(arguments.only)}")
     if arguments.trace:
-        if len(runs) != 1 or runs[0][0] == "reset":
+        if len(runs) != 1 or runs[0][0] in ("reset", "mission"):
             raise BenchError("--trace needs exactly one case of tb_logic")
         runs[0][2].append(f"+trace={arguments.trace.resolve()}")
 

@@ -71,6 +71,7 @@ module tb_logic;
     .cm_ok        (cm_ok),
     .check_bit    (check_bit),
     .check_bit_en (check_bit_en),
+    .tx_word      (20'd0),
     .data         (data),
     .dac          (dac),
     .trim         (trim),
@@ -145,7 +146,14 @@ module tb_logic;
   always @(posedge clk_word)
     cycle++;
 
-  assign status       = (reg_addr == ADDR_STATUS) ? reg_rdata : 'x;
+  // Follow the read latency
+  // reg_rdata holds the register addressed before the last clk_word edge.
+  logic [2:0] read_addr = ADDR_STATUS;
+
+  always @(posedge clk_word)
+    read_addr <= reg_addr;
+
+  assign status       = (read_addr == ADDR_STATUS) ? reg_rdata : 'x;
   assign status_state = status[2:0];
   assign status_fault = status[6:4];
   assign status_ready = status[7];
@@ -219,9 +227,8 @@ module tb_logic;
   task automatic read_register(input logic [2:0] address, output logic [31:0] value);
     @(negedge clk_word);
     reg_addr = address;
-    #1;
-    value = reg_rdata;
     @(negedge clk_word);
+    value    = reg_rdata;
     reg_addr = ADDR_STATUS;
   endtask
 
@@ -294,7 +301,10 @@ module tb_logic;
     for (int state = 0; state < 8; state++)
       entered[state] = -1;
     write_register(ADDR_CONTROL, control_word(1'b1, 1'b1, pattern, 1'b0));
-    taken = 0;
+
+    // Skip the status read on the edge that took the start
+    @(negedge clk_word);
+    taken = 1;
     do begin
       @(negedge clk_word);
       taken++;

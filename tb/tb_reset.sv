@@ -16,6 +16,7 @@ module tb_reset;
   logic        cm_ok;
   logic        check_bit;
   logic        check_bit_en;
+  logic [19:0] tx_word;
   logic [31:0] reg_rdata;
   logic [9:0]  data;
   logic [4:0]  dac;
@@ -36,6 +37,7 @@ module tb_reset;
     .cm_ok        (cm_ok),
     .check_bit    (check_bit),
     .check_bit_en (check_bit_en),
+    .tx_word      (tx_word),
     .data         (data),
     .dac          (dac),
     .trim         (trim),
@@ -68,6 +70,7 @@ module tb_reset;
     cm_ok        = 'x;
     check_bit    = 'x;
     check_bit_en = 'x;
+    tx_word      = 'x;
   endtask
 
   task automatic inputs_random();
@@ -79,6 +82,7 @@ module tb_reset;
     cm_ok        = 1'($urandom(seed));
     check_bit    = 1'($urandom(seed));
     check_bit_en = 1'($urandom(seed));
+    tx_word      = 20'($urandom(seed));
   endtask
 
   // Count the outputs that are unknown

@@ -35,7 +35,7 @@ module stand_in;
   int threshold, toggle, decisions, cycles;
   tx_logic dut (.clk_word(clk_word), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
                 .reg_we(reg_we), .reg_rdata(reg_rdata), .bias_ok(bias_ok), .cmp_out(cmp_out),
-                .cm_ok(cm_ok), .check_bit(1'b0), .check_bit_en(1'b0), .data(data), .dac(dac),
+                .cm_ok(cm_ok), .check_bit(1'b0), .check_bit_en(1'b0), .tx_word(20'd0), .data(data), .dac(dac),
                 .trim(trim), .en(en), .cmp_clk(cmp_clk), .word_clk(word_clk));
   always #2 clk_word = ~clk_word;
   always @(posedge en) #100 bias_ok = en;
@@ -224,3 +224,101 @@ def test_synthesis(tmp_path):
     assert not re.search(r"\$_DLATCH", output), "tx_logic has a latch"
     cells = re.findall(r"^\s+(\d+) cells$", output, re.MULTILINE)
     progress(f"tx_logic: {cells[-1] if cells else '?'} cells, no latch")
+
+
+def mission_run(folder, replaced=None):
+    """Runs tb_mission, with one RTL file edited if asked, and returns its checks and failures"""
+    sources = list(RTL)
+    if replaced:
+        name, old, new = replaced
+        text = (ROOT / "rtl" / name).read_text()
+        assert old in text, f"{name} no longer holds the line to edit"
+        copy = folder / name
+        copy.write_text(text.replace(old, new))
+        sources = [copy if path.name == name else path for path in sources]
+    image = folder / "tb_mission.vvp"
+    code, _ = run([tool("iverilog"), "-g2012", "-s", "tb_mission", "-o", str(image), str(ROOT / "tb" / "tb_mission.sv")]
+                  + [str(path) for path in sources], folder)
+    assert code == 0, "tb_mission did not build"
+    code, output = run([tool("vvp"), "-n", str(image)], folder)
+    assert code == 0
+    match = re.search(r"^RESULT mission checks (\d+) failures (\d+)$", output, re.MULTILINE)
+    assert match, "tb_mission printed no result"
+    return int(match.group(1)), int(match.group(2))
+
+
+def test_mission_words_in_order(tmp_path):
+    progress("tx_word through the gearbox, three launch delays")
+    checks, failures = mission_run(tmp_path)
+    assert checks > 1000 and failures == 0
+
+
+@pytest.mark.parametrize("label, replaced", [
+    ("high half first", ("gearbox.sv", "      data  <= word[9:0];\n      upper <= word[19:10];\n",
+                         "      data  <= word[19:10];\n      upper <= word[9:0];\n")),
+    ("select ignored", ("tx_logic.sv", "assign word_sent    = use_tx_word ? tx_word : word;",
+                        "assign word_sent    = word;")),
+    ("word taken a cycle early", ("pattern_gen.sv", "      if (phase) begin\n", "      if (!phase) begin\n")),
+])
+def test_mission_bench_finds_a_wrong_path(tmp_path, label, replaced):
+    progress(f"tb_mission on a copy with the {label}")
+    _, failures = mission_run(tmp_path, replaced)
+    assert failures > 0
+
+
+# Checker counts started near a byte carry and near saturation
+COUNTER_BENCH = """
+`timescale 1ns/1ps
+module counter_bench;
+  logic clk_word = 0, rst_n = 0, bit_en = 0, bit_in = 0;
+  logic locked;
+  logic [31:0] bits_checked, errors;
+  logic [6:0] lfsr = 7'h7f;
+  prbs_check line_checker (.clk_word(clk_word), .rst_n(rst_n), .bit_en(bit_en), .bit_in(bit_in), .prbs31(1'b0),
+                           .locked(locked), .bits_checked(bits_checked), .errors(errors));
+  always #2 clk_word = ~clk_word;
+  task automatic send(input bit wrong);
+    logic next_bit;
+    @(negedge clk_word);
+    next_bit = lfsr[6] ^ lfsr[5];
+    lfsr = {lfsr[5:0], next_bit};
+    bit_en = 1;
+    bit_in = next_bit ^ wrong;
+  endtask
+  task automatic drain();
+    @(negedge clk_word);
+    bit_en = 0;
+    repeat (3) @(negedge clk_word);
+  endtask
+  initial begin
+    #5 rst_n = 1;
+    repeat (10) send(0);
+    drain();
+    $display("LOCKED %0d BITS %0d", locked, bits_checked);
+    line_checker.counts = {32'hffff_fffd, 32'h00ff_fffe};
+    line_checker.full   = 8'b1110_0110;
+    send(0);
+    send(0);
+    drain();
+    $display("CARRY %h %h", bits_checked, errors);
+    repeat (4) send(1);
+    drain();
+    $display("SATURATED %h %h", bits_checked, errors);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_checker_counts_carry_and_saturate(tmp_path):
+    (tmp_path / "counter_bench.sv").write_text(COUNTER_BENCH)
+    image = tmp_path / "counter_bench.vvp"
+    code, _ = run([tool("iverilog"), "-g2012", "-s", "counter_bench", "-o", str(image), str(tmp_path / "counter_bench.sv"),
+                   str(ROOT / "rtl" / "prbs_check.sv")], tmp_path)
+    assert code == 0, "the counter bench did not build"
+    code, output = run([tool("vvp"), "-n", str(image)], tmp_path)
+    assert code == 0
+    progress("counts from 00fffffe bits and fffffffd errors: two good bits, then four wrong ones")
+    assert re.search(r"^LOCKED 1 BITS 3$", output, re.MULTILINE), "the checker did not lock on PRBS7"
+    assert re.search(r"^CARRY 01000000 fffffffd$", output, re.MULTILINE), "the bit count did not carry into its top byte"
+    assert re.search(r"^SATURATED 01000004 ffffffff$", output, re.MULTILINE), "the error count did not stop at all ones"

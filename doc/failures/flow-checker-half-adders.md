@@ -10,7 +10,7 @@ The flow's adder map for sky130hd turns every adder into the kit's full and half
 
 ## Fix
 
-`ADDER_MAP_FILE` is left empty in `flow/config.mk`, so the counters reach ABC as plain logic and are mapped for speed. The same synthesised path then reads -1.34 ns with ideal clocks, and -0.75 ns after placement, the tree and routing. The counters still miss at the slow corner, together with the sequencer (see the note on the sequencer's slow corner).
+`ADDER_MAP_FILE` is left empty in `flow/config.mk`, so the counters reach ABC as plain logic and are mapped for speed. The same synthesised path then reads -1.34 ns with ideal clocks, and -0.75 ns after placement, the tree and routing. The counters still missed at the slow corner, together with the sequencer. They now count in bytes with registered carries and a registered step, and close (see the note on the sequencer's slow corner).
 
 ## Run
 

@@ -12,7 +12,7 @@ The register port, the checker's inputs and the control outputs meet registers o
 
 These ports now take their delays from `at_mean_arrival clk_word` in `flow/constraint.sdc`, which refers them to a register near the mean clock arrival once the tree is built. The flow repairs timing after the tree from `flow/post_cts.tcl` (`SKIP_CTS_REPAIR_TIMING = 1`), which reads the SDC again by its own variable `TX_LOGIC_SDC`, because the flow has unset `SDC_FILE` by then. The word `data[9:0]` still counts from the port, because the serialiser's load is timed from the clk_word edge that the load counter sends, so the tree is part of the word's 3.0 ns.
 
-With this change the same path misses by 0.74 ns. What remains is the read path from `reg_addr` through `mux4_2` (1.2 ns at the slow corner) to `reg_rdata`, which has 1.9 ns between the two port budgets.
+With this change the same path misses by 0.74 ns. What remains is the read path from `reg_addr` through `mux4_2` (1.2 ns at the slow corner) to `reg_rdata`, which has 1.9 ns between the two port budgets. reg_rdata is now registered, with one cycle of read latency, so this path ends at a flop inside the block (see the note on the sequencer's slow corner).
 
 ## Run
 
