@@ -26,12 +26,12 @@ Before design work, the plan of the slice was given, with the requirements alone
      - A word launched on clk_word and loaded 1.6 ns later misses the load at the slow logic corner.
      - high
      - The serialiser loads on the fourth ck edge after clk_word rises, 3.2 ns after launch.
-     - ``make blocks BLOCK=serialiser`` (setup sweep at ss_cold). The logic's slack at slow and fast corners is pending with the flow.
+     - ``make blocks BLOCK=serialiser`` (setup sweep at ss_cold). The logic's slack at slow and fast corners comes from the stock OpenROAD flow (bench ``flow``).
    * - R4
      - The cross-coupled pair's current starts only after the output has crossed, so a long R_D C_D lands it up to a UI late and closes the eye.
      - high
      - The delay is trimmed over about 25 to 70 ps, and the smallest trim that meets overshoot at every corner is used.
-     - ``make blocks BLOCK=output_stage`` for each trim at tt, and the chosen trim at the other corners. ``make lane`` at every corner with trim 0. The model's eye for each trim is pending with the model.
+     - ``make blocks BLOCK=output_stage`` for each trim at tt, and the chosen trim at the other corners. ``make lane`` at every corner with trim 0. The model bench prints its eye for each trim at every corner, with Gm2's share delivered a measured lag after Gm1 (``model_gm2_lag.sp``).
    * - R5
      - The Gm1 switches load the pre-driver with 0.45 to 0.6 pF per leg, not 0.33 pF, so its edges take longer than a third of a UI.
      - medium
@@ -110,7 +110,7 @@ The first landed lane was read as netlists and waveforms, with its operating poi
    * - RV1
      - The Gm1 gate swings were about twice what steering needs, so tp1 and tn1 pumped by about 0.2 V through each edge, the PMOS Gm1 current peaked at 1.5 times its settled value and the pad at 521 mV against 410 mV.
      - medium
-     - The pre-driver's second stage swings 0.55 V (loads 0.18 kohm), and the PMOS gates follow through the Vgs of a wide NMOS diode, which tracks the thresholds. The Gm1 current peak fell to 1.09 to 1.30 of settled and the tail nodes move 40 to 145 mV. The far-end eye lost about 50 mV at tt, because the old peak was an unplanned transition boost.
+     - The pre-driver's second stage swings 0.55 V (loads 0.18 kohm), and the PMOS gates follow through the Vgs of a PMOS diode of the switches' length (an NMOS diode at first, which did not follow the PMOS threshold at hot fast corners). The Gm1 current peak fell to 1.09 to 1.30 of settled and the tail nodes move 40 to 145 mV. The far-end eye lost about 50 mV at tt, because the old peak was an unplanned transition boost.
      - The model bench prints output_stage_gm1_peak_ratio and the tp1 and tn1 excursions at every corner. The lane prints near_overshoot_pct.
    * - RV2
      - At ss the off-side Gm2 PMOS kept 0.28 mA of 1.38 mA, so the delayed share fell and the DAC made up the swing.
@@ -130,8 +130,8 @@ The first landed lane was read as netlists and waveforms, with its operating poi
    * - RV5
      - The line is a fitted loss section behind lossless lines, not the specified coupled RLGC ladder, and its even mode is wrong.
      - low
-     - Not fixed yet: the coupled ladder is part of the later work and is listed in ``signoff/pending``. The model already makes its channel response from the channel netlist at run time, so it will follow the ladder.
-     - ``model/channel.py`` in the model bench. The channel test is pending with the ladder.
+     - The coupled ladder is built and tested (``benches/channel_ladder.py``), but the lane's eye closes to 197 and 148 mVppd on it at tt and ss, so the lane stays on the fitted section until the Gm2 delay is drawn smaller (pending item ``channel-ladder``). The model makes its channel response from the channel netlist at run time, so it follows whichever the lane uses.
+     - ``tests/test_channel_ladder.py`` (pulse against the ladder's own S21, mode impedances, settled copy, step bound of every bench that drives a channel).
    * - RV6
      - Settled VOD was read at bits 20 to 30 of a run, where the skin-effect tail is at about 91 % of DC, so the held VOD was 370 to 377 mV and 5 of 20 mismatch samples were over 380 mV.
      - high

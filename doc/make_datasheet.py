@@ -434,9 +434,6 @@ def record_rows(name, config, report, values, pending, decks):
             if samples:
                 entry |= {"samples": len(samples), "least": min(here), "greatest": max(here)}
             row["values"][corner] = entry
-        netlists = {netlist for *_, netlist in found} - {"configured"}
-        if netlists == {"schematic"} and row["origin"] == "extracted":
-            raise DatasheetError(f"row {row['name']} ran on the schematic, though its cells have layouts")
 
         # judge the row against the report and the pending list
         within = all(entry["status"] == "pass" for entry in row["values"].values())
@@ -497,6 +494,22 @@ def record_plots():
     return plots
 
 
+def extraction_seen(folder, cells):
+    """Check that the lane bench's own cell files hold the extraction of every laid-out cell.
+
+    signoff's values.csv names every netlist of kind models 'schematic', so the run folder's
+    cells.spice is what shows which netlist was simulated.
+    """
+    files = sorted((Path(folder) / "spec" / "lane").glob("*/cells.spice"))
+    if not files:
+        raise DatasheetError(f"no cells.spice under {show(Path(folder) / 'spec' / 'lane')}")
+    for path in files:
+        text = path.read_text(errors="replace")
+        missing = [cell for cell in cells if f"* {cell}, extracted by" not in text]
+        if missing:
+            raise DatasheetError(f"{show(path)} simulated {', '.join(missing)} from the schematic, though they have layouts")
+
+
 def make_record(build, pending_path=ROOT / "signoff" / "pending"):
     """The record of the run in build, or None with the reason it is left alone."""
     reports, folders = {}, {}
@@ -543,6 +556,7 @@ def make_record(build, pending_path=ROOT / "signoff" / "pending"):
         })
         record["rows"] += record_rows(name, config, report, read_values(folders[name]), pending, decks)
         if name == "lane":
+            extraction_seen(folders[name], record["extracted_cells"])
             record["energy"] = record_energy(folders[name], config)
         if name == "driver":
             record["blocks"] = [{"cell": cell, "area_um2": report["figures"].get(f"{cell}.area_um2"),

@@ -296,3 +296,11 @@ def test_registers_and_sequencer_match_the_rtl():
     assert codes == {name: code for name, code, *_ in make_datasheet.STATES + make_datasheet.FAULTS}
     parameters = {name: int(value) for name, value in re.findall(r"parameter int (\w+)\s*=\s*(\d+)", sequencer)}
     assert parameters == make_datasheet.SEQUENCER
+
+
+def test_lane_run_on_the_schematic_of_a_drawn_cell_fails(whole, tmp_path):
+    """A lane whose own cell file holds the output stage's schematic must not be recorded as extracted."""
+    cells = whole / "lane" / "spec" / "lane" / "ss" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* output_stage, extracted by the project\n", "* output_stage\n"))
+    done = run(whole, tmp_path / "record.json", tmp_path / "datasheet.md")
+    assert done.returncode != 0 and "simulated output_stage from the schematic" in done.stdout + done.stderr
