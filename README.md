@@ -14,90 +14,106 @@ The output stage is what sets the design apart. Its input-driven switch pair (Gm
  registers, sequencer --> dac[4:0], trim[1:0], en, cmp_clk  <-- cmp_out, cm_ok, bias_ok    replica + comparator <-- iref
 ```
 
+## Getting started
+
+On a fresh machine with the SKY130 kit under `$PDK_ROOT`, the OpenROAD flow under `$FLOW_HOME` and the tools below, these two commands are all you need:
+
+```
+bash .ci/setup && make lane     # install the Python packages, check the tools, then run the whole slice at tt
+make test                       # run the project's own tests
+```
+
+`make lane` draws and extracts the output stage and the CMFB, runs the block decks and the model, trains the DAC code with the real sequencer on the model, and then runs the whole slice on transistors through pads, package and channel at the default corner (tt). It prints the bit errors, the bits checked, the eye, the overshoot, the swing, the common mode, the even/odd UI mismatch, the energy per bit and the model's agreement, in about 17 CPU minutes. Give `CORNER=ss`, `ss_cold` or `ff` for the other corners.
+
+The integrator's view (ports, registers, bring-up, every row at every corner and the plots) is in the [datasheet](doc/datasheet.md), which `make datasheet` writes from the last whole sign-off run.
+
 ## Results
 
-Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 3168681, which ended SIGNOFF PASS for the drawn blocks (`signoff/driver.toml`) and SIGNOFF FAIL for the lane (`signoff/lane.toml`), whose failed rows were the seven flow rows and the model's eye height at ss_cold and ff. The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 069e0e4, with a read-only copy of the lock beside it, unless it names another run. That run ended SIGNOFF PASS for the drawn blocks (`signoff/driver.toml`) and SIGNOFF PASS for the lane (`signoff/lane.toml`), with every one of the lane's 28 rows met. The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. The channel is the fitted loss section (see Channel). A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | Bit errors / bits checked (PRBS7) | 0 / at least 254 | 0 / 340 | 0 / 340 | 0 / 340 | 0 / 340 |
-| Inner eye height, extracted (mVppd) | at least 200 | 323 | 257 | 333 | 346 |
-| Eye width, extracted (UI) | at least 0.65 | 0.81 | 0.76 | 0.81 | 0.83 |
-| Overshoot after eight equal bits, extracted (%) | at most 10 | 0 | 0 | 0 | 0 |
-| Settled VOD, data held (mV) | 320 to 380 | 352 | 330 | 351 | 347 |
+| Inner eye height, extracted (mVppd) | at least 200 | 336 | 279 | 344 | 354 |
+| Eye width, extracted (UI) | at least 0.65 | 0.82 | 0.78 | 0.84 | 0.85 |
+| Overshoot after eight equal bits, extracted (%) | at most 10 (tt: 5) | 0 | 0 | 0 | 0 |
+| Settled VOD, data held (mV) | 320 to 380 | 353 | 338 | 351 | 347 |
 | Output common mode (mV) | 840 to 960 | 900 | 899 | 900 | 900 |
-| Even/odd UI mismatch, extracted (ps) | at most 20 | 5.3 | 6.4 | 4.9 | 4.7 |
-| Energy (pJ/bit) | at most 10 (stretch, tt) | 7.00 | 5.99 | 5.94 | 8.24 |
-| Pad overshoot, not a row (%) | | 2.2 | 0 | 5.0 | 10.2 |
+| Even/odd UI mismatch, extracted (ps) | at most 20 | 4.9 | 5.9 | 4.0 | 4.4 |
+| Energy (pJ/bit) | at most 10 (stretch, tt) | 7.00 | 5.99 | 5.93 | 8.23 |
+| Pad overshoot, not a row (%) | | 2.2 | 0 | 4.6 | 14.0 |
 | DAC code trained on the model (DC cross-check) | | 15 (15) | 23 (23) | 23 (23) | 8 (8) |
 
-Overshoot reads 0 because no far-end peak in the eight bits after an edge rose above the settled swing. On the schematic stage the pads overshot by 8 to 62 %, mostly the 4 nH lead against the 1 pF ball. The drawn stage's extra pin capacitance damps that to 10 % at most, and the far-end eye at ss is 42 mVppd lower than on the schematic.
+Overshoot reads 0 because no far-end peak in the eight bits after an edge rose above the settled swing. The pads themselves overshoot by up to 14 % at ff, mostly the 4 nH lead against the 1 pF ball.
 
 The model bench runs the block decks at each corner, hands their figures to the real-number model, trains the code and takes the model's eye on the lane's own words. Its figures come from the model and are estimates.
 
 | Figure (model) | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| Model eye height, trim 0 (mVppd) | | 286 | 271 | 253 | 250 |
-| Model against transistors, eye height (%) | at most 20 | 11.6 | 5.7 | 23.9 (missed) | 27.6 (missed) |
-| Model against transistors, eye width (%) | at most 20 | 2.5 | 10.5 | 0.0 | 2.4 |
-| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.572 | 0.561 | 0.527 | 0.535 |
+| Model eye height, trim 0 (mVppd) | | 313 | 278 | 318 | 322 |
+| Model against transistors, eye height (%) | at most 20 | 6.7 | 0.1 | 7.7 | 9.0 |
+| Model against transistors, eye width (%) | at most 20 | 2.4 | 5.1 | 0.0 | 0.0 |
+| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.565 | 0.536 | 0.577 | 0.581 |
 | Gm1 share of the tail current (%), extracted block run | 60 to 65 | 62.2 | 62.1 | 62.1 | 62.3 |
-| Model eye height, trims 1 / 2 / 3 (mVppd) | | 263 / 237 / 219 | 252 / 227 / 210 | 223 / 194 / 175 | 228 / 203 / 187 |
-
-On the extracted stage the model loses about 40 mVppd of eye at ss_cold and ff that the transistors keep, so its eye height misses by more than 20 % at those two corners. That row stands in `signoff/pending`, and the model's eyes and 1e-12 widths above are pessimistic there.
+| Model eye height, trims 1 / 2 / 3 (mVppd) | | 297 / 271 / 245 | 252 / 213 / 174 | 302 / 277 / 249 | 312 / 297 / 281 |
+| Gm2 lag behind Gm1 at trim 0, block run (ps) | | 147 | 162 | 138 | 139 |
 
 The mismatch benches run 20 fixed-seed samples at tt on transistors.
 
 | Bench | Figure | Limit | 20 samples |
 |---|---|---|---|
-| calibration | Settled VOD after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 348 to 364 |
-| calibration | Output common mode (mV) | 840 to 960 | 890 to 906 |
-| calibration | Code kept against the ideal code | | equal in all 20, codes 13 to 19 |
-| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.03 to 2.5 |
-| dcd | High bits longer than low ones, not a row (ps) | | −18.9 to +9.6 |
+| calibration | Settled VOD after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 347.5 to 371.4 |
+| calibration | Output common mode (mV) | 840 to 960 | 895.2 to 906.6 |
+| calibration | Code kept against the ideal code | | equal in 19, one code low in sample 20 (VOD 355.6 mV), codes 13 to 17 |
+| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.06 to 3.0 |
+| dcd | High bits longer than low ones, not a row (ps) | | −42.9 to +20.4 |
 
-The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS. Their output common mode into 100 Ω differential with 1 pF per leg reads 900.5, 901.4, 899.5 and 899.7 mV at tt, ss, ss_cold and ff (limit 840 to 960).
+The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg stayed within 840 to 960 mV at every corner. `signoff run signoff/driver.toml --release` in the working tree of commit af880a9, with the lock beside it, also ended SIGNOFF PASS. `signoff run signoff/lane.toml --release` on the same clean clone of commit 069e0e4, after the CI run, ended SIGNOFF PASS too, with all 28 rows and the three lane faults passed, in 31 minutes 41 s.
 
-The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, and left no output unknown after reset. The faults checks planted four slips, each in a copy, and caught all four: a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share, 51 % on the extraction), a replica tail at the unit width (caught by the calibration bench's VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
+The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, and left no output unknown after reset. The stock OpenROAD flow routed the logic with 0 route and 0 antenna violations and a 5 % derate. The worst setup slack was +0.164 ns at the slow corner and +1.971 ns at the fast one, and the worst hold slack +0.320 and +0.112 ns.
 
-That CI run ended SIGNOFF FAIL for the lane only because the model's eye height missed at ss_cold and ff, a row that now stands in `signoff/pending`. With it listed, every failed item of that run is pending, which signoff reports as SIGNOFF OPEN; the whole run was not repeated after the listing. It took 81 min 42 s on 8 cores and 420 CPU minutes (user and system time of `.ci/run` and its children), against 31 minutes and 164 CPU minutes on the schematic stage, because the extracted output stage has 307 MOS devices where the schematic has about 55 instances. Cutting that cost is the first open item.
+The faults check planted four slips, each in a copy, and caught all four: the tail-ratio slip took the Gm1 share to 50.9 to 51.3 % at every corner, the replica slip put the calibrated VOD at 398 to 417 mV in all 20 samples, the counter slip raised no time-out, and the cut strap failed LVS. The slips were a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share), a replica tail at the unit width (caught by the calibration bench's VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
 
-The rows of the specification that are not met yet, the parts not built yet, and the open design items are listed with their reasons in `signoff/pending`, which CI prints. The most important of them are the logic's OpenROAD flow, the coupled channel ladder, the datasheet and the drawn output stage's parasitics, which load each output pin with about 0.55 pF more than the schematic.
+The run took 40 min 15 s on 8 cores and 224 CPU minutes (user and system time of `.ci/run` and its children, from `times`). The lane's spec check took 27.5 minutes of that and its faults 9.3. That is over the 30-minute and 150-CPU-minute aims, and a machine with two cores would need close to two hours. It is listed as `ci-cost` in `signoff/pending`.
+
+The rows of the specification that are not met yet, the parts not built yet, and the open design items are listed with their reasons in `signoff/pending`, which CI prints. Every locked row is met. The most important open items are the coupled RLGC ladder, on which the eye closes (see Channel), the drawn output stage's parasitics (τ_D of 46 ps at trim 0 against 30 ps on the schematic), the pre-driver's edges, and the four-lane version, which the specification leaves for later.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-`doc/eye_tt.png` is made by `benches/plot_eye.py` from the tt lane run of that CI run. `doc/bathtub.png` is made by `make budget`, `doc/training_bringup_tt.png` and `doc/training_nocal_tt.png` by `make train` and `make train CASE=nocal`, all three on commit 1de5e99 from the typical parameters that `make typical` wrote from the model bench at tt on the schematic stage; `model/typical/` has not been regenerated from the extracted stage. `doc/channel_loss.png` is made by `benches/channel.py --plot`.
+`doc/eye_tt.png` and the eyes at the other corners (`doc/eye_ss.png`, `doc/eye_ss_cold.png`, `doc/eye_ff.png`, shown in the datasheet) are made by `benches/plot_eye.py` from the lane runs of that CI run. `doc/bathtub.png` is made by `make budget` and `doc/training_bringup_tt.png` by `make train`, both on commit e5d9132 from the typical parameters that `make typical` wrote from the model bench at tt on the extracted stage. `doc/training_nocal_tt.png` is from commit 1de5e99 on the schematic stage. `doc/channel_loss.png` is made by `benches/channel.py --plot` and `doc/channel_ladder_loss.png` by `benches/channel_ladder.py --plot`.
 
 ## Using the slice
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. With the extracted output stage the slice's transient alone takes about 30 CPU minutes at each corner. |
-| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every trim and the 1e-12 estimate at one corner. The tt run took 6 minutes on the extracted blocks while designing. |
+| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 17 CPU minutes at each corner on the merged extraction. |
+| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every trim and the 1e-12 estimate at one corner. It takes about 3 CPU minutes at each corner. |
 | `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block deck from `benches/blocks` at one corner through the model bench, with sign-off's header. |
 | `make train CORNER=tt` | Runs the real sequencer against the model at that corner, prints each decision and the code kept, and writes `doc/training_bringup_tt.png`. `make train CASE=nocal` shows the calibration time-out and its fault code. |
 | `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model and writes `doc/bathtub.png`. |
 | `make typical` | Regenerates `model/typical/`, the parameters that the logic bench and the budget read, from the model bench at tt. |
-| `make test` | Runs the project's own tests (measurements, channel, model, budget, block runner, logic, device rules). |
+| `make test` | Runs the project's own tests (measurements, both channels, model, budget, block runner, merge, logic, flow reports, datasheet, device rules). |
 | `make layout CORNER=tt` | Draws the output stage and the CMFB from their Magic scripts into `build/gds/`, runs DRC, LVS and extraction through `signoff run signoff/driver.toml --only drc,lvs,pex`, then runs the lane at one corner on the extracted blocks. |
-| `make gds` | Draws both blocks only. Every bench target draws them first, because the lane and the model simulate their extraction. |
+| `make gds` | Draws both blocks only. |
+| `make merged` | Draws both blocks, extracts them through `signoff extract` and merges their parallel units into `build/merged/`. Every bench target makes these first, because the lane and the model simulate them. |
+| `make flow` | Runs the logic through the stock OpenROAD flow in `build/flow` (about 10 minutes). |
 | `make layout-plots` | Writes `doc/layout_output_stage.png` and `doc/layout_cmfb.png` from the built GDS with KLayout's Python module (`doc/layout_plot.py`, run by `$PYTHON_EXE`). |
 | `make check` | Runs the tests, draws both blocks, then runs `signoff run signoff/driver.toml` and `signoff run signoff/lane.toml`. Both run even when the first fails, and either failing fails the target. This is the test command that CI calls. |
-| `make datasheet` | Not built yet. It fails and points to `signoff/pending`. |
+| `make datasheet` | Writes `doc/signoff-record.json` from the reports of the last whole `signoff run` in `build/signoff`, when both configurations have one, and renders `doc/datasheet.md` from that record. On a clean clone it renders the committed record, which gives the committed datasheet. |
 
 ### Tools
 
-You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic 8.3 and Netgen 1.5, Python 3 with numpy, pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. The layout plots also need a Python with KLayout's module, named by `$PYTHON_EXE`. `signoff run` runs the project's benches at the locked corners and holds every figure to the locked limits in `signoff/lane.limits.toml` and `signoff/driver.limits.toml`. For the drawn blocks it also runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic 8.3, Netgen 1.5, OpenROAD with the stock OpenROAD flow scripts (`$FLOW_HOME`), Python 3 with numpy, pytest and matplotlib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. The layout plots also need a Python with KLayout's module, named by `$PYTHON_EXE`. `signoff run` runs the project's benches at the locked corners and holds every figure to the locked limits in `signoff/lane.limits.toml` and `signoff/driver.limits.toml`. For the drawn blocks it also runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
-`.ci/run` installs the Python packages, checks the tools and runs `make check` from a clean clone.
+`.ci/setup` installs the Python packages and checks the tools, the kit and the flow. `.ci/run` calls it and then runs `make check`, the test command, from a clean clone.
 
 ## Bring-up and registers
 
-The logic (`rtl/tx_logic.sv`) runs on clk_word in one clock domain. Its reset is asserted asynchronously and released through two flops, and cmp_out, cm_ok and bias_ok pass through two-flop synchronisers. After start, the sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1, because the replica reads half an LSB high. Last it keeps pulsing cmp_clk and accepts only a cm_ok sampled at least 128 cycles after the last code change. A fault leaves en low, ready low and its code in the status register.
+The logic (`rtl/tx_logic.sv`) runs on clk_word in one clock domain. Your 20-bit words enter on tx_word, launched on word_clk, and are sent when CONTROL bit 5 is set. reg_rdata is registered, so it shows the register addressed one cycle before. Its reset is asserted asynchronously and released through two flops, and cmp_out, cm_ok and bias_ok pass through two-flop synchronisers. After start, the sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1, because the replica reads half an LSB high. Last it keeps pulsing cmp_clk and accepts only a cm_ok sampled at least 128 cycles after the last code change. A fault leaves en low, ready low and its code in the status register.
 
 | Address | Register | Bits |
 |---|---|---|
-| 0 | CONTROL | [0] enable, [1] start (write 1), [3:2] pattern (0 word, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31 |
+| 0 | CONTROL | [0] enable, [1] start (write 1), [3:2] pattern (0 word, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern |
 | 1 | DAC | [4:0] code (16 after reset), [8] override, which skips calibration |
 | 2 | TRIM | [1:0] C_D trim |
 | 3 | WORD | [19:0] word for the word pattern |
@@ -139,7 +155,7 @@ The calibration bench (`benches/calibration.sp`) makes the sequencer's search in
 
 ## Layout
 
-The output stage and its CMFB are drawn by one Magic Tcl script each (`layout/output_stage.tcl`, `layout/cmfb.tcl`), which places the kit's device generators and draws every wire, via and label. The GDS goes to `build/gds/` and is never committed. The lane, the model's block runs, the calibration and dcd benches all simulate the extraction of both blocks (capacitance only) at every corner, and every other block stays schematic, with junction areas and estimated wire loads.
+The output stage and its CMFB are drawn by one Magic Tcl script each (`layout/output_stage.tcl`, `layout/cmfb.tcl`), which places the kit's device generators and draws every wire, via and label. The GDS goes to `build/gds/` and is never committed. The lane, the model's block runs, the calibration and dcd benches all simulate the extraction of both blocks (capacitance only) at every corner, and every other block stays schematic, with junction areas and estimated wire loads. They simulate it with its parallel units merged: `make merged` takes Magic's netlist from `signoff extract` and `layout/merge_parallel.py` writes each array of equal units as one instance with `m` and `mult`, so the kit's mismatch sees the array's whole area. The output stage falls from 307 MOS units to 31 instances, its block deck gives the same DC figures and transient figures within 0.3 %, and it runs three times faster. `signoff/lane.toml` names these netlists under `extracted`, and sign-off matches them against the schematics. `signoff/driver.toml` still simulates Magic's netlist unit by unit.
 
 | Block | Area (um²) | Wiring capacitance (fF) | Drawn as |
 |---|---|---|---|
@@ -156,23 +172,32 @@ Both pictures were made by `make layout-plots` on commit 516af7e, and the layout
 
 ## Model
 
-The real-number model (`model/`) is described in `model/README.md`. Its blocks read like their equations, and every number it uses comes from the block decks at the corner or from the channel's step response. The Gm2 current is delivered with the pole (1 − Gm2·R_T)/τ_D of the paper's equations 6 and 7, and the far end is the superposition of the step response for each change of the stage's current. The logic bench (`tb/tb_logic.sv`, run by `tb/run_logic.py`) closes the sequencer's loops around it with the typical parameters in `model/typical/`, which `make typical` writes.
+The real-number model (`model/`) is described in `model/README.md`. Its blocks read like their equations, and every number it uses comes from the block decks at the corner or from the channel's step response. Gm2's share is delivered along the same ramp as Gm1's, a measured lag later (`benches/blocks/model_gm2_lag.sp`), because on a full swing the cross-coupled pair switches after the output crosses rather than along the small-signal pole (1 − Gm2·R_T)/τ_D of the paper's equations 6 and 7. The far end is the superposition of the step response for each change of the stage's current. The logic bench (`tb/tb_logic.sv`, run by `tb/run_logic.py`) closes the sequencer's loops around it with the typical parameters in `model/typical/`, which `make typical` writes.
 
 ## Channel
 
-The channel is the project's own model (`benches/channel.sp`, written by `benches/channel.py`). Each pad sees a 4 nH lead and 1 pF at the ball. The 20 cm stripline (odd mode 50 Ω, even mode 60 Ω, 6.65 ps/mm) is a constant-resistance loss section per leg, whose bridging arm holds skin-effect R‖L branches and whose shunt arm holds the dual R–C branches, fitted to the RLGC line's loss with the delay taken out and placed behind lossless T lines (rel=10). It loses 5.0 dB differentially at 1.25 GHz. The receiver is 100 Ω across with 1 pF per leg. `tests/test_channel.py` checks the pulse response against an FFT of the RLGC line's S21.
+The channel is the project's own model. Each pad sees a 4 nH lead and 1 pF at the ball, and the receiver is 100 Ω across with 1 pF per leg. The lane and every bench use `benches/channel.sp` (written by `benches/channel.py`), in which the 20 cm stripline (odd mode 50 Ω, even mode 60 Ω, 6.65 ps/mm) is a constant-resistance loss section per leg, fitted to the RLGC line's loss with the delay taken out and placed behind lossless T lines (rel=10). It loses 5.0 dB differentially at 1.25 GHz. `tests/test_channel.py` checks its pulse response against an FFT of the RLGC line's S21.
 
 ![Channel loss](doc/channel_loss.png)
+
+The channel that the specification names, a coupled RLGC ladder of both legs with skin and dielectric branches, is built and tested as `benches/channel_ladder.py`. Five segments, each a two-section coupled ladder followed by a coupled lossless T line, lose 5.0 dB at 1.25 GHz with odd and even modes of 50 and 60 Ω, and `tests/test_channel_ladder.py` checks its pulse against an FFT of the ladder's own S21. On it the lane's eye closes to 197 and 148 mVppd at tt and ss, because the real line's impedance rises at low frequency (58 Ω at 100 MHz, 78 Ω at 10 MHz) and the unterminated stage turns that rise into post-cursors, which the fitted section's flat 50 Ω hides. A smaller R_D and a faster pre-driver opened it to 242 and 205 mVppd in trials, so the lane stays on the fitted section until R_D is drawn smaller (`doc/failures/channel-ladder-eye.md`, pending item `channel-ladder`). Any bench that drives either channel must step below its shortest T line, which `tests/test_channel_ladder.py` checks.
+
+![Ladder loss](doc/channel_ladder_loss.png)
+
+## Logic through the OpenROAD flow
+
+`flow/run.sh` (`make flow`) takes tx_logic through the stock OpenROAD flow scripts on sky130hd, in `build/flow`, with the slow and fast corners (ss at 100 °C and 1.60 V, ff at −40 °C and 1.95 V), a 5 % derate early and late, clk_word at 4 ns, the output delay on data[9:0] from the serialiser's load, which takes the word 3.2 ns after the clk_word edge that launched it, and bias_ok, cmp_out and cm_ok false-pathed to their synchronisers' first flops. The command bench `flow` (`benches/flow.py`) reads the route and antenna violations, the derate that the flow wrote back and the worst setup and hold slack of each corner from the flow's own final session, and fails on any missing or unparsed report.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One subcircuit a block, hand-written SPICE. `tx_slice.sp` and `serialiser.sp` are parents. |
-| `layout/` | The Magic scripts that draw the output stage and the CMFB. |
+| `layout/` | The Magic scripts that draw the output stage and the CMFB, and the merge of their extraction's parallel units. |
 | `benches/` | The lane and model bench, the block runner, the calibration and dcd decks, the measurements, the channel, and the block decks in `benches/blocks/`. |
 | `rtl/`, `tb/` | Sequencer, registers, synchronisers, pattern generator, gearbox and PRBS checker, and their Icarus benches. |
+| `flow/` | The logic's run through the stock OpenROAD flow: script, configuration and constraints. |
 | `model/` | The real-number model, its channel response and the jitter budget. |
 | `signoff/` | The two sign-off configurations (the lane, and the drawn blocks alone), the locked limits and the pending list. |
 | `tests/` | The project's own tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/`. |
-| `doc/` | Design review, failure notes in `doc/failures/`, plots and the layout plot script. |
+| `doc/` | Datasheet and its generator, design review, failure notes in `doc/failures/`, plots and the layout plot script. |
