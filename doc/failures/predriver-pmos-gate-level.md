@@ -50,4 +50,4 @@ A larger PMOS swing at B would take a larger stage-2 swing there. At B the stage
 
 ## Run
 
-`make blocks BLOCK=predriver,output_stage` and `make blocks BLOCK=model_driver` at tt, ss, ss_cold and ff. The same decks ran at A and B through the model bench's block runner with corner headers written as sign-off writes them. The calibration bench ran as sign-off renders it, with mismatch seed 1. Folders are /work/runs/predriver/out/base (before), a1 (first attempt), a2 and final (second attempt), each with CORNER/DECK, CORNER/op and cal/CORNER.
+`make blocks BLOCK=predriver,output_stage` and `make blocks BLOCK=model_driver` at tt, ss, ss_cold and ff. The same decks ran at A and B through the model bench's block runner with corner headers written as sign-off writes them. The calibration bench ran as sign-off renders it, with mismatch seed 1. Folders are /work/runs/predriver/out/base (before), a1 (first attempt), a2 and final (second attempt), each with CORNER/DECK, CORNER/op and cal/CORNER. The runs were made in copies of commits c11a9c9 to 4744d99, when `benches/channel.sp` was the coupled ladder, so every deck above that drives the channel saw the ladder. On the fitted loss section, which the lane uses again from commit e5d9132, the held VOD reads about 2 % lower at DC (the output stage deck read 358 mV at tt on commit bd53d2e, before this change). The lane's figures with this pre-driver on the fitted section are in the README, from the CI run on commit 069e0e4.
