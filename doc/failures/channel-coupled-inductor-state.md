@@ -1,7 +1,7 @@
 # Calibration read the swing wrong on the coupled ladder
 
 ## Symptom
-On the coupled RLGC ladder, the calibration bench's 20 samples at tt read a held swing of 253 to 264 mV, against 347 to 370 mV on the fitted section it replaced, and four samples lost their search ("the bracket below code 14 failed twice"). An operating point of the same sample at code 15, alone in a session, read 370 mV.
+On the coupled RLGC ladder, the calibration bench's 20 samples at tt (`signoff sim signoff/lane.toml calibration` in a copy of commit 291fdd6) read a held swing of 253 to 264 mV, against 347 to 370 mV on the fitted section it replaced, and four samples lost their search ("the bracket below code 14 failed twice"). An operating point of sample 1 at code 15, alone in a session, read 370 mV.
 
 ## Cause
 The bench runs one search in one ngspice session: operating points, then up to 64 short transients, then four operating points for the held levels. After a transient, ngspice solved the next operating point and the next transient's start with the coupled inductors' (K) state left from the run before. In a test deck, an operating point after a 2 ns transient put 1.54 V across the pads and -0.43 V across the receiver. With the K elements removed the same sequence read 370 mV both times. Shorting the T lines alone did not change it.
