@@ -332,9 +332,9 @@ def runs_of(bits, value, longer_than=20):
 
 
 def main():
-    mode = sys.argv[1] if len(sys.argv) == 2 else ""
-    if mode not in ("model", "lane"):
-        fail("usage: lane.py model|lane")
+    mode = sys.argv[1] if len(sys.argv) in (2, 3) else ""
+    if mode not in ("model", "lane", "blocks") or (mode == "blocks") != (len(sys.argv) == 3):
+        fail("usage: lane.py model|lane, or lane.py blocks DECK[,DECK]")
     corner = os.environ.get("SIGNOFF_CORNER")
     header, netlist, folder = (os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR"))
     if not (corner and header and netlist and folder):
@@ -342,8 +342,8 @@ def main():
     folder, vdd = Path(folder), float(os.environ["SIGNOFF_VDD"])
     say(f"{mode} bench, corner {corner}, vdd {vdd} V, run folder {folder}")
 
-    # run single block decks while designing (make blocks)
-    blocks = os.environ.get("LANE_BLOCKS")
+    # run single block decks (make blocks, and the crossed corners)
+    blocks = sys.argv[2] if mode == "blocks" else os.environ.get("LANE_BLOCKS")
     if blocks:
         try:
             figures = characterise.run_decks(blocks.split(","), folder, header, netlist, ROOT)
