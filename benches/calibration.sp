@@ -50,8 +50,11 @@ cflag_cmp cmp_out 0 5f
 cflag_cm cm_ok 0 5f
 cflag_bias bias_ok 0 5f
 
-* pads into the channel
-xch txp txn rx_p rx_n channel
+* pads into the channel's settled copy
+* The search runs operating points after its transients in one session, and ngspice starts
+* them from the coupled inductors' state left by the last transient. channel_static has no
+* coupled inductors or delays and equals the channel at DC, which is all this bench reads.
+xch txp txn rx_p rx_n channel_static
 
 .csparam vhigh={vdd}
 .csparam vlow={vdd-0.45}
