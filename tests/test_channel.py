@@ -1,4 +1,4 @@
-"""Channel ladder against its own S21"""
+"""Channel against its own S21"""
 
 import importlib.util
 import re
@@ -14,6 +14,10 @@ NETLIST = ROOT / "benches" / "channel.sp"
 spec = importlib.util.spec_from_file_location("channel_model", ROOT / "benches" / "channel.py")
 model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model)
+
+spec = importlib.util.spec_from_file_location("model_channel", ROOT / "model" / "channel.py")
+model_step = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_step)
 
 UI = 400e-12
 EDGE = 30e-12
@@ -403,12 +407,15 @@ def test_step_settling(transient, values):
         samples = np.interp(time - k * UI, t_fft, v_fft, left=0)
         return samples.sum() / dc_target
 
-    for bit in (4, 8, 20):
+    for bit in (4, 5, 6, 7, 8, 20):
         time = cursor + (bit - 1) * UI
         report(f"channel.step_bit{bit}_share = {np.interp(time, t, share):.4f}")
         report(f"channel.step_bit{bit}_share_fft = {target_share(time):.4f}")
         assert abs(np.interp(time, t, share) - target_share(time)) < 0.01
-    assert 0.8 < np.interp(20e-9, t, share) <= 1.02
+    late = 20e-9
+    report(f"channel.step_20ns_share = {np.interp(late, t, share):.4f}")
+    report(f"channel.step_20ns_share_fft = {target_share(late):.4f}")
+    assert 0.8 < np.interp(late, t, share) <= 1.02
 
 
 def test_current_step(transient, values):
@@ -475,19 +482,158 @@ def spice_seconds(word):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
+def channel_decks():
+    """Every deck that drives the channel: the benches' own and the model's step deck."""
+    decks = [(path.name, path.read_text()) for path in sorted((ROOT / "benches").rglob("*.sp"))]
+    decks.append(("model/channel.py", model_step.deck(NETLIST, 1000.0, model_step.FIRST_STOP)))
+    return [(name, text) for name, text in decks if re.search(r"^x\w+\s.*\schannel\s*$", text, re.M | re.I)]
+
+
 def test_transients_through_the_line_step_under_its_shortest_delay():
     """Steps longer than a T line's delay let ngspice pump energy into the line (a 19 mV limit cycle)."""
     delays = [spice_seconds(word.split("=")[1]) for word in NETLIST.read_text().split() if word.startswith("td=")]
     assert delays, "no T line in the channel"
     shortest = min(delays)
-    decks = [path for path in sorted((ROOT / "benches").rglob("*.sp"))
-             if re.search(r"^x\w+\s.*\schannel\s*$", path.read_text(), re.M | re.I)]
+    decks = channel_decks()
     assert decks, "no bench drives the channel"
-    for path in decks:
-        for line in path.read_text().splitlines():
+    for name, text in decks:
+        for line in text.splitlines():
             fields = line.split()
             if not fields or fields[0].lower() not in ("tran", ".tran"):
                 continue
-            assert len(fields) >= 5, f"{path.name}: '{line.strip()}' has no maximum step"
-            report(f"channel: {path.name} steps at most {fields[4]} against {shortest * 1e12:.0f} ps")
-            assert spice_seconds(fields[4]) <= shortest, f"{path.name}: '{line.strip()}' steps past the line's delay"
+            assert len(fields) >= 5, f"{name}: '{line.strip()}' has no maximum step"
+            report(f"channel: {name} steps at most {fields[4]} against {shortest * 1e12:.0f} ps")
+            assert spice_seconds(fields[4]) <= shortest, f"{name}: '{line.strip()}' steps past the line's delay"
+
+
+ANALYSES = ("op", "dc", "ac", "tran", "noise", "pz", "tf", "sens", "disto", "run")
+LOOPS = ("while", "repeat", "dowhile", "foreach")
+
+
+def control_block(text):
+    """Commands of a deck's control block, one list of words each."""
+    lines = [line.split() for line in text.splitlines()]
+    starts = [k for k, words in enumerate(lines) if words and words[0].lower() == ".control"]
+    ends = [k for k, words in enumerate(lines) if words and words[0].lower() == ".endc"]
+    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], "no single .control to .endc block"
+    return [[word.lower() for word in words] for words in lines[starts[0] + 1:ends[0]]
+            if words and words[0][0] not in "*#"]
+
+
+def late_analyses(text):
+    """Analyses that a control block starts after a tran with no reset between.
+
+    ngspice starts such an analysis from the coupled inductors' state at the end of the
+    tran. A loop body is walked twice, so that its first analysis also follows its last
+    tran, and an if leaves the state of whichever arm is worse.
+    """
+    commands = control_block(text)
+
+    # Nest the loops and ifs by their end lines
+    def block(start, nested):
+        body, k = [], start
+        while k < len(commands):
+            words = commands[k]
+            if words[0] == "end":
+                assert nested, "an 'end' with no loop or if before it"
+                return body, k + 1
+            if words[0] in LOOPS or words[0] == "if":
+                inner, k = block(k + 1, True)
+                body.append((words[0], inner))
+                continue
+            body.append(" ".join(words))
+            k += 1
+        assert not nested, "a loop or if with no 'end'"
+        return body, k
+
+    body, _ = block(0, False)
+    late = []
+
+    def walk(items, dirty):
+        for item in items:
+            if isinstance(item, tuple):
+                kind, inner = item
+                if kind == "if":
+                    split = inner.index("else") if "else" in inner else len(inner)
+                    dirty = walk(inner[:split], dirty) | walk(inner[split + 1:], dirty)
+                else:
+                    dirty = walk(inner, walk(inner, dirty))
+                continue
+            command = item.split()[0]
+            if command == "reset":
+                dirty = False
+            elif command in ANALYSES:
+                if dirty and item not in late:
+                    late.append(item)
+                dirty = dirty or command in ("tran", "run")
+        return dirty
+
+    walk(body, False)
+    return late
+
+
+def test_late_analyses_are_found():
+    def deck(*commands):
+        return "\n".join(["title", ".control", *commands, ".endc", ".end"])
+
+    assert late_analyses(deck("op", "tran 1p 1n 0 5p", "reset", "op")) == []
+    assert late_analyses(deck("op", "tran 1p 1n 0 5p", "op")) == ["op"]
+    assert late_analyses(deck("tran 1p 1n 0 5p", "* op", "alter v1 dc = 1", "dc v1 0 1 0.1")) == ["dc v1 0 1 0.1"]
+    assert late_analyses(deck("while k < 3", "op", "tran 1p 1n", "end")) == ["op", "tran 1p 1n"]
+    assert late_analyses(deck("foreach k 1 2", "reset", "tran 1p 1n", "end", "reset", "op")) == []
+    assert late_analyses(deck("if a > 0", "tran 1p 1n", "else", "reset", "end", "op")) == ["op"]
+    assert late_analyses(deck("if a > 0", "op", "else", "tran 1p 1n", "reset", "end", "op")) == []
+    assert late_analyses(deck("tran 1p 1n", "if a > 0", "reset", "else", "end", "op")) == ["op"]
+    for garbled in (deck("while k < 3", "op"), deck("op", "end"), "title\nop\n.end"):
+        with pytest.raises(AssertionError):
+            late_analyses(garbled)
+
+
+def test_no_analysis_through_the_line_follows_a_tran_unreset():
+    """A deck on the channel must reset between a tran and any later analysis, or take channel_static."""
+    decks = channel_decks()
+    assert decks, "no bench drives the channel"
+    for name, text in decks:
+        late = late_analyses(text)
+        report(f"channel: {name} starts {len(late)} analyses from a tran's state")
+        assert not late, f"{name}: {', '.join(late)} follow a tran with no reset between"
+
+
+def test_reset_clears_the_ladder_state(tmp_path):
+    """An op after a tran reads the channel's DC level only after a reset, or on channel_static."""
+    report("channel: operating points before and after a tran, on both copies")
+    text = f"""channel state after a tran
+.include {NETLIST}
+iline_a pad_a_n pad_a_p dc 1m pulse(1m -1m 0.5n 30p 30p 10n 20n)
+rcm_a_p pad_a_p vcm 10k
+rcm_a_n pad_a_n vcm 10k
+xa pad_a_p pad_a_n rx_a_p rx_a_n channel
+iline_b pad_b_n pad_b_p dc 1m pulse(1m -1m 0.5n 30p 30p 10n 20n)
+rcm_b_p pad_b_p vcm 10k
+rcm_b_n pad_b_n vcm 10k
+xb pad_b_p pad_b_n rx_b_p rx_b_n channel_static
+vcm vcm 0 0.9
+.control
+set num_threads=1
+op
+wrdata first.txt v(rx_a_p)-v(rx_a_n) v(rx_b_p)-v(rx_b_n)
+destroy all
+tran 1p 2n 0 5p
+destroy all
+op
+wrdata after_tran.txt v(rx_a_p)-v(rx_a_n) v(rx_b_p)-v(rx_b_n)
+destroy all
+reset
+op
+wrdata after_reset.txt v(rx_a_p)-v(rx_a_n) v(rx_b_p)-v(rx_b_n)
+.endc
+.end
+"""
+    tables = run_deck(tmp_path, "state", text, ["first.txt", "after_tran.txt", "after_reset.txt"])
+    first, after_tran, after_reset = (tables[name][0] for name in ("first.txt", "after_tran.txt", "after_reset.txt"))
+    report(f"channel.op_after_tran_error_mv = {1e3 * (after_tran[1] - first[1]):+.3f}")
+    report(f"channel.op_after_reset_error_uv = {1e6 * (after_reset[1] - first[1]):+.3f}")
+    report(f"channel.static_op_after_tran_error_uv = {1e6 * (after_tran[3] - first[3]):+.3f}")
+    assert abs(first[1] - 0.1) < 0.002 and abs(first[3] - first[1]) < 1e-5
+    assert abs(after_reset[1] - first[1]) < 1e-6
+    assert abs(after_tran[3] - first[3]) < 1e-6

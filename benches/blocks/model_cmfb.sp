@@ -65,59 +65,9 @@ xchannel txp txn rx_p rx_n channel
 set num_threads=1
 let half = supply/2
 
-* window edges by bisection, 150 mV either side of vref_cm
-foreach side -1 1
-  let inside = 0.9
-  let outside = 0.9 + 0.15*$side
-  let count = 0
-  while count < 12
-    if count = 0
-      let trial = inside
-    else
-      if count = 1
-        let trial = outside
-      else
-        let trial = (inside + outside)/2
-      end
-    end
-    alter vtrial dc = $&trial
-    tran 10p 8n 0 50p
-    let flag = -1
-    meas tran flag find v(window_ok) at=7.5n
-    set ok = 0
-    if flag > half
-      set ok = 1
-    end
-    destroy
-    if count = 0
-      if $ok = 0
-        echo "window_low_mv = failed"
-        quit 1
-      end
-    end
-    if count = 1
-      if $ok = 1
-        echo "window_low_mv = failed"
-        quit 1
-      end
-    end
-    if count > 1
-      if $ok = 1
-        let inside = trial
-      else
-        let outside = trial
-      end
-    end
-    let count = count + 1
-  end
-  let edge = 1000*((inside + outside)/2 - 0.9)
-  if $side < 0
-    echo "window_low_mv = $&edge"
-  else
-    echo "window_high_mv = $&edge"
-  end
-end
-alter vtrial dc = 0.9
+* The driver's operating points and its settling run come first, because ngspice starts
+* an analysis that follows a transient from the coupled ladder's state at the end of it. Each
+* window run follows a reset for the same reason, which also brings en back high.
 
 * search code by bisection, margin rising with the code
 let lower = -1
@@ -190,6 +140,61 @@ if leave > 0
 else
   echo "cm_band_ns = failed"
   echo "cm_settle_ns = failed"
+end
+destroy
+
+* window edges by bisection, 150 mV either side of vref_cm
+foreach side -1 1
+  let inside = 0.9
+  let outside = 0.9 + 0.15*$side
+  let count = 0
+  while count < 12
+    if count = 0
+      let trial = inside
+    else
+      if count = 1
+        let trial = outside
+      else
+        let trial = (inside + outside)/2
+      end
+    end
+    reset
+    alter vtrial dc = $&trial
+    tran 10p 8n 0 50p
+    let flag = -1
+    meas tran flag find v(window_ok) at=7.5n
+    set ok = 0
+    if flag > half
+      set ok = 1
+    end
+    destroy
+    if count = 0
+      if $ok = 0
+        echo "window_low_mv = failed"
+        quit 1
+      end
+    end
+    if count = 1
+      if $ok = 1
+        echo "window_low_mv = failed"
+        quit 1
+      end
+    end
+    if count > 1
+      if $ok = 1
+        let inside = trial
+      else
+        let outside = trial
+      end
+    end
+    let count = count + 1
+  end
+  let edge = 1000*((inside + outside)/2 - 0.9)
+  if $side < 0
+    echo "window_low_mv = $&edge"
+  else
+    echo "window_high_mv = $&edge"
+  end
 end
 .endc
 .end
