@@ -8,3 +8,6 @@ The bench runs one search in one ngspice session: operating points, then up to 6
 
 ## Fix
 `benches/channel_ladder.py` also writes `channel_static`, the same ladder with its lossless delays shorted and its legs uncoupled. At DC it equals the line (`test_static_copy_has_the_same_settled_levels` compares both within 10 uV). The calibration bench reads settled levels only, so it takes this copy once the lane moves to the ladder. The lane and every bench stay on the fitted loss section for now (see `channel-ladder-eye.md`), which has no coupled inductors, and the calibration bench read 347 to 370 mV on it.
+
+## Follow-up
+The generator is now `benches/channel.py`, which writes both copies to `benches/channel.sp`, and the calibration bench takes `channel_static` since commit dece5cf. A `reset` between a transient and the next analysis also clears the state: an operating point after a 2 ns transient read 15.2 mV high across the receiver, and 0.0 uV off after a reset (`test_reset_clears_the_ladder_state`). `tests/test_channel.py` fails any deck on the channel that starts an analysis after a `tran` with no `reset` between, which found the model CMFB deck (see "The model CMFB deck read its settled level from a transient's state").

@@ -67,3 +67,5 @@ ss_cold, ff and the fitted section were not run with these changes. Overshoot at
 
 ## Fix
 Not landed. The lane, the model and every bench stay on the fitted section. The next steps are a drawn R_D of three legs (or the compact floor plan that the pending item `layout-parasitics` names), which brings tau_D at trim 0 back near the schematic's 30 ps, and the faster pre-driver stage 2, which costs 1.1 pJ/bit at tt. Both must then be run at every corner on the ladder and on the fitted section, with overshoot at ff, before the lane moves to the ladder. The pending item `channel-ladder` holds the figures of the symptom.
+
+Every bench now runs on the ladder, and the fitted loss section has left the project (commits 9d97048 and dece5cf). The eye rows on the ladder still depend on the output stage's work above.

@@ -13,3 +13,5 @@ Other decks that include the channel and run several transients in one session (
 
 ## Run
 `/work/runs/channel/model_run/channel` (channel_step.sp, noreset.sp and their valgrind logs) and `/work/runs/channel/tra` (one T line, `short.sp` and `short_reset.sp`).
+
+Since commit 47e989e no deck on the channel runs a second `tran` without a reset before it. The calibration bench takes `channel_static`, which has no T lines, and the model CMFB deck resets before each window run. `tests/test_channel.py` checks every deck for it.
