@@ -143,7 +143,7 @@ while decisions lt 64
           let bit = bit + 1
         end
         tran $&step $&confirm_stop 0 20p
-              let count = 0
+        let count = 0
         let pulse = 0
         while pulse lt 3
           let read = floor((2n + pulse*period + read_after)/step + 0.5)
@@ -182,7 +182,7 @@ while decisions lt 64
   end
 end
 
-* read_afterd swing and common mode, data held in each polarity, at the kept code and then the ideal one
+* held swing and common mode, data held in each polarity, at the kept code and then the ideal one
 let pass = 0
 while pass lt 2
   let target = kept
