@@ -66,7 +66,8 @@ echo "dc_level = $&dc_level"
 tran {FINE_STEP:.3e} {FINE_STOP:.4e} 0 {FINE_STEP:.3e}
 linearize v(rx_p) v(rx_n)
 wrdata fine.txt v(rx_p)-v(rx_n)
-* A second tran reads the T lines' delay tables out of bounds and aborted on the ladder netlist, so the circuit is reset first.
+* A second tran reads the T lines' delay tables out of bounds and starts from the coupled inductors'
+* state at the end of the first, so the circuit is reset first.
 reset
 tran {COARSE_STEP:.3e} {stop:.4e} 0 {COARSE_STEP / 5:.3e}
 linearize v(rx_p) v(rx_n)
