@@ -304,8 +304,8 @@ def test_channel_step_from_ngspice(tmp_path):
     time, volts, level = channel.step_response(350.0, folder=tmp_path)
     progress(f"dc {level * 1e3:.3f} mV, last {volts[-1] / level:.4f} of it at {time[-1] * 1e9:.0f} ns")
 
-    # 1 mA into the 100 ohm receiver, less what the line's shunt arm takes
-    assert level == pytest.approx(0.098, rel=0.01)
+    # 1 mA into the 100 ohm receiver, all of it, because the line has no shunt path at DC
+    assert level == pytest.approx(0.100, rel=0.005)
     assert abs(volts[-1] / level - 1) < 0.01
     assert np.all(np.diff(time) > 0)
 
