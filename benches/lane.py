@@ -29,11 +29,11 @@ LOGIC_DELAY = 1.0e-9
 # The trim is the smallest that meets overshoot at every corner.
 TRIM = 0
 
-# bits of the sent stream used to lock, to check and to read the settled swing
-# The settled swing is read 76 to 80 ns into the held runs, where the line's
-# skin-effect tail has crept to within about 3 % of its DC level.
+# bits of the sent stream used to lock on
 LOCK_BITS = (30, 40)
-SETTLED_BITS = (190, 199)
+
+# bits after each edge that overshoot is read over
+OVERSHOOT_SPAN = 8
 
 
 def say(text):
@@ -241,12 +241,8 @@ def model_part(folder, corner, header, netlist, words, bits, segments):
     return code, eyes
 
 
-def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_code):
-    code = [(dac_code >> bit) & 1 for bit in range(5)]
-    trim = [(TRIM >> bit) & 1 for bit in range(2)]
-    counter = "xtx.xser.xcount"
-    lines = [
-        "* iseslew-tx lane",
+def includes(header, netlist):
+    return [
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "circuits/serialiser.sp"}"',
@@ -258,17 +254,19 @@ def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_cod
         "vslice vdd 0 {vdd}",
         "vlogic vlogic 0 {vdd}",
         "",
-        "* clock phases through 50 ohm with 50 ps edges and 100 fF of pin",
-        f"vclkp clk_src_p 0 pulse(0 {{vdd}} {CLOCK_START - 25e-12:.4e} 50p 50p 350p {CK_PERIOD:.4e})",
-        f"vclkn clk_src_n 0 pulse({{vdd}} 0 {CLOCK_START - 25e-12:.4e} 50p 50p 350p {CK_PERIOD:.4e})",
+        "* clock pins through 50 ohm and 100 fF",
         "rclkp clk_src_p clk_p 50",
         "rclkn clk_src_n clk_n 50",
         "cpinp clk_p 0 100f",
         "cpinn clk_n 0 100f",
-        "",
-        "* words from the RTL, launched after clk_word rises, through the kit's buffers",
-        *data_sources(words, clock_word),
-        "",
+    ]
+
+
+def slice_lines(dac_code, channel):
+    """Static controls, the slice and the channel, the same in the transient and the held decks."""
+    code = [(dac_code >> bit) & 1 for bit in range(5)]
+    trim = [(TRIM >> bit) & 1 for bit in range(2)]
+    return [
         "* static controls and references",
         *[f"vdac{bit} dac{bit} 0 {{{code[bit]}*vdd}}" for bit in range(5)],
         *[f"vtrim{bit} trim{bit} 0 {{{trim[bit]}*vdd}}" for bit in range(2)],
@@ -287,7 +285,24 @@ def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_cod
         "* slice and channel",
         "xtx vdd 0 clk_p clk_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 clk_word",
         "+ dac4 dac3 dac2 dac1 dac0 trim1 trim0 en cmp_clk cmp_out cm_ok bias_ok iref vref_cm txp txn tx_slice",
-        "xch txp txn rx_p rx_n channel",
+        f"xch txp txn rx_p rx_n {channel}",
+    ]
+
+
+def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_code):
+    counter = "xtx.xser.xcount"
+    lines = [
+        "* iseslew-tx lane",
+        *includes(header, netlist),
+        "",
+        "* clock phases with 50 ps edges",
+        f"vclkp clk_src_p 0 pulse(0 {{vdd}} {CLOCK_START - 25e-12:.4e} 50p 50p 350p {CK_PERIOD:.4e})",
+        f"vclkn clk_src_n 0 pulse({{vdd}} 0 {CLOCK_START - 25e-12:.4e} 50p 50p 350p {CK_PERIOD:.4e})",
+        "",
+        "* words from the RTL, launched after clk_word rises, through the kit's buffers",
+        *data_sources(words, clock_word),
+        "",
+        *slice_lines(dac_code, "channel"),
         "",
         "* Start the load counter in state 000 so that the phase of clk_word is known.",
         f".ic v({counter}.q0)=0 v({counter}.q1)=0 v({counter}.q2)=0",
@@ -307,6 +322,96 @@ def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_cod
     return "\n".join(lines) + "\n"
 
 
+HELD_VECTORS = ["v(rx_p)", "v(rx_n)", "v(txp)", "v(txn)", "v(xtx.d_even)", "v(xtx.mux_p)", "v(xtx.mux_n)"]
+
+
+def latch_states(bit, vdd):
+    """Node voltages of the registers' slave latches at the held bit, and of the load counter in state 000."""
+    counter = "xtx.xser.xcount"
+    states = {f"xtx.xser.x{side}{index}.sa": (1 - bit) * vdd for side in "eo" for index in range(5)}
+    states.update({"xtx.d_even": bit * vdd, "xtx.d_odd": bit * vdd})
+    for index in range(3):
+        states.update({f"{counter}.q{index}": 0.0, f"{counter}.q{index}b": vdd})
+    return states
+
+
+def held_deck(header, netlist, dac_code, bit, control, steering):
+    """The whole slice with every data pin held at `bit` and ck held low."""
+    lines = [
+        f"* iseslew-tx lane held at {bit}",
+        *includes(header, netlist),
+        "",
+        "* clock held with ck low, so the mux passes the even register's output",
+        "vclkp clk_src_p 0 0",
+        "vclkn clk_src_n 0 {vdd}",
+        "",
+        "* every data pin held through the kit's buffers",
+        *[line for pin in range(10) for line in (
+            f"vword{pin} word{pin} 0 {{{bit}*vdd}}",
+            f"xdrive{pin} word{pin} 0 0 vlogic vlogic data{pin} sky130_fd_sc_hd__buf_2",
+            f"cwdata{pin} data{pin} 0 10f")],
+        "",
+        *slice_lines(dac_code, "channel_static"),
+        "",
+        *steering,
+        "",
+        ".control",
+        "set num_threads=1",
+        *control,
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def held_session(folder, name, text):
+    """Run one held deck in its own ngspice session and return its log."""
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as output:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0:
+        fail(f"ngspice exited with {done.returncode}; see {folder / f'{name}.log'}")
+    problems = [line for line in text.split("\n") if re.search(
+        r"^\s*(Error|ERROR|Fatal)|simulation\(s\) aborted|singular matrix|Timestep too small|non-existent node", line)]
+    if problems:
+        fail(f"{name}: " + "; ".join(problems[:3]) + f"; see {folder / f'{name}.log'}")
+    return text
+
+
+def held_point(folder, header, netlist, dac_code, bit, vdd):
+    """Operating point of the slice and the static channel with data held at `bit`.
+
+    With the clock stopped every latch has two operating points, and a plain op falls back to
+    gmin stepping, which drops a .nodeset on a few nodes. So a first session holds the latches
+    with .ic through the transient's own operating point and writes every node, and a second
+    session solves a free op from a .nodeset on all of them.
+    """
+    seed = folder / f"held_{bit}_seed.txt"
+    seed.unlink(missing_ok=True)
+    holds = [f".ic v({node})={value:.4f}" for node, value in latch_states(bit, vdd).items()]
+    held_session(folder, f"held_{bit}_seed", held_deck(
+        header, netlist, dac_code, bit, ["tran 1p 2p", f"wrnodev {seed.name}"], holds))
+    try:
+        nodes = measure.read_nodes(seed)
+    except measure.MeasureError as error:
+        fail(f"held operating point at {bit}: {error}")
+    steering = [f".nodeset v({node})={value:.6g}" for node, value in nodes.items() if "#" not in node]
+    text = held_session(folder, f"held_{bit}", held_deck(
+        header, netlist, dac_code, bit, ["op", "rusage totiter", f"print {' '.join(HELD_VECTORS)}"], steering))
+    try:
+        values = measure.read_op(text, HELD_VECTORS)
+        measure.held_rail(values["v(xtx.d_even)"], bit, vdd)
+    except measure.MeasureError as error:
+        fail(f"held operating point at {bit}: {error}; see {folder / f'held_{bit}.log'}")
+    iterations = re.search(r"Total iterations\s*=\s*(\d+)", text)
+    say(f"held at {bit}: {len(steering)} nodesets, {iterations[1] if iterations else '?'} iterations, "
+        f"d_even {values['v(xtx.d_even)']:.3f} V, mux {values['v(xtx.mux_p)']:.3f}/{values['v(xtx.mux_n)']:.3f} V, "
+        f"pads {values['v(txp)']:.4f}/{values['v(txn)']:.4f} V, far end {values['v(rx_p)']:.4f}/{values['v(rx_n)']:.4f} V")
+    return values
+
+
 def check_log(text):
     problems = [line for line in text.split("\n") if re.search(
         r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|singular matrix|failed!", line)]
@@ -316,19 +421,6 @@ def check_log(text):
     if not found:
         fail("ngspice printed no slice_charge")
     return float(found[1])
-
-
-def runs_of(bits, value, longer_than=20):
-    """Start bits of the runs of `value` that last longer than the given count."""
-    starts, index = [], 0
-    while index < len(bits):
-        end = index
-        while end < len(bits) and bits[end] == bits[index]:
-            end += 1
-        if bits[index] == value and end - index > longer_than:
-            starts.append(index)
-        index = end
-    return starts
 
 
 def main():
@@ -363,6 +455,18 @@ def main():
         return
 
     kit_buffer(folder)
+    say(f"solving the held operating points with the trained code {code} and trim {TRIM}")
+    held = {bit: held_point(folder, header, netlist, code, bit, vdd) for bit in (1, 0)}
+    try:
+        vod, vcm = measure.held_swing(*[(held[bit]["v(rx_p)"], held[bit]["v(rx_n)"]) for bit in (1, 0)])
+        near_vod, near_vcm = measure.held_swing(*[(held[bit]["v(txp)"], held[bit]["v(txn)"]) for bit in (1, 0)])
+    except measure.MeasureError as error:
+        fail(f"held operating points: {error}")
+    if held[1]["v(rx_p)"] <= held[1]["v(rx_n)"]:
+        fail("data held at one reads negative at the far end, against the sign that the lane locks on")
+    say(f"held swing {vod * 1e3:.2f} mV about {vcm * 1e3:.2f} mV at the far end, "
+        f"{near_vod * 1e3:.2f} mV about {near_vcm * 1e3:.2f} mV at the pads")
+
     clock_word, loads = schedule(len(words))
     stop = loads[len(words) - 1] + 10 * UI + 4e-9
     prbs = [index for index, name in enumerate(segments) if name == "prbs"]
@@ -381,7 +485,6 @@ def main():
     try:
         table = measure.load_table(folder / "far.txt", ["rx_p", "rx_n", "clk_word"])
         time, diff = measure.resample(table["time"], table["rx_p"] - table["rx_n"], STEP)
-        _, common = measure.resample(table["time"], (table["rx_p"] + table["rx_n"]) / 2, STEP)
         _, word_clock = measure.resample(table["time"], table["clk_word"], STEP)
         pads = measure.load_table(folder / "near.txt", ["txp", "txn"])
         _, pad = measure.resample(pads["time"], pads["txp"] - pads["txn"], STEP)
@@ -398,26 +501,19 @@ def main():
         height, width, phase = lane.eye(first, count)
         errors, checked = lane.compare(first, count, phase=phase)
 
-        ones, zeros = runs_of(bits, 1)[-1], runs_of(bits, 0)[-1]
-        high = lane.level(ones + SETTLED_BITS[0], ones + SETTLED_BITS[1])
-        low = lane.level(zeros + SETTLED_BITS[0], zeros + SETTLED_BITS[1])
-        vod = (high - low) / 2
-        lane_common = measure.Lane(time, common, UI, bits)
-        lane_common.start = lane.start
-        vcm = (lane_common.level(ones + SETTLED_BITS[0], ones + SETTLED_BITS[1])
-               + lane_common.level(zeros + SETTLED_BITS[0], zeros + SETTLED_BITS[1])) / 2
-
+        # take overshoot on every edge after eight equal bits that has a whole span after it
         square = [index for index, name in enumerate(segments) if name == "square"]
-        edges = [edge for edge in measure.edges_after_runs(bits) if square[0] <= edge <= ones + SETTLED_BITS[1]]
-        overshoot = lane.overshoot(edges, vod)
+        edges = [edge for edge in measure.edges_after_runs(bits)
+                 if edge >= square[0] and edge + OVERSHOOT_SPAN <= len(bits)]
+        if len({int(bits[edge]) for edge in edges}) != 2:
+            fail(f"overshoot needs rising and falling edges after eight equal bits, found bits {edges}")
+        overshoot = lane.overshoot(edges, vod, OVERSHOOT_SPAN)
         mismatch = lane.ui_mismatch(first, count)
 
         # the same at the pads, locked on their own because the line delays the far end
         near = measure.Lane(time, pad, UI, bits)
         near.lock(*LOCK_BITS, loads[0] - 1.5e-9, loads[0] + 3.5e-9)
-        near_vod = (near.level(ones + SETTLED_BITS[0], ones + SETTLED_BITS[1])
-                    - near.level(zeros + SETTLED_BITS[0], zeros + SETTLED_BITS[1])) / 2
-        near_overshoot = near.overshoot(edges, near_vod)
+        near_overshoot = near.overshoot(edges, near_vod, OVERSHOOT_SPAN)
     except measure.MeasureError as error:
         fail(str(error))
 

@@ -1,5 +1,7 @@
 """Far-end lane measurements"""
 
+import re
+
 import numpy as np
 
 
@@ -197,3 +199,70 @@ def energy_per_bit(time, current, supply, ui, start, stop):
     if mean <= 0:
         raise MeasureError("the supply current is not drawn from the supply")
     return supply * mean * ui
+
+
+def read_op(text, names):
+    """Values of the named vectors from ngspice's print of an operating point."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise MeasureError(f"the operating point printed {len(found)} values of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{name} = {found[0]} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"{name} = {found[0]} is not finite")
+    return values
+
+
+def read_nodes(path):
+    """Node voltages from an ngspice wrnodev file of .ic lines."""
+    try:
+        lines = [line.strip() for line in open(path).read().splitlines()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    nodes = {}
+    for line in lines:
+        if not line or line.startswith("*"):
+            continue
+        found = re.fullmatch(r"\.ic v\(([^)\s]+)\)\s*=\s*(\S+)", line)
+        if not found:
+            raise MeasureError(f"{path} holds a line that is not a node voltage: {line}")
+        try:
+            nodes[found[1]] = float(found[2])
+        except ValueError:
+            raise MeasureError(f"{path}: {found[2]} is not a number") from None
+        if not np.isfinite(nodes[found[1]]):
+            raise MeasureError(f"{path}: v({found[1]}) is not finite")
+    if not nodes:
+        raise MeasureError(f"{path} holds no node voltages")
+    return nodes
+
+
+def held_swing(ones, zeros, balance=0.02):
+    """Settled VOD and common mode from the legs of two operating points, data held at one and at zero.
+
+    Each argument is (positive leg, negative leg) in volts. The two differences must have opposite
+    signs, and their sizes may differ by at most `balance` of the VOD; anything else means a latch
+    settled in the wrong state or an operating point went wrong.
+    """
+    high, low = ones[0] - ones[1], zeros[0] - zeros[1]
+    if not np.all(np.isfinite([*ones, *zeros])):
+        raise MeasureError("a held leg voltage is not finite")
+    if high * low >= 0:
+        raise MeasureError(f"data held at one gives {high * 1e3:.1f} mV and at zero {low * 1e3:.1f} mV, "
+                           "not opposite signs")
+    vod = abs(high - low) / 2
+    if abs(abs(high) - abs(low)) > balance * vod:
+        raise MeasureError(f"data held at one gives {high * 1e3:.1f} mV and at zero {low * 1e3:.1f} mV, "
+                           f"more than {balance:.0%} apart in size")
+    return vod, (sum(ones) + sum(zeros)) / 4
+
+
+def held_rail(voltage, bit, supply, margin=0.1):
+    """Fail unless a logic node sits within `margin` of the supply at the rail of `bit`."""
+    target = bit * supply
+    if not abs(voltage - target) <= margin * supply:
+        raise MeasureError(f"a node held at {bit} reads {voltage:.3f} V, not within {margin * supply:.2f} V of {target:.2f} V")

@@ -5,18 +5,18 @@ module tb_lane_words;
 
   // Segment lengths in bits
   // Each is rounded up to whole 20-bit words because the pattern only changes
-  // between words, so SQUARE_BITS = 32 is sent as 40 bits (a third run of
-  // eight ones, which then joins the ones segment).
+  // between words, so SQUARE_BITS = 32 is sent as 40 bits, ending in a third
+  // run of eight ones.
   localparam int WARMUP_BITS = 80;
   localparam int PRBS_BITS   = 340;
   localparam int SQUARE_BITS = 32;
-  // The runs of ones and zeros last 80 ns, because the line's skin-effect tail
-  // still creeps toward its DC level for tens of ns and the settled swing is
-  // read at their ends.
-  localparam int ONES_BITS   = 200;
-  localparam int ZEROS_BITS  = 200;
+  // One word of zeros closes the third run with a fifth edge after eight equal
+  // bits. The serialiser repeats the last word once the file ends, so the line
+  // stays at zero after it. The settled swing comes from the operating point,
+  // so no long held run is sent.
+  localparam int ZEROS_BITS  = 20;
 
-  localparam int SEGMENTS  = 5;
+  localparam int SEGMENTS  = 4;
   localparam int WORD_BITS = 20;
 
   logic        clk_word = 1'b0;
@@ -60,7 +60,6 @@ module tb_lane_words;
       0:       return WARMUP_BITS;
       1:       return PRBS_BITS;
       2:       return SQUARE_BITS;
-      3:       return ONES_BITS;
       default: return ZEROS_BITS;
     endcase
   endfunction
@@ -70,7 +69,6 @@ module tb_lane_words;
       0:       return "warmup";
       1:       return "prbs";
       2:       return "square";
-      3:       return "ones";
       default: return "zeros";
     endcase
   endfunction
@@ -81,10 +79,6 @@ module tb_lane_words;
       2:       return 2'd3;
       default: return 2'd0;
     endcase
-  endfunction
-
-  function automatic logic [19:0] segment_word(int segment);
-    return (segment == 3) ? 20'hfffff : 20'h00000;
   endfunction
 
   function automatic int segment_words(int segment);
@@ -105,7 +99,7 @@ module tb_lane_words;
   // Set the inputs for one word
   task automatic set_inputs(int word_index);
     pattern = segment_pattern(segment_of(word_index));
-    word    = segment_word(segment_of(word_index));
+    word    = 20'h00000;
   endtask
 
   // Open the files and report the plan

@@ -184,3 +184,92 @@ def test_samples_outside_the_run_fail():
     lane = locked(bits)
     with pytest.raises(measure.MeasureError):
         lane.level(95, 120)
+
+
+OP_PRINT = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+v(rx_p) = 1.083778e+00
+v(rx_n) = 7.170575e-01
+v(xtx.d_even) = 1.800000e+00
+ngspice-45 done
+"""
+
+
+def test_held_swing_known_answer():
+    print("legs 1.075/0.725 V and 0.725/1.075 V give 350 mV about 900 mV")
+    vod, vcm = measure.held_swing((1.075, 0.725), (0.725, 1.075))
+    assert vod == pytest.approx(0.350, abs=1e-9)
+    assert vcm == pytest.approx(0.900, abs=1e-9)
+    print("a common mode 40 mV low in one polarity moves VCM by 20 mV and not VOD")
+    vod, vcm = measure.held_swing((1.075, 0.725), (0.685, 1.035))
+    assert vod == pytest.approx(0.350, abs=1e-9)
+    assert vcm == pytest.approx(0.880, abs=1e-9)
+
+
+def test_held_swing_either_polarity():
+    print("swapping the polarities gives the same swing and common mode")
+    ones, zeros = (1.0838, 0.7171), (0.7165, 1.0830)
+    assert measure.held_swing(ones, zeros) == pytest.approx(measure.held_swing(zeros, ones), abs=1e-12)
+    assert measure.held_swing(ones, zeros)[0] == pytest.approx(0.36660, abs=1e-6)
+
+
+def test_held_swing_factor_of_two():
+    print("twice the legs' difference gives twice the VOD, and one polarity twice the other fails")
+    vod = measure.held_swing((1.075, 0.725), (0.725, 1.075))[0]
+    assert measure.held_swing((1.25, 0.55), (0.55, 1.25))[0] == pytest.approx(2 * vod, abs=1e-9)
+    for ones, zeros in (((1.25, 0.55), (0.725, 1.075)), ((1.075, 0.725), (0.55, 1.25))):
+        with pytest.raises(measure.MeasureError):
+            measure.held_swing(ones, zeros)
+
+
+def test_held_swing_needs_opposite_signs():
+    print("a latch left in the same state in both polarities must fail")
+    with pytest.raises(measure.MeasureError):
+        measure.held_swing((1.075, 0.725), (1.075, 0.725))
+    with pytest.raises(measure.MeasureError):
+        measure.held_swing((0.9, 0.9), (0.725, 1.075))
+    with pytest.raises(measure.MeasureError):
+        measure.held_swing((float("nan"), 0.725), (0.725, 1.075))
+
+
+def test_read_op():
+    print("the printed operating point is read by name")
+    values = measure.read_op(OP_PRINT, ["v(rx_p)", "v(rx_n)", "v(xtx.d_even)"])
+    assert values == {"v(rx_p)": 1.083778, "v(rx_n)": 0.7170575, "v(xtx.d_even)": 1.8}
+
+
+def test_read_op_missing_or_garbled():
+    print("a missing, doubled or garbled value in the op output must fail")
+    with pytest.raises(measure.MeasureError):
+        measure.read_op(OP_PRINT, ["v(txp)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_op(OP_PRINT.replace("7.170575e-01", "nan"), ["v(rx_n)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_op(OP_PRINT.replace("7.170575e-01", "7.17x"), ["v(rx_n)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_op(OP_PRINT + "v(rx_p) = 1.0\n", ["v(rx_p)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_op("", ["v(rx_p)"])
+
+
+def test_read_nodes(tmp_path):
+    print("wrnodev's .ic lines give the node voltages, and a missing or garbled file fails")
+    seed = tmp_path / "seed.txt"
+    seed.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 2e-12\n"
+                    ".ic v(xtx.d_even) = 1.8\n.ic v(rx_p) = 1.08378\n")
+    assert measure.read_nodes(seed) == {"xtx.d_even": 1.8, "rx_p": 1.08378}
+    with pytest.raises(measure.MeasureError):
+        measure.read_nodes(tmp_path / "none.txt")
+    for text in ("* header only\n", ".ic v(rx_p) = 1.0\n.ic v(rx_n) = high\n", ".ic v(rx_p) = 1.0\nrx_n 0.7\n"):
+        seed.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_nodes(seed)
+
+
+def test_held_rail():
+    print("a register output held at one must sit near the supply, and at zero near ground")
+    measure.held_rail(1.79, 1, 1.8)
+    measure.held_rail(0.01, 0, 1.8)
+    for voltage, bit in ((1.79, 0), (0.01, 1), (0.9, 1), (0.9, 0)):
+        with pytest.raises(measure.MeasureError):
+            measure.held_rail(voltage, bit, 1.8)

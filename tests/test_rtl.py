@@ -12,7 +12,7 @@ RTL = [ROOT / "rtl" / name for name in ("pattern_gen.sv", "gearbox.sv", "prbs_ch
 WORD_BITS = 20
 
 # Lane segments as asked, in bits
-SEGMENTS = [("warmup", 80), ("prbs", 340), ("square", 32), ("ones", 200), ("zeros", 200)]
+SEGMENTS = [("warmup", 80), ("prbs", 340), ("square", 32), ("zeros", 20)]
 
 
 def progress(message):
@@ -92,11 +92,18 @@ def test_lane_words(tmp_path):
     prbs_end = sent_bits(80) + sent_bits(340)
     assert stream[:prbs_end] == prbs7(prbs_end)
 
-    # Check the fixed segments
+    # Check the square bursts and the closing zeros
     square = [bit for bit, row in zip(stream, rows) if row[1] == "square"]
-    assert square[:32] == ([1] * 8 + [0] * 8) * 2
-    assert all(bit == 1 for bit, row in zip(stream, rows) if row[1] == "ones")
-    assert all(bit == 0 for bit, row in zip(stream, rows) if row[1] == "zeros")
+    zeros = [bit for bit, row in zip(stream, rows) if row[1] == "zeros"]
+    assert square == ([1] * 8 + [0] * 8) * 2 + [1] * 8
+    assert zeros == [0] * 20
+
+    # Check that every edge after eight equal bits has eight bits after it
+    edges = [index for index in range(8, total) if len(set(stream[index - 8:index])) == 1
+             and stream[index] != stream[index - 1]]
+    progress(f"edges after eight equal bits at {edges}")
+    assert edges == [prbs_end + offset for offset in (8, 16, 24, 32, 40)]
+    assert all(edge + 8 <= total for edge in edges)
 
 
 @pytest.mark.parametrize("top", ["pattern_gen", "gearbox", "prbs_check"])
