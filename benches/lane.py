@@ -387,6 +387,11 @@ def held_point(folder, header, netlist, dac_code, bit, vdd):
     gmin stepping, which drops a .nodeset on a few nodes. So a first session holds the latches
     with .ic through the transient's own operating point and writes every node, and a second
     session solves a free op from a .nodeset on all of them.
+
+    Both sessions take channel_static, which equals the line at DC but has no coupled inductors
+    or delays. The op starts from a transient's solution, and ngspice is known to carry the
+    coupled inductors' state from a transient into the next analysis, so no state of the ladder
+    is let into that path.
     """
     seed = folder / f"held_{bit}_seed.txt"
     seed.unlink(missing_ok=True)
