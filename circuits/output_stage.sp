@@ -10,7 +10,7 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * Two units rather than one halve the time pbias needs to fall across 5 pF of tail gates after en rises.
 xref ncopy vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefsw pbias en ncopy vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* PMOS unit, 87.5 uA with Vsd,sat near 0.18 V at ss_cold
+* PMOS unit, about 84 uA with Vsd,sat near 0.18 V at ss_cold
 xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 * pulls every PMOS tail off while en is low
 xpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,7 +36,7 @@ xsn1n txn gate_nn tn1 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=
 
 * Gm1 NMOS tail, 27 units
 * The stage delivers about 7 % less than the count times the calibrated unit current (tail headroom, switch leakage),
-* so 44 units rather than 40 put the far-end VOD with data held at 336 to 358 mV over the corners.
+* so 44 units rather than 40 put the far-end VOD with data held at 340 to 354 mV over the corners.
 * 27 of 44 is 61.4 % by count. The Gm2 tails sit at lower Vds, so the Gm1 share measures about 62.1 %.
 xtn1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -45,36 +45,52 @@ xtp2 tp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=17 ad=6.96 as=6
 xtn2 tn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gm2 cross-coupled pairs
-* Gm2 x R_T at balance is 0.64 at tt, 0.54 at ss and 0.77 at ff
+* Gm2 x R_T at balance is 0.60 at tt, 0.51 at ss, 0.69 at ss_cold and 0.72 at ff
 xsp2p txp gp2p tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 xsp2n txn gp2n tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 xsn2p txp gn2p tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xsn2n txn gn2n tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
-* Delay and level shift for the txp-leg Gm2 gates (follows txn)
-* The shift current runs from the PMOS source through both resistors into the NMOS sink, so R_D carries no DC current and the outputs see no load.
-* R_D, 79 ohm with about 0.32 pF of Gm2 gates gives tau_D near 25 ps
-xrdlyp txn dlyp vss sky130_fd_pr__res_high_po w=5.73 l=1.5 m=2
+* Delay and level shifts for the txp-leg Gm2 gates (follows txn)
+* One PMOS source feeds both shifts and two NMOS sinks of half its size take the current back,
+* so R_D carries no DC current and the outputs see no load.
+* R_D, 68 ohm. Cut from 79 ohm to take back the wire and well load of the gate diodes, so that tau_D
+* and the Gm2 lag stay no longer than before them at every corner.
+xrdlyp txn dlyp vss sky130_fd_pr__res_high_po w=5.73 l=1.1 m=2
+* 21 uA, split between the NMOS gate shift and the PMOS gate diode
 xupp gn2p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrupp gn2p dlyp vss sky130_fd_pr__res_high_po w=0.35 l=10.4
+* 22.6 kohm, about 0.22 V of NMOS gate shift at tt
+xrupp gn2p dlyp vss sky130_fd_pr__res_high_po w=0.35 l=21.8
 xcupp gn2p dlyp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* 17.9 kohm. A larger shift leaves the off-side Gm2 PMOS conducting at ss, a smaller one takes its tail out of saturation at ss_cold.
-xrdnp dlyp gp2p vss sky130_fd_pr__res_high_po w=0.35 l=17
+* 17.9 kohm keeps the sink's drain off the delay node
+xrdnp dlyp sinkp vss sky130_fd_pr__res_high_po w=0.35 l=17
+* 11 uA, one finger of the sink bias diode
+xdnp sinkp nsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The PMOS gate hangs a PMOS diode's Vsg below the NMOS gate, so its shift below the delay node is
+* Vsg less the NMOS shift and follows the switch threshold rather than the resistor corner. The shift
+* runs from about 0.08 V at ff, 125 C to 0.63 V at ss_cold. A larger one leaves the off-side Gm2 PMOS
+* conducting when hot and puts the diode's sink in triode at ss_cold, a smaller one takes the Gm2 PMOS
+* tail out of saturation at 1.71 V and 125 C.
+* switch length in its own well on its source, Vsg 0.34 V at ff, 125 C and 0.86 V at ss_cold
+xdiop gp2p gp2p gn2p gn2p sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+* 11 uA, one finger of the sink bias diode, saturated with its drain down to 0.1 V
+xdndp gp2p nsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * The top plate is on the Gm2 gate, so the bottom plate's capacitance loads the delay node, which R_D drives.
 xcdnp gp2p dlyp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdnp gp2p nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* Delay and level shift for the txn-leg Gm2 gates (follows txp)
-xrdlyn txp dlyn vss sky130_fd_pr__res_high_po w=5.73 l=1.5 m=2
+* Delay and level shifts for the txn-leg Gm2 gates (follows txp)
+xrdlyn txp dlyn vss sky130_fd_pr__res_high_po w=5.73 l=1.1 m=2
 xupn gn2n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrupn gn2n dlyn vss sky130_fd_pr__res_high_po w=0.35 l=10.4
+xrupn gn2n dlyn vss sky130_fd_pr__res_high_po w=0.35 l=21.8
 xcupn gn2n dlyn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrdnn dlyn gp2n vss sky130_fd_pr__res_high_po w=0.35 l=17
+xrdnn dlyn sinkn vss sky130_fd_pr__res_high_po w=0.35 l=17
+xdnn sinkn nsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdion gp2n gp2n gn2n gn2n sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+xdndn gp2n nsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcdnn gp2n dlyn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdnn gp2n nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * C_D trim banks
-* trim0 adds about 12 ps and trim1 about 27 ps to tau_D
+* trim0 adds about 10 ps and trim1 about 22 ps to tau_D
 xct0p dlyp s0p sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 xst0p s0p trim0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xct1p dlyp s1p sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2

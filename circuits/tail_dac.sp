@@ -64,14 +64,15 @@ xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * wire estimate
 cwvbn vbn vss 5f
 
-* Replica tail at 40/35 of one unit, so 100 uA when the unit carries 87.5 uA
+* Replica tail at about 42/35 of one unit, so 100 uA when the unit carries about 84 uA
 * 3.5 kohm, 0.35 V at 100 uA puts the comparator inputs near 1.45 V
 xrep_r vdd rep_load vss sky130_fd_pr__res_high_po w=2.85 l=29.5
 * same current density as the output stage's Gm1 switch (150 um at 2.5 mA)
 xrep_sw rep_load en rep_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 40/35 of a tail unit. The kit's width bins give the 4 um unit 1.6 % less current per um,
-* so 4.5 um rather than 4.571 um matches the ratio to within 1 % at every corner.
-xrep_tail rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* The kit's width bins give the 4 um unit about 3 % less current per um than this one.
+* 4.65 um rather than 4.5 um lowers the unit current by one DAC step at tt, which puts the far-end
+* VOD with data held nearest 350 mV at DC on the coupled ladder.
+xrep_tail rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.65 l=0.5 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
 * four of seven bias fingers draw I_lsb/70, so the replica reads half an LSB high
 xrep_half rep_load nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
