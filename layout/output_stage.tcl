@@ -490,12 +490,12 @@ set x [join_rows [lindex $upper 1] [lindex $lower 1] pbias 0.6 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] vdd 3.0 $x]
 note_right $x
 
-# draw the Gm2 PMOS gate shift resistors
+# draw the NMOS shift return resistors
 set units {
-    {xrdnp 0p35 17 dlyp gp2p}
-    {xrdnn 0p35 17 dlyn gp2n}
+    {xrdnp 0p35 17 dlyp sinkp}
+    {xrdnn 0p35 17 dlyn sinkn}
 }
-set y [res_row $units {{dlyp 0.6} {dlyn 0.6 1.0}} {{gp2p 0.6} {gp2n 0.6 1.5} {vss 0.6 1.0}} [flush_right [res_row_width $units]] $y]
+set y [res_row $units {{dlyp 0.6} {dlyn 0.6 1.0}} {{sinkp 0.6} {sinkn 0.6} {vss 0.6 1.0}} [flush_right [res_row_width $units]] $y]
 set y [expr {$y - 1.5}]
 
 # draw the Gm2 PMOS delay capacitors
@@ -509,13 +509,15 @@ set units {
 set y [cap_row $units {{dlyp 0.6} {gp2p 0.6 1.0} {gp2n 0.6 1.5} {dlyn 0.6 1.0}} [flush_right [cap_row_width $units]] $y]
 set y [expr {$y - 1.5}]
 
-# draw the Gm2 PMOS gate sinks
+# draw the shift sinks
 set units {
-    {xdnp 8 1 2 nsink gp2p vss}
+    {xdndp 8 1 1 nsink gp2p vss}
+    {xdnp 8 1 1 nsink sinkp vss}
     {xsbn 8 1 2 nsink nsink vss}
-    {xdnn 8 1 2 nsink gp2n vss}
+    {xdnn 8 1 1 nsink sinkn vss}
+    {xdndn 8 1 1 nsink gp2n vss}
 }
-set y [mos_row nfet $units {{nsink 0.6}} {{gp2p 0.6} {gp2n 0.6 1.5} {nsink 0.6 1.0} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
+set y [mos_row nfet $units {{nsink 0.6}} {{gp2p 0.6} {gp2n 0.6 1.5} {sinkp 0.6} {sinkn 0.6} {nsink 0.6 1.0} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
 set y [expr {$y - 1.5}]
 
 # The switch rows below sit against the left edge, where the outputs run on met3.
@@ -558,10 +560,10 @@ set y [expr {$y - 1.5}]
 
 # draw the delay resistors between the switch rows
 set units {
-    {xrdlyp_1 5p73 1.5 txn dlyp}
-    {xrdlyp_2 5p73 1.5 txn dlyp}
-    {xrdlyn_1 5p73 1.5 txp dlyn}
-    {xrdlyn_2 5p73 1.5 txp dlyn}
+    {xrdlyp_1 5p73 1.1 txn dlyp}
+    {xrdlyp_2 5p73 1.1 txn dlyp}
+    {xrdlyn_1 5p73 1.1 txp dlyn}
+    {xrdlyn_2 5p73 1.1 txp dlyn}
 }
 set y [res_row $units {{txp 0.6} {txn 0.6}} {{dlyp 0.6} {dlyn 0.6} {vss 0.6}} 0 $y]
 set y [expr {$y - 1.5}]
@@ -581,6 +583,18 @@ foreach side [concat dummy [lrepeat 15 A] [lrepeat 15 B] dummy] {
 set y [mos_row nfet $units {{tn1 0.6} {gate_np 0.6} {gate_nn 0.6}} \
         {{tn1 3.5} {txp 5.0 1.5} {txn 5.0} {vss 1.0}} vss 0 $y]
 set y [expr {$y - 1.5}]
+
+# draw the Gm2 PMOS gate diodes, each in its own well on its NMOS gate
+# The rows sit beside the Gm2 NMOS pair to keep the NMOS gate spines short.
+# Single fingers as in the switch rows. One six-finger cell with this row's gate pads extracted with its gate shorted to its source.
+foreach {name gate top} {xdiop gp2p gn2p xdion gp2n gn2n} {
+    set units {}
+    for {set i 1} {$i <= 10} {incr i} {
+        lappend units [list ${name}_$i 4 0.15 1 $gate {*}[flip $i $gate $top]]
+    }
+    set y [mos_row pfet $units [list [list $gate 0.6]] [list [list $gate 0.6] [list $top 0.6]] $top [flush_right [mos_row_width pfet $units]] $y]
+    set y [expr {$y - 1.5}]
+}
 
 # draw the Gm2 NMOS pair
 # met2 at 125 C: txp and txn 3 um for 2.3 mA peak (0.77 mA/um), tn2 2 um for 1.5 mA (0.75 mA/um)
@@ -620,8 +634,8 @@ set y [expr {$y - 1.5}]
 
 # draw the Gm2 NMOS gate shift resistors
 set units {
-    {xrupp 0p35 10.4 gn2p dlyp}
-    {xrupn 0p35 10.4 gn2n dlyn}
+    {xrupp 0p35 21.8 gn2p dlyp}
+    {xrupn 0p35 21.8 gn2n dlyn}
 }
 set y [res_row $units {{gn2p 0.6} {gn2n 0.6 1.5}} {{dlyp 0.6} {dlyn 0.6 1.0} {vss 0.6}} [flush_right [res_row_width $units]] $y]
 set y [expr {$y - 1.5}]
@@ -712,7 +726,7 @@ set spines {
     {gp2p 0.6 gate} {gp2n 0.6 gate} {gn2p 0.6 gate} {gn2n 0.6 gate} {dlyp 0.6 gate} {dlyn 0.6 gate}
     {gate_pp 0.6 inner} {gate_pn 0.6 inner} {gate_np 0.6 inner} {gate_nn 0.6 inner}
     {tp1 3 inner} {tp2 3 inner} {tn1 3 inner} {tn2 3 inner}
-    {pbias 0.6 inner} {ncopy 0.6 inner} {nsink 0.6 inner} {enb 0.6 inner}
+    {pbias 0.6 inner} {ncopy 0.6 inner} {nsink 0.6 inner} {sinkp 0.6 inner} {sinkn 0.6 inner} {enb 0.6 inner}
     {en 0.6 port} {vbn 0.6 port} {pctrl 0.6 port} {trim1 0.6 port} {trim0 0.6 port}
     {vdd 5 port} {vss 5 port}
 }
