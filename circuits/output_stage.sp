@@ -16,7 +16,7 @@ xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as
 xpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink bias for the level shifts
-* The sinks run at an eighth of the unit density so they stay saturated with their drains near 0.25 V.
+* The sinks run at an eighth of the unit density so they stay saturated with their drains down to about 0.1 V.
 xsbp nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsbn nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
