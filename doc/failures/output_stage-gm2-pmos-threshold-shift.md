@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With data held at the code that the replica search keeps, the output stage block deck on the merged extraction of 9d97048 read a far-end VOD of 305.2 mV at ff, 125 C, 1.71 V with high passives (code 23) and 305.8 mV at 1.89 V, under the 320 mV bar. The off-side Gm2 PMOS carried 541 and 592 uA of its tail. At ss, 1.71 V, -40 C with low passives the Gm2 PMOS tail sat 4.9 mV under its Vdsat. The second review of the landed slice (RV10) quotes 298.5 mV for the first crossing, where the deck on 9d97048 reads 305.2 mV.
+With data held at the code that the replica search keeps, the output stage block deck on the merged extraction of 9d97048 read a far-end VOD of 305.2 mV at ff, 125 C, 1.71 V with high passives (code 23) and 305.8 mV at 1.89 V, under the 320 mV bar. The off-side Gm2 PMOS carried 541 and 592 uA of its tail. At ss, 1.71 V, -40 C with low passives the Gm2 PMOS tail sat 4.9 mV under its Vdsat. The second review of the landed slice (RV10) quotes 298.5 mV for the first crossing, where the deck on 9d97048 reads 305.2 mV. The two differ by the channel alone. The same deck on the same circuits read 298.5 mV with the fitted loss section of commit 514d862, whose arms shunt about 2 % of the current at DC, and 305.2 mV with the coupled ladder. The same holds for the two figures that were quoted for ff, 125 C, 1.71 V with low passives. `signoff sim signoff/crossed.toml stage --corner ff_hot_1v71_low` read 324.7 mV at code 13 on commit 39ad7ba, where `benches/channel.sp` was the ladder (the figure in the pre-driver's note and the old pending list), and 317.3 mV at code 13 on commit 514d862, where it was the fitted section (the figure in RV10). Both runs took the configuration of 9d97048 with the deck named through LANE_BLOCKS, and the output stage, pre-driver, CMFB and DAC are the same at both commits.
 
 ## Cause
 
