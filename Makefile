@@ -11,12 +11,13 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test lane model blocks train budget typical layout gds merged layout-plots flow datasheet
+.PHONY: check test lane model blocks crossed train budget typical layout gds merged layout-plots flow datasheet
 
-# own tests, then the whole sign-off of the drawn blocks and of the lane
-# Both configurations run even when the first fails, and either failing fails the target.
+# own tests, then the whole sign-off of the drawn blocks, the crossed corners and the lane
+# Every configuration runs even when one fails, and any failing fails the target.
 check: test $(MERGED)
-	status=0; signoff run signoff/driver.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	status=0; signoff run signoff/driver.toml || status=1; signoff run signoff/crossed.toml || status=1; \
+	signoff run $(CONFIG) || status=1; exit $$status
 
 test:
 	$(PYTHON) -m pytest -v tests
@@ -35,6 +36,10 @@ blocks: $(MERGED)
 	LANE_BLOCKS=$(BLOCK) signoff sim $(CONFIG) model --corner $(CORNER) || true
 	grep -q 'lane: blocks done' $(MODEL_RUN)/command.log
 	! grep -q 'lane: FAILED' $(MODEL_RUN)/command.log
+
+# the output stage's held swing after the replica search at the crossed corners
+crossed: $(MERGED)
+	signoff run signoff/crossed.toml
 
 # the real sequencer against the model, e.g. make train CORNER=ss or make train CASE=nocal
 # A case other than bringup stops after training, so the model bench leaves its
