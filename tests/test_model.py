@@ -144,8 +144,15 @@ def test_held_ones_give_the_vod_of_the_code(image, code):
              f" expected {expected * 1e3:.2f} mV")
     assert found["held"] == pytest.approx(expected, rel=0.003)
 
-    # the skin tail keeps bits 20 to 30 of the run below the held level
-    assert 0.85 * expected < found["early"] < 0.99 * expected
+    # Bits 20 to 30 of the run sit where the line's step puts them after a full swing (2 s - 1 of the held level).
+    step = np.loadtxt(STEP_FILE, comments="#")
+    level = step[-1, 1]
+    arrival = step[np.argmax(step[:, 1] > level / 2), 0]
+    window = (step[:, 0] > arrival + 18 * 400e-12) & (step[:, 0] < arrival + 32 * 400e-12)
+    low, high = 2 * step[window, 1].min() / level - 1, 2 * step[window, 1].max() / level - 1
+    progress(f"early against held {found['early'] / found['held']:.4f}, the step gives {low:.4f} to {high:.4f}")
+    assert abs(high - 1) > 0.002
+    assert low - 0.002 < found["early"] / found["held"] < high + 0.002
     assert found["common"] == pytest.approx(params_value("vcm_mv") / 1000, abs=1e-4)
 
 
@@ -249,14 +256,16 @@ def test_garbled_channel_fails(image, tmp_path):
     assert status != 0
 
 
-@pytest.mark.parametrize("code, options, expected", [
-    (15, [], 1),
-    (14, [], 0),
-    (15, ["+cmp_offset_mv=-20"], 0),
-    (14, ["+cmp_offset_mv=20"], 1),
-    (0, ["+no_reference=1"], 1),
+# codes from the DC search's code in the typical parameters, the lowest at which the replica reads high
+@pytest.mark.parametrize("step, options, expected", [
+    (0, [], 1),
+    (-1, [], 0),
+    (0, ["+cmp_offset_mv=-20"], 0),
+    (-1, ["+cmp_offset_mv=20"], 1),
+    (None, ["+no_reference=1"], 1),
 ])
-def test_comparator(image, code, options, expected):
+def test_comparator(image, step, options, expected):
+    code = 0 if step is None else int(params_value("dc_code")) + step
     status, output = simulate(image, "+mode=comparator", f"+code={code}", *options)
     assert status == 0
     found = figures(output)
