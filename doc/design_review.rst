@@ -15,7 +15,7 @@ Before design work, the plan of the slice was given, with the requirements alone
    * - R1
      - With its gate on the low leg (0.725 V) at ss_cold, the Gm2 PMOS leaves its tail under 0.1 V, so the lost current drags the common mode down or pushes the Gm1 share above 65 %. Widening it instead breaks the stability bound at ff.
      - high
-     - The Gm2 PMOS gate follows the opposite leg through R_D and a DC level shift (a res_high_po carrying a small sink current), so it sits about 0.45 V below that leg at every data pattern. Gm2 x R_T was sized for 0.65 at tt. The output stage's block deck reads 0.54 at ss and 0.77 at ff with 17-unit Gm2 tails, outside 0.6 to 0.75 though below 1 at every corner, which stays open in ``signoff/pending``.
+     - The Gm2 PMOS gate follows the opposite leg through R_D and a DC level shift, and since the fix of RV10 it hangs a PMOS diode's Vsg below the Gm2 NMOS gate, so its shift follows the PMOS threshold. Gm2 x R_T was sized for 0.65 at tt. The output stage's block deck reads 0.60, 0.51, 0.69 and 0.72 at tt, ss, ss_cold and ff with 17-unit Gm2 tails (commit cba4a7f), below the plan's 0.6 at ss though below 1 at every corner, which stays open in ``signoff/pending``.
      - ``make model`` at every corner (tail headroom, gm1 share, Gm2 x R_T, printed by the model bench in CI). ``make lane CORNER=ss_cold`` (vod, vcm).
    * - R2
      - One pre-driver output can't give both the PMOS Gm1 gates (low at or below 0.35 V) and the NMOS Gm1 gates (high at or above 1.1 V) their levels.
@@ -45,7 +45,7 @@ Before design work, the plan of the slice was given, with the requirements alone
    * - R7
      - Settled VOD read on an eight-bit burst lands on the line's reflection, so a code one LSB low reads under 320 mV.
      - medium
-     - Settled VOD is the mean over bits 20 to 30 of runs of 40 and more equal bits. Overshoot is taken against it.
+     - Settled VOD is read at DC, from operating points of the slice with data held (RV6). Overshoot is taken against it.
      - ``tests/test_channel.py`` (step level at bits 4 to 8 and at 20 ns). ``make lane`` at every corner.
    * - R8
      - A synchronous reset on the load counter, which makes the logic's own clock, never acts, and an asynchronous release races the first clk_word edge.
@@ -130,13 +130,13 @@ The first landed lane was read as netlists and waveforms, with its operating poi
    * - RV5
      - The line is a fitted loss section behind lossless lines, not the specified coupled RLGC ladder, and its even mode is wrong.
      - low
-     - The coupled ladder is built and tested (``benches/channel_ladder.py``), but the lane's eye closes to 197 and 148 mVppd on it at tt and ss, so the lane stays on the fitted section until the Gm2 delay is drawn smaller (pending item ``channel-ladder``). The model makes its channel response from the channel netlist at run time, so it follows whichever the lane uses.
-     - ``tests/test_channel_ladder.py`` (pulse against the ladder's own S21, mode impedances, settled copy, step bound of every bench that drives a channel).
+     - The coupled RLGC ladder of both legs is the one channel (``benches/channel.py`` writes ``benches/channel.sp``), and the lane, the model, the calibration and dcd benches and every block deck run on it. The model makes its step response from that netlist at run time. The eye closes on it at ss (162.1 mVppd on commit cba4a7f), and the eye rows that miss there are listed in ``signoff/pending`` until the post-cursor tap lands. After a transient, ngspice carries the coupled inductors' state into the next analysis, so every reading at DC takes ``channel_static``, the same line with its delays shorted, or follows a ``reset``.
+     - ``tests/test_channel.py`` (pulse against the ladder's own S21, loss, mode impedances, settled copy, step bound of every bench that drives a channel, and no analysis from a transient's state). The lane at every corner.
    * - RV6
      - Settled VOD was read at bits 20 to 30 of a run, where the skin-effect tail is at about 91 % of DC, so the held VOD was 370 to 377 mV and 5 of 20 mismatch samples were over 380 mV.
      - high
-     - The lane reads VOD 76 to 80 ns into runs of 200 ones and 200 zeros, and the calibration bench at DC. The tail went from 46 to 44 units (27 + 17), which puts the held VOD near 350 mV at tt, ss_cold and ff and near 336 mV at ss, where Gm2 steers least.
-     - lane.vod_mv at every corner, calibration.vod_mv in 20 samples.
+     - The lane reads the settled VOD and common mode from two operating points of the whole slice with data held at the trained code, one in each polarity, and the calibration bench reads them at DC after its search. The tail went from 46 to 44 units (27 + 17), and the replica was later recentred for the ladder (RV15).
+     - lane.vod_mv and lane.vcm_mv at every corner, calibration.vod_mv in 20 samples. ``tests/test_measure.py`` and ``tests/test_lane_held.py`` (the held reading).
    * - RV7
      - The comparator's offset under mismatch (sigma 4.3 mV) was as large as the replica's half-LSB margin, so 5 of 20 samples kept a neighbouring code.
      - medium
@@ -188,3 +188,28 @@ The output stage and the CMFB were drawn in Magic from the kit's device generato
      - low
      - Kept, because the switches are fully steered and their mismatch only moves edge timing, which the dcd bench measures on the extraction in 20 samples. The tail arrays, which set the current, stay interleaved Gm1 and Gm2 units in one orientation with the reference units at their centre and dummies at the row ends.
      - The dcd bench (ui_mismatch_ps, 20 samples). The calibration bench (vod_mv, 20 samples).
+
+Second review of the landed slice
+---------------------------------
+
+The slice was read again after the training, layout, flow and datasheet had landed: the whole CI run repeated on a clean clone, the lane on the coupled ladder at every corner, the DC level of both channel netlists, and the output stage's block deck at crossings of the specification's ranges on the merged extraction. These rows are the faults in the output stage and the channel that it showed. Figures in the fix column come from the runs that the rows name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV10
+     - At ff, 125 C, 1.71 V with high resistors and capacitors the calibrated far-end VOD was 305.2 mV at code 23 on the ladder (298.5 mV on the fitted section), because the Gm2 PMOS shift was a pbias-mirrored current through a res_high_po, which grows with the resistor corner while the PMOS threshold falls, so the off-side Gm2 PMOS carried 541 uA of its tail. The replica sees only the tail, so calibration kept its code and reported success.
+     - high
+     - Each Gm2 PMOS gate hangs a PMOS diode of the switches' length below its Gm2 NMOS gate, so its shift below the delay node is the diode's Vsg less the NMOS shift and follows the PMOS threshold (about 0.08 V at ff, 125 C, 0.63 V at ss_cold). It is drawn, and R_D went from 79 to 68 ohm to keep the Gm2 lag no longer than before. On commit cba4a7f the output stage deck reads a held far-end VOD of 354.2, 340.5, 353.7 and 345.7 mV at tt, ss, ss_cold and ff, and 326.8 to 344.7 mV at the six crossings, with the off-side Gm2 PMOS at 12 to 131 uA (``doc/failures/output_stage-gm2-pmos-threshold-shift.md``).
+     - ``signoff/crossed.toml`` in CI (held VOD after the replica search at ff and tt, 125 C, 1.71 and 1.89 V, high passives; ff, 125 C, 1.71 V, low; ss, -40 C, 1.71 V, low). The model bench prints output_stage_vod_mv and output_stage_i_gm2_p_off_ua at every locked corner. The calibration bench reads the held far-end swing after its search.
+   * - RV15
+     - The fitted loss section passed 98.0 mV per mA to the far end at DC, because its arms shunt about 2 % of the current, while the ladder passes all of it. On the ladder the calibration bench's 20 samples read up to 379.5 mV, 0.5 mV under the 380 mV bar.
+     - medium
+     - The replica tail went from 4.5 to 4.65 um, which lowers the calibrated unit current by about 3 % and moves the held far-end VOD at tt from code 15 (367.0 mV) to code 14 (354.2 mV), the nearest step to 350 mV. On commit cba4a7f the calibration bench's 20 samples at tt read 340.7 to 359.5 mV and 896.6 to 907.5 mV of common mode, with the kept code equal to the ideal code in all 20 (codes 12 to 16).
+     - calibration.vod_mv and calibration.vcm_mv in 20 samples. ``tests/test_model.py`` (the model's step passes 100 mV per mA at DC).
