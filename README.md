@@ -23,70 +23,70 @@ bash .ci/setup && make lane     # install the Python packages, check the tools, 
 make test                       # run the project's own tests
 ```
 
-`make lane` draws and extracts the output stage and the CMFB, runs the block decks and the model, trains the DAC code with the real sequencer on the model, and then runs the whole slice on transistors through pads, package and channel at the default corner (tt). It prints the bit errors, the bits checked, the eye, the overshoot, the swing, the common mode, the even/odd UI mismatch, the energy per bit and the model's agreement, in about 17 CPU minutes. Give `CORNER=ss`, `ss_cold` or `ff` for the other corners.
+`make lane` draws and extracts the output stage and the CMFB, runs the block decks and the model, trains the DAC code with the real sequencer on the model, and then runs the whole slice on transistors through pads, package and channel at the default corner (tt). It prints the bit errors, the bits checked, the eye, the overshoot, the swing, the common mode, the even/odd UI mismatch, the energy per bit and the model's agreement, in about 12 CPU minutes. Give `CORNER=ss`, `ss_cold` or `ff` for the other corners.
 
 The integrator's view (ports, registers, bring-up, every row at every corner and the plots) is in the [datasheet](doc/datasheet.md), which `make datasheet` writes from the last whole sign-off run.
 
 ## Results
 
-Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 069e0e4, with a read-only copy of the lock beside it, unless it names another run. That run ended SIGNOFF PASS for the drawn blocks (`signoff/driver.toml`) and SIGNOFF PASS for the lane (`signoff/lane.toml`), with every one of the lane's 28 rows met. The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. The channel is the fitted loss section (see Channel). A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 9639336, with a read-only copy of the lock beside it, unless it names another run. That run exited 0. It ended SIGNOFF PASS for the drawn blocks (`signoff/driver.toml`) and for the crossed corners (`signoff/crossed.toml`), and SIGNOFF OPEN for the lane (`signoff/lane.toml`), with 26 of its 28 rows met and the two missed rows listed in `signoff/pending`. Every bench ran on the coupled RLGC ladder that the specification names (see Channel). The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | Bit errors / bits checked (PRBS7) | 0 / at least 254 | 0 / 340 | 0 / 340 | 0 / 340 | 0 / 340 |
-| Inner eye height, extracted (mVppd) | at least 200 | 336 | 279 | 344 | 354 |
-| Eye width, extracted (UI) | at least 0.65 | 0.82 | 0.78 | 0.84 | 0.85 |
-| Overshoot after eight equal bits, extracted (%) | at most 10 (tt: 5) | 0 | 0 | 0 | 0 |
-| Settled VOD, data held (mV) | 320 to 380 | 353 | 338 | 351 | 347 |
-| Output common mode (mV) | 840 to 960 | 900 | 899 | 900 | 900 |
-| Even/odd UI mismatch, extracted (ps) | at most 20 | 4.9 | 5.9 | 4.0 | 4.4 |
-| Energy (pJ/bit) | at most 10 (stretch, tt) | 7.00 | 5.99 | 5.93 | 8.23 |
-| Pad overshoot, not a row (%) | | 2.2 | 0 | 4.6 | 14.0 |
-| DAC code trained on the model (DC cross-check) | | 15 (15) | 23 (23) | 23 (23) | 8 (8) |
+| Inner eye height, extracted (mVppd) | at least 200 | 208.5 | **162.1, missed** | 213.7 | 233.5 |
+| Eye width, extracted (UI) | at least 0.65 | 0.72 | 0.65 | 0.71 | 0.77 |
+| Overshoot after eight equal bits, extracted (%) | at most 10 (stretch: 5) | 1.05 | 0.86 | 1.55 | 1.20 |
+| Settled VOD, data held (mV) | 320 to 380 | 354.2 | 340.5 | 353.7 | 345.7 |
+| Output common mode (mV) | 840 to 960 | 900.5 | 901.2 | 899.7 | 899.8 |
+| Even/odd UI mismatch, extracted (ps) | at most 20 | 8.0 | 9.7 | 7.4 | 7.0 |
+| Energy (pJ/bit) | at most 10 (stretch, tt) | 6.92 | 5.86 | 5.87 | 8.12 |
+| Pad overshoot, not a row (%) | | 25.2 | 24.8 | 25.8 | 25.4 |
+| DAC code trained on the model (DC cross-check) | | 14 (14) | 21 (21) | 22 (22) | 7 (7) |
 
-Overshoot reads 0 because no far-end peak in the eight bits after an edge rose above the settled swing. The pads themselves overshoot by up to 14 % at ff, mostly the 4 nH lead against the 1 pF ball.
+The eye closes at ss, because the line's impedance rises below 1 GHz and the unterminated stage turns that rise into post-cursors (`doc/failures/channel-ladder-eye.md`). The eye width at ss sits exactly on its 0.65 UI bar. The pads overshoot their held swing by about a quarter after eight equal bits, mostly the 4 nH lead against the 1 pF ball and the line's rising impedance, while the far end stays within 1.6 %. The settled VOD and common mode come from operating points of the whole slice with data held (see How the lane bench works).
 
 The model bench runs the block decks at each corner, hands their figures to the real-number model, trains the code and takes the model's eye on the lane's own words. Its figures come from the model and are estimates.
 
 | Figure (model) | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| Model eye height, trim 0 (mVppd) | | 313 | 278 | 318 | 322 |
-| Model against transistors, eye height (%) | at most 20 | 6.7 | 0.1 | 7.7 | 9.0 |
-| Model against transistors, eye width (%) | at most 20 | 2.4 | 5.1 | 0.0 | 0.0 |
-| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.565 | 0.536 | 0.577 | 0.581 |
-| Gm1 share of the tail current (%), extracted block run | 60 to 65 | 62.2 | 62.1 | 62.1 | 62.3 |
-| Model eye height, trims 1 / 2 / 3 (mVppd) | | 297 / 271 / 245 | 252 / 213 / 174 | 302 / 277 / 249 | 312 / 297 / 281 |
-| Gm2 lag behind Gm1 at trim 0, block run (ps) | | 147 | 162 | 138 | 139 |
+| Model eye height, trim 0 (mVppd) | | 197.1 | 168.2 | 205.9 | 211.9 |
+| Model against transistors, eye height (%) | at most 20 | 5.5 | 3.8 | 3.7 | 9.2 |
+| Model against transistors, eye width (%) | at most 20 | 5.6 | 1.5 | 1.4 | 9.1 |
+| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | **0.392, missed** | **0.352, missed** | **0.414, missed** | **0.425, missed** |
+| Gm1 share of the tail current (%), extracted block run | 60 to 65 | 62.3 | 62.3 | 62.1 | 62.4 |
+| Model eye height, trims 1 / 2 / 3 (mVppd) | | 177 / 147 / 116 | 140 / 97 / 58 | 185 / 150 / 114 | 201 / 182 / 164 |
+| Gm2 lag behind Gm1 at trim 0, block run (ps) | | 184 | 196 | 171 | 171 |
 
 The mismatch benches run 20 fixed-seed samples at tt on transistors.
 
 | Bench | Figure | Limit | 20 samples |
 |---|---|---|---|
-| calibration | Settled VOD after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 347.5 to 371.4 |
-| calibration | Output common mode (mV) | 840 to 960 | 895.2 to 906.6 |
-| calibration | Code kept against the ideal code | | equal in 19, one code low in sample 20 (VOD 355.6 mV), codes 13 to 17 |
-| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.06 to 3.0 |
-| dcd | High bits longer than low ones, not a row (ps) | | −42.9 to +20.4 |
+| calibration | Settled VOD at DC after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 340.7 to 359.5 |
+| calibration | Output common mode (mV) | 840 to 960 | 896.6 to 907.5 |
+| calibration | Code kept against the ideal code | | equal in all 20, codes 12 to 16 |
+| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.36 to 2.95 |
+| dcd | High bits longer than low ones, not a row (ps) | | −31.0 to +22.9 |
 
-The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg stayed within 840 to 960 mV at every corner. `signoff run signoff/driver.toml --release` in the working tree of commit af880a9, with the lock beside it, also ended SIGNOFF PASS. `signoff run signoff/lane.toml --release` on the same clean clone of commit 069e0e4, after the CI run, ended SIGNOFF PASS too, with all 28 rows and the three lane faults passed, in 31 minutes 41 s.
+The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg read 900.5, 901.3, 899.8 and 899.8 mV at tt, ss, ss_cold and ff. The crossed corners held the output stage's far-end VOD after the replica search at 326.8 to 344.7 mV (see Crossed corners). `signoff run --release` was not tried on this commit, because two locked rows of the lane are open. The last release runs, on commits af880a9 and 069e0e4 with the fitted loss section, ended SIGNOFF PASS.
 
 The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, and left no output unknown after reset. The stock OpenROAD flow routed the logic with 0 route and 0 antenna violations and a 5 % derate. The worst setup slack was +0.164 ns at the slow corner and +1.971 ns at the fast one, and the worst hold slack +0.320 and +0.112 ns.
 
-The faults check planted four slips, each in a copy, and caught all four: the tail-ratio slip took the Gm1 share to 50.9 to 51.3 % at every corner, the replica slip put the calibrated VOD at 398 to 417 mV in all 20 samples, the counter slip raised no time-out, and the cut strap failed LVS. The slips were a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share), a replica tail at the unit width (caught by the calibration bench's VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
+The faults check planted four slips, each in a copy, and caught all four: the tail-ratio slip took the Gm1 share to 51.0 to 51.5 % at every corner, the replica slip put the calibrated VOD at 405.6 to 424.0 mV in all 20 samples, the counter slip raised no time-out, and the cut strap failed LVS. The slips were a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share), a replica tail at the unit width (caught by the calibration bench's VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
 
-The run took 40 min 15 s on 8 cores and 224 CPU minutes (user and system time of `.ci/run` and its children, from `times`). The lane's spec check took 27.5 minutes of that and its faults 9.3. That is over the 30-minute and 150-CPU-minute aims, and a machine with two cores would need close to two hours. It is listed as `ci-cost` in `signoff/pending`.
+The run took 26 min 53 s on 8 cores and 129.6 CPU minutes (user and system time of `.ci/run` and its children, from `times`), inside the 30-minute and 150-CPU-minute aims. The lane's spec check took 17.6 minutes of the wall time and its faults 5.7. Reading the settled swing from operating points took about a third off each lane corner.
 
-The rows of the specification that are not met yet, the parts not built yet, and the open design items are listed with their reasons in `signoff/pending`, which CI prints. Every locked row is met. The most important open items are the coupled RLGC ladder, on which the eye closes (see Channel), the drawn output stage's parasitics (τ_D of 46 ps at trim 0 against 30 ps on the schematic), the pre-driver's edges, and the four-lane version, which the specification leaves for later.
+The rows of the specification that are not met yet, the parts not built yet, and the open design items are listed with their reasons in `signoff/pending`, which CI prints. The locked rows missed are the inner eye at ss and the model's 1e-12 eye width at every corner, both on the ladder, and a post-cursor de-emphasis tap is the next step for both. The other open items are the drawn output stage's parasitics (τ_D of 42 ps at trim 0), the pre-driver's edges, and the four-lane version, which the specification leaves for later.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-`doc/eye_tt.png` and the eyes at the other corners (`doc/eye_ss.png`, `doc/eye_ss_cold.png`, `doc/eye_ff.png`, shown in the datasheet) are made by `benches/plot_eye.py` from the lane runs of that CI run. `doc/bathtub.png` is made by `make budget` and `doc/training_bringup_tt.png` by `make train`, both on commit e5d9132 from the typical parameters that `make typical` wrote from the model bench at tt on the extracted stage. `doc/training_nocal_tt.png` is from commit 1de5e99 on the schematic stage. `doc/channel_loss.png` is made by `benches/channel.py --plot` and `doc/channel_ladder_loss.png` by `benches/channel_ladder.py --plot`.
+`doc/eye_tt.png` and the eyes at the other corners (`doc/eye_ss.png`, `doc/eye_ss_cold.png`, `doc/eye_ff.png`, shown in the datasheet) are made by `benches/plot_eye.py` from the lane runs of that CI run, and `doc/datasheet.md` by `make datasheet` from its reports. `doc/bathtub.png` is made by `make budget` from the typical parameters that `make typical` wrote from the model bench at tt on commit cba4a7f, and `doc/training_bringup_tt.png` is that bench's training trace, which `make train` copies. `doc/training_nocal_tt.png` is from commit 1de5e99 on the schematic stage. `doc/channel_loss.png` is made by `benches/channel.py --plot`, and the layout pictures by `make layout-plots` on commit cba4a7f.
 
 ## Using the slice
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 17 CPU minutes at each corner on the merged extraction. |
+| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 12 CPU minutes at each corner on the merged extraction. |
 | `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every trim and the 1e-12 estimate at one corner. It takes about 3 CPU minutes at each corner. |
 | `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block deck from `benches/blocks` at one corner through the model bench, with sign-off's header. |
 | `make train CORNER=tt` | Runs the real sequencer against the model at that corner, prints each decision and the code kept, and writes `doc/training_bringup_tt.png`. `make train CASE=nocal` shows the calibration time-out and its fault code. |
@@ -98,7 +98,8 @@ The rows of the specification that are not met yet, the parts not built yet, and
 | `make merged` | Draws both blocks, extracts them through `signoff extract` and merges their parallel units into `build/merged/`. Every bench target makes these first, because the lane and the model simulate them. |
 | `make flow` | Runs the logic through the stock OpenROAD flow in `build/flow` (about 10 minutes). |
 | `make layout-plots` | Writes `doc/layout_output_stage.png` and `doc/layout_cmfb.png` from the built GDS with KLayout's Python module (`doc/layout_plot.py`, run by `$PYTHON_EXE`). |
-| `make check` | Runs the tests, draws both blocks, then runs `signoff run signoff/driver.toml` and `signoff run signoff/lane.toml`. Both run even when the first fails, and either failing fails the target. This is the test command that CI calls. |
+| `make crossed` | Runs the output stage's block deck at the six crossed corners of `signoff/crossed.toml` and holds its held far-end VOD after the replica search to 320 to 380 mV (about 4 CPU minutes). |
+| `make check` | Runs the tests, draws both blocks, then runs `signoff run` on `signoff/driver.toml`, `signoff/crossed.toml` and `signoff/lane.toml`. Each runs even when one before it fails, and any failing fails the target. This is the test command that CI calls. |
 | `make datasheet` | Writes `doc/signoff-record.json` from the reports of the last whole `signoff run` in `build/signoff`, when both configurations have one, and renders `doc/datasheet.md` from that record. On a clean clone it renders the committed record, which gives the committed datasheet. |
 
 ### Tools
@@ -134,7 +135,7 @@ The logic (`rtl/tx_logic.sv`) runs on clk_word in one clock domain. Your 20-bit 
 
 `benches/lane.py` serves two command benches of `signoff/lane.toml`. As `model` it runs the block decks of `benches/blocks` through sign-off's header and netlist (`benches/characterise.py`), writes the model's parameters, makes the channel's step response from `benches/channel.sp` (`model/channel.py`), trains the code with the real sequencer against the model (`tb/run_logic.py`), takes the model's eye on the lane's words for every trim (`tb/tb_model_eye.sv`) and estimates the 1e-12 eye width (`model/budget.py`). The run fails if the trained code and the DC search of the replica differ by more than one code. As `lane` it goes on to the whole slice on transistors with the trained code.
 
-The lane's words come from the real pattern generator and gearbox (`rtl/`) in Icarus: 80 bits of PRBS7 warm-up, 340 checked PRBS7 bits, square8 bursts, then 208 ones and 200 zeros, which hold the data for 80 ns. The words are launched 1 ns after each rising edge of the slice's own clk_word through the kit's buf_2 cells, so the load counter is started in a known state to fix clk_word's phase, and the bench fails if clk_word does not rise where the words assumed. Clocks reach clk_p and clk_n through 50 Ω with 50 ps edges and 100 fF of pin.
+The lane's words come from the real pattern generator and gearbox (`rtl/`) in Icarus: 80 bits of PRBS7 warm-up, 340 checked PRBS7 bits, square8 bursts and one word of zeros, which give five edges that follow eight equal bits. The words are launched 1 ns after each rising edge of the slice's own clk_word through the kit's buf_2 cells, so the load counter is started in a known state to fix clk_word's phase, and the bench fails if clk_word does not rise where the words assumed. Clocks reach clk_p and clk_n through 50 Ω with 50 ps edges and 100 fF of pin.
 
 The far-end waveform is locked to the sent stream on 40 warm-up bits. The figures are defined as follows.
 
@@ -143,23 +144,25 @@ The far-end waveform is locked to the sent stream on 40 warm-up bits. The figure
 | bit_errors, bits_checked | Far-end signs at the best eye phase against the 340 sent PRBS7 bits |
 | eye_height_mv | Lowest one minus highest zero at the best phase, over the 340 bits |
 | eye_width_ui | The span of phases through the best one at which every one is above 0 V and every zero below |
-| vod_mv | Half the difference of the mean levels over bits 190 to 199 of the held runs of ones and of zeros, 76 to 80 ns into each, because the line's skin-effect tail still creeps toward DC for tens of ns |
-| vcm_mv | Mean of (rx_p + rx_n)/2 over the same bits |
+| vod_mv | Half the difference of the far-end differential voltage between two operating points of the whole slice, with the clock stopped, every data pin held at one and then at zero, and the trained code. The line's skin-effect tail creeps toward this DC level for tens of ns |
+| vcm_mv | Mean of (rx_p + rx_n)/2 over the same two operating points |
 | overshoot_pct | Worst peak in the eight bits after each edge that follows eight equal bits, above the settled VOD, as a share of it (0 where the peak stays below) |
-| near_overshoot_pct | The same at the pads, against the pads' own settled swing |
+| near_overshoot_pct | The same at the pads, against the pads' own held swing from the same operating points |
 | ui_mismatch_ps | Twice the difference of the mean zero-crossing offsets at odd and even bit boundaries |
 | energy_pj_per_bit | Charge drawn from the slice's supply over the PRBS7 stretch, times vdd, per bit. It counts every block of the slice, clock buffer included, and none of the bench's sources |
 | model_eye_height_error_pct, model_eye_width_error_pct | abs(model - transistors) / transistors x 100, for the model's eye on the same words at the same corner and trim |
+
+The serialiser's latches hold either state when the clock stops, so each held operating point is solved twice in sessions of its own: a first one holds the latch nodes with `.ic` through a 2 ps transient and writes every node, and a second solves a free operating point from a `.nodeset` on all of them. The bench fails unless the two polarities give far-end swings of opposite sign within 2 % of each other. Both sessions take the channel's static copy (see Channel).
 
 The calibration bench (`benches/calibration.sp`) makes the sequencer's search in its control block with clocked decisions of the transistor comparator, in one mismatch sample, then reads VOD and VCM from operating points with data held in each polarity. The dcd bench (`benches/dcd.sp`, `benches/dcd_post.py`) runs the whole data path on a 1010 pattern and then on its one-bit shift. The even UIs are high in one and low in the other, so the mean of the two signed even-minus-odd figures is the even/odd mismatch, and half their difference is the high/low skew.
 
 ## Layout
 
-The output stage and its CMFB are drawn by one Magic Tcl script each (`layout/output_stage.tcl`, `layout/cmfb.tcl`), which places the kit's device generators and draws every wire, via and label. The GDS goes to `build/gds/` and is never committed. The lane, the model's block runs, the calibration and dcd benches all simulate the extraction of both blocks (capacitance only) at every corner, and every other block stays schematic, with junction areas and estimated wire loads. They simulate it with its parallel units merged: `make merged` takes Magic's netlist from `signoff extract` and `layout/merge_parallel.py` writes each array of equal units as one instance with `m` and `mult`, so the kit's mismatch sees the array's whole area. The output stage falls from 307 MOS units to 31 instances, its block deck gives the same DC figures and transient figures within 0.3 %, and it runs three times faster. `signoff/lane.toml` names these netlists under `extracted`, and sign-off matches them against the schematics. `signoff/driver.toml` still simulates Magic's netlist unit by unit.
+The output stage and its CMFB are drawn by one Magic Tcl script each (`layout/output_stage.tcl`, `layout/cmfb.tcl`), which places the kit's device generators and draws every wire, via and label. The GDS goes to `build/gds/` and is never committed. The lane, the model's block runs, the calibration and dcd benches all simulate the extraction of both blocks (capacitance only) at every corner, and every other block stays schematic, with junction areas and estimated wire loads. They simulate it with its parallel units merged: `make merged` takes Magic's netlist from `signoff extract` and `layout/merge_parallel.py` writes each array of equal units as one instance with `m` and `mult`, so the kit's mismatch sees the array's whole area. The output stage falls from 311 MOS units to 35 instances. On an earlier drawing its block deck gave the same DC figures and transient figures within 0.3 % on both netlists and ran three times faster. `signoff/lane.toml` names these netlists under `extracted`, and sign-off matches them against the schematics. `signoff/driver.toml` still simulates Magic's netlist unit by unit.
 
-| Block | Area (um²) | Wiring capacitance (fF) | Drawn as |
+| Block (CI run named under Results) | Area (um²) | Wiring capacitance (fF) | Drawn as |
 |---|---|---|---|
-| output_stage | 84178 | 2808 | Switch rows against the output edge, txp and txn leaving on met3. The PMOS and NMOS tail arrays are two rows each of unit devices in one orientation, Gm1 and Gm2 units interleaved with the two reference units at the centre and dummies at the ends. Each n-well has its own ring on its own net (tp1, tp2 or vdd), and only vss taps the substrate. |
+| output_stage | 91990 | 2978 | Switch rows against the output edge, txp and txn leaving on met3. The Gm2 PMOS gate diodes sit beside the Gm2 NMOS pair in single 4 um fingers, so only the PMOS gate spines reach down to them. The PMOS and NMOS tail arrays are two rows each of unit devices in one orientation, Gm1 and Gm2 units interleaved with the two reference units at the centre and dummies at the ends. Each n-well has its own ring on its own net (tp1, tp2 or vdd), and only vss taps the substrate. |
 | cmfb | 30400 | 1207 | One row of NMOS and one of PMOS with a routing channel between them, the compensation capacitor as six MIM units, the window divider and reference ladder as one array of equal res_high_po units with dummies at its ends, and the flag logic in a section of its own. |
 
 Every strap that carries tail or output current is held to about 1 mA/um, which leaves margin at 125 °C under the kit's 2.8 mA/um for met1 and met2 and 6.8 mA/um for met3 at 90 °C. The width and density of each are written beside it in the script. `signoff/driver.toml` judges both blocks alone: DRC, LVS, extraction and the output common mode into 100 Ω differential with 1 pF per leg (`benches/driver.sp`). The output stage's script carries a planted fault, a cut strap in the NMOS tail array (`tests/faults/output_stage_cut_strap.patch`), which LVS must catch.
@@ -168,7 +171,22 @@ Every strap that carries tail or output current is held to about 1 mA/um, which 
 
 ![CMFB layout](doc/layout_cmfb.png)
 
-Both pictures were made by `make layout-plots` on commit 516af7e, and the layout scripts have not changed since.
+Both pictures were made by `make layout-plots` on commit cba4a7f, and the layout scripts have not changed since.
+
+## Crossed corners
+
+The locked corners leave out crossings of the specification's ranges that are the worst case for some blocks. Fast PMOS at 125 °C with high resistors is the worst for PMOS steering, because a level shift set by a current through res_high_po grows there while the threshold falls. `signoff/crossed.toml` runs the output stage's block deck at six crossings, on the extracted output stage and CMFB, and holds the far-end VOD with data held at the code that the replica search keeps to the specification's 320 to 380 mV. Its limits are the project's own (`signoff/crossed.limits.toml`), and CI runs it with the other two configurations. The Gm2 PMOS gates hang a PMOS diode's Vsg below the Gm2 NMOS gates, so their shift follows the PMOS threshold, and the off-side Gm2 PMOS stays near 130 µA at the hot fast crossings where the old shift let it carry 541 µA (design review RV10).
+
+| Crossing | Transistors | Supply (V) | Temperature (°C) | Passives | Code | Held VOD (mV) | Off-side Gm2 PMOS (µA) | Gm2 PMOS tail headroom (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_1v71_high | ff | 1.71 | 125 | high | 22 | 337.5 | 130 | 99 |
+| ff_hot_1v89_high | ff | 1.89 | 125 | high | 16 | 342.9 | 127 | 267 |
+| tt_hot_1v71_high | tt | 1.71 | 125 | high | 21 | 338.3 | 92 | 105 |
+| tt_hot_1v89_high | tt | 1.89 | 125 | high | 15 | 341.8 | 90 | 275 |
+| ff_hot_1v71_low | ff | 1.71 | 125 | low | 12 | 326.8 | 131 | 154 |
+| ss_cold_1v71_low | ss | 1.71 | −40 | low | 12 | 344.7 | 17 | 284 |
+
+The figures come from the crossed configuration of the CI run named under Results. The other block decks ran once at six other crossings on an older slice (`doc/failures/crossed-corners.md`), and are not rows yet (pending item `crossed-corners`).
 
 ## Model
 
@@ -176,13 +194,13 @@ The real-number model (`model/`) is described in `model/README.md`. Its blocks r
 
 ## Channel
 
-The channel is the project's own model. Each pad sees a 4 nH lead and 1 pF at the ball, and the receiver is 100 Ω across with 1 pF per leg. The lane and every bench use `benches/channel.sp` (written by `benches/channel.py`), in which the 20 cm stripline (odd mode 50 Ω, even mode 60 Ω, 6.65 ps/mm) is a constant-resistance loss section per leg, fitted to the RLGC line's loss with the delay taken out and placed behind lossless T lines (rel=10). It loses 5.0 dB differentially at 1.25 GHz. `tests/test_channel.py` checks its pulse response against an FFT of the RLGC line's S21.
+The channel is the project's own model, the one that the specification names. Each pad sees a 4 nH lead and 1 pF at the ball, then 20 cm of coupled stripline with odd and even modes of 50 and 60 Ω (6.65 ps/mm), and the receiver is 100 Ω across with 1 pF per leg. The stripline is a coupled RLGC ladder of both legs with skin-effect and dielectric branches, five segments of a two-section ladder each followed by a coupled lossless T line (rel=10) that holds the rest of the segment's delay. It loses 5.0 dB differentially at 1.25 GHz. `benches/channel.py` writes it into `benches/channel.sp`, which the lane, the model, the calibration and dcd benches and every block deck include, and `tests/test_channel.py` checks its pulse against an FFT of its own S21, its loss and its mode impedances.
 
 ![Channel loss](doc/channel_loss.png)
 
-The channel that the specification names, a coupled RLGC ladder of both legs with skin and dielectric branches, is built and tested as `benches/channel_ladder.py`. Five segments, each a two-section coupled ladder followed by a coupled lossless T line, lose 5.0 dB at 1.25 GHz with odd and even modes of 50 and 60 Ω, and `tests/test_channel_ladder.py` checks its pulse against an FFT of the ladder's own S21. On it the lane's eye closes to 197 and 148 mVppd at tt and ss, because the real line's impedance rises at low frequency (58 Ω at 100 MHz, 78 Ω at 10 MHz) and the unterminated stage turns that rise into post-cursors, which the fitted section's flat 50 Ω hides. A smaller R_D and a faster pre-driver opened it to 242 and 205 mVppd in trials, so the lane stays on the fitted section until R_D is drawn smaller (`doc/failures/channel-ladder-eye.md`, pending item `channel-ladder`). Any bench that drives either channel must step below its shortest T line, which `tests/test_channel_ladder.py` checks.
+A real line's impedance rises as the frequency falls (58 Ω at 100 MHz, 78 Ω at 10 MHz), and the unterminated stage turns that rise into post-cursors, so the far-end eye is smallest at ss (`doc/failures/channel-ladder-eye.md`). At DC the line has no shunt path, so the far end takes all of the stage's current (100 mV per mA).
 
-![Ladder loss](doc/channel_ladder_loss.png)
+Note that ngspice carries the coupled inductors' state from a transient into the next analysis. `benches/channel.sp` therefore also holds `channel_static`, the same line with its delays shorted and its legs uncoupled, which equals it at DC. Every reading at DC that follows a transient in one session takes it, or follows a `reset`, and `tests/test_channel.py` fails any deck on the channel that starts an analysis after a transient without one. A bench that drives the channel must also step below its shortest T line (127 ps), which the same test checks.
 
 ## Logic through the OpenROAD flow
 

@@ -101,7 +101,7 @@ Poll STATUS until ready is set or the state reads fault. A fault leaves en low, 
 
 ## Sign-off
 
-Every figure below comes from the last whole sign-off run on commit 069e0e4, which ended SIGNOFF PASS for the lane (`signoff run signoff/lane.toml`) and SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`). The lane ran on 2026-12-20 11:20 UTC and the drawn blocks on 2026-12-20 10:43 UTC, with signoff 1.6c, and their logs are in `build/signoff/lane` and `build/signoff/driver`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+Every figure below comes from the last whole sign-off run on commit 9639336, which ended SIGNOFF OPEN for the lane (`signoff run signoff/lane.toml`) and SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`). The lane ran on 2026-12-20 16:50 UTC and the drawn blocks on 2026-12-20 16:26 UTC, with signoff 1.6c, and their logs are in `build/signoff/lane` and `build/signoff/driver`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 The column From says where each figure comes from. Model figures come from the real-number model, or compare it with the transistors. Extracted figures are transistor runs in which output_stage and cmfb are simulated from the extraction of their layout and every other block from its schematic, with junction areas and estimated wire loads. Schematic figures are transistor runs on schematics alone. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
@@ -122,18 +122,18 @@ Each value is the worst at its corner. A row held at fewer corners is blank at t
 | Bits compared with those sent, transistors, typical corner (bits) | at least 254 | extracted | 340 |  |  |  | met |
 | PRBS7 bit errors at the far end, transistors (bits) | at most 0 | extracted | 0 | 0 | 0 | 0 | met |
 | Bits compared with those sent, transistors (bits) | at least 254 | extracted | 340 | 340 | 340 | 340 | met |
-| Inner eye height at the far-end termination (mVppd) | at least 200 | extracted | 336 | 279 | 344 | 354 | met |
-| Eye width at the far-end termination (UI) | at least 0.65 | extracted | 0.82 | 0.78 | 0.84 | 0.85 | met |
-| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 10 | extracted | 0 | 0 | 0 | 0 | met |
-| Settled peak differential swing at the far end after calibration (mV) | 320 to 380 | extracted | 353 | 338 | 351 | 347 | met |
-| Output common mode at the far end (mV) | 840 to 960 | extracted | 900 | 899 | 900 | 900 | met |
-| Even and odd unit interval mismatch at the far end (ps) | at most 20 | extracted | 4.87 | 5.89 | 4 | 4.41 | met |
-| Model against transistors, eye height, same pattern and corner (%) | at most 20 | model | 6.7 | 0.07 | 7.74 | 8.96 | met |
-| Model against transistors, eye width, same pattern and corner (%) | at most 20 | model | 2.44 | 5.13 | 0 | 0 | met |
-| Energy per bit from every supply, clock buffers included (pJ/bit) | at most 10 | extracted | 7 |  |  |  | stretch, met |
-| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 5 | extracted | 0 | 0 | 0 | 0 | stretch, met |
-| Far-end eye width at 1e-12, model estimate with 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | model | 0.565 | 0.536 | 0.577 | 0.581 | met |
-| Share of the output tail current carried by the input-driven switch pair (%) | 60 to 65 | extracted | 62.2 | 62.1 | 62.1 | 62.3 | met |
+| Inner eye height at the far-end termination (mVppd) | at least 200 | extracted | 209 | 162 (missed) | 214 | 233 | open |
+| Eye width at the far-end termination (UI) | at least 0.65 | extracted | 0.72 | 0.65 | 0.71 | 0.77 | met |
+| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 10 | extracted | 1.05 | 0.86 | 1.55 | 1.2 | met |
+| Settled peak differential swing at the far end after calibration (mV) | 320 to 380 | extracted | 354 | 340 | 354 | 346 | met |
+| Output common mode at the far end (mV) | 840 to 960 | extracted | 900 | 901 | 900 | 900 | met |
+| Even and odd unit interval mismatch at the far end (ps) | at most 20 | extracted | 8.03 | 9.68 | 7.44 | 7.04 | met |
+| Model against transistors, eye height, same pattern and corner (%) | at most 20 | model | 5.5 | 3.78 | 3.66 | 9.24 | met |
+| Model against transistors, eye width, same pattern and corner (%) | at most 20 | model | 5.56 | 1.54 | 1.41 | 9.09 | met |
+| Energy per bit from every supply, clock buffers included (pJ/bit) | at most 10 | extracted | 6.92 |  |  |  | stretch, met |
+| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 5 | extracted | 1.05 | 0.86 | 1.55 | 1.2 | stretch, met |
+| Far-end eye width at 1e-12, model estimate with 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | model | 0.392 (missed) | 0.352 (missed) | 0.414 (missed) | 0.425 (missed) | open |
+| Share of the output tail current carried by the input-driven switch pair (%) | 60 to 65 | extracted | 62.3 | 62.3 | 62.1 | 62.4 | met |
 | Failed self-checks of the logic bench closed around the model (checks) | at most 0 | model | 0 |  |  |  | met |
 | Calibration time-outs raised in the case where calibration cannot succeed (runs) | at least 1 | model | 1 |  |  |  | met |
 | PRBS bits checked through the model channel after bring-up (bits) | at least 100000 | model | 200000 |  |  |  | met |
@@ -150,19 +150,24 @@ The mismatch rows run fixed-seed samples, and every sample must hold.
 
 | Row | Limit | From | Corner | Samples | Range | Result |
 |---|---|---|---|---|---|---|
-| Settled swing after a transistor calibration search, every mismatch sample (mV) | 320 to 380 | extracted | tt | 20 | 348 to 371 | met |
-| Output common mode, every mismatch sample (mV) | 840 to 960 | extracted | tt | 20 | 895 to 907 | met |
-| Even and odd unit interval mismatch, every mismatch sample (ps) | at most 20 | extracted | tt | 20 | 0.055 to 3 | met |
+| Settled swing after a transistor calibration search, every mismatch sample (mV) | 320 to 380 | extracted | tt | 20 | 341 to 360 | met |
+| Output common mode, every mismatch sample (mV) | 840 to 960 | extracted | tt | 20 | 897 to 907 | met |
+| Even and odd unit interval mismatch, every mismatch sample (ps) | at most 20 | extracted | tt | 20 | 0.356 to 2.95 | met |
+
+| Row not met | Result | Reason |
+|---|---|---|
+| eye_height | open | on the coupled RLGC ladder the inner eye reads 208.5, 162.1, 213.7 and 233.5 mVppd at tt, ss, ss_cold and ff (signoff sim signoff/lane.toml lane on commit cba4a7f, extracted stage), missed at ss; the line's impedance rises below 1 GHz and the unterminated stage turns that into post-cursors (doc/failures/channel-ladder-eye.md, three attempts on the Gm2 delay and the pre-driver edge, best 204.6 mVppd at ss); a post-cursor de-emphasis tap is the next step |
+| eye_width_1e12 | open | the model's eye width at 1e-12 with 3 ps rms clock jitter and 5 mV rms far-end noise reads 0.392, 0.352, 0.414 and 0.425 UI at tt, ss, ss_cold and ff on the ladder (same runs), missed at every corner, because the post-cursors take 0.35 UI of it at tt (make budget); the same tap is the next step |
 
 ## Results of the drawn blocks alone
 
 | Row | Limit | From | tt | ss | ss_cold | ff | Result |
 |---|---|---|---|---|---|---|---|
-| Output common mode of the drawn output stage and CMFB alone, into 100 ohm differential with 1 pF per leg, static data, extracted (mV) | 840 to 960 | extracted | 900 | 901 | 900 | 900 | met |
+| Output common mode of the drawn output stage and CMFB alone, into 100 ohm differential with 1 pF per leg, static data, extracted (mV) | 840 to 960 | extracted | 901 | 901 | 900 | 900 | met |
 
 | Drawn block | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|
-| output_stage | 84178 | 2808 |
+| output_stage | 91990 | 2978 |
 | cmfb | 30400 | 1207 |
 
 ## Energy per bit
@@ -171,11 +176,11 @@ The whole slice's figure is the lane bench's `energy_pj_per_bit`, the charge dra
 
 | pJ/bit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Output stage and CMFB (`model_driver_i_stage_ma`) | 2.91 (4.05 mA) | 2.78 (4.06 mA) | 2.71 (3.96 mA) | 3.00 (3.97 mA) |
+| Output stage and CMFB (`model_driver_i_stage_ma`) | 2.83 (3.93 mA) | 2.64 (3.86 mA) | 2.64 (3.86 mA) | 2.89 (3.82 mA) |
 | Pre-driver (`model_driver_i_predriver_ma`) | 2.70 (3.75 mA) | 2.03 (2.96 mA) | 2.05 (2.99 mA) | 3.60 (4.76 mA) |
-| Tail DAC and replica, iref taken out (`model_driver_i_dac_ma`) | 0.14 (0.20 mA) | 0.14 (0.20 mA) | 0.13 (0.20 mA) | 0.15 (0.20 mA) |
+| Tail DAC and replica, iref taken out (`model_driver_i_dac_ma`) | 0.14 (0.20 mA) | 0.13 (0.19 mA) | 0.13 (0.19 mA) | 0.15 (0.19 mA) |
 | Remainder, by difference | 1.25 | 1.05 | 1.04 | 1.49 |
-| Whole slice (`energy_pj_per_bit`) | 7.00 | 5.99 | 5.93 | 8.23 |
+| Whole slice (`energy_pj_per_bit`) | 6.92 | 5.86 | 5.87 | 8.12 |
 
 ## Sign-off checks
 
@@ -188,7 +193,7 @@ Besides the rows above, each run holds its other checks, including the planted f
 | lane | liberty | not applicable |  |
 | lane | arcs | not applicable |  |
 | lane | reference | not applicable |  |
-| lane | spec | pass | 28 of 28 |
+| lane | spec | open | 26 of 28, 2 open |
 | lane | rebuilt | not applicable |  |
 | lane | goals | not applicable |  |
 | lane | faults | pass | 3 of 3 |
@@ -252,18 +257,14 @@ Besides the open rows above, `signoff/pending` listed these items when the recor
 
 | Item | Reason |
 |---|---|
-| `make-datasheet` | not built yet: the datasheet |
 | `four-lane` | not built yet: the four-lane version with shared bias and its crosstalk study, which the specification leaves for later |
-| `gm2-rt` | Gm2 x R_T at balance reads 0.54 at ss and 0.77 at ff in the output stage's block deck, outside the plan's 0.6 to 0.75 though below 1 at every corner; the model bench prints it (output_stage_gm2_rt) |
-| `gm2-ss-steering` | the off-side Gm2 PMOS still carries 148 uA at ss and 272 uA at ff, 1.71 V and 125 C with low passives, because its gate sits a fixed resistor drop above the output; after the pre-driver's PMOS diode the held VOD at ss reads 352 mV in the output stage's block deck (338 mV on the lane); a level shift that follows the PMOS threshold needs the drawn stage changed (doc/failures/output_stage-gm2-ss-steering.md) |
-| `crossed-corners` | every block deck ran once at six crossings outside the locked corners (doc/failures/crossed-corners.md); at ff, 1.71 V and 125 C with low passives the held VOD was 291 to 297 mV, mended by the pre-driver's PMOS diode to 324.7 mV (calibration 328.8 mV), only 5 mV over the 320 mV bar; the rest of the loss is the Gm2 PMOS off side above; no crossing is a locked corner, so CI does not rerun them |
-| `predriver-edge` | the pre-driver's slowest 10 to 90 % edge into the extracted output stage is 283, 317, 253 and 264 ps at tt, ss, ss_cold and ff with the PMOS-diode level shift (make blocks BLOCK=predriver, doc/failures/predriver-pmos-gate-level.md), about twice the plan's UI/3 time constant |
-| `predriver-high-low` | the dcd bench's high/low part (high bits longer than low ones, not the even/odd row) spreads from -20.5 to +12.5 ps over the 20 samples; the device pairs behind it are not found yet (doc/failures/predriver-high-low-skew.md) |
-| `layout-parasitics` | the drawn output stage loads each output pin with 1507 fF against 957 fF on the schematic and sets R_D C_D at trim 0 to 46 ps against 30 ps at tt (make blocks BLOCK=output_stage,model_stage CORNER=tt); two floor plans are recorded in doc/failures/output_stage-layout-*.md, and a compact one with the delay network between the Gm2 rows, or a smaller R_D, is the next step |
-| `ci-cost` | CI took 81 min 42 s on 8 cores and 420 CPU minutes on commit 3168681, over the 30-minute and 150-CPU-minute aims, because every lane, model, calibration and dcd run simulates the extracted output stage's 307 MOS devices; a merged extraction (extracted =), a lighter lane pattern or wider fingers are the candidates |
+| `gm2-rt` | Gm2 x R_T at balance reads 0.60, 0.51, 0.69 and 0.72 at tt, ss, ss_cold and ff in the output stage's block deck (signoff sim signoff/lane.toml lane on commit cba4a7f), and 0.44 to 0.50 at the hot crossings (doc/failures/output_stage-gm2-pmos-threshold-shift.md), below the plan's 0.6 at ss and hot though below 1 everywhere; the model bench prints it (output_stage_gm2_rt) |
+| `crossed-corners` | the output stage's held far-end VOD after the replica search is a row at six crossings in signoff/crossed.toml, which CI runs (326.8 to 344.7 mV on commit cba4a7f, lowest at ff, 1.71 V, 125 C with low passives); the other block decks ran once at the six crossings of doc/failures/crossed-corners.md, on the fitted loss section and the old Gm2 shift, and are not rows yet |
+| `predriver-edge` | the pre-driver's slowest 10 to 90 % edge into the extracted output stage is 283, 317, 251 and 265 ps at tt, ss, ss_cold and ff with the PMOS-diode level shift (model bench in signoff sim signoff/lane.toml lane on commit cba4a7f, doc/failures/predriver-pmos-gate-level.md), about twice the plan's UI/3 time constant |
+| `predriver-high-low` | the dcd bench's high/low part (high bits longer than low ones, not the even/odd row) spreads from -31.0 to +22.9 ps over the 20 samples at tt on the ladder (signoff sim signoff/lane.toml dcd on commit cba4a7f), wider than the -18.9 to +9.6 ps before the pre-driver's PMOS diode; the device pairs behind it are not found yet (doc/failures/predriver-high-low-skew.md) |
+| `layout-parasitics` | the drawn output stage loads each output pin with 1492 to 1591 fF over the corners against 957 fF on the first schematic, and sets R_D C_D at trim 0 to 42.4 ps at tt and 47.9 ps at ss with R_D cut to 68 ohm (model bench in signoff sim signoff/lane.toml lane on commit cba4a7f); two floor plans are recorded in doc/failures/output_stage-layout-*.md, and a compact one with the delay network between the Gm2 rows is the next step |
+| `ci-cost` | CI took 40 min 15 s on 8 cores and 224 CPU minutes on commit 069e0e4 (user and system time of .ci/run and its children), over the 30-minute and 150-CPU-minute aims; the lane's spec check took 27.5 minutes of it and its faults 9.3; each lane corner costs about 17 CPU minutes, the 20 dcd samples about 21, the 20 calibration samples about 17 (twice, once more for the replica fault), the model bench about 5 a corner (twice, once more for the tail-ratio fault) and the flow about 15; a lighter lane pattern and shorter dcd transients are the next candidates |
 | `block-currents` | the output stage with its CMFB draws about 4.0 mA and the pre-driver 3.0 to 4.8 mA over the corners (plan 3.75 and 3.1 mA); the model bench prints both |
 | `mux-crossing` | the mux output crosses 40 to 60 mV above the planned vdd - 0.22 V because the idle pair's source floats up between selects; the pre-driver's pair rejects it as common mode |
 | `clock-duty-budget` | the mux passes ck's t_high - t_low into the even and odd UIs one for one, and the clock's 6 ps allowance is larger than the mux's 4 ps skew budget; the lane reads 2.5 to 4 ps in all and the dcd bench under 2.5 ps |
 | `model-approximations` | the model's pairs are linear, it has no differential offset, its far-end common mode follows without line delay, and its serialiser latency, comparator decision time and iref drop are fixed constants rather than block-run figures |
-| `channel-ladder` | the coupled RLGC ladder is built and tested (benches/channel_ladder.py, doc/channel_ladder_loss.png: 5.0 dB at 1.25 GHz, odd and even modes 50 and 60 ohm), but on it the lane reads 197, 148 and 202 mVppd and 0.68, 0.61 and 0.68 UI at tt, ss and ss_cold against the rows' 200 mVppd and 0.65 UI, because the real line's impedance rises at low frequency (58 ohm at 100 MHz, 78 ohm at 10 MHz) and the unterminated stage turns that into post-cursors; three recorded attempts (doc/failures/channel-ladder-eye.md): a faster pre-driver alone gave a model eye of 207 at tt, R_D cut to 53 ohm gave a lane eye of 235 and 189 at tt and ss, and both gave 242 and 204.6 mVppd at tt and ss (4.6 mVppd of margin, ss_cold and ff not run, R_D not drawn); so the lane, the model and every bench stay on the fitted loss section until R_D is drawn smaller |
-| `channel-common-mode` | the fitted loss section carries the common mode through its 50 ohm arms, so above about 1 GHz the even mode is neither matched nor a coupled line; the coupled ladder fixes this once the lane can move to it |
