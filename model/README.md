@@ -18,7 +18,7 @@ The model stands in for tx_slice, its pads, the package, the channel and the 100
 | `receiver.sv` | model_receiver | Takes the far end once a UI at the pulse peak, or every N ps |
 | `tx_model.sv` | tx_model | The top |
 
-The Gm2 pair's gates follow the opposite output through R_D and C_D, so its current starts only once the output has crossed (A Slew Controlled LVDS Output Driver Circuit in 0.18 µm CMOS Technology, Section III-A). Driven by the full swing, the pair then switches about as fast as Gm1, so the model delivers Gm2's share along the same ramp as Gm1, gm2_lag_ps later. The lag is measured for each trim in `benches/blocks/model_gm2_lag.sp`, with the stage driving its pads and the channel: each pair's delivered current is normalised to its own swing over an edge, and the lag is the area between the two, averaged over one edge each way. The small-signal pole (1 − Gm2·R_T)/τ_D of the paper's equation 7 describes the pair at balance only, and it read Gm2 up to 1.7 times too slow on the drawn stage, where Gm2·R_T reached 0.77 at ff on commit aec0d04 (0.72 since the Gm2 PMOS gate diodes). A far end with data held for long settles at vod_mv of the code, because the current is vod_mv divided by the step response's last value.
+The Gm2 pair's gates follow the opposite output through R_D and C_D, so its current starts only once the output has crossed (A Slew Controlled LVDS Output Driver Circuit in 0.18 µm CMOS Technology, Section III-A). Driven by the full swing, the pair then switches about as fast as Gm1, so the model delivers Gm2's share along the same ramp as Gm1, gm2_lag_ps later. The lag is measured for each trim in `benches/blocks/model_gm2_lag.sp`, with the stage driving its pads and the channel: each pair's delivered current is normalised to its own swing over an edge, and the lag is the area between the two, averaged over one edge each way. The small-signal pole (1 − Gm2·R_T)/τ_D of the paper's equation 7 describes the pair at balance only, and it read Gm2 up to 1.7 times too slow on the drawn stage, where Gm2·R_T reached 0.77 at ff before the Gm2 PMOS gate diodes (0.72 since). A far end with data held for long settles at vod_mv of the code, because the current is vod_mv divided by the step response's last value.
 
 ## Channel
 
