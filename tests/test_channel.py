@@ -58,28 +58,28 @@ def pulse_wave(t):
     return rise - fall
 
 
-def channel_response(f, values):
-    """Far-end differential voltage over source voltage, odd-mode half circuit of the channel."""
+def pads_to_receiver(f, values):
+    """ABCD of the odd-mode half circuit from a pad to the receiver, and the receiver's half load."""
     w = 2 * np.pi * f
     one, zero = np.ones_like(w, dtype=complex), np.zeros_like(w, dtype=complex)
     package = (one, 1j * w * model.L_PACKAGE, zero, one)
     ball = (one, zero, 1j * w * model.C_BALL, one)
-    a, b, c, d = model.cascade(model.cascade(package, ball), model.line_abcd(f, values))
-    load = 1 / (2 / model.R_RECEIVER + 1j * w * model.C_RECEIVER)
+    abcd = model.cascade(model.cascade(package, ball), model.line_abcd(f, values))
+    return abcd, 1 / (2 / model.R_RECEIVER + 1j * w * model.C_RECEIVER)
+
+
+def channel_response(f, values):
+    """Far-end differential voltage over source voltage, odd-mode half circuit of the channel."""
+    (a, b, c, d), load = pads_to_receiver(f, values)
     return load / (a * load + b + R_SOURCE * (c * load + d))
 
 
 def current_response(f, values):
     """Far-end differential voltage over the current into each pad, odd-mode half circuit."""
-    w = 2 * np.pi * f
-    one, zero = np.ones_like(w, dtype=complex), np.zeros_like(w, dtype=complex)
-    package = (one, 1j * w * model.L_PACKAGE, zero, one)
-    ball = (one, zero, 1j * w * model.C_BALL, one)
-    a, b, c, d = model.cascade(model.cascade(package, ball), model.line_abcd(f, values))
-    load = 1 / (2 / model.R_RECEIVER + 1j * w * model.C_RECEIVER)
+    (a, b, c, d), load = pads_to_receiver(f, values)
     near_volts = a + b / load
     near_current = c + d / load
-    return 2 / (near_current + 1j * w * C_OUT * near_volts)
+    return 2 / (near_current + 2j * np.pi * f * C_OUT * near_volts)
 
 
 def fft_pulse(values):
