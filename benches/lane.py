@@ -29,6 +29,25 @@ LOGIC_DELAY = 1.0e-9
 # The trim is the smallest that meets overshoot at every corner.
 TRIM = 0
 
+# the sign-off weight of the post-cursor tap
+TAP_FILE = ROOT / "benches/tap.sp"
+
+
+def tap_bits(path=TAP_FILE):
+    """The sign-off weight's TAP bits (tap1, tap0) from the .param line of benches/tap.sp."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"can't read {path}: {error}") from None
+    bits = {}
+    for name in ("tap1_bit", "tap0_bit"):
+        found = re.findall(rf"^\.param\b.*\b{name}\s*=\s*(\S+?)\b", text, re.M)
+        if len(found) != 1 or found[0] not in ("0", "1"):
+            raise ValueError(f"{path} must set {name} to 0 or 1 once, found {found}")
+        bits[name] = int(found[0])
+    return bits["tap1_bit"], bits["tap0_bit"]
+
+
 # bits of the sent stream used to lock on
 LOCK_BITS = (30, 40)
 
@@ -241,12 +260,61 @@ def model_part(folder, corner, header, netlist, words, bits, segments):
     return code, eyes
 
 
+# Blocks of tx_slice whose supply current the lane meters, by instance
+BLOCKS = {
+    "xclock": "clock_buffer", "xser": "serialiser", "xmux": "mux", "xpre": "predriver",
+    "xout": "output_stage", "xcm": "cmfb", "xtapr": "tap_retimer", "xtapd": "tap_predriver",
+    "xtaps": "tap_stage", "xdac": "tail_dac", "xcmp": "comparator", "xpadp": "pads", "xpadn": "pads",
+}
+METERED = "slice_metered.sp"
+
+
+def metered_slice(text):
+    """tx_slice as tx_slice_metered, each block fed from vdd through its own 0 V meter.
+
+    Every instance of the slice must take vdd as its first node and be named in BLOCKS,
+    so that the meters add up to the slice's whole supply current.
+    """
+    body = re.search(r"(?ms)^\.subckt tx_slice\b(.*?)^\.ends", text)
+    if not body:
+        raise ValueError("no .subckt tx_slice")
+    lines = body[1].replace("\n+", " ").split("\n")
+    out, meters = [], []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and not line.startswith("*"):
+            name = words[0].lower()
+            if name not in BLOCKS:
+                raise ValueError(f"instance {words[0]} of tx_slice is not a metered block")
+            if words[1] != "vdd":
+                raise ValueError(f"instance {words[0]} of tx_slice does not take vdd first")
+            words[1] = f"vdd_{name}"
+            meters.append(f"vmeter_{name} vdd vdd_{name} 0")
+            line = " ".join(words)
+        out.append(line)
+    missing = set(BLOCKS) - {meter.split()[0][len("vmeter_"):] for meter in meters}
+    if missing:
+        raise ValueError(f"tx_slice has no instance {', '.join(sorted(missing))}")
+    return "\n".join([".subckt tx_slice_metered" + out[0], *out[1:], "* supply meters", *meters, ".ends tx_slice_metered"]) + "\n"
+
+
+def block_energies(text, bits, vdd):
+    """Energy per bit of each block, in J, from the meters' charges that ngspice printed."""
+    energies = {}
+    for instance, block in BLOCKS.items():
+        found = re.findall(rf"^charge_{instance}\s*=\s*(\S+)", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"expected one charge_{instance} in the ngspice log, found {len(found)}")
+        energies[block] = energies.get(block, 0.0) + float(found[0]) * vdd / bits
+    return energies
+
+
 def includes(header, netlist):
     return [
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "circuits/serialiser.sp"}"',
-        f'.include "{ROOT / "circuits/tx_slice.sp"}"',
+        f'.include "{METERED}"',
         f'.include "{ROOT / "benches/channel.sp"}"',
         '.include "buffer.spice"',
         "",
@@ -266,10 +334,16 @@ def slice_lines(dac_code, channel):
     """Static controls, the slice and the channel, the same in the transient and the held decks."""
     code = [(dac_code >> bit) & 1 for bit in range(5)]
     trim = [(TRIM >> bit) & 1 for bit in range(2)]
+    try:
+        tap1, tap0 = tap_bits()
+    except ValueError as error:
+        fail(str(error))
     return [
         "* static controls and references",
         *[f"vdac{bit} dac{bit} 0 {{{code[bit]}*vdd}}" for bit in range(5)],
         *[f"vtrim{bit} trim{bit} 0 {{{trim[bit]}*vdd}}" for bit in range(2)],
+        f"vtap1 tap1 0 {{{tap1}*vdd}}",
+        f"vtap0 tap0 0 {{{tap0}*vdd}}",
         "ven en 0 {vdd}",
         "vcmpclk cmp_clk 0 0",
         "iref iref 0 100u",
@@ -284,7 +358,8 @@ def slice_lines(dac_code, channel):
         "",
         "* slice and channel",
         "xtx vdd 0 clk_p clk_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 clk_word",
-        "+ dac4 dac3 dac2 dac1 dac0 trim1 trim0 en cmp_clk cmp_out cm_ok bias_ok iref vref_cm txp txn tx_slice",
+        "+ dac4 dac3 dac2 dac1 dac0 trim1 trim0 tap1 tap0 en cmp_clk cmp_out cm_ok bias_ok iref vref_cm txp txn",
+        "+ tx_slice_metered",
         f"xch txp txn rx_p rx_n {channel}",
     ]
 
@@ -312,6 +387,8 @@ def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_cod
         "set num_threads=1",
         "run",
         f"meas tran slice_charge integ i(vslice) from={energy_window[0]:.4e} to={energy_window[1]:.4e}",
+        *[f"meas tran charge_{instance} integ i(v.xtx.vmeter_{instance}) from={energy_window[0]:.4e} "
+          f"to={energy_window[1]:.4e}" for instance in BLOCKS],
         "linearize v(rx_p) v(rx_n) v(clk_word) v(txp) v(txn)",
         "wrdata far.txt v(rx_p) v(rx_n) v(clk_word)",
         "wrdata near.txt v(txp) v(txn)",
@@ -460,6 +537,10 @@ def main():
         return
 
     kit_buffer(folder)
+    try:
+        (folder / METERED).write_text(metered_slice((ROOT / "circuits/tx_slice.sp").read_text()))
+    except ValueError as error:
+        fail(f"circuits/tx_slice.sp: {error}")
     say(f"solving the held operating points with the trained code {code} and trim {TRIM}")
     held = {bit: held_point(folder, header, netlist, code, bit, vdd) for bit in (1, 0)}
     try:
@@ -522,7 +603,15 @@ def main():
     except measure.MeasureError as error:
         fail(str(error))
 
-    energy = -charge * vdd / ((energy_window[1] - energy_window[0]) / UI)
+    window_bits = (energy_window[1] - energy_window[0]) / UI
+    energy = -charge * vdd / window_bits
+    try:
+        by_block = block_energies(text, window_bits, vdd)
+    except ValueError as error:
+        fail(str(error))
+    if abs(sum(by_block.values()) - energy) > 0.01 * energy:
+        fail(f"the blocks' meters add up to {sum(by_block.values()) * 1e12:.3f} pJ/bit against "
+             f"{energy * 1e12:.3f} pJ/bit from the slice's supply")
     say(f"locked with bit 0 at {lane.start * 1e9:.3f} ns; {len(edges)} edges after eight equal bits")
     (folder / "lock.txt").write_text(f"{lane.start:.6e} {first} {count} {code} {TRIM}\n")
     model_height, model_width = eyes[TRIM]
@@ -536,6 +625,8 @@ def main():
     print(f"vcm_mv = {vcm * 1e3:.2f}")
     print(f"ui_mismatch_ps = {mismatch * 1e12:.2f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+    for block, value in by_block.items():
+        print(f"energy_pj_per_bit_{block} = {value * 1e12:.3f}")
     print(f"model_eye_height_error_pct = {abs(model_height - height) / height * 100:.2f}")
     print(f"model_eye_width_error_pct = {abs(model_width - width) / width * 100:.2f}")
 
