@@ -28,6 +28,15 @@ vdatan data_n 0 {vdd-0.45}
 rdatap data_p mux_p 820
 rdatan data_n mux_n 820
 
+* tap at the sign-off weight, its input the held bit inverted at the same levels and loads
+.include $ROOT/benches/tap.sp
+vtap1 tap1 0 {tap1_bit*vdd}
+vtap0 tap0 0 {tap0_bit*vdd}
+vtapp tap_src_p 0 {vdd-0.45}
+vtapn tap_src_n 0 {vdd}
+rtapp tap_src_p tap_p 820
+rtapn tap_src_n tap_n 820
+
 * comparator clock, 32 ns period, through a kit buffer
 vclock clock_src 0 pulse(0 {vdd} 2n 100p 100p 16n 32n)
 xclock clock_src 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
@@ -36,16 +45,24 @@ xclock clock_src 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 xdac vdd 0 en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_ok tail_dac
 xcmp vdd 0 cmp_clk ref_sense rep_sense cmp_out comparator
 xpre vdd 0 en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
-xout vdd 0 en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn output_stage
+xout vdd 0 en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn tap1 tap0 pbias output_stage
 xcm vdd 0 en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
 xpadp vdd 0 txp pad_esd
 xpadn vdd 0 txn pad_esd
+
+* tap path
+* The main pre-driver stands in for the tap pre-driver, whose gate levels it shares at every corner,
+* until circuits/tap_predriver.sp is in the netlist.
+xtappre vdd 0 en tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn predriver
+xtap vdd 0 en tap1 tap0 tgate_np tgate_nn tgate_pp tgate_pn vbn pbias txp txn tap_stage
 
 * wire estimates as in tx_slice, and the flags' logic loads
 cwtxp txp 0 15f
 cwtxn txn 0 15f
 cwmuxp mux_p 0 3f
 cwmuxn mux_n 0 3f
+cwtapp tap_p 0 3f
+cwtapn tap_n 0 3f
 cflag_cmp cmp_out 0 5f
 cflag_cm cm_ok 0 5f
 cflag_bias bias_ok 0 5f
@@ -200,6 +217,8 @@ while pass lt 2
     end
     alter vdatap dc = vhigh
     alter vdatan dc = vlow
+    alter vtapp dc = vlow
+    alter vtapn dc = vhigh
     op
     let sample_diff = v(rx_p) - v(rx_n)
     let sample_common = (v(rx_p) + v(rx_n))/2
@@ -209,6 +228,8 @@ while pass lt 2
     setplot const
     alter vdatap dc = vlow
     alter vdatan dc = vhigh
+    alter vtapp dc = vhigh
+    alter vtapn dc = vlow
     op
     let sample_diff = v(rx_p) - v(rx_n)
     let sample_common = (v(rx_p) + v(rx_n))/2

@@ -26,8 +26,8 @@ xunit vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 vref vref_src 0 0.9
 rref vref_src vref_cm 1k
 
-* blocks under test
-xos vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn output_stage
+* blocks under test, tap off
+xos vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn vss vss pbias output_stage
 xcm vdd vss en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
 
 * far-end load, 100 ohm differential and 1 pF a leg

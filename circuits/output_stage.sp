@@ -1,6 +1,6 @@
 * Slew-controlled output stage
 
-.subckt output_stage vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn
+.subckt output_stage vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn tap1 tap0 pbias
 
 * enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,6 +43,50 @@ xtn1 tn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=27 ad=1.16 as=1.16 pd=8
 * Gm2 tails, 17 units each
 xtp2 tp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=17 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xtn2 tn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* segment enables
+* Each segment is on only while en and its tap bit are both high. Minimum gates, the bits are static.
+xnaap sega_b tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnabp sega_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnaan sega_b tap0 nanda vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnabn nanda en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinap sega sega_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinan sega sega_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbap segb_b tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbbp segb_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnban segb_b tap1 nandb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbbn nandb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinbp segb segb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinbn segb segb_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* segment gate switches
+* vbn sits at 0.6 to 0.8 V, so one NMOS passes it. pbias reaches down to about 0.7 V at ss_cold,
+* below a PMOS threshold from vss, so it needs a full transmission gate.
+* The gates draw no DC current, and 2 to 4 kohm settles a segment's gates within a few ns.
+xgna vbn sega vbna vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgnaoff vbna sega_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgpan pbias sega pbiasa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgpap pbias sega_b pbiasa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpaoff pbiasa sega vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgnb vbn segb vbnb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgnboff vbnb segb_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgpbn pbias segb pbiasb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgpbp pbias segb_b pbiasb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpboff pbiasb segb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* added units, segment A (tap0)
+* 3 units beside the tap's 3, split 2 + 1 to keep the Gm1 and Gm2 tails at 5:3 at TAP 3
+xtp1a tp1 pbiasa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn1a tn1 vbna vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp2a tp2 pbiasa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn2a tn2 vbna vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* added units, segment B (tap1)
+* 5 units beside the tap's 5, split 3 + 2
+xtp1b tp1 pbiasb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn1b tn1 vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp2b tp2 pbiasb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn2b tn2 vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gm2 cross-coupled pairs
 * Gm2 x R_T at balance is 0.60 at tt, 0.51 at ss, 0.69 at ss_cold and 0.72 at ff

@@ -30,7 +30,7 @@ rref vref_src vref_cm 1k
 
 * blocks under test
 xpre vdd vss en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
-xos vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl_in trim1 trim0 txp txn output_stage
+xos vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl_in trim1 trim0 txp txn vss vss pbias output_stage
 xcm vdd vss en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
 ccmok cm_ok vss 5f
 * extra pctrl load for a layout margin check, none by default

@@ -43,7 +43,7 @@ rmux_n mux_n_src mux_n 820
 * blocks, pads and channel
 xdac vdd_dac vss en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_ok tail_dac
 xpre vdd_pre vss en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
-xstage vdd_stage vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn output_stage
+xstage vdd_stage vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn vss vss pbias output_stage
 xcmfb vdd_stage vss en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
 xpad_p vdd_pad vss txp pad_esd
 xpad_n vdd_pad vss txn pad_esd

@@ -41,7 +41,7 @@ rmux_n mux_n_src mux_n 820
 * blocks
 xdac vdd_dac vss en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_ok tail_dac
 xpre vdd_pre vss en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
-xstage vdd_stage vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 stage_p stage_n output_stage
+xstage vdd_stage vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 stage_p stage_n vss vss pbias output_stage
 vport_p stage_p txp 0
 vport_n stage_n txn 0
 xcmfb vdd_stage vss en txp txn vref_cm cmp_clk pctrl cm_ok cmfb

@@ -47,7 +47,7 @@ xdac vdd_dac vss en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_o
 * The output stage is the load on vbn, so the tails' gates and their drains' Miller charge
 * are the real ones. Its outputs see the DC load of the channel and the receiver's capacitance.
 xpre vdd_drv vss en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
-xstage vdd_drv vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn output_stage
+xstage vdd_drv vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn vss vss pbias output_stage
 xcmfb vdd_drv vss en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
 xpad_p vdd_drv vss txp pad_esd
 xpad_n vdd_drv vss txn pad_esd

@@ -22,13 +22,41 @@ rmux_n mux_src_n mux_n 820
 cmux_p mux_p 0 3f
 cmux_n mux_n 0 3f
 
+* previous bit, the same pattern one UI later
+vprev dprev 0 pwl(0n 1 2.400n 1 2.480n 0 5.600n 0 5.680n 1 8.800n 1 8.880n 0 12.000n 0 12.080n 1
++ 12.400n 1 12.480n 0 12.800n 0 12.880n 1 13.200n 1 13.280n 0 13.600n 0 13.680n 1 14.000n 1 14.080n 0
++ 14.400n 0 14.480n 1 14.800n 1 14.880n 0 15.200n 0 15.280n 1)
+
+* tap inputs, the previous bit inverted at the mux's levels and loads
+btap_p tap_src_p 0 v = {vdd} - 0.45*v(dprev)
+btap_n tap_src_n 0 v = {vdd} - 0.45*(1 - v(dprev))
+rtap_p tap_src_p tap_p 820
+rtap_n tap_src_n tap_n 820
+ctap_p tap_p 0 3f
+ctap_n tap_n 0 3f
+
 * pre-driver and the stage under test
 xpre vdd vss en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
-xos vdd_stage vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txo_p txo_n output_stage
+xos vdd_stage vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txo_p txo_n tap1 tap0 pbias output_stage
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vout_p txo_p txp 0
 vout_n txo_n txn 0
+
+* tap weight, set by the control block
+.include {ROOT}/benches/tap.sp
+.csparam signoff_tap1={tap1_bit}
+.csparam signoff_tap0={tap0_bit}
+.csparam vhigh={vdd}
+vtap1 tap1 0 {tap1_bit*vdd}
+vtap0 tap0 0 {tap0_bit*vdd}
+
+* tap path on its own source
+* The main pre-driver stands in for the tap pre-driver, whose gate levels it shares at every corner,
+* until circuits/tap_predriver.sp is in the netlist.
+vtap vdd_tap 0 {vdd}
+xtappre vdd vss en tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn predriver
+xtap vdd_tap vss en tap1 tap0 tgate_np tgate_nn tgate_pp tgate_pn vbn pbias txp txn tap_stage
 
 * common-mode loop, comparator clock stopped
 vref vref_src 0 0.9
@@ -69,108 +97,173 @@ rhold_n hold_n txn 1e12
 .control
 set num_threads=1
 
-* find the lowest code at which the replica draws more than the reference
-let code = 0
-let dc_code = -1
-repeat 32
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16)
-  alter vcode0 dc = $&bit0
-  alter vcode1 dc = $&bit1
-  alter vcode2 dc = $&bit2
-  alter vcode3 dc = $&bit3
-  alter vcode4 dc = $&bit4
-  op
-  let vod_code = 1000*(v(rx_p) - v(rx_n))
-  echo vod_mv_c$&code = $&vod_code
-  if v(ref_sense) > v(rep_sense)
-    if dc_code < 0
-      let dc_code = code
-    end
+* weights from TAP 0 to 3, the sign-off weight under the plain names
+let signoff_weight = 2*signoff_tap1 + signoff_tap0
+let signoff_code = -1
+let weight = 0
+repeat 4
+  if weight = signoff_weight
+    set suffix = ""
+  else
+    set suffix = "_w$&weight"
   end
-  let code = code + 1
+  let tap1_level = floor(weight/2)*vhigh
+  let tap0_level = (weight - 2*floor(weight/2))*vhigh
+  alter vtap1 dc = tap1_level
+  alter vtap0 dc = tap0_level
+
+  * find the lowest code at which the replica draws more than the reference
+  let code = 0
+  let dc_code = -1
+  repeat 32
+    let bit0 = code - 2*floor(code/2)
+    let bit1 = floor(code/2) - 2*floor(code/4)
+    let bit2 = floor(code/4) - 2*floor(code/8)
+    let bit3 = floor(code/8) - 2*floor(code/16)
+    let bit4 = floor(code/16)
+    alter vcode0 dc = bit0
+    alter vcode1 dc = bit1
+    alter vcode2 dc = bit2
+    alter vcode3 dc = bit3
+    alter vcode4 dc = bit4
+    op
+    if weight = signoff_weight
+      let vod_code = 1000*(v(rx_p) - v(rx_n))
+      echo vod_mv_c$&code = $&vod_code
+    end
+    if v(ref_sense) > v(rep_sense)
+      if dc_code < 0
+        let dc_code = code
+      end
+    end
+    let code = code + 1
+  end
+  if dc_code < 0
+    echo dc_code$suffix = failed
+    quit 1
+  end
+  echo dc_code$suffix = $&dc_code
+  if weight = signoff_weight
+    let signoff_code = dc_code
+  end
+
+  * set that code and read the held operating point
+  let bit0 = dc_code - 2*floor(dc_code/2)
+  let bit1 = floor(dc_code/2) - 2*floor(dc_code/4)
+  let bit2 = floor(dc_code/4) - 2*floor(dc_code/8)
+  let bit3 = floor(dc_code/8) - 2*floor(dc_code/16)
+  let bit4 = floor(dc_code/16)
+  alter vcode0 dc = bit0
+  alter vcode1 dc = bit1
+  alter vcode2 dc = bit2
+  alter vcode3 dc = bit3
+  alter vcode4 dc = bit4
+  op
+  let vod_mv = 1000*(v(rx_p) - v(rx_n))
+  let vcm_mv = 500*(v(rx_p) + v(rx_n))
+  let pad_held = v(txp) - v(txn)
+  let near_cm = (v(txp) + v(txn))/2
+  let tp1_held = v(xos.tp1)
+  let tn1_held = v(xos.tn1)
+  let i_stage_ma = -1000*i(vstage)
+  let i_tap_ma = -1000*i(vtap)
+  let headroom_tp1_mv = 1000*(v(vdd_stage) - v(xos.tp1) - {vdsat:xos:tp1:pbias:vdd})
+  let headroom_tn1_mv = 1000*(v(xos.tn1) - {vdsat:xos:tn1:vbn:vss})
+  let headroom_tp2_mv = 1000*(v(vdd_stage) - v(xos.tp2) - {vdsat:xos:tp2:pbias:vdd})
+  let headroom_tn2_mv = 1000*(v(xos.tn2) - {vdsat:xos:tn2:vbn:vss})
+
+  * delivered currents, on side minus off side, PMOS and NMOS averaged
+  * Data held at one turns on the PMOS switches on txp and the NMOS switches on txn, in both pairs,
+  * and the tap's PMOS switch on txn and NMOS switch on txp.
+  * Transistors are named by their nets inside the stage, because the extraction renumbers them.
+  let p1_on = {id:xos:txp:gate_pp:tp1}
+  let p1_off = {id:xos:txn:gate_pn:tp1}
+  let n1_on = {id:xos:txn:gate_nn:tn1}
+  let n1_off = {id:xos:txp:gate_np:tn1}
+  let p2_on = {id:xos:txp:*:tp2}
+  let p2_off = {id:xos:txn:*:tp2}
+  let n2_on = {id:xos:txn:*:tn2}
+  let n2_off = {id:xos:txp:*:tn2}
+  let pt_on = {id:xtap:txn:tgate_pn:ttp}
+  let pt_off = {id:xtap:txp:tgate_pp:ttp}
+  let nt_on = {id:xtap:txp:tgate_np:ttn}
+  let nt_off = {id:xtap:txn:tgate_nn:ttn}
+  let i_gm1_ua = 1e6*((p1_on - p1_off) + (n1_on - n1_off))/2
+  let i_gm2_ua = 1e6*((p2_on - p2_off) + (n2_on - n2_off))/2
+  let i_tap_ua = 1e6*((pt_on - pt_off) + (nt_on - nt_off))/2
+  let i_gm2_p_off_ua = 1e6*p2_off
+  let gm1_tail = {id:xos:tn1:*:vss}
+  let gm2_tail = {id:xos:tn2:*:vss}
+  let gm1_share_pct = 100*gm1_tail/(gm1_tail + gm2_tail)
+  echo vod_mv$suffix = $&vod_mv
+  echo vcm_mv$suffix = $&vcm_mv
+  echo i_stage_ma$suffix = $&i_stage_ma
+  echo i_tap_ma$suffix = $&i_tap_ma
+  echo headroom_tp1_mv$suffix = $&headroom_tp1_mv
+  echo headroom_tn1_mv$suffix = $&headroom_tn1_mv
+  echo headroom_tp2_mv$suffix = $&headroom_tp2_mv
+  echo headroom_tn2_mv$suffix = $&headroom_tn2_mv
+  echo i_gm1_ua$suffix = $&i_gm1_ua
+  echo i_gm2_ua$suffix = $&i_gm2_ua
+  echo i_tap_ua$suffix = $&i_tap_ua
+  echo i_gm2_p_off_ua$suffix = $&i_gm2_p_off_ua
+  echo gm1_share_pct$suffix = $&gm1_share_pct
+
+  * tap tail headroom, from a unit of a segment that is on
+  if weight > 0
+    let vdsat_ttp = {vdsat:xtap:ttp:pbiasa:vdd}
+    let vdsat_ttn = {vdsat:xtap:ttn:vbna:vss}
+    if weight = 2
+      let vdsat_ttp = {vdsat:xtap:ttp:pbiasb:vdd}
+      let vdsat_ttn = {vdsat:xtap:ttn:vbnb:vss}
+    end
+    let headroom_ttp_mv = 1000*(v(vdd_tap) - v(xtap.ttp) - vdsat_ttp)
+    let headroom_ttn_mv = 1000*(v(xtap.ttn) - vdsat_ttn)
+    echo headroom_ttp_mv$suffix = $&headroom_ttp_mv
+    echo headroom_ttn_mv$suffix = $&headroom_ttn_mv
+  end
+
+  * carry the sign-off weight's held values into the later plots
+  if weight = signoff_weight
+    set p1_on_held = $&p1_on
+    set n1_on_held = $&n1_on
+    set tp1_held = $&tp1_held
+    set tn1_held = $&tn1_held
+    set pad_held = $&pad_held
+  end
+
+  * hold both outputs at the common mode and sweep 40 mV across them
+  * The sweep point at 0 V sits exactly at balance, and the stage's own current is read ahead of the pads.
+  set near_cm = $&near_cm
+  alter vhold_cm dc = $near_cm
+  alter rhold_p = 0.01
+  alter rhold_n = 0.01
+  dc vhold_dm -0.02 0.02 0.02
+  let inject = (i(vout_p) - i(vout_n))/2
+  let gm2_rt = 100*(inject[2] - inject[0])/0.04
+  echo gm2_rt$suffix = $&gm2_rt
+  alter rhold_p = 1e12
+  alter rhold_n = 1e12
+  destroy all
+
+  let weight = weight + 1
 end
-if dc_code < 0
-  echo dc_code = failed
-  quit 1
-end
-echo dc_code = $&dc_code
 
-* set that code and read the held operating point
-let bit0 = dc_code - 2*floor(dc_code/2)
-let bit1 = floor(dc_code/2) - 2*floor(dc_code/4)
-let bit2 = floor(dc_code/4) - 2*floor(dc_code/8)
-let bit3 = floor(dc_code/8) - 2*floor(dc_code/16)
-let bit4 = floor(dc_code/16)
-alter vcode0 dc = $&bit0
-alter vcode1 dc = $&bit1
-alter vcode2 dc = $&bit2
-alter vcode3 dc = $&bit3
-alter vcode4 dc = $&bit4
-op
-let vod_mv = 1000*(v(rx_p) - v(rx_n))
-let vcm_mv = 500*(v(rx_p) + v(rx_n))
-let pad_held = v(txp) - v(txn)
-let near_cm = (v(txp) + v(txn))/2
-let tp1_held = v(xos.tp1)
-let tn1_held = v(xos.tn1)
-let i_stage_ma = -1000*i(vstage)
-let headroom_tp1_mv = 1000*(v(vdd_stage) - v(xos.tp1) - {vdsat:xos:tp1:pbias:vdd})
-let headroom_tn1_mv = 1000*(v(xos.tn1) - {vdsat:xos:tn1:vbn:vss})
-let headroom_tp2_mv = 1000*(v(vdd_stage) - v(xos.tp2) - {vdsat:xos:tp2:pbias:vdd})
-let headroom_tn2_mv = 1000*(v(xos.tn2) - {vdsat:xos:tn2:vbn:vss})
-
-* delivered currents, on side minus off side, PMOS and NMOS averaged
-* Data held at one turns on the PMOS switches on txp and the NMOS switches on txn, in both pairs.
-* Transistors are named by their nets inside the stage, because the extraction renumbers them.
-let p1_on = {id:xos:txp:gate_pp:tp1}
-let p1_off = {id:xos:txn:gate_pn:tp1}
-let n1_on = {id:xos:txn:gate_nn:tn1}
-let n1_off = {id:xos:txp:gate_np:tn1}
-let p2_on = {id:xos:txp:*:tp2}
-let p2_off = {id:xos:txn:*:tp2}
-let n2_on = {id:xos:txn:*:tn2}
-let n2_off = {id:xos:txp:*:tn2}
-let i_gm1_ua = 1e6*((p1_on - p1_off) + (n1_on - n1_off))/2
-let i_gm2_ua = 1e6*((p2_on - p2_off) + (n2_on - n2_off))/2
-let i_gm2_p_off_ua = 1e6*p2_off
-let gm1_tail = {id:xos:tn1:vbn:vss}
-let gm2_tail = {id:xos:tn2:vbn:vss}
-let gm1_share_pct = 100*gm1_tail/(gm1_tail + gm2_tail)
-echo vod_mv = $&vod_mv
-echo vcm_mv = $&vcm_mv
-echo i_stage_ma = $&i_stage_ma
-echo headroom_tp1_mv = $&headroom_tp1_mv
-echo headroom_tn1_mv = $&headroom_tn1_mv
-echo headroom_tp2_mv = $&headroom_tp2_mv
-echo headroom_tn2_mv = $&headroom_tn2_mv
-echo i_gm1_ua = $&i_gm1_ua
-echo i_gm2_ua = $&i_gm2_ua
-echo i_gm2_p_off_ua = $&i_gm2_p_off_ua
-echo gm1_share_pct = $&gm1_share_pct
-
-* carry the held values into the later plots
-set p1_on_held = $&p1_on
-set n1_on_held = $&n1_on
-set tp1_held = $&tp1_held
-set tn1_held = $&tn1_held
-set pad_held = $&pad_held
-set near_cm = $&near_cm
-
-* hold both outputs at the common mode and sweep 40 mV across them
-* The sweep point at 0 V sits exactly at balance, and the stage's own current is read ahead of the pads.
-alter vhold_cm dc = $near_cm
-alter rhold_p = 0.01
-alter rhold_n = 0.01
-dc vhold_dm -0.02 0.02 0.02
-let inject = (i(vout_p) - i(vout_n))/2
-let gm2_rt = 100*(inject[2] - inject[0])/0.04
-echo gm2_rt = $&gm2_rt
-alter rhold_p = 1e12
-alter rhold_n = 1e12
+* edges at the sign-off weight and its code
+let tap1_level = signoff_tap1*vhigh
+let tap0_level = signoff_tap0*vhigh
+alter vtap1 dc = tap1_level
+alter vtap0 dc = tap0_level
+let bit0 = signoff_code - 2*floor(signoff_code/2)
+let bit1 = floor(signoff_code/2) - 2*floor(signoff_code/4)
+let bit2 = floor(signoff_code/4) - 2*floor(signoff_code/8)
+let bit3 = floor(signoff_code/8) - 2*floor(signoff_code/16)
+let bit4 = floor(signoff_code/16)
+alter vcode0 dc = bit0
+alter vcode1 dc = bit1
+alter vcode2 dc = bit2
+alter vcode3 dc = bit3
+alter vcode4 dc = bit4
 
 * edges from held data
 save v(txp) v(txn) v(xos.tp1) v(xos.tn1) v(gate_np) v(gate_nn) v(gate_pp) v(gate_pn)

@@ -26,7 +26,7 @@ cmux_n mux_n 0 3f
 xpre vdd_pre vss en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
 
 * output stage as the load, DAC at mid-scale
-xos vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn output_stage
+xos vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn vss vss pbias output_stage
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vref vref_src 0 0.9
