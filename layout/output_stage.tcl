@@ -13,6 +13,12 @@ set gm1_ptail_ctrl 8
 set gm2_ntail 17
 set gm2_ptail 17
 
+# set the added units of the tap segments, A on tap0 and B on tap1
+set gm1_tail_a 2
+set gm1_tail_b 3
+set gm2_tail_a 1
+set gm2_tail_b 2
+
 # The kit allows 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3 at 90 C.
 # Every strap that carries tail or output current is held to 1 mA/um at 125 C to leave margin for the higher temperature.
 
@@ -457,7 +463,8 @@ proc split_rows {sequence dummy} {
 # draw the PMOS tail array, Gm1 and Gm2 units interleaved around the reference diode
 set sequence {}
 set count [dict create]
-foreach type [interleave [list [list tp1 $gm1_ptail_fixed] [list tpc $gm1_ptail_ctrl] [list tp2 $gm2_ptail] [list ref 2]]] {
+foreach type [interleave [list [list tp1 $gm1_ptail_fixed] [list tpc $gm1_ptail_ctrl] [list tp2 $gm2_ptail] \
+        [list tp1a $gm1_tail_a] [list tp1b $gm1_tail_b] [list tp2a $gm2_tail_a] [list tp2b $gm2_tail_b] [list ref 2]]] {
     dict incr count $type
     set name xp${type}_[dict get $count $type]
     switch $type {
@@ -465,13 +472,17 @@ foreach type [interleave [list [list tp1 $gm1_ptail_fixed] [list tpc $gm1_ptail_
         tp1 {lappend sequence [list $name 12 0.5 2 pbias tp1 vdd]}
         tpc {lappend sequence [list $name 12 0.5 2 pctrl tp1 vdd]}
         tp2 {lappend sequence [list $name 12 0.5 2 pbias tp2 vdd]}
+        tp1a {lappend sequence [list $name 12 0.5 2 pbiasa tp1 vdd]}
+        tp1b {lappend sequence [list $name 12 0.5 2 pbiasb tp1 vdd]}
+        tp2a {lappend sequence [list $name 12 0.5 2 pbiasa tp2 vdd]}
+        tp2b {lappend sequence [list $name 12 0.5 2 pbiasb tp2 vdd]}
     }
 }
 set y 0
 # met2 at 125 C: vdd 4.5 um for 4.2 mA (0.93 mA/um), tp1 3 um for 2.6 mA (0.87 mA/um), tp2 1.5 um for 1.5 mA (1 mA/um)
 set rows {}
 foreach units [split_rows $sequence {xpdummy 12 0.5 2 vdd vdd vdd}] {
-    set y [mos_row pfet $units {{pbias 0.6} {pctrl 0.6} {vdd 0.6}} \
+    set y [mos_row pfet $units {{pbias 0.6} {pbiasa 0.6} {pbiasb 0.6} {pctrl 0.6} {vdd 0.6}} \
             {{tp1 3.0} {tp2 1.5} {pbias 0.6} {vdd 4.5}} vdd 0 $y [expr {[llength $rows] == 0}]]
     lappend rows [list $row_gate $row_sd]
     set y [expr {$y - 1.5}]
@@ -482,6 +493,8 @@ foreach units [split_rows $sequence {xpdummy 12 0.5 2 vdd vdd vdd}] {
 lassign $rows upper lower
 set x $row_right
 set x [join_rows [lindex $upper 0] [lindex $lower 0] pbias 0.6 $x]
+set x [join_rows [lindex $upper 0] [lindex $lower 0] pbiasa 0.6 $x]
+set x [join_rows [lindex $upper 0] [lindex $lower 0] pbiasb 0.6 $x]
 set x [join_rows [lindex $upper 0] [lindex $lower 0] pctrl 0.6 $x]
 set x [join_rows [lindex $upper 0] [lindex $lower 0] vdd 0.6 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] tp1 2.0 $x]
@@ -680,22 +693,65 @@ set units {
 set y [mos_row nfet $units {{en 0.6}} {{enb 0.6} {pbias 0.6} {ncopy 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
 set y [expr {$y - 1.5}]
 
+# draw the segment enables and the PMOS halves of the segment gate switches
+set units {
+    {xnaap 1 0.15 1 tap0 sega_b vdd}
+    {xnabp 1 0.15 1 en sega_b vdd}
+    {xinap 1 0.15 1 sega_b sega vdd}
+    {xgpaoff 1 0.15 1 sega pbiasa vdd}
+    {xgpap 2 0.15 1 sega_b pbias pbiasa}
+    {xgpbp 2 0.15 1 segb_b pbias pbiasb}
+    {xgpboff 1 0.15 1 segb pbiasb vdd}
+    {xinbp 1 0.15 1 segb_b segb vdd}
+    {xnbbp 1 0.15 1 en segb_b vdd}
+    {xnbap 1 0.15 1 tap1 segb_b vdd}
+}
+set y [mos_row pfet $units {{tap0 0.6} {tap1 0.6} {en 0.6} {sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6}} \
+        {{sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6} {pbias 0.6} {pbiasa 0.6} {pbiasb 0.6} {vdd 1.0}} vdd \
+        [flush_right [mos_row_width pfet $units]] $y]
+set y [expr {$y - 1.5}]
+
+# draw the NMOS halves of the segment enables and gate switches
+set units {
+    {xnaan 1 0.15 1 tap0 sega_b nanda}
+    {xnabn 1 0.15 1 en nanda vss}
+    {xinan 0.5 0.15 1 sega_b sega vss}
+    {xgnaoff 0.5 0.15 1 sega_b vbna vss}
+    {xgna 1 0.15 1 sega vbn vbna}
+    {xgpan 1 0.15 1 sega pbias pbiasa}
+    {xgpbn 1 0.15 1 segb pbias pbiasb}
+    {xgnb 1 0.15 1 segb vbn vbnb}
+    {xgnboff 0.5 0.15 1 segb_b vbnb vss}
+    {xinbn 0.5 0.15 1 segb_b segb vss}
+    {xnbbn 1 0.15 1 en nandb vss}
+    {xnban 1 0.15 1 tap1 segb_b nandb}
+}
+set y [mos_row nfet $units {{tap0 0.6} {tap1 0.6} {en 0.6} {sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6}} \
+        {{sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6} {nanda 0.6} {nandb 0.6} {vbn 0.6} {vbna 0.6} {vbnb 0.6} \
+        {pbias 0.6} {pbiasa 0.6} {pbiasb 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
+set y [expr {$y - 1.5}]
+
 # draw the NMOS tail array, Gm1 and Gm2 units interleaved around the reference
 set sequence {}
 set count [dict create]
-foreach type [interleave [list [list tn1 $gm1_ntail] [list tn2 $gm2_ntail] [list ref 2]]] {
+foreach type [interleave [list [list tn1 $gm1_ntail] [list tn2 $gm2_ntail] \
+        [list tn1a $gm1_tail_a] [list tn1b $gm1_tail_b] [list tn2a $gm2_tail_a] [list tn2b $gm2_tail_b] [list ref 2]]] {
     dict incr count $type
     set name xn${type}_[dict get $count $type]
     switch $type {
         ref {lappend sequence [list $name 4 0.5 1 vbn ncopy vss]}
         tn1 {lappend sequence [list $name 4 0.5 1 vbn tn1 vss]}
         tn2 {lappend sequence [list $name 4 0.5 1 vbn tn2 vss]}
+        tn1a {lappend sequence [list $name 4 0.5 1 vbna tn1 vss]}
+        tn1b {lappend sequence [list $name 4 0.5 1 vbnb tn1 vss]}
+        tn2a {lappend sequence [list $name 4 0.5 1 vbna tn2 vss]}
+        tn2b {lappend sequence [list $name 4 0.5 1 vbnb tn2 vss]}
     }
 }
 # met2 at 125 C: vss 4.5 um for 4.2 mA (0.93 mA/um), tn1 3 um for 2.4 mA (0.8 mA/um), tn2 1.5 um for 1.5 mA (1 mA/um)
 set rows {}
 foreach units [split_rows $sequence {xndummy 4 0.5 1 vss vss vss}] {
-    set y [mos_row nfet $units {{vbn 0.6} {vss 0.6}} \
+    set y [mos_row nfet $units {{vbn 0.6} {vbna 0.6} {vbnb 0.6} {vss 0.6}} \
             {{tn1 3.0} {tn2 1.5} {ncopy 0.6} {vss 4.5}} vss 0 $y [expr {[llength $rows] == 0}]]
     lappend rows [list $row_gate $row_sd]
     set y [expr {$y - 1.5}]
@@ -706,6 +762,8 @@ foreach units [split_rows $sequence {xndummy 4 0.5 1 vss vss vss}] {
 lassign $rows upper lower
 set x $row_right
 set x [join_rows [lindex $upper 0] [lindex $lower 0] vbn 0.6 $x]
+set x [join_rows [lindex $upper 0] [lindex $lower 0] vbna 0.6 $x]
+set x [join_rows [lindex $upper 0] [lindex $lower 0] vbnb 0.6 $x]
 set x [join_rows [lindex $upper 0] [lindex $lower 0] vss 0.6 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] tn1 2.0 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] tn2 1.0 $x]
@@ -726,8 +784,11 @@ set spines {
     {gp2p 0.6 gate} {gp2n 0.6 gate} {gn2p 0.6 gate} {gn2n 0.6 gate} {dlyp 0.6 gate} {dlyn 0.6 gate}
     {gate_pp 0.6 inner} {gate_pn 0.6 inner} {gate_np 0.6 inner} {gate_nn 0.6 inner}
     {tp1 3 inner} {tp2 3 inner} {tn1 3 inner} {tn2 3 inner}
-    {pbias 0.6 inner} {ncopy 0.6 inner} {nsink 0.6 inner} {sinkp 0.6 inner} {sinkn 0.6 inner} {enb 0.6 inner}
+    {ncopy 0.6 inner} {nsink 0.6 inner} {sinkp 0.6 inner} {sinkn 0.6 inner} {enb 0.6 inner}
+    {pbiasa 0.6 inner} {pbiasb 0.6 inner} {vbna 0.6 inner} {vbnb 0.6 inner}
+    {sega 0.6 inner} {sega_b 0.6 inner} {segb 0.6 inner} {segb_b 0.6 inner} {nanda 0.6 inner} {nandb 0.6 inner}
     {en 0.6 port} {vbn 0.6 port} {pctrl 0.6 port} {trim1 0.6 port} {trim0 0.6 port}
+    {tap1 0.6 port} {tap0 0.6 port} {pbias 0.6 port}
     {vdd 5 port} {vss 5 port}
 }
 foreach net [dict keys $tracks] {
