@@ -403,10 +403,17 @@ HELD_VECTORS = ["v(rx_p)", "v(rx_n)", "v(txp)", "v(txn)", "v(xtx.d_even)", "v(xt
 
 
 def latch_states(bit, vdd):
-    """Node voltages of the registers' slave latches at the held bit, and of the load counter in state 000."""
+    """Node voltages of the registers' slave latches and the tap's latches at the held bit, and of the
+    load counter in state 000."""
     counter = "xtx.xser.xcount"
     states = {f"xtx.xser.x{side}{index}.sa": (1 - bit) * vdd for side in "eo" for index in range(5)}
     states.update({"xtx.d_even": bit * vdd, "xtx.d_odd": bit * vdd})
+
+    # The tap retimer's inputs are NAND gates with ten, so its latches hold the inverted bit,
+    # or a high input with the tap off.
+    tap_in = (1 - bit) * vdd if any(tap_bits()) else vdd
+    retimer = "xtx.xtapr"
+    states.update({f"{retimer}.even_hold": tap_in, f"{retimer}.odd_master": tap_in, f"{retimer}.odd_slave": vdd - tap_in})
     for index in range(3):
         states.update({f"{counter}.q{index}": 0.0, f"{counter}.q{index}b": vdd})
     return states

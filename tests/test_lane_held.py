@@ -43,3 +43,14 @@ def test_latch_states_follow_the_bit(bit):
     inner = [value for node, value in states.items() if node.endswith(".sa")]
     assert len(inner) == 10 and set(inner) == {(1 - bit) * 1.8}
     assert [states[f"xtx.xser.xcount.q{index}"] for index in range(3)] == [0.0] * 3
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+@pytest.mark.parametrize("weight", [(1, 0), (0, 1), (0, 0)])
+def test_tap_latches_follow_the_bit(monkeypatch, bit, weight):
+    print(f"tap latches at held bit {bit} with TAP bits {weight}: the inverted bit, or high inputs with the tap off")
+    monkeypatch.setattr(lane, "tap_bits", lambda: weight)
+    states = lane.latch_states(bit, 1.8)
+    inner = (1 - bit) * 1.8 if any(weight) else 1.8
+    assert states["xtx.xtapr.even_hold"] == states["xtx.xtapr.odd_master"] == pytest.approx(inner)
+    assert states["xtx.xtapr.odd_slave"] == pytest.approx(1.8 - inner)
