@@ -3,6 +3,7 @@
 .include $ROOT/circuits/serialiser.sp
 .include $ROOT/circuits/tx_slice.sp
 .include $ROOT/benches/channel.sp
+.include $ROOT/benches/tap.sp
 
 * supplies, the slice's own and the bench's logic
 vslice vdd 0 {vdd}
@@ -57,6 +58,8 @@ vdac1 dac1 0 0
 vdac0 dac0 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vtap1 tap1 0 {tap1_bit*vdd}
+vtap0 tap0 0 {tap0_bit*vdd}
 ven en 0 {vdd}
 vcmpclk cmp_clk 0 0
 iref iref 0 100u
@@ -71,7 +74,7 @@ cflag_bias bias_ok 0 5f
 
 * slice and channel
 xtx vdd 0 clk_p clk_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 clk_word
-+ dac4 dac3 dac2 dac1 dac0 trim1 trim0 en cmp_clk cmp_out cm_ok bias_ok iref vref_cm txp txn tx_slice
++ dac4 dac3 dac2 dac1 dac0 trim1 trim0 tap1 tap0 en cmp_clk cmp_out cm_ok bias_ok iref vref_cm txp txn tx_slice
 xch txp txn rx_p rx_n channel
 
 * Start the load counter in state 000, as the lane does
@@ -90,6 +93,8 @@ xch txp txn rx_p rx_n channel
 .ic v(xtx.xser.xo3.ma)={odd_level} v(xtx.xser.xo3.mb)={even_level} v(xtx.xser.xo3.sa)={even_level}
 .ic v(xtx.xser.xo4.ma)={odd_level} v(xtx.xser.xo4.mb)={even_level} v(xtx.xser.xo4.sa)={even_level}
 .ic v(xtx.xmux.odd_hold)={odd_level}
+* The tap's latches hold the previous bit through the NAND gates on their inputs, so inverted
+.ic v(xtx.xtapr.even_hold)={odd_level} v(xtx.xtapr.odd_master)={even_level} v(xtx.xtapr.odd_slave)={odd_level}
 
 * Start the line and the pre-driver's gates where a long 1010 pattern leaves them on average
 * at tt (NMOS gates 0.89 and 1.44 V, PMOS gates 0.22 and 0.68 V). From a static level at the
@@ -97,6 +102,7 @@ xch txp txn rx_p rx_n channel
 * move the crossings through the measured bits.
 .ic v(txp)=0.9 v(txn)=0.9
 .ic v(xtx.gate_np)={vdd-0.635} v(xtx.gate_nn)={vdd-0.635} v(xtx.gate_pp)={vdd-1.35} v(xtx.gate_pn)={vdd-1.35}
+.ic v(xtx.tgate_np)={vdd-0.635} v(xtx.tgate_nn)={vdd-0.635} v(xtx.tgate_pp)={vdd-1.35} v(xtx.tgate_pn)={vdd-1.35}
 
 .control
 set num_threads=1
