@@ -15,6 +15,8 @@ xbias_off bias tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 cwbias bias vss 5f $ wire estimate
 
 * stage 1 tail and pair
+* Stage 1 runs at half the main current, more than stage 2's share, because its pair keeps the main size
+* for the input load and its drain and wire capacitance do not shrink with the stage-2 gates.
 xtail1 tail1 bias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 6 units, 0.33 mA
 xin1_p s1n tap_p tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ the main pre-driver's pair, so tap_p sees the load of mux_p
 xin1_n s1p tap_n tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
@@ -27,7 +29,7 @@ cws1p s1p vss 3f $ wire estimate
 cws1n s1n vss 3f $ wire estimate
 
 * stage 2 tail and pair
-xtail2 tail2 bias vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.3 nf=21 ad=24.36 as=24.36 pd=180.18 ps=180.18 $ 21 units, 0.95 mA at tt
+xtail2 tail2 bias vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.3 nf=21 ad=24.36 as=24.36 pd=180.18 ps=180.18 $ 21 units, 0.95 mA at tt, one over 8/27 of 66 because the 10 fF wire is a larger part of this load
 xin2_p tgate_np s1p tail2 vss sky130_fd_pr__nfet_01v8 w=8.9 l=0.15 nf=2 ad=2.581 as=2.581 pd=18.96 ps=18.96 $ the main pair scaled with the tail
 xin2_n tgate_nn s1n tail2 vss sky130_fd_pr__nfet_01v8 w=8.9 l=0.15 nf=2 ad=2.581 as=2.581 pd=18.96 ps=18.96
 cwtail2 tail2 vss 1f $ wire estimate
