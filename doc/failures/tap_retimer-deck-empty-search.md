@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first retimer testbench looked for the last change of each latch node before every closing ck edge with `meas ... cross=last`. At tt every figure was printed, but ngspice wrote 62 lines of the form "Error: measure t_last when(WHEN) : out of interval" to stderr. The block runner reads stderr as well as stdout, so the deck would have failed at every corner.
+The first retimer testbench looked for the last change of each latch node before every closing ck edge with `meas ... cross=last`. At tt the bit, skew and margin figures were printed, but ngspice wrote 62 lines of the form "Error: measure t_last when(WHEN) : out of interval" to stderr. The block runner reads stderr as well as stdout, so the deck would have failed at every corner.
 
 ## Cause
 
