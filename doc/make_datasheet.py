@@ -102,7 +102,7 @@ LOGIC_PORTS = [
 REGISTERS = [
     ("ADDR_CONTROL", 0, "CONTROL", "[0] enable, [1] start (write 1, reads 0), [3:2] pattern (0 WORD register, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern"),
     ("ADDR_DAC", 1, "DAC", "[4:0] code (16 after reset), [8] override, which skips calibration"),
-    ("ADDR_TRIM", 2, "TRIM", "[1:0] C_D trim (0 after reset)"),
+    ("ADDR_TRIM", 2, "TRIM", "[1:0] C_D trim (0 after reset), [5:4] TAP post-cursor weight (0, off, after reset), which reaches tap1 and tap0 at once when written in idle, ready or fault and at the next start when written during the search, [9:8] weight on tap1 and tap0 (read)"),
     ("ADDR_WORD", 3, "WORD", "[19:0] word sent with pattern 0"),
     ("ADDR_STATUS", 4, "STATUS (read)", "[2:0] state, [6:4] fault, [7] ready, [12:8] code found, [16] checker locked"),
     ("ADDR_BITS", 5, "BITS (read)", "[31:0] bits checked"),

@@ -37,7 +37,7 @@ set_output_delay -clock clk_word -min [expr {$period - $load_after - $serialiser
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk_word]
 set synchronous_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we check_bit check_bit_en}]
-set synchronous_outputs [get_ports {reg_rdata[*] dac[*] trim[*] en cmp_clk word_clk}]
+set synchronous_outputs [get_ports {reg_rdata[*] dac[*] trim[*] tap[*] en cmp_clk word_clk}]
 set_input_delay {*}$outside -max 1.0 $synchronous_inputs
 set_input_delay {*}$outside -min 0.3 $synchronous_inputs
 set_output_delay {*}$outside -max 1.0 $synchronous_outputs

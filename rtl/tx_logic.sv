@@ -16,6 +16,7 @@ module tx_logic (
   output logic [9:0]  data,
   output logic [4:0]  dac,
   output logic [1:0]  trim,
+  output logic [1:0]  tap,
   output logic        en,
   output logic        cmp_clk,
   output logic        word_clk
@@ -38,6 +39,8 @@ module tx_logic (
   logic [19:0] word_sent;
   logic [4:0]  dac_code;
   logic        override;
+  logic        searching;
+  logic        starting;
   logic [2:0]  state;
   logic [2:0]  fault;
   logic        ready;
@@ -80,6 +83,9 @@ module tx_logic (
     .dac_code     (dac_code),
     .override     (override),
     .trim         (trim),
+    .tap          (tap),
+    .searching    (searching),
+    .starting     (starting),
     .state        (state),
     .fault        (fault),
     .ready        (ready),
@@ -105,7 +111,9 @@ module tx_logic (
     .state         (state),
     .fault         (fault),
     .ready         (ready),
-    .found         (found)
+    .found         (found),
+    .searching     (searching),
+    .starting      (starting)
   );
 
   // Send the ASIC's words in place of the pattern

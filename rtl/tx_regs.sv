@@ -16,6 +16,9 @@ module tx_regs (
   output logic [4:0]  dac_code,
   output logic        override,
   output logic [1:0]  trim,
+  output logic [1:0]  tap,           // applied weight
+  input  logic        searching,
+  input  logic        starting,
   input  logic [2:0]  state,
   input  logic [2:0]  fault,
   input  logic        ready,
@@ -33,6 +36,11 @@ module tx_regs (
   localparam logic [2:0] ADDR_BITS    = 3'd5;
   localparam logic [2:0] ADDR_ERRORS  = 3'd6;
 
+  logic [1:0] tap_written;
+  logic       tap_write;
+
+  assign tap_write = reg_we && (reg_addr == ADDR_TRIM);
+
   // Write the registers
   // start is a one-cycle pulse and reads back as 0.
   always_ff @(posedge clk_word or negedge rst_n) begin
@@ -46,6 +54,7 @@ module tx_regs (
       dac_code     <= 5'd16;
       override     <= 1'b0;
       trim         <= 2'd0;
+      tap_written  <= 2'd0;
     end else begin
       start <= 1'b0;
       if (reg_we) begin
@@ -61,12 +70,29 @@ module tx_regs (
             dac_code <= reg_wdata[4:0];
             override <= reg_wdata[8];
           end
-          ADDR_TRIM: trim <= reg_wdata[1:0];
+          ADDR_TRIM: begin
+            trim        <= reg_wdata[1:0];
+            tap_written <= reg_wdata[5:4];
+          end
           ADDR_WORD: word <= reg_wdata[19:0];
           default: ;
         endcase
       end
     end
+  end
+
+  // Apply the tap weight
+  // A weight written while the sequencer searches is held back until the edge
+  // that starts the next search, so one search never runs on two weights. No
+  // search is running on that edge, so a write in the same cycle wins and
+  // equals the new register value anyway.
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n)
+      tap <= 2'd0;
+    else if (tap_write && !searching)
+      tap <= reg_wdata[5:4];
+    else if (starting)
+      tap <= tap_written;
   end
 
   // Read them back
@@ -79,7 +105,7 @@ module tx_regs (
       case (reg_addr)
         ADDR_CONTROL: reg_rdata <= {26'd0, use_tx_word, check_prbs31, pattern, 1'b0, enable};
         ADDR_DAC:     reg_rdata <= {23'd0, override, 3'd0, dac_code};
-        ADDR_TRIM:    reg_rdata <= {30'd0, trim};
+        ADDR_TRIM:    reg_rdata <= {22'd0, tap, 2'd0, tap_written, 2'd0, trim};
         ADDR_WORD:    reg_rdata <= {12'd0, word};
         ADDR_STATUS:  reg_rdata <= {15'd0, check_locked, 3'd0, found, ready, fault, 1'b0, state};
         ADDR_BITS:    reg_rdata <= check_bits;

@@ -22,7 +22,9 @@ module tx_sequencer #(
   output logic [2:0] state,
   output logic [2:0] fault,
   output logic       ready,
-  output logic [4:0] found
+  output logic [4:0] found,
+  output logic       searching,
+  output logic       starting
 );
 
   localparam logic [2:0] STATE_IDLE        = 3'd0;
@@ -94,6 +96,7 @@ module tx_sequencer #(
   assign decide      = (state == STATE_TRACK) || (state == STATE_CONFIRM) || (state == STATE_COMMON_MODE);
   assign checking_cm = (state == STATE_COMMON_MODE);
   assign ready       = (state == STATE_READY);
+  assign searching   = (state == STATE_BIAS) || decide;
 
   // Choose the next state
   always_comb begin
@@ -109,6 +112,7 @@ module tx_sequencer #(
     upper_phase_next   = upper_phase;
     agreed_next        = agreed;
     failed_once_next   = failed_once;
+    starting           = 1'b0;
 
     case (state)
       STATE_BIAS: begin
@@ -208,6 +212,7 @@ module tx_sequencer #(
     if (!enable) begin
       state_next = STATE_IDLE;
     end else if (start && (state == STATE_IDLE || state == STATE_READY || state == STATE_FAULT)) begin
+      starting         = 1'b1;
       state_next       = STATE_BIAS;
       fault_next       = FAULT_NONE;
       found_next       = '0;

@@ -110,6 +110,9 @@ def cases(folder, params, channel):
         ("override", "override", common),
         ("bias_timeout", "bias_timeout", [f"+params={no_bias}", f"+channel={channel}"]),
         ("cm_timeout", "cm_timeout", common + ["+cm_late_ns=100000"]),
+        ("tap_ready", "tap_ready", common),
+        ("tap_search", "tap_search", common),
+        ("tap_fault", "tap_fault", common + ["+no_reference=1"]),
     ]
     for seed in range(1, 5):
         listed.append((f"flips_{seed}", "flips", common + ["+cmp_flip_pct=10", f"+seed={seed}"]))

@@ -49,6 +49,7 @@ module tb_logic;
   logic [9:0]  data;
   logic [4:0]  dac;
   logic [1:0]  trim;
+  logic [1:0]  tap;
   logic        en;
   logic        cmp_clk;
   logic        word_clk;
@@ -75,6 +76,7 @@ module tb_logic;
     .data         (data),
     .dac          (dac),
     .trim         (trim),
+    .tap          (tap),
     .en           (en),
     .cmp_clk      (cmp_clk),
     .word_clk     (word_clk)
@@ -237,6 +239,57 @@ module tb_logic;
     return {27'd0, prbs31, pattern, start, enable};
   endfunction
 
+  // Tap weight on the slice pins
+  // The model has no tap yet, so tap only goes to these probes. The sequencer's
+  // state is read inside the logic to know exactly where a write landed.
+  int         tap_changes;
+  realtime    tap_changed_at;
+  realtime    search_started_at;
+  logic [2:0] state_at_tap_write;
+
+  initial begin
+    tap_changes       = 0;
+    tap_changed_at    = -1.0;
+    search_started_at = -1.0;
+  end
+
+  always @(tap) begin
+    tap_changes++;
+    tap_changed_at = $realtime;
+  end
+
+  always @(dut.state)
+    if (dut.state == STATE_BIAS)
+      search_started_at = $realtime;
+
+  always @(posedge clk_word)
+    if (reg_we === 1'b1 && reg_addr == ADDR_TRIM)
+      state_at_tap_write = dut.state;
+
+  // Write a weight with trim 0
+  // Checks that the write takes the pins on its own edge, or leaves them alone
+  // while a search runs.
+  task automatic write_tap(input logic [1:0] weight, input bit held, input string label);
+    logic [1:0] previous;
+    @(negedge clk_word);
+    previous = tap;
+    write_register(ADDR_TRIM, {26'd0, weight, 4'd0});
+    if (held)
+      check(tap === previous, $sformatf("%s: tap moved to %0d during the search, expected %0d until the next start",
+                                      label, tap, previous));
+    else
+      check(tap === weight, $sformatf("%s: tap %0d after the write, expected %0d", label, tap, weight));
+  endtask
+
+  // Read TAP and the applied weight from TRIM
+  task automatic expect_tap_read(input logic [1:0] written, input logic [1:0] applied, input string label);
+    logic [31:0] value;
+    read_register(ADDR_TRIM, value);
+    check(value == {22'd0, applied, 2'd0, written, 4'd0},
+          $sformatf("%s: TRIM reads %h, expected tap %0d written and %0d applied", label, value, written, applied));
+    check(tap === applied, $sformatf("%s: tap output %0d, expected %0d", label, tap, applied));
+  endtask
+
   // Parameters of the typical slice
   real margin_mv [0:31];
   real cmp_offset_mv;
@@ -294,26 +347,41 @@ module tb_logic;
   // Records the cycle at which each state was first seen, bounded by limit.
   longint entered [0:7];
 
-  task automatic bring_up(input int limit, input logic [1:0] pattern, output int taken);
+  longint started;
+
+  task automatic start_bring_up(input logic [1:0] pattern);
     cal_decisions = 0;
     cm_decisions  = 0;
     decisions     = 0;
     for (int state = 0; state < 8; state++)
       entered[state] = -1;
     write_register(ADDR_CONTROL, control_word(1'b1, 1'b1, pattern, 1'b0));
+    started = cycle;
 
     // Skip the status read on the edge that took the start
     @(negedge clk_word);
-    taken = 1;
+  endtask
+
+  // Poll STATUS until the state reads one of two, bounded by limit cycles from the start
+  task automatic wait_state(input logic [2:0] first, input logic [2:0] second, input int limit, output int taken);
     do begin
       @(negedge clk_word);
-      taken++;
+      taken = int'(cycle - started);
       if (entered[status_state] < 0)
         entered[status_state] = cycle;
-    end while (status_state != STATE_READY && status_state != STATE_FAULT && taken < limit);
+    end while (status_state !== first && status_state !== second && taken < limit);
+  endtask
+
+  task automatic finish_bring_up(input int limit, output int taken);
+    wait_state(STATE_READY, STATE_FAULT, limit, taken);
     check(taken < limit, $sformatf("bring-up did not end within %0d cycles", limit));
     $display("  bring-up ended in %0d cycles: state %0d, fault %0d, ready %0d, code %0d, dac %0d, en %0d, %0d calibration and %0d common-mode decisions",
              taken, status_state, status_fault, status_ready, status_found, dac, en, cal_decisions, cm_decisions);
+  endtask
+
+  task automatic bring_up(input int limit, input logic [1:0] pattern, output int taken);
+    start_bring_up(pattern);
+    finish_bring_up(limit, taken);
   endtask
 
   // Check the end of a bring-up that must reach ready with a code
@@ -343,7 +411,7 @@ module tb_logic;
   task automatic check_registers();
     logic [31:0] value;
     logic [31:0] again;
-    $display("case registers: read back, read-only status, trim output");
+    $display("case registers: read back, read-only status, trim and tap outputs");
     write_register(ADDR_CONTROL, control_word(1'b0, 1'b1, 2'd3, 1'b1));
     read_register(ADDR_CONTROL, value);
     check(value == 32'h1c, $sformatf("control reads %h, expected 1c (start reads 0)", value));
@@ -360,6 +428,14 @@ module tb_logic;
       @(negedge clk_word);
       check(trim == code, $sformatf("trim output %0d, expected %0d", trim, code));
     end
+    for (int weight = 3; weight >= 0; weight--) begin
+      write_tap(2'(weight), 1'b0, "idle");
+      expect_tap_read(2'(weight), 2'(weight), "idle");
+    end
+    write_register(ADDR_TRIM, 32'hffff_ffff);
+    read_register(ADDR_TRIM, value);
+    check(value == 32'h333, $sformatf("trim register reads %h after all ones, expected 333", value));
+    write_register(ADDR_TRIM, 32'd0);
     read_register(ADDR_STATUS, value);
     write_register(ADDR_STATUS, 32'hffff_ffff);
     read_register(ADDR_STATUS, again);
@@ -563,6 +639,120 @@ module tb_logic;
                     entered[STATE_FAULT] - entered[STATE_COMMON_MODE], CM_LIMIT));
   endtask
 
+  // Check that a start took the weight held back during the search before it
+  task automatic expect_applied_at_start(input logic [1:0] weight, input string label);
+    check(tap === weight, $sformatf("%s: tap %0d after the start, expected %0d", label, tap, weight));
+    check(tap_changed_at == search_started_at,
+          $sformatf("%s: tap changed at %0.1f ns and the search started at %0.1f ns", label,
+                    tap_changed_at / 1000.0, search_started_at / 1000.0));
+  endtask
+
+  // Check that ready, the code and the decisions stay put for a while
+  task automatic expect_ready_held(input int cycles, input string label);
+    int moved;
+    moved = 0;
+    decisions = 0;
+    repeat (cycles) begin
+      @(negedge clk_word);
+      if (status_state !== STATE_READY || status_ready !== 1'b1 || status_found != expected_code
+          || dac != expected_code || en !== 1'b1)
+        moved++;
+    end
+    check(moved == 0, $sformatf("%s: ready, the code or en moved in %0d of %0d cycles", label, moved, cycles));
+    check(decisions == 0, $sformatf("%s: %0d cmp_clk pulses in ready", label, decisions));
+  endtask
+
+  task automatic case_tap_ready();
+    int         taken;
+    int         changes;
+    logic [1:0] weights [0:5] = '{2'd2, 2'd3, 2'd3, 2'd1, 2'd0, 2'd0};
+    logic [1:0] applied;
+    string      label;
+    $display("case tap_ready: weights written in ready apply at once and move neither ready nor the code");
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "tap_ready bring-up");
+    applied = 2'd0;
+    foreach (weights[index]) begin
+      label = $sformatf("ready, weight %0d over %0d", weights[index], applied);
+      changes = tap_changes;
+      write_tap(weights[index], 1'b0, label);
+      check(tap_changes - changes == int'(weights[index] != applied),
+            $sformatf("%s: tap changed %0d times", label, tap_changes - changes));
+      expect_tap_read(weights[index], weights[index], label);
+      expect_ready_held(200, label);
+      applied = weights[index];
+    end
+    $display("  %0d weights written in ready, tap changed %0d times", $size(weights), tap_changes);
+  endtask
+
+  // One write in each searching state, each taken by the start after it
+  task automatic case_tap_search();
+    int         taken;
+    int         changes;
+    logic [2:0] states [0:3] = '{STATE_BIAS, STATE_TRACK, STATE_CONFIRM, STATE_COMMON_MODE};
+    string      names [0:3] = '{"bias", "track", "confirm", "common mode"};
+    logic [1:0] weights [0:3] = '{2'd1, 2'd2, 2'd3, 2'd0};
+    logic [1:0] applied;
+    string      label;
+    $display("case tap_search: weights written during the search wait for the next start");
+    applied = 2'd0;
+    foreach (states[index]) begin
+      label = $sformatf("weight %0d written in %s", weights[index], names[index]);
+      $display("  %s", label);
+      start_bring_up(PATTERN_WORD);
+      if (index > 0)
+        expect_applied_at_start(applied, $sformatf("start after the write in %s", names[index - 1]));
+      wait_state(states[index], states[index], 20000, taken);
+      check(status_state === states[index], $sformatf("%s: the state never read %0d", label, states[index]));
+      changes = tap_changes;
+      write_tap(weights[index], 1'b1, label);
+      check(state_at_tap_write == states[index],
+            $sformatf("%s: the write landed in state %0d", label, state_at_tap_write));
+      expect_tap_read(weights[index], applied, $sformatf("%s, during the search", label));
+      finish_bring_up(20000, taken);
+      expect_ready(expected_code, label);
+      check(tap_changes == changes, $sformatf("%s: tap changed %0d times before the next start", label,
+                                              tap_changes - changes));
+      expect_tap_read(weights[index], applied, $sformatf("%s, in ready", label));
+      applied = weights[index];
+    end
+
+    // Take the last weight at a start
+    start_bring_up(PATTERN_WORD);
+    expect_applied_at_start(applied, "start after the write in common mode");
+    finish_bring_up(20000, taken);
+    expect_ready(expected_code, "last start");
+
+    // Write the applied weight again during tracking
+    label = $sformatf("weight %0d written again in track", applied);
+    $display("  %s", label);
+    start_bring_up(PATTERN_WORD);
+    wait_state(STATE_TRACK, STATE_TRACK, 20000, taken);
+    changes = tap_changes;
+    write_tap(applied, 1'b1, label);
+    check(state_at_tap_write == STATE_TRACK, $sformatf("%s: the write landed in state %0d", label, state_at_tap_write));
+    expect_tap_read(applied, applied, label);
+    finish_bring_up(20000, taken);
+    expect_ready(expected_code, label);
+    check(tap_changes == changes, $sformatf("%s: tap changed %0d times", label, tap_changes - changes));
+  endtask
+
+  // A write held during a search that faults, then one in fault
+  task automatic case_tap_fault();
+    int taken;
+    $display("case tap_fault: a weight held through a failed search, then one written in fault");
+    start_bring_up(PATTERN_WORD);
+    wait_state(STATE_TRACK, STATE_TRACK, 20000, taken);
+    write_tap(2'd2, 1'b1, "weight 2 written in track");
+    check(state_at_tap_write == STATE_TRACK, $sformatf("the write landed in state %0d", state_at_tap_write));
+    finish_bring_up(40000, taken);
+    expect_fault(FAULT_CAL_TIMEOUT, "tap_fault");
+    expect_tap_read(2'd2, 2'd0, "fault with weight 2 held");
+    write_tap(2'd3, 1'b0, "weight 3 written in fault");
+    expect_tap_read(2'd3, 2'd3, "fault after weight 3");
+    check(en === 1'b0, "tap_fault: en rose on a weight written in fault");
+  endtask
+
   // Bound the whole run
   localparam longint RUN_LIMIT_PS = 400_000_000;
 
@@ -619,6 +809,12 @@ module tb_logic;
       case_bias_timeout();
     else if (case_name == "cm_timeout")
       case_cm_timeout();
+    else if (case_name == "tap_ready")
+      case_tap_ready();
+    else if (case_name == "tap_search")
+      case_tap_search();
+    else if (case_name == "tap_fault")
+      case_tap_fault();
     else
       $fatal(1, "unknown case %s", case_name);
 

@@ -23,6 +23,7 @@ module tb_mission;
   logic [9:0]  data;
   logic [4:0]  dac;
   logic [1:0]  trim;
+  logic [1:0]  tap;
   logic        en;
   logic        cmp_clk;
   logic        word_clk;
@@ -43,6 +44,7 @@ module tb_mission;
     .data         (data),
     .dac          (dac),
     .trim         (trim),
+    .tap          (tap),
     .en           (en),
     .cmp_clk      (cmp_clk),
     .word_clk     (word_clk)

@@ -4,7 +4,7 @@
 module tb_reset;
 
   localparam int ROUNDS = 4;
-  localparam int OUTPUTS = 7;
+  localparam int OUTPUTS = 8;
 
   logic        clk_word;
   logic        rst_n;
@@ -21,6 +21,7 @@ module tb_reset;
   logic [9:0]  data;
   logic [4:0]  dac;
   logic [1:0]  trim;
+  logic [1:0]  tap;
   logic        en;
   logic        cmp_clk;
   logic        word_clk;
@@ -41,6 +42,7 @@ module tb_reset;
     .data         (data),
     .dac          (dac),
     .trim         (trim),
+    .tap          (tap),
     .en           (en),
     .cmp_clk      (cmp_clk),
     .word_clk     (word_clk)
@@ -95,6 +97,7 @@ module tb_reset;
     unknown[4] = $isunknown(en);
     unknown[5] = $isunknown(cmp_clk);
     unknown[6] = $isunknown(word_clk);
+    unknown[7] = $isunknown(tap);
     for (int output_index = 0; output_index < OUTPUTS; output_index++) begin
       check(!unknown[output_index], $sformatf("output %0d unknown %s", output_index, label));
       if (unknown[output_index])
@@ -107,6 +110,7 @@ module tb_reset;
     check(data === 10'd0, $sformatf("data %b %s", data, label));
     check(dac === 5'd16, $sformatf("dac %b %s", dac, label));
     check(trim === 2'd0, $sformatf("trim %b %s", trim, label));
+    check(tap === 2'd0, $sformatf("tap %b %s", tap, label));
     check(en === 1'b0, $sformatf("en %b %s", en, label));
     check(cmp_clk === 1'b0, $sformatf("cmp_clk %b %s", cmp_clk, label));
     check(word_clk === 1'b0, $sformatf("word_clk %b %s", word_clk, label));

@@ -30,13 +30,13 @@ module stand_in;
   logic [31:0] reg_wdata = 0, reg_rdata;
   logic [9:0] data;
   logic [4:0] dac;
-  logic [1:0] trim;
+  logic [1:0] trim, tap;
   logic en, cmp_clk, word_clk;
   int threshold, toggle, decisions, cycles;
   tx_logic dut (.clk_word(clk_word), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
                 .reg_we(reg_we), .reg_rdata(reg_rdata), .bias_ok(bias_ok), .cmp_out(cmp_out),
                 .cm_ok(cm_ok), .check_bit(1'b0), .check_bit_en(1'b0), .tx_word(20'd0), .data(data), .dac(dac),
-                .trim(trim), .en(en), .cmp_clk(cmp_clk), .word_clk(word_clk));
+                .trim(trim), .tap(tap), .en(en), .cmp_clk(cmp_clk), .word_clk(word_clk));
   always #2 clk_word = ~clk_word;
   always @(posedge en) #100 bias_ok = en;
   always @(negedge en) bias_ok = 0;
@@ -322,3 +322,53 @@ def test_checker_counts_carry_and_saturate(tmp_path):
     assert re.search(r"^LOCKED 1 BITS 3$", output, re.MULTILINE), "the checker did not lock on PRBS7"
     assert re.search(r"^CARRY 01000000 fffffffd$", output, re.MULTILINE), "the bit count did not carry into its top byte"
     assert re.search(r"^SATURATED 01000004 ffffffff$", output, re.MULTILINE), "the error count did not stop at all ones"
+
+
+def tap_run(folder, case, replaced=None, plusargs=()):
+    """Runs one tap case of tb_logic, with one RTL file edited if asked, and returns its checks and failures"""
+    sources = list(RTL)
+    if replaced:
+        name, old, new = replaced
+        text = (ROOT / "rtl" / name).read_text()
+        assert old in text, f"{name} no longer holds the line to edit"
+        copy = folder / name
+        copy.write_text(text.replace(old, new))
+        sources = [copy if path.name == name else path for path in sources]
+    model = sorted((ROOT / "model").glob("*.sv"))
+    image = folder / "tb_logic.vvp"
+    code, _ = run([tool("iverilog"), "-g2012", "-s", "tb_logic", "-o", str(image), str(ROOT / "tb" / "tb_logic.sv")]
+                  + [str(path) for path in sources + model], folder)
+    assert code == 0, "tb_logic did not build"
+    typical = ROOT / "model" / "typical"
+    code, output = run([tool("vvp"), "-n", str(image), f"+case={case}", f"+params={typical / 'params.txt'}",
+                        f"+channel={typical / 'channel_step.txt'}", *plusargs], folder)
+    assert code == 0
+    match = re.search(rf"^RESULT {case} checks (\d+) failures (\d+) ", output, re.MULTILINE)
+    assert match, f"{case} printed no result"
+    return int(match.group(1)), int(match.group(2))
+
+
+TAP_APPLY = "    else if (tap_write && !searching)\n      tap <= reg_wdata[5:4];\n"
+TAP_START = "    else if (starting)\n      tap <= tap_written;\n"
+
+
+# Each wrong rule must fail the case that covers it
+@pytest.mark.parametrize("label, case, replaced", [
+    ("write applied during the search", "tap_search",
+     ("tx_regs.sv", TAP_APPLY, "    else if (tap_write)\n      tap <= reg_wdata[5:4];\n")),
+    ("held write never taken", "tap_search", ("tx_regs.sv", TAP_START, "")),
+    ("held write taken a cycle after the start", "tap_search",
+     ("tx_regs.sv", TAP_START, "    else if (state == 3'd1 && searching)\n      tap <= tap_written;\n")),
+    ("write in ready held to the next start", "tap_ready",
+     ("tx_regs.sv", TAP_APPLY, "    else if (tap_write && state == 3'd0)\n      tap <= reg_wdata[5:4];\n")),
+    ("write in fault held to the next start", "tap_fault",
+     ("tx_regs.sv", TAP_APPLY, "    else if (tap_write && state == 3'd0)\n      tap <= reg_wdata[5:4];\n")),
+    ("applied and written weights swapped in TRIM", "tap_search",
+     ("tx_regs.sv", "{22'd0, tap, 2'd0, tap_written, 2'd0, trim}", "{22'd0, tap_written, 2'd0, tap, 2'd0, trim}")),
+])
+def test_tap_cases_find_a_wrong_rule(tmp_path, label, case, replaced):
+    progress(f"{case} on a copy with the {label}")
+    plusargs = ["+no_reference=1"] if case == "tap_fault" else []
+    checks, failures = tap_run(tmp_path, case, replaced, plusargs)
+    progress(f"{checks} checks, {failures} failed")
+    assert failures > 0

@@ -112,11 +112,13 @@ You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic 8.3, Netgen
 
 The logic (`rtl/tx_logic.sv`) runs on clk_word in one clock domain. Your 20-bit words enter on tx_word, launched on word_clk, and are sent when CONTROL bit 5 is set. reg_rdata is registered, so it shows the register addressed one cycle before. Its reset is asserted asynchronously and released through two flops, and cmp_out, cm_ok and bias_ok pass through two-flop synchronisers. After start, the sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1, because the replica reads half an LSB high. Last it keeps pulsing cmp_clk and accepts only a cm_ok sampled at least 128 cycles after the last code change. A fault leaves en low, ready low and its code in the status register.
 
+The TAP field sets the post-cursor weight on tap1 and tap0 and is 0 (off) after reset. A weight written in idle, ready or fault reaches the pins on the edge that takes the write. Each weight is made of whole tail units, so a write in ready leaves ready, the code and every settled figure as they were. A weight written during bias, track, confirm or common mode is kept in the register and reaches the pins at the next start, to avoid a search that runs on two weights. TRIM bits [9:8] show the weight on the pins, and they differ from bits [5:4] while a write waits. Every TRIM write also sets the trim, so write the trim bits you want to keep.
+
 | Address | Register | Bits |
 |---|---|---|
 | 0 | CONTROL | [0] enable, [1] start (write 1), [3:2] pattern (0 word, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern |
 | 1 | DAC | [4:0] code (16 after reset), [8] override, which skips calibration |
-| 2 | TRIM | [1:0] C_D trim |
+| 2 | TRIM | [1:0] C_D trim, [5:4] TAP post-cursor weight (0 off, 1 to 3 on), [9:8] weight on tap1 and tap0 (read) |
 | 3 | WORD | [19:0] word for the word pattern |
 | 4 | STATUS (read) | [2:0] state, [6:4] fault, [7] ready, [12:8] code found, [16] checker locked |
 | 5, 6 | checker (read) | bits checked, bit errors |
