@@ -55,7 +55,8 @@ DIAGRAM = r"""
  PRBS7/31, square8 ----+       +------------+          +-----+      +------------+   +--------------+   +-----+    100 ohm receiver
                       clk_word ^      ^ ck, ckb         ^                 ^             ^    ^   ^
  clk_p/clk_n -----> clock buffer -----+-----------------+                 |  tail DAC --+    |   +--- CMFB <-- vref_cm
- registers, sequencer --> dac[4:0], trim[1:0], en, cmp_clk  <-- cmp_out, cm_ok, bias_ok    replica + comparator <-- iref
+ registers, sequencer --> dac[4:0], trim[1:0], tap[1:0], en, cmp_clk  <-- cmp_out, cm_ok, bias_ok    replica + comparator <-- iref
+ post-cursor tap: tap retimer (previous bit, inverted) --> tap pre-driver --> tap stage, on txp and txn beside the output stage
 """.strip("\n")
 
 # ports of tx_slice (circuits/tx_slice.sp)
@@ -66,6 +67,7 @@ SLICE_PORTS = [
     (("clk_word",), "out", "250 MHz word clock from the load counter, which clocks tx_logic"),
     (("dac4", "dac3", "dac2", "dac1", "dac0"), "in", "tail DAC code from tx_logic"),
     (("trim1", "trim0"), "in", "C_D trim of the delayed path from tx_logic"),
+    (("tap1", "tap0"), "in", "post-cursor tap weight from tx_logic: tap0 switches 3 tap units, tap1 switches 5"),
     (("en",), "in", "enables the bias, pre-driver and output stage"),
     (("cmp_clk",), "in", "comparator clock from the sequencer"),
     (("cmp_out",), "out", "1 when the replica current exceeds the reference"),
@@ -93,6 +95,7 @@ LOGIC_PORTS = [
     ("data", "output", 10, "10-bit word to tx_slice"),
     ("dac", "output", 5, "tail DAC code to tx_slice"),
     ("trim", "output", 2, "C_D trim to tx_slice"),
+    ("tap", "output", 2, "post-cursor weight to tx_slice (tap1, tap0), the weight applied from TRIM [5:4]"),
     ("en", "output", 1, "slice enable to tx_slice"),
     ("cmp_clk", "output", 1, "comparator clock to tx_slice"),
     ("word_clk", "output", 1, "125 MHz clock for the switch ASIC, rising on the clk_word edge on which the logic takes a 20-bit word"),
@@ -666,7 +669,7 @@ def render(record):
         "",
         "## Ports",
         "",
-        "You connect tx_logic (`rtl/tx_logic.sv`) to tx_slice (`circuits/tx_slice.sp`) pin for pin: data, dac, trim, en and cmp_clk go to the slice, "
+        "You connect tx_logic (`rtl/tx_logic.sv`) to tx_slice (`circuits/tx_slice.sp`) pin for pin: data, dac, trim, tap, en and cmp_clk go to the slice, "
         "and clk_word, cmp_out, cm_ok and bias_ok come back. With CONTROL bit 5 set the logic sends your words from tx_word, and otherwise one of its own patterns.",
         "",
         *table(["tx_slice port", "Direction", "Description"],

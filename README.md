@@ -11,7 +11,8 @@ The output stage is what sets the design apart. Its input-driven switch pair (Gm
  PRBS7/31, square8 ----+       +------------+          +-----+      +------------+   +--------------+   +-----+    100 ohm receiver
                       clk_word ^      ^ ck, ckb         ^                 ^             ^    ^   ^
  clk_p/clk_n -----> clock buffer -----+-----------------+                 |  tail DAC --+    |   +--- CMFB <-- vref_cm
- registers, sequencer --> dac[4:0], trim[1:0], en, cmp_clk  <-- cmp_out, cm_ok, bias_ok    replica + comparator <-- iref
+ registers, sequencer --> dac[4:0], trim[1:0], tap[1:0], en, cmp_clk  <-- cmp_out, cm_ok, bias_ok    replica + comparator <-- iref
+ post-cursor tap: tap retimer (previous bit, inverted) --> tap pre-driver --> tap stage, on txp and txn beside the output stage
 ```
 
 ## Getting started
