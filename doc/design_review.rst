@@ -168,22 +168,22 @@ The output stage and the CMFB were drawn in Magic from the kit's device generato
      - Severity
      - Fix
      - Covered by
-   * - D1
+   * - L1
      - The block decks read the tail currents, switch currents and tail headroom by the schematic's device names, which the extraction renumbers, so the Gm1 share could no longer be measured on the drawn stage.
      - high
      - A deck names a transistor by its drain, gate and source nets (``{id:xos:tn1:vbn:vss}``), and the block runner writes the vectors of every device so connected in the netlist that is simulated, summing the units of an array. The probed inner nets are labelled in the top cell.
      - ``tests/test_characterise.py`` (three units, one of them reversed, read as the source that holds them). The tail ratio fault, which now changes the schematic and the layout script together.
-   * - D2
+   * - L2
      - The first floor plan of the output stage ran txp and txn over the tail straps and the Gm2 gate nets across the block. Its extraction carried 417 and 480 fF of wiring on the outputs, the pin capacitance rose from 957 to 1608 fF and R_D C_D at trim 0 from 30 to 48 ps at tt, and the far-end eye at ss fell from 299 to 250 mVppd (``make lane CORNER=ss``).
      - medium
      - The switch rows were moved together against the output edge with short met3 outputs, each trim bank got its switches directly under it, the MIM capacitors got narrow top-plate contacts, and the Gm2 delay capacitors were turned so that the Gm2 gates sit on the top plate and the bottom plate's capacitance goes to the delay node, which R_D drives. The outputs came to 249 and 264 fF, the pin to 1507 fF and R_D C_D to 46 ps, and the CI run on a clean clone of commit 3168681 read the far-end eye at ss as 257 mVppd. Source-to-drain coupling inside the 59 switch fingers on each output, about 100 fF, and the long delay-node straps keep the schematic's figures out of reach with this floor plan, which stays open in ``signoff/pending``. The model takes the larger pin and delay as lumped figures and misses the transistors' eye height by 23.9 % at ss_cold and 27.6 % at ff in that run, which is also listed there.
      - The model bench prints param_c_out_ff and param_tau_d_ps at every corner. The lane's eye, width and overshoot rows at every corner, on the extraction.
-   * - D3
+   * - L3
      - The CMFB's sampled flag moved 1.55 ns after cmp_clk on the first floor plan, because the latch and clock nets of minimum-size gates ran on 25 to 37 fF tracks.
      - low
      - The flag logic has its own short channel, PMOS row and rail, and its nets carry 7 to 14 fF. cm_ok moves at most 0.96 ns after the edge (ss_cold), and the window edges equal the schematic's at every corner.
      - ``make blocks BLOCK=cmfb_window`` at every corner, on the extraction.
-   * - D4
+   * - L4
      - The Gm1 switch fingers of each side are grouped rather than interdigitated with the other side's, which removed the crossings of the two outputs.
      - low
      - Kept, because the switches are fully steered and their mismatch only moves edge timing, which the dcd bench measures on the extraction in 20 samples. The tail arrays, which set the current, stay interleaved Gm1 and Gm2 units in one orientation with the reference units at their centre and dummies at the row ends.
