@@ -16,6 +16,12 @@ xnbbn nandb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xinbp segb segb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinbn segb segb_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* tap on, either segment
+xonap tap_on sega_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xonbp tap_on segb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xonan tap_on sega_b nandon vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xonbn nandon segb_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * segment gate switches, as in the output stage
 xgna vbn sega vbna vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgnaoff vbna sega_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -40,8 +46,15 @@ xttnb ttn vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=
 * and its gates need the pre-driver levels that Gm1 needs. PMOS wells sit on their own tail node, as in Gm1.
 xsp_p txp tgate_pp ttp ttp sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
 xsp_n txn tgate_pn ttp ttp sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=20.88 as=20.88 pd=148.64 ps=148.64
-xsn_p txp tgate_np ttn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
-xsn_n txn tgate_nn ttn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
+xsn_p txp tgate_np ttn_p vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
+xsn_n txn tgate_nn ttn_n vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
+
+* NMOS source switches
+* With TAP 0 the pre-driver is off and holds both NMOS gates high, so the two NMOS switches would join
+* txp and txn through ttn. Each reaches the tail through its own switch, which opens with the tap.
+* 14 ohm at a 1.6 V gate, 9 mV at the 0.65 mA of TAP 3
+xen_p ttn_p tap_on ttn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
+xen_n ttn_n tap_on ttn vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
 
 * wire estimates
 * The stage is placed beside the output stage, about 50 um from txp and txn and from its bias lines.
@@ -51,5 +64,7 @@ cwvbn vbn vss 5f
 cwpbias pbias vss 5f
 cwttp ttp vss 3f
 cwttn ttn vss 3f
+cwttnp ttn_p vss 2f
+cwttnn ttn_n vss 2f
 
 .ends tap_stage
