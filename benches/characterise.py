@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = "benches/blocks"
 CODES = range(32)
 TRIMS = range(4)
+WEIGHTS = range(4)
 WORKERS = 4
 
 # output offset of the Gm2 slope in model_driver.sp, each way, and the termination
@@ -39,6 +40,8 @@ DECKS = {
                     + [f"common_{data}_mv_c{code}" for data in ("one", "zero") for code in CODES],
     "model_stage": ["dc_code", "edge_rise_ps", "edge_fall_ps", "c_out_ff"] + [f"tau_d_ps_t{trim}" for trim in TRIMS],
     "model_gm2_lag": ["dc_code"] + [f"gm2_lag_ps_t{trim}" for trim in TRIMS],
+    "model_tap": ["dc_code"] + [f"i_{part}_ua_w{weight}" for part in ("gm1", "main", "tap") for weight in WEIGHTS]
+                 + [f"tap_{name}_ps_w{weight}" for name in ("edge", "delay") for weight in WEIGHTS[1:]],
     "output_stage": ["gm1_share_pct", "i_gm1_ua", "i_gm2_ua", "i_gm2_p_off_ua", "gm2_rt", "gm1_peak_ratio",
                      "tp1_excursion_mv", "tn1_excursion_mv", "headroom_tp1_mv", "headroom_tn1_mv",
                      "headroom_tp2_mv", "headroom_tn2_mv", "pad_overshoot_pct", "vod_mv"],
@@ -73,6 +76,13 @@ REVIEW = ["output_stage.i_gm1_ua", "output_stage.i_gm2_ua", "output_stage.i_gm2_
 LAG_LEAD = 150e-12
 LAG_HOLD = 150e-12
 LAG_GRID = 1e-12
+
+# The tap's current with the tap off, as a share of the main current, above which its
+# switches are taken to leak
+TAP_OFF_SHARE = 0.02
+
+# where the sign-off weight is set
+TAP_DECK = "benches/tap.sp"
 
 # ngspice's ways of saying that a run went wrong
 ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|no such vector|not available|timestep too small|"
@@ -293,22 +303,21 @@ def read_currents(path):
     return table[:, 0], table[:, 1], table[:, 3]
 
 
-def gm2_lag_ps(time, gm1, gm2, lead=LAG_LEAD, hold=LAG_HOLD):
-    """Mean lag (ps) of Gm2's delivered current behind Gm1's over every edge of a record.
+def normalised_edges(time, gm1, other, name, lead=LAG_LEAD, hold=LAG_HOLD):
+    """Every edge of a record: the grid over its span and both currents normalised to their own swing.
 
-    An edge is where Gm1's current crosses zero. Over each edge, each pair's current is
-    normalised to its own swing, from its mean over the hold before the span to its mean
-    over the hold at the span's end, and the lag is the area between the two.
+    An edge is where Gm1's current crosses zero. Over each edge, each current is normalised
+    from its mean over the hold before the span to its mean over the hold at the span's end.
     """
     grid = np.arange(time[0], time[-1], LAG_GRID)
     first = np.interp(grid, time, gm1)
-    second = np.interp(grid, time, gm2)
+    second = np.interp(grid, time, other)
     crossings = grid[1:][np.sign(first[1:]) * np.sign(first[:-1]) < 0]
     if len(crossings) == 0:
         raise CharacteriseError("Gm1's current never changes sign, so the record holds no edge")
     starts = crossings - lead
     ends = np.append(starts[1:], grid[-1])
-    lags = []
+    edges = []
     for start, end in zip(starts, ends):
         if start - hold < grid[0] or end - start < 3 * hold:
             raise CharacteriseError(f"the edge at {start + lead:.4g} s leaves too little record around it")
@@ -320,13 +329,43 @@ def gm2_lag_ps(time, gm1, gm2, lead=LAG_LEAD, hold=LAG_HOLD):
             levels.append((before, after))
         (before1, after1), (before2, after2) = levels
         if (after2 - before2) * (after1 - before1) <= 0:
-            raise CharacteriseError(f"Gm2 does not follow Gm1 over the edge at {start + lead:.4g} s")
-        ahead = (first[span] - before1) / (after1 - before1) - (second[span] - before2) / (after2 - before2)
-        lags.append(np.sum(ahead) * LAG_GRID)
-    lag = float(np.mean(lags)) * 1e12
+            raise CharacteriseError(f"{name} does not follow Gm1 over the edge at {start + lead:.4g} s")
+        edges.append((grid[span], (first[span] - before1) / (after1 - before1),
+                       (second[span] - before2) / (after2 - before2)))
+    return edges
+
+
+def delay_ps(edges):
+    """Mean delay (ps) of the second current behind Gm1, the area between the two over each edge."""
+    return float(np.mean([np.sum(first - second) * LAG_GRID for _, first, second in edges])) * 1e12
+
+
+def gm2_lag_ps(time, gm1, gm2, lead=LAG_LEAD, hold=LAG_HOLD):
+    """Mean lag (ps) of Gm2's delivered current behind Gm1's over every edge of a record."""
+    lag = delay_ps(normalised_edges(time, gm1, gm2, "Gm2", lead, hold))
     if lag <= 0:
         raise CharacteriseError(f"Gm2 leads Gm1 by {-lag:.3g} ps")
     return lag
+
+
+def crossing_time(grid, normal, level):
+    """First time a normalised current reaches level, interpolated on the grid."""
+    index = int(np.argmax(normal >= level))
+    if normal[index] < level or index == 0:
+        raise CharacteriseError(f"the current does not cross {level:g} of its swing inside the edge")
+    share = (level - normal[index - 1]) / (normal[index] - normal[index - 1])
+    return grid[index - 1] + share * (grid[index] - grid[index - 1])
+
+
+def tap_edge_figures(time, gm1, tap):
+    """The tap's 10 to 90 % current edge and its delay behind Gm1 (both ps), means over every edge.
+
+    The delay is the area between the two normalised currents, so it is the distance between
+    the middles of two ramps whatever their lengths.
+    """
+    edges = normalised_edges(time, gm1, tap, "the tap")
+    rises = [crossing_time(grid, second, 0.9) - crossing_time(grid, second, 0.1) for grid, _, second in edges]
+    return float(np.mean(rises)) * 1e12, delay_ps(edges)
 
 
 def gm2_lag_figures(work):
@@ -341,8 +380,22 @@ def gm2_lag_figures(work):
     return figures
 
 
+def tap_figures(work):
+    """tap_edge_ps_wN and tap_delay_ps_wN from the currents file of each weight that model_tap.sp writes."""
+    figures = {}
+    for weight in WEIGHTS[1:]:
+        path = Path(work) / f"tap_w{weight}.txt"
+        try:
+            edge, delay = tap_edge_figures(*read_currents(path))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"model_tap: weight {weight}: {error}") from None
+        figures[f"tap_edge_ps_w{weight}"] = edge
+        figures[f"tap_delay_ps_w{weight}"] = delay
+    return figures
+
+
 # Decks that write waveforms, and what turns them into figures
-WAVEFORMS = {"model_gm2_lag": gm2_lag_figures}
+WAVEFORMS = {"model_gm2_lag": gm2_lag_figures, "model_tap": tap_figures}
 
 
 # figure computations
@@ -381,6 +434,64 @@ def gm2_rt(up, down, offset=SPREAD_V, termination=TERMINATION_OHM):
     return termination * (up - down) * 1e-6 / (4 * offset)
 
 
+def tap_terms(figures):
+    """Held currents of the main pairs and the tap at each weight over the main current with the tap off.
+
+    With data held the tap steers against the main pairs, so its delivered current must have the
+    other sign, and the added units make both grow with the weight.
+    """
+    main = [figures[f"model_tap.i_main_ua_w{weight}"] for weight in WEIGHTS]
+    tap = [figures[f"model_tap.i_tap_ua_w{weight}"] for weight in WEIGHTS]
+    if main[0] <= 0:
+        raise CharacteriseError(f"model_tap: the main current with data held at one is {main[0]:g} uA")
+    if abs(tap[0]) > TAP_OFF_SHARE * main[0]:
+        raise CharacteriseError(f"model_tap: the tap delivers {tap[0]:g} uA with its weight at 0")
+    terms = {}
+    for weight in WEIGHTS[1:]:
+        if tap[weight] >= 0:
+            raise CharacteriseError(f"model_tap: at weight {weight} the held tap current {tap[weight]:g} uA "
+                                    "does not oppose the main current")
+        terms[f"tap_main_ratio_w{weight}"] = main[weight] / main[0]
+        terms[f"tap_ratio_w{weight}"] = -tap[weight] / main[0]
+    ratios = [terms[f"tap_ratio_w{weight}"] for weight in WEIGHTS[1:]]
+    mains = [terms[f"tap_main_ratio_w{weight}"] for weight in WEIGHTS[1:]]
+    if not (0 < ratios[0] < ratios[1] < ratios[2]) or not (1 < mains[0] < mains[1] < mains[2]):
+        raise CharacteriseError("model_tap: the held tap and main currents do not grow with the weight "
+                                f"(tap {', '.join(f'{ratio:.4f}' for ratio in ratios)}, "
+                                f"main {', '.join(f'{ratio:.4f}' for ratio in mains)})")
+    return terms
+
+
+def gm1_output_share_pct(figures, weight):
+    """Gm1's part of all the current that the stage and the tap deliver with data held."""
+    gm1 = figures[f"model_tap.i_gm1_ua_w{weight}"]
+    main = figures[f"model_tap.i_main_ua_w{weight}"]
+    tap = figures[f"model_tap.i_tap_ua_w{weight}"]
+    if not 0 < gm1 < main:
+        raise CharacteriseError(f"model_tap: Gm1 delivers {gm1:g} uA of the main pairs' {main:g} uA at weight {weight}")
+    return 100 * gm1 / (main + abs(tap))
+
+
+def signoff_weight(root=ROOT):
+    """The TAP weight that the sign-off decks run at, from the tap1_bit and tap0_bit of benches/tap.sp."""
+    path = Path(root) / TAP_DECK
+    if not path.is_file():
+        raise CharacteriseError(f"no {path} for the sign-off weight")
+    bits = {}
+    for line in path.read_text().splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"\b(tap[01]_bit)\s*=\s*(\S+)", line):
+            if name in bits:
+                raise CharacteriseError(f"{path} sets {name} twice")
+            if value not in ("0", "1"):
+                raise CharacteriseError(f"{path} sets {name} to {value}, not 0 or 1")
+            bits[name] = int(value)
+    if sorted(bits) != ["tap0_bit", "tap1_bit"]:
+        raise CharacteriseError(f"{path} does not set both tap1_bit and tap0_bit")
+    return 2 * bits["tap1_bit"] + bits["tap0_bit"]
+
+
 def pick(figures, names, sources, key):
     """The first of several figures that a run printed, noting which one served."""
     for name in names:
@@ -396,7 +507,7 @@ def parameters(figures, sources=None):
     driver = {name.split(".", 1)[1]: value for name, value in figures.items() if name.startswith("model_driver.")}
     margins = [figures[f"model_tail_dac.margin_mv_c{code}"] for code in CODES]
     code = search_code(margins)
-    for deck in ("model_driver", "model_stage", "model_gm2_lag"):
+    for deck in ("model_driver", "model_stage", "model_gm2_lag", "model_tap"):
         if f"{deck}.dc_code" in figures and figures[f"{deck}.dc_code"] != code:
             raise CharacteriseError(f"{deck} found code {figures[f'{deck}.dc_code']:g} against {code} from model_tail_dac")
 
@@ -424,14 +535,23 @@ def parameters(figures, sources=None):
         params[f"gm2_lag_ps_t{trim}"] = figures[f"model_gm2_lag.gm2_lag_ps_t{trim}"]
     params["edge_ps"] = figures["model_stage.edge_rise_ps"]
     params["c_out_ff"] = figures["model_stage.c_out_ff"]
+    terms = tap_terms(figures)
+    for name in ("tap_main_ratio", "tap_ratio", "tap_edge_ps", "tap_delay_ps"):
+        for weight in WEIGHTS[1:]:
+            key = f"{name}_w{weight}"
+            params[key] = terms[key] if key in terms else figures[f"model_tap.{key}"]
     params["dc_code"] = code
 
     if params["cm_window_low_mv"] >= 0 or params["cm_window_high_mv"] <= 0:
         raise CharacteriseError(f"cm_ok window {params['cm_window_low_mv']:g} to {params['cm_window_high_mv']:g} mV "
                                 "does not contain vref_cm")
-    for name in ["rep_settle_ns", "bias_ok_ns", "cm_settle_ns", "edge_ps", "c_out_ff"] + [f"gm2_lag_ps_t{trim}" for trim in TRIMS]:
+    for name in (["rep_settle_ns", "bias_ok_ns", "cm_settle_ns", "edge_ps", "c_out_ff"]
+                 + [f"gm2_lag_ps_t{trim}" for trim in TRIMS] + [f"tap_edge_ps_w{weight}" for weight in WEIGHTS[1:]]):
         if params[name] <= 0:
             raise CharacteriseError(f"{name} is {params[name]:g}")
+    for weight in WEIGHTS[1:]:
+        if abs(params[f"tap_delay_ps_w{weight}"]) >= 400:
+            raise CharacteriseError(f"tap_delay_ps_w{weight} is {params[f'tap_delay_ps_w{weight}']:g}, over a UI")
     return params
 
 
@@ -439,7 +559,9 @@ def write_params(path, params, sources=None):
     lines = ["# Model parameters from the block decks in benches/blocks",
              "# cmp_noise_mv is an assumption: no .noise run of the comparator gives it yet",
              "# the delivered currents are taken with data held at dc_code",
-             "# gm2_lag_ps is the mean lag of Gm2's delivered current behind Gm1's, the stage driving the channel"]
+             "# gm2_lag_ps is the mean lag of Gm2's delivered current behind Gm1's, the stage driving the channel",
+             "# tap ratios are the held main and tap currents at each weight over the main current with the tap off",
+             "# tap_delay_ps is the delay of the middle of the tap's current edge behind the middle of Gm1's"]
     lines += [f"# {key} from {name}" for key, name in (sources or {}).items()]
     for name, value in params.items():
         lines.append(f"{name} {value:d}" if isinstance(value, int) else f"{name} {value + 0.0:.6g}")
@@ -460,7 +582,8 @@ def characterise(folder, header, netlist, root=ROOT, decks=None, workers=WORKERS
         if not Path(path).is_file():
             raise CharacteriseError(f"no file {path}")
     decks = list(decks or DECKS)
-    needed = [deck for deck in ("model_tail_dac", "model_driver", "model_stage", "model_gm2_lag") if deck not in decks]
+    needed = [deck for deck in ("model_tail_dac", "model_driver", "model_stage", "model_gm2_lag", "model_tap")
+              if deck not in decks]
     if needed:
         raise CharacteriseError(f"the parameters need {', '.join(needed)}")
     start = time.time()
@@ -473,6 +596,8 @@ def characterise(folder, header, netlist, root=ROOT, decks=None, workers=WORKERS
     figures["model_driver.gm2_rt"] = gm2_rt(figures["model_driver.i_spread_up_ua"], figures["model_driver.i_spread_down_ua"])
     figures["model_driver.gm1_share_pct"] = gm1_share_pct(figures["model_driver.i_aligned_ua"],
                                                           figures["model_driver.i_opposed_ua"])
+    for weight in WEIGHTS:
+        figures[f"model_tap.gm1_output_share_pct_w{weight}"] = gm1_output_share_pct(figures, weight)
 
     sources = {}
     params = parameters(figures, sources)

@@ -5,12 +5,15 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import characterise  # noqa: E402
+import margin_scan  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -110,6 +113,11 @@ def data_sources(words, clock_word):
 
 MODEL_SOURCES = sorted((ROOT / "model").glob("*.sv"))
 TRIMS = range(4)
+WEIGHTS = range(4)
+
+# The weight scan runs on the first words only, 130 PRBS7 bits after the warm-up, to keep
+# its 16 eyes cheap. The model's own eyes run on every word.
+SCAN_WORDS = 21
 
 
 def model_tool(command, folder, log):
@@ -173,11 +181,12 @@ def plot_training(trace, out, corner, case):
     say(f"wrote {out}")
 
 
-def model_eye(folder, words, bits, segments, code, trim, image):
-    """Far-end eye of the model on the lane's words, measured as the transistors' is."""
-    out = folder / f"far_model_t{trim}.txt"
-    model_tool(["vvp", "-n", str(image), f"+words={folder / 'words.txt'}", f"+out={out}", "+params=params.txt",
-                "+channel=channel_step.txt", f"+code={code}", f"+trim={trim}"], folder, f"model_eye_t{trim}.log")
+def model_eye(folder, words_file, bits, segments, code, trim, weight, image, name):
+    """Far-end eye of the model on a word file, measured as the transistors' is."""
+    out = folder / f"far_{name}.txt"
+    model_tool(["vvp", "-n", str(image), f"+words={words_file}", f"+out={out}", "+params=params.txt",
+                "+channel=channel_step.txt", f"+code={code}", f"+trim={trim}", f"+tap={weight}"],
+               folder, f"{name}.log")
     table = measure.load_table(out, ["rx_diff", "rx_common"])
     time, diff = measure.resample(table["time"], table["rx_diff"], STEP)
     lane = measure.Lane(time, diff, UI, bits)
@@ -187,20 +196,51 @@ def model_eye(folder, words, bits, segments, code, trim, image):
     return height, width
 
 
+def model_eyes(folder, words, bits, segments, code, weight, image):
+    """The model's eyes at the sign-off weight for every trim, and the scan over every weight and trim."""
+    scan_file = folder / "scan_words.txt"
+    scan_file.write_text("\n".join(words[:SCAN_WORDS]) + "\n")
+    scan_bits = 10 * SCAN_WORDS
+    runs = {("own", trim): (folder / "words.txt", bits, segments, trim, weight, f"model_eye_t{trim}")
+            for trim in TRIMS}
+    runs.update({(scan, trim): (scan_file, bits[:scan_bits], segments[:scan_bits], trim, scan,
+                                f"model_scan_w{scan}_t{trim}") for scan in WEIGHTS for trim in TRIMS})
+    with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
+        jobs = {key: pool.submit(model_eye, folder, words_file, run_bits, run_segments, code, trim, run_weight,
+                                 image, name)
+                for key, (words_file, run_bits, run_segments, trim, run_weight, name) in runs.items()}
+        return {key: job.result() for key, job in jobs.items()}
+
+
 def model_part(folder, corner, header, netlist, words, bits, segments):
     """Block runs, the model's parameters, training, the model's eyes and the budget at one corner."""
+    try:
+        weight = characterise.signoff_weight(ROOT)
+    except characterise.CharacteriseError as error:
+        fail(str(error))
+    say(f"sign-off weight TAP {weight}")
+
     say("running the block decks")
     try:
         result = characterise.characterise(folder, header, netlist, ROOT)
     except characterise.CharacteriseError as error:
         fail(str(error))
     params = result["params"]
+
+    # The locked row is Gm1's share of the main stage's tail, the tap's units not counted. Beside
+    # it, Gm1's share of all the current delivered with data held at the sign-off weight, main
+    # pairs and tap together.
     print(f"gm1_share_pct = {params['gm1_share_pct']:.2f}")
+    print(f"gm1_output_share_pct = {result['figures'][f'model_tap.gm1_output_share_pct_w{weight}']:.2f}")
+    print(f"tap_weight = {weight}")
     for key in ("i_gm1_ua", "i_gm2_ua", "edge_ps", "c_out_ff", "vcm_mv", "cmp_offset_mv"):
         print(f"param_{key} = {params[key]:.4g}")
     for trim in TRIMS:
         print(f"param_gm2_lag_ps_t{trim} = {params[f'gm2_lag_ps_t{trim}']:.4g}")
         print(f"model_stage_tau_d_ps_t{trim} = {result['figures'][f'model_stage.tau_d_ps_t{trim}']:.4g}")
+    for scan in WEIGHTS[1:]:
+        for key in ("tap_main_ratio", "tap_ratio", "tap_edge_ps", "tap_delay_ps"):
+            print(f"param_{key}_w{scan} = {params[f'{key}_w{scan}']:.4g}")
 
     say("making the channel's step response from its netlist")
     model_tool(["python3", str(ROOT / "model/channel.py"), "--params", "params.txt", "--out", "channel_step.txt",
@@ -221,22 +261,34 @@ def model_part(folder, corner, header, netlist, words, bits, segments):
     if abs(code - dc_code) > 1:
         fail(f"the trained code {code} and the DC search's code {dc_code} differ by more than one LSB")
 
-    say("running the model's eye for every trim")
+    say(f"running the model's eye for every trim at TAP {weight}, and the scan over every weight and trim")
     image = folder / "model_eye.vvp"
     model_tool(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tb/tb_model_eye.sv"), *map(str, MODEL_SOURCES)],
                folder, "model_eye_build.log")
-    eyes = {}
+    before = os.times()
     try:
-        for trim in TRIMS:
-            eyes[trim] = model_eye(folder, words, bits, segments, code, trim, image)
-            print(f"model_eye_height_mv_t{trim} = {eyes[trim][0] * 1e3:.2f}")
-            print(f"model_eye_width_ui_t{trim} = {eyes[trim][1]:.3f}")
+        found = model_eyes(folder, words, bits, segments, code, weight, image)
     except measure.MeasureError as error:
         fail(f"model eye: {error}")
+    after = os.times()
+    eyes = {trim: found[("own", trim)] for trim in TRIMS}
+    for trim in TRIMS:
+        print(f"model_eye_height_mv_t{trim} = {eyes[trim][0] * 1e3:.2f}")
+        print(f"model_eye_width_ui_t{trim} = {eyes[trim][1]:.3f}")
+    scan = {(scan_weight, trim): found[(scan_weight, trim)] for scan_weight in WEIGHTS for trim in TRIMS}
+    for (scan_weight, trim), (height, width) in scan.items():
+        print(f"model_eye_height_mv_w{scan_weight}_t{trim} = {height * 1e3:.2f}")
+        print(f"model_eye_width_ui_w{scan_weight}_t{trim} = {width:.3f}")
+    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    say(f"{len(found)} model eyes took {cpu:.1f} CPU s")
+    margin_scan.plot({corner: {key: (height * 1e3, width) for key, (height, width) in scan.items()}},
+                     folder / "margin_scan.png", weight)
+    say(f"wrote {folder / 'margin_scan.png'}")
 
-    say("estimating the 1e-12 eye width from the model")
+    say(f"estimating the 1e-12 eye width from the model at TAP {weight}")
     text = model_tool(["python3", str(ROOT / "model/budget.py"), "--params", "params.txt", "--channel",
-                       "channel_step.txt", "--code", str(code), "--trim", str(TRIM)], folder, "budget.log")
+                       "channel_step.txt", "--code", str(code), "--trim", str(TRIM), "--tap", str(weight)],
+                      folder, "budget.log")
     print(f"eye_width_1e12_ui = {printed(text, 'eye_width_1e12_ui'):.3f}")
     return code, eyes
 

@@ -19,6 +19,8 @@ BIN = 0.2e-3              # V, histogram bin of the ISI distribution
 PRE_CURSORS = 2
 
 PARAM_SCALARS = ("i_gm1_ua", "i_gm2_ua", "edge_ps", "dc_code")
+TAP_KEYS = ("tap_main_ratio", "tap_ratio", "tap_edge_ps", "tap_delay_ps")
+WEIGHTS = range(1, 4)
 
 
 class BudgetError(Exception):
@@ -49,12 +51,19 @@ def read_params(path):
     missing = [key for key in PARAM_SCALARS if key not in values]
     missing += [f"vod_mv_c{code}" for code in range(32) if f"vod_mv_c{code}" not in values]
     missing += [f"gm2_lag_ps_t{trim}" for trim in range(4) if f"gm2_lag_ps_t{trim}" not in values]
+    missing += [f"{key}_w{weight}" for key in TAP_KEYS for weight in WEIGHTS if f"{key}_w{weight}" not in values]
     if missing:
         raise BudgetError(f"{path} lacks {', '.join(missing[:4])}")
     if any(values[f"gm2_lag_ps_t{trim}"] <= 0 for trim in range(4)):
         raise BudgetError("every gm2_lag_ps must be positive")
     if values["edge_ps"] <= 0 or values["i_gm1_ua"] <= 0 or values["i_gm2_ua"] < 0:
         raise BudgetError("edge_ps and the Gm1 current must be positive")
+    for weight in WEIGHTS:
+        main, tap = values[f"tap_main_ratio_w{weight}"], values[f"tap_ratio_w{weight}"]
+        if not (1 < main < 2 and 0 < tap < main - 0.5):
+            raise BudgetError(f"tap_main_ratio_w{weight} {main:g} and tap_ratio_w{weight} {tap:g} are out of range")
+        if values[f"tap_edge_ps_w{weight}"] <= 0 or abs(values[f"tap_delay_ps_w{weight}"]) >= UI * 1e12:
+            raise BudgetError(f"tap_edge_ps_w{weight} must be positive and tap_delay_ps_w{weight} under a UI")
     return values
 
 
@@ -74,33 +83,65 @@ def read_step(path):
     return time, volts
 
 
-def delivered_current(ramp, fraction, lag, length):
-    """Share of a current change delivered after each STEP: Gm1's ramp, then Gm2's the lag later."""
-    time = np.arange(int(round(length / STEP))) * STEP
+def delivered_current(ramp, fraction, lag, length, start=0.0):
+    """Share of a current change delivered after each STEP: Gm1's ramp from start, then Gm2's the lag later."""
+    time = np.arange(int(round(length / STEP))) * STEP - round(start / STEP) * STEP
     edge = np.clip(time / ramp, 0, 1)
     delayed = np.clip((time - round(lag / STEP) * STEP) / ramp, 0, 1)
     return fraction * edge + (1 - fraction) * delayed
 
 
-def pulse_response(params, step_time, step_volts, code=None, trim=0):
-    """Far-end one-UI pulse (V) on the STEP grid for the code's held swing, and its peak index."""
+def tap_starts(params, weight):
+    """Starts (s) of the main pairs' and the tap's ramps after the bit edge, as the model places them.
+
+    The tap's ramp is centred tap_delay_ps behind the middle of Gm1's. A tap that would start
+    before the bit edge starts on it, and the main ramp starts late by as much.
+    """
+    if weight == 0:
+        return 0.0, 0.0
+    start = (params[f"tap_delay_ps_w{weight}"] + params["edge_ps"] / 0.8 / 2
+             - params[f"tap_edge_ps_w{weight}"] / 0.8 / 2)
+    start = round(start) * 1e-12
+    return max(-start, 0.0), max(start, 0.0)
+
+
+def step_through(step, shape):
+    """The step response convolved with the derivative of a delivered-current shape."""
+    derivative = np.diff(np.concatenate(([0.0], shape)))
+    size = 1 << int(math.ceil(math.log2(len(step) + len(derivative))))
+    return np.fft.irfft(np.fft.rfft(step, size) * np.fft.rfft(derivative, size), size)[:len(step)]
+
+
+def pulse_response(params, step_time, step_volts, code=None, trim=0, weight=0):
+    """Far-end one-UI pulse (V) on the STEP grid for the code's held swing, and its peak index.
+
+    With a weight the main pairs carry tap_main_ratio of the current and the tap, driven by the
+    bit before, takes tap_ratio of it the other way one UI later.
+    """
     code = int(params["dc_code"] if code is None else code)
     fraction = params["i_gm1_ua"] / (params["i_gm1_ua"] + params["i_gm2_ua"])
     lag = params[f"gm2_lag_ps_t{trim}"] * 1e-12
     ramp = params["edge_ps"] * 1e-12 / 0.8
+    main_start, tap_start = tap_starts(params, weight)
 
     # step on a uniform grid, then convolved with the delivered current's derivative
     grid = np.arange(0, step_time[-1], STEP)
     step = np.interp(grid, step_time, step_volts, left=0.0)
-    shape = delivered_current(ramp, fraction, lag, 2 * (ramp + lag))
-    derivative = np.diff(np.concatenate(([0.0], shape)))
-    size = 1 << int(math.ceil(math.log2(len(grid) + len(derivative))))
-    response = np.fft.irfft(np.fft.rfft(step, size) * np.fft.rfft(derivative, size), size)[:len(grid)]
+    response = step_through(step, delivered_current(ramp, fraction, lag, 2 * (ramp + lag) + main_start, main_start))
 
-    # held current gives the code's VOD at DC
+    # held current gives the code's VOD at DC with the tap off
     current_ma = params[f"vod_mv_c{code}"] * 1e-3 / step_volts[-1]
     shift = int(round(UI / STEP))
-    pulse = current_ma * (response - np.concatenate((np.zeros(shift), response[:-shift])))
+
+    def one_ui(wave):
+        return wave - np.concatenate((np.zeros(shift), wave[:-shift]))
+
+    pulse = current_ma * one_ui(response)
+    if weight:
+        tap_ramp = params[f"tap_edge_ps_w{weight}"] * 1e-12 / 0.8
+        tap = step_through(step, delivered_current(tap_ramp, 1.0, 0.0, 2 * tap_ramp + tap_start, tap_start))
+        pulse = (params[f"tap_main_ratio_w{weight}"] * pulse
+                 - params[f"tap_ratio_w{weight}"] * current_ma * np.concatenate((np.zeros(shift), one_ui(tap)[:-shift])))
     return pulse, int(np.argmax(pulse))
 
 
@@ -240,6 +281,7 @@ def main():
     parser.add_argument("--channel", required=True, help="channel step response from model/channel.py")
     parser.add_argument("--code", type=int, help="DAC code (the file's dc_code if not given)")
     parser.add_argument("--trim", type=int, default=0, choices=range(4))
+    parser.add_argument("--tap", type=int, default=0, choices=range(4), help="TAP weight (default: 0, the tap off)")
     parser.add_argument("--jitter-ps", type=float, default=CLOCK_JITTER * 1e12, help="clock jitter, ps rms")
     parser.add_argument("--noise-mv", type=float, default=FAR_NOISE * 1e3, help="far-end noise, mV rms")
     parser.add_argument("--mismatch-ps", type=float, default=20.0,
@@ -252,8 +294,8 @@ def main():
         code = int(params["dc_code"]) if args.code is None else args.code
         if not 0 <= code <= 31:
             raise BudgetError(f"code {code} out of range")
-        say(f"pulse response at code {code}, trim {args.trim}")
-        pulse, peak = pulse_response(params, step_time, step_volts, code, args.trim)
+        say(f"pulse response at code {code}, trim {args.trim}, tap {args.tap}")
+        pulse, peak = pulse_response(params, step_time, step_volts, code, args.trim, args.tap)
         jitter, noise = args.jitter_ps * 1e-12, args.noise_mv * 1e-3
         figures = budget(pulse, peak, jitter, noise, args.mismatch_ps * 1e-12)
     except BudgetError as error:

@@ -10,6 +10,10 @@ module model_channel #(
   input  real  ramp_ps,
   input  real  gm1_fraction,
   input  real  gm2_lag_ps,
+  input  real  tap_ma,
+  input  real  tap_ramp_ps,
+  input  real  tap_delay_ps,
+  input  real  tap_fraction,
   output real  dc_v_per_ma,
   output real  peak_ps,
   output real  diff_v
@@ -26,7 +30,7 @@ module model_channel #(
   localparam int      TERMS = 4;  // written out in the sum below
   localparam int      FIT_POINTS = 120;
   localparam int      FILE_POINTS = 400000;
-  localparam int      SHAPES = 8;
+  localparam int      SHAPES = 24;
   localparam int      EVENTS = 1024;
 
   // step response as read, times in ps, volts for 1 mA
@@ -45,10 +49,14 @@ module model_channel #(
   real shape_ramp [0:SHAPES-1];
   real shape_fraction [0:SHAPES-1];
   real shape_lag [0:SHAPES-1];
+  real shape_start [0:SHAPES-1];
   real shape_weight [0:SHAPES*TERMS-1];
   real shape_peak [0:SHAPES-1];
   int  shape_count;
   int  shape_now;
+  int  tap_shape_now;
+  real main_start_ps;
+  real tap_start_ps;
 
   // changes of current still in the head, kept from oldest to oldest + count - 1
   realtime event_time [0:EVENTS-1];
@@ -58,6 +66,7 @@ module model_channel #(
   int      oldest;
   int      count;
   real     held_ma;
+  real     held_tap_ma;
 
   // changes retired into the tail
   real     retired_ma;
@@ -207,13 +216,15 @@ module model_channel #(
   endfunction
 
   // Build the far-end response to one change of the stage's current
-  // The stage delivers u(t) = r1 ramp(t) + (1 - r1) ramp(t - lag) of the change, where ramp(t)
-  // is the Gm1 edge and the Gm2 pair follows it lag later. The far end is the step response
+  // The stage delivers u(t) = r1 ramp(t - s) + (1 - r1) ramp(t - s - lag) of the change, where
+  // ramp(t) is the Gm1 edge, the Gm2 pair follows it lag later and s is the start against the
+  // bit edge. The tap is a shape of its own with r1 = 1. The far end is the step response
   // convolved with u'(t), so the ramp averages the step over the edge.
-  function automatic int shape_index(real ramp, real fraction, real lag);
+  function automatic int shape_index(real ramp, real fraction, real lag, real start);
     real sum [0:POINTS-1];
     real running;
     real averaged [0:POINTS-1];
+    real started;
     real lagged;
     real previous;
     real delivered;
@@ -221,19 +232,23 @@ module model_channel #(
     real closed;
     int  ramp_points;
     int  lag_points;
+    int  start_points;
     int  base;
     for (int shape = 0; shape < shape_count; shape++)
-      if (shape_ramp[shape] == ramp && shape_fraction[shape] == fraction && shape_lag[shape] == lag)
+      if (shape_ramp[shape] == ramp && shape_fraction[shape] == fraction && shape_lag[shape] == lag
+          && shape_start[shape] == start)
         return shape;
     assert (shape_count < SHAPES) else $fatal(1, "model_channel: more than %0d stage shapes", SHAPES);
-    assert (ramp > 0.0 && lag >= 0.0 && fraction > 0.0 && fraction <= 1.0)
-      else $fatal(1, "model_channel: bad stage shape (ramp %g ps, Gm1 fraction %g, Gm2 lag %g ps)", ramp, fraction, lag);
+    assert (ramp > 0.0 && lag >= 0.0 && fraction > 0.0 && fraction <= 1.0 && start >= 0.0 && start < UI)
+      else $fatal(1, "model_channel: bad stage shape (ramp %g ps, Gm1 fraction %g, Gm2 lag %g ps, start %g ps)",
+                  ramp, fraction, lag, start);
 
     base = shape_count * POINTS;
     ramp_points = $rtoi(ramp / STEP + 0.5);
     if (ramp_points < 1)
       ramp_points = 1;
     lag_points = $rtoi(lag / STEP + 0.5);
+    start_points = $rtoi(start / STEP + 0.5);
 
     // running sum of the step, then the ramp average, once as it is and once lagged
     running = 0.0;
@@ -241,10 +256,12 @@ module model_channel #(
       running += step_head[point];
       sum[point] = running;
     end
-    for (int point = 0; point < POINTS; point++) begin
+    for (int point = 0; point < POINTS; point++)
       averaged[point] = (sum[point] - (point >= ramp_points ? sum[point - ramp_points] : 0.0)) / ramp_points;
-      lagged = (point >= lag_points) ? averaged[point - lag_points] : 0.0;
-      shape_table[base + point] = fraction * averaged[point] + (1.0 - fraction) * lagged;
+    for (int point = 0; point < POINTS; point++) begin
+      started = (point >= start_points) ? averaged[point - start_points] : 0.0;
+      lagged = (point >= start_points + lag_points) ? averaged[point - start_points - lag_points] : 0.0;
+      shape_table[base + point] = fraction * started + (1.0 - fraction) * lagged;
     end
 
     // weights of the tail: integral of u'(t) exp(t / tau_j), then scaled to meet the table at HEAD
@@ -252,7 +269,8 @@ module model_channel #(
       weight = 0.0;
       previous = 0.0;
       for (int point = 1; point < POINTS; point++) begin
-        delivered = fraction * ramp_share(point, ramp_points) + (1.0 - fraction) * ramp_share(point - lag_points, ramp_points);
+        delivered = fraction * ramp_share(point - start_points, ramp_points)
+                    + (1.0 - fraction) * ramp_share(point - start_points - lag_points, ramp_points);
         weight += (delivered - previous) * $exp(point * STEP / tail_tau[term] - HEAD / tail_tau[term]);
         previous = delivered;
       end
@@ -275,11 +293,74 @@ module model_channel #(
     shape_ramp[shape_count] = ramp;
     shape_fraction[shape_count] = fraction;
     shape_lag[shape_count] = lag;
-    $display("model_channel: stage shape %0d: Gm1 %.1f %% with a %g ps ramp, Gm2 %g ps later, pulse peak at %g ps",
-             shape_count, 100.0 * fraction, ramp, lag, shape_peak[shape_count]);
+    shape_start[shape_count] = start;
+    $display("model_channel: stage shape %0d: Gm1 %.1f %% with a %g ps ramp from %g ps, Gm2 %g ps later, pulse peak at %g ps",
+             shape_count, 100.0 * fraction, ramp, start, lag, shape_peak[shape_count]);
     shape_count++;
     return shape_count - 1;
   endfunction
+
+  // Peak of the one-UI pulse of the main pairs less the tap's, which follows one UI later
+  function automatic real combined_peak(int main, int tap, real fraction);
+    int  ui_points;
+    real best;
+    real pulse;
+    real peak;
+    ui_points = $rtoi(UI / STEP);
+    best = -1.0e30;
+    peak = UI;
+    for (int point = ui_points; point < POINTS; point++) begin
+      pulse = shape_table[main * POINTS + point] - shape_table[main * POINTS + point - ui_points]
+              - fraction * (shape_table[tap * POINTS + point - ui_points]
+                            - (point >= 2 * ui_points ? shape_table[tap * POINTS + point - 2 * ui_points] : 0.0));
+      if (pulse > best) begin
+        best = pulse;
+        peak = point * STEP;
+      end
+    end
+    return peak;
+  endfunction
+
+  // Take the shapes of the present trim and weight
+  // Both pairs change on the same bit edge. The tap's ramp is placed tap_delay_ps behind the
+  // middle of Gm1's ramp, and where that puts its start before the bit edge the main shape
+  // starts late by as much instead, because a shape can't start before its change.
+  task automatic select_shapes();
+    real start;
+    // The tap's shape is kept with the tap off too, so that a change of weight in the same time
+    // step as a change of the tap's current finds one.
+    start = tap_delay_ps + ramp_ps / 2.0 - tap_ramp_ps / 2.0;
+    main_start_ps = (start < 0.0 && tap_fraction > 0.0) ? $rtoi(-start / STEP + 0.5) * STEP : 0.0;
+    tap_start_ps = (start > 0.0) ? $rtoi(start / STEP + 0.5) * STEP : 0.0;
+    shape_now = shape_index(ramp_ps, gm1_fraction, gm2_lag_ps, main_start_ps);
+    tap_shape_now = shape_index(tap_ramp_ps, 1.0, 0.0, tap_start_ps);
+    if (tap_fraction > 0.0)
+      peak_ps = combined_peak(shape_now, tap_shape_now, tap_fraction);
+    else
+      peak_ps = shape_peak[shape_now];
+  endtask
+
+  // Keep one change of current with its time and shape
+  task automatic add_change(real delta, int shape);
+    int slot;
+    // move the live changes down when the array's end is reached
+    if (oldest + count == EVENTS) begin
+      for (int index = 0; index < count; index++) begin
+        event_time[index] = event_time[oldest + index];
+        event_delta[index] = event_delta[oldest + index];
+        event_shape[index] = event_shape[oldest + index];
+        event_offset[index] = event_offset[oldest + index];
+      end
+      oldest = 0;
+    end
+    assert (count < EVENTS) else $fatal(1, "model_channel: more than %0d changes within %g ns", EVENTS, HEAD / 1000.0);
+    slot = oldest + count;
+    event_time[slot] = $rtoi($realtime / STEP + 0.5) * STEP;
+    event_delta[slot] = delta;
+    event_shape[slot] = shape;
+    event_offset[slot] = shape * POINTS - $rtoi(event_time[slot] / STEP);
+    count++;
+  endtask
 
   // Set up once the parameters are in
   initial begin
@@ -289,6 +370,7 @@ module model_channel #(
     oldest = 0;
     count = 0;
     held_ma = 0.0;
+    held_tap_ma = 0.0;
     retired_ma = 0.0;
     accumulator_time = 0.0;
     decay_step = -1.0;
@@ -303,54 +385,35 @@ module model_channel #(
     dc_v_per_ma = final_v;
     wait (loaded === 1'b1);
     #0;
-    shape_now = shape_index(ramp_ps, gm1_fraction, gm2_lag_ps);
-    peak_ps = shape_peak[shape_now];
+    select_shapes();
 
     // A current set before now is either settled long ago or starts here.
     if (DC_START) begin
-      retired_ma = held_ma;
-    end else if (held_ma != 0.0) begin
-      event_time[0] = $rtoi($realtime / STEP + 0.5) * STEP;
-      event_delta[0] = held_ma;
-      event_shape[0] = shape_now;
-      event_offset[0] = shape_now * POINTS - $rtoi(event_time[0] / STEP);
-      count = 1;
+      retired_ma = held_ma + held_tap_ma;
+    end else begin
+      if (held_ma != 0.0)
+        add_change(held_ma, shape_now);
+      if (held_tap_ma != 0.0)
+        add_change(held_tap_ma, tap_shape_now);
     end
     ready = 1'b1;
   end
 
-  // Take the stage's shape whenever the trim moves its lag
-  always @(ramp_ps, gm1_fraction, gm2_lag_ps)
-    if (ready) begin
-      shape_now = shape_index(ramp_ps, gm1_fraction, gm2_lag_ps);
-      peak_ps = shape_peak[shape_now];
-    end
+  // Take the stage's shapes whenever the trim or the weight moves them
+  always @(ramp_ps, gm1_fraction, gm2_lag_ps, tap_ramp_ps, tap_delay_ps, tap_fraction)
+    if (ready)
+      select_shapes();
 
-  // Keep each change of current with its time and shape
+  // Keep each change of the main pairs' and the tap's current
   always @(current_ma) begin
-    int slot;
-    if (!ready) begin
-      held_ma = current_ma;
-    end else if (current_ma != held_ma) begin
-      // move the live changes down when the array's end is reached
-      if (oldest + count == EVENTS) begin
-        for (int index = 0; index < count; index++) begin
-          event_time[index] = event_time[oldest + index];
-          event_delta[index] = event_delta[oldest + index];
-          event_shape[index] = event_shape[oldest + index];
-          event_offset[index] = event_offset[oldest + index];
-        end
-        oldest = 0;
-      end
-      assert (count < EVENTS) else $fatal(1, "model_channel: more than %0d changes within %g ns", EVENTS, HEAD / 1000.0);
-      slot = oldest + count;
-      event_time[slot] = $rtoi($realtime / STEP + 0.5) * STEP;
-      event_delta[slot] = current_ma - held_ma;
-      event_shape[slot] = shape_now;
-      event_offset[slot] = shape_now * POINTS - $rtoi(event_time[slot] / STEP);
-      count++;
-      held_ma = current_ma;
-    end
+    if (ready && current_ma != held_ma)
+      add_change(current_ma - held_ma, shape_now);
+    held_ma = current_ma;
+  end
+  always @(tap_ma) begin
+    if (ready && tap_ma != held_tap_ma)
+      add_change(tap_ma - held_tap_ma, tap_shape_now);
+    held_tap_ma = tap_ma;
   end
 
   // Far-end voltage at the sample instants

@@ -4,6 +4,7 @@
 module model_params (
   input  logic [4:0] dac,
   input  logic [1:0] trim,
+  input  logic [1:0] tap,
   output logic       loaded,
   output real        vdd_v,
   output real        margin_mv,
@@ -22,6 +23,10 @@ module model_params (
   output real        gm2_lag_ps,
   output real        edge_ps,
   output real        c_out_ff,
+  output real        tap_main_ratio,
+  output real        tap_ratio,
+  output real        tap_edge_ps,
+  output real        tap_delay_ps,
   output int         dc_code
 );
 
@@ -33,6 +38,10 @@ module model_params (
   bit  margin_seen  [0:31];
   bit  vod_seen     [0:31];
   bit  lag_seen     [0:3];
+
+  // tap terms for weights 1 to 3; weight 0 is the stage without its tap
+  real tap_table    [0:3][1:3];
+  bit  tap_seen     [0:3][1:3];
   bit  scalar_seen  [0:SCALARS-1];
 
   string file_name;
@@ -67,6 +76,38 @@ module model_params (
     if (name == "edge_ps") return 12;
     if (name == "c_out_ff") return 13;
     if (name == "dc_code") return 14;
+    return -1;
+  endfunction
+
+  // Return which tap term a key holds (0 main ratio, 1 tap ratio, 2 edge, 3 delay), or -1
+  function automatic int tap_term(string name);
+    string stem;
+    if (name.len() < 4 || name.substr(name.len() - 3, name.len() - 2) != "_w")
+      return -1;
+    if (tap_weight(name) < 1)
+      return -1;
+    stem = name.substr(0, name.len() - 4);
+    for (int term = 0; term < 4; term++)
+      if (stem == tap_key(term))
+        return term;
+    return -1;
+  endfunction
+
+  function automatic string tap_key(int term);
+    case (term)
+      0: return "tap_main_ratio";
+      1: return "tap_ratio";
+      2: return "tap_edge_ps";
+      default: return "tap_delay_ps";
+    endcase
+  endfunction
+
+  // Return the weight that ends a tap key, or -1
+  function automatic int tap_weight(string name);
+    byte digit;
+    digit = name[name.len() - 1];
+    if (digit >= 8'h31 && digit <= 8'h33)
+      return digit - 8'h30;
     return -1;
   endfunction
 
@@ -110,6 +151,9 @@ module model_params (
     end else if ($sscanf(name, "gm2_lag_ps_t%d%s", code, tail) == 1 && code >= 0 && code < 4) begin
       lag_table[code] = number;
       lag_seen[code] = 1'b1;
+    end else if (tap_term(name) >= 0) begin
+      tap_table[tap_term(name)][tap_weight(name)] = number;
+      tap_seen[tap_term(name)][tap_weight(name)] = 1'b1;
     end else begin
       $fatal(1, "model_params: %s line %0d: unknown key %s", file_name, line_number, name);
     end
@@ -144,6 +188,10 @@ module model_params (
     end
     for (index = 0; index < 4; index++)
       assert (lag_seen[index]) else $fatal(1, "model_params: %s lacks gm2_lag_ps_t%0d", file_name, index);
+    for (int term = 0; term < 4; term++)
+      for (int weight = 1; weight <= 3; weight++)
+        assert (tap_seen[term][weight])
+          else $fatal(1, "model_params: %s lacks %s_w%0d", file_name, tap_key(term), weight);
 
     // Bench override of the comparator offset
     if ($value$plusargs("cmp_offset_mv=%f", override)) begin
@@ -165,20 +213,40 @@ module model_params (
       assert (vod_table[index] > 0.0) else $fatal(1, "model_params: vod_mv_c%0d must be positive", index);
     for (index = 0; index < 4; index++)
       assert (lag_table[index] > 0.0) else $fatal(1, "model_params: gm2_lag_ps_t%0d must be positive", index);
+    for (int weight = 1; weight <= 3; weight++) begin
+      assert (tap_table[0][weight] > 1.0 && tap_table[0][weight] < 2.0)
+        else $fatal(1, "model_params: tap_main_ratio_w%0d %g out of range", weight, tap_table[0][weight]);
+      assert (tap_table[1][weight] > 0.0 && tap_table[1][weight] < tap_table[0][weight] - 0.5)
+        else $fatal(1, "model_params: tap_ratio_w%0d %g out of range", weight, tap_table[1][weight]);
+      assert (tap_table[2][weight] > 0.0) else $fatal(1, "model_params: tap_edge_ps_w%0d must be positive", weight);
+      assert ($abs(tap_table[3][weight]) < 400.0)
+        else $fatal(1, "model_params: tap_delay_ps_w%0d %g is over a UI", weight, tap_table[3][weight]);
+    end
 
     $display("model_params: %s, dc_code %0d, VOD %g mV at it, edge %g ps, Gm2 lag %g ps at trim 0",
              file_name, dc_code, vod_table[dc_code], edge_ps, lag_table[0]);
     loaded = 1'b1;
   end
 
-  // Values at the present code and trim
-  always @(dac, trim, loaded) begin
-    // An unknown code reads as code 0 and an unknown trim as trim 0 until the logic drives
-    // them, and the blocks stop the run if either is unknown while en is high.
+  // Values at the present code, trim and weight
+  always @(dac, trim, tap, loaded) begin
+    // An unknown code reads as code 0, an unknown trim as trim 0 and an unknown weight as 0 until
+    // the logic drives them, and the blocks stop the run if any is unknown while en is high.
     if (loaded) begin
       margin_mv  = margin_table[$isunknown(dac) ? 5'd0 : dac];
       vod_mv     = vod_table[$isunknown(dac) ? 5'd0 : dac];
       gm2_lag_ps = lag_table[$isunknown(trim) ? 2'd0 : trim];
+      if ($isunknown(tap) || tap == 2'd0) begin
+        tap_main_ratio = 1.0;
+        tap_ratio      = 0.0;
+        tap_edge_ps    = tap_table[2][1];
+        tap_delay_ps   = tap_table[3][1];
+      end else begin
+        tap_main_ratio = tap_table[0][tap];
+        tap_ratio      = tap_table[1][tap];
+        tap_edge_ps    = tap_table[2][tap];
+        tap_delay_ps   = tap_table[3][tap];
+      end
     end
   end
 

@@ -6,6 +6,7 @@ module model_serialiser (
   input  logic [9:0] data,
   output logic       clk_word,
   output logic       serial,
+  output logic       previous,
   output real        first_bit_ps
 );
 
@@ -31,6 +32,7 @@ module model_serialiser (
   initial begin
     clk_word = 1'b0;
     serial = 1'b0;
+    previous = 1'b0;
     shift = '0;
   end
 
@@ -55,12 +57,13 @@ module model_serialiser (
 
   // Shift bit 0 first, one UI each
   // The word is copied as its first bit leaves, because the next load comes while the
-  // last bits are still in the mux.
+  // last bits are still in the mux. The tap's bit is the one before, changing on the same edge.
   initial begin
     #(FIRST_RISE + LOAD_DELAY + MUX_LATENCY);
     forever begin
       sending = shift;
       for (position = 0; position < 10; position++) begin
+        previous = serial;
         serial = (sending[position] === 1'b1);
         #(UI);
       end

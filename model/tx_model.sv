@@ -8,6 +8,7 @@ module tx_model #(
   input  logic       en,
   input  logic [4:0] dac,
   input  logic [1:0] trim,
+  input  logic [1:0] tap,
   input  logic       cmp_clk,
   input  logic [9:0] data,
   output logic       clk_word,
@@ -20,6 +21,7 @@ module tx_model #(
 
   logic loaded;
   logic serial;
+  logic previous;
   int   sample;
   real  first_bit_ps;
   real  peak_ps;
@@ -41,24 +43,35 @@ module tx_model #(
   real  gm2_lag_ps;
   real  edge_ps;
   real  c_out_ff;
+  real  tap_main_ratio;
+  real  tap_ratio;
+  real  tap_edge_ps;
+  real  tap_delay_ps;
+  real  tap_fraction;
   int   dc_code;
   real  drive;
+  real  tap_drive;
   real  ramp_ps;
+  real  tap_ramp_ps;
   real  current_ma;
+  real  tap_ma;
   real  gm1_fraction;
   real  channel_dc_v_per_ma;
   real  far_diff_v;
   real  far_common_v;
 
+  assign tap_fraction = (tap_main_ratio > 0.0) ? tap_ratio / tap_main_ratio : 0.0;
+
   model_params params (
-    .dac (dac), .trim (trim), .loaded (loaded),
+    .dac (dac), .trim (trim), .tap (tap), .loaded (loaded),
     .vdd_v (vdd_v), .margin_mv (margin_target_mv), .rep_settle_ns (rep_settle_ns),
     .cmp_offset_mv (cmp_offset_mv), .cmp_noise_mv (cmp_noise_mv), .bias_ok_ns (bias_ok_ns),
     .vod_mv (vod_mv), .vcm_mv (vcm_mv), .cm_settle_ns (cm_settle_ns),
     .cm_window_low_mv (cm_window_low_mv), .cm_window_high_mv (cm_window_high_mv),
     .i_gm1_ua (i_gm1_ua), .i_gm2_ua (i_gm2_ua), .gm1_share_pct (gm1_share_pct),
     .gm2_lag_ps (gm2_lag_ps), .edge_ps (edge_ps), .c_out_ff (c_out_ff),
-    .dc_code (dc_code)
+    .tap_main_ratio (tap_main_ratio), .tap_ratio (tap_ratio), .tap_edge_ps (tap_edge_ps),
+    .tap_delay_ps (tap_delay_ps), .dc_code (dc_code)
   );
 
   model_bias_monitor #(.DC_START (DC_START)) bias (
@@ -76,17 +89,21 @@ module tx_model #(
   );
 
   model_serialiser serialise (
-    .en (en), .data (data), .clk_word (clk_word), .serial (serial), .first_bit_ps (first_bit_ps)
+    .en (en), .data (data), .clk_word (clk_word), .serial (serial), .previous (previous),
+    .first_bit_ps (first_bit_ps)
   );
 
   model_predriver predrive (
-    .en (en), .bias_ok (bias_ok), .serial (serial), .edge_ps (edge_ps), .drive (drive), .ramp_ps (ramp_ps)
+    .en (en), .bias_ok (bias_ok), .serial (serial), .previous (previous), .edge_ps (edge_ps),
+    .tap_edge_ps (tap_edge_ps), .drive (drive), .tap_drive (tap_drive), .ramp_ps (ramp_ps),
+    .tap_ramp_ps (tap_ramp_ps)
   );
 
   model_output_stage stage (
-    .loaded (loaded), .en (en), .trim (trim), .drive (drive), .vod_mv (vod_mv), .i_gm1_ua (i_gm1_ua),
-    .i_gm2_ua (i_gm2_ua), .channel_dc_v_per_ma (channel_dc_v_per_ma), .current_ma (current_ma),
-    .gm1_fraction (gm1_fraction)
+    .loaded (loaded), .en (en), .trim (trim), .tap (tap), .drive (drive), .tap_drive (tap_drive),
+    .vod_mv (vod_mv), .i_gm1_ua (i_gm1_ua), .i_gm2_ua (i_gm2_ua), .tap_main_ratio (tap_main_ratio),
+    .tap_ratio (tap_ratio), .channel_dc_v_per_ma (channel_dc_v_per_ma), .current_ma (current_ma),
+    .tap_ma (tap_ma), .gm1_fraction (gm1_fraction)
   );
 
   model_cmfb #(.DC_START (DC_START)) cmfb (
@@ -98,8 +115,8 @@ module tx_model #(
 
   model_channel #(.DC_START (DC_START)) channel (
     .loaded (loaded), .sample (sample), .current_ma (current_ma), .ramp_ps (ramp_ps),
-    .gm1_fraction (gm1_fraction), .gm2_lag_ps (gm2_lag_ps),
-    .dc_v_per_ma (channel_dc_v_per_ma), .peak_ps (peak_ps), .diff_v (far_diff_v)
+    .gm1_fraction (gm1_fraction), .gm2_lag_ps (gm2_lag_ps), .tap_ma (tap_ma), .tap_ramp_ps (tap_ramp_ps),
+    .tap_delay_ps (tap_delay_ps), .tap_fraction (tap_fraction), .dc_v_per_ma (channel_dc_v_per_ma), .peak_ps (peak_ps), .diff_v (far_diff_v)
   );
 
   model_receiver #(.STEP_PS (RX_STEP_PS)) receive (

@@ -12,6 +12,7 @@ module tb_model_eye;
   logic       en;
   logic [4:0] dac;
   logic [1:0] trim;
+  logic [1:0] tap;
   logic       cmp_clk;
   logic [9:0] data;
   logic       clk_word;
@@ -28,6 +29,7 @@ module tb_model_eye;
   int         out_file;
   int         code;
   int         trim_code;
+  int         weight;
   int         launched;
   int         rows;
   realtime    last_load;
@@ -81,17 +83,20 @@ module tb_model_eye;
       $fatal(1, "tb_model_eye: no +code=N");
     if (!$value$plusargs("trim=%d", trim_code))
       trim_code = 0;
-    if (code < 0 || code > 31 || trim_code < 0 || trim_code > 3)
-      $fatal(1, "tb_model_eye: code %0d or trim %0d out of range", code, trim_code);
+    if (!$value$plusargs("tap=%d", weight))
+      weight = 0;
+    if (code < 0 || code > 31 || trim_code < 0 || trim_code > 3 || weight < 0 || weight > 3)
+      $fatal(1, "tb_model_eye: code %0d, trim %0d or tap %0d out of range", code, trim_code, weight);
     read_words();
     out_file = $fopen(out_name, "w");
     if (out_file == 0)
       $fatal(1, "tb_model_eye: can't write %s", out_name);
-    $display("tb_model_eye: %0d words from %s, code %0d, trim %0d", word_count, words_name, code, trim_code);
+    $display("tb_model_eye: %0d words from %s, code %0d, trim %0d, tap %0d", word_count, words_name, code, trim_code, weight);
 
     en = 1'b1;
     dac = code[4:0];
     trim = trim_code[1:0];
+    tap = weight[1:0];
     cmp_clk = 1'b0;
     data = '0;
     launched = 0;
