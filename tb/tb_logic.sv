@@ -86,6 +86,7 @@ module tb_logic;
     .en        (en),
     .dac       (dac),
     .trim      (trim),
+    .tap       (tap),
     .cmp_clk   (cmp_clk),
     .data      (data),
     .clk_word  (clk_word),
