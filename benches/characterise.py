@@ -83,8 +83,8 @@ LAG_LEAD = 150e-12
 LAG_HOLD = 150e-12
 LAG_GRID = 1e-12
 
-# The tap's current with the tap off, as a share of the main current, above which its
-# switches are taken to leak
+# The model takes the tap as off at weight 0, so the model bench fails when the tap
+# delivers more than this share of the main current there.
 TAP_OFF_SHARE = 0.02
 
 # where the sign-off weight is set
@@ -441,24 +441,25 @@ def gm2_rt(up, down, offset=SPREAD_V, termination=TERMINATION_OHM):
 
 
 def tap_terms(figures):
-    """Held currents of the main pairs and the tap at each weight over the main current with the tap off.
+    """Held currents of the main pairs and the tap at each weight over the main current that sets the VOD table.
 
-    With data held the tap steers against the main pairs, so its delivered current must have the
-    other sign, and the added units make both grow with the weight.
+    model_driver.sp reads the VOD of every code and the main pairs' current at the search code
+    without the tap stage, and the model scales that current. With data held the tap steers
+    against the main pairs, so its delivered current must have the other sign, and the added
+    units make both grow with the weight.
     """
-    main = [figures[f"model_tap.i_main_ua_w{weight}"] for weight in WEIGHTS]
-    tap = [figures[f"model_tap.i_tap_ua_w{weight}"] for weight in WEIGHTS]
-    if main[0] <= 0:
-        raise CharacteriseError(f"model_tap: the main current with data held at one is {main[0]:g} uA")
-    if abs(tap[0]) > TAP_OFF_SHARE * main[0]:
-        raise CharacteriseError(f"model_tap: the tap delivers {tap[0]:g} uA with its weight at 0")
+    reference = figures["model_driver.i_sum_ua"]
+    if reference <= 0:
+        raise CharacteriseError(f"model_driver: the main current with data held at one is {reference:g} uA")
     terms = {}
     for weight in WEIGHTS[1:]:
-        if tap[weight] >= 0:
-            raise CharacteriseError(f"model_tap: at weight {weight} the held tap current {tap[weight]:g} uA "
+        main = figures[f"model_tap.i_main_ua_w{weight}"]
+        tap = figures[f"model_tap.i_tap_ua_w{weight}"]
+        if tap >= 0:
+            raise CharacteriseError(f"model_tap: at weight {weight} the held tap current {tap:g} uA "
                                     "does not oppose the main current")
-        terms[f"tap_main_ratio_w{weight}"] = main[weight] / main[0]
-        terms[f"tap_ratio_w{weight}"] = -tap[weight] / main[0]
+        terms[f"tap_main_ratio_w{weight}"] = main / reference
+        terms[f"tap_ratio_w{weight}"] = -tap / reference
     ratios = [terms[f"tap_ratio_w{weight}"] for weight in WEIGHTS[1:]]
     mains = [terms[f"tap_main_ratio_w{weight}"] for weight in WEIGHTS[1:]]
     if not (0 < ratios[0] < ratios[1] < ratios[2]) or not (1 < mains[0] < mains[1] < mains[2]):
@@ -466,6 +467,14 @@ def tap_terms(figures):
                                 f"(tap {', '.join(f'{ratio:.4f}' for ratio in ratios)}, "
                                 f"main {', '.join(f'{ratio:.4f}' for ratio in mains)})")
     return terms
+
+
+def tap_off_share(figures):
+    """The tap's held current with its weight at 0, as a share of the main current without the tap stage."""
+    reference = figures["model_driver.i_sum_ua"]
+    if reference <= 0:
+        raise CharacteriseError(f"model_driver: the main current with data held at one is {reference:g} uA")
+    return abs(figures["model_tap.i_tap_ua_w0"]) / reference
 
 
 def gm1_output_share_pct(figures, weight):
@@ -566,7 +575,7 @@ def write_params(path, params, sources=None):
              "# cmp_noise_mv is an assumption: no .noise run of the comparator gives it yet",
              "# the delivered currents are taken with data held at dc_code",
              "# gm2_lag_ps is the mean lag of Gm2's delivered current behind Gm1's, the stage driving the channel",
-             "# tap ratios are the held main and tap currents at each weight over the main current with the tap off",
+             "# tap ratios are the held main and tap currents at each weight over model_driver's i_sum_ua",
              "# tap_delay_ps is the delay of the middle of the tap's current edge behind the middle of Gm1's"]
     lines += [f"# {key} from {name}" for key, name in (sources or {}).items()]
     for name, value in params.items():

@@ -290,6 +290,13 @@ def model_part(folder, corner, header, netlist, words, bits, segments):
                        "channel_step.txt", "--code", str(code), "--trim", str(TRIM), "--tap", str(weight)],
                       folder, "budget.log")
     print(f"eye_width_1e12_ui = {printed(text, 'eye_width_1e12_ui'):.3f}")
+
+    # Check the tap off last, so that a failing stage still leaves every figure above.
+    off = characterise.tap_off_share(result["figures"])
+    print(f"tap_off_share_pct = {off * 100:.2f}")
+    if off > characterise.TAP_OFF_SHARE:
+        fail(f"with TAP 0 the tap delivers {result['figures']['model_tap.i_tap_ua_w0']:.0f} uA, "
+             f"{off * 100:.1f} % of the main current, where the model takes it as off")
     return code, eyes
 
 

@@ -21,7 +21,10 @@ KEYS = (["vdd_v"] + [f"margin_mv_c{code}" for code in range(32)]
         + [f"vod_mv_c{code}" for code in range(32)]
         + ["vcm_mv", "cm_settle_ns", "cm_window_low_mv", "cm_window_high_mv", "i_gm1_ua", "i_gm2_ua",
            "gm1_share_pct"] + [f"gm2_lag_ps_t{trim}" for trim in range(4)]
-        + ["edge_ps", "c_out_ff", "dc_code"])
+        + ["edge_ps", "c_out_ff"]
+        + [f"{name}_w{weight}" for name in ("tap_main_ratio", "tap_ratio", "tap_edge_ps", "tap_delay_ps")
+           for weight in (1, 2, 3)]
+        + ["dc_code"])
 
 
 def read(name):
@@ -168,6 +171,19 @@ def test_gm1_share_of_known_currents():
         characterise.gm1_share_pct(-1000.0, 4000.0)
 
 
+def tap_figures(reference=3870.0, units=(0, 3, 5, 8)):
+    """Held currents of whole units at each weight: 44 + n main units one way and n tap units the other."""
+    figures = {"model_tap.dc_code": 15}
+    for weight, count in enumerate(units):
+        figures[f"model_tap.i_main_ua_w{weight}"] = reference * (44 + count) / 44
+        figures[f"model_tap.i_tap_ua_w{weight}"] = -reference * count / 44
+        figures[f"model_tap.i_gm1_ua_w{weight}"] = reference * (27 + count * 5 / 8) / 44
+    for weight in (1, 2, 3):
+        figures[f"model_tap.tap_edge_ps_w{weight}"] = 80.0 + weight
+        figures[f"model_tap.tap_delay_ps_w{weight}"] = -30.0 + 10 * weight
+    return figures
+
+
 def synthetic_figures():
     figures = {f"model_tail_dac.margin_mv_c{code}": 10.5 * (code - 14.5) for code in range(32)}
     figures.update({"model_tail_dac.rep_settle_ns": 5.2, "model_tail_dac.bias_ok_ns": 72.0})
@@ -186,6 +202,7 @@ def synthetic_figures():
     figures["model_gm2_lag.dc_code"] = 15
     figures.update({f"model_gm2_lag.gm2_lag_ps_t{trim}": 130.0 + 20 * trim for trim in range(4)})
     figures["output_stage.gm1_share_pct"] = 61.4
+    figures.update(tap_figures())
     figures.update({"comparator.offset_mv": 0.8, "cmfb_window.window_low_mv": -45.0,
                     "cmfb_window.window_high_mv": 47.0, "cmfb_loop.cm_settle_ns": 80.0,
                     "model_comparator.offset_mv": -0.3, "model_cmfb.window_low_mv": -49.0})
@@ -236,6 +253,103 @@ def test_disagreeing_search_codes_fail():
     figures["model_gm2_lag.dc_code"] = 14
     with pytest.raises(CharacteriseError, match="model_gm2_lag found code 14"):
         characterise.parameters(figures)
+
+
+def test_parameters_carry_the_tap_terms():
+    params = characterise.parameters(synthetic_figures())
+    for weight, count in ((1, 3), (2, 5), (3, 8)):
+        assert params[f"tap_main_ratio_w{weight}"] == pytest.approx((44 + count) / 44)
+        assert params[f"tap_ratio_w{weight}"] == pytest.approx(count / 44)
+        assert params[f"tap_edge_ps_w{weight}"] == 80.0 + weight
+        assert params[f"tap_delay_ps_w{weight}"] == -30.0 + 10 * weight
+
+
+def test_tap_ratios_are_taken_against_the_vod_tables_current():
+    # the tap deck's main current at weight 0 sits 4 % low, and the ratios must not follow it
+    figures = synthetic_figures()
+    figures["model_tap.i_main_ua_w0"] *= 0.96
+    params = characterise.parameters(figures)
+    assert params["tap_ratio_w2"] == pytest.approx(5 / 44)
+    assert params["tap_main_ratio_w2"] == pytest.approx(49 / 44)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"model_tap.i_tap_ua_w2": 3870.0 * 5 / 44}, "weight 2 the held tap current"),
+    ({"model_tap.i_tap_ua_w1": -3870.0 * 5 / 44, "model_tap.i_tap_ua_w2": -3870.0 * 3 / 44}, "do not grow"),
+    ({"model_tap.i_main_ua_w3": 3870.0 * 47 / 44}, "do not grow"),
+    ({"model_driver.i_sum_ua": -3870.0}, "main current"),
+])
+def test_tap_currents_with_a_swapped_sign_or_segment_fail(change, message):
+    figures = synthetic_figures()
+    figures.update(change)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parameters(figures)
+
+
+@pytest.mark.parametrize("name", ["model_tap.i_tap_ua_w3", "model_tap.tap_delay_ps_w2", "model_driver.i_sum_ua"])
+def test_missing_tap_figure_fails(name):
+    figures = synthetic_figures()
+    del figures[name]
+    with pytest.raises(KeyError):
+        characterise.parameters(figures)
+
+
+def test_tap_delay_over_a_ui_fails():
+    figures = synthetic_figures()
+    figures["model_tap.tap_delay_ps_w3"] = -420.0
+    with pytest.raises(CharacteriseError, match="tap_delay_ps_w3"):
+        characterise.parameters(figures)
+
+
+def test_tap_off_share():
+    figures = synthetic_figures()
+    figures["model_tap.i_tap_ua_w0"] = -77.4
+    assert characterise.tap_off_share(figures) == pytest.approx(0.02)
+    figures["model_tap.i_tap_ua_w0"] = 154.8
+    assert characterise.tap_off_share(figures) == pytest.approx(0.04)
+    del figures["model_tap.i_tap_ua_w0"]
+    with pytest.raises(KeyError):
+        characterise.tap_off_share(figures)
+
+
+def test_gm1_share_of_all_output_current():
+    # TAP 2: Gm1 30 units of the main pairs' 49 and the tap's 5, so 30 of 54
+    figures = tap_figures(units=(0, 3, 5, 8))
+    assert characterise.gm1_output_share_pct(figures, 2) == pytest.approx(100 * 30.125 / 54)
+    assert characterise.gm1_output_share_pct(figures, 0) == pytest.approx(100 * 27 / 44)
+    figures["model_tap.i_gm1_ua_w2"] = figures["model_tap.i_main_ua_w2"] * 1.01
+    with pytest.raises(CharacteriseError, match="Gm1 delivers"):
+        characterise.gm1_output_share_pct(figures, 2)
+
+
+@pytest.mark.parametrize("text, weight", [
+    (".param tap1_bit=1 tap0_bit=0\n", 2),
+    ("* TAP 1\n.param tap0_bit=1 tap1_bit=0\n", 1),
+    (".param tap1_bit = 1\n.param tap0_bit = 1\n", 3),
+])
+def test_signoff_weight(tmp_path, text, weight):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "tap.sp").write_text(text)
+    assert characterise.signoff_weight(tmp_path) == weight
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no .*tap.sp"),
+    (".param tap1_bit=1\n", "both"),
+    (".param tap1_bit=2 tap0_bit=0\n", "not 0 or 1"),
+    (".param tap1_bit=1 tap0_bit=0\n.param tap0_bit=1\n", "twice"),
+    ("* tap1_bit=1 tap0_bit=0\n", "both"),
+])
+def test_garbled_signoff_weight_fails(tmp_path, text, message):
+    (tmp_path / "benches").mkdir()
+    if text is not None:
+        (tmp_path / "benches" / "tap.sp").write_text(text)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.signoff_weight(tmp_path)
+
+
+def test_signoff_weight_of_the_project():
+    assert characterise.signoff_weight() in (1, 2, 3)
 
 
 def test_missing_lag_fails():
@@ -324,6 +438,53 @@ def test_lag_of_an_edge_at_the_record_start_fails():
     keep = time > 150e-12
     with pytest.raises(CharacteriseError, match="too little record"):
         characterise.gm2_lag_ps(time[keep], first[keep], second[keep])
+
+
+# the tap's edge and delay
+
+def tap_pair(start_ps, ramp_ps, tap_sign=1.0, step=1e-12):
+    """Gm1 as 140 ps ramps down at 250 ps and up at 1850 ps, the tap as ramps of ramp_ps from start_ps after them."""
+    time = np.arange(0, 3.4e-9, step)
+
+    def ramps(delay, length):
+        level = np.full_like(time, 1.0)
+        for edge, sign in ((250e-12, -2.0), (1850e-12, 2.0)):
+            level += sign * np.clip((time - edge - delay) / length, 0, 1)
+        return level
+
+    return time, 2.3e-3 * ramps(0.0, 140e-12), tap_sign * 0.4e-3 * ramps(start_ps * 1e-12, ramp_ps * 1e-12)
+
+
+@pytest.mark.parametrize("start_ps, ramp_ps, edge_ps, delay_ps", [
+    (30.0, 100.0, 80.0, 10.0),
+    (30.0, 200.0, 160.0, 60.0),
+    (-40.0, 100.0, 80.0, -60.0),
+])
+def test_tap_edge_and_delay_of_known_ramps(start_ps, ramp_ps, edge_ps, delay_ps):
+    # A linear ramp rises 10 to 90 % in 0.8 of its length, and the delay is between the ramps' middles.
+    edge, delay = characterise.tap_edge_figures(*tap_pair(start_ps, ramp_ps))
+    print(f"tap ramp {ramp_ps:g} ps from {start_ps:g} ps: edge {edge:.2f} ps, delay {delay:.2f} ps", flush=True)
+    assert edge == pytest.approx(edge_ps, abs=1.0)
+    assert delay == pytest.approx(delay_ps, abs=1.0)
+
+
+def test_tap_against_gm1_fails():
+    with pytest.raises(CharacteriseError, match="the tap does not follow Gm1"):
+        characterise.tap_edge_figures(*tap_pair(30.0, 100.0, tap_sign=-1.0))
+
+
+def test_tap_figures_need_every_weight(tmp_path):
+    for weight in (1, 2):
+        write_currents(tmp_path / f"tap_w{weight}.txt", *tap_pair(20.0 * weight, 100.0, step=2e-12))
+    with pytest.raises(CharacteriseError, match="weight 3: no currents file"):
+        characterise.tap_figures(tmp_path)
+    write_currents(tmp_path / "tap_w3.txt", *tap_pair(-10.0, 120.0, step=2e-12))
+    figures = characterise.tap_figures(tmp_path)
+    assert [round(figures[f"tap_delay_ps_w{weight}"]) for weight in (1, 2, 3)] == [0, 20, -20]
+    assert round(figures["tap_edge_ps_w3"]) == 96
+    (tmp_path / "tap_w2.txt").write_text("0 1 0 x\n")
+    with pytest.raises(CharacteriseError, match="weight 2"):
+        characterise.tap_figures(tmp_path)
 
 
 def write_currents(path, time, first, second):
