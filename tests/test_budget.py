@@ -136,6 +136,67 @@ def test_delivered_current_is_gm1_then_gm2_the_lag_later(lag_ps):
     assert at(lag_ps + 120) == pytest.approx(1.0)
 
 
+def flat_params(weight_delay_ps=0.0, tap_edge_ps=80.0):
+    """Gm1 alone on a 100 ps ramp into 1 mA of held current, the tap at 0.07, 0.11 and 0.18 of it."""
+    params = {"i_gm1_ua": 1000.0, "i_gm2_ua": 0.0, "edge_ps": 80.0, "dc_code": 0.0, "vod_mv_c0": 100.0}
+    params.update({f"gm2_lag_ps_t{trim}": 50.0 for trim in range(4)})
+    for weight, (main, tap) in enumerate(((1.07, 0.07), (1.11, 0.11), (1.18, 0.18)), 1):
+        params.update({f"tap_main_ratio_w{weight}": main, f"tap_ratio_w{weight}": tap,
+                       f"tap_edge_ps_w{weight}": tap_edge_ps, f"tap_delay_ps_w{weight}": weight_delay_ps})
+    return params
+
+
+def flat_step():
+    """A channel that passes 0.1 V for 1 mA 1 ns late, with no loss."""
+    time = np.arange(0, 20e-9, budget.STEP)
+    return time, np.where(time >= 1e-9, 0.1, 0.0)
+
+
+@pytest.mark.parametrize("weight, main, tap", [(1, 1.07, 0.07), (2, 1.11, 0.11), (3, 1.18, 0.18)])
+def test_tap_takes_its_share_one_ui_later(weight, main, tap):
+    # main pulse full from 1100 to 1400 ps, the tap's full from 1500 to 1800 ps
+    pulse, peak = budget.pulse_response(flat_params(), *flat_step(), code=0, trim=0, weight=weight)
+    at = lambda ps: pulse[int(round(ps * 1e-12 / budget.STEP))]
+    progress(f"TAP {weight}: {at(1250) * 1e3:.2f} mV in the bit, {at(1600) * 1e3:.2f} mV one UI later")
+    assert pulse[peak] == pytest.approx(0.1 * main)
+    assert at(1250) == pytest.approx(0.1 * main)
+    assert at(1600) == pytest.approx(-0.1 * tap)
+    assert at(1900) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("delay_ps, main_start_ps, tap_start_ps", [(40.0, 0.0, 40.0), (-40.0, 40.0, 0.0), (0.0, 0.0, 0.0)])
+def test_tap_delay_places_its_ramp(delay_ps, main_start_ps, tap_start_ps):
+    params = flat_params(delay_ps)
+    main_start, tap_start = budget.tap_starts(params, 2)
+    assert (main_start * 1e12, tap_start * 1e12) == pytest.approx((main_start_ps, tap_start_ps))
+    assert budget.tap_starts(params, 0) == (0.0, 0.0)
+
+    # The tap's ramp runs from 1400 ps + its start, and the main pulse's fall from 1400 ps + the main's start.
+    pulse, peak = budget.pulse_response(params, *flat_step(), code=0, trim=0, weight=2)
+    at = lambda ps: pulse[int(round(ps * 1e-12 / budget.STEP))]
+    assert at(1050 + main_start_ps) == pytest.approx(0.1 * 1.11 / 2)
+    middle = 1450 + max(delay_ps, 0.0)
+    main_left = max(0.0, min(1.0, (1500 + main_start_ps - middle) / 100))
+    assert at(middle) == pytest.approx(0.1 * 1.11 * main_left - 0.1 * 0.11 * 0.5)
+
+
+def test_tap_edge_sets_its_ramp():
+    # a 200 ps tap ramp (160 ps 10 to 90 %) centred on the main's middle starts 50 ps before it
+    params = flat_params(0.0, tap_edge_ps=160.0)
+    assert [value * 1e12 for value in budget.tap_starts(params, 1)] == pytest.approx([50.0, 0.0])
+
+
+def test_bad_tap_params_fail(tmp_path):
+    good = (ROOT / "model" / "typical" / "params.txt").read_text()
+    for pattern, value in ((r"^tap_ratio_w2 \S+\n", ""), (r"^tap_main_ratio_w1 \S+", "tap_main_ratio_w1 0.95"),
+                           (r"^tap_ratio_w3 \S+", "tap_ratio_w3 -0.18"), (r"^tap_delay_ps_w1 \S+", "tap_delay_ps_w1 410")):
+        params = tmp_path / "params.txt"
+        params.write_text(re.sub(pattern, value, good, flags=re.M))
+        assert params.read_text() != good
+        with pytest.raises(budget.BudgetError, match="tap"):
+            budget.read_params(params)
+
+
 def test_negative_lag_fails(tmp_path):
     params = tmp_path / "params.txt"
     good = (ROOT / "model" / "typical" / "params.txt").read_text()
@@ -168,6 +229,24 @@ def test_command(tmp_path):
     width = float(done.stdout.split("eye_width_1e12_ui = ")[1].split()[0])
     assert 0.3 < width < 0.9
     assert png.exists() and png.stat().st_size < 100 * 1024
+
+
+def test_command_at_a_weight(tmp_path):
+    widths = {}
+    for weight in (0, 2):
+        done = subprocess.run([sys.executable, str(ROOT / "model" / "budget.py"),
+                               "--params", str(ROOT / "model" / "typical" / "params.txt"),
+                               "--channel", str(ROOT / "model" / "typical" / "channel_step.txt"), "--tap", str(weight)],
+                              capture_output=True, text=True, timeout=300)
+        assert done.returncode == 0, done.stderr
+        widths[weight] = float(done.stdout.split("eye_width_1e12_ui = ")[1].split()[0])
+    progress(f"1e-12 width {widths[0]:.3f} UI with the tap off and {widths[2]:.3f} UI at TAP 2")
+    assert widths[2] > widths[0]
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "budget.py"),
+                           "--params", str(ROOT / "model" / "typical" / "params.txt"),
+                           "--channel", str(ROOT / "model" / "typical" / "channel_step.txt"), "--tap", "4"],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
 
 
 def test_command_fails_on_garbled_params(tmp_path):

@@ -29,10 +29,11 @@ module tb_model_check;
   logic en, cmp_clk;
   logic [4:0] dac;
   logic [1:0] trim;
+  logic [1:0] tap;
   logic [9:0] data;
   logic clk_word, cmp_out, cm_ok, bias_ok;
   real rx_diff, rx_common, early;
-  int code, samples;
+  int code, samples, weight;
   string mode;
 
   tx_model #(.RX_STEP_PS (20), .DC_START (1)) dut (.*);
@@ -40,6 +41,8 @@ module tb_model_check;
   initial begin
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
     if (!$value$plusargs("code=%d", code)) code = 15;
+    if (!$value$plusargs("tap=%d", weight)) weight = 0;
+    tap = weight;
     en = (mode != "idle");
     dac = code;
     trim = 0;
@@ -63,6 +66,7 @@ module tb_model_check;
       $display("held = %.6e", rx_diff);
       $display("common = %.6e", rx_common);
       $display("current_ma = %.6e", dut.current_ma);
+      $display("tap_ma = %.6e", dut.tap_ma);
       $display("dc_v_per_ma = %.9e", dut.channel_dc_v_per_ma);
       $finish;
     end else if (mode == "comparator") begin
@@ -156,6 +160,20 @@ def test_held_ones_give_the_vod_of_the_code(image, code):
     assert found["common"] == pytest.approx(params_value("vcm_mv") / 1000, abs=1e-4)
 
 
+@pytest.mark.parametrize("weight", [1, 3])
+def test_held_ones_at_a_weight_give_the_net_of_main_and_tap(image, weight):
+    # 44 + n main units one way and n tap units the other, so the far end keeps near the code's VOD
+    status, output = simulate(image, "+mode=held", "+code=18", f"+tap={weight}")
+    assert status == 0
+    found = figures(output)
+    main, tap = params_value(f"tap_main_ratio_w{weight}"), params_value(f"tap_ratio_w{weight}")
+    expected = params_value("vod_mv_c18") / 1000 * (main - tap)
+    progress(f"TAP {weight}: held {found['held'] * 1e3:.2f} mV against {expected * 1e3:.2f} mV,"
+             f" main {found['current_ma']:.4f} mA and tap {found['tap_ma']:.4f} mA")
+    assert found["held"] == pytest.approx(expected, rel=0.003)
+    assert found["tap_ma"] / found["current_ma"] == pytest.approx(-tap / main, rel=1e-6)
+
+
 def test_channel_level_is_the_files_last_value(image, tmp_path):
     # a made-up step that creeps toward 79.1 mV, unlike the real channel's level
     time = np.concatenate([np.arange(0, 16e-9, 2e-12), np.arange(16.1e-9, 100e-9, 100e-12)])
@@ -185,21 +203,28 @@ def edit(text, key, value):
     return line.sub("" if value is None else f"{key} {value}\n", text)
 
 
-def far_edge(folder, lag_ps):
-    """Far end of one rising edge through a channel that passes a step at once, Gm2 lag_ps behind Gm1."""
+def far_edge(folder, lag_ps, weight=0, delay_ps=None, creep=0.2):
+    """Far end of one rising edge through a channel that passes a step at once, Gm2 lag_ps behind Gm1.
+
+    The step creeps up its last share creep over 12 ns after it arrives, as a skin tail does.
+    """
     time = np.concatenate([np.arange(0, 16e-9, 2e-12), np.arange(16.1e-9, 100e-9, 100e-12)])
-    volts = np.where(time < 1e-9, 0.0, 0.08 * (1 - 0.2 * np.exp(-(time - 1e-9) / 12e-9)))
+    volts = np.where(time < 1e-9, 0.0, 0.08 * (1 - creep * np.exp(-(time - 1e-9) / 12e-9)))
     step = folder / "step.txt"
     step.write_text("# made up for the test\n" + "\n".join(f"{t:.6e} {v:.9e}" for t, v in zip(time, volts)) + "\n")
-    params = folder / f"params_{lag_ps:g}.txt"
-    params.write_text(edit(PARAMS.read_text(), "gm2_lag_ps_t0", f"{lag_ps:g}"))
+    name = f"{lag_ps:g}_w{weight}_d{delay_ps}"
+    params = folder / f"params_{name}.txt"
+    text = edit(PARAMS.read_text(), "gm2_lag_ps_t0", f"{lag_ps:g}")
+    if delay_ps is not None:
+        text = edit(text, f"tap_delay_ps_w{weight}", f"{delay_ps:g}")
+    params.write_text(text)
     (folder / "words.txt").write_text("\n".join(["0000000000"] * 12 + ["1111111111"] * 12) + "\n")
     if not (folder / "eye.vvp").exists():
         sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
         assert run([tool("iverilog"), "-g2012", "-o", "eye.vvp", *map(str, sources)], folder)[0] == 0
-    out = f"far_{lag_ps:g}.txt"
+    out = f"far_{name}.txt"
     status, _ = run([tool("vvp"), "-n", "eye.vvp", "+words=words.txt", f"+out={out}", f"+params={params}",
-                     f"+channel={step}", "+trim=0", "+code=15"], folder)
+                     f"+channel={step}", "+trim=0", "+code=15", f"+tap={weight}"], folder)
     assert status == 0
     table = measure.load_table(folder / out, ["rx_diff", "rx_common"])
     return table["time"], table["rx_diff"]
@@ -229,8 +254,35 @@ def test_gm2_share_arrives_the_lag_after_gm1(tmp_path, lag_ps):
     assert plateau == pytest.approx(share, abs=0.02)
 
 
+@pytest.mark.parametrize("delay_ps", [0.0, 60.0, -60.0])
+def test_tap_takes_its_share_back_one_ui_after_the_edge(tmp_path, delay_ps):
+    # After zeros, the edge to ones adds 2 m of the held current and the tap takes 2 t back one UI
+    # later, its middle delay_ps behind the main ramp's middle. Gm2 follows Gm1 1 ps later, so the
+    # main pairs switch as one ramp, and the step creeps only 2 %, which leaves the steps within 1.5 %.
+    time, far = far_edge(tmp_path, 1.0, weight=2, delay_ps=delay_ps, creep=0.02)
+    main, tap = params_value("tap_main_ratio_w2"), params_value("tap_ratio_w2")
+    low = far[0]
+    first_half = crossing(time, far, low + 0.3 * (far.max() - low))
+    top = np.interp(first_half + 250e-12, time, far)
+    main_half = crossing(time, far, low + 0.5 * (top - low))
+    after = time > main_half + 250e-12
+    bottom = np.interp(main_half + 800e-12, time, far)
+    tap_half = crossing(time[after], -far[after], -(top + 0.5 * (bottom - top)))
+    ratio = (bottom - top) / (top - low)
+    progress(f"tap delay {delay_ps:g} ps: steps {ratio:.4f} of the main's against {-tap / main:.4f},"
+             f" middles {(tap_half - main_half) * 1e12:.1f} ps apart")
+    assert ratio == pytest.approx(-tap / main, rel=0.03)
+    assert (tap_half - main_half) * 1e12 == pytest.approx(400 + delay_ps, abs=3)
+
+
 @pytest.mark.parametrize("change", [
     ("edge_ps", None),
+    ("tap_ratio_w2", None),
+    ("tap_ratio_w1", "-0.05"),
+    ("tap_main_ratio_w3", "0.9"),
+    ("tap_edge_ps_w1", "0"),
+    ("tap_delay_ps_w3", "450"),
+    ("tap_delay_ps_w2", "1x5"),
     ("edge_ps", "1x0"),
     ("vod_mv_c3", "12 350"),
     ("gm2_lag_ps_t2", "-52"),
@@ -297,6 +349,16 @@ def test_eye_bench_on_the_lane_words(tmp_path):
     assert height > 0.2 and width > 0.6
 
 
+def test_eye_bench_fails_on_a_bad_weight(tmp_path):
+    (tmp_path / "words.txt").write_text("0101010101\n")
+    sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
+    assert run([tool("iverilog"), "-g2012", "-o", "eye.vvp", *map(str, sources)], tmp_path)[0] == 0
+    status, output = run([tool("vvp"), "-n", "eye.vvp", "+words=words.txt", "+out=far.txt", f"+params={PARAMS}",
+                          f"+channel={STEP_FILE}", "+code=15", "+tap=4"], tmp_path)
+    assert status != 0
+    assert "out of range" in output
+
+
 def test_eye_bench_fails_on_garbled_words(tmp_path):
     (tmp_path / "words.txt").write_text("0101010101\n01010101x1\n")
     sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
@@ -335,17 +397,20 @@ def test_channel_fails_on_a_bad_netlist(tmp_path):
         channel.step_response(-1.0, folder=tmp_path)
 
 
-def test_budget_pulse_matches_the_model(tmp_path):
+@pytest.mark.parametrize("weight", [0, 2])
+def test_budget_pulse_matches_the_model(tmp_path, weight):
     # One isolated one in zeros: the far end is -VOD plus twice the pulse of the budget's equations
     words = ["0000000000"] * 12 + ["0000000001"] + ["0000000000"] * 12
     (tmp_path / "words.txt").write_text("\n".join(words) + "\n")
     sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
     assert run([tool("iverilog"), "-g2012", "-o", "eye.vvp", *map(str, sources)], tmp_path)[0] == 0
     status, _ = run([tool("vvp"), "-n", "eye.vvp", "+words=words.txt", "+out=far.txt", f"+params={PARAMS}",
-                     f"+channel={STEP_FILE}", "+trim=2", "+code=18"], tmp_path)
+                     f"+channel={STEP_FILE}", "+trim=2", "+code=18", f"+tap={weight}"], tmp_path)
     assert status == 0
     table = measure.load_table(tmp_path / "far.txt", ["rx_diff", "rx_common"])
     vod = params_value("vod_mv_c18") / 1000
+    if weight:
+        vod *= params_value(f"tap_main_ratio_w{weight}") - params_value(f"tap_ratio_w{weight}")
     model_pulse = (table["rx_diff"] + vod) / 2
 
     spec = importlib.util.spec_from_file_location("model_budget", ROOT / "model" / "budget.py")
@@ -353,7 +418,7 @@ def test_budget_pulse_matches_the_model(tmp_path):
     spec.loader.exec_module(budget)
     params = budget.read_params(PARAMS)
     step_time, step_volts = budget.read_step(STEP_FILE)
-    pulse, peak = budget.pulse_response(params, step_time, step_volts, code=18, trim=2)
+    pulse, peak = budget.pulse_response(params, step_time, step_volts, code=18, trim=2, weight=weight)
 
     # align on the peaks, then compare the shapes over 9.5 ns
     offset = table["time"][np.argmax(model_pulse)] - peak * budget.STEP
@@ -363,3 +428,58 @@ def test_budget_pulse_matches_the_model(tmp_path):
              f" worst difference {np.max(np.abs(model_on_grid - pulse[peak - 1500:peak + 8000])) * 1e3:.2f} mV")
     assert model_pulse.max() == pytest.approx(pulse[peak], rel=0.01)
     assert np.max(np.abs(model_on_grid - pulse[peak - 1500:peak + 8000])) < 0.01 * pulse[peak]
+
+
+# the margin scan
+
+SCAN_SPEC = importlib.util.spec_from_file_location("margin_scan", ROOT / "model" / "margin_scan.py")
+margin_scan = importlib.util.module_from_spec(SCAN_SPEC)
+SCAN_SPEC.loader.exec_module(margin_scan)
+
+
+def scan_log(path, skip=None, extra=""):
+    lines = ["lane: model bench", "tap_weight = 2"]
+    for weight in range(4):
+        for trim in range(4):
+            lines.append(f"model_eye_height_mv_w{weight}_t{trim} = {150 + 40 * weight - 20 * trim:.2f}")
+            lines.append(f"model_eye_width_ui_w{weight}_t{trim} = {0.6 + 0.05 * weight - 0.02 * trim:.3f}")
+    lines = [line for line in lines if not (skip and line.startswith(skip + " "))]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_margin_scan_reads_every_weight_and_trim(tmp_path):
+    scan, weight = margin_scan.read_scan(scan_log(tmp_path / "command.log"))
+    assert weight == 2
+    assert scan[(3, 1)] == (250.0, pytest.approx(0.73))
+    assert scan[(1, 3)] == (130.0, pytest.approx(0.59))
+    assert len(scan) == 16
+
+
+@pytest.mark.parametrize("skip, extra, message", [
+    ("model_eye_width_ui_w2_t3", "", "0 lines"),
+    (None, "model_eye_height_mv_w0_t0 = 151.00\n", "2 lines"),
+    ("model_eye_height_mv_w1_t1", "model_eye_height_mv_w1_t1 = 1x3\n", "not a number"),
+    ("tap_weight", "tap_weight = 5\n", "not a weight"),
+])
+def test_margin_scan_fails_on_a_missing_or_garbled_line(tmp_path, skip, extra, message):
+    with pytest.raises(margin_scan.ScanError, match=message):
+        margin_scan.read_scan(scan_log(tmp_path / "command.log", skip, extra))
+    with pytest.raises(margin_scan.ScanError, match="no model bench log"):
+        margin_scan.read_scan(tmp_path / "absent.log")
+
+
+def test_margin_scan_command(tmp_path):
+    for corner in ("tt", "ss"):
+        (tmp_path / corner).mkdir()
+        scan_log(tmp_path / corner / "command.log")
+    png = tmp_path / "scan.png"
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "margin_scan.py"), "--runs", str(tmp_path),
+                           "--corners", "tt", "ss", "--png", str(png)], capture_output=True, text=True, timeout=120)
+    progress(done.stdout + done.stderr)
+    assert done.returncode == 0
+    assert png.exists() and png.stat().st_size < 100 * 1024
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "margin_scan.py"), "--runs", str(tmp_path),
+                           "--corners", "tt", "ff", "--png", str(png)], capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "FAILED" in done.stderr

@@ -6,19 +6,35 @@ The model stands in for tx_slice, its pads, the package, the channel and the 100
 
 | File | Module | What it does |
 |---|---|---|
-| `params.sv` | model_params | Reads every key of the parameter file and stops on a missing, unknown or garbled one. Gives the margin and VOD of the present code and the Gm2 lag of the present trim |
+| `params.sv` | model_params | Reads every key of the parameter file and stops on a missing, unknown or garbled one. Gives the margin and VOD of the present code, the Gm2 lag of the present trim and the tap terms of the present weight |
 | `bias_monitor.sv` | model_bias_monitor | bias_ok rises bias_ok_ns after en and falls with it |
 | `tail_dac.sv` | model_tail_dac | Replica margin m(t) = m_code + (m_start − m_code) exp(−t/rep_settle_ns) after each code change, held at each rising cmp_clk |
 | `comparator.sv` | model_comparator | cmp_out = (margin + cmp_offset_mv + noise > 0) 300 ps after the rising cmp_clk, noise Gaussian with cmp_noise_mv rms |
-| `serialiser.sv` | model_serialiser | clk_word at 250 MHz (high two ck periods in five), load on the fourth ck edge after it rises, bit 0 first from the mux one ck period after the load |
-| `predriver.sv` | model_predriver | Drives the Gm1 gates with a linear ramp whose 10–90 % time is edge_ps |
-| `output_stage.sv` | model_output_stage | Delivered differential current, Gm1 share i_gm1/(i_gm1 + i_gm2) with the ramp and the rest along the same ramp gm2_lag_ps later, scaled so that the held far-end VOD is vod_mv of the code |
+| `serialiser.sv` | model_serialiser | clk_word at 250 MHz (high two ck periods in five), load on the fourth ck edge after it rises, bit 0 first from the mux one ck period after the load, and the bit before it for the tap on the same edge |
+| `predriver.sv` | model_predriver | Drives the Gm1 gates with a linear ramp whose 10–90 % time is edge_ps, and the tap's gates from the bit before with its own ramp |
+| `output_stage.sv` | model_output_stage | Delivered differential current, Gm1 share i_gm1/(i_gm1 + i_gm2) with the ramp and the rest along the same ramp gm2_lag_ps later, scaled so that the held far-end VOD is vod_mv of the code. With a weight the main pairs carry tap_main_ratio of it and the tap takes tap_ratio of it the other way |
 | `cmfb.sv` | model_cmfb | Common mode settling to vcm_mv with cm_settle_ns after the stage starts and after each code change; cm_ok is the window sampled on the rising cmp_clk |
 | `channel.sv` | model_channel | Far end by superposition of the step response, see below |
 | `receiver.sv` | model_receiver | Takes the far end once a UI at the pulse peak, or every N ps |
-| `tx_model.sv` | tx_model | The top |
+| `tx_model.sv` | tx_model | The top, with the digital ports of tx_slice including tap[1:0] |
+| `margin_scan.py` | | Plots the model bench's eye against the weight, one line per trim, for one corner or several |
 
 The Gm2 pair's gates follow the opposite output through R_D and C_D, so its current starts only once the output has crossed (A Slew Controlled LVDS Output Driver Circuit in 0.18 µm CMOS Technology, Section III-A). Driven by the full swing, the pair then switches about as fast as Gm1, so the model delivers Gm2's share along the same ramp as Gm1, gm2_lag_ps later. The lag is measured for each trim in `benches/blocks/model_gm2_lag.sp`, with the stage driving its pads and the channel: each pair's delivered current is normalised to its own swing over an edge, and the lag is the area between the two, averaged over one edge each way. The small-signal pole (1 − Gm2·R_T)/τ_D of the paper's equation 7 describes the pair at balance only, and it read Gm2 up to 1.7 times too slow on the drawn stage, where Gm2·R_T reached 0.77 at ff before the Gm2 PMOS gate diodes (0.72 since). A far end with data held for long settles at vod_mv of the code, because the current is vod_mv divided by the step response's last value.
+
+## Tap
+
+The post-cursor tap is a third pair driven by the bit before, so the far end sees the main pairs' current on each bit and the tap's current, with the opposite sign, one UI later. At weight n (TAP 1, 2 and 3 switch 3, 5 and 8 units) the main pairs steer 44 + n units and the tap n units, so with data held the two nearly cancel and the far end stays near the code's VOD. The model keeps the Gm1/Gm2 split and lag of the main pairs and scales their current by tap_main_ratio, while the tap delivers tap_ratio of the held current along a ramp of its own. Both ratios are the held currents of `benches/blocks/model_tap.sp` over the main current of `model_driver.sp` at the search code, which also gives the VOD table. Their ideal values are (44 + n)/44 and n/44.
+
+| Key (weight N = 1, 2, 3) | Meaning | Deck |
+|---|---|---|
+| tap_main_ratio_wN | Held current of the main pairs at the weight, over the main current without the tap stage | model_tap, model_driver |
+| tap_ratio_wN | Held current of the tap at the weight, over the same current | model_tap, model_driver |
+| tap_edge_ps_wN | 10 to 90 % time of the tap's delivered current, both inputs switching together | model_tap |
+| tap_delay_ps_wN | Delay of the middle of the tap's current edge behind the middle of Gm1's (negative when the tap leads) | model_tap |
+
+The tap deck drives the predriver and the tap pre-driver with mux-like levels through 820 Ω, steps both inputs the same way at the same instant, as a 1010 pattern does, and takes the delivered currents of Gm1 and of the tap pair from their devices. The delay is the area between the two currents, each normalised to its own swing over one edge, averaged over an edge each way. The model places the tap's ramp so that its middle falls tap_delay_ps behind the middle of Gm1's ramp. A tap that leads would then start before the bit edge, so the main ramp starts late by as much instead.
+
+The model takes the tap as off at TAP 0. The model bench reads the tap's held current at TAP 0 too, prints it as tap_off_share_pct of the main current, and fails after all its other figures when it exceeds 2 %.
 
 ## Channel
 
@@ -29,6 +45,7 @@ A change ΔI of the stage's current at t_k adds ΔI·f(t − t_k) at the far end
 | Plusarg or parameter | Meaning |
 |---|---|
 | `+params=FILE`, `+channel=FILE` | Parameter file and channel step response, both required |
+| `+tap=N` (eye bench) | TAP weight 0 to 3, 0 if not given |
 | `+rx_step_ps=N`, parameter RX_STEP_PS | Take the far end every N ps instead of once a UI |
 | parameter DC_START | Start from the enabled DC operating point, as ngspice does before a transient |
 | `+cmp_offset_mv=X` | Overrides the comparator offset |
@@ -42,10 +59,11 @@ With the default step, rx_diff changes once a UI and holds the bit's value at it
 
     python3 model/channel.py --params params.txt --out channel_step.txt
     iverilog -g2012 -o eye.vvp tb/tb_model_eye.sv model/*.sv
-    vvp -n eye.vvp +words=words.txt +out=far.txt +params=params.txt +channel=channel_step.txt +trim=0 +code=15
-    python3 model/budget.py --params params.txt --channel channel_step.txt --png doc/bathtub.png
+    vvp -n eye.vvp +words=words.txt +out=far.txt +params=params.txt +channel=channel_step.txt +trim=0 +code=15 +tap=2
+    python3 model/budget.py --params params.txt --channel channel_step.txt --tap 2 --png doc/bathtub.png
+    python3 model/margin_scan.py --png doc/margin_scan.png
 
-The eye bench writes time and rx_diff, then time and rx_common, at a 2 ps step, which `benches/measure.py` reads with `load_table`. The budget prints the random jitter, noise, ISI, even/odd mismatch and margin, and `eye_width_1e12_ui`. That width is an estimate from the model, assuming 3 ps rms clock jitter, 5 mV rms far-end noise and the specification's 20 ps even/odd mismatch, because the model has no even/odd path of its own. Random jitter is taken off as 2 × 7.03 σ on every bit boundary, as in the dual-Dirac model.
+The eye bench writes time and rx_diff, then time and rx_common, at a 2 ps step, which `benches/measure.py` reads with `load_table`. The budget builds the same pulse as the model, with the tap's pulse subtracted one UI later at a weight (`--tap`), so the 1e-12 width sees the tap. The budget prints the random jitter, noise, ISI, even/odd mismatch and margin, and `eye_width_1e12_ui`. That width is an estimate from the model, assuming 3 ps rms clock jitter, 5 mV rms far-end noise and the specification's 20 ps even/odd mismatch, because the model has no even/odd path of its own. Random jitter is taken off as 2 × 7.03 σ on every bit boundary, as in the dual-Dirac model.
 
 `model/typical/` holds the files that the logic bench and `make budget` read. `make typical` writes them from the model bench at tt.
 
@@ -56,3 +74,5 @@ The eye bench writes time and rx_diff, then time and rx_common, at a 2 ps step, 
 - A code change reaches the far end with the same shape as a data edge.
 - The serialiser's latency (one ck period), the comparator's decision time (300 ps) and the 350 mV drop of iref on its load are fixed in the model, not read from block runs.
 - Changes of current and samples fall on a 1 ps grid.
+- The main pairs keep the edge and the Gm2 lag measured without the tap stage at every weight, and the channel's pin capacitance (c_out_ff) is also read without it, so the tap pair's drains are not on the pins.
+- The training of the model bench runs the logic bench's bring-up, which leaves TAP at its reset value of 0. The replica and comparator do not see the weight, so the code is the same at every weight.
