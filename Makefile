@@ -65,8 +65,11 @@ budget:
 	$(PYTHON) model/budget.py --params model/typical/params.txt --channel model/typical/channel_step.txt --tap $(TAP_WEIGHT) --png doc/bathtub.png
 
 # model eye against the tap weight from the last model runs at the four corners
+# A signoff sim keeps only its own corner in the spec folder, so the four are there after a whole
+# signoff run, or give MODEL_RUNS a folder that holds a copy of each.
+MODEL_RUNS ?= build/signoff/lane.sim.model/spec/model
 margin-scan:
-	$(PYTHON) model/margin_scan.py --runs build/signoff/lane.sim.model/spec/model --png doc/margin_scan.png
+	$(PYTHON) model/margin_scan.py --runs $(MODEL_RUNS) --png doc/margin_scan.png
 
 # drawn blocks from their Magic scripts
 # Magic reads the script with no console, so a Tcl error leaves it waiting on stdin; /dev/null ends it.

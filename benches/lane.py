@@ -115,8 +115,9 @@ MODEL_SOURCES = sorted((ROOT / "model").glob("*.sv"))
 TRIMS = range(4)
 WEIGHTS = range(4)
 
-# The weight scan runs on the first words only, 130 PRBS7 bits after the warm-up, to keep
-# its 16 eyes cheap. The model's own eyes run on every word.
+# The weight scan runs its other weights on the first words only, 130 PRBS7 bits after the
+# warm-up, which read within 0.1 mV of every word at ss and cost 3.6 CPU s an eye against 5.6.
+# The model's own eyes at the sign-off weight run on every word and serve the scan too.
 SCAN_WORDS = 21
 
 
@@ -197,14 +198,14 @@ def model_eye(folder, words_file, bits, segments, code, trim, weight, image, nam
 
 
 def model_eyes(folder, words, bits, segments, code, weight, image):
-    """The model's eyes at the sign-off weight for every trim, and the scan over every weight and trim."""
+    """The model's eyes at the sign-off weight for every trim, and at the other weights for the scan."""
     scan_file = folder / "scan_words.txt"
     scan_file.write_text("\n".join(words[:SCAN_WORDS]) + "\n")
     scan_bits = 10 * SCAN_WORDS
     runs = {("own", trim): (folder / "words.txt", bits, segments, trim, weight, f"model_eye_t{trim}")
             for trim in TRIMS}
     runs.update({(scan, trim): (scan_file, bits[:scan_bits], segments[:scan_bits], trim, scan,
-                                f"model_scan_w{scan}_t{trim}") for scan in WEIGHTS for trim in TRIMS})
+                                f"model_scan_w{scan}_t{trim}") for scan in WEIGHTS if scan != weight for trim in TRIMS})
     with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
         jobs = {key: pool.submit(model_eye, folder, words_file, run_bits, run_segments, code, trim, run_weight,
                                  image, name)
@@ -275,7 +276,8 @@ def model_part(folder, corner, header, netlist, words, bits, segments):
     for trim in TRIMS:
         print(f"model_eye_height_mv_t{trim} = {eyes[trim][0] * 1e3:.2f}")
         print(f"model_eye_width_ui_t{trim} = {eyes[trim][1]:.3f}")
-    scan = {(scan_weight, trim): found[(scan_weight, trim)] for scan_weight in WEIGHTS for trim in TRIMS}
+    scan = {(scan_weight, trim): found[("own" if scan_weight == weight else scan_weight, trim)]
+            for scan_weight in WEIGHTS for trim in TRIMS}
     for (scan_weight, trim), (height, width) in scan.items():
         print(f"model_eye_height_mv_w{scan_weight}_t{trim} = {height * 1e3:.2f}")
         print(f"model_eye_width_ui_w{scan_weight}_t{trim} = {width:.3f}")

@@ -20,6 +20,7 @@ channel = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(channel)
 
 sys.path.insert(0, str(ROOT / "benches"))
+import characterise  # noqa: E402
 import measure  # noqa: E402
 
 # A small bench around tx_model: hold zeros, switch to ones, read the far end, or run the comparator
@@ -333,10 +334,10 @@ def test_eye_bench_on_the_lane_words(tmp_path):
     sources = [ROOT / "tb" / "tb_model_eye.sv", *MODEL]
     assert run([tool("iverilog"), "-g2012", "-o", "eye.vvp", *map(str, sources)], tmp_path)[0] == 0
     status, _ = run([tool("vvp"), "-n", "eye.vvp", "+words=words.txt", "+out=far.txt", f"+params={PARAMS}",
-                     f"+channel={STEP_FILE}", "+trim=0", "+code=15"], tmp_path)
+                     f"+channel={STEP_FILE}", "+trim=0", "+code=15", f"+tap={characterise.signoff_weight()}"], tmp_path)
     assert status == 0
 
-    # the lane's measurements read the file, and the stream arrives intact
+    # the lane's measurements read the file at the sign-off weight, and the stream arrives intact
     table = measure.load_table(tmp_path / "far.txt", ["rx_diff", "rx_common"])
     assert np.allclose(np.diff(table["time"]), 2e-12, rtol=1e-3)
     bits = np.array([int(line.split()[0]) for line in (tmp_path / "bits.txt").read_text().split("\n") if line.strip()])
