@@ -32,25 +32,6 @@ LOGIC_DELAY = 1.0e-9
 # The trim is the smallest that meets overshoot at every corner.
 TRIM = 0
 
-# the sign-off weight of the post-cursor tap
-TAP_FILE = ROOT / "benches/tap.sp"
-
-
-def tap_bits(path=TAP_FILE):
-    """The sign-off weight's TAP bits (tap1, tap0) from the .param line of benches/tap.sp."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ValueError(f"can't read {path}: {error}") from None
-    bits = {}
-    for name in ("tap1_bit", "tap0_bit"):
-        found = re.findall(rf"^\.param\b.*\b{name}\s*=\s*(\S+?)\b", text, re.M)
-        if len(found) != 1 or found[0] not in ("0", "1"):
-            raise ValueError(f"{path} must set {name} to 0 or 1 once, found {found}")
-        bits[name] = int(found[0])
-    return bits["tap1_bit"], bits["tap0_bit"]
-
-
 # bits of the sent stream used to lock on
 LOCK_BITS = (30, 40)
 
@@ -395,10 +376,8 @@ def slice_lines(dac_code, channel):
     """Static controls, the slice and the channel, the same in the transient and the held decks."""
     code = [(dac_code >> bit) & 1 for bit in range(5)]
     trim = [(TRIM >> bit) & 1 for bit in range(2)]
-    try:
-        tap1, tap0 = tap_bits()
-    except ValueError as error:
-        fail(str(error))
+    weight = sign_off_weight()
+    tap1, tap0 = weight >> 1, weight & 1
     return [
         "* static controls and references",
         *[f"vdac{bit} dac{bit} 0 {{{code[bit]}*vdd}}" for bit in range(5)],
@@ -463,6 +442,13 @@ def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_cod
 HELD_VECTORS = ["v(rx_p)", "v(rx_n)", "v(txp)", "v(txn)", "v(xtx.d_even)", "v(xtx.mux_p)", "v(xtx.mux_n)"]
 
 
+def sign_off_weight():
+    try:
+        return characterise.signoff_weight(ROOT)
+    except characterise.CharacteriseError as error:
+        fail(str(error))
+
+
 def latch_states(bit, vdd):
     """Node voltages of the registers' slave latches and the tap's latches at the held bit, and of the
     load counter in state 000."""
@@ -472,7 +458,7 @@ def latch_states(bit, vdd):
 
     # The tap retimer's inputs are NAND gates with ten, so its latches hold the inverted bit,
     # or a high input with the tap off.
-    tap_in = (1 - bit) * vdd if any(tap_bits()) else vdd
+    tap_in = (1 - bit) * vdd if sign_off_weight() else vdd
     retimer = "xtx.xtapr"
     states.update({f"{retimer}.even_hold": tap_in, f"{retimer}.odd_master": tap_in, f"{retimer}.odd_slave": vdd - tap_in})
     for index in range(3):

@@ -67,24 +67,3 @@ def test_missing_or_garbled_charge_fails():
     with pytest.raises(ValueError):
         lane.block_energies(text, 100, 1.8)
 
-
-@pytest.mark.parametrize("text,bits", [(".param tap1_bit=1 tap0_bit=0\n", (1, 0)),
-                                       (".param tap0_bit=1\n.param tap1_bit=1\n", (1, 1)),
-                                       ("* weight\n.param tap1_bit = 0 tap0_bit = 1\n", (0, 1))])
-def test_tap_bits_read_in_either_order(tmp_path, text, bits):
-    print(f"sign-off weight from {text.strip()!r}")
-    path = tmp_path / "tap.sp"
-    path.write_text(text)
-    assert lane.tap_bits(path) == bits
-
-
-@pytest.mark.parametrize("text", ["", ".param tap1_bit=1\n", ".param tap1_bit=2 tap0_bit=0\n",
-                                  ".param tap1_bit=1 tap0_bit=0\n.param tap0_bit=1\n", ".param tap1_bit=x tap0_bit=0\n"])
-def test_tap_bits_missing_or_garbled_fail(tmp_path, text):
-    print(f"no single 0 or 1 for each bit in {text.strip()!r}")
-    path = tmp_path / "tap.sp"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        lane.tap_bits(path)
-    with pytest.raises(ValueError):
-        lane.tap_bits(tmp_path / "none.sp")

@@ -35,6 +35,13 @@ def test_held_deck_takes_the_trained_code_and_trim():
     assert trims == {str(bit): str((lane.TRIM >> bit) & 1) for bit in range(2)}
 
 
+@pytest.mark.parametrize("weight,levels", [(2, {"1": "1", "0": "0"}), (1, {"1": "0", "0": "1"}), (3, {"1": "1", "0": "1"})])
+def test_held_deck_takes_the_sign_off_weight(monkeypatch, weight, levels):
+    print(f"TAP {weight} sets tap1 and tap0 to {levels}")
+    monkeypatch.setattr(lane, "sign_off_weight", lambda: weight)
+    assert dict(re.findall(r"^vtap(\d) tap\d 0 \{(\d)\*vdd\}$", held(1), re.M)) == levels
+
+
 @pytest.mark.parametrize("bit", [0, 1])
 def test_latch_states_follow_the_bit(bit):
     print(f"register outputs at {bit}, their inner nodes inverted, the counter in state 000")
@@ -46,11 +53,11 @@ def test_latch_states_follow_the_bit(bit):
 
 
 @pytest.mark.parametrize("bit", [0, 1])
-@pytest.mark.parametrize("weight", [(1, 0), (0, 1), (0, 0)])
+@pytest.mark.parametrize("weight", [2, 1, 0])
 def test_tap_latches_follow_the_bit(monkeypatch, bit, weight):
-    print(f"tap latches at held bit {bit} with TAP bits {weight}: the inverted bit, or high inputs with the tap off")
-    monkeypatch.setattr(lane, "tap_bits", lambda: weight)
+    print(f"tap latches at held bit {bit} at TAP {weight}: the inverted bit, or high inputs with the tap off")
+    monkeypatch.setattr(lane, "sign_off_weight", lambda: weight)
     states = lane.latch_states(bit, 1.8)
-    inner = (1 - bit) * 1.8 if any(weight) else 1.8
+    inner = (1 - bit) * 1.8 if weight else 1.8
     assert states["xtx.xtapr.even_hold"] == states["xtx.xtapr.odd_master"] == pytest.approx(inner)
     assert states["xtx.xtapr.odd_slave"] == pytest.approx(1.8 - inner)
