@@ -130,10 +130,10 @@ foreach tap_weight 1 2 3
   save {save:xstage:txp:gate_pp:tp1} {save:xstage:txn:gate_pn:tp1}
   save {save:xstage:txp:gate_np:tn1} {save:xstage:txn:gate_nn:tn1}
   save {save:xtap:txp:tgate_pp:ttp} {save:xtap:txn:tgate_pn:ttp}
-  save {save:xtap:txp:tgate_np:ttn} {save:xtap:txn:tgate_nn:ttn}
+  save {save:xtap:txp:tgate_np:ttn_p} {save:xtap:txn:tgate_nn:ttn_n}
   tran 1p 3.6n 0 5p
   let gm1 = (({id:xstage:txp:gate_pp:tp1} - {id:xstage:txp:gate_np:tn1}) - ({id:xstage:txn:gate_pn:tp1} - {id:xstage:txn:gate_nn:tn1}))/2
-  let tap = (({id:xtap:txp:tgate_pp:ttp} - {id:xtap:txp:tgate_np:ttn}) - ({id:xtap:txn:tgate_pn:ttp} - {id:xtap:txn:tgate_nn:ttn}))/2
+  let tap = (({id:xtap:txp:tgate_pp:ttp} - {id:xtap:txp:tgate_np:ttn_p}) - ({id:xtap:txn:tgate_pn:ttp} - {id:xtap:txn:tgate_nn:ttn_n}))/2
   set currents = tap_w{$tap_weight}.txt
   wrdata $currents gm1 tap
   destroy

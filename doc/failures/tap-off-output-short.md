@@ -7,7 +7,9 @@ The tap deck of the model (`benches/blocks/model_tap.sp`) at tt, on the schemati
 At TAP 0 the retimer holds ten low, and the tap pre-driver then pulls all four tap gate nets to vdd (tgate_np and tgate_nn at 1.80 V, tgate_pp and tgate_pn at 1.79 V). The tap stage's PMOS switches are off, but both NMOS switches are on. Their sources share the tail node ttn, whose units are off, so the two switches connect txp to txn in series (ttn sat at 0.84 V).
 
 ## Fix
-The tap path must leave its NMOS switch gates low (or its PMOS and NMOS switches both off) while ten is low, for example with pull-downs on tgate_np and tgate_nn in the pre-driver's off state or switches in series with the tap pair's sources. The circuits belong to the tap pre-driver and tap stage, so the fix is theirs. Until it lands, the model bench prints every figure and then fails, because the model takes the tap as off at TAP 0 and the bench fails any run in which the tap delivers more than 2 % of the main current there (tap_off_share_pct).
+Each tap NMOS switch now reaches the tail node through its own NMOS source switch (w=45 l=0.15, about 14 ohm), gated by tap_on, the OR of the two segment enables. With TAP 0, or with en low, both source switches open, so txp and txn are no longer joined, while the pre-driver still draws nothing. The PMOS side needs no switch, because the pre-driver's off state leaves the PMOS gates high. The model bench keeps its check that the tap delivers at most 2 % of the main current at TAP 0 (tap_off_share_pct).
 
 ## Run
 `characterise.run_deck("model_tap", ...)` on the tt header of the model bench and a flat netlist of the schematic cells, in `/work/runs/tapmodel/dev/tapdeck`, with the tap pre-driver of commit 25ca2b5. At ss, `signoff sim signoff/lane.toml model --corner ss --out /work/runs/tapmodel/model_ss` on commit e21f021.
+
+After the fix, `LANE_BLOCKS=model_tap signoff sim signoff/lane.toml model --corner tt` on the working tree of the tap integration read a held tap current of −0.000001 µA at TAP 0 and −247, −411 and −653 µA at TAP 1, 2 and 3.
