@@ -89,11 +89,13 @@ xtp2b tp2 pbiasb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=
 xtn2b tn2 vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gm2 cross-coupled pairs
-* Gm2 x R_T at balance is 0.60 at tt, 0.51 at ss, 0.69 at ss_cold and 0.72 at ff
-xsp2p txp gp2p tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-xsp2n txn gp2n tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-xsn2p txp gn2p tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xsn2n txn gn2n tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* Sized for the 20 units of TAP 3 at the current density that 17 units had in 160 and 40 um, so the
+* off-side PMOS leak and the NMOS tail headroom hold with the added units. At the original size the
+* leak at ff, 125 C, 1.71 V took the held VOD at TAP 2 to 319.9 mV. Gm2 x R_T rises with the wider pair.
+xsp2p txp gp2p tp2 tp2 sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=19 ad=55.1 as=55.1 pd=391.02 ps=391.02
+xsp2n txn gp2n tp2 tp2 sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=19 ad=55.1 as=55.1 pd=391.02 ps=391.02
+xsn2p txp gn2p tn2 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xsn2n txn gn2n tn2 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
 * Delay and level shifts for the txp-leg Gm2 gates (follows txn)
 * One PMOS source feeds both shifts and two NMOS sinks of half its size take the current back,

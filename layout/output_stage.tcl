@@ -479,17 +479,17 @@ foreach type [interleave [list [list tp1 $gm1_ptail_fixed] [list tpc $gm1_ptail_
     }
 }
 set y 0
-# met2 at 125 C: vdd 4.5 um for 4.2 mA (0.93 mA/um), tp1 3 um for 2.6 mA (0.87 mA/um), tp2 1.5 um for 1.5 mA (1 mA/um)
+# met2 at 125 C and TAP 3: vdd 5 um for 5 mA (1 mA/um), tp1 3.5 um for 3.1 mA (0.89 mA/um), tp2 2 um for 1.8 mA (0.9 mA/um)
 set rows {}
 foreach units [split_rows $sequence {xpdummy 12 0.5 2 vdd vdd vdd}] {
     set y [mos_row pfet $units {{pbias 0.6} {pbiasa 0.6} {pbiasb 0.6} {pctrl 0.6} {vdd 0.6}} \
-            {{tp1 3.0} {tp2 1.5} {pbias 0.6} {vdd 4.5}} vdd 0 $y [expr {[llength $rows] == 0}]]
+            {{tp1 3.5} {tp2 2.0} {pbias 0.6} {vdd 5.0}} vdd 0 $y [expr {[llength $rows] == 0}]]
     lappend rows [list $row_gate $row_sd]
     set y [expr {$y - 1.5}]
 }
 
 # join the lower tail row to the upper one beside the array
-# met3 at 125 C: vdd 3 um for 2.1 mA (0.7 mA/um), tp1 2 um for 1.3 mA (0.65 mA/um)
+# met3 at 125 C and TAP 3: vdd 3 um for 2.5 mA (0.83 mA/um), tp1 2 um for 1.6 mA (0.8 mA/um)
 lassign $rows upper lower
 set x $row_right
 set x [join_rows [lindex $upper 0] [lindex $lower 0] pbias 0.6 $x]
@@ -537,10 +537,10 @@ set y [expr {$y - 1.5}]
 # In each row the tail track lies next to the devices and the output tracks 2 um beyond it.
 
 # draw the Gm2 PMOS pair in its own well on tp2
-# met2 at 125 C: txp and txn 3 um for 2.3 mA peak (0.77 mA/um), tp2 2 um for 1.5 mA (0.75 mA/um)
+# met2 at 125 C and TAP 3: txp and txn 3 um for 2.7 mA peak (0.9 mA/um), tp2 2 um for 1.8 mA (0.9 mA/um)
 set units {}
 set i 0
-foreach side [concat dummy [pair_order 16] dummy] {
+foreach side [concat dummy [pair_order 19] dummy] {
     incr i
     switch $side {
         dummy {lappend units [list xsp2d_$i 10 0.15 1 tp2 tp2 tp2]}
@@ -556,7 +556,7 @@ set y [expr {$y - 1.5}]
 # The Gm1 fingers of each side are grouped rather than interleaved, so that neither output's drains
 # cross the other output's track. The Gm1 pairs switch fully, and the Gm2 pairs, whose gates swing
 # little, stay interleaved.
-# met2 at 125 C: txp and txn 5 um for 4 mA peak (0.8 mA/um), tp1 3.5 um for 2.6 mA (0.75 mA/um)
+# met2 at 125 C and TAP 3: txp and txn 5 um for 4.7 mA peak (0.95 mA/um), tp1 3.5 um for 3.1 mA (0.89 mA/um)
 set units {}
 set i 0
 foreach side [concat dummy [lrepeat 24 A] [lrepeat 24 B] dummy] {
@@ -582,7 +582,7 @@ set y [res_row $units {{txp 0.6} {txn 0.6}} {{dlyp 0.6} {dlyn 0.6} {vss 0.6}} 0 
 set y [expr {$y - 1.5}]
 
 # draw the Gm1 NMOS switches
-# met2 at 125 C: txp and txn 5 um for 4 mA peak (0.8 mA/um), tn1 3.5 um for 2.4 mA (0.69 mA/um)
+# met2 at 125 C and TAP 3: txp and txn 5 um for 4.7 mA peak (0.95 mA/um), tn1 3.5 um for 2.8 mA (0.81 mA/um)
 set units {}
 set i 0
 foreach side [concat dummy [lrepeat 15 A] [lrepeat 15 B] dummy] {
@@ -610,10 +610,10 @@ foreach {name gate top} {xdiop gp2p gn2p xdion gp2n gn2n} {
 }
 
 # draw the Gm2 NMOS pair
-# met2 at 125 C: txp and txn 3 um for 2.3 mA peak (0.77 mA/um), tn2 2 um for 1.5 mA (0.75 mA/um)
+# met2 at 125 C and TAP 3: txp and txn 3 um for 2.7 mA peak (0.9 mA/um), tn2 2 um for 1.8 mA (0.9 mA/um)
 set units {}
 set i 0
-foreach side [concat dummy [pair_order 4] dummy] {
+foreach side [concat dummy [pair_order 5] dummy] {
     incr i
     switch $side {
         dummy {lappend units [list xsn2d_$i 10 0.15 1 tn2 tn2 tn2]}
@@ -748,17 +748,17 @@ foreach type [interleave [list [list tn1 $gm1_ntail] [list tn2 $gm2_ntail] \
         tn2b {lappend sequence [list $name 4 0.5 1 vbnb tn2 vss]}
     }
 }
-# met2 at 125 C: vss 4.5 um for 4.2 mA (0.93 mA/um), tn1 3 um for 2.4 mA (0.8 mA/um), tn2 1.5 um for 1.5 mA (1 mA/um)
+# met2 at 125 C and TAP 3: vss 5 um for 5 mA (1 mA/um), tn1 3 um for 2.8 mA (0.95 mA/um), tn2 2 um for 1.8 mA (0.9 mA/um)
 set rows {}
 foreach units [split_rows $sequence {xndummy 4 0.5 1 vss vss vss}] {
     set y [mos_row nfet $units {{vbn 0.6} {vbna 0.6} {vbnb 0.6} {vss 0.6}} \
-            {{tn1 3.0} {tn2 1.5} {ncopy 0.6} {vss 4.5}} vss 0 $y [expr {[llength $rows] == 0}]]
+            {{tn1 3.0} {tn2 2.0} {ncopy 0.6} {vss 5.0}} vss 0 $y [expr {[llength $rows] == 0}]]
     lappend rows [list $row_gate $row_sd]
     set y [expr {$y - 1.5}]
 }
 
 # join the lower tail row to the upper one beside the array
-# met3 at 125 C: vss 3 um for 2.1 mA (0.7 mA/um), tn1 2 um for 1.2 mA (0.6 mA/um)
+# met3 at 125 C and TAP 3: vss 3 um for 2.5 mA (0.83 mA/um), tn1 2 um for 1.4 mA (0.7 mA/um)
 lassign $rows upper lower
 set x $row_right
 set x [join_rows [lindex $upper 0] [lindex $lower 0] vbn 0.6 $x]
@@ -777,19 +777,19 @@ note_right $x
 # Every other net runs down the right, and its port reaches the top edge.
 # The Gm2 gate and delay spines come first and stand 2 um from their neighbours, because wire load on
 # them cuts the fast part of the Gm2 gate swing that the delay capacitors divide down.
-# met3 at 125 C: txp and txn 4.5 um for 4 mA peak (0.89 mA/um), tp1 and tn1 3 um for 2.6 and 2.4 mA (0.87 mA/um or less),
-# tp2 and tn2 3 um for 1.5 mA (0.5 mA/um), vdd and vss 5 um for 4.2 mA (0.84 mA/um)
+# met3 at 125 C and TAP 3: txp and txn 5 um for 4.7 mA peak (0.95 mA/um), tp1 and tn1 3.5 um for 3.1 and 2.8 mA
+# (0.89 mA/um or less), tp2 and tn2 3 um for 1.8 mA (0.6 mA/um), vdd and vss 5.5 um for 5 mA (0.91 mA/um)
 set spines {
-    {txp 4.5 left} {txn 4.5 left}
+    {txp 5 left} {txn 5 left}
     {gp2p 0.6 gate} {gp2n 0.6 gate} {gn2p 0.6 gate} {gn2n 0.6 gate} {dlyp 0.6 gate} {dlyn 0.6 gate}
     {gate_pp 0.6 inner} {gate_pn 0.6 inner} {gate_np 0.6 inner} {gate_nn 0.6 inner}
-    {tp1 3 inner} {tp2 3 inner} {tn1 3 inner} {tn2 3 inner}
+    {tp1 3.5 inner} {tp2 3 inner} {tn1 3.5 inner} {tn2 3 inner}
     {ncopy 0.6 inner} {nsink 0.6 inner} {sinkp 0.6 inner} {sinkn 0.6 inner} {enb 0.6 inner}
     {pbiasa 0.6 inner} {pbiasb 0.6 inner} {vbna 0.6 inner} {vbnb 0.6 inner}
     {sega 0.6 inner} {sega_b 0.6 inner} {segb 0.6 inner} {segb_b 0.6 inner} {nanda 0.6 inner} {nandb 0.6 inner}
     {en 0.6 port} {vbn 0.6 port} {pctrl 0.6 port} {trim1 0.6 port} {trim0 0.6 port}
     {tap1 0.6 port} {tap0 0.6 port} {pbias 0.6 port}
-    {vdd 5 port} {vss 5 port}
+    {vdd 5.5 port} {vss 5.5 port}
 }
 foreach net [dict keys $tracks] {
     if {[lsearch -index 0 $spines $net] < 0} {error "no spine for $net"}
