@@ -26,6 +26,8 @@ xtp1 tp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=22 ad=6.96 as=6
 xtpc tp1 pctrl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=8 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
 * Gm1 switches
+* At TAP 3 they carry 32 units and the tails lose 11 to 20 mV of headroom at ss_cold (270 mV left on tp1),
+* so they stay at the size drawn for 27 units and the pre-driver load does not grow.
 * PMOS switch wells sit on their own tail node to avoid 0.1 V of body effect at ss_cold
 * 2.6 mA with the tail 0.18 V above its Vdsat at a 0.17 V gate, ss_cold
 xsp1p txp gate_pp tp1 tp1 sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
@@ -60,9 +62,9 @@ xinbp segb segb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xinbn segb segb_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * segment gate switches
-* vbn sits at 0.6 to 0.8 V, so one NMOS passes it. pbias reaches down to about 0.7 V at ss_cold,
-* below a PMOS threshold from vss, so it needs a full transmission gate.
-* The gates draw no DC current, and 2 to 4 kohm settles a segment's gates within a few ns.
+* One NMOS passes vbn. pbias sits a PMOS Vsg below vdd, low at ss_cold and high at ff, where either
+* device alone is weak at one end, so it passes through a transmission gate.
+* The tail gates draw no DC current, so small switches settle a segment within a few ns.
 xgna vbn sega vbna vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgnaoff vbna sega_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgpan pbias sega pbiasa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
