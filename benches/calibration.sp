@@ -50,10 +50,9 @@ xcm vdd 0 en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
 xpadp vdd 0 txp pad_esd
 xpadn vdd 0 txn pad_esd
 
-* tap path
-* The main pre-driver stands in for the tap pre-driver, whose gate levels it shares at every corner,
-* until circuits/tap_predriver.sp is in the netlist.
-xtappre vdd 0 en tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn predriver
+* tap path, ten as the tap retimer gives it
+vten ten 0 {min(tap1_bit + tap0_bit, 1)*vdd}
+xtappre vdd 0 ten tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn tap_predriver
 xtap vdd 0 en tap1 tap0 tgate_np tgate_nn tgate_pp tgate_pn vbn pbias txp txn tap_stage
 
 * wire estimates as in tx_slice, and the flags' logic loads

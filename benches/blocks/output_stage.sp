@@ -51,11 +51,11 @@ vout_n txo_n txn 0
 vtap1 tap1 0 {tap1_bit*vdd}
 vtap0 tap0 0 {tap0_bit*vdd}
 
-* tap path on its own source
-* The main pre-driver stands in for the tap pre-driver, whose gate levels it shares at every corner,
-* until circuits/tap_predriver.sp is in the netlist.
+* tap path, the tap stage on its own source
+* ten is en and (tap1 or tap0), as the tap retimer gives it, and follows the weight below.
 vtap vdd_tap 0 {vdd}
-xtappre vdd vss en tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn predriver
+vten ten 0 {min(tap1_bit + tap0_bit, 1)*vdd}
+xtappre vdd vss ten tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn tap_predriver
 xtap vdd_tap vss en tap1 tap0 tgate_np tgate_nn tgate_pp tgate_pn vbn pbias txp txn tap_stage
 
 * common-mode loop, comparator clock stopped
@@ -109,8 +109,10 @@ repeat 4
   end
   let tap1_level = floor(weight/2)*vhigh
   let tap0_level = (weight - 2*floor(weight/2))*vhigh
+  let ten_level = (weight > 0)*vhigh
   alter vtap1 dc = tap1_level
   alter vtap0 dc = tap0_level
+  alter vten dc = ten_level
 
   * find the lowest code at which the replica draws more than the reference
   let code = 0
@@ -252,8 +254,10 @@ end
 * edges at the sign-off weight and its code
 let tap1_level = signoff_tap1*vhigh
 let tap0_level = signoff_tap0*vhigh
+let ten_level = (signoff_weight > 0)*vhigh
 alter vtap1 dc = tap1_level
 alter vtap0 dc = tap0_level
+alter vten dc = ten_level
 let bit0 = signoff_code - 2*floor(signoff_code/2)
 let bit1 = floor(signoff_code/2) - 2*floor(signoff_code/4)
 let bit2 = floor(signoff_code/4) - 2*floor(signoff_code/8)
