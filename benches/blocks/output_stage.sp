@@ -109,7 +109,7 @@ repeat 4
   end
   let tap1_level = floor(weight/2)*vhigh
   let tap0_level = (weight - 2*floor(weight/2))*vhigh
-  let ten_level = (weight > 0)*vhigh
+  let ten_level = (weight gt 0)*vhigh
   alter vtap1 dc = tap1_level
   alter vtap0 dc = tap0_level
   alter vten dc = ten_level
@@ -254,7 +254,7 @@ end
 * edges at the sign-off weight and its code
 let tap1_level = signoff_tap1*vhigh
 let tap0_level = signoff_tap0*vhigh
-let ten_level = (signoff_weight > 0)*vhigh
+let ten_level = (signoff_weight gt 0)*vhigh
 alter vtap1 dc = tap1_level
 alter vtap0 dc = tap0_level
 alter vten dc = ten_level
