@@ -186,10 +186,10 @@ repeat 4
   let p2_off = {id:xos:txn:*:tp2}
   let n2_on = {id:xos:txn:*:tn2}
   let n2_off = {id:xos:txp:*:tn2}
-  let pt_on = {id:xtap:txn:tgate_pn:ttp}
-  let pt_off = {id:xtap:txp:tgate_pp:ttp}
-  let nt_on = {id:xtap:txp:tgate_np:ttn}
-  let nt_off = {id:xtap:txn:tgate_nn:ttn}
+  let pt_on = {id:xtap:txn:tgate_pn:spn}
+  let pt_off = {id:xtap:txp:tgate_pp:spp}
+  let nt_on = {id:xtap:txp:tgate_np:snp}
+  let nt_off = {id:xtap:txn:tgate_nn:snn}
   let i_gm1_ua = 1e6*((p1_on - p1_off) + (n1_on - n1_off))/2
   let i_gm2_ua = 1e6*((p2_on - p2_off) + (n2_on - n2_off))/2
   let i_tap_ua = 1e6*((pt_on - pt_off) + (nt_on - nt_off))/2
