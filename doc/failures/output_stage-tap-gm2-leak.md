@@ -20,19 +20,21 @@ The tail, output and supply straps were widened in the layout for the TAP 3 curr
 
 ## Results
 
-Output stage block deck on the merged extraction of 9d6d8b6, with the tap stage from its schematic and the main pre-driver standing in for the tap pre-driver. The locked corners come from `LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model --corner CORNER` and the crossings from `signoff sim signoff/crossed.toml stage --corner CORNER`. VOD is the far-end swing with data held at the code that the replica search keeps, which is the same at every weight. Headrooms are Vds less Vdsat of each tail at TAP 2, and the last column is the lowest tail headroom at any weight.
+Output stage block deck on the merged extraction of 8d73c06, with the tap stage driven by the tap pre-driver. The locked corners come from `LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model --corner CORNER` and the crossings from `signoff sim signoff/crossed.toml stage --corner CORNER`. VOD is the far-end swing with data held at the code that the replica search keeps, which is the same at every weight. Headrooms are Vds less Vdsat of each tail at TAP 2, and the last column is the lowest tail headroom at any weight.
 
 | Corner | Code | VOD at TAP 0 / 1 / 2 / 3 (mV) | Gm2·R_T at TAP 0 / 2 / 3 | Off-side Gm2 PMOS at TAP 0 / 2 (uA) | tp1 / tn1 / tp2 / tn2 / tap P / tap N (mV) | Lowest headroom (mV) |
 |---|---|---|---|---|---|---|
-| tt | 14 | 355.7 / 355.4 / 354.9 / 354.8 | 0.64 / 0.69 / 0.71 | 31 / 38 | 351 / 311 / 294 / 140 / 496 / 379 | 135 |
-| ss | 21 | 342.7 / 341.3 / 339.8 / 338.2 | 0.55 / 0.59 / 0.61 | 67 / 81 | 223 / 187 / 114 / 77 / 383 / 252 | 72 |
-| ss_cold | 22 | 354.8 / 355.6 / 356.1 / 357.2 | 0.74 / 0.79 / 0.82 | 10 / 12 | 278 / 264 / 252 / 145 / 399 / 317 | 141 |
-| ff | 7 | 346.6 / 346.8 / 346.8 / 347.2 | 0.77 / 0.83 / 0.86 | 19 / 23 | 466 / 434 / 444 / 197 / 594 / 503 | 193 |
-| ff_hot_1v71_high | 22 | 340.1 / 337.9 / 335.6 / 332.9 | 0.47 / 0.51 / 0.52 | 117 / 143 | 226 / 230 / 106 / 143 / 401 / 315 | 100 |
-| ff_hot_1v89_high | 16 | 346.0 / 343.5 / 341.0 / 338.2 | 0.49 / 0.53 / 0.54 | 113 / 139 | 391 / 308 / 274 / 157 / 557 / 409 | 151 |
-| tt_hot_1v71_high | 21 | 340.4 / 338.9 / 337.2 / 335.5 | 0.52 / 0.55 / 0.57 | 83 / 100 | 231 / 216 / 112 / 117 / 400 / 289 | 106 |
-| tt_hot_1v89_high | 15 | 344.3 / 342.4 / 340.5 / 338.4 | 0.53 / 0.57 / 0.59 | 80 / 98 | 404 / 299 / 282 / 130 / 564 / 388 | 124 |
-| ff_hot_1v71_low | 12 | 329.6 / 327.1 / 324.6 / 321.7 | 0.48 / 0.52 / 0.53 | 118 / 144 | 212 / 242 / 161 / 98 / 368 / 326 | 92 |
-| ss_cold_1v71_low | 12 | 346.2 / 346.8 / 347.0 / 347.9 | 0.73 / 0.79 / 0.81 | 14 / 18 | 269 / 279 / 290 / 100 / 382 / 332 | 96 |
+| tt | 14 | 355.8 / 355.5 / 355.1 / 355.1 | 0.64 / 0.69 / 0.71 | 31 / 38 | 351 / 311 / 294 / 140 / 465 / 372 | 136 |
+| ss | 21 | 343.4 / 341.4 / 340.1 / 338.8 | 0.55 / 0.59 / 0.61 | 66 / 81 | 223 / 187 / 114 / 78 / 347 / 240 | 72 |
+| ss_cold | 22 | 354.8 / 355.7 / 356.3 / 357.6 | 0.74 / 0.79 / 0.82 | 10 / 12 | 278 / 264 / 252 / 145 / 355 / 312 | 141 |
+| ff | 7 | 346.6 / 346.8 / 346.9 / 347.5 | 0.77 / 0.83 / 0.86 | 19 / 23 | 466 / 434 / 444 / 197 / 569 / 498 | 193 |
+| ff_hot_1v71_high | 22 | 341.0 / 337.9 / 335.7 / 333.2 | 0.47 / 0.51 / 0.52 | 117 / 143 | 225 / 230 / 106 / 144 / 386 / 303 | 100 |
+| ff_hot_1v89_high | 16 | 346.4 / 343.5 / 341.1 / 338.4 | 0.49 / 0.53 / 0.54 | 112 / 139 | 391 / 308 / 274 / 157 / 546 / 400 | 152 |
+| tt_hot_1v71_high | 21 | 341.2 / 339.0 / 337.5 / 335.9 | 0.52 / 0.55 / 0.57 | 82 / 100 | 231 / 216 / 112 / 117 / 373 / 278 | 106 |
+| tt_hot_1v89_high | 15 | 344.7 / 342.4 / 340.6 / 338.7 | 0.53 / 0.57 / 0.59 | 80 / 98 | 404 / 299 / 282 / 130 / 543 / 377 | 124 |
+| ff_hot_1v71_low | 12 | 330.4 / 327.1 / 324.7 / 321.9 | 0.48 / 0.52 / 0.53 | 117 / 144 | 212 / 242 / 161 / 98 / 356 / 319 | 92 |
+| ss_cold_1v71_low | 12 | 346.2 / 346.9 / 347.2 / 348.3 | 0.73 / 0.79 / 0.81 | 14 / 18 | 269 / 279 / 290 / 100 / 340 / 329 | 96 |
 
-The held VOD still falls with the weight at the hot corners, by about 1 mV for each added unit, because the off-side leak grows with the Gm2 tail. At TAP 3 the ff, 125 C, 1.71 V crossing with low passives keeps 1.7 mV of margin.
+The held VOD still falls with the weight at the hot corners, by about 1 mV for each added unit, because the off-side leak grows with the Gm2 tail. At TAP 3 the ff, 125 C, 1.71 V crossing with low passives keeps 1.9 mV of margin.
+
+The wider pair costs pin capacitance and delay. The model_stage deck at tt on 9d6d8b6 (`LANE_BLOCKS=model_stage,model_driver signoff sim signoff/lane.toml model --corner tt`) read c_out_ff 1638 fF and tau_d_ps_t0 45.6 ps, against 1530 fF and 42.4 ps before the tap.

@@ -14,4 +14,4 @@ Each side of the tap pair now has a series switch between the steering switch an
 
 ## Runs
 
-`LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model --corner CORNER` and `signoff sim signoff/crossed.toml stage --corner CORNER` on a754131 (before) and 601dfb0 (after).
+`LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model --corner CORNER` and `signoff sim signoff/crossed.toml stage --corner CORNER` on a754131 (before) and 8d73c06 (after). After the fix TAP 0 reads 355.8, 343.4, 354.8 and 346.6 mV at tt, ss, ss_cold and ff, within 0.7 mV of the enabled stand-in.
