@@ -26,6 +26,8 @@ xtp1 tp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=22 ad=6.96 as=6
 xtpc tp1 pctrl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=8 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
 * Gm1 switches
+* At TAP 3 they carry 32 units and the tails lose 11 to 20 mV of headroom at ss_cold (270 mV left on tp1),
+* so they stay at the size drawn for 27 units and the pre-driver load does not grow.
 * PMOS switch wells sit on their own tail node to avoid 0.1 V of body effect at ss_cold
 * 2.6 mA with the tail 0.18 V above its Vdsat at a 0.17 V gate, ss_cold
 xsp1p txp gate_pp tp1 tp1 sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
@@ -60,9 +62,9 @@ xinbp segb segb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xinbn segb segb_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * segment gate switches
-* vbn sits at 0.6 to 0.8 V, so one NMOS passes it. pbias reaches down to about 0.7 V at ss_cold,
-* below a PMOS threshold from vss, so it needs a full transmission gate.
-* The gates draw no DC current, and 2 to 4 kohm settles a segment's gates within a few ns.
+* One NMOS passes vbn. pbias sits a PMOS Vsg below vdd, low at ss_cold and high at ff, where either
+* device alone is weak at one end, so it passes through a transmission gate.
+* The tail gates draw no DC current, so small switches settle a segment within a few ns.
 xgna vbn sega vbna vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgnaoff vbna sega_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgpan pbias sega pbiasa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,11 +91,13 @@ xtp2b tp2 pbiasb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=
 xtn2b tn2 vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Gm2 cross-coupled pairs
-* Gm2 x R_T at balance is 0.60 at tt, 0.51 at ss, 0.69 at ss_cold and 0.72 at ff
-xsp2p txp gp2p tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-xsp2n txn gp2n tp2 tp2 sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-xsn2p txp gn2p tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xsn2n txn gn2n tn2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* Sized for the 20 units of TAP 3 at the current density that 17 units had in 160 and 40 um, so the
+* off-side PMOS leak and the NMOS tail headroom hold with the added units. At the original size the
+* leak at ff, 125 C, 1.71 V took the held VOD at TAP 2 to 319.9 mV. Gm2 x R_T rises with the wider pair.
+xsp2p txp gp2p tp2 tp2 sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=19 ad=55.1 as=55.1 pd=391.02 ps=391.02
+xsp2n txn gp2n tp2 tp2 sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=19 ad=55.1 as=55.1 pd=391.02 ps=391.02
+xsn2p txp gn2p tn2 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xsn2n txn gn2n tn2 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
 * Delay and level shifts for the txp-leg Gm2 gates (follows txn)
 * One PMOS source feeds both shifts and two NMOS sinks of half its size take the current back,
