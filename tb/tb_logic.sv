@@ -241,8 +241,7 @@ module tb_logic;
   endfunction
 
   // Tap weight on the slice pins
-  // The model has no tap yet, so tap only goes to these probes. The sequencer's
-  // state is read inside the logic to know exactly where a write landed.
+  // The sequencer's state is read inside the logic to know exactly where a write landed.
   int         tap_changes;
   realtime    tap_changed_at;
   realtime    search_started_at;
