@@ -20,11 +20,20 @@ CONFIGURATIONS = ("lane", "driver")
 BIT_RATE = 2.5e9
 COUNT_UNITS = ("bits", "checks", "runs", "outputs", "violations")
 
-# block supply currents that the lane bench prints from the model_driver deck
-BLOCK_CURRENTS = [
-    ("model_driver_i_stage_ma", "Output stage and CMFB"),
-    ("model_driver_i_predriver_ma", "Pre-driver"),
-    ("model_driver_i_dac_ma", "Tail DAC and replica, iref taken out"),
+# blocks of tx_slice whose energy per bit the lane bench prints from its supply meters
+BLOCK_ENERGIES = [
+    ("clock_buffer", "Clock buffer"),
+    ("serialiser", "Serialiser and load counter"),
+    ("mux", "2:1 mux"),
+    ("predriver", "Pre-driver"),
+    ("output_stage", "Output stage"),
+    ("cmfb", "CMFB"),
+    ("tap_retimer", "Tap retimer"),
+    ("tap_predriver", "Tap pre-driver"),
+    ("tap_stage", "Tap stage"),
+    ("tail_dac", "Tail DAC and replica"),
+    ("comparator", "Comparator"),
+    ("pads", "Pads"),
 ]
 TOTAL_ENERGY = "energy_pj_per_bit"
 
@@ -364,7 +373,7 @@ def log_figures(path):
         try:
             value = float(text)
         except ValueError:
-            if name in [key for key, _ in BLOCK_CURRENTS] + [TOTAL_ENERGY]:
+            if name in [f"{TOTAL_ENERGY}_{block}" for block, _ in BLOCK_ENERGIES] + [TOTAL_ENERGY]:
                 raise DatasheetError(f"{show(path)}:{number}: {name} = {text} is not a number")
             continue
         if name in found and found[name] != value:
@@ -461,13 +470,12 @@ def record_energy(folder, config):
         entry = {"vdd": corner["vdd"], "log": show(log)}
         figures = log_figures(log) if log.is_file() else {}
         found |= bool(figures)
-        entry["blocks"] = {}
-        for figure, _ in BLOCK_CURRENTS:
-            if figure in figures:
-                current = figures[figure]
-                entry["blocks"][figure] = {"current_ma": current, "pj_per_bit": current * 1e-3 * corner["vdd"] / BIT_RATE * 1e12}
+        entry["blocks"] = {block: figures[f"{TOTAL_ENERGY}_{block}"] for block, _ in BLOCK_ENERGIES
+                           if f"{TOTAL_ENERGY}_{block}" in figures}
         if TOTAL_ENERGY in figures:
             entry["total_pj_per_bit"] = figures[TOTAL_ENERGY]
+        if "tap_weight" in figures:
+            entry["tap_weight"] = int(figures["tap_weight"])
         corners[corner["name"]] = entry
     return {"bit_rate": BIT_RATE, "corners": corners if found else {}}
 
@@ -639,6 +647,15 @@ def table(header, lines):
     return out
 
 
+def signoff_settings(record):
+    """The trim and tap weight that the lane ran at, from the lane logs that the record read."""
+    weights = {entry.get("tap_weight") for entry in record["energy"].get("corners", {}).values()}
+    if len(weights) != 1 or None in weights:
+        return "Sign-off runs with trim 0, and the lane logs name no single TAP weight."
+    weight = weights.pop()
+    return f"Sign-off runs with trim 0 and TAP {weight}."
+
+
 def render(record):
     check_record(record)
     runs = {entry["name"]: entry for entry in record["configurations"]}
@@ -695,7 +712,7 @@ def render(record):
         "",
         "Poll STATUS until ready is set or the state reads fault. A fault leaves en low, ready low and its code in STATUS, and a new start clears it. "
         "To skip calibration, write DAC with the override bit and your code before start. "
-        "Clearing enable returns the sequencer to idle at once. Sign-off runs with trim 0.",
+        "Clearing enable returns the sequencer to idle at once. " + signoff_settings(record),
         "",
         *table(["State", "Code"], [[name, code] for _, code, name in STATES]),
         "",
@@ -767,30 +784,24 @@ def render(record):
     if not energy:
         out += ["The lane run printed no energy figures.", ""]
     else:
-        rate = record["energy"]["bit_rate"] / 1e9
         out += [
             f"The whole slice's figure is the lane bench's `{TOTAL_ENERGY}`, the charge drawn from vdd over the PRBS7 stretch times vdd, per bit, clock buffer included. "
-            "No bench prints energy per block. The block rows are the supply currents that the lane bench prints from the model_driver block deck at the same corner "
-            f"(data held at the DC search's code), times the corner's vdd over {rate:g} Gb/s. "
-            "The remainder, by difference, is the clock buffer, serialiser, mux, comparator and the switching charge of the stages.",
+            "The lane feeds each block of tx_slice through its own 0 V source and integrates each over the same stretch, "
+            f"so the block rows are `{TOTAL_ENERGY}_BLOCK` and add up to the whole within 1 %, which the bench checks.",
             "",
         ]
         lines = []
-        for figure, label in BLOCK_CURRENTS:
+        for block, label in BLOCK_ENERGIES:
             cells = []
             for corner in corners:
-                block = energy.get(corner, {}).get("blocks", {}).get(figure)
-                cells.append("not printed" if block is None else f"{block['pj_per_bit']:.2f} ({block['current_ma']:.2f} mA)")
-            lines.append([f"{label} (`{figure}`)", *cells])
-        rest, total = [], []
+                value = energy.get(corner, {}).get("blocks", {}).get(block)
+                cells.append("not printed" if value is None else f"{value:.2f}")
+            lines.append([label, *cells])
+        total = []
         for corner in corners:
-            entry = energy.get(corner, {})
-            blocks = entry.get("blocks", {})
-            whole = entry.get("total_pj_per_bit")
+            whole = energy.get(corner, {}).get("total_pj_per_bit")
             total.append("not printed" if whole is None else f"{whole:.2f}")
-            complete = whole is not None and len(blocks) == len(BLOCK_CURRENTS)
-            rest.append(f"{whole - sum(block['pj_per_bit'] for block in blocks.values()):.2f}" if complete else "")
-        lines += [["Remainder, by difference", *rest], [f"Whole slice (`{TOTAL_ENERGY}`)", *total]]
+        lines.append([f"Whole slice (`{TOTAL_ENERGY}`)", *total])
         out += table(["pJ/bit", *corners], lines) + [""]
 
     # summarise the other checks

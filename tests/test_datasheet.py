@@ -97,16 +97,36 @@ def test_pending_and_stretch_rows(whole, tmp_path):
 
 
 def test_samples_and_energy(whole, tmp_path):
-    print("four VOD samples 348.2 to 364.1 mV; tt block current 4.0 mA at 1.8 V is 2.88 pJ/bit")
+    print("four VOD samples 348.2 to 364.1 mV; block energies from the lane's meters, every block at tt and two at ss")
     record, text = made(whole, tmp_path)
     vod = row_of(record, "vod_mismatch")["values"]["tt"]
     assert (vod["samples"], vod["least"], vod["greatest"], vod["value"]) == (4, 348.2, 364.1, 364.1)
     tt = record["energy"]["corners"]["tt"]
-    assert tt["blocks"]["model_driver_i_stage_ma"]["pj_per_bit"] == pytest.approx(2.88)
-    assert tt["blocks"]["model_driver_i_predriver_ma"]["pj_per_bit"] == pytest.approx(2.448)
-    assert record["energy"]["corners"]["ff"]["blocks"]["model_driver_i_stage_ma"]["pj_per_bit"] == pytest.approx(4.1 * 1.89 / 2.5)
-    assert line_of(text, "Output stage and CMFB").startswith("| Output stage and CMFB (`model_driver_i_stage_ma`) | 2.88 (4.00 mA) | 2.67 (3.90 mA) |")
-    assert line_of(text, "Remainder, by difference") == "| Remainder, by difference | 1.46 | 1.08 | 0.92 | 1.26 |"
+    assert tt["blocks"]["output_stage"] == pytest.approx(2.5)
+    assert tt["blocks"]["tap_predriver"] == pytest.approx(0.6)
+    assert tt["total_pj_per_bit"] == pytest.approx(7.003)
+    assert record["energy"]["corners"]["ss"]["blocks"] == {"output_stage": 2.4, "predriver": 1.9}
+    assert line_of(text, "Output stage |") == "| Output stage | 2.50 | 2.40 | not printed | not printed |"
+    assert line_of(text, "Tap pre-driver") == "| Tap pre-driver | 0.60 | not printed | not printed | not printed |"
+    assert line_of(text, "Whole slice") == "| Whole slice (`energy_pj_per_bit`) | 7.00 | 5.99 | 5.94 | 8.24 |"
+    assert "Sign-off runs with trim 0 and TAP 2." in text
+
+
+def test_tap_weight_must_agree(whole, tmp_path):
+    print("a lane log at another weight leaves the datasheet naming no weight")
+    log = whole / "lane" / "spec" / "lane" / "ff" / "command.log"
+    log.write_text(log.read_text().replace("tap_weight = 2", "tap_weight = 3"))
+    record, text = made(whole, tmp_path)
+    assert "the lane logs name no single TAP weight" in text
+
+
+def test_garbled_block_energy_fails(whole, tmp_path):
+    print("a block energy printed as text is an error, not a missing figure")
+    log = whole / "lane" / "spec" / "lane" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("energy_pj_per_bit_mux = 0.350", "energy_pj_per_bit_mux = nan?"))
+    done = run(whole, tmp_path / "record.json", tmp_path / "datasheet.md")
+    assert done.returncode != 0
+    assert "energy_pj_per_bit_mux" in done.stdout + done.stderr
 
 
 def test_origins_follow_the_configuration():
