@@ -64,10 +64,10 @@ typical: $(MERGED)
 budget:
 	$(PYTHON) model/budget.py --params model/typical/params.txt --channel model/typical/channel_step.txt --tap $(TAP_WEIGHT) --png doc/bathtub.png
 
-# model eye against the tap weight from the last model runs at the four corners
-# A signoff sim keeps only its own corner in the spec folder, so the four are there after a whole
-# signoff run, or give MODEL_RUNS a folder that holds a copy of each.
-MODEL_RUNS ?= build/signoff/lane.sim.model/spec/model
+# model eye against the tap weight from the model bench's runs at the four corners
+# A whole signoff run leaves all four here. A signoff sim keeps only its own corner, in
+# build/signoff/lane.sim.model/spec/model, so give MODEL_RUNS a folder that holds a copy of each.
+MODEL_RUNS ?= build/signoff/lane/spec/model
 margin-scan:
 	$(PYTHON) model/margin_scan.py --runs $(MODEL_RUNS) --png doc/margin_scan.png
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Far-end eye plot of a lane run"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -23,6 +24,9 @@ def main():
     print(f"plot_eye: reading {folder}")
     start, first, count, code, trim = (float(word) for word in (folder / "lock.txt").read_text().split())
     first, count = int(first), int(count)
+    weights = re.findall(r"^tap_weight = (\d)$", (folder / "command.log").read_text(), re.M)
+    if len(weights) != 1:
+        sys.exit(f"plot_eye: expected one tap_weight in {folder / 'command.log'}, found {len(weights)}")
     table = measure.load_table(folder / "far.txt", ["rx_p", "rx_n", "clk_word"])
     time, diff = measure.resample(table["time"], table["rx_p"] - table["rx_n"], 2e-12)
 
@@ -36,7 +40,7 @@ def main():
     axes.set_xlim(-0.5 * UI * 1e12, 1.5 * UI * 1e12)
     axes.set_xlabel("time in the UI (ps)")
     axes.set_ylabel("rx_p - rx_n (mV)")
-    axes.set_title(f"Far-end eye, {corner}, extracted stage and CMFB, PRBS7 {count} bits, code {int(code)}, trim {int(trim)}", fontsize=9)
+    axes.set_title(f"Far-end eye, {corner}, extracted stage and CMFB, PRBS7 {count} bits, code {int(code)}, trim {int(trim)}, TAP {weights[0]}", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)

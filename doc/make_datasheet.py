@@ -53,6 +53,7 @@ PLOT_MAKERS = [
     (r"channel_loss\.png", "`python3 benches/channel.py --plot`"),
     (r"eye_(\w+)\.png", "`benches/plot_eye.py` from the lane run at {0}"),
     (r"bathtub\.png", "`make budget`"),
+    (r"margin_scan\.png", "`make margin-scan` from the model bench's runs"),
     (r"training_([a-z]+)_(\w+)\.png", "`make train CASE={0} CORNER={1}`"),
     (r"layout_(\w+)\.png", "`make layout-plots`"),
 ]
@@ -493,7 +494,7 @@ def record_checks(report):
 def record_plots():
     doc, lane = ROOT / "doc", load_config("lane")
     expected = ["channel_loss.png", *(f"eye_{corner['name']}.png" for corner in lane["corner"]), "bathtub.png",
-                "training_bringup_tt.png", "training_nocal_tt.png", *(f"layout_{cell}.png" for cell in laid_out(lane))]
+                "margin_scan.png", "training_bringup_tt.png", "training_nocal_tt.png", *(f"layout_{cell}.png" for cell in laid_out(lane))]
     present = sorted(path.name for path in doc.glob("*.png"))
     plots = []
     for name in dict.fromkeys(expected + present):

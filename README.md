@@ -24,74 +24,76 @@ bash .ci/setup && make lane     # install the Python packages, check the tools, 
 make test                       # run the project's own tests
 ```
 
-`make lane` draws and extracts the output stage and the CMFB, runs the block decks and the model, trains the DAC code with the real sequencer on the model, and then runs the whole slice on transistors through pads, package and channel at the default corner (tt). It prints the bit errors, the bits checked, the eye, the overshoot, the swing, the common mode, the even/odd UI mismatch, the energy per bit and the model's agreement, in about 12 CPU minutes. Give `CORNER=ss`, `ss_cold` or `ff` for the other corners.
+`make lane` draws and extracts the output stage and the CMFB, runs the block decks and the model, trains the DAC code with the real sequencer on the model, and then runs the whole slice on transistors through pads, package and channel at the default corner (tt). It prints the bit errors, the bits checked, the eye, the overshoot, the swing, the common mode, the even/odd UI mismatch, the energy per bit by block and the model's agreement, in about 15 minutes. Give `CORNER=ss`, `ss_cold` or `ff` for the other corners.
 
 The integrator's view (ports, registers, bring-up, every row at every corner and the plots) is in the [datasheet](doc/datasheet.md), which `make datasheet` writes from the last whole sign-off run.
 
 ## Results
 
-Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 9639336, with a read-only copy of the lock beside it, unless it names another run. That run exited 0. It ended SIGNOFF PASS for the drawn blocks (`signoff/driver.toml`) and for the crossed corners (`signoff/crossed.toml`), and SIGNOFF OPEN for the lane (`signoff/lane.toml`), with 26 of its 28 rows met and the two missed rows listed in `signoff/pending`. Every bench ran on the coupled RLGC ladder that the specification names (see Channel). The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit b7020c7, with a read-only copy of the lock beside it, unless it names another run. That run exited 0 and ended SIGNOFF PASS for all three configurations: the drawn blocks (`signoff/driver.toml`), the crossed corners (`signoff/crossed.toml`) and the lane (`signoff/lane.toml`, all 28 rows met). Every bench ran on the coupled RLGC ladder that the specification names (see Channel), with the post-cursor tap at its sign-off weight, TAP 2 (see Post-cursor tap). The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | Bit errors / bits checked (PRBS7) | 0 / at least 254 | 0 / 340 | 0 / 340 | 0 / 340 | 0 / 340 |
-| Inner eye height, extracted (mVppd) | at least 200 | 208.5 | **162.1, missed** | 213.7 | 233.5 |
-| Eye width, extracted (UI) | at least 0.65 | 0.72 | 0.65 | 0.71 | 0.77 |
-| Overshoot after eight equal bits, extracted (%) | at most 10 (stretch: 5) | 1.05 | 0.86 | 1.55 | 1.20 |
-| Settled VOD, data held (mV) | 320 to 380 | 354.2 | 340.5 | 353.7 | 345.7 |
-| Output common mode (mV) | 840 to 960 | 900.5 | 901.2 | 899.7 | 899.8 |
-| Even/odd UI mismatch, extracted (ps) | at most 20 | 8.0 | 9.7 | 7.4 | 7.0 |
-| Energy (pJ/bit) | at most 10 (stretch, tt) | 6.92 | 5.86 | 5.87 | 8.12 |
-| Pad overshoot, not a row (%) | | 25.2 | 24.8 | 25.8 | 25.4 |
+| Inner eye height, extracted (mVppd) | at least 200 (design margin 230 at ss) | 314.1 | 257.5 | 318.6 | 339.2 |
+| Eye width, extracted (UI) | at least 0.65 (design margin 0.70 at ss) | 0.78 | 0.74 | 0.79 | 0.82 |
+| Overshoot after eight equal bits, extracted (%) | at most 10 (stretch: 5) | 0.96 | 0.61 | 1.62 | 1.18 |
+| Settled VOD, data held (mV) | 320 to 380 | 355.1 | 340.0 | 356.3 | 346.9 |
+| Output common mode (mV) | 840 to 960 | 900.4 | 901.1 | 899.6 | 899.7 |
+| Even/odd UI mismatch, extracted (ps) | at most 20 | 5.1 | 6.0 | 5.0 | 4.6 |
+| Energy (pJ/bit) | at most 10 (stretch, tt) | 8.98 | 7.51 | 7.55 | 10.68 |
+| Pad overshoot, not a row (%) | | 25.7 | 25.1 | 26.3 | 26.0 |
 | DAC code trained on the model (DC cross-check) | | 14 (14) | 21 (21) | 22 (22) | 7 (7) |
 
-The eye closes at ss, because the line's impedance rises below 1 GHz and the unterminated stage turns that rise into post-cursors (`doc/failures/channel-ladder-eye.md`). The eye width at ss sits exactly on its 0.65 UI bar. The pads overshoot their held swing by about a quarter after eight equal bits, mostly the 4 nH lead against the 1 pF ball and the line's rising impedance, while the far end stays within 1.6 %. The settled VOD and common mode come from operating points of the whole slice with data held (see How the lane bench works).
+The tap took the inner eye at ss from 162.1 to 257.5 mVppd and its width from 0.65 to 0.74 UI, past the design margin of 230 mVppd and 0.70 UI, and overshoot stays under 2 % at every corner. The pads overshoot their held swing by about a quarter after eight equal bits, mostly the 4 nH lead against the 1 pF ball and the line's rising impedance. The settled VOD and common mode come from operating points of the whole slice with data held (see How the lane bench works). Energy is a row at tt only, and ff draws 10.68 pJ/bit.
 
 The model bench runs the block decks at each corner, hands their figures to the real-number model, trains the code and takes the model's eye on the lane's own words. Its figures come from the model and are estimates.
 
 | Figure (model) | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| Model eye height, trim 0 (mVppd) | | 197.1 | 168.2 | 205.9 | 211.9 |
-| Model against transistors, eye height (%) | at most 20 | 5.5 | 3.8 | 3.7 | 9.2 |
-| Model against transistors, eye width (%) | at most 20 | 5.6 | 1.5 | 1.4 | 9.1 |
-| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | **0.392, missed** | **0.352, missed** | **0.414, missed** | **0.425, missed** |
-| Gm1 share of the tail current (%), extracted block run | 60 to 65 | 62.3 | 62.3 | 62.1 | 62.4 |
-| Model eye height, trims 1 / 2 / 3 (mVppd) | | 177 / 147 / 116 | 140 / 97 / 58 | 185 / 150 / 114 | 201 / 182 / 164 |
-| Gm2 lag behind Gm1 at trim 0, block run (ps) | | 184 | 196 | 171 | 171 |
+| Model eye height, TAP 2, trim 0 (mVppd) | | 269.8 | 236.1 | 282.8 | 286.4 |
+| Model against transistors, eye height (%) | at most 20 | 14.1 | 8.3 | 11.3 | 15.6 |
+| Model against transistors, eye width (%) | at most 20 | 5.1 | 0.0 | 5.1 | 7.3 |
+| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.489 | 0.467 | 0.506 | 0.509 |
+| Gm1 share of the main stage's tail current (%), extracted block run | 60 to 65 | 62.0 | 62.0 | 61.9 | 62.2 |
+| Gm1 share of all output current at TAP 2, not a row (%) | | 57.3 | 57.8 | 57.7 | 57.2 |
+| Model eye height, TAP 2, trims 1 / 2 / 3 (mVppd) | | 244 / 204 / 167 | 199 / 147 / 101 | 256 / 213 / 171 | 270 / 244 / 218 |
+| Gm2 lag behind Gm1 at trim 0, block run (ps) | | 192 | 203 | 176 | 180 |
 
-The mismatch benches run 20 fixed-seed samples at tt on transistors.
+The mismatch benches run 20 fixed-seed samples at tt on transistors, with the tap at TAP 2.
 
 | Bench | Figure | Limit | 20 samples |
 |---|---|---|---|
-| calibration | Settled VOD at DC after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 340.7 to 359.5 |
-| calibration | Output common mode (mV) | 840 to 960 | 896.6 to 907.5 |
+| calibration | Settled VOD at DC after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 339.7 to 360.6 |
+| calibration | Output common mode (mV) | 840 to 960 | 893.2 to 905.5 |
 | calibration | Code kept against the ideal code | | equal in all 20, codes 12 to 16 |
-| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.36 to 2.95 |
-| dcd | High bits longer than low ones, not a row (ps) | | −31.0 to +22.9 |
+| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.15 to 2.83 |
+| dcd | High bits longer than low ones, not a row (ps) | | −28.6 to +39.6 |
 
-The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg read 900.5, 901.3, 899.8 and 899.8 mV at tt, ss, ss_cold and ff. The crossed corners held the output stage's far-end VOD after the replica search at 326.8 to 344.7 mV (see Crossed corners). `signoff run --release` was not tried on this commit, because two locked rows of the lane are open. The last release runs, on commits af880a9 and 069e0e4 with the fitted loss section, ended SIGNOFF PASS.
+The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg read 900.5, 901.3, 899.8 and 899.8 mV at tt, ss, ss_cold and ff, with the tap off. The crossed corners held the output stage's far-end VOD after the replica search at 324.7 to 347.2 mV with the tap at TAP 2 (see Crossed corners). `signoff run --release` was not tried on this commit. The last release runs, on commits af880a9 and 069e0e4 with the fitted loss section, ended SIGNOFF PASS.
 
-The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, and left no output unknown after reset. The stock OpenROAD flow routed the logic with 0 route and 0 antenna violations and a 5 % derate. The worst setup slack was +0.164 ns at the slow corner and +1.971 ns at the fast one, and the worst hold slack +0.320 and +0.112 ns.
+The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, left no output unknown after reset, and passed its TAP write cases. The stock OpenROAD flow routed the logic with 0 route and 0 antenna violations and a 5 % derate. The worst setup slack was +0.039 ns at the slow corner and +1.955 ns at the fast one, and the worst hold slack +0.347 and +0.131 ns. The slow corner's setup path runs from the sequencer's reading register to en and does not pass through the tap logic.
 
-The faults check planted four slips, each in a copy, and caught all four: the tail-ratio slip took the Gm1 share to 51.0 to 51.5 % at every corner, the replica slip put the calibrated VOD at 405.6 to 424.0 mV in all 20 samples, the counter slip raised no time-out, and the cut strap failed LVS. The slips were a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share), a replica tail at the unit width (caught by the calibration bench's VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
+The faults check planted four slips, each in a copy, and caught all four: the tail-ratio slip took the Gm1 share to 51.65 to 51.98 % at every corner, the replica slip put the calibrated VOD at 406.0 to 426.5 mV in all 20 samples, the counter slip raised no time-out, and the cut strap failed LVS. The slips were a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share), a replica tail at the unit width (caught by the calibration bench's VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
 
-The run took 26 min 53 s on 8 cores and 129.6 CPU minutes (user and system time of `.ci/run` and its children, from `times`), inside the 30-minute and 150-CPU-minute aims. The lane's spec check took 17.6 minutes of the wall time and its faults 5.7. Reading the settled swing from operating points took about a third off each lane corner.
+The run took 51 min 43 s on 8 cores and 280.9 CPU minutes (user and system time of `.ci/run` and its children, from `times`), well over the 30-minute and 150-CPU-minute aims, against 26 min 53 s and 129.6 CPU minutes on commit 9639336 without the tap. The lane's spec check took 35.8 minutes of the wall time and its faults 10.7. The block runs of each model bench grew from about 3 to 8 CPU minutes, and they run twelve times (the model bench, the lane's own model part and the tail-ratio fault at four corners), so the cut is the next step and stays open in `signoff/pending` (`ci-cost`).
 
-The rows of the specification that are not met yet, the parts not built yet, and the open design items are listed with their reasons in `signoff/pending`, which CI prints. The locked rows missed are the inner eye at ss and the model's 1e-12 eye width at every corner, both on the ladder, and a post-cursor de-emphasis tap is the next step for both. The other open items are the drawn output stage's parasitics (τ_D of 42 ps at trim 0), the pre-driver's edges, and the four-lane version, which the specification leaves for later.
+No locked row of the specification is missed. The parts not built yet and the open design items are listed with their reasons in `signoff/pending`, which CI prints: the drawn output stage's parasitics (τ_D of 46 ps at trim 0), the pre-driver's edges and high/low skew, Gm2·R_T outside the plan's 0.6 to 0.75 at ss, ss_cold and ff, the CI cost, and the four-lane version, which the specification leaves for later.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-`doc/eye_tt.png` and the eyes at the other corners (`doc/eye_ss.png`, `doc/eye_ss_cold.png`, `doc/eye_ff.png`, shown in the datasheet) are made by `benches/plot_eye.py` from the lane runs of that CI run, and `doc/datasheet.md` by `make datasheet` from its reports. `doc/bathtub.png` is made by `make budget` from the typical parameters that `make typical` wrote from the model bench at tt on commit cba4a7f, and `doc/training_bringup_tt.png` is that bench's training trace, which `make train` copies. `doc/training_nocal_tt.png` is from commit 1de5e99 on the schematic stage. `doc/channel_loss.png` is made by `benches/channel.py --plot`, and the layout pictures by `make layout-plots` on commit cba4a7f.
+`doc/eye_tt.png` and the eyes at the other corners (`doc/eye_ss.png`, `doc/eye_ss_cold.png`, `doc/eye_ff.png`, shown in the datasheet) are made by `benches/plot_eye.py` from the lane runs of that CI run, `doc/margin_scan.png` by `make margin-scan` from its model bench runs, and `doc/datasheet.md` by `make datasheet` from its reports. `doc/bathtub.png` is made by `make budget` from the typical parameters in `model/typical/`, which were copied, as `make typical` does, from that run's model bench at tt, and `doc/training_bringup_tt.png` is that bench's training trace. `doc/training_nocal_tt.png` is from commit 1de5e99 on the schematic stage. `doc/channel_loss.png` is made by `benches/channel.py --plot`, and the layout pictures by `make layout-plots` on commit b7020c7.
 
 ## Using the slice
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 12 CPU minutes at each corner on the merged extraction. |
-| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every trim and the 1e-12 estimate at one corner. It takes about 3 CPU minutes at each corner. |
+| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 15 minutes at each corner on the merged extraction (`make lane CORNER=ss` on commit df92185). |
+| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every weight and trim and the 1e-12 estimate at one corner at the sign-off weight. It takes about 8 CPU minutes at each corner. |
 | `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block deck from `benches/blocks` at one corner through the model bench, with sign-off's header. |
 | `make train CORNER=tt` | Runs the real sequencer against the model at that corner, prints each decision and the code kept, and writes `doc/training_bringup_tt.png`. `make train CASE=nocal` shows the calibration time-out and its fault code. |
-| `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model and writes `doc/bathtub.png`. |
+| `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model at the sign-off weight and writes `doc/bathtub.png`. |
+| `make margin-scan` | Plots the model's eye height and width against the tap weight, one line per trim, from the model bench's runs at the four corners, into `doc/margin_scan.png`. Give `MODEL_RUNS=` a folder holding the four corners' runs. |
 | `make typical` | Regenerates `model/typical/`, the parameters that the logic bench and the budget read, from the model bench at tt. |
 | `make test` | Runs the project's own tests (measurements, both channels, model, budget, block runner, merge, logic, flow reports, datasheet, device rules). |
 | `make layout CORNER=tt` | Draws the output stage and the CMFB from their Magic scripts into `build/gds/`, runs DRC, LVS and extraction through `signoff run signoff/driver.toml --only drc,lvs,pex`, then runs the lane at one corner on the extracted blocks. |
@@ -99,7 +101,7 @@ The rows of the specification that are not met yet, the parts not built yet, and
 | `make merged` | Draws both blocks, extracts them through `signoff extract` and merges their parallel units into `build/merged/`. Every bench target makes these first, because the lane and the model simulate them. |
 | `make flow` | Runs the logic through the stock OpenROAD flow in `build/flow` (about 10 minutes). |
 | `make layout-plots` | Writes `doc/layout_output_stage.png` and `doc/layout_cmfb.png` from the built GDS with KLayout's Python module (`doc/layout_plot.py`, run by `$PYTHON_EXE`). |
-| `make crossed` | Runs the output stage's block deck at the six crossed corners of `signoff/crossed.toml` and holds its held far-end VOD after the replica search to 320 to 380 mV (about 4 CPU minutes). |
+| `make crossed` | Runs the output stage's block deck at the six crossed corners of `signoff/crossed.toml` and holds its held far-end VOD after the replica search to 320 to 380 mV with the tap at the sign-off weight (about 17 CPU minutes in CI). |
 | `make check` | Runs the tests, draws both blocks, then runs `signoff run` on `signoff/driver.toml`, `signoff/crossed.toml` and `signoff/lane.toml`. Each runs even when one before it fails, and any failing fails the target. This is the test command that CI calls. |
 | `make datasheet` | Writes `doc/signoff-record.json` from the reports of the last whole `signoff run` in `build/signoff`, when both configurations have one, and renders `doc/datasheet.md` from that record. On a clean clone it renders the committed record, which gives the committed datasheet. |
 
@@ -136,7 +138,7 @@ The TAP field sets the post-cursor weight on tap1 and tap0 and is 0 (off) after 
 
 ## How the lane bench works
 
-`benches/lane.py` serves two command benches of `signoff/lane.toml`. As `model` it runs the block decks of `benches/blocks` through sign-off's header and netlist (`benches/characterise.py`), writes the model's parameters, makes the channel's step response from `benches/channel.sp` (`model/channel.py`), trains the code with the real sequencer against the model (`tb/run_logic.py`), takes the model's eye on the lane's words for every trim (`tb/tb_model_eye.sv`) and estimates the 1e-12 eye width (`model/budget.py`). The run fails if the trained code and the DC search of the replica differ by more than one code. As `lane` it goes on to the whole slice on transistors with the trained code.
+`benches/lane.py` serves two command benches of `signoff/lane.toml`. As `model` it runs the block decks of `benches/blocks` through sign-off's header and netlist (`benches/characterise.py`), writes the model's parameters, makes the channel's step response from `benches/channel.sp` (`model/channel.py`), trains the code with the real sequencer against the model (`tb/run_logic.py`), takes the model's eye on the lane's words for every tap weight and trim (`tb/tb_model_eye.sv`) and estimates the 1e-12 eye width at the sign-off weight (`model/budget.py`). The run fails if the trained code and the DC search of the replica differ by more than one code. As `lane` it goes on to the whole slice on transistors with the trained code and the sign-off weight of `benches/tap.sp` on the tap pins.
 
 The lane's words come from the real pattern generator and gearbox (`rtl/`) in Icarus: 80 bits of PRBS7 warm-up, 340 checked PRBS7 bits, square8 bursts and one word of zeros, which give five edges that follow eight equal bits. The words are launched 1 ns after each rising edge of the slice's own clk_word through the kit's buf_2 cells, so the load counter is started in a known state to fix clk_word's phase, and the bench fails if clk_word does not rise where the words assumed. Clocks reach clk_p and clk_n through 50 Ω with 50 ps edges and 100 fF of pin.
 
@@ -153,11 +155,53 @@ The far-end waveform is locked to the sent stream on 40 warm-up bits. The figure
 | near_overshoot_pct | The same at the pads, against the pads' own held swing from the same operating points |
 | ui_mismatch_ps | Twice the difference of the mean zero-crossing offsets at odd and even bit boundaries |
 | energy_pj_per_bit | Charge drawn from the slice's supply over the PRBS7 stretch, times vdd, per bit. It counts every block of the slice, clock buffer included, and none of the bench's sources |
+| energy_pj_per_bit_BLOCK | The same for each block of tx_slice, which the bench feeds from vdd through its own 0 V source. The blocks must add up to the whole within 1 % |
 | model_eye_height_error_pct, model_eye_width_error_pct | abs(model - transistors) / transistors x 100, for the model's eye on the same words at the same corner and trim |
 
 The serialiser's latches hold either state when the clock stops, so each held operating point is solved twice in sessions of its own: a first one holds the latch nodes with `.ic` through a 2 ps transient and writes every node, and a second solves a free operating point from a `.nodeset` on all of them. The bench fails unless the two polarities give far-end swings of opposite sign within 2 % of each other. Both sessions take the channel's static copy (see Channel).
 
 The calibration bench (`benches/calibration.sp`) makes the sequencer's search in its control block with clocked decisions of the transistor comparator, in one mismatch sample, then reads VOD and VCM from operating points with data held in each polarity. The dcd bench (`benches/dcd.sp`, `benches/dcd_post.py`) runs the whole data path on a 1010 pattern and then on its one-bit shift. The even UIs are high in one and low in the other, so the mean of the two signed even-minus-odd figures is the even/odd mismatch, and half their difference is the high/low skew.
+
+## Post-cursor tap
+
+On the coupled ladder the unterminated stage turned the line's impedance rise below 1 GHz into post-cursors, and the inner eye at ss closed to 162 mVppd. A two-tap transmit de-emphasis opens it again. A third current-steering pair on txp and txn (`circuits/tap_stage.sp`) carries the bit before, inverted, beside Gm1 and Gm2, so the slew-controlled main stage is unchanged. The tap retimer (`circuits/tap_retimer.sp`) latches the serialiser's even output while ck is high and holds its odd output from one ck rise to the next, and a CML mux like the main one gives the bit before on the same ck edges as the main mux. The tap pre-driver (`circuits/tap_predriver.sp`) is the pre-driver scaled to the tap's switches. With the tap off (TAP 0) the retimer and tap pre-driver draw no current, and series switches open both sides of the tap pair.
+
+Each weight is made of whole tail units switched at their gates, in the tap and in the main stage together:
+
+| TAP | Tap units | Added main units (Gm1 + Gm2) | De-emphasis | Tap share of the main current |
+|---|---|---|---|---|
+| 0 | 0 | 0 | off | 0 |
+| 1 | 3 | 3 (2 + 1) | 1.1 dB | 6.4 % |
+| 2 | 5 | 5 (3 + 2) | 1.8 dB | 10.2 % |
+| 3 | 8 | 8 (5 + 3) | 2.9 dB | 15.4 % |
+
+With data held the main stage steers 44 + n units one way and the tap n units the other, so the held current stays 44 units at every weight. The calibrated unit current, the replica's target and the DAC code are therefore the same at every weight, and a TAP write in ready moves no settled figure. The Gm2 pair is sized for its 20 units at TAP 3.
+
+The sign-off weight is TAP 2 (`benches/tap.sp`), the smallest that leaves the design margin of 230 mVppd and 0.70 UI at ss on transistors. TAP 1 read 224.3 mVppd and 0.71 UI there (`make lane CORNER=ss` on commit 3a2d3f2 with the weight set to 1). The model bench prints its eye for every weight and trim at every corner, and `make margin-scan` plots them (`doc/margin_scan.png`). At trim 0 the model reads these eye heights (mVppd) and widths (UI) in the CI run named under Results:
+
+| TAP | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| 0 | 185.3, 0.67 | 157.7, 0.64 | 196.8, 0.68 | 200.5, 0.68 |
+| 1 | 232.6, 0.71 | 201.8, 0.70 | 245.7, 0.72 | 248.3, 0.73 |
+| 2 | 269.8, 0.74 | 236.1, 0.74 | 282.8, 0.75 | 286.4, 0.76 |
+| 3 | 326.0, 0.79 | 287.6, 0.78 | 338.3, 0.80 | 343.4, 0.80 |
+
+![Model eye against the tap weight](doc/margin_scan.png)
+
+Two shares of Gm1 are printed. `model.gm1_share_pct`, the locked row, is the share of the main stage's tail carried by Gm1, as the specification states it, and the tap does not enter it (61.9 to 62.2 % in that run). The model bench also prints `gm1_output_share_pct`, Gm1's share of all the current delivered with data held at the sign-off weight, Gm2 and the tap included (57.2 to 57.8 %). The tap is a separate equaliser beside the slew-controlled stage, so the second figure is for information only.
+
+The lane meters each block of tx_slice through its own 0 V source and prints its energy per bit over the PRBS7 stretch. At tt in that run the slice took 8.98 pJ/bit against the 10 pJ/bit stretch bar:
+
+| Block | pJ/bit at tt | Block | pJ/bit at tt |
+|---|---|---|---|
+| Output stage | 3.06 | Tap pre-driver | 0.96 |
+| Pre-driver | 2.69 | Tap retimer | 0.46 |
+| Clock buffer | 0.68 | Tap stage | 0.29 |
+| 2:1 mux | 0.45 | Tail DAC and replica | 0.21 |
+| Serialiser and load counter | 0.12 | CMFB | 0.06 |
+| Comparator | 0.01 | Pads | 0.00 |
+
+The tap's own blocks take 1.71 pJ/bit at tt (about 2.4 mA), and its five added main units about 0.4 mA more in the output stage. The plan allowed about 1.2 mA for the retimer and pre-driver, which draw 0.63 and 1.34 mA (`make blocks BLOCK=tap_retimer,tap_predriver` on commit 5c72bab).
 
 ## Layout
 
@@ -165,7 +209,7 @@ The output stage and its CMFB are drawn by one Magic Tcl script each (`layout/ou
 
 | Block (CI run named under Results) | Area (um²) | Wiring capacitance (fF) | Drawn as |
 |---|---|---|---|
-| output_stage | 91990 | 2978 | Switch rows against the output edge, txp and txn leaving on met3. The Gm2 PMOS gate diodes sit beside the Gm2 NMOS pair in single 4 um fingers, so only the PMOS gate spines reach down to them. The PMOS and NMOS tail arrays are two rows each of unit devices in one orientation, Gm1 and Gm2 units interleaved with the two reference units at the centre and dummies at the ends. Each n-well has its own ring on its own net (tp1, tp2 or vdd), and only vss taps the substrate. |
+| output_stage | 124225 | 3974 | Switch rows against the output edge, txp and txn leaving on met3. The tap's added tail units sit in the tail arrays with their gate switches beside them. The Gm2 PMOS gate diodes sit beside the Gm2 NMOS pair in single 4 um fingers, so only the PMOS gate spines reach down to them. The PMOS and NMOS tail arrays are two rows each of unit devices in one orientation, Gm1 and Gm2 units interleaved with the two reference units at the centre and dummies at the ends. Each n-well has its own ring on its own net (tp1, tp2 or vdd), and only vss taps the substrate. |
 | cmfb | 30400 | 1207 | One row of NMOS and one of PMOS with a routing channel between them, the compensation capacitor as six MIM units, the window divider and reference ladder as one array of equal res_high_po units with dummies at its ends, and the flag logic in a section of its own. |
 
 Every strap that carries tail or output current is held to about 1 mA/um, which leaves margin at 125 °C under the kit's 2.8 mA/um for met1 and met2 and 6.8 mA/um for met3 at 90 °C. The width and density of each are written beside it in the script. `signoff/driver.toml` judges both blocks alone: DRC, LVS, extraction and the output common mode into 100 Ω differential with 1 pF per leg (`benches/driver.sp`). The output stage's script carries a planted fault, a cut strap in the NMOS tail array (`tests/faults/output_stage_cut_strap.patch`), which LVS must catch.
@@ -174,20 +218,20 @@ Every strap that carries tail or output current is held to about 1 mA/um, which 
 
 ![CMFB layout](doc/layout_cmfb.png)
 
-Both pictures were made by `make layout-plots` on commit cba4a7f, and the layout scripts have not changed since.
+Both pictures were made by `make layout-plots` on commit b7020c7.
 
 ## Crossed corners
 
-The locked corners leave out crossings of the specification's ranges that are the worst case for some blocks. Fast PMOS at 125 °C with high resistors is the worst for PMOS steering, because a level shift set by a current through res_high_po grows there while the threshold falls. `signoff/crossed.toml` runs the output stage's block deck at six crossings, on the extracted output stage and CMFB, and holds the far-end VOD with data held at the code that the replica search keeps to the specification's 320 to 380 mV. Its limits are the project's own (`signoff/crossed.limits.toml`), and CI runs it with the other two configurations. The Gm2 PMOS gates hang a PMOS diode's Vsg below the Gm2 NMOS gates, so their shift follows the PMOS threshold, and the off-side Gm2 PMOS stays near 130 µA at the hot fast crossings where the old shift let it carry 541 µA (design review RV10).
+The locked corners leave out crossings of the specification's ranges that are the worst case for some blocks. Fast PMOS at 125 °C with high resistors is the worst for PMOS steering, because a level shift set by a current through res_high_po grows there while the threshold falls. `signoff/crossed.toml` runs the output stage's block deck at six crossings, on the extracted output stage and CMFB, with the tap stage at the sign-off weight, and holds the far-end VOD with data held at the code that the replica search keeps to the specification's 320 to 380 mV. Its limits are the project's own (`signoff/crossed.limits.toml`), and CI runs it with the other two configurations. The Gm2 PMOS gates hang a PMOS diode's Vsg below the Gm2 NMOS gates, so their shift follows the PMOS threshold, and the off-side Gm2 PMOS stays near 140 µA at the hot fast crossings where the old shift let it carry 541 µA (design review RV10). The lowest crossing, ff at 125 °C and 1.71 V with low passives, keeps 4.7 mV of margin at TAP 2 and 1.9 mV at TAP 3, because the off-side leak grows with the Gm2 tail (doc/failures/output_stage-tap-gm2-leak.md).
 
 | Crossing | Transistors | Supply (V) | Temperature (°C) | Passives | Code | Held VOD (mV) | Off-side Gm2 PMOS (µA) | Gm2 PMOS tail headroom (mV) |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_1v71_high | ff | 1.71 | 125 | high | 22 | 337.5 | 130 | 99 |
-| ff_hot_1v89_high | ff | 1.89 | 125 | high | 16 | 342.9 | 127 | 267 |
-| tt_hot_1v71_high | tt | 1.71 | 125 | high | 21 | 338.3 | 92 | 105 |
-| tt_hot_1v89_high | tt | 1.89 | 125 | high | 15 | 341.8 | 90 | 275 |
-| ff_hot_1v71_low | ff | 1.71 | 125 | low | 12 | 326.8 | 131 | 154 |
-| ss_cold_1v71_low | ss | 1.71 | −40 | low | 12 | 344.7 | 17 | 284 |
+| ff_hot_1v71_high | ff | 1.71 | 125 | high | 22 | 335.7 | 143 | 106 |
+| ff_hot_1v89_high | ff | 1.89 | 125 | high | 16 | 341.1 | 139 | 274 |
+| tt_hot_1v71_high | tt | 1.71 | 125 | high | 21 | 337.5 | 100 | 112 |
+| tt_hot_1v89_high | tt | 1.89 | 125 | high | 15 | 340.6 | 98 | 282 |
+| ff_hot_1v71_low | ff | 1.71 | 125 | low | 12 | 324.7 | 144 | 161 |
+| ss_cold_1v71_low | ss | 1.71 | −40 | low | 12 | 347.2 | 18 | 290 |
 
 The figures come from the crossed configuration of the CI run named under Results. The other block decks ran once at six other crossings on an older slice (`doc/failures/crossed-corners.md`), and are not rows yet (pending item `crossed-corners`).
 

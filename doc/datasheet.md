@@ -15,12 +15,13 @@ A 5-bit tail DAC sets the swing, nominally 350 mV peak differential (700 mVppd) 
  PRBS7/31, square8 ----+       +------------+          +-----+      +------------+   +--------------+   +-----+    100 ohm receiver
                       clk_word ^      ^ ck, ckb         ^                 ^             ^    ^   ^
  clk_p/clk_n -----> clock buffer -----+-----------------+                 |  tail DAC --+    |   +--- CMFB <-- vref_cm
- registers, sequencer --> dac[4:0], trim[1:0], en, cmp_clk  <-- cmp_out, cm_ok, bias_ok    replica + comparator <-- iref
+ registers, sequencer --> dac[4:0], trim[1:0], tap[1:0], en, cmp_clk  <-- cmp_out, cm_ok, bias_ok    replica + comparator <-- iref
+ post-cursor tap: tap retimer (previous bit, inverted) --> tap pre-driver --> tap stage, on txp and txn beside the output stage
 ```
 
 ## Ports
 
-You connect tx_logic (`rtl/tx_logic.sv`) to tx_slice (`circuits/tx_slice.sp`) pin for pin: data, dac, trim, en and cmp_clk go to the slice, and clk_word, cmp_out, cm_ok and bias_ok come back. With CONTROL bit 5 set the logic sends your words from tx_word, and otherwise one of its own patterns.
+You connect tx_logic (`rtl/tx_logic.sv`) to tx_slice (`circuits/tx_slice.sp`) pin for pin: data, dac, trim, tap, en and cmp_clk go to the slice, and clk_word, cmp_out, cm_ok and bias_ok come back. With CONTROL bit 5 set the logic sends your words from tx_word, and otherwise one of its own patterns.
 
 | tx_slice port | Direction | Description |
 |---|---|---|
@@ -30,6 +31,7 @@ You connect tx_logic (`rtl/tx_logic.sv`) to tx_slice (`circuits/tx_slice.sp`) pi
 | clk_word | out | 250 MHz word clock from the load counter, which clocks tx_logic |
 | dac4 to dac0 | in | tail DAC code from tx_logic |
 | trim1, trim0 | in | C_D trim of the delayed path from tx_logic |
+| tap1, tap0 | in | post-cursor tap weight from tx_logic: tap0 switches 3 tap units, tap1 switches 5 |
 | en | in | enables the bias, pre-driver and output stage |
 | cmp_clk | in | comparator clock from the sequencer |
 | cmp_out | out | 1 when the replica current exceeds the reference |
@@ -56,6 +58,7 @@ You connect tx_logic (`rtl/tx_logic.sv`) to tx_slice (`circuits/tx_slice.sp`) pi
 | data | output | 10 | 10-bit word to tx_slice |
 | dac | output | 5 | tail DAC code to tx_slice |
 | trim | output | 2 | C_D trim to tx_slice |
+| tap | output | 2 | post-cursor weight to tx_slice (tap1, tap0), the weight applied from TRIM [5:4] |
 | en | output | 1 | slice enable to tx_slice |
 | cmp_clk | output | 1 | comparator clock to tx_slice |
 | word_clk | output | 1 | 125 MHz clock for the switch ASIC, rising on the clk_word edge on which the logic takes a 20-bit word |
@@ -68,7 +71,7 @@ Every register is written on clk_word while reg_we is high, and reg_rdata shows 
 |---|---|---|
 | 0 | CONTROL | [0] enable, [1] start (write 1, reads 0), [3:2] pattern (0 WORD register, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern |
 | 1 | DAC | [4:0] code (16 after reset), [8] override, which skips calibration |
-| 2 | TRIM | [1:0] C_D trim (0 after reset) |
+| 2 | TRIM | [1:0] C_D trim (0 after reset), [5:4] TAP post-cursor weight (0, off, after reset), which reaches tap1 and tap0 at once when written in idle, ready or fault and at the next start when written during the search, [9:8] weight on tap1 and tap0 (read) |
 | 3 | WORD | [19:0] word sent with pattern 0 |
 | 4 | STATUS (read) | [2:0] state, [6:4] fault, [7] ready, [12:8] code found, [16] checker locked |
 | 5 | BITS (read) | [31:0] bits checked |
@@ -78,7 +81,7 @@ Every register is written on clk_word while reg_we is high, and reg_rdata shows 
 
 Hold rst_n low until clk_p and clk_n run, iref and vref_cm are applied, and clk_word toggles. Then write CONTROL with enable and start set and the pattern you want. The sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision, with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1. Last it accepts only a cm_ok sampled at least 128 cycles after the last code change, and sets ready.
 
-Poll STATUS until ready is set or the state reads fault. A fault leaves en low, ready low and its code in STATUS, and a new start clears it. To skip calibration, write DAC with the override bit and your code before start. Clearing enable returns the sequencer to idle at once. Sign-off runs with trim 0.
+Poll STATUS until ready is set or the state reads fault. A fault leaves en low, ready low and its code in STATUS, and a new start clears it. To skip calibration, write DAC with the override bit and your code before start. Clearing enable returns the sequencer to idle at once. Sign-off runs with trim 0 and TAP 2.
 
 | State | Code |
 |---|---|
@@ -101,7 +104,7 @@ Poll STATUS until ready is set or the state reads fault. A fault leaves en low, 
 
 ## Sign-off
 
-Every figure below comes from the last whole sign-off run on commit 9639336, which ended SIGNOFF OPEN for the lane (`signoff run signoff/lane.toml`) and SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`). The lane ran on 2026-12-20 16:50 UTC and the drawn blocks on 2026-12-20 16:26 UTC, with signoff 1.6c, and their logs are in `build/signoff/lane` and `build/signoff/driver`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+Every figure below comes from the last whole sign-off run on commit b7020c7, which ended SIGNOFF PASS for the lane (`signoff run signoff/lane.toml`) and SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`). The lane ran on 2026-12-20 19:42 UTC and the drawn blocks on 2026-12-20 18:53 UTC, with signoff 1.6c, and their logs are in `build/signoff/lane` and `build/signoff/driver`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 The column From says where each figure comes from. Model figures come from the real-number model, or compare it with the transistors. Extracted figures are transistor runs in which output_stage and cmfb are simulated from the extraction of their layout and every other block from its schematic, with junction areas and estimated wire loads. Schematic figures are transistor runs on schematics alone. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
@@ -122,18 +125,18 @@ Each value is the worst at its corner. A row held at fewer corners is blank at t
 | Bits compared with those sent, transistors, typical corner (bits) | at least 254 | extracted | 340 |  |  |  | met |
 | PRBS7 bit errors at the far end, transistors (bits) | at most 0 | extracted | 0 | 0 | 0 | 0 | met |
 | Bits compared with those sent, transistors (bits) | at least 254 | extracted | 340 | 340 | 340 | 340 | met |
-| Inner eye height at the far-end termination (mVppd) | at least 200 | extracted | 209 | 162 (missed) | 214 | 233 | open |
-| Eye width at the far-end termination (UI) | at least 0.65 | extracted | 0.72 | 0.65 | 0.71 | 0.77 | met |
-| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 10 | extracted | 1.05 | 0.86 | 1.55 | 1.2 | met |
-| Settled peak differential swing at the far end after calibration (mV) | 320 to 380 | extracted | 354 | 340 | 354 | 346 | met |
+| Inner eye height at the far-end termination (mVppd) | at least 200 | extracted | 314 | 258 | 319 | 339 | met |
+| Eye width at the far-end termination (UI) | at least 0.65 | extracted | 0.78 | 0.74 | 0.79 | 0.82 | met |
+| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 10 | extracted | 0.96 | 0.61 | 1.62 | 1.18 | met |
+| Settled peak differential swing at the far end after calibration (mV) | 320 to 380 | extracted | 355 | 340 | 356 | 347 | met |
 | Output common mode at the far end (mV) | 840 to 960 | extracted | 900 | 901 | 900 | 900 | met |
-| Even and odd unit interval mismatch at the far end (ps) | at most 20 | extracted | 8.03 | 9.68 | 7.44 | 7.04 | met |
-| Model against transistors, eye height, same pattern and corner (%) | at most 20 | model | 5.5 | 3.78 | 3.66 | 9.24 | met |
-| Model against transistors, eye width, same pattern and corner (%) | at most 20 | model | 5.56 | 1.54 | 1.41 | 9.09 | met |
-| Energy per bit from every supply, clock buffers included (pJ/bit) | at most 10 | extracted | 6.92 |  |  |  | stretch, met |
-| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 5 | extracted | 1.05 | 0.86 | 1.55 | 1.2 | stretch, met |
-| Far-end eye width at 1e-12, model estimate with 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | model | 0.392 (missed) | 0.352 (missed) | 0.414 (missed) | 0.425 (missed) | open |
-| Share of the output tail current carried by the input-driven switch pair (%) | 60 to 65 | extracted | 62.3 | 62.3 | 62.1 | 62.4 | met |
+| Even and odd unit interval mismatch at the far end (ps) | at most 20 | extracted | 5.09 | 5.98 | 4.96 | 4.62 | met |
+| Model against transistors, eye height, same pattern and corner (%) | at most 20 | model | 14.1 | 8.32 | 11.2 | 15.6 | met |
+| Model against transistors, eye width, same pattern and corner (%) | at most 20 | model | 5.13 | 0 | 5.06 | 7.32 | met |
+| Energy per bit from every supply, clock buffers included (pJ/bit) | at most 10 | extracted | 8.98 |  |  |  | stretch, met |
+| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 5 | extracted | 0.96 | 0.61 | 1.62 | 1.18 | stretch, met |
+| Far-end eye width at 1e-12, model estimate with 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | model | 0.489 | 0.467 | 0.506 | 0.509 | met |
+| Share of the output tail current carried by the input-driven switch pair (%) | 60 to 65 | extracted | 62 | 62 | 61.9 | 62.2 | met |
 | Failed self-checks of the logic bench closed around the model (checks) | at most 0 | model | 0 |  |  |  | met |
 | Calibration time-outs raised in the case where calibration cannot succeed (runs) | at least 1 | model | 1 |  |  |  | met |
 | PRBS bits checked through the model channel after bring-up (bits) | at least 100000 | model | 200000 |  |  |  | met |
@@ -141,23 +144,18 @@ Each value is the worst at its corner. A row held at fewer corners is blank at t
 | Detailed-route violations of the logic (violations) | at most 0 | routed logic | 0 |  |  |  | met |
 | Antenna violations of the routed logic (violations) | at most 0 | routed logic | 0 |  |  |  | met |
 | On-chip variation derate applied early and late (%) | at least 5 | routed logic | 5 |  |  |  | met |
-| Worst setup slack, slow corner (ns) | at least 0 | routed logic | 0.164 |  |  |  | met |
-| Worst hold slack, slow corner (ns) | at least 0 | routed logic | 0.32 |  |  |  | met |
-| Worst setup slack, fast corner (ns) | at least 0 | routed logic | 1.97 |  |  |  | met |
-| Worst hold slack, fast corner (ns) | at least 0 | routed logic | 0.112 |  |  |  | met |
+| Worst setup slack, slow corner (ns) | at least 0 | routed logic | 0.039 |  |  |  | met |
+| Worst hold slack, slow corner (ns) | at least 0 | routed logic | 0.347 |  |  |  | met |
+| Worst setup slack, fast corner (ns) | at least 0 | routed logic | 1.96 |  |  |  | met |
+| Worst hold slack, fast corner (ns) | at least 0 | routed logic | 0.131 |  |  |  | met |
 
 The mismatch rows run fixed-seed samples, and every sample must hold.
 
 | Row | Limit | From | Corner | Samples | Range | Result |
 |---|---|---|---|---|---|---|
-| Settled swing after a transistor calibration search, every mismatch sample (mV) | 320 to 380 | extracted | tt | 20 | 341 to 360 | met |
-| Output common mode, every mismatch sample (mV) | 840 to 960 | extracted | tt | 20 | 897 to 907 | met |
-| Even and odd unit interval mismatch, every mismatch sample (ps) | at most 20 | extracted | tt | 20 | 0.356 to 2.95 | met |
-
-| Row not met | Result | Reason |
-|---|---|---|
-| eye_height | open | on the coupled RLGC ladder the inner eye reads 208.5, 162.1, 213.7 and 233.5 mVppd at tt, ss, ss_cold and ff (signoff sim signoff/lane.toml lane on commit cba4a7f, extracted stage), missed at ss; the line's impedance rises below 1 GHz and the unterminated stage turns that into post-cursors (doc/failures/channel-ladder-eye.md, three attempts on the Gm2 delay and the pre-driver edge, best 204.6 mVppd at ss); a post-cursor de-emphasis tap is the next step |
-| eye_width_1e12 | open | the model's eye width at 1e-12 with 3 ps rms clock jitter and 5 mV rms far-end noise reads 0.392, 0.352, 0.414 and 0.425 UI at tt, ss, ss_cold and ff on the ladder (same runs), missed at every corner, because the post-cursors take 0.35 UI of it at tt (make budget); the same tap is the next step |
+| Settled swing after a transistor calibration search, every mismatch sample (mV) | 320 to 380 | extracted | tt | 20 | 340 to 361 | met |
+| Output common mode, every mismatch sample (mV) | 840 to 960 | extracted | tt | 20 | 893 to 906 | met |
+| Even and odd unit interval mismatch, every mismatch sample (ps) | at most 20 | extracted | tt | 20 | 0.15 to 2.83 | met |
 
 ## Results of the drawn blocks alone
 
@@ -167,20 +165,28 @@ The mismatch rows run fixed-seed samples, and every sample must hold.
 
 | Drawn block | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|
-| output_stage | 91990 | 2978 |
+| output_stage | 124225 | 3974 |
 | cmfb | 30400 | 1207 |
 
 ## Energy per bit
 
-The whole slice's figure is the lane bench's `energy_pj_per_bit`, the charge drawn from vdd over the PRBS7 stretch times vdd, per bit, clock buffer included. No bench prints energy per block. The block rows are the supply currents that the lane bench prints from the model_driver block deck at the same corner (data held at the DC search's code), times the corner's vdd over 2.5 Gb/s. The remainder, by difference, is the clock buffer, serialiser, mux, comparator and the switching charge of the stages.
+The whole slice's figure is the lane bench's `energy_pj_per_bit`, the charge drawn from vdd over the PRBS7 stretch times vdd, per bit, clock buffer included. The lane feeds each block of tx_slice through its own 0 V source and integrates each over the same stretch, so the block rows are `energy_pj_per_bit_BLOCK` and add up to the whole within 1 %, which the bench checks.
 
 | pJ/bit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Output stage and CMFB (`model_driver_i_stage_ma`) | 2.83 (3.93 mA) | 2.64 (3.86 mA) | 2.64 (3.86 mA) | 2.89 (3.82 mA) |
-| Pre-driver (`model_driver_i_predriver_ma`) | 2.70 (3.75 mA) | 2.03 (2.96 mA) | 2.05 (2.99 mA) | 3.60 (4.76 mA) |
-| Tail DAC and replica, iref taken out (`model_driver_i_dac_ma`) | 0.14 (0.20 mA) | 0.13 (0.19 mA) | 0.13 (0.19 mA) | 0.15 (0.19 mA) |
-| Remainder, by difference | 1.25 | 1.05 | 1.04 | 1.49 |
-| Whole slice (`energy_pj_per_bit`) | 6.92 | 5.86 | 5.87 | 8.12 |
+| Clock buffer | 0.68 | 0.63 | 0.58 | 0.74 |
+| Serialiser and load counter | 0.12 | 0.11 | 0.10 | 0.13 |
+| 2:1 mux | 0.45 | 0.32 | 0.34 | 0.60 |
+| Pre-driver | 2.69 | 2.01 | 2.04 | 3.59 |
+| Output stage | 3.06 | 2.87 | 2.88 | 3.12 |
+| CMFB | 0.06 | 0.04 | 0.04 | 0.07 |
+| Tap retimer | 0.46 | 0.33 | 0.35 | 0.61 |
+| Tap pre-driver | 0.96 | 0.72 | 0.73 | 1.29 |
+| Tap stage | 0.29 | 0.27 | 0.26 | 0.29 |
+| Tail DAC and replica | 0.21 | 0.20 | 0.20 | 0.22 |
+| Comparator | 0.01 | 0.01 | 0.01 | 0.02 |
+| Pads | 0.00 | 0.00 | 0.00 | 0.00 |
+| Whole slice (`energy_pj_per_bit`) | 8.98 | 7.51 | 7.54 | 10.68 |
 
 ## Sign-off checks
 
@@ -193,7 +199,7 @@ Besides the rows above, each run holds its other checks, including the planted f
 | lane | liberty | not applicable |  |
 | lane | arcs | not applicable |  |
 | lane | reference | not applicable |  |
-| lane | spec | open | 26 of 28, 2 open |
+| lane | spec | pass | 28 of 28 |
 | lane | rebuilt | not applicable |  |
 | lane | goals | not applicable |  |
 | lane | faults | pass | 3 of 3 |
@@ -235,6 +241,10 @@ The plots are made by their own commands, not by the sign-off run, so a plot can
 
 `doc/bathtub.png`, made by `make budget`.
 
+![margin scan](margin_scan.png)
+
+`doc/margin_scan.png`, made by `make margin-scan` from the model bench's runs.
+
 ![training bringup tt](training_bringup_tt.png)
 
 `doc/training_bringup_tt.png`, made by `make train CASE=bringup CORNER=tt`.
@@ -258,13 +268,13 @@ Besides the open rows above, `signoff/pending` listed these items when the recor
 | Item | Reason |
 |---|---|
 | `four-lane` | not built yet: the four-lane version with shared bias and its crosstalk study, which the specification leaves for later |
-| `gm2-rt` | Gm2 x R_T at balance reads 0.60, 0.51, 0.69 and 0.72 at tt, ss, ss_cold and ff in the output stage's block deck (signoff sim signoff/lane.toml lane on commit cba4a7f), and 0.44 to 0.50 at the hot crossings (doc/failures/output_stage-gm2-pmos-threshold-shift.md), below the plan's 0.6 at ss and hot though below 1 everywhere; the model bench prints it (output_stage_gm2_rt) |
-| `crossed-corners` | the output stage's held far-end VOD after the replica search is a row at six crossings in signoff/crossed.toml, which CI runs (326.8 to 344.7 mV on commit cba4a7f, lowest at ff, 1.71 V, 125 C with low passives); the other block decks ran once at the six crossings of doc/failures/crossed-corners.md, on the fitted loss section and the old Gm2 shift, and are not rows yet |
-| `predriver-edge` | the pre-driver's slowest 10 to 90 % edge into the extracted output stage is 283, 317, 251 and 265 ps at tt, ss, ss_cold and ff with the PMOS-diode level shift (model bench in signoff sim signoff/lane.toml lane on commit cba4a7f, doc/failures/predriver-pmos-gate-level.md), about twice the plan's UI/3 time constant |
-| `predriver-high-low` | the dcd bench's high/low part (high bits longer than low ones, not the even/odd row) spreads from -31.0 to +22.9 ps over the 20 samples at tt on the ladder (signoff sim signoff/lane.toml dcd on commit cba4a7f), wider than the -18.9 to +9.6 ps before the pre-driver's PMOS diode; the device pairs behind it are not found yet (doc/failures/predriver-high-low-skew.md) |
-| `layout-parasitics` | the drawn output stage loads each output pin with 1492 to 1591 fF over the corners against 957 fF on the first schematic, and sets R_D C_D at trim 0 to 42.4 ps at tt and 47.9 ps at ss with R_D cut to 68 ohm (model bench in signoff sim signoff/lane.toml lane on commit cba4a7f); two floor plans are recorded in doc/failures/output_stage-layout-*.md, and a compact one with the delay network between the Gm2 rows is the next step |
-| `ci-cost` | CI took 40 min 15 s on 8 cores and 224 CPU minutes on commit 069e0e4 (user and system time of .ci/run and its children), over the 30-minute and 150-CPU-minute aims; the lane's spec check took 27.5 minutes of it and its faults 9.3; each lane corner costs about 17 CPU minutes, the 20 dcd samples about 21, the 20 calibration samples about 17 (twice, once more for the replica fault), the model bench about 5 a corner (twice, once more for the tail-ratio fault) and the flow about 15; a lighter lane pattern and shorter dcd transients are the next candidates |
-| `block-currents` | the output stage with its CMFB draws about 4.0 mA and the pre-driver 3.0 to 4.8 mA over the corners (plan 3.75 and 3.1 mA); the model bench prints both |
+| `gm2-rt` | Gm2 x R_T at balance reads 0.69, 0.59, 0.79 and 0.83 at tt, ss, ss_cold and ff at the sign-off weight (TAP 2) in the output stage's block deck (CI run on a clean clone of commit b7020c7), and 0.86 at ff at TAP 3 (LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model on commit 8d73c06), with the Gm2 pair sized for the 20 units of TAP 3, outside the plan's 0.6 to 0.75 at ss, ss_cold and ff though below 1 everywhere; a narrower pair lowers it but lets the off-side Gm2 PMOS leak take the held VOD at ff, 125 C, 1.71 V with low passives below 320 mV (doc/failures/output_stage-tap-gm2-leak.md); the model bench prints it (output_stage_gm2_rt) |
+| `crossed-corners` | the output stage's held far-end VOD after the replica search, with the tap at the sign-off weight, is a row at six crossings in signoff/crossed.toml, which CI runs (324.7 to 347.2 mV in the CI run on commit b7020c7, lowest at ff, 1.71 V, 125 C with low passives); the tap retimer and tap pre-driver decks ran once at the same six crossings on commit 5c72bab with no wrong tap bit; the other block decks ran once at the six crossings of doc/failures/crossed-corners.md, on an older slice with the old Gm2 shift, and are not rows yet |
+| `predriver-edge` | the pre-driver's slowest 10 to 90 % edge into the extracted output stage is 287, 324, 252 and 269 ps at tt, ss, ss_cold and ff with the PMOS-diode level shift (model bench of the CI run on commit b7020c7, doc/failures/predriver-pmos-gate-level.md), about twice the plan's UI/3 time constant |
+| `predriver-high-low` | the dcd bench's high/low part (high bits longer than low ones, not the even/odd row) spreads from -28.6 to +39.6 ps over the 20 samples at tt on the ladder with the tap at the sign-off weight (CI run on commit b7020c7), wider than the -31.0 to +22.9 ps without the tap and the -18.9 to +9.6 ps before the pre-driver's PMOS diode; the device pairs behind it are not found yet (doc/failures/predriver-high-low-skew.md) |
+| `layout-parasitics` | the drawn output stage with the tap's added units and the Gm2 pair sized for TAP 3 loads each output pin with 1602 to 1708 fF over the corners against 957 fF on the first schematic, and sets R_D C_D at trim 0 to 45.6 ps at tt and 50.3 ps at ss with R_D at 68 ohm (model bench of the CI run on commit b7020c7); two floor plans are recorded in doc/failures/output_stage-layout-*.md, and a compact one with the delay network between the Gm2 rows is the next step |
+| `block-currents` | the output stage with its CMFB draws about 3.9 mA and the pre-driver 3.0 to 4.8 mA over the corners (plan 3.75 and 3.1 mA), and the tap retimer and tap pre-driver 0.63 and 1.34 mA at tt (plan 1.2 mA for both, make blocks BLOCK=tap_retimer,tap_predriver on commit 5c72bab); at tt the lane reads 3.06 pJ/bit for the output stage, 2.69 for the pre-driver and 1.71 for the tap's three blocks out of 8.98 (CI run on commit b7020c7) |
+| `ci-cost` | the whole .ci/run on a clean clone of commit b7020c7 took 51 min 43 s and 280.9 CPU minutes on 8 cores, over the 30-minute and 150-CPU-minute aims (26 min 53 s and 129.6 CPU minutes without the tap); the block runs of the model bench grew from about 3 to 8 CPU minutes a run (the output stage deck's code search at four weights took 173 s, the tap retimer deck 52 s) and run twelve times (the model bench, the lane's own model part and the tail-ratio fault, at four corners each), and each lane transient took about 15 minutes; cutting these, measured bench by bench, is the next step |
 | `mux-crossing` | the mux output crosses 40 to 60 mV above the planned vdd - 0.22 V because the idle pair's source floats up between selects; the pre-driver's pair rejects it as common mode |
 | `clock-duty-budget` | the mux passes ck's t_high - t_low into the even and odd UIs one for one, and the clock's 6 ps allowance is larger than the mux's 4 ps skew budget; the lane reads 2.5 to 4 ps in all and the dcd bench under 2.5 ps |
-| `model-approximations` | the model's pairs are linear, it has no differential offset, its far-end common mode follows without line delay, and its serialiser latency, comparator decision time and iref drop are fixed constants rather than block-run figures |
+| `model-approximations` | the model's pairs are linear, it has no differential offset, its far-end common mode follows without line delay, and its serialiser latency, comparator decision time and iref drop are fixed constants rather than block-run figures; its tap is a linear current with its own edge and delay from the tap deck, and training runs at TAP 0, because a weight moves neither the replica nor the code |
