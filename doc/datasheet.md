@@ -277,4 +277,4 @@ Besides the open rows above, `signoff/pending` listed these items when the recor
 | `ci-cost` | the whole .ci/run on a clean clone of commit b7020c7 took 51 min 43 s and 280.9 CPU minutes on 8 cores, over the 30-minute and 150-CPU-minute aims (26 min 53 s and 129.6 CPU minutes without the tap); the block runs of the model bench grew from about 3 to 8 CPU minutes a run (the output stage deck's code search at four weights took 173 s, the tap retimer deck 52 s) and run twelve times (the model bench, the lane's own model part and the tail-ratio fault, at four corners each), and each lane transient took about 15 minutes; cutting these, measured bench by bench, is the next step |
 | `mux-crossing` | the mux output crosses 40 to 60 mV above the planned vdd - 0.22 V because the idle pair's source floats up between selects; the pre-driver's pair rejects it as common mode |
 | `clock-duty-budget` | the mux passes ck's t_high - t_low into the even and odd UIs one for one, and the clock's 6 ps allowance is larger than the mux's 4 ps skew budget; the lane reads 2.5 to 4 ps in all and the dcd bench under 2.5 ps |
-| `model-approximations` | the model's pairs are linear, it has no differential offset, its far-end common mode follows without line delay, and its serialiser latency, comparator decision time and iref drop are fixed constants rather than block-run figures; its tap is a linear current with its own edge and delay from the tap deck, and training runs at TAP 0, because a weight moves neither the replica nor the code |
+| `model-approximations` | the model's pairs are linear, it has no differential offset, its far-end common mode follows without line delay, and its serialiser latency, comparator decision time and iref drop are fixed constants rather than block-run figures; its tap is a linear current with its own edge and delay from the tap deck, its pin capacitance is read without the tap stage on the pins (model_stage.sp), so the tap switches' drains are missing from its step response, and training runs at TAP 0, because a weight moves neither the replica nor the code |
