@@ -226,8 +226,8 @@ def test_synthesis(tmp_path):
     progress(f"tx_logic: {cells[-1] if cells else '?'} cells, no latch")
 
 
-def mission_run(folder, replaced=None):
-    """Runs tb_mission, with one RTL file edited if asked, and returns its checks and failures"""
+def rtl_sources(folder, replaced=None):
+    """The RTL files, with one of them copied into folder and edited if asked"""
     sources = list(RTL)
     if replaced:
         name, old, new = replaced
@@ -236,6 +236,12 @@ def mission_run(folder, replaced=None):
         copy = folder / name
         copy.write_text(text.replace(old, new))
         sources = [copy if path.name == name else path for path in sources]
+    return sources
+
+
+def mission_run(folder, replaced=None):
+    """Runs tb_mission, with one RTL file edited if asked, and returns its checks and failures"""
+    sources = rtl_sources(folder, replaced)
     image = folder / "tb_mission.vvp"
     code, _ = run([tool("iverilog"), "-g2012", "-s", "tb_mission", "-o", str(image), str(ROOT / "tb" / "tb_mission.sv")]
                   + [str(path) for path in sources], folder)
@@ -326,14 +332,7 @@ def test_checker_counts_carry_and_saturate(tmp_path):
 
 def tap_run(folder, case, replaced=None, plusargs=()):
     """Runs one tap case of tb_logic, with one RTL file edited if asked, and returns its checks and failures"""
-    sources = list(RTL)
-    if replaced:
-        name, old, new = replaced
-        text = (ROOT / "rtl" / name).read_text()
-        assert old in text, f"{name} no longer holds the line to edit"
-        copy = folder / name
-        copy.write_text(text.replace(old, new))
-        sources = [copy if path.name == name else path for path in sources]
+    sources = rtl_sources(folder, replaced)
     model = sorted((ROOT / "model").glob("*.sv"))
     image = folder / "tb_logic.vvp"
     code, _ = run([tool("iverilog"), "-g2012", "-s", "tb_logic", "-o", str(image), str(ROOT / "tb" / "tb_logic.sv")]
