@@ -231,12 +231,12 @@ The plan of the post-cursor tap was read against the landed slice before it was 
    * - D1
      - Raising the calibrated unit current by 1/(1 − a) to keep the held VOD with a tap of share a needs code 28 at ss for a 10 % tap, 30 for 15 % and 33, beyond the DAC, for 20 %, and the ±6 % mismatch spread then reaches "DAC at end".
      - high
-     - Each weight is whole tail units switched at their gates. TAP 1 switches in segment A (3 tap units, and 2 Gm1 and 1 Gm2 units in the main stage), TAP 2 segment B (5 tap units, 3 Gm1 and 2 Gm2), TAP 3 both (8 tap units, 5 Gm1 and 3 Gm2). With data held the main stage steers 44 + n units and the tap n the other way, so the held current stays 44 units and the unit current, replica target and code are the same at every weight. The output stage deck keeps codes 14, 21, 22 and 7 at tt, ss, ss_cold and ff at every weight, with a held far-end VOD within 4.6 mV of TAP 0 at the locked corners (``LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model`` on commit 8d73c06).
+     - Each weight is whole tail units switched at their gates. TAP 1 switches in segment A (3 tap units, and 2 Gm1 and 1 Gm2 units in the main stage), TAP 2 segment B (5 tap units, 3 Gm1 and 2 Gm2), TAP 3 both (8 tap units, 5 Gm1 and 3 Gm2). With data held the main stage steers 44 + n units and the tap n the other way, so the held current stays 44 units and the unit current, replica target and code are the same at every weight. The output stage deck keeps codes 14, 21, 22 and 7 at tt, ss, ss_cold and ff at every weight, with a held far-end VOD within 4.6 mV of TAP 0 at the locked corners (``LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model`` on commit 8d73c06, extracted output stage, schematic tap stage).
      - The output stage deck (held VOD and code at every weight and corner). The calibration bench, 20 samples at the sign-off weight. The model bench's trained code at every corner, which equals the DC search.
    * - D2
      - The same scaling raises the pbias-fed Gm2 PMOS shift by 43 to 98 mV and Gm2·R_T at ff to 0.84 to 0.96, and with the off-side leak of the time the held VOD at ff, 125 °C, 1.71 V with low passives falls to 318 to 320 mV at a tap of 15 to 20 %.
      - high
-     - Whole-unit weights (D1) and the PMOS-diode Gm2 shift of RV10 leave the shift alone. With the added units at the Gm2 pair's old width the crossing still read 319.9 mV at TAP 2, so the pair was widened for its 20 units at TAP 3 (PMOS 190 µm, NMOS 50 µm). The crossing reads 324.7 mV at TAP 2 and 321.9 mV at TAP 3. Gm2·R_T is 0.69, 0.59, 0.79 and 0.83 at tt, ss, ss_cold and ff at TAP 2, below 1 everywhere but outside the plan's 0.6 to 0.75, which stays open in ``signoff/pending`` (doc/failures/output_stage-tap-gm2-leak.md).
+     - Whole-unit weights (D1) and the PMOS-diode Gm2 shift of RV10 leave the shift alone. With the added units at the Gm2 pair's old width the crossing still read 319.9 mV at TAP 2, so the pair was widened for its 20 units at TAP 3 (PMOS 190 µm, NMOS 50 µm). On the extracted stage the crossing reads 324.7 mV at TAP 2 (CI run on commit b7020c7) and 321.9 mV at TAP 3 (``signoff sim signoff/crossed.toml stage`` on commit 8d73c06). Gm2·R_T is 0.69, 0.59, 0.79 and 0.83 at tt, ss, ss_cold and ff at TAP 2 in the CI run, below 1 everywhere but outside the plan's 0.6 to 0.75, which stays open in ``signoff/pending`` (doc/failures/output_stage-tap-gm2-leak.md).
      - The output stage deck at every corner and at the crossings of RV10: gm2_rt, the off-side Gm2 PMOS current and every tail headroom at every weight. ``signoff/crossed.toml`` in CI at the sign-off weight.
    * - D3
      - The weight had no register and no defined effect when written: with a unit-current weight a write in ready moves the held VOD to 297 to 438 mV unseen, and a write during the search can straddle two targets.
@@ -246,7 +246,7 @@ The plan of the post-cursor tap was read against the landed slice before it was 
    * - D4
      - With a third pair on the pins Gm1 carries 0.625/(1 + a) of the pin current (52 to 57 %), near the 51 % that the tail-ratio fault reads, while the tail-based figure can't see the tap.
      - medium
-     - model.gm1_share_pct stays the share of the main stage's tail carried by Gm1, as the specification states it, and the model bench prints gm1_output_share_pct, Gm1's share of all current delivered with data held at the sign-off weight, beside it. The tail-ratio fault still reads about 52 %.
+     - model.gm1_share_pct stays the share of the main stage's tail carried by Gm1, as the specification states it, and the model bench prints gm1_output_share_pct, Gm1's share of all current delivered with data held at the sign-off weight, beside it. The tail-ratio fault reads 51.65 to 51.98 % in the CI run on commit b7020c7.
      - The model bench at every corner (both shares). The tail-ratio fault.
    * - D5
      - The plan's CI estimate was low: the measured run took 224 CPU minutes, and the tap and the crossed configuration add to it, about 200 to 220 in all, or 36 to 39 minutes on 8 cores.

@@ -164,7 +164,7 @@ The calibration bench (`benches/calibration.sp`) makes the sequencer's search in
 
 ## Post-cursor tap
 
-On the coupled ladder the unterminated stage turned the line's impedance rise below 1 GHz into post-cursors, and the inner eye at ss closed to 162 mVppd. A two-tap transmit de-emphasis opens it again. A third current-steering pair on txp and txn (`circuits/tap_stage.sp`) carries the bit before, inverted, beside Gm1 and Gm2, so the slew-controlled main stage is unchanged. The tap retimer (`circuits/tap_retimer.sp`) latches the serialiser's even output while ck is high and holds its odd output from one ck rise to the next, and a CML mux like the main one gives the bit before on the same ck edges as the main mux. The tap pre-driver (`circuits/tap_predriver.sp`) is the pre-driver scaled to the tap's switches. With the tap off (TAP 0) the retimer and tap pre-driver draw no current, and series switches open both sides of the tap pair.
+On the coupled ladder the unterminated stage turned the line's impedance rise below 1 GHz into post-cursors, and the inner eye at ss closed to 162.1 mVppd on transistors with the extracted stage (CI run on a clean clone of commit 9639336, before the tap). A two-tap transmit de-emphasis opens it again. A third current-steering pair on txp and txn (`circuits/tap_stage.sp`) carries the bit before, inverted, beside Gm1 and Gm2, so the slew-controlled main stage is unchanged. The tap retimer (`circuits/tap_retimer.sp`) latches the serialiser's even output while ck is high and holds its odd output from one ck rise to the next, and a CML mux like the main one gives the bit before on the same ck edges as the main mux. The tap pre-driver (`circuits/tap_predriver.sp`) is the pre-driver scaled to the tap's switches. With the tap off (TAP 0) the retimer and tap pre-driver draw no current, and series switches open both sides of the tap pair.
 
 Each weight is made of whole tail units switched at their gates, in the tap and in the main stage together:
 
@@ -175,7 +175,7 @@ Each weight is made of whole tail units switched at their gates, in the tap and 
 | 2 | 5 | 5 (3 + 2) | 1.8 dB | 10.2 % |
 | 3 | 8 | 8 (5 + 3) | 2.9 dB | 15.4 % |
 
-With data held the main stage steers 44 + n units one way and the tap n units the other, so the held current stays 44 units at every weight. The calibrated unit current, the replica's target and the DAC code are therefore the same at every weight, and a TAP write in ready moves no settled figure. The Gm2 pair is sized for its 20 units at TAP 3.
+With data held the main stage steers 44 + n units one way and the tap n units the other, so the held current stays 44 units at every weight. The calibrated unit current, the replica's target and the DAC code are therefore the same at every weight, and a TAP write in ready moves no settled figure. The Gm2 pair is sized for its 20 units at TAP 3 (doc/failures/output_stage-tap-gm2-leak.md).
 
 The sign-off weight is TAP 2 (`benches/tap.sp`), the smallest that leaves the design margin of 230 mVppd and 0.70 UI at ss on transistors. TAP 1 read 224.3 mVppd and 0.71 UI there (`make lane CORNER=ss` on commit 3a2d3f2 with the weight set to 1). The model bench prints its eye for every weight and trim at every corner, and `make margin-scan` plots them (`doc/margin_scan.png`). At trim 0 the model reads these eye heights (mVppd) and widths (UI) in the CI run named under Results:
 
@@ -222,7 +222,7 @@ Both pictures were made by `make layout-plots` on commit b7020c7.
 
 ## Crossed corners
 
-The locked corners leave out crossings of the specification's ranges that are the worst case for some blocks. Fast PMOS at 125 °C with high resistors is the worst for PMOS steering, because a level shift set by a current through res_high_po grows there while the threshold falls. `signoff/crossed.toml` runs the output stage's block deck at six crossings, on the extracted output stage and CMFB, with the tap stage at the sign-off weight, and holds the far-end VOD with data held at the code that the replica search keeps to the specification's 320 to 380 mV. Its limits are the project's own (`signoff/crossed.limits.toml`), and CI runs it with the other two configurations. The Gm2 PMOS gates hang a PMOS diode's Vsg below the Gm2 NMOS gates, so their shift follows the PMOS threshold, and the off-side Gm2 PMOS stays near 140 µA at the hot fast crossings where the old shift let it carry 541 µA (design review RV10). The lowest crossing, ff at 125 °C and 1.71 V with low passives, keeps 4.7 mV of margin at TAP 2 and 1.9 mV at TAP 3, because the off-side leak grows with the Gm2 tail (doc/failures/output_stage-tap-gm2-leak.md).
+The locked corners leave out crossings of the specification's ranges that are the worst case for some blocks. Fast PMOS at 125 °C with high resistors is the worst for PMOS steering, because a level shift set by a current through res_high_po grows there while the threshold falls. `signoff/crossed.toml` runs the output stage's block deck at six crossings, on the extracted output stage and CMFB, with the tap stage at the sign-off weight, and holds the far-end VOD with data held at the code that the replica search keeps to the specification's 320 to 380 mV. Its limits are the project's own (`signoff/crossed.limits.toml`), and CI runs it with the other two configurations. The Gm2 PMOS gates hang a PMOS diode's Vsg below the Gm2 NMOS gates, so their shift follows the PMOS threshold, and the off-side Gm2 PMOS stays near 140 µA at the hot fast crossings where the old shift let it carry 541 µA (design review RV10). The lowest crossing, ff at 125 °C and 1.71 V with low passives, keeps 4.7 mV of margin at TAP 2 and 1.9 mV at TAP 3 (TAP 3 from `signoff sim signoff/crossed.toml stage` on commit 8d73c06, extracted stage), because the off-side leak grows with the Gm2 tail (doc/failures/output_stage-tap-gm2-leak.md).
 
 | Crossing | Transistors | Supply (V) | Temperature (°C) | Passives | Code | Held VOD (mV) | Off-side Gm2 PMOS (µA) | Gm2 PMOS tail headroom (mV) |
 |---|---|---|---|---|---|---|---|---|
