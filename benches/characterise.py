@@ -57,6 +57,11 @@ DECKS = {
     "cmfb_loop": ["phase_margin_deg", "crossover_mhz", "cm_settle_ns"],
 }
 
+# Decks that the model's parameters read; the lane bench runs these alone, because the
+# others serve the design review and the model bench's own rows.
+PARAMETER_DECKS = ["model_tail_dac", "model_driver", "model_stage", "model_gm2_lag", "model_tap", "output_stage",
+                   "comparator", "cmfb_window", "cmfb_loop"]
+
 # Own decks that stand in for the comparator and CMFB decks. They are not in the
 # sign-off run, and a designer can name them in --decks in place of those.
 STAND_INS = {
@@ -619,7 +624,8 @@ def characterise(folder, header, netlist, root=ROOT, decks=None, workers=WORKERS
     write_params(folder / "params.txt", params, sources)
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     say(f"{len(figures)} figures, CPU {cpu:.0f} s, wall {time.time() - start:.0f} s, parameters in {folder / 'params.txt'}")
-    review(figures)
+    if all(name.split(".", 1)[0] in decks for name in REVIEW):
+        review(figures)
     return {"figures": figures, "params": params, "cpu_s": cpu}
 
 

@@ -197,15 +197,17 @@ def model_eye(folder, words_file, bits, segments, code, trim, weight, image, nam
     return height, width
 
 
-def model_eyes(folder, words, bits, segments, code, weight, image):
-    """The model's eyes at the sign-off weight for every trim, and at the other weights for the scan."""
+def model_eyes(folder, words, bits, segments, code, weight, image, trims=TRIMS, with_scan=True):
+    """The model's eyes at the sign-off weight for each trim, and at the other weights for the scan."""
     scan_file = folder / "scan_words.txt"
     scan_file.write_text("\n".join(words[:SCAN_WORDS]) + "\n")
     scan_bits = 10 * SCAN_WORDS
     runs = {("own", trim): (folder / "words.txt", bits, segments, trim, weight, f"model_eye_t{trim}")
-            for trim in TRIMS}
-    runs.update({(scan, trim): (scan_file, bits[:scan_bits], segments[:scan_bits], trim, scan,
-                                f"model_scan_w{scan}_t{trim}") for scan in WEIGHTS if scan != weight for trim in TRIMS})
+            for trim in trims}
+    if with_scan:
+        runs.update({(scan, trim): (scan_file, bits[:scan_bits], segments[:scan_bits], trim, scan,
+                                    f"model_scan_w{scan}_t{trim}")
+                     for scan in WEIGHTS if scan != weight for trim in TRIMS})
     with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
         jobs = {key: pool.submit(model_eye, folder, words_file, run_bits, run_segments, code, trim, run_weight,
                                  image, name)
@@ -213,17 +215,22 @@ def model_eyes(folder, words, bits, segments, code, weight, image):
         return {key: job.result() for key, job in jobs.items()}
 
 
-def model_part(folder, corner, header, netlist, words, bits, segments):
-    """Block runs, the model's parameters, training, the model's eyes and the budget at one corner."""
+def model_part(folder, corner, header, netlist, words, bits, segments, full=True):
+    """Block runs, the model's parameters, training, the model's eyes and the budget at one corner.
+
+    The lane bench (full false) runs only what its own rows read: the decks behind the
+    parameters, training, and the model's eye at the lane's trim. The review decks, the
+    other trims, the weight scan and the 1e-12 estimate belong to the model bench."""
     try:
         weight = characterise.signoff_weight(ROOT)
     except characterise.CharacteriseError as error:
         fail(str(error))
     say(f"sign-off weight TAP {weight}")
 
-    say("running the block decks")
+    decks = list(characterise.DECKS) if full else characterise.PARAMETER_DECKS
+    say(f"running the block decks {', '.join(decks)}")
     try:
-        result = characterise.characterise(folder, header, netlist, ROOT)
+        result = characterise.characterise(folder, header, netlist, ROOT, decks)
     except characterise.CharacteriseError as error:
         fail(str(error))
     params = result["params"]
@@ -262,36 +269,42 @@ def model_part(folder, corner, header, netlist, words, bits, segments):
     if abs(code - dc_code) > 1:
         fail(f"the trained code {code} and the DC search's code {dc_code} differ by more than one LSB")
 
-    say(f"running the model's eye for every trim at TAP {weight}, and the scan over every weight and trim")
     image = folder / "model_eye.vvp"
     model_tool(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tb/tb_model_eye.sv"), *map(str, MODEL_SOURCES)],
                folder, "model_eye_build.log")
+    trims = TRIMS if full else [TRIM]
+    if full:
+        say(f"running the model's eye for every trim at TAP {weight}, and the scan over every weight and trim")
+    else:
+        say(f"running the model's eye at trim {TRIM} and TAP {weight}")
     before = os.times()
     try:
-        found = model_eyes(folder, words, bits, segments, code, weight, image)
+        found = model_eyes(folder, words, bits, segments, code, weight, image, trims, with_scan=full)
     except measure.MeasureError as error:
         fail(f"model eye: {error}")
     after = os.times()
-    eyes = {trim: found[("own", trim)] for trim in TRIMS}
-    for trim in TRIMS:
+    eyes = {trim: found[("own", trim)] for trim in trims}
+    for trim in trims:
         print(f"model_eye_height_mv_t{trim} = {eyes[trim][0] * 1e3:.2f}")
         print(f"model_eye_width_ui_t{trim} = {eyes[trim][1]:.3f}")
-    scan = {(scan_weight, trim): found[("own" if scan_weight == weight else scan_weight, trim)]
-            for scan_weight in WEIGHTS for trim in TRIMS}
-    for (scan_weight, trim), (height, width) in scan.items():
-        print(f"model_eye_height_mv_w{scan_weight}_t{trim} = {height * 1e3:.2f}")
-        print(f"model_eye_width_ui_w{scan_weight}_t{trim} = {width:.3f}")
     cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     say(f"{len(found)} model eyes took {cpu:.1f} CPU s")
-    margin_scan.plot({corner: {key: (height * 1e3, width) for key, (height, width) in scan.items()}},
-                     folder / "margin_scan.png", weight)
-    say(f"wrote {folder / 'margin_scan.png'}")
 
-    say(f"estimating the 1e-12 eye width from the model at TAP {weight}")
-    text = model_tool(["python3", str(ROOT / "model/budget.py"), "--params", "params.txt", "--channel",
-                       "channel_step.txt", "--code", str(code), "--trim", str(TRIM), "--tap", str(weight)],
-                      folder, "budget.log")
-    print(f"eye_width_1e12_ui = {printed(text, 'eye_width_1e12_ui'):.3f}")
+    if full:
+        scan = {(scan_weight, trim): found[("own" if scan_weight == weight else scan_weight, trim)]
+                for scan_weight in WEIGHTS for trim in TRIMS}
+        for (scan_weight, trim), (height, width) in scan.items():
+            print(f"model_eye_height_mv_w{scan_weight}_t{trim} = {height * 1e3:.2f}")
+            print(f"model_eye_width_ui_w{scan_weight}_t{trim} = {width:.3f}")
+        margin_scan.plot({corner: {key: (height * 1e3, width) for key, (height, width) in scan.items()}},
+                         folder / "margin_scan.png", weight)
+        say(f"wrote {folder / 'margin_scan.png'}")
+
+        say(f"estimating the 1e-12 eye width from the model at TAP {weight}")
+        text = model_tool(["python3", str(ROOT / "model/budget.py"), "--params", "params.txt", "--channel",
+                           "channel_step.txt", "--code", str(code), "--trim", str(TRIM), "--tap", str(weight)],
+                          folder, "budget.log")
+        print(f"eye_width_1e12_ui = {printed(text, 'eye_width_1e12_ui'):.3f}")
 
     # Check the tap off last, so that a failing stage still leaves every figure above.
     off = characterise.tap_off_share(result["figures"])
@@ -586,7 +599,7 @@ def main():
     words, bits, segments = make_words(folder)
     say(f"{len(words)} words, {len(bits)} bits")
 
-    code, eyes = model_part(folder, corner, header, netlist, words, bits, segments)
+    code, eyes = model_part(folder, corner, header, netlist, words, bits, segments, full=mode == "model")
     if mode == "model":
         return
 
