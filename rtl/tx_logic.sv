@@ -31,6 +31,7 @@ module tx_logic (
   logic        cm_ok_sync;
   logic        enable;
   logic        start;
+  logic        clear_lost;
   logic [1:0]  pattern;
   logic        check_prbs31;
   logic        use_tx_word;
@@ -45,6 +46,9 @@ module tx_logic (
   logic [2:0]  fault;
   logic        ready;
   logic [4:0]  found;
+  logic [4:0]  dac_next;
+  logic        bias_lost;
+  logic        cm_lost;
   logic        word_en;
   logic [19:0] word_out;
   logic        check_locked;
@@ -76,6 +80,7 @@ module tx_logic (
     .reg_rdata    (reg_rdata),
     .enable       (enable),
     .start        (start),
+    .clear_lost   (clear_lost),
     .pattern      (pattern),
     .check_prbs31 (check_prbs31),
     .use_tx_word  (use_tx_word),
@@ -90,6 +95,9 @@ module tx_logic (
     .fault        (fault),
     .ready        (ready),
     .found        (found),
+    .dac_next     (dac_next),
+    .bias_lost    (bias_lost),
+    .cm_lost      (cm_lost),
     .check_locked (check_locked),
     .check_bits   (check_bits),
     .check_errors (check_errors)
@@ -105,15 +113,19 @@ module tx_logic (
     .bias_ok       (bias_ok_sync),
     .cmp_out       (cmp_out_sync),
     .cm_ok         (cm_ok_sync),
+    .clear_lost    (clear_lost),
     .en            (en),
     .dac           (dac),
+    .dac_next      (dac_next),
     .cmp_clk       (cmp_clk),
     .state         (state),
     .fault         (fault),
     .ready         (ready),
     .found         (found),
     .searching     (searching),
-    .starting      (starting)
+    .starting      (starting),
+    .bias_lost     (bias_lost),
+    .cm_lost       (cm_lost)
   );
 
   // Send the ASIC's words in place of the pattern

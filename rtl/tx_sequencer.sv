@@ -16,15 +16,19 @@ module tx_sequencer #(
   input  logic       bias_ok,
   input  logic       cmp_out,
   input  logic       cm_ok,
+  input  logic       clear_lost,
   output logic       en,
   output logic [4:0] dac,
+  output logic [4:0] dac_next,
   output logic       cmp_clk,
   output logic [2:0] state,
   output logic [2:0] fault,
   output logic       ready,
   output logic [4:0] found,
   output logic       searching,
-  output logic       starting
+  output logic       starting,
+  output logic       bias_lost,
+  output logic       cm_lost
 );
 
   localparam logic [2:0] STATE_IDLE        = 3'd0;
@@ -41,6 +45,8 @@ module tx_sequencer #(
   localparam logic [2:0] FAULT_UNSTABLE    = 3'd3;
   localparam logic [2:0] FAULT_DAC_END     = 3'd4;
   localparam logic [2:0] FAULT_CM          = 3'd5;
+  localparam logic [2:0] FAULT_BIAS_LOST   = 3'd6;
+  localparam logic [2:0] FAULT_CM_LOST     = 3'd7;
 
   localparam logic [4:0] CODE_TOP = 5'd31;
 
@@ -67,7 +73,8 @@ module tx_sequencer #(
   logic        failed_once;
   logic        failed_once_next;
   logic        en_next;
-  logic [4:0]  dac_next;
+  logic        bias_lost_next;
+  logic        cm_lost_next;
 
   // Decision pulses
   logic [7:0]  settle;
@@ -78,6 +85,8 @@ module tx_sequencer #(
   logic        en_last;
   logic        decide;
   logic        checking_cm;
+  logic        watching;
+  logic        pulsing;
   logic        pulse_busy;
   logic [2:0]  pulse_step;
   logic        pulse_clean;
@@ -95,7 +104,9 @@ module tx_sequencer #(
   assign pulse_done  = pulse_busy && (pulse_step == 3'd7);
   assign decide      = (state == STATE_TRACK) || (state == STATE_CONFIRM) || (state == STATE_COMMON_MODE);
   assign checking_cm = (state == STATE_COMMON_MODE);
-  assign ready       = (state == STATE_READY);
+  assign watching    = (state == STATE_READY);
+  assign pulsing     = decide || watching;
+  assign ready       = watching;
   assign searching   = (state == STATE_BIAS) || decide;
 
   // Choose the next state
@@ -112,15 +123,19 @@ module tx_sequencer #(
     upper_phase_next   = upper_phase;
     agreed_next        = agreed;
     failed_once_next   = failed_once;
+    bias_lost_next     = bias_lost && !clear_lost;
+    cm_lost_next       = cm_lost && !clear_lost;
     starting           = 1'b0;
 
     case (state)
+      // Take bias_ok only once en is high, which waits for a low reading first
       STATE_BIAS: begin
         timer_next = timer + 13'd1;
-        if (bias_ok) begin
+        if (en && bias_ok) begin
           timer_next = '0;
           if (override) begin
             found_next = override_code;
+            code_next  = override_code;
             state_next = STATE_COMMON_MODE;
           end else begin
             code_next       = 5'(START_CODE);
@@ -153,6 +168,7 @@ module tx_sequencer #(
               code_next = code + 5'd1;
             if (last_decision) begin
               found_next = code;
+              code_next  = code;
               fault_next = (!reading && code_top) ? FAULT_DAC_END : FAULT_CAL_TIMEOUT;
               state_next = STATE_FAULT;
             end
@@ -198,6 +214,7 @@ module tx_sequencer #(
       STATE_COMMON_MODE: begin
         timer_next = timer + 13'd1;
         if (decided && cm_reading) begin
+          timer_next = '0;
           state_next = STATE_READY;
         end else if (timer == 13'(CM_LIMIT - 1)) begin
           fault_next = FAULT_CM;
@@ -205,8 +222,28 @@ module tx_sequencer #(
         end
       end
 
+      // Watch cm_ok in ready, and fault only on a loss longer than the common-mode time-out
+      STATE_READY: begin
+        timer_next = timer + 13'd1;
+        if (decided && cm_reading) begin
+          timer_next = '0;
+        end else if (timer == 13'(CM_LIMIT - 1)) begin
+          fault_next = FAULT_CM_LOST;
+          state_next = STATE_FAULT;
+        end
+        if (decided && !cm_reading)
+          cm_lost_next = 1'b1;
+      end
+
       default: ;
     endcase
+
+    // Fault at once on a loss of bias after the bias wait
+    if (!bias_ok && (decide || watching)) begin
+      bias_lost_next = 1'b1;
+      fault_next     = FAULT_BIAS_LOST;
+      state_next     = STATE_FAULT;
+    end
 
     // Start or stop on the control bits
     if (!enable) begin
@@ -220,23 +257,29 @@ module tx_sequencer #(
       failed_once_next = 1'b0;
     end
 
-    en_next = (state_next != STATE_IDLE) && (state_next != STATE_FAULT);
+    // Hold en low in bias until bias_ok reads low
+    // A bias_ok from before en fell can still sit in the synchroniser. Once it
+    // reads low with en low, any later high reading comes from the new bias.
+    en_next = (state_next != STATE_IDLE) && (state_next != STATE_FAULT) && (en || !bias_ok);
   end
 
   // Drive the DAC from the registered code
   // dac follows code a cycle late, which keeps the next-state logic off its path.
+  // The override and its code change only outside a search.
   assign dac_next = override ? override_code : code;
 
   // Wait the full settling time before every calibration decision, not only after
   // a code change, so that no decision sees sense nodes still disturbed by the one
-  // before. The common-mode check pulses once a period once the code has settled.
+  // before. The common-mode check pulses once a period once the code has settled,
+  // and the watch in ready once a settling time from the accepted check on, to keep
+  // comparator kickback rare.
   // A move of dac or en is seen from their registered copies a cycle late, which
   // keeps the next-state logic out of the settle and pulse paths. That cycle still
   // holds off a pulse and spoils the pulse in flight. The count is held at zero
   // in every state that takes no decision, so the code set on entering tracking
   // cannot meet a count that ran on through the bias wait.
   assign moved          = dac_moved || (en != en_last);
-  assign restart_settle = moved || !decide || (pulse_done && !checking_cm);
+  assign restart_settle = moved || !pulsing || (pulse_done && !checking_cm) || (checking_cm && decided && cm_reading);
 
   // Register the sequence
   always_ff @(posedge clk_word or negedge rst_n) begin
@@ -255,6 +298,8 @@ module tx_sequencer #(
       failed_once   <= 1'b0;
       en            <= 1'b0;
       dac           <= 5'(START_CODE);
+      bias_lost     <= 1'b0;
+      cm_lost       <= 1'b0;
     end else begin
       state         <= state_next;
       fault         <= fault_next;
@@ -270,6 +315,8 @@ module tx_sequencer #(
       failed_once   <= failed_once_next;
       en            <= en_next;
       dac           <= dac_next;
+      bias_lost     <= bias_lost_next;
+      cm_lost       <= cm_lost_next;
     end
   end
 
@@ -317,7 +364,7 @@ module tx_sequencer #(
         settle <= settle + 8'd1;
 
       if (!pulse_busy) begin
-        if (decide && settled && !restart_settle && !decided) begin
+        if (pulsing && settled && !restart_settle && !decided) begin
           pulse_busy  <= 1'b1;
           pulse_step  <= '0;
           pulse_clean <= 1'b1;

@@ -113,6 +113,12 @@ def cases(folder, params, channel):
         ("tap_ready", "tap_ready", common),
         ("tap_search", "tap_search", common),
         ("tap_fault", "tap_fault", common + ["+no_reference=1"]),
+        ("override_states", "override_states", common),
+        ("enable_toggle", "enable_toggle", common),
+        ("bias_lost", "bias_lost", common),
+        ("cm_lost", "cm_lost", common),
+        ("latency", "latency", common),
+        ("latency_beyond", "latency_beyond", common),
     ]
     for seed in range(1, 5):
         listed.append((f"flips_{seed}", "flips", common + ["+cmp_flip_pct=10", f"+seed={seed}"]))

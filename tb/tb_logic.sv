@@ -11,6 +11,12 @@ module tb_logic;
   localparam int BIAS_LIMIT     = 4096;
   localparam int CM_LIMIT       = 4096;
 
+  // cmp_out must be valid this long after cmp_clk rises at the slice pins
+  localparam int LATENCY_LIMIT_PS = 4500;
+
+  // Output budget of cmp_clk, from the clk_word edge to the slice pin
+  localparam int CMP_CLK_BUDGET_PS = 3000;
+
   localparam logic [2:0] ADDR_CONTROL = 3'd0;
   localparam logic [2:0] ADDR_DAC     = 3'd1;
   localparam logic [2:0] ADDR_TRIM    = 3'd2;
@@ -33,6 +39,8 @@ module tb_logic;
   localparam logic [2:0] FAULT_UNSTABLE    = 3'd3;
   localparam logic [2:0] FAULT_DAC_END     = 3'd4;
   localparam logic [2:0] FAULT_CM          = 3'd5;
+  localparam logic [2:0] FAULT_BIAS_LOST   = 3'd6;
+  localparam logic [2:0] FAULT_CM_LOST     = 3'd7;
 
   localparam logic [1:0] PATTERN_WORD   = 2'd0;
   localparam logic [1:0] PATTERN_PRBS7  = 2'd1;
@@ -57,6 +65,10 @@ module tb_logic;
   logic        cmp_out;
   logic        cm_ok;
   logic        bias_ok;
+  logic        cmp_clk_slice;
+  logic        cmp_out_logic = 1'b0;
+  logic        cm_ok_logic;
+  logic        bias_ok_logic;
   real         rx_diff;
   real         rx_common;
 
@@ -67,9 +79,9 @@ module tb_logic;
     .reg_wdata    (reg_wdata),
     .reg_we       (reg_we),
     .reg_rdata    (reg_rdata),
-    .bias_ok      (bias_ok),
-    .cmp_out      (cmp_out),
-    .cm_ok        (cm_ok),
+    .bias_ok      (bias_ok_logic),
+    .cmp_out      (cmp_out_logic),
+    .cm_ok        (cm_ok_logic),
     .check_bit    (check_bit),
     .check_bit_en (check_bit_en),
     .tx_word      (20'd0),
@@ -87,7 +99,7 @@ module tb_logic;
     .dac       (dac),
     .trim      (trim),
     .tap       (tap),
-    .cmp_clk   (cmp_clk),
+    .cmp_clk   (cmp_clk_slice),
     .data      (data),
     .clk_word  (clk_word),
     .cmp_out   (cmp_out),
@@ -96,6 +108,45 @@ module tb_logic;
     .rx_diff   (rx_diff),
     .rx_common (rx_common)
   );
+
+  // Flags between the slice and the logic
+  // A case can hold bias_ok or cm_ok low at the logic, late cmp_clk by its output
+  // budget and late the comparator's decision beyond the model's own.
+  bit      bias_drop = 1'b0;
+  bit      cm_drop = 1'b0;
+  int      cmp_clk_late_ps = 0;
+  int      decision_added_ps = 0;
+
+  assign bias_ok_logic = bias_ok & ~bias_drop;
+  assign cm_ok_logic   = cm_ok & ~cm_drop;
+
+  always @(cmp_clk)
+    if (cmp_clk_late_ps == 0)
+      cmp_clk_slice = cmp_clk;
+    else
+      cmp_clk_slice <= #(cmp_clk_late_ps) cmp_clk;
+
+  always @(cmp_out)
+    if (decision_added_ps == 0)
+      cmp_out_logic = cmp_out;
+    else
+      cmp_out_logic <= #(decision_added_ps) cmp_out;
+
+  // Measure the model comparator's own decision delay
+  realtime slice_clk_rose;
+  realtime model_decision_ps;
+
+  initial begin
+    slice_clk_rose    = -1.0;
+    model_decision_ps = 0.0;
+  end
+
+  always @(posedge cmp_clk_slice)
+    slice_clk_rose = $realtime;
+
+  always @(cmp_out)
+    if (slice_clk_rose >= 0.0 && $realtime - slice_clk_rose > model_decision_ps)
+      model_decision_ps = $realtime - slice_clk_rose;
 
   // Receiver and its own checker at the bit rate
   logic        bit_clk = 1'b0;
@@ -145,6 +196,9 @@ module tb_logic;
   logic [2:0]  status_fault;
   logic        status_ready;
   logic [4:0]  status_found;
+  logic        status_bias_lost;
+  logic        status_cm_lost;
+  logic [4:0]  status_dac;
 
   always @(posedge clk_word)
     cycle++;
@@ -161,17 +215,68 @@ module tb_logic;
   assign status_fault = status[6:4];
   assign status_ready = status[7];
   assign status_found = status[12:8];
+  assign status_bias_lost = status[13];
+  assign status_cm_lost   = status[14];
+  assign status_dac       = status[28:24];
+
+  // Compare STATUS with the DAC pins on every cycle that reads it
+  // The read data is live from the first edge with the core out of reset.
+  bit status_live = 1'b0;
+  int dac_compared;
+  int dac_disagreed;
+
+  always @(posedge clk_word)
+    status_live <= (dut.core_rst_n === 1'b1);
+
+  always @(negedge clk_word)
+    if (status_live && read_addr == ADDR_STATUS) begin
+      dac_compared++;
+      if (status_dac !== dac) begin
+        dac_disagreed++;
+        check(1'b0, $sformatf("STATUS reads dac %0d, the pins carry %0d", status_dac, dac));
+      end
+    end
+
+  // Check the bias wait on every exit from it
+  // The bias_ok that ends the wait must have risen after en last rose.
+  realtime en_rose_at;
+  realtime bias_rose_at;
+  int      bias_waits;
+
+  initial begin
+    en_rose_at   = -1.0;
+    bias_rose_at = -1.0;
+  end
+
+  always @(posedge en)
+    en_rose_at = $realtime;
+
+  always @(posedge bias_ok)
+    bias_rose_at = $realtime;
+
+  logic [2:0] state_before = STATE_IDLE;
+
+  always @(negedge clk_word) begin
+    if (state_before == STATE_BIAS && (dut.state == STATE_TRACK || dut.state == STATE_COMMON_MODE)) begin
+      bias_waits++;
+      check(bias_ok === 1'b1 && en === 1'b1 && bias_rose_at >= en_rose_at,
+            $sformatf("bias wait passed at %0.1f ns on a bias_ok that rose at %0.1f ns, en rose at %0.1f ns",
+                      $realtime / 1000.0, bias_rose_at / 1000.0, en_rose_at / 1000.0));
+    end
+    state_before = dut.state;
+  end
 
   // Decisions against the timing rules
   // Every cmp_clk pulse must come at least 128 cycles after the code moved and
-  // at least 8 cycles after the pulse before it. A calibration pulse must also
-  // come 128 cycles after the pulse before it ended.
+  // at least 8 cycles after the pulse before it. A calibration pulse or a watch
+  // pulse in ready must also come 128 cycles after the pulse before it ended.
   realtime last_code_change;
   realtime last_cmp_rise;
   realtime last_cmp_fall;
   int      decisions;
   int      cal_decisions;
   int      cm_decisions;
+  int      watch_decisions;
   logic [2:0] state_at_pulse;
   logic [4:0] code_at_pulse;
   bit         pulse_seen = 1'b0;
@@ -200,6 +305,11 @@ module tb_logic;
     end
     if (state_at_pulse == STATE_COMMON_MODE)
       cm_decisions++;
+    if (dut.state == STATE_READY) begin
+      watch_decisions++;
+      check($realtime - last_cmp_fall >= SETTLE_CYCLES * CYCLE_PS,
+            $sformatf("watch pulse %0.0f ns after the pulse before it", ($realtime - last_cmp_fall) / 1000.0));
+    end
     check($realtime - last_code_change >= SETTLE_CYCLES * CYCLE_PS,
           $sformatf("cmp_clk rose %0.0f ns after the code moved", ($realtime - last_code_change) / 1000.0));
     check($realtime - last_cmp_rise >= 8 * CYCLE_PS,
@@ -534,9 +644,12 @@ module tb_logic;
     expect_ready(expected_code, "bringup");
     check(cal_decisions >= 7, $sformatf("bringup: only %0d calibration decisions", cal_decisions));
     check(cm_decisions >= 1, "bringup: no cmp_clk pulse in the common-mode check");
-    decisions = 0;
-    repeat (200) @(negedge clk_word);
-    check(decisions == 0, $sformatf("bringup: %0d cmp_clk pulses after ready", decisions));
+    watch_decisions = 0;
+    repeat (2000) @(negedge clk_word);
+    check(watch_decisions >= 2000 / (SETTLE_CYCLES + 20) && watch_decisions <= 2000 / SETTLE_CYCLES,
+          $sformatf("bringup: %0d watch pulses in 2000 cycles of ready", watch_decisions));
+    check(status_state == STATE_READY && status_cm_lost === 1'b0 && status_bias_lost === 1'b0,
+          "bringup: ready lost, or a loss flagged, with both flags good");
   endtask
 
   task automatic case_prbs();
@@ -647,19 +760,23 @@ module tb_logic;
                     tap_changed_at / 1000.0, search_started_at / 1000.0));
   endtask
 
-  // Check that ready, the code and the decisions stay put for a while
-  task automatic expect_ready_held(input int cycles, input string label);
+  // Check that ready, the code and the pins stay put for a while
+  // Only the watch may pulse cmp_clk, at most once a settling time.
+  task automatic expect_ready_held(input int cycles, input int found, input int code, input string label);
     int moved;
     moved = 0;
     decisions = 0;
+    watch_decisions = 0;
     repeat (cycles) begin
       @(negedge clk_word);
-      if (status_state !== STATE_READY || status_ready !== 1'b1 || status_found != expected_code
-          || dac != expected_code || en !== 1'b1)
+      if (status_state !== STATE_READY || status_ready !== 1'b1 || status_found != found || dac != code
+          || en !== 1'b1)
         moved++;
     end
     check(moved == 0, $sformatf("%s: ready, the code or en moved in %0d of %0d cycles", label, moved, cycles));
-    check(decisions == 0, $sformatf("%s: %0d cmp_clk pulses in ready", label, decisions));
+    check(decisions == watch_decisions && decisions <= cycles / SETTLE_CYCLES + 1,
+          $sformatf("%s: %0d cmp_clk pulses in %0d cycles of ready, %0d of them the watch", label, decisions,
+                    cycles, watch_decisions));
   endtask
 
   task automatic case_tap_ready();
@@ -679,7 +796,7 @@ module tb_logic;
       check(tap_changes - changes == int'(weights[index] != applied),
             $sformatf("%s: tap changed %0d times", label, tap_changes - changes));
       expect_tap_read(weights[index], weights[index], label);
-      expect_ready_held(200, label);
+      expect_ready_held(200, expected_code, expected_code, label);
       applied = weights[index];
     end
     $display("  %0d weights written in ready, tap changed %0d times", $size(weights), tap_changes);
@@ -753,6 +870,318 @@ module tb_logic;
     check(en === 1'b0, "tap_fault: en rose on a weight written in fault");
   endtask
 
+  // Count the cycles on which the pins carry a code they must not take
+  int avoided_code = -1;
+  int avoided_seen;
+
+  always @(negedge clk_word)
+    if (avoided_code >= 0 && dac == avoided_code)
+      avoided_seen++;
+
+  // Clear enable and write enable with start gap cycles later
+  task automatic toggle_enable(input int gap);
+    cal_decisions = 0;
+    cm_decisions  = 0;
+    decisions     = 0;
+    for (int state = 0; state < 8; state++)
+      entered[state] = -1;
+    @(negedge clk_word);
+    reg_addr  = ADDR_CONTROL;
+    reg_wdata = control_word(1'b0, 1'b0, PATTERN_WORD, 1'b0);
+    reg_we    = 1'b1;
+    for (int step = 1; step < gap; step++) begin
+      @(negedge clk_word);
+      reg_we = 1'b0;
+    end
+    @(negedge clk_word);
+    reg_wdata = control_word(1'b1, 1'b1, PATTERN_WORD, 1'b0);
+    reg_we    = 1'b1;
+    @(negedge clk_word);
+    reg_we   = 1'b0;
+    reg_addr = ADDR_STATUS;
+    started  = cycle;
+    @(negedge clk_word);
+  endtask
+
+  // Hold bias_ok low at the logic for a while
+  task automatic drop_bias(input int cycles);
+    @(negedge clk_word);
+    bias_drop = 1'b1;
+    repeat (cycles) @(negedge clk_word);
+    bias_drop = 1'b0;
+  endtask
+
+  // Wait for the state to read fault, bounded by limit cycles
+  task automatic wait_fault(input int limit, output int taken);
+    taken = 0;
+    do begin
+      @(negedge clk_word);
+      taken++;
+    end while (status_state !== STATE_FAULT && taken < limit);
+  endtask
+
+  // Write CONTROL with enable and clear_lost set
+  task automatic clear_lost();
+    write_register(ADDR_CONTROL, control_word(1'b1, 1'b0, PATTERN_WORD, 1'b0) | 32'h40);
+    repeat (2) @(negedge clk_word);
+    check(status_bias_lost === 1'b0 && status_cm_lost === 1'b0,
+          $sformatf("loss flags %0d %0d after the clear", status_bias_lost, status_cm_lost));
+  endtask
+
+  // Bring up on the override code, with no calibration decision
+  task automatic expect_override_bring_up(input int code, input string label);
+    int taken;
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(code, label);
+    check(cal_decisions == 0, $sformatf("%s: %0d calibration decisions", label, cal_decisions));
+  endtask
+
+  // Overrides written in every state
+  task automatic case_override_states();
+    int          taken;
+    int          code;
+    logic [31:0] value;
+    logic [2:0]  states [0:3] = '{STATE_BIAS, STATE_TRACK, STATE_CONFIRM, STATE_COMMON_MODE};
+    string       names [0:3] = '{"bias", "track", "confirm", "common mode"};
+    string       label;
+
+    // Pick a code that the search from 16 never visits
+    code = (expected_code > 16) ? 3 : 29;
+    $display("case override_states: override to code %0d written in each state", code);
+
+    label = "override written in idle";
+    $display("  %s", label);
+    write_register(ADDR_DAC, 32'h100 | 32'(code));
+    @(negedge clk_word);
+    check(dac == code && en === 1'b0 && status_state == STATE_IDLE,
+          $sformatf("%s: dac %0d, en %0d, state %0d", label, dac, en, status_state));
+    expect_override_bring_up(code, "bring-up after the override in idle");
+    write_register(ADDR_DAC, 32'(code));
+    expect_ready_held(200, code, code, "override cleared in ready after an override bring-up");
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "trained bring-up");
+
+    foreach (states[index]) begin
+      label = $sformatf("override written in %s", names[index]);
+      $display("  %s", label);
+      start_bring_up(PATTERN_WORD);
+      wait_state(states[index], states[index], 20000, taken);
+      check(status_state === states[index], $sformatf("%s: the state never read %0d", label, states[index]));
+      avoided_code = code;
+      avoided_seen = 0;
+      write_register(ADDR_DAC, 32'h100 | 32'(code));
+      finish_bring_up(20000, taken);
+      expect_ready(expected_code, label);
+      check(avoided_seen == 0, $sformatf("%s: the pins took the override code on %0d cycles of the search", label,
+                                         avoided_seen));
+      avoided_code = -1;
+      read_register(ADDR_DAC, value);
+      check(value == (32'h100 | 32'(code)), $sformatf("%s: DAC reads %h", label, value));
+      expect_override_bring_up(code, $sformatf("start after the %s", label));
+      write_register(ADDR_DAC, 32'(code));
+      bring_up(20000, PATTERN_WORD, taken);
+      expect_ready(expected_code, $sformatf("start after the override was cleared, %s", names[index]));
+    end
+
+    label = "override written in ready";
+    $display("  %s", label);
+    write_register(ADDR_DAC, 32'h100 | 32'(code));
+    @(negedge clk_word);
+    check(dac == code, $sformatf("%s: dac %0d", label, dac));
+    expect_ready_held(1000, expected_code, code, label);
+    write_register(ADDR_DAC, 32'(code));
+    @(negedge clk_word);
+    check(dac == expected_code, $sformatf("override cleared in ready: dac %0d, expected the trained %0d", dac,
+                                          expected_code));
+    expect_ready_held(1000, expected_code, expected_code, "override cleared in ready");
+    check(status_cm_lost === 1'b0, "override in ready: common mode flagged lost");
+
+    label = "override written in fault";
+    $display("  %s", label);
+    drop_bias(20);
+    check(status_state == STATE_FAULT && status_fault == FAULT_BIAS_LOST,
+          $sformatf("%s: state %0d, fault %0d after the bias loss", label, status_state, status_fault));
+    write_register(ADDR_DAC, 32'h100 | 32'(code));
+    @(negedge clk_word);
+    check(dac == code && en === 1'b0 && status_state == STATE_FAULT && status_fault == FAULT_BIAS_LOST
+          && status_found == expected_code,
+          $sformatf("%s: dac %0d, en %0d, state %0d, fault %0d, code %0d", label, dac, en, status_state,
+                    status_fault, status_found));
+    expect_override_bring_up(code, "start after the override in fault");
+    write_register(ADDR_DAC, 32'd16);
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "start after the override was cleared, fault");
+  endtask
+
+  // Enable cleared and set again with start, one to three cycles apart, in each state
+  task automatic case_enable_toggle();
+    int         taken;
+    int         waits;
+    logic [2:0] states [0:6] = '{STATE_IDLE, STATE_BIAS, STATE_TRACK, STATE_CONFIRM, STATE_COMMON_MODE,
+                                 STATE_READY, STATE_FAULT};
+    string      names [0:6] = '{"idle", "bias", "track", "confirm", "common mode", "ready", "fault"};
+    string      label;
+    $display("case enable_toggle: enable cleared and set with start within the synchroniser depth");
+    foreach (states[index]) begin
+      for (int gap = 1; gap <= 3; gap++) begin
+        label = $sformatf("toggle in %s, %0d cycles apart", names[index], gap);
+        $display("  %s", label);
+
+        // Reach the state
+        if (states[index] == STATE_IDLE) begin
+          write_register(ADDR_CONTROL, control_word(1'b0, 1'b0, PATTERN_WORD, 1'b0));
+          repeat (2) @(negedge clk_word);
+        end else begin
+          start_bring_up(PATTERN_WORD);
+          if (states[index] == STATE_FAULT) begin
+            finish_bring_up(20000, taken);
+            drop_bias(20);
+          end else begin
+            wait_state(states[index], states[index], 20000, taken);
+          end
+        end
+        check(status_state === states[index], $sformatf("%s: the state reads %0d", label, status_state));
+
+        waits = bias_waits;
+        toggle_enable(gap);
+        finish_bring_up(20000, taken);
+        expect_ready(expected_code, label);
+        check(bias_waits == waits + 1, $sformatf("%s: %0d bias waits ended", label, bias_waits - waits));
+      end
+    end
+    clear_lost();
+  endtask
+
+  // bias_ok lost after ready and during the search
+  task automatic case_bias_lost();
+    int         taken;
+    logic [2:0] states [0:2] = '{STATE_TRACK, STATE_CONFIRM, STATE_COMMON_MODE};
+    string      names [0:2] = '{"track", "confirm", "common mode"};
+    $display("case bias_lost: bias_ok low for 100 cycles");
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "bias_lost bring-up");
+    @(negedge clk_word);
+    bias_drop = 1'b1;
+    wait_fault(100, taken);
+    $display("  ready: fault read %0d cycles after bias_ok fell", taken);
+    check(taken <= 5, $sformatf("bias lost in ready: fault read %0d cycles after bias_ok fell", taken));
+    check(status_fault == FAULT_BIAS_LOST && status_ready === 1'b0 && status_bias_lost === 1'b1
+          && status_found == expected_code,
+          $sformatf("bias lost in ready: fault %0d, ready %0d, flag %0d, code %0d", status_fault, status_ready,
+                    status_bias_lost, status_found));
+    @(negedge clk_word);
+    check(en === 1'b0, "bias lost in ready: en high in fault");
+    repeat (100 - taken) @(negedge clk_word);
+    bias_drop = 1'b0;
+    repeat (50) @(negedge clk_word);
+    check(status_state == STATE_FAULT && status_fault == FAULT_BIAS_LOST && status_bias_lost === 1'b1,
+          "bias lost in ready: fault or flag gone once bias_ok returned");
+
+    // Restart with the flag held
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "start after the bias loss");
+    check(status_bias_lost === 1'b1, "the bias loss flag was cleared by a start");
+    clear_lost();
+    expect_ready_held(200, expected_code, expected_code, "after the clear");
+
+    foreach (states[index]) begin
+      $display("  bias_ok lost in %s", names[index]);
+      start_bring_up(PATTERN_WORD);
+      wait_state(states[index], states[index], 20000, taken);
+      @(negedge clk_word);
+      bias_drop = 1'b1;
+      wait_fault(100, taken);
+      check(taken <= 5 && status_fault == FAULT_BIAS_LOST && status_bias_lost === 1'b1,
+            $sformatf("bias lost in %s: fault %0d read %0d cycles after, flag %0d", names[index], status_fault,
+                      taken, status_bias_lost));
+      repeat (100 - taken) @(negedge clk_word);
+      bias_drop = 1'b0;
+      check(en === 1'b0 && status_ready === 1'b0, $sformatf("bias lost in %s: en %0d, ready %0d", names[index], en,
+                                                            status_ready));
+      clear_lost();
+    end
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "start after the last loss");
+  endtask
+
+  // cm_ok out of its window after ready, shorter and longer than the time-out
+  task automatic case_cm_lost();
+    int taken;
+    int dropped;
+    $display("case cm_lost: cm_ok low for 1000 cycles, then for longer than the common-mode time-out");
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "cm_lost bring-up");
+    repeat (SETTLE_CYCLES * 2) @(negedge clk_word);
+
+    // Lose it for less than the time-out
+    cm_drop = 1'b1;
+    dropped = 0;
+    repeat (1000) begin
+      @(negedge clk_word);
+      if (status_state !== STATE_READY || en !== 1'b1)
+        dropped++;
+    end
+    cm_drop = 1'b0;
+    check(dropped == 0, $sformatf("short cm loss: ready or en low on %0d cycles", dropped));
+    check(status_cm_lost === 1'b1 && status_fault == FAULT_NONE,
+          $sformatf("short cm loss: flag %0d, fault %0d", status_cm_lost, status_fault));
+    expect_ready_held(1000, expected_code, expected_code, "after the short cm loss");
+    check(status_cm_lost === 1'b1, "the cm loss flag cleared itself");
+    clear_lost();
+
+    // Lose it for longer
+    @(negedge clk_word);
+    cm_drop = 1'b1;
+    wait_fault(CM_LIMIT + 1000, taken);
+    $display("  long cm loss: fault read %0d cycles after cm_ok fell", taken);
+    check(taken >= CM_LIMIT - SETTLE_CYCLES - 20 && taken <= CM_LIMIT + 10,
+          $sformatf("long cm loss: fault %0d cycles after cm_ok fell, time-out %0d", taken, CM_LIMIT));
+    check(status_fault == FAULT_CM_LOST && status_ready === 1'b0 && status_cm_lost === 1'b1
+          && status_found == expected_code,
+          $sformatf("long cm loss: fault %0d, ready %0d, flag %0d, code %0d", status_fault, status_ready,
+                    status_cm_lost, status_found));
+    @(negedge clk_word);
+    check(en === 1'b0, "long cm loss: en high in fault");
+    cm_drop = 1'b0;
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "start after the cm loss");
+    check(status_cm_lost === 1'b1, "the cm loss flag was cleared by a start");
+    clear_lost();
+  endtask
+
+  // Train with cmp_clk late by its output budget and the decision late to the limit
+  task automatic case_latency(input int beyond_ps);
+    int  taken;
+    real total_ps;
+    bring_up(20000, PATTERN_WORD, taken);
+    expect_ready(expected_code, "latency, model comparator alone");
+    $display("  model comparator decides %0.0f ps after cmp_clk, limit %0d ps", model_decision_ps, LATENCY_LIMIT_PS);
+    check(model_decision_ps > 0.0 && model_decision_ps <= LATENCY_LIMIT_PS,
+          $sformatf("model comparator decides %0.0f ps after cmp_clk, limit %0d ps", model_decision_ps,
+                    LATENCY_LIMIT_PS));
+
+    write_register(ADDR_CONTROL, control_word(1'b0, 1'b0, PATTERN_WORD, 1'b0));
+    repeat (20) @(negedge clk_word);
+    cmp_clk_late_ps   = CMP_CLK_BUDGET_PS;
+    decision_added_ps = LATENCY_LIMIT_PS + beyond_ps - int'(model_decision_ps);
+    total_ps = model_decision_ps + decision_added_ps;
+    $display("  cmp_clk %0d ps late at the slice, decision %0.0f ps after it", cmp_clk_late_ps, total_ps);
+    bring_up(40000, PATTERN_WORD, taken);
+  endtask
+
+  task automatic case_latency_inside();
+    $display("case latency: decision 100 ps inside the limit");
+    case_latency(-100);
+    expect_ready(expected_code, "latency inside the limit");
+  endtask
+
+  task automatic case_latency_beyond();
+    int taken;
+    $display("case latency_beyond: decision read past the sampling edge");
+    case_latency(8000 - CMP_CLK_BUDGET_PS - LATENCY_LIMIT_PS + 500);
+    expect_fault(FAULT_UNSTABLE, "latency beyond the sampling edge");
+  endtask
+
   // Bound the whole run
   localparam longint RUN_LIMIT_PS = 400_000_000;
 
@@ -815,8 +1244,27 @@ module tb_logic;
       case_tap_search();
     else if (case_name == "tap_fault")
       case_tap_fault();
+    else if (case_name == "override_states")
+      case_override_states();
+    else if (case_name == "enable_toggle")
+      case_enable_toggle();
+    else if (case_name == "bias_lost")
+      case_bias_lost();
+    else if (case_name == "cm_lost")
+      case_cm_lost();
+    else if (case_name == "latency")
+      case_latency_inside();
+    else if (case_name == "latency_beyond")
+      case_latency_beyond();
     else
       $fatal(1, "unknown case %s", case_name);
+
+    // Check the status against the pins and the model's comparator against the limit
+    $display("  STATUS read the DAC pins on %0d cycles, %0d disagreed; the model comparator decided %0.0f ps after cmp_clk",
+             dac_compared, dac_disagreed, model_decision_ps);
+    check(dac_compared > 0, "STATUS never compared with the DAC pins");
+    check(model_decision_ps <= LATENCY_LIMIT_PS,
+          $sformatf("model comparator decides %0.0f ps after cmp_clk, limit %0d ps", model_decision_ps, LATENCY_LIMIT_PS));
 
     if (trace_file != 0) begin
       $fwrite(trace_file, "# end at cycle %0d: state %0d, fault %0d, ready %0d, code %0d\n", cycle, status_state,
