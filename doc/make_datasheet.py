@@ -113,11 +113,11 @@ LOGIC_PORTS = [
 
 # registers (rtl/tx_regs.sv): identifier, address, name, bits
 REGISTERS = [
-    ("ADDR_CONTROL", 0, "CONTROL", "[0] enable, [1] start (write 1, reads 0), [3:2] pattern (0 WORD register, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern"),
-    ("ADDR_DAC", 1, "DAC", "[4:0] code (16 after reset), [8] override, which skips calibration"),
+    ("ADDR_CONTROL", 0, "CONTROL", "[0] enable, [1] start (write 1, reads 0), [3:2] pattern (0 WORD register, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern, [6] clear the loss flags (write 1, reads 0)"),
+    ("ADDR_DAC", 1, "DAC", "[4:0] code (16 after reset), [8] override, which skips calibration. Both reach dac[4:0] at once when written in idle, ready or fault and at the next start when written during the search"),
     ("ADDR_TRIM", 2, "TRIM", "[1:0] C_D trim (0 after reset), [5:4] TAP post-cursor weight (0, off, after reset), which reaches tap1 and tap0 at once when written in idle, ready or fault and at the next start when written during the search, [9:8] weight on tap1 and tap0 (read)"),
     ("ADDR_WORD", 3, "WORD", "[19:0] word sent with pattern 0"),
-    ("ADDR_STATUS", 4, "STATUS (read)", "[2:0] state, [6:4] fault, [7] ready, [12:8] code found, [16] checker locked"),
+    ("ADDR_STATUS", 4, "STATUS (read)", "[2:0] state, [6:4] fault, [7] ready, [12:8] code found, [13] bias lost, [14] common mode lost (both sticky until a write of CONTROL bit 6), [16] checker locked, [28:24] code on dac[4:0]"),
     ("ADDR_BITS", 5, "BITS (read)", "[31:0] bits checked"),
     ("ADDR_ERRORS", 6, "ERRORS (read)", "[31:0] bit errors"),
 ]
@@ -140,6 +140,8 @@ FAULTS = [
     ("FAULT_UNSTABLE", 3, "comparator unstable", "a bracket fails its confirmation twice"),
     ("FAULT_DAC_END", 4, "DAC at end", "the kept code is 0 or 31, or the code is stuck at 31 reading 0"),
     ("FAULT_CM", 5, "common-mode time-out", "no cm_ok within {CM_LIMIT} cycles"),
+    ("FAULT_BIAS_LOST", 6, "bias lost", "bias_ok reads low in track, confirm, common mode or ready"),
+    ("FAULT_CM_LOST", 7, "common mode lost", "no good cm_ok reading for {CM_LIMIT} cycles in ready"),
 ]
 WORD_CLOCK_HZ = 250e6
 
@@ -706,14 +708,22 @@ def render(record):
         "",
         f"Hold rst_n low until clk_p and clk_n run, iref and vref_cm are applied, and clk_word toggles. "
         f"Then write CONTROL with enable and start set and the pattern you want. "
-        f"The sequencer asserts en and waits for bias_ok. It then tracks the DAC code from {SEQUENCER['START_CODE']}, one code a decision, "
+        f"The sequencer asserts en once the synchronised bias_ok reads low, so that no bias_ok from before is taken, and waits for bias_ok. It then tracks the DAC code from {SEQUENCER['START_CODE']}, one code a decision, "
         f"with {SEQUENCER['SETTLE_CYCLES']} cycles of settling before each cmp_clk pulse, until cmp_out changes. "
         "It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1. "
         f"Last it accepts only a cm_ok sampled at least {SEQUENCER['SETTLE_CYCLES']} cycles after the last code change, and sets ready.",
         "",
         "Poll STATUS until ready is set or the state reads fault. A fault leaves en low, ready low and its code in STATUS, and a new start clears it. "
         "To skip calibration, write DAC with the override bit and your code before start. "
-        "Clearing enable returns the sequencer to idle at once. " + signoff_settings(record),
+        "A DAC write during bias, track, confirm or common mode waits for the next start, and one in idle, ready or fault reaches dac[4:0] at once. "
+        "STATUS bits [28:24] always read the code on dac[4:0]. "
+        "Clearing enable returns the sequencer to idle at once, and a start during the search is ignored.",
+        "",
+        f"In ready the sequencer samples cm_ok once a settling time and reads bias_ok on every cycle. "
+        f"A cm_ok outside its window sets STATUS bit 14, and {SEQUENCER['CM_LIMIT']} cycles with no good reading raise the common-mode-lost fault. "
+        "A low bias_ok after the bias wait raises the bias-lost fault at once and sets STATUS bit 13. Both faults drop ready and en. "
+        "Bits 13 and 14 stay set through a start until you write CONTROL with bit 6 set. "
+        "cmp_out and cm_ok must be valid within 4.5 ns of the rising edge of cmp_clk at the slice pins. " + signoff_settings(record),
         "",
         *table(["State", "Code"], [[name, code] for _, code, name in STATES]),
         "",

@@ -1013,6 +1013,16 @@ module tb_logic;
     expect_ready(expected_code, "start after the override was cleared, fault");
   endtask
 
+  // Check that a start written during the search leaves it running
+  task automatic expect_start_ignored(input string name);
+    realtime began;
+    began = search_started_at;
+    write_register(ADDR_CONTROL, control_word(1'b1, 1'b1, PATTERN_WORD, 1'b0));
+    repeat (2) @(negedge clk_word);
+    check(search_started_at == began && en === 1'b1 && dut.state != STATE_IDLE && dut.state != STATE_FAULT,
+          $sformatf("start written in %s: the search restarted or stopped, state %0d", name, dut.state));
+  endtask
+
   // Enable cleared and set again with start, one to three cycles apart, in each state
   task automatic case_enable_toggle();
     int         taken;
@@ -1041,6 +1051,10 @@ module tb_logic;
           end
         end
         check(status_state === states[index], $sformatf("%s: the state reads %0d", label, status_state));
+
+        // Write start alone during the search once
+        if (gap == 1 && states[index] != STATE_IDLE && states[index] != STATE_READY && states[index] != STATE_FAULT)
+          expect_start_ignored(names[index]);
 
         waits = bias_waits;
         toggle_enable(gap);

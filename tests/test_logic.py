@@ -371,3 +371,31 @@ def test_tap_cases_find_a_wrong_rule(tmp_path, label, case, replaced):
     checks, failures = tap_run(tmp_path, case, replaced, plusargs)
     progress(f"{checks} checks, {failures} failed")
     assert failures > 0
+
+
+# Each broken mode-change rule must fail the case that covers it
+@pytest.mark.parametrize("label, case, replaced", [
+    ("override applied during the search", "override_states",
+     ("tx_regs.sv", "    end else if (dac_write && !searching) begin\n", "    end else if (dac_write) begin\n")),
+    ("STATUS reading the found code for the pins", "override_states",
+     ("tx_regs.sv", "{3'd0, dac_next, 7'd0,", "{3'd0, found, 7'd0,")),
+    ("en raised on a stale bias_ok", "enable_toggle",
+     ("tx_sequencer.sv", "(state_next != STATE_FAULT) && (en || !bias_ok);", "(state_next != STATE_FAULT);")),
+    ("bias loss ignored", "bias_lost",
+     ("tx_sequencer.sv", "    if (!bias_ok && (decide || watching)) begin\n", "    if (1'b0) begin\n")),
+    ("cm loss never faults", "cm_lost",
+     ("tx_sequencer.sv", "          fault_next = FAULT_CM_LOST;\n          state_next = STATE_FAULT;\n", "")),
+    ("loss flags cleared by a start", "cm_lost",
+     ("tx_sequencer.sv", "    bias_lost_next     = bias_lost && !clear_lost;\n    cm_lost_next       = cm_lost && !clear_lost;\n",
+      "    bias_lost_next     = bias_lost && !clear_lost && !start;\n    cm_lost_next       = cm_lost && !clear_lost && !start;\n")),
+    ("start taken during the search", "enable_toggle",
+     ("tx_sequencer.sv", "end else if (start && (state == STATE_IDLE || state == STATE_READY || state == STATE_FAULT)) begin",
+      "end else if (start) begin")),
+    ("decision read a cycle earlier", "latency",
+     ("tx_sequencer.sv", "        if (pulse_step == 3'd3) begin\n", "        if (pulse_step == 3'd2) begin\n")),
+])
+def test_mode_cases_find_a_wrong_rule(tmp_path, label, case, replaced):
+    progress(f"{case} on a copy with the {label}")
+    checks, failures = tap_run(tmp_path, case, replaced)
+    progress(f"{checks} checks, {failures} failed")
+    assert failures > 0

@@ -115,15 +115,30 @@ You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic 8.3, Netgen
 
 The logic (`rtl/tx_logic.sv`) runs on clk_word in one clock domain. Your 20-bit words enter on tx_word, launched on word_clk, and are sent when CONTROL bit 5 is set. reg_rdata is registered, so it shows the register addressed one cycle before. Its reset is asserted asynchronously and released through two flops, and cmp_out, cm_ok and bias_ok pass through two-flop synchronisers. After start, the sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1, because the replica reads half an LSB high. Last it keeps pulsing cmp_clk and accepts only a cm_ok sampled at least 128 cycles after the last code change. A fault leaves en low, ready low and its code in the status register.
 
+In ready the sequencer keeps watching the slice. It pulses cmp_clk once a settling time (about 140 cycles) to sample cm_ok, and reads bias_ok on every cycle. A cm_ok reading outside the window sets the sticky STATUS bit 14, and ready stays high while good readings return. If no good reading comes for 4096 cycles, the sequencer raises fault 7. bias_ok reading low in track, confirm, common mode or ready raises fault 6 at once and sets the sticky STATUS bit 13, because the swing and the replica are lost with the bias. Either fault drops ready and en, so your link partner sees the lane stop. Bits 13 and 14 stay set through a start. You clear them by writing CONTROL with bit 6 set (keep enable set in the same write), or by reset.
+
+The bias wait never passes on a bias_ok from before en fell, which can still sit in the synchroniser for two cycles. In bias, en is raised only once the synchronised bias_ok reads low, and the wait takes bias_ok only while en is high. After a fault or a cleared enable, en therefore rises up to three cycles after the start. A bias_ok that never falls ends in the bias time-out. A start in ready keeps en high, and the wait passes at once on the running bias.
+
 The TAP field sets the post-cursor weight on tap1 and tap0 and is 0 (off) after reset. A weight written in idle, ready or fault reaches the pins on the edge that takes the write. Each weight is made of whole tail units, so a write in ready leaves ready, the code and every settled figure as they were. A weight written during bias, track, confirm or common mode is kept in the register and reaches the pins at the next start, to avoid a search that runs on two weights. TRIM bits [9:8] show the weight on the pins, and they differ from bits [5:4] while a write waits. Every TRIM write also sets the trim, so write the trim bits you want to keep.
+
+A DAC write (code and override bit) follows the same rule as the weight. The table gives the effect of each write in each state.
+
+| State | DAC write | enable cleared | enable with start |
+|---|---|---|---|
+| idle | reaches dac[4:0] at once, en stays low | no effect | starts the bias wait |
+| bias, track, confirm, common mode | kept in the register and taken at the next start, the search and the pins carry on | idle, en low on the next edge | start ignored, the search carries on |
+| ready | reaches dac[4:0] at once, ready and the code found stay, clearing the override returns the pins to the code found | idle, en low on the next edge | new bring-up from bias, en stays high |
+| fault | reaches dac[4:0] at once, en stays low, the fault stays | idle | new bring-up from bias, fault and code found cleared |
+
+A bring-up with the override taken at start skips calibration and keeps the override code as its code found. STATUS bits [28:24] read the code that drives dac[4:0] in the same cycle, in every state. Bits [12:8] keep the code found, which differs from the pins while an override written after the start is applied.
 
 | Address | Register | Bits |
 |---|---|---|
-| 0 | CONTROL | [0] enable, [1] start (write 1), [3:2] pattern (0 word, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern |
+| 0 | CONTROL | [0] enable, [1] start (write 1), [3:2] pattern (0 word, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern, [6] clear the loss flags (write 1) |
 | 1 | DAC | [4:0] code (16 after reset), [8] override, which skips calibration |
 | 2 | TRIM | [1:0] C_D trim, [5:4] TAP post-cursor weight (0 off, 1 to 3 on), [9:8] weight on tap1 and tap0 (read) |
 | 3 | WORD | [19:0] word for the word pattern |
-| 4 | STATUS (read) | [2:0] state, [6:4] fault, [7] ready, [12:8] code found, [16] checker locked |
+| 4 | STATUS (read) | [2:0] state, [6:4] fault, [7] ready, [12:8] code found, [13] bias lost, [14] common mode lost, [16] checker locked, [28:24] code on dac[4:0] |
 | 5, 6 | checker (read) | bits checked, bit errors |
 
 | State | Code | | Fault | Code | Raised when |
@@ -134,7 +149,26 @@ The TAP field sets the post-cursor weight on tap1 and tap0 and is 0 (off) after 
 | confirm | 3 | | comparator unstable | 3 | a bracket fails its confirmation twice |
 | common mode | 4 | | DAC at end | 4 | the kept code is 31, or the code is stuck at 31 reading 0 |
 | ready | 5 | | common-mode time-out | 5 | no good cm_ok within 4096 cycles |
-| fault | 6 | | | | |
+| fault | 6 | | bias lost | 6 | bias_ok reads low in track, confirm, common mode or ready |
+| | | | common mode lost | 7 | no good cm_ok reading for 4096 cycles in ready |
+
+### Comparator latency
+
+cmp_out must be valid within 4.5 ns of the rising edge of cmp_clk at the slice pins. The first synchroniser flop samples cmp_out on the second clk_word edge after the edge that raises cmp_clk, 8 ns later. Under its output budget cmp_clk may reach the pin 3.0 ns after that edge, and 0.5 ns is kept for the flop's setup and the wire. A later decision is read as the previous pulse's result, and calibration ends in "comparator unstable". cm_ok is sampled at the same point and must meet the same limit.
+
+The logic bench holds the model to this limit. Every case measures the model comparator's delay from cmp_clk to cmp_out and fails above 4.5 ns. The latency case trains with cmp_clk 3.0 ns late at the slice and the decision 4.4 ns after it, and it must reach ready with the expected code. The latency_beyond case moves the decision past the sampling edge and must end in "comparator unstable".
+
+### Mode-change cases
+
+Each case of the logic bench also compares STATUS bits [28:24] with dac[4:0] on every cycle that reads STATUS.
+
+| Case | What it does | What must follow |
+|---|---|---|
+| override_states | writes the override in idle, bias, track, confirm, common mode, ready and fault | the pins take it at once outside the search, never during it, and the next start takes it |
+| enable_toggle | clears enable and writes enable with start 1, 2 and 3 cycles later, in each of the seven states | every bias wait ends on a bias_ok that rose after en, and training reaches ready |
+| bias_lost | holds bias_ok low for 100 cycles in ready, then in track, confirm and common mode | fault 6 within 5 cycles, bit 13 set through a start until cleared |
+| cm_lost | holds cm_ok low for 1000 cycles in ready, then for longer than 4096 cycles | ready stays and bit 14 is set, then fault 7 within 4096 cycles of the last good reading |
+| latency, latency_beyond | see above | ready with the expected code, then "comparator unstable" |
 
 ## How the lane bench works
 
