@@ -14,4 +14,4 @@ The limit is stated under Bring-up and registers in the README: cmp_out and cm_o
 
 ## Run
 
-`python3 tb/run_logic.py --only latency latency_beyond` on this branch.
+`signoff sim signoff/lane.toml logic --out /work/runs/logic/logic_dee8bb9` on commit dee8bb9.

@@ -16,4 +16,4 @@ The enable_toggle case checks every exit from the bias wait against the model's 
 
 ## Run
 
-As for the override note: /work/runs/logic/old_rtl.log.
+Before the fix: the run named in the note on the DAC override written during the search (/work/runs/logic/old_rtl.log). After it: `signoff sim signoff/lane.toml logic --out /work/runs/logic/logic_dee8bb9` on commit dee8bb9.

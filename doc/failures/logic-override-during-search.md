@@ -14,4 +14,4 @@ The DAC register keeps what you write, and `rtl/tx_regs.sv` applies it by the ru
 
 ## Run
 
-The RTL of commit e967a8a with the bench of this branch, STATUS comparison turned off because that RTL has no such field: `python3 tb/run_logic.py --only override_states enable_toggle bias_lost cm_lost latency latency_beyond` (log /work/runs/logic/old_rtl.log).
+Before the fix: the RTL of commit e967a8a with the bench of commit dee8bb9, STATUS comparison turned off because that RTL has no such field, `python3 tb/run_logic.py --only override_states enable_toggle bias_lost cm_lost latency latency_beyond` (log /work/runs/logic/old_rtl.log). After it: `signoff sim signoff/lane.toml logic --out /work/runs/logic/logic_dee8bb9` on commit dee8bb9.
