@@ -253,3 +253,38 @@ The plan of the post-cursor tap was read against the landed slice before it was 
      - medium
      - Settled VOD and common mode come from operating points with data held, the crossed configuration holds short decks only, and the model's weight scan runs its other weights on the first words only. Measuring each bench's cost and cutting the largest first is the next step.
      - The time and CPU minutes of ``.ci/run``, recorded in the README. The CI run on a clean clone of commit b7020c7 took 51 min 43 s and 280.9 CPU minutes, because each model bench's block runs grew from about 3 to 8 CPU minutes with the weight scan of the output stage deck and the tap decks, so the budget is not met yet and the item stays open in ``signoff/pending`` (ci-cost).
+
+Review of mode changes and lost health
+--------------------------------------
+
+The sequencer trained the code and faulted cleanly in every case of its own bench, and was then run outside those cases: the real RTL around the model with the typical parameters, each register change applied once in each state. These rows are the classes of fault that it showed. Figures come from ``signoff sim signoff/lane.toml logic`` on the RTL before the fix (commit e967a8a, with the new cases) and after it (commit dee8bb9), as the notes in ``doc/failures/logic-*.md`` record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV11
+     - Setting the DAC override while the sequencer searched moved the DAC pins at once, and the search ran on against a DAC that no longer followed it. Written in bias, track or confirm it ended in a calibration time-out with code 0 found and the pins at 29, and written in common mode it reached ready with code 14 found and the pins at 29, so STATUS and the pins disagreed.
+     - high
+     - A write of the DAC register in idle, ready or fault reaches the pins at once. A write during bias, track, confirm or common mode waits in the register for the next start, by the rule of the TAP field. STATUS [28:24] reads the value that drives dac[4:0] on the same edge.
+     - Logic bench case override_states (override written in each of the seven states), with STATUS compared with the pins on every read in every case. Two planted variants in ``tests/test_logic.py`` (write applied during the search, STATUS reading the code found).
+   * - RV12
+     - Clearing enable and writing enable with start on the next cycle let the bias wait end 6 ns after en rose, on a bias_ok still held in the two-flop synchroniser from the bring-up before, in bias, track, confirm, common mode and ready.
+     - high
+     - In bias, en rises only once the synchronised bias_ok reads low, and the wait takes bias_ok only while en is high, so every high reading it takes was sampled after en rose. A bias_ok that never falls ends in the bias time-out.
+     - Logic bench case enable_toggle (enable cleared and written with start 1, 2 and 3 cycles later in each of the seven states; every exit from the bias wait is checked against the model's bias_ok). A planted variant in ``tests/test_logic.py``.
+   * - RV13
+     - bias_ok held low for 100 cycles after ready, or cm_ok outside its window for longer than the common-mode time-out, changed nothing: ready stayed high, no fault was raised and STATUS kept no trace.
+     - high
+     - bias_ok reading low in track, confirm, common mode or ready raises fault 6 (bias lost) at once. In ready the sequencer pulses cmp_clk about every 140 cycles and takes cm_ok on each pulse, and 4096 cycles with no good reading raise fault 7 (common mode lost). Both faults drop ready and en. Sticky STATUS bits 13 (bias lost) and 14 (cm_ok seen outside its window) survive a start and clear on a write of CONTROL bit 6 or on reset.
+     - Logic bench cases bias_lost (fault read 4 cycles after the drop) and cm_lost (bit 14 set with ready held for 1000 cycles, fault 7 4028 cycles after the drop). Three planted variants in ``tests/test_logic.py``.
+   * - RV14
+     - A comparator decision that reached the logic later than about 8 ns after the clk_word edge that raised cmp_clk was read as the previous pulse's result, and calibration ended in "comparator unstable". No document stated the limit.
+     - low
+     - The README states it under Bring-up and registers: cmp_out and cm_ok must be valid within 4.5 ns of cmp_clk's rising edge at the slice pins (8 ns less 3.0 ns for cmp_clk's output budget and 0.5 ns for setup and wire). The transistor comparator decides in 0.55 to 1.17 ns over the four corners (comparator_decision_ns of the model bench in the CI run on commit b7020c7), and the model comparator in 300 ps.
+     - Logic bench cases latency (decision 4.4 ns after a cmp_clk 3.0 ns late, must train) and latency_beyond (5.5 ns, ends in "comparator unstable"); every case fails when the model comparator's measured delay exceeds the limit. A planted variant in ``tests/test_logic.py``.
