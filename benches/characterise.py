@@ -65,6 +65,15 @@ STAND_INS = {
 }
 EXPECTED = {**DECKS, **STAND_INS}
 
+# Block decks that the model does not read, with the figures that make blocks and
+# the crossed corners need of them. The model bench never runs these.
+OTHER_DECKS = {
+    "clock_buffer": ["ck_duty_ps", "ckb_duty_ps", "skew_ps", "delay_ps", "rise_ps", "fall_ps", "idd_ma"],
+    "serialiser": ["wrong_words", "setup_ps", "setup_margin_ps", "tcq_ps", "load_delay_ps", "idd_ma",
+                   "settle_cycles_111", "settle_cycles_101", "settle_cycles_010"],
+    "mux_2to1": ["bits_ok", "swing_mv", "ui_mismatch_ps", "ck_duty_ps", "idd_ma", "idd_off_ua"],
+}
+
 # Figures that the design review asks the model bench to print at every corner
 REVIEW = ["output_stage.i_gm1_ua", "output_stage.i_gm2_ua", "output_stage.i_gm2_p_off_ua", "output_stage.gm2_rt",
           "output_stage.gm1_peak_ratio", "output_stage.tp1_excursion_mv", "output_stage.tn1_excursion_mv",
@@ -233,8 +242,8 @@ def run_deck(deck, folder, header, netlist, root):
             if name in figures:
                 raise CharacteriseError(f"{deck}: {name} printed twice")
             figures[name] = value
-    # decks that the parameters don't read are judged by their own failed lines
-    check_expected(figures, deck, EXPECTED.get(deck, []))
+    # decks on neither list are judged by their own failed lines
+    check_expected(figures, deck, EXPECTED.get(deck, OTHER_DECKS.get(deck, [])))
     return figures, cpu
 
 

@@ -613,3 +613,74 @@ def test_probe_reads_the_current_that_the_source_delivers(tmp_path):
     assert figures["probe_b"] == pytest.approx(figures["source_b"], rel=1e-4)
     assert figures["probe_b"] == pytest.approx(figures["probe_a"], rel=1e-4)
     assert 0.05 < figures["vdsat_b"] < 0.4
+
+
+# decks outside the model's own
+
+def fake_deck(tmp_path, monkeypatch, deck, log):
+    """A block deck template and an ngspice on the path that prints the given log."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "run.log").write_text(log)
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat {tools / 'run.log'}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    blocks = tmp_path / "benches" / "blocks"
+    blocks.mkdir(parents=True)
+    shutil.copy(CASES / "template.sp", blocks / f"{deck}.sp")
+
+
+def clock_log(skip=None):
+    values = {"ck_duty_ps": 4.2, "ckb_duty_ps": -3.1, "skew_ps": -2.1, "delay_ps": 102.9, "rise_ps": 50.4,
+              "fall_ps": 51.4, "idd_ma": 1.19}
+    return "".join(f"{name} = {value}\n" for name, value in values.items() if name != skip)
+
+
+def test_other_decks_stay_out_of_the_model_bench():
+    print("checking that the other decks are not model decks")
+    for deck in characterise.OTHER_DECKS:
+        assert deck not in characterise.DECKS
+        assert deck not in characterise.EXPECTED
+
+
+def test_other_deck_figures_are_printed_by_their_decks():
+    for deck, names in characterise.OTHER_DECKS.items():
+        print(f"checking the figure names of {deck}")
+        text = (ROOT / "benches" / "blocks" / f"{deck}.sp").read_text()
+        for name in names:
+            assert name in text, f"{deck}.sp never names {name}"
+
+
+def test_other_deck_run_keeps_its_figures(tmp_path, monkeypatch):
+    fake_deck(tmp_path, monkeypatch, "clock_buffer", clock_log())
+    figures = characterise.run_decks(["clock_buffer"], tmp_path / "run", "h", "n", tmp_path)
+    assert figures["clock_buffer.ck_duty_ps"] == pytest.approx(4.2)
+    assert figures["clock_buffer.ckb_duty_ps"] == pytest.approx(-3.1)
+
+
+@pytest.mark.parametrize("name", ["ck_duty_ps", "ckb_duty_ps", "idd_ma"])
+def test_other_deck_without_a_figure_fails(tmp_path, monkeypatch, name):
+    fake_deck(tmp_path, monkeypatch, "clock_buffer", clock_log(skip=name))
+    with pytest.raises(CharacteriseError, match=f"clock_buffer: no figure {name}"):
+        characterise.run_decks(["clock_buffer"], tmp_path / "run", "h", "n", tmp_path)
+
+
+def test_other_deck_with_a_failed_figure_fails(tmp_path, monkeypatch):
+    log = "wrong_words = 0\nsetup_ps = failed\nsetup_margin_ps = failed\n"
+    fake_deck(tmp_path, monkeypatch, "serialiser", log)
+    with pytest.raises(CharacteriseError, match="serialiser: setup_ps failed"):
+        characterise.run_decks(["serialiser"], tmp_path / "run", "h", "n", tmp_path)
+
+
+def test_serialiser_needs_its_margin_and_words(tmp_path, monkeypatch):
+    log = "wrong_words = 0\nsetup_ps = 150\ntcq_ps = 159\n"
+    fake_deck(tmp_path, monkeypatch, "serialiser", log)
+    with pytest.raises(CharacteriseError, match="serialiser: no figure setup_margin_ps"):
+        characterise.run_decks(["serialiser"], tmp_path / "run", "h", "n", tmp_path)
+
+
+def test_deck_on_no_list_is_judged_by_its_own_lines(tmp_path, monkeypatch):
+    fake_deck(tmp_path, monkeypatch, "pad_esd", "c_pad_ff = 201.5\n")
+    figures = characterise.run_decks(["pad_esd"], tmp_path / "run", "h", "n", tmp_path)
+    assert figures == {"pad_esd.c_pad_ff": pytest.approx(201.5)}

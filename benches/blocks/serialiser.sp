@@ -157,6 +157,7 @@ while word lt 4
   end
   let word = word + 1
 end
+let wrong_words = 4 - words_ok
 let words_valid = (tck0 gt 0) & (samples_lost eq 0)
 
 * time clock to output, d_even rises at the 6th edge and falls at the 9th
@@ -258,7 +259,7 @@ let valid[8] = (tck0 gt 0) & (settle_lost[1] eq 0)
 let valid[9] = (tck0 gt 0) & (settle_lost[2] eq 0)
 echo "serialiser: results of pass 2"
 let k = 0
-foreach figure words_ok tcq_ps load_delay_ps idd_ma word_period_ns word_high_ns load_edge_index settle_cycles_111 settle_cycles_101 settle_cycles_010
+foreach figure wrong_words tcq_ps load_delay_ps idd_ma word_period_ns word_high_ns load_edge_index settle_cycles_111 settle_cycles_101 settle_cycles_010
   let value = $figure
   if valid[k]
     echo "$figure = $&value"
@@ -271,14 +272,17 @@ end
 * Bisect for the latest arrival of word 2 that still loads at the 11th edge. Each
 * run stops 0.5 ns after that edge and reads the ten cell outputs. Values are kept
 * in shell variables, because each run after a reset starts a new plot.
+* The span of 0 to 400 ps puts the first run at the 200 ps of setup that the logic's
+* output delay leaves before the load edge, so four runs settle the margin's sign
+* exactly and its size to 25 ps.
 echo "serialiser: pass 3, setup sweep"
 let tload = tck0 + 11 * tper
 set tload_s = "$&tload"
-set early_s = 300p
-set lateok_s = -100p
+set early_s = 400p
+set lateok_s = 0
 set setup_s = -1
 set lost_s = 0
-repeat 7
+repeat 4
   let early = $early_s
   let lateok = $lateok_s
   let tload = $tload_s
@@ -343,13 +347,16 @@ repeat 7
   end
 end
 
-* print the setup time, which fails where no arrival in the sweep loaded
+* print the setup time and its margin, which fail where no arrival in the sweep loaded
 let setup_ps = $setup_s
+let setup_margin_ps = 200 - setup_ps
 let lost = $lost_s
 if (lost eq 0) & (setup_ps gt 0)
   echo "setup_ps = $&setup_ps"
+  echo "setup_margin_ps = $&setup_margin_ps"
 else
   echo "setup_ps = failed"
+  echo "setup_margin_ps = failed"
 end
 .endc
 
