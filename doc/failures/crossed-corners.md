@@ -1,43 +1,101 @@
-# Block decks at crossed corners
+# Crossed corners
 
-## What was run
+The specification allows 1.71 to 1.89 V, -40 to 125 C, every process corner and both passive corners. The four locked corners cover only part of that space, so `signoff/crossed.toml` reruns short block decks at eleven crossings and holds each figure to the specification's own limit, or to the limit that a locked row of the lane implies where the specification gives a block none. CI runs it whole on every landing. While you work on a block, run one bench at one corner:
 
-Every deck in `benches/blocks` ran once through the model bench's block runner (`LANE_BLOCKS`) with a corner header written as sign-off writes one, at the corners that the specification allows and the locked corners leave out. The four locked corners were run the same way for comparison. The output stage and the CMFB were simulated from the merged extraction of commit bd53d2e.
+```
+signoff sim signoff/crossed.toml BENCH --corner NAME --out /work/runs/<you>/BENCH_NAME
+```
 
-| Corner | Transistors | Supply (V) | Temperature (C) | Resistors and capacitors |
+Run `make merged` once first, because the output stage and the CMFB are simulated from their merged extraction.
+
+## Corners
+
+Passives are both high or both low, as sky130 moves resistors and capacitors together. The skewed corners take typical passives, which signoff gives when res and cap are left out.
+
+| Name | Transistors | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
-| A | ss | 1.89 | -40 | high |
-| B | ff | 1.71 | 125 | low |
-| C | ss | 1.71 | 125 | low |
-| D | ff | 1.89 | -40 | high |
-| E | sf | 1.80 | 27 | typical |
-| F | fs | 1.80 | 27 | typical |
+| ff_hot_1v71_high | ff | 1.71 | 125 | high |
+| ff_hot_1v89_high | ff | 1.89 | 125 | high |
+| tt_hot_1v71_high | tt | 1.71 | 125 | high |
+| tt_hot_1v89_high | tt | 1.89 | 125 | high |
+| ff_hot_1v71_low | ff | 1.71 | 125 | low |
+| ss_cold_1v71_low | ss | 1.71 | -40 | low |
+| ss_cold_1v89_high | ss | 1.89 | -40 | high |
+| ss_hot_1v71_low | ss | 1.71 | 125 | low |
+| ff_cold_1v89_high | ff | 1.89 | -40 | high |
+| sf_typical | sf | 1.80 | 27 | typical |
+| fs_typical | fs | 1.80 | 27 | typical |
 
-The runner has no list of figures for clock_buffer, mux_2to1, pad_esd, serialiser and tail_dac, so it stops on them after ngspice has finished, and their figures were read from the logs. The calibration bench ran with mismatch seed 1 at A and B, and at tt for reference.
+## Benches
 
-## What held
+Each bench can be rerun alone when one of its rows fails.
 
-No deck failed a figure or an ngspice run, and the model's parameters passed the model bench's own checks at all six corners. The clock duty error stayed under 4.3 ps, the mux checked all 48 bits with at most 2 ps of even/odd mismatch, the serialiser read all four words with a setup of 78 to 153 ps, the cm_ok window edges stayed at -46.3 to -46.8 and +42.1 to +42.7 mV, and the CMFB kept at least 62 degrees of phase margin (D). Gm2 x R_T (0.54 at C, 0.75 at A, 0.77 at D) and the pre-driver edges (up to 362 ps at C) stay outside the plan as at the nearest locked corners, where they are already open. At C the Gm2 NMOS tail keeps only 26 mV above its Vdsat, against 76 mV at ss, because the low resistors shrink the shift that sets its switch gates. At A the calibration kept the ideal code 18 and read 364.6 mV.
+| Bench | What runs | Rows |
+|---|---|---|
+| stage | `python3 benches/lane.py blocks output_stage`, the output stage deck with its replica search at the sign-off tap weight | stage_vod, stage_gm1_share |
+| calibration | `benches/calibration.sp`, the transistor calibration search | calibration_vod, calibration_vcm |
+| blocks | `python3 benches/lane.py blocks cmfb_window,predriver,clock_buffer,serialiser` | cm_window_low, cm_window_high, ck_duty, ckb_duty, serialiser_setup, serialiser_words, predriver_levels |
 
-## What failed
+The calibration bench runs on nominal devices. Signoff takes a row with samples only at two samples or more, and two samples at eleven corners would double the bench's cost, so the mismatch samples stay in the locked vod_mismatch and vcm_mismatch rows at tt.
 
-At B the output stage delivers too little of its tail. With data held at the code that the replica search finds (13), the far-end VOD is 291 mV, below the 320 mV bar, against 353 mV at ff and 336 mV at ss. The calibration bench at B keeps code 15, which is the ideal code of the replica, and reads 296.5 mV, so the code is right for the replica and wrong for the swing. The replica sees only the tail current, so no code search on it can recover the loss. Code 23 would give 349 mV.
+## Rows
 
-## Cause
+| Row | Figure | Limit | Source of the limit |
+|---|---|---|---|
+| stage_vod | held far-end VOD at the replica's code | 320 to 380 mV | settled VOD row |
+| stage_gm1_share | Gm1's share of the main stage's tail | 60 to 65 % | gm1_share row |
+| calibration_vod | far-end VOD after the search | 320 to 380 mV | vod_mismatch row |
+| calibration_vcm | far-end common mode after the search | 840 to 960 mV | vcm_mismatch row |
+| cm_window_low, cm_window_high | cm_ok window edges about vref_cm | -60 to 0 mV, 0 to 60 mV | vcm row |
+| ck_duty, ckb_duty | t_high - t_low of ck and ckb | -20 to 20 ps | ui_mismatch row |
+| serialiser_setup | 200 ps less the setup before the load edge | at least 0 ps | flow setup rows |
+| serialiser_words | words read back wrong, of four | 0 | PRBS rows |
+| predriver_levels | off-side Gm1 PMOS current at the held gate levels | at most 300 uA | settled VOD row |
 
-At ff and 125 C the PMOS threshold falls to about 0.43 V (0.73 V at tt). Both PMOS switch pairs keep their off side conducting.
+The clock limit holds because the mux passes the clock's duty error into the even and odd UIs one for one. The serialiser limit comes from the logic's output delay, which leaves the word 200 ps before the load edge, and the deck bisects the setup in four runs about that point, so the margin's sign is exact and its size is read to 25 ps. The pre-driver's levels are judged by the off-side current they leave in the Gm1 PMOS pair, because the replica cannot see that current and every microampere of it comes off the delivered current. 30 mV of the 350 mV nominal swing is 300 uA into 100 ohm. The pre-driver deck holds the DAC at mid-scale (code 16).
 
-| Held operating point, code 13 at B | Off-side Vsg (V) | PMOS threshold (V) | Off-side current (uA) | Same at ss, code 23 (uA) |
-|---|---|---|---|---|
-| Gm1 PMOS (gate_pn against tp1) | 0.47 | 0.43 | 319 | 119 |
-| Gm2 PMOS (gp2n against tp2) | 0.50 | 0.43 | 291 | 159 |
+## Results
 
-The Gm1 PMOS gates sit an NMOS diode's Vgs below the NMOS gates, so their high level (0.69 V) does not follow the PMOS threshold. The on-side Gm1 PMOS is in triode, which puts tp1 only 0.11 V above the high pad, so the off side sees 1.16 - 0.69 V. The off-side Gm2 PMOS sees the level shift (a fixed sink current through a res_high_po, 0.38 V at low resistors) plus the on side's drop of 0.12 V. The low resistors also take the pre-driver's PMOS swing down to 0.37 V (0.48 V at ff).
+Every row held at every corner, and no ngspice run failed.
 
-## Fix
+| Corner | stage_vod (mV) | stage_gm1_share (%) | calibration_vod (mV) | calibration_vcm (mV) | code kept | cm window (mV) | ck_duty (ps) | serialiser_setup (ps) | predriver_levels (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_1v71_high | 335.7 | 61.67 | 335.7 | 901.0 | 22 | -46.1 / 42.7 | 3.2 | 100 | 44 |
+| ff_hot_1v89_high | 341.1 | 61.87 | 341.1 | 901.1 | 16 | -46.1 / 42.8 | 2.9 | 100 | 26 |
+| tt_hot_1v71_high | 337.5 | 61.78 | 337.5 | 901.1 | 21 | -46.2 / 42.7 | 4.6 | 75 | 34 |
+| tt_hot_1v89_high | 340.6 | 62.00 | 340.6 | 901.2 | 15 | -46.2 / 42.8 | 4.6 | 75 | 17 |
+| ff_hot_1v71_low | 324.7 | 62.06 | 324.7 | 901.9 | 12 | -46.6 / 42.2 | 3.2 | 100 | 134 |
+| ss_cold_1v71_low | 347.2 | 62.33 | 347.2 | 900.0 | 12 | -47.1 / 41.9 | -1.7 | 25 | 12 |
+| ss_cold_1v89_high | 354.1 | 62.12 | 354.1 | 899.5 | 15 | -46.5 / 42.7 | 1.0 | 75 | 1 |
+| ss_hot_1v71_low | 336.2 | 62.57 | 336.3 | 901.8 | 12 | -46.8 / 42.1 | 4.2 | 25 | 84 |
+| ff_cold_1v89_high | 350.4 | 61.88 | 350.4 | 899.7 | 15 | -46.3 / 42.7 | 0.2 | 100 | 1 |
+| sf_typical | 355.8 | 61.94 | 355.8 | 901.1 | 13 | -46.6 / 42.5 | 0.4 | 75 | 12 |
+| fs_typical | 353.0 | 62.17 | 353.0 | 900.0 | 15 | -46.5 / 42.4 | 3.5 | 75 | 10 |
 
-No circuit was changed. The proposed fix is to make both PMOS gate levels follow the PMOS threshold. The pre-driver's PMOS gate shift would come from a PMOS diode rather than the NMOS diode, so the off-side Vsg stays a set margin under the threshold. The Gm2 level shift would use a sink current derived from a PMOS replica across a res_high_po of the same type, so that its I x R follows the threshold rather than the resistor corner. This is the open item on Gm2 steering at ss, which at B also reaches the Gm1 pair. A check of the held far-end swing after calibration would catch any steering loss that the replica cannot see. After such a change, you must rerun the output stage deck and the calibration bench at B, ss and ss_cold, because ss_cold needs the largest shift for the tail's headroom.
+ckb_duty equals ck_duty at every corner, and serialiser_words is 0 at every corner. The calibration bench keeps the same code as the output stage deck's replica search, and its VOD agrees with the deck's to 0.1 mV.
 
-## Run
+The tightest rows are the held swing at ff_hot_1v71_high (4.7 mV above 320 mV) and the serialiser setup at ss_cold_1v71_low and ss_hot_1v71_low, where the word must arrive 150 to 175 ps before the load edge. At ff_hot_1v71_high the off-side PMOS switches still conduct (134 uA in the Gm1 pair with the DAC at mid-scale), which is the loss that the note "Pre-driver: PMOS gate level that follows the PMOS threshold" cut from 336 uA. The Gm2 pair's share of that loss stays open under gm2-rt in the pending list.
 
-`python3 benches/lane.py model` with `LANE_BLOCKS` set to each deck in turn, and the calibration deck rendered as sign-off renders it, in /work/runs/crossed (out/CORNER/DECK, cal/CORNER, op/ for the operating points).
+## CPU time
+
+CPU time is user plus system time of one `signoff sim` at one corner, with the extraction check of the drawn cells included, measured with two benches running at once on a loaded 8-core machine.
+
+| Corner | stage (s) | calibration (s) | blocks (s) | output_stage | cmfb_window | predriver | clock_buffer | serialiser |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_1v71_high | 105 | 88 | 99 | 95.3 | 24.4 | 10.1 | 0.7 | 53.9 |
+| ff_hot_1v89_high | 102 | 68 | 107 | 91.5 | 41.0 | 7.5 | 0.8 | 48.1 |
+| tt_hot_1v71_high | 110 | 75 | 87 | 98.2 | 21.0 | 7.8 | 0.7 | 48.6 |
+| tt_hot_1v89_high | 115 | 66 | 100 | 104.8 | 25.2 | 7.5 | 0.6 | 57.5 |
+| ff_hot_1v71_low | 85 | 63 | 91 | 75.5 | 19.5 | 9.4 | 0.6 | 51.7 |
+| ss_cold_1v71_low | 106 | 82 | 105 | 96.0 | 17.9 | 11.4 | 0.7 | 66.0 |
+| ss_cold_1v89_high | 113 | 69 | 100 | 104.4 | 20.4 | 7.8 | 0.7 | 61.4 |
+| ss_hot_1v71_low | 90 | 65 | 89 | 79.9 | 19.8 | 6.8 | 0.7 | 51.6 |
+| ff_cold_1v89_high | 117 | 55 | 124 | 104.3 | 48.5 | 7.2 | 0.6 | 58.2 |
+| sf_typical | 85 | 66 | 79 | 75.8 | 14.1 | 7.2 | 0.6 | 47.5 |
+| fs_typical | 109 | 64 | 81 | 99.8 | 14.4 | 6.9 | 0.7 | 49.7 |
+
+The deck columns are each deck's own CPU time as the block runner reports it. The 33 runs took 49.3 CPU minutes in all (18.9 for stage, 12.7 for calibration and 17.7 for blocks), most of it in the output stage deck and the serialiser deck. With its former seven-run bisection the serialiser deck took 124 CPU s at ss (`make blocks BLOCK=clock_buffer,serialiser CORNER=ss` on commit 0939ff0), against 48 to 66 s with four runs here.
+
+## Runs
+
+Every figure above comes from `signoff sim signoff/crossed.toml BENCH --corner NAME --out /work/runs/crossed16/BENCH_NAME`, one bench at one corner, two at once. The stage bench ran on commit 0939ff0 at ff_hot_1v71_high, ff_hot_1v89_high and tt_hot_1v71_high, and the calibration bench on the same commit at those three and tt_hot_1v89_high. Every other run was on commit 0cc6217. The two commits differ only in the serialiser deck, the figure lists of the decks outside the model and the block rows, none of which the stage and calibration benches use. `signoff validate signoff/crossed.toml` passed on commit 0cc6217.
