@@ -40,19 +40,19 @@ The calibration bench runs on nominal devices. Signoff takes a row with samples 
 
 ## Rows
 
-| Row | Figure | Limit | Source of the limit |
+| Row | Figure | Limit | Locked row behind the limit |
 |---|---|---|---|
-| stage_vod | held far-end VOD at the replica's code | 320 to 380 mV | settled VOD row |
-| stage_gm1_share | Gm1's share of the main stage's tail | 60 to 65 % | gm1_share row |
-| calibration_vod | far-end VOD after the search | 320 to 380 mV | vod_mismatch row |
-| calibration_vcm | far-end common mode after the search | 840 to 960 mV | vcm_mismatch row |
-| cm_window_low, cm_window_high | cm_ok window edges about vref_cm | -60 to 0 mV, 0 to 60 mV | vcm row |
-| ck_duty, ckb_duty | t_high - t_low of ck and ckb | -20 to 20 ps | ui_mismatch row |
-| serialiser_setup | 200 ps less the setup before the load edge | at least 0 ps | flow setup rows |
-| serialiser_words | words read back wrong, of four | 0 | PRBS rows |
-| predriver_levels | off-side Gm1 PMOS current at the held gate levels | at most 300 uA | settled VOD row |
+| stage_vod | held far-end VOD at the replica's code | 320 to 380 mV | vod |
+| stage_gm1_share | Gm1's share of the main stage's tail | 60 to 65 % | gm1_share |
+| calibration_vod | far-end VOD after the search | 320 to 380 mV | vod_mismatch |
+| calibration_vcm | far-end common mode after the search | 840 to 960 mV | vcm_mismatch |
+| cm_window_low, cm_window_high | cm_ok window edges about vref_cm | -60 to 0 mV, 0 to 60 mV | vcm |
+| ck_duty, ckb_duty | t_high - t_low of ck and ckb | -20 to 20 ps | ui_mismatch |
+| serialiser_setup | 200 ps less the setup before the load edge | at least 0 ps | flow_setup_slow, flow_setup_fast |
+| serialiser_words | words read back wrong, of four | 0 | prbs_errors |
+| predriver_levels | off-side Gm1 PMOS current at the held gate levels | at most 300 uA | vod |
 
-The clock limit holds because the mux passes the clock's duty error into the even and odd UIs one for one. The serialiser limit comes from the logic's output delay, which leaves the word 200 ps before the load edge, and the deck bisects the setup in four runs about that point, so the margin's sign is exact and its size is read to 25 ps. The pre-driver's levels are judged by the off-side current they leave in the Gm1 PMOS pair, because the replica cannot see that current and every microampere of it comes off the delivered current. 30 mV of the 350 mV nominal swing is 300 uA into 100 ohm. The pre-driver deck holds the DAC at mid-scale (code 16).
+The clock limit follows from the mux, which passes the clock's duty error into the even and odd UIs one for one. The serialiser limit comes from the logic's output delay, which leaves the word 200 ps before the load edge, and the deck bisects the setup in four runs about that point, so the margin's sign is exact and its size is read to 25 ps. The pre-driver's levels are judged by the off-side current they leave in the Gm1 PMOS pair, because the replica cannot see that current and the delivered current loses all of it. 30 mV of the 350 mV nominal swing is 300 uA into 100 ohm. The pre-driver deck holds the DAC at mid-scale (code 16).
 
 ## Results
 
@@ -94,7 +94,7 @@ CPU time is user plus system time of one `signoff sim` at one corner, with the e
 | sf_typical | 85 | 66 | 79 | 75.8 | 14.1 | 7.2 | 0.6 | 47.5 |
 | fs_typical | 109 | 64 | 81 | 99.8 | 14.4 | 6.9 | 0.7 | 49.7 |
 
-The deck columns are each deck's own CPU time as the block runner reports it. The 33 runs took 49.3 CPU minutes in all (18.9 for stage, 12.7 for calibration and 17.7 for blocks), most of it in the output stage deck and the serialiser deck. With its former seven-run bisection the serialiser deck took 124 CPU s at ss (`make blocks BLOCK=clock_buffer,serialiser CORNER=ss` on commit 0939ff0), against 48 to 66 s with four runs here.
+The deck columns are each deck's own CPU time as the block runner reports it. The 33 runs took 49.3 CPU minutes in all (18.9 for stage, 12.7 for calibration and 17.7 for blocks), most of it in the output stage deck and the serialiser deck. At the locked corner ss, the serialiser deck with its former seven-run bisection read a setup of 153.0 ps in 124 CPU s (`make blocks BLOCK=clock_buffer,serialiser CORNER=ss` on commit 0939ff0). With four runs it reads 174.9 ps, the earliest passing arrival on its 25 ps grid, in 46 CPU s (`make blocks BLOCK=serialiser CORNER=ss` on commit 0cc6217).
 
 ## Runs
 
