@@ -38,7 +38,7 @@ blocks: $(MERGED)
 	grep -q 'lane: blocks done' $(MODEL_RUN)/command.log
 	! grep -q 'lane: FAILED' $(MODEL_RUN)/command.log
 
-# the output stage's held swing after the replica search at the crossed corners
+# the block decks at the eleven crossed corners, and the two faults that rerun the output stage deck there
 crossed: $(MERGED)
 	signoff run signoff/crossed.toml
 
