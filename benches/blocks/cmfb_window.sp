@@ -78,7 +78,8 @@ if found
   alterparam vout_hi = $&above
   alterparam vout_lo = $&below
   reset
-  tran 20p 410n
+  * The flag is judged against a 1.5 ns span after each clock edge, so steps of 0.2 ns resolve it.
+  tran 20p 410n 0 0.2n
   let half = v(vdd)[0]/2
   let ok_high = 0
   let ok_back = 0
@@ -93,8 +94,9 @@ if found
   let change = (state[1,$&last] ne state[0,$&before]) and (time[1,$&last] gt 10n)
   let tchange = time[1,$&last]
   let phase = tchange - 8n - 32n*floor((tchange - 8n)/32n)
-  let moves = mean(change)*length(change)
-  let late = mean(change and (phase gt 1.5n))*length(change)
+  * Round the counts, because a mean times a length need not come back as a whole number.
+  let moves = floor(mean(change)*length(change) + 0.5)
+  let late = floor(mean(change and (phase gt 1.5n))*length(change) + 0.5)
   echo "flag: $&moves moves, $&late away from a rising edge, levels $&ok_high $&ok_back $&ok_low"
   let sampled = sampled and (moves eq 3) and (late eq 0)
 end

@@ -64,12 +64,13 @@ let vhalf = vsupply/2
 let tread = first + 10e-9
 
 * Bracket the trip point
+* These runs read only the settled output, so they step up to 100 ps. The timed runs below step up to 20 ps.
 alter vover dc = 0
 let low = -60e-3
 let high = 60e-3
 alter vtrip dc = $&low
 set reached = 0
-tran 10p $&tread
+tran 10p $&tread 0 100p
 let reading = -1
 let last = -1
 let reading = v(out)[length(v(out))-1]
@@ -87,7 +88,7 @@ if out_low lt -0.5
 end
 alter vtrip dc = $&high
 set reached = 0
-tran 10p $&tread
+tran 10p $&tread 0 100p
 let reading = -1
 let last = -1
 let reading = v(out)[length(v(out))-1]
@@ -118,7 +119,7 @@ while step < 18
   let middle = (low + high)/2
   alter vtrip dc = $&middle
   set reached = 0
-  tran 10p $&tread
+  tran 10p $&tread 0 100p
   let reading = -1
   let last = -1
   let reading = v(out)[length(v(out))-1]
@@ -157,7 +158,7 @@ foreach drive 10e-3 0.5e-3
   let trise = first + period - 1e-9
   let tfall = first + 2*period - 1e-9
   set reached = 0
-  tran 10p $&tstop
+  tran 10p $&tstop 0 20p
   let last = -1
   let delay_up = -1
   let delay_down = -1
@@ -234,7 +235,7 @@ alter vover dc = 0
 let tstop = first + period + 1e-9
 let tleft = first + period - 0.2e-9
 set reached = 0
-tran 10p $&tstop
+tran 10p $&tstop 0 20p
 let last = -1
 let kick_peak = -1
 let left = -1

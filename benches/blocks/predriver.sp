@@ -9,9 +9,9 @@ vpre vdd_pre 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 
-* data, ones held until 2 ns, then 8 zeros, 8 ones, 8 zeros and ones
+* data, ones held until 0.2 ns, then 8 zeros, 8 ones and zeros
 * vflip at -1 holds the data at zero for the second operating point.
-vdata dsrc dflip pwl(0n 1 2.000n 1 2.080n 0 5.200n 0 5.280n 1 8.400n 1 8.480n 0 11.600n 0 11.680n 1)
+vdata dsrc dflip pwl(0n 1 0.200n 1 0.280n 0 3.400n 0 3.480n 1 6.600n 1 6.680n 0)
 vflip dflip 0 0
 
 * mux outputs, 0.45 V below vdd through the mux's own 0.82 kohm loads
@@ -94,11 +94,12 @@ echo i_gm1_p_off_ua = $&i_gm1_p_off_ua
 
 * edges after eight equal bits, 10-90 % of the held levels
 save v(gate_np) v(gate_nn) v(gate_pp) v(gate_pn)
-* Steps up to 5 ps resolve the 200 ps edges, where the 1 ps print step alone would set the limit.
-tran 1p 11n 0 5p
+* Start from the held operating point with data one, so the first edge can come at 0.2 ns.
+* Steps of up to 10 ps put some twenty points on each 200 ps edge.
+tran 1p 8.2n 0 10p
 let missing = 0
 
-* data 0 to 1 at 5.2 ns and back at 8.4 ns, each net taken in turn
+* data 0 to 1 at 3.4 ns and back at 6.6 ns, each net taken in turn
 let from10 = $np_zero + 0.1*($np_one - $np_zero)
 let from90 = $np_zero + 0.9*($np_one - $np_zero)
 let back10 = $np_one + 0.1*($np_zero - $np_one)
@@ -107,10 +108,10 @@ let t10 = -1
 let t90 = -1
 let u10 = -1
 let u90 = -1
-meas tran t10 when v(gate_np)=$&from10 cross=1 from=5.2n to=8.4n > /dev/null
-meas tran t90 when v(gate_np)=$&from90 cross=1 from=5.2n to=8.4n > /dev/null
-meas tran u10 when v(gate_np)=$&back10 cross=1 from=8.4n to=11n > /dev/null
-meas tran u90 when v(gate_np)=$&back90 cross=1 from=8.4n to=11n > /dev/null
+meas tran t10 when v(gate_np)=$&from10 cross=1 from=3.4n to=6.6n > /dev/null
+meas tran t90 when v(gate_np)=$&from90 cross=1 from=3.4n to=6.6n > /dev/null
+meas tran u10 when v(gate_np)=$&back10 cross=1 from=6.6n to=8.2n > /dev/null
+meas tran u90 when v(gate_np)=$&back90 cross=1 from=6.6n to=8.2n > /dev/null
 if (t10 < 0) | (t90 < 0) | (u10 < 0) | (u90 < 0)
   let missing = missing + 1
 end
@@ -125,10 +126,10 @@ let t10 = -1
 let t90 = -1
 let u10 = -1
 let u90 = -1
-meas tran t10 when v(gate_nn)=$&from10 cross=1 from=5.2n to=8.4n > /dev/null
-meas tran t90 when v(gate_nn)=$&from90 cross=1 from=5.2n to=8.4n > /dev/null
-meas tran u10 when v(gate_nn)=$&back10 cross=1 from=8.4n to=11n > /dev/null
-meas tran u90 when v(gate_nn)=$&back90 cross=1 from=8.4n to=11n > /dev/null
+meas tran t10 when v(gate_nn)=$&from10 cross=1 from=3.4n to=6.6n > /dev/null
+meas tran t90 when v(gate_nn)=$&from90 cross=1 from=3.4n to=6.6n > /dev/null
+meas tran u10 when v(gate_nn)=$&back10 cross=1 from=6.6n to=8.2n > /dev/null
+meas tran u90 when v(gate_nn)=$&back90 cross=1 from=6.6n to=8.2n > /dev/null
 if (t10 < 0) | (t90 < 0) | (u10 < 0) | (u90 < 0)
   let missing = missing + 1
 end
@@ -143,10 +144,10 @@ let t10 = -1
 let t90 = -1
 let u10 = -1
 let u90 = -1
-meas tran t10 when v(gate_pp)=$&from10 cross=1 from=5.2n to=8.4n > /dev/null
-meas tran t90 when v(gate_pp)=$&from90 cross=1 from=5.2n to=8.4n > /dev/null
-meas tran u10 when v(gate_pp)=$&back10 cross=1 from=8.4n to=11n > /dev/null
-meas tran u90 when v(gate_pp)=$&back90 cross=1 from=8.4n to=11n > /dev/null
+meas tran t10 when v(gate_pp)=$&from10 cross=1 from=3.4n to=6.6n > /dev/null
+meas tran t90 when v(gate_pp)=$&from90 cross=1 from=3.4n to=6.6n > /dev/null
+meas tran u10 when v(gate_pp)=$&back10 cross=1 from=6.6n to=8.2n > /dev/null
+meas tran u90 when v(gate_pp)=$&back90 cross=1 from=6.6n to=8.2n > /dev/null
 if (t10 < 0) | (t90 < 0) | (u10 < 0) | (u90 < 0)
   let missing = missing + 1
 end
@@ -161,10 +162,10 @@ let t10 = -1
 let t90 = -1
 let u10 = -1
 let u90 = -1
-meas tran t10 when v(gate_pn)=$&from10 cross=1 from=5.2n to=8.4n > /dev/null
-meas tran t90 when v(gate_pn)=$&from90 cross=1 from=5.2n to=8.4n > /dev/null
-meas tran u10 when v(gate_pn)=$&back10 cross=1 from=8.4n to=11n > /dev/null
-meas tran u90 when v(gate_pn)=$&back90 cross=1 from=8.4n to=11n > /dev/null
+meas tran t10 when v(gate_pn)=$&from10 cross=1 from=3.4n to=6.6n > /dev/null
+meas tran t90 when v(gate_pn)=$&from90 cross=1 from=3.4n to=6.6n > /dev/null
+meas tran u10 when v(gate_pn)=$&back10 cross=1 from=6.6n to=8.2n > /dev/null
+meas tran u90 when v(gate_pn)=$&back90 cross=1 from=6.6n to=8.2n > /dev/null
 if (t10 < 0) | (t90 < 0) | (u10 < 0) | (u90 < 0)
   let missing = missing + 1
 end
