@@ -3,13 +3,14 @@
 .include {NETLIST}
 .include {ROOT}/benches/channel.sp
 
-.param enlow=0
 .param cpctrl=0
 
 * supply and controls
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-ven en 0 dc {vdd} pwl(0 {vdd*(1-enlow)} 1n {vdd*(1-enlow)} 1.1n {vdd})
+* Operating points take en's dc level and the transient starts with en low, so one
+* load of the circuit serves the loop gain, the settled level and the start-up.
+ven en 0 dc {vdd} pwl(0 0 1n 0 1.1n {vdd})
 vt0 trim0 0 0
 vt1 trim1 0 0
 vclk cmp_clk 0 0
@@ -91,26 +92,31 @@ end
 
 * start-up after en rises at 1 ns, data held
 * The amplifier slews pctrl down from vdd through C_C, so the common mode needs some hundreds of ns. The figure is the time constant of the single pole that enters the same 10 mV band at the same time.
-echo "step: start-up after en"
-alterparam enlow=1
-reset
+echo "step: settled level"
 save v(rx_p) v(rx_n) v(pctrl)
+op
+let vfinal = (v(rx_p) + v(rx_n))/2
+set vfinal_s = "$&vfinal"
+
+* Take the settled level from the operating point, so the run needs to last only past the
+* band. It reaches the band by 0.5 us at ss_cold.
+echo "step: start-up after en"
 * Steps stay under the channel's shortest T line (127 ps). Steps of 0.5 ns let the T lines
 * pump a 19 mV limit cycle into the common mode that a 0.1 ns bound removes.
-tran 50p 1.5u 0 0.1n
+tran 50p 0.7u 0 0.1n
 let vcmfar = (v(rx_p) + v(rx_n))/2
-let vfinal = 0
-let vpeak = 0
+let vfinal = $vfinal_s
+let t_end = time[length(time) - 1]
+let vpeak = -1
 let tband = 0
-meas tran vfinal avg vcmfar from=1.3u to=1.5u > /dev/null
-meas tran vpeak max vcmfar from=1n to=1.5u > /dev/null
+meas tran vpeak max vcmfar from=1n to=0.7u > /dev/null
 let band = vfinal - 0.01
 meas tran tband when vcmfar=$&band rise=1 from=1n > /dev/null
 let overshoot_mv = 1000*(vpeak - vfinal)
 let final_mv = 1000*vfinal
 let band_ns = 1e9*(tband - 1n)
 echo "start-up: within 10 mV after $&band_ns ns, overshoot $&overshoot_mv mV, final $&final_mv mV"
-if (tband eq 0) or (vfinal lt 0.84) or (vfinal gt 0.96) or (overshoot_mv gt 10)
+if (tband eq 0) or (vpeak lt 0) or (t_end lt 0.699u) or (vfinal lt 0.84) or (vfinal gt 0.96) or (overshoot_mv gt 10)
   echo "cm_settle_ns = failed"
 else
   let cm_settle_ns = band_ns/ln(vfinal/0.01)
