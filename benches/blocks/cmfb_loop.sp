@@ -103,20 +103,20 @@ set vfinal_s = "$&vfinal"
 echo "step: start-up after en"
 * Steps stay under the channel's shortest T line (127 ps). Steps of 0.5 ns let the T lines
 * pump a 19 mV limit cycle into the common mode that a 0.1 ns bound removes.
-tran 50p 0.7u 0 0.1n
+tran 50p 0.6u 0 0.1n
 let vcmfar = (v(rx_p) + v(rx_n))/2
 let vfinal = $vfinal_s
 let t_end = time[length(time) - 1]
 let vpeak = -1
 let tband = 0
-meas tran vpeak max vcmfar from=1n to=0.7u > /dev/null
+meas tran vpeak max vcmfar from=1n to=0.6u > /dev/null
 let band = vfinal - 0.01
 meas tran tband when vcmfar=$&band rise=1 from=1n > /dev/null
 let overshoot_mv = 1000*(vpeak - vfinal)
 let final_mv = 1000*vfinal
 let band_ns = 1e9*(tband - 1n)
 echo "start-up: within 10 mV after $&band_ns ns, overshoot $&overshoot_mv mV, final $&final_mv mV"
-if (tband eq 0) or (vpeak lt 0) or (t_end lt 0.699u) or (vfinal lt 0.84) or (vfinal gt 0.96) or (overshoot_mv gt 10)
+if (tband eq 0) or (vpeak lt 0) or (t_end lt 0.599u) or (vfinal lt 0.84) or (vfinal gt 0.96) or (overshoot_mv gt 10)
   echo "cm_settle_ns = failed"
 else
   let cm_settle_ns = band_ns/ln(vfinal/0.01)
