@@ -96,7 +96,7 @@ set num_threads=1
 echo "tap_retimer: transient, four words"
 save v(ck) v(ckb) v(vdd) v(ten) v(d_even) v(d_odd) v(mux_p) v(mux_n) v(tap_p) v(tap_n) v(clk_word) i(vdut)
 save v(xtap.even_in) v(xtap.even_hold) v(xtap.odd_in) v(xtap.odd_master) v(xtap.odd_mb) v(xtap.odd_slave)
-tran 1p 22.4n 0 20p
+tran 1p 22.4n 0 10p
 echo "tap_retimer: transient done, measuring"
 let half = v(vdd)[0] / 2
 let tper = 0.8n
