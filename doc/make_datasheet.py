@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "doc/make_datasheet.py"
 FORMAT = 1
-CONFIGURATIONS = ("lane", "driver")
+CONFIGURATIONS = ("lane", "driver", "crossed")
 BIT_RATE = 2.5e9
 COUNT_UNITS = ("bits", "checks", "runs", "outputs", "violations")
 
@@ -39,6 +39,9 @@ TOTAL_ENERGY = "energy_pj_per_bit"
 
 # benches that simulate no transistor, and where their figures come from
 NO_CELL_ORIGINS = {"logic": "model", "flow": "routed"}
+
+# A block deck bench prints each figure as DECK_NAME, and every deck holds its own cells.
+BLOCK_BENCH = re.compile(r"python3 benches/lane\.py blocks ([\w,]+)")
 
 ORIGIN_WORDS = {
     "model": "model",
@@ -248,6 +251,24 @@ def deck_figures():
     return {figure: deck for deck, figures in characterise.DECKS.items() for figure in figures}
 
 
+def block_deck(row, bench, quantity):
+    """The block deck behind a figure of a bench that runs block decks, or None for another bench."""
+    parsed = BLOCK_BENCH.fullmatch(bench.get("command", "").strip())
+    if not parsed:
+        return None
+    named = [deck for deck in parsed[1].split(",") if quantity.startswith(deck + "_")]
+    if not named:
+        raise DatasheetError(f"row {row['name']}: {quantity} names none of the decks {parsed[1]} of bench {bench['name']}")
+    return max(named, key=len)
+
+
+def deck_origin(config, row, deck):
+    cells = bench_cells(config, {"name": deck, "deck": f"benches/blocks/{deck}.sp"})
+    if not cells:
+        raise DatasheetError(f"row {row['name']}: the block deck {deck} holds no cell of the configuration")
+    return "extracted" if set(cells) & set(laid_out(config)) else "schematic"
+
+
 def origin(config, row, decks):
     """model, schematic, extracted, routed or none, from the configuration's benches and cells."""
     bench_name, _, quantity = row["figure"].rpartition(".")
@@ -259,12 +280,12 @@ def origin(config, row, decks):
     layouts = laid_out(config)
     if bench_name == "model":
         deck = decks.get(quantity)
-        if deck is None:
-            return "model"
-        cells = bench_cells(config, {"name": deck, "deck": f"benches/blocks/{deck}.sp"})
-        if not cells:
-            raise DatasheetError(f"row {row['name']}: the block deck {deck} holds no cell of the configuration")
-        return "extracted" if set(cells) & set(layouts) else "schematic"
+        return "model" if deck is None else deck_origin(config, row, deck)
+
+    # judge a block deck bench by the one deck that printed the figure
+    deck = block_deck(row, benches[bench_name], quantity)
+    if deck is not None:
+        return deck_origin(config, row, deck)
     cells = bench_cells(config, benches[bench_name])
     if not cells:
         if bench_name not in NO_CELL_ORIGINS:
@@ -565,7 +586,8 @@ def make_record(build, pending_path=ROOT / "signoff" / "pending"):
         record["configurations"].append({
             "name": name, "command": f"signoff run signoff/{name}.toml", "folder": show(folders[name]),
             "verdict": report["verdict"], "signoff_version": report["version"], "date": when.strftime("%Y-%m-%d %H:%M UTC"),
-            "corners": [{key: corner.get(key) for key in ("name", "process", "vdd", "temp")} for corner in config["corner"]],
+            "corners": [{key: corner.get(key) for key in ("name", "process", "vdd", "temp")}
+                        | {key: corner[key] for key in ("res", "cap") if key in corner} for corner in config["corner"]],
             "checks": record_checks(report),
         })
         record["rows"] += record_rows(name, config, report, read_values(folders[name]), pending, decks)
@@ -618,19 +640,20 @@ def result_text(row):
 
 
 def check_record(record):
-    """The record must hold every row of the locked limits."""
+    """The record must hold every row of each configuration's limits."""
     if not isinstance(record, dict) or record.get("format") != FORMAT or "generated" not in record:
         raise DatasheetError(f"the record is not one that {GENERATOR} wrote (format {FORMAT})")
     for key in ("commit", "date", "configurations", "rows", "energy", "blocks", "plots", "pending", "extracted_cells"):
         if key not in record:
             raise DatasheetError(f"the record has no {key}")
+    runs = sorted(str(entry.get("name")) for entry in record["configurations"])
+    if runs != sorted(CONFIGURATIONS):
+        raise DatasheetError(f"the record holds the runs of {', '.join(runs)}, and needs those of {', '.join(CONFIGURATIONS)}")
     held = {(row.get("configuration"), row.get("name")) for row in record["rows"]}
     for name in CONFIGURATIONS:
         for row in limit_rows(load_config(name)):
             if (name, row["name"]) not in held:
                 raise DatasheetError(f"the record lacks the row {row['name']} of signoff/{name}.limits.toml")
-    if {entry.get("name") for entry in record["configurations"]} != set(CONFIGURATIONS):
-        raise DatasheetError(f"the record needs the runs of {', '.join(CONFIGURATIONS)}")
 
 
 def fault_lines():
@@ -650,6 +673,19 @@ def table(header, lines):
     return out
 
 
+def passives(corner):
+    """high, low or typical, from the corner's res and cap."""
+    res, cap = corner.get("res"), corner.get("cap")
+    if res == cap:
+        return res or "typical"
+    return f"res {res or 'typical'}, cap {cap or 'typical'}"
+
+
+def corner_table(corners):
+    return table(["Corner", "Process", "vdd (V)", "Temperature (°C)", "Passives"],
+                 [[corner["name"], corner["process"], number(corner["vdd"]), number(corner["temp"]), passives(corner)] for corner in corners])
+
+
 def signoff_settings(record):
     """The trim and tap weight that the lane ran at, from the lane logs that the record read."""
     weights = {entry.get("tap_weight") for entry in record["energy"].get("corners", {}).values()}
@@ -662,7 +698,7 @@ def signoff_settings(record):
 def render(record):
     check_record(record)
     runs = {entry["name"]: entry for entry in record["configurations"]}
-    lane, driver = runs["lane"], runs["driver"]
+    lane, driver, crossed = runs["lane"], runs["driver"], runs["crossed"]
     corners = [corner["name"] for corner in lane["corners"]]
     extracted = " and ".join(record["extracted_cells"]) or "no block"
     out = [
@@ -732,13 +768,15 @@ def render(record):
     ]
 
     # describe the run
-    verdicts = f"SIGNOFF {lane['verdict']} for the lane (`{lane['command']}`) and SIGNOFF {driver['verdict']} for the drawn blocks alone (`{driver['command']}`)"
+    verdicts = (f"SIGNOFF {lane['verdict']} for the lane (`{lane['command']}`), SIGNOFF {driver['verdict']} for the drawn blocks alone "
+                f"(`{driver['command']}`) and SIGNOFF {crossed['verdict']} at the crossed corners (`{crossed['command']}`)")
+    versions = " and ".join(dict.fromkeys(runs[name]["signoff_version"] for name in CONFIGURATIONS))
     out += [
         "## Sign-off",
         "",
         f"Every figure below comes from the last whole sign-off run on commit {record['commit'][:7]}, which ended {verdicts}. "
-        f"The lane ran on {lane['date']} and the drawn blocks on {driver['date']}, with signoff {lane['signoff_version']}, "
-        f"and their logs are in `{lane['folder']}` and `{driver['folder']}`. "
+        f"The lane ran on {lane['date']}, the drawn blocks on {driver['date']} and the crossed corners on {crossed['date']}, with signoff {versions}, "
+        f"and their logs are in `{lane['folder']}`, `{driver['folder']}` and `{crossed['folder']}`. "
         "Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.",
         "",
         "The column From says where each figure comes from. "
@@ -747,20 +785,29 @@ def render(record):
         "with junction areas and estimated wire loads. Schematic figures are transistor runs on schematics alone. "
         "A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.",
         "",
-        *table(["Corner", "Process", "vdd (V)", "Temperature (°C)"],
-               [[corner["name"], corner["process"], number(corner["vdd"]), number(corner["temp"])] for corner in lane["corners"]]),
+        *corner_table(lane["corners"]),
         "",
     ]
 
     # tabulate the rows of each configuration
-    for name, heading in (("lane", "Results of the lane"), ("driver", "Results of the drawn blocks alone")):
+    headings = {"lane": "Results of the lane", "driver": "Results of the drawn blocks alone", "crossed": "Results at the crossed corners"}
+    for name in CONFIGURATIONS:
         rows = [row for row in record["rows"] if row["configuration"] == name]
         names = [corner["name"] for corner in runs[name]["corners"]]
         plain = [row for row in rows if not row["samples"]]
         sampled = [row for row in rows if row["samples"]]
-        out += [f"## {heading}", ""]
+        out += [f"## {headings[name]}", ""]
         if name == "lane":
             out += ["Each value is the worst at its corner. A row held at fewer corners is blank at the others, and \"(missed)\" marks a value outside the limit.", ""]
+        if name == "crossed":
+            out += [
+                f"The {len(names)} crossed corners (`signoff/crossed.toml`) are crossings of the specification's supply, temperature, process and passive ranges "
+                "that the four locked corners leave out. Their limits are the project's own, each copied from the specification or derived from a locked row, "
+                "as the row's text says.",
+                "",
+                *corner_table(runs[name]["corners"]),
+                "",
+            ]
         lines = []
         for row in plain:
             cells = []
