@@ -51,6 +51,9 @@ xch txp txn rx_p rx_n channel
 
 .control
 set num_threads=1
+* Skip the plain Newton start, because it never converges from zero on this deck and every
+* operating point ends in gmin stepping anyway.
+option noopiter
 
 * find the search code by bisection, margin rising with the code
 let lower = -1
@@ -95,7 +98,9 @@ foreach trim 0 1 2 3
   save {save:xstage:txp:gate_np:tn1} {save:xstage:txn:gate_nn:tn1}
   save {save:xstage:txp:*:tp2} {save:xstage:txn:*:tp2}
   save {save:xstage:txp:*:tn2} {save:xstage:txn:*:tn2}
-  tran 1p 3.4n 0 5p
+  * The record must run to 3.4 ns, because Gm2's current still moves at 2.8 ns and the last
+  * edge's level is read at the record's end. The lag is an area, so 20 ps steps serve.
+  tran 1p 3.4n 0 20p
   let gm1 = (({id:xstage:txp:gate_pp:tp1} - {id:xstage:txp:gate_np:tn1}) - ({id:xstage:txn:gate_pn:tp1} - {id:xstage:txn:gate_nn:tn1}))/2
   let gm2 = (({id:xstage:txp:*:tp2} - {id:xstage:txp:*:tn2}) - ({id:xstage:txn:*:tp2} - {id:xstage:txn:*:tn2}))/2
   set currents = gm2_lag_t{$trim}.txt

@@ -63,6 +63,9 @@ vhold_n_step hold_n_step 0 pwl(0 0 1 0)
 
 .control
 set num_threads=1
+* Skip the plain Newton start, because it never converges from zero on this deck and every
+* operating point ends in gmin stepping anyway.
+option noopiter
 
 * find the search code by bisection, margin rising with the code
 let lower = -1
@@ -117,7 +120,8 @@ alter vmux_p dc = $&low
 alter vmux_n dc = $&supply
 alter @vmux_p_step[pwl] = [ 0 0 200p 0 250p 0.45 1400p 0.45 1450p 0 ]
 alter @vmux_n_step[pwl] = [ 0 0 200p 0 250p -0.45 1400p -0.45 1450p 0 ]
-tran 1p 2.6n
+* The falling edge ends by 1.7 ns at every corner, so the run stops at 2 ns.
+tran 1p 2n 0 5p
 let delivered = (i(vport_p) - i(vport_n))/2
 let zero_level = 0
 let one_level = 0
@@ -172,7 +176,8 @@ foreach trim 0 1 2 3
   let low_bit = supply*($trim - 2*floor($trim/2))
   alter vtrim1 dc = $&high_bit
   alter vtrim0 dc = $&low_bit
-  tran 1p 1.2n
+  * Steps up to 3 ps keep each delay within 1 ps of a run at 1 ps steps.
+  tran 1p 1.2n 0 3p
   let cross = i(vport_n)
   let start_level = 0
   let end_level = 0
@@ -201,7 +206,7 @@ alter vtrim0 dc = 0
 * move the PMOS tail after that, and its current would read as capacitance.
 alter @vhold_p_step[pwl] = [ 0 -0.175 100p -0.175 200p 0.175 ]
 alter @vhold_n_step[pwl] = [ 0 0 1 0 ]
-tran 1p 0.4n
+tran 1p 0.4n 0 2p
 let pin = -i(vpin_p)
 let first = 0
 let last = 0

@@ -57,6 +57,9 @@ cload_n txn 0 1p
 
 .control
 set num_threads=1
+* Skip the plain Newton start, because it never converges from zero on this deck and every
+* operating point ends in gmin stepping anyway.
+option noopiter
 let code = 0
 set dc_code = -1
 
@@ -85,7 +88,7 @@ if $dc_code < 0
   quit 1
 end
 
-* step one code into the search code at 5 ns
+* step one code into the search code at 1 ns, 25 ns before the run ends
 let target = $dc_code
 let start = target - 1
 if target = 0
@@ -106,25 +109,25 @@ alter vdac3 dc = $&before3
 alter vdac2 dc = $&before2
 alter vdac1 dc = $&before1
 alter vdac0 dc = $&before0
-alter @vdac4_step[pwl] = [ 0 0 5n 0 5.1n $&change4 ]
-alter @vdac3_step[pwl] = [ 0 0 5n 0 5.1n $&change3 ]
-alter @vdac2_step[pwl] = [ 0 0 5n 0 5.1n $&change2 ]
-alter @vdac1_step[pwl] = [ 0 0 5n 0 5.1n $&change1 ]
-alter @vdac0_step[pwl] = [ 0 0 5n 0 5.1n $&change0 ]
-tran 0.05n 60n 0 0.1n
+alter @vdac4_step[pwl] = [ 0 0 1n 0 1.1n $&change4 ]
+alter @vdac3_step[pwl] = [ 0 0 1n 0 1.1n $&change3 ]
+alter @vdac2_step[pwl] = [ 0 0 1n 0 1.1n $&change2 ]
+alter @vdac1_step[pwl] = [ 0 0 1n 0 1.1n $&change1 ]
+alter @vdac0_step[pwl] = [ 0 0 1n 0 1.1n $&change0 ]
+tran 0.05n 26n 0 0.2n
 let margin = v(ref_sense) - v(rep_sense)
 let initial = -1
-meas tran initial find margin at=4.9n
+meas tran initial find margin at=0.9n
 let final = $settled/1000
 let level = initial + 0.632*(final - initial)
 let crossing = -1
 if final > initial
-  meas tran crossing when margin=$&level rise=1 from=5.05n
+  meas tran crossing when margin=$&level rise=1 from=1.05n
 else
-  meas tran crossing when margin=$&level fall=1 from=5.05n
+  meas tran crossing when margin=$&level fall=1 from=1.05n
 end
 if crossing > 0
-  let settle = 1e9*(crossing - 5.05n)
+  let settle = 1e9*(crossing - 1.05n)
   echo "rep_settle_ns = $&settle"
 else
   echo "rep_settle_ns = failed"
@@ -134,7 +137,8 @@ destroy
 * bias_ok after en rises at 5 ns, the code held
 alter ven dc = 0
 alter @ven_step[pwl] = [ 0 0 5n 0 5.1n $&supply ]
-tran 0.2n 1u 0 2n
+* bias_ok rises within 90 ns at every corner. The cap stays at 2 ns, because 5 ns moves it by 2 ns.
+tran 0.2n 300n 0 2n
 let half = supply/2
 let rising = -1
 meas tran rising when v(bias_ok)=$&half rise=1 from=5.05n

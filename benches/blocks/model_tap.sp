@@ -72,6 +72,9 @@ xch txp txn rx_p rx_n channel
 
 .control
 set num_threads=1
+* Skip the plain Newton start, because it never converges from zero on this deck and every
+* operating point ends in gmin stepping anyway.
+option noopiter
 
 * find the search code by bisection, margin rising with the code
 let lower = -1
@@ -103,13 +106,24 @@ if upper > 31
 end
 echo "dc_code = $&upper"
 alterparam dac_code = $&upper
+let place = 16
+foreach bit 4 3 2 1 0
+  let level = supply*floor(upper/place) - supply*2*floor(upper/(2*place))
+  alter vdac$bit dc = $&level
+  let place = place/2
+end
 
 * held currents at every weight, data 1 with the bit before it 1
 * Operating points only, before any tran, so the channel's coupled lines start clean.
+* The deck's own values already hold the data and the bit before it at 1, so only the
+* weight's sources change here and no reset is needed.
 foreach tap_weight 0 1 2 3
-  alterparam weight = $tap_weight
-  alterparam held = 1
-  reset
+  let tap1_level = supply*floor($tap_weight/2)
+  let tap0_level = supply*($tap_weight - 2*floor($tap_weight/2))
+  let ten_level = supply*($tap_weight gt 0)
+  alter vtap1 dc = $&tap1_level
+  alter vtap0 dc = $&tap0_level
+  alter vten dc = $&ten_level
   op
   let main = 1e6*(i(vport_p) - i(vport_n))/2
   let tap = 1e6*(i(vtap_port_p) - i(vtap_port_n))/2
@@ -131,7 +145,8 @@ foreach tap_weight 1 2 3
   save {save:xstage:txp:gate_np:tn1} {save:xstage:txn:gate_nn:tn1}
   save {save:xtap:txp:tgate_pp:spp} {save:xtap:txn:tgate_pn:spn}
   save {save:xtap:txp:tgate_np:snp} {save:xtap:txn:tgate_nn:snn}
-  tran 1p 3.6n 0 5p
+  * Steps of 20 ps move the tap's edge and delay by up to 2 ps, so the cap stays at 10 ps.
+  tran 1p 3.6n 0 10p
   let gm1 = (({id:xstage:txp:gate_pp:tp1} - {id:xstage:txp:gate_np:tn1}) - ({id:xstage:txn:gate_pn:tp1} - {id:xstage:txn:gate_nn:tn1}))/2
   let tap = (({id:xtap:txp:tgate_pp:spp} - {id:xtap:txp:tgate_np:snp}) - ({id:xtap:txn:tgate_pn:spn} - {id:xtap:txn:tgate_nn:snn}))/2
   set currents = tap_w{$tap_weight}.txt
