@@ -77,6 +77,11 @@ set num_threads=1
 option noopiter
 
 * find the search code by bisection, margin rising with the code
+* The blocks on vbn load it only through gates, so their supplies stay off until the code is known.
+alter vdd_pre dc = 0
+alter vdd_tap_pre dc = 0
+alter vdd_stage dc = 0
+alter vdd_pad dc = 0
 let lower = -1
 let upper = 32
 let probe = 0
@@ -106,6 +111,10 @@ if upper > 31
 end
 echo "dc_code = $&upper"
 alterparam dac_code = $&upper
+alter vdd_pre dc = $&supply
+alter vdd_tap_pre dc = $&supply
+alter vdd_stage dc = $&supply
+alter vdd_pad dc = $&supply
 let place = 16
 foreach bit 4 3 2 1 0
   let level = supply*floor(upper/place) - supply*2*floor(upper/(2*place))
