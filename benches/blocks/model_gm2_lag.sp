@@ -56,6 +56,10 @@ set num_threads=1
 option noopiter
 
 * find the search code by bisection, margin rising with the code
+* The blocks on vbn load it only through gates, so their supplies stay off until the code is known.
+alter vdd_pre dc = 0
+alter vdd_stage dc = 0
+alter vdd_pad dc = 0
 let lower = -1
 let upper = 32
 let probe = 0
@@ -85,6 +89,9 @@ if upper > 31
 end
 echo "dc_code = $&upper"
 alterparam dac_code = $&upper
+alter vdd_pre dc = $&supply
+alter vdd_stage dc = $&supply
+alter vdd_pad dc = $&supply
 
 * delivered currents of both pairs per trim, one edge each way after data held at 1
 * benches/characterise.py reads each file and takes the lag of Gm2 behind Gm1 from it.
