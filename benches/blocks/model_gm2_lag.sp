@@ -51,8 +51,15 @@ xch txp txn rx_p rx_n channel
 
 .control
 set num_threads=1
+* Skip the plain Newton start, because it never converges from zero on this deck and every
+* operating point ends in gmin stepping anyway.
+option noopiter
 
 * find the search code by bisection, margin rising with the code
+* The blocks on vbn load it only through gates, so their supplies stay off until the code is known.
+alter vdd_pre dc = 0
+alter vdd_stage dc = 0
+alter vdd_pad dc = 0
 let lower = -1
 let upper = 32
 let probe = 0
@@ -82,6 +89,9 @@ if upper > 31
 end
 echo "dc_code = $&upper"
 alterparam dac_code = $&upper
+alter vdd_pre dc = $&supply
+alter vdd_stage dc = $&supply
+alter vdd_pad dc = $&supply
 
 * delivered currents of both pairs per trim, one edge each way after data held at 1
 * benches/characterise.py reads each file and takes the lag of Gm2 behind Gm1 from it.
@@ -95,7 +105,9 @@ foreach trim 0 1 2 3
   save {save:xstage:txp:gate_np:tn1} {save:xstage:txn:gate_nn:tn1}
   save {save:xstage:txp:*:tp2} {save:xstage:txn:*:tp2}
   save {save:xstage:txp:*:tn2} {save:xstage:txn:*:tn2}
-  tran 1p 3.4n 0 5p
+  * The record must run to 3.4 ns, because Gm2's current still moves at 2.8 ns and the last
+  * edge's level is read at the record's end. The lag is an area, so 20 ps steps serve.
+  tran 1p 3.4n 0 20p
   let gm1 = (({id:xstage:txp:gate_pp:tp1} - {id:xstage:txp:gate_np:tn1}) - ({id:xstage:txn:gate_pn:tp1} - {id:xstage:txn:gate_nn:tn1}))/2
   let gm2 = (({id:xstage:txp:*:tp2} - {id:xstage:txp:*:tn2}) - ({id:xstage:txn:*:tp2} - {id:xstage:txn:*:tn2}))/2
   set currents = gm2_lag_t{$trim}.txt
