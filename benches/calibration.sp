@@ -76,9 +76,14 @@ xch txp txn rx_p rx_n channel_static
 .csparam vlow={vdd-0.45}
 
 * Keep only what the control block reads. The transients are written on the tran step's
-* grid, so a decision is read by index.
+* grid, so a decision is read by index. The step must equal the maximum step, because
+* ngspice 45 drops the interpolated points after the first step longer than the grid.
 .save v(cmp_out) v(ref_sense) v(rep_sense) v(rx_p) v(rx_n)
 .option interp
+
+* Go straight to gmin stepping. Plain Newton from zero fails on this netlist at nearly
+* every code and wastes 100 iterations before it.
+.option noopiter
 
 .control
 set num_threads=1
@@ -87,7 +92,7 @@ set num_threads=1
 * would put a second copy there and hide the first.
 setplot const
 let period = 32n
-let step = 20p
+let step = 500p
 let read_after = 4n
 let decision_stop = 2n + read_after + 1n
 let confirm_stop = 2n + 2*period + read_after + 1n
@@ -96,10 +101,14 @@ let failures = 0
 let previous = -1
 let kept = -1
 let ideal = -1
-let code = 0
+let below = -1
+let above = 32
 
-* find the ideal code from operating points
-while code lt 32 and ideal lt 0
+* Bisect for the ideal code, the lowest code whose operating point has a positive margin.
+* The margin rises with the code by about 10 mV an LSB, so six operating points find the
+* code that a scan up from 0 would.
+while above - below gt 1
+  let code = floor((below + above)/2)
   let bits = code
   let bit = 0
   while bit lt 5
@@ -113,12 +122,14 @@ while code lt 32 and ideal lt 0
   set margin = "$&sample_margin"
   destroy all
   setplot const
-  if ideal lt 0
-    if $margin gt 0
-      let ideal = code
-    end
+  if $margin gt 0
+    let above = code
+  else
+    let below = code
   end
-  let code = code + 1
+end
+if above lt 32
+  let ideal = above
 end
 
 * Track the code from 16, one LSB a decision. Each tran starts from the operating point at
@@ -133,7 +144,7 @@ while decisions lt 64
     let bits = floor(bits/2)
     let bit = bit + 1
   end
-  tran $&step $&decision_stop 0 20p
+  tran $&step $&decision_stop 0 $&step
   let read = floor((2n + read_after)/step + 0.5)
   let sample_out = v(cmp_out)[read] gt vhigh/2
   set decision = "$&sample_out"
@@ -158,7 +169,7 @@ while decisions lt 64
           let bits = floor(bits/2)
           let bit = bit + 1
         end
-        tran $&step $&confirm_stop 0 20p
+        tran $&step $&confirm_stop 0 $&step
         let count = 0
         let pulse = 0
         while pulse lt 3
@@ -205,7 +216,9 @@ while pass lt 2
   if pass eq 1
     let target = ideal
   end
-  if target ge 0
+
+  * skip the ideal code's reading when it is the kept code, already read
+  if target ge 0 and (pass eq 0 or ideal ne kept)
     let bits = target
     let bit = 0
     while bit lt 5
