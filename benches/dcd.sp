@@ -104,18 +104,22 @@ xch txp txn rx_p rx_n channel
 .ic v(xtx.gate_np)={vdd-0.635} v(xtx.gate_nn)={vdd-0.635} v(xtx.gate_pp)={vdd-1.35} v(xtx.gate_pn)={vdd-1.35}
 .ic v(xtx.tgate_np)={vdd-0.635} v(xtx.tgate_nn)={vdd-0.635} v(xtx.tgate_pp)={vdd-1.35} v(xtx.tgate_pn)={vdd-1.35}
 
+* Keep the far end alone, which is all that the post script reads
+.save v(rx_p) v(rx_n)
+
 .control
 set num_threads=1
 
-* run the 1010 pattern
-tran 2p 11.6n 0 10p
+* Run the 1010 pattern. The measured bits end at 8.93 ns. A maximum step of 15 ps or more
+* moved the mean mismatch of sample 1 by 0.2 to 0.3 ps, so 10 ps stays.
+tran 2p 9.4n 0 10p
 wrdata dcd_1010.txt v(rx_p) v(rx_n)
 destroy all
 
 * swap the words and the registers' start for the one-bit shift
 alterparam even_level = 0
 reset
-tran 2p 11.6n 0 10p
+tran 2p 9.4n 0 10p
 wrdata dcd_0101.txt v(rx_p) v(rx_n)
 quit
 .endc

@@ -13,9 +13,11 @@ import measure  # noqa: E402
 UI = 400e-12
 STEP = 1e-12
 
-# Measure a dozen UIs from about 6 ns, once the far end has settled from the clock start.
-FIRST_BIT = 14
-BIT_COUNT = 12
+# Measure ten UIs from about 4.9 ns, once the far end has settled from the clock start.
+# On samples 1 and 3, 24 ns runs read within 0.4 ps of this window's figure in every later
+# window that starts on an even bit, and a window from 4.1 ns read 0.25 ps low on sample 3.
+FIRST_BIT = 12
+BIT_COUNT = 10
 
 # file of each pattern, and the value of its even bits
 PATTERNS = {"1010": 1, "0101": 0}

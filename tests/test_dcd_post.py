@@ -15,7 +15,7 @@ import measure  # noqa: E402
 
 UI = 400e-12
 STEP = 2e-12
-STOP = 11.6e-9
+STOP = 9.4e-9
 
 
 def square(even_bit, even_shift=0.0, odd_shift=0.0, stop=STOP, glitch=None):
@@ -109,7 +109,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     print("a run that ends before the measured bits must fail")
-    write(tmp_path / "dcd_1010.txt", *square(1, stop=8e-9))
+    write(tmp_path / "dcd_1010.txt", *square(1, stop=6e-9))
     write(tmp_path / "dcd_0101.txt", *square(0))
     with pytest.raises(measure.MeasureError):
         dcd_post.mismatches(tmp_path)
@@ -117,7 +117,7 @@ def test_short_run_fails(tmp_path):
 
 def test_extra_crossing_fails(tmp_path):
     print("a glitch through zero inside a measured bit must fail")
-    write(tmp_path / "dcd_1010.txt", *square(1, glitch=0.13e-9 + 20.3 * UI))
+    write(tmp_path / "dcd_1010.txt", *square(1, glitch=0.13e-9 + 15.3 * UI))
     write(tmp_path / "dcd_0101.txt", *square(0))
     with pytest.raises(measure.MeasureError):
         dcd_post.mismatches(tmp_path)
