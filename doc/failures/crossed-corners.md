@@ -74,9 +74,16 @@ Every row held at every corner, and no ngspice run failed.
 
 ckb_duty equals ck_duty at every corner, and serialiser_words is 0 at every corner. The calibration bench keeps the same code as the output stage deck's replica search, and its VOD agrees with the deck's to 0.1 mV.
 
-The tightest rows are the held swing at ff_hot_1v71_high (4.7 mV above 320 mV) and the serialiser setup at ss_cold_1v71_low and ss_hot_1v71_low, where the word must arrive 150 to 175 ps before the load edge. At ff_hot_1v71_high the off-side PMOS switches still conduct (134 uA in the Gm1 pair with the DAC at mid-scale), which is the loss that the note "Pre-driver: PMOS gate level that follows the PMOS threshold" cut from 336 uA. The Gm2 pair's share of that loss stays open under gm2-rt in the pending list.
+The tightest rows are the held swing at ff_hot_1v71_low (4.7 mV above 320 mV) and the serialiser setup at ss_cold_1v71_low and ss_hot_1v71_low, where the word must arrive 150 to 175 ps before the load edge. At ff_hot_1v71_low the off-side PMOS switches still conduct (134 uA in the Gm1 pair with the DAC at mid-scale), which is the loss that the note "Pre-driver: PMOS gate level that follows the PMOS threshold" cut from 336 uA. The Gm2 pair's share of that loss stays open under gm2-rt in the pending list.
+
+## What failed before
+
+The first runs of every block deck at six crossings, on the extraction of commit bd53d2e, found one failure. At ff, 125 C, 1.71 V with low passives the output stage held 291 mV at the far end at the code that the replica search kept, under the 320 mV bar, because both PMOS switch pairs kept their off side conducting while the replica saw only the tail. A second run with high passives found 305.2 mV at ff, 125 C, 1.71 V. The pre-driver's PMOS gates and the Gm2 PMOS shift were then made to follow the PMOS threshold through PMOS diodes (design review RV10, doc/failures/output_stage-gm2-pmos-threshold-shift.md and doc/failures/predriver-pmos-gate-level.md), and every crossing has held its rows since.
 
 ## CPU time
+
+The decks were made cheaper after these runs (doc/failures/output_stage-bench-runtime.md, doc/failures/model-block-decks-runtime.md), so the table below is the cost before those cuts. The README gives the cost of the whole configuration in the last CI run.
+
 
 CPU time is user plus system time of one `signoff sim` at one corner, with the extraction check of the drawn cells included, measured with two benches running at once on a loaded 8-core machine.
 
