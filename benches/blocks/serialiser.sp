@@ -3,11 +3,12 @@
 .include {NETLIST}
 .include {ROOT}/circuits/serialiser.sp
 
-* launch times, tcw is overwritten with the measured clk_word edge
+* launch times of pass 1, whose words are never read
+* The later runs rewrite every word source with alter. A reset would expand the
+* netlist again, which costs as much CPU as a short run.
 .param tcw=2.2n
-.param late=0
 .param t1={tcw+0.5n}
-.param t2={tcw+4.5n+late}
+.param t2={tcw+4.5n}
 .param t3={tcw+8.5n}
 .param t4={tcw+12.5n}
 .param te=50p
@@ -78,6 +79,10 @@ cwc word_c 0 50f
 .ic v(xcb.q0)={vdd} v(xcb.q0b)=0 v(xcb.q1)=0 v(xcb.q1b)={vdd} v(xcb.q2)={vdd} v(xcb.q2b)=0
 .ic v(xcc.q0)=0 v(xcc.q0b)={vdd} v(xcc.q1)={vdd} v(xcc.q1b)=0 v(xcc.q2)=0 v(xcc.q2b)={vdd}
 
+* keep only what the measures read
+.save v(vdd) v(ck) v(clk_word) v(xser.load) v(d_even) v(d_odd) i(vdut) v(load_a) v(load_b) v(load_c) v(data0)
+.save v(xser.q_e1) v(xser.q_o1) v(xser.q_e2) v(xser.q_o2) v(xser.q_e3) v(xser.q_o3) v(xser.q_e4) v(xser.q_o4)
+
 .control
 set num_threads=1
 
@@ -85,23 +90,46 @@ set num_threads=1
 * because its own result line has the form of a figure. A figure that rests on a
 * measure left there prints as failed.
 
-* find the first clk_word rising edge
+* find the first ck and clk_word rising edges
 echo "serialiser: pass 1, clk_word phase"
 tran 5p 3.4n 0 20p
-let half = v(vdd)[0] / 2
+let vh = v(vdd)[0]
+let half = vh / 2
 let tcw_meas = -1
+let tck_first = -1
 meas tran tcw_meas when v(clk_word)=$&half rise=1 > /dev/null
-if tcw_meas lt 0
-  echo "Error: clk_word did not rise in pass 1, so no word can be launched"
+meas tran tck_first when v(ck)=$&half rise=1 > /dev/null
+if (tcw_meas lt 0) | (tck_first lt 0)
+  echo "Error: ck or clk_word did not rise in pass 1, so no word can be launched"
   quit 1
 end
-set tcw_s = "$&tcw_meas"
+set vh_s = "$&vh"
+set tck_s = "$&tck_first"
 
-* rerun with the words launched 0.5 ns after clk_word
+* rerun with the words launched 0.5 ns after clk_word, to one period past the last sample
 echo "serialiser: pass 2, four words"
-alterparam tcw=$tcw_s
-reset
-tran 5p 22n 0 20p
+let t1 = tcw_meas + 0.5n
+let t2 = tcw_meas + 4.5n
+let t3 = tcw_meas + 8.5n
+let t4 = tcw_meas + 12.5n
+let e1 = t1 + 50p
+let e2 = t2 + 50p
+let e3 = t3 + 50p
+let e4 = t4 + 50p
+let tend = tck_first + 26 * 0.8n
+
+* rewrite the word sources
+alter @vw0[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 $&vh $&t4 $&vh $&e4 0 ]
+alter @vw1[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 $&vh $&t4 $&vh $&e4 0 ]
+alter @vw2[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 0 $&t4 0 $&e4 $&vh ]
+alter @vw3[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 0 $&t4 0 $&e4 $&vh ]
+alter @vw4[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 $&vh $&t4 $&vh $&e4 0 ]
+alter @vw5[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 $&vh $&t4 $&vh $&e4 0 ]
+alter @vw6[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 $&vh $&t4 $&vh $&e4 $&vh ]
+alter @vw7[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 $&vh $&t4 $&vh $&e4 0 ]
+alter @vw8[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 0 $&t4 0 $&e4 $&vh ]
+alter @vw9[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 0 $&t4 0 $&e4 $&vh ]
+tran 5p $&tend 0 20p
 let half = v(vdd)[0] / 2
 let tper = 0.8n
 let tck0 = -1
@@ -269,14 +297,15 @@ foreach figure wrong_words tcq_ps load_delay_ps idd_ma word_period_ns word_high_
   let k = k + 1
 end
 
-* Bisect for the latest arrival of word 2 that still loads at the 11th edge. Each
-* run stops 0.5 ns after that edge and reads the ten cell outputs. Values are kept
-* in shell variables, because each run after a reset starts a new plot.
+* Bisect for the latest arrival of word 2 that still loads on the first load edge
+* (ck edge 1 from 0). Word 1 is set up 10 ps after the start, long before load
+* rises, so each run ends 0.5 ns after that edge and reads the ten cell outputs.
+* Values are kept in shell variables, because each run starts a new plot.
 * The span of 0 to 400 ps puts the first run at the 200 ps of setup that the logic's
 * output delay leaves before the load edge, so four runs settle the margin's sign
 * exactly and its size to 25 ps.
 echo "serialiser: pass 3, setup sweep"
-let tload = tck0 + 11 * tper
+let tload = $tck_s + 0.8n
 set tload_s = "$&tload"
 set early_s = 400p
 set lateok_s = 0
@@ -286,17 +315,35 @@ repeat 4
   let early = $early_s
   let lateok = $lateok_s
   let tload = $tload_s
+  let vh = $vh_s
   let s = (early + lateok) / 2
-  let shift = tload - s - ($tcw_s + 4.5n + 25p)
   let tend = tload + 0.5n
+  let t1 = 10p
+  let t2 = tload - s - 25p
+  let t3 = tend + 1n
+  let t4 = tend + 2n
+  let e1 = t1 + 50p
+  let e2 = t2 + 50p
+  let e3 = t3 + 50p
+  let e4 = t4 + 50p
   set s_s = "$&s"
-  alterparam late=$&shift
-  reset
+
+  * rewrite the word sources
+  alter @vw0[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 $&vh $&t4 $&vh $&e4 0 ]
+  alter @vw1[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 $&vh $&t4 $&vh $&e4 0 ]
+  alter @vw2[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 0 $&t4 0 $&e4 $&vh ]
+  alter @vw3[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 0 $&t4 0 $&e4 $&vh ]
+  alter @vw4[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 $&vh $&t4 $&vh $&e4 0 ]
+  alter @vw5[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 $&vh $&t4 $&vh $&e4 0 ]
+  alter @vw6[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 $&vh $&t4 $&vh $&e4 $&vh ]
+  alter @vw7[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 $&vh $&t4 $&vh $&e4 0 ]
+  alter @vw8[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 0 $&t4 0 $&e4 $&vh ]
+  alter @vw9[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 0 $&t4 0 $&e4 $&vh ]
   tran 5p $&tend 0 20p
   let lost = $lost_s
   let tload = $tload_s
   let half = v(vdd)[0] / 2
-  let tstart = tload - 1.2n
+  let tstart = tload - 0.5n
   let ts = tload + 0.4n
   let t_arrive = -1
   meas tran t_arrive when v(data0)=$&half td=$&tstart cross=1 > /dev/null
