@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lane bench"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -197,7 +198,7 @@ def model_eye(folder, words_file, bits, segments, code, trim, weight, image, nam
     return height, width
 
 
-def model_eyes(folder, words, bits, segments, code, weight, image, trims=TRIMS, with_scan=True):
+def model_eyes(folder, words, bits, segments, code, weight, image, trims=TRIMS, with_scan=True, jobs=1):
     """The model's eyes at the sign-off weight for each trim, and at the other weights for the scan."""
     scan_file = folder / "scan_words.txt"
     scan_file.write_text("\n".join(words[:SCAN_WORDS]) + "\n")
@@ -208,14 +209,14 @@ def model_eyes(folder, words, bits, segments, code, weight, image, trims=TRIMS, 
         runs.update({(scan, trim): (scan_file, bits[:scan_bits], segments[:scan_bits], trim, scan,
                                     f"model_scan_w{scan}_t{trim}")
                      for scan in WEIGHTS if scan != weight for trim in TRIMS})
-    with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         jobs = {key: pool.submit(model_eye, folder, words_file, run_bits, run_segments, code, trim, run_weight,
                                  image, name)
                 for key, (words_file, run_bits, run_segments, trim, run_weight, name) in runs.items()}
         return {key: job.result() for key, job in jobs.items()}
 
 
-def model_part(folder, corner, header, netlist, words, bits, segments, full=True):
+def model_part(folder, corner, header, netlist, words, bits, segments, full=True, jobs=1):
     """Block runs, the model's parameters, training, the model's eyes and the budget at one corner.
 
     The lane bench (full false) runs only what its own rows read: the decks behind the
@@ -230,7 +231,7 @@ def model_part(folder, corner, header, netlist, words, bits, segments, full=True
     decks = list(characterise.DECKS) if full else characterise.PARAMETER_DECKS
     say(f"running the block decks {', '.join(decks)}")
     try:
-        result = characterise.characterise(folder, header, netlist, ROOT, decks)
+        result = characterise.characterise(folder, header, netlist, ROOT, decks, jobs)
     except characterise.CharacteriseError as error:
         fail(str(error))
     params = result["params"]
@@ -279,7 +280,7 @@ def model_part(folder, corner, header, netlist, words, bits, segments, full=True
         say(f"running the model's eye at trim {TRIM} and TAP {weight}")
     before = os.times()
     try:
-        found = model_eyes(folder, words, bits, segments, code, weight, image, trims, with_scan=full)
+        found = model_eyes(folder, words, bits, segments, code, weight, image, trims, with_scan=full, jobs=jobs)
     except measure.MeasureError as error:
         fail(f"model eye: {error}")
     after = os.times()
@@ -573,9 +574,15 @@ def check_log(text):
 
 
 def main():
-    mode = sys.argv[1] if len(sys.argv) in (2, 3) else ""
-    if mode not in ("model", "lane", "blocks") or (mode == "blocks") != (len(sys.argv) == 3):
-        fail("usage: lane.py model|lane, or lane.py blocks DECK[,DECK]")
+    parser = argparse.ArgumentParser(description="Lane, model and block benches, run through signoff.")
+    parser.add_argument("mode", choices=("model", "lane", "blocks"))
+    parser.add_argument("decks", nargs="?", help="for blocks: the decks, with commas between them")
+    parser.add_argument("--jobs", type=int, default=1, metavar="N",
+                        help="block decks and model eyes run at once (default 1, as signoff runs the corners side by side)")
+    arguments = parser.parse_args()
+    mode = arguments.mode
+    if (mode == "blocks") != (arguments.decks is not None) or arguments.jobs < 1:
+        fail("usage: lane.py model|lane [--jobs N], or lane.py blocks DECK[,DECK] [--jobs N]")
     corner = os.environ.get("SIGNOFF_CORNER")
     header, netlist, folder = (os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR"))
     if not (corner and header and netlist and folder):
@@ -584,10 +591,10 @@ def main():
     say(f"{mode} bench, corner {corner}, vdd {vdd} V, run folder {folder}")
 
     # run single block decks (make blocks, and the crossed corners)
-    blocks = sys.argv[2] if mode == "blocks" else os.environ.get("LANE_BLOCKS")
+    blocks = arguments.decks if mode == "blocks" else os.environ.get("LANE_BLOCKS")
     if blocks:
         try:
-            figures = characterise.run_decks(blocks.split(","), folder, header, netlist, ROOT)
+            figures = characterise.run_decks(blocks.split(","), folder, header, netlist, ROOT, arguments.jobs)
         except characterise.CharacteriseError as error:
             fail(str(error))
         for name, value in sorted(figures.items()):
@@ -599,7 +606,8 @@ def main():
     words, bits, segments = make_words(folder)
     say(f"{len(words)} words, {len(bits)} bits")
 
-    code, eyes = model_part(folder, corner, header, netlist, words, bits, segments, full=mode == "model")
+    code, eyes = model_part(folder, corner, header, netlist, words, bits, segments, full=mode == "model",
+                            jobs=arguments.jobs)
     if mode == "model":
         return
 
