@@ -89,7 +89,7 @@ No locked row of the specification is missed. The parts not built yet and the op
 | Command | What it does |
 |---|---|
 | `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 15 minutes at each corner on the merged extraction (`make lane CORNER=ss` on commit df92185). |
-| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every weight and trim and the 1e-12 estimate at one corner at the sign-off weight. It takes about 8 CPU minutes at each corner. |
+| `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every weight and trim and the 1e-12 estimate at one corner at the sign-off weight. It takes about 3.5 CPU minutes at each corner (`signoff sim signoff/lane.toml model --corner ss` on commit 6a74a13, 203 CPU s). |
 | `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block deck from `benches/blocks` at one corner through the model bench, with sign-off's header. |
 | `make train CORNER=tt` | Runs the real sequencer against the model at that corner, prints each decision and the code kept, and writes `doc/training_bringup_tt.png`. `make train CASE=nocal` shows the calibration time-out and its fault code. |
 | `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model at the sign-off weight and writes `doc/bathtub.png`. |
@@ -101,7 +101,7 @@ No locked row of the specification is missed. The parts not built yet and the op
 | `make merged` | Draws both blocks, extracts them through `signoff extract` and merges their parallel units into `build/merged/`. Every bench target makes these first, because the lane and the model simulate them. |
 | `make flow` | Runs the logic through the stock OpenROAD flow in `build/flow` (about 10 minutes). |
 | `make layout-plots` | Writes `doc/layout_output_stage.png` and `doc/layout_cmfb.png` from the built GDS with KLayout's Python module (`doc/layout_plot.py`, run by `$PYTHON_EXE`). |
-| `make crossed` | Runs the output stage's block deck at the six crossed corners of `signoff/crossed.toml` and holds its held far-end VOD after the replica search to 320 to 380 mV with the tap at the sign-off weight (about 17 CPU minutes in CI). |
+| `make crossed` | Runs `signoff run signoff/crossed.toml`: the output stage deck, the calibration bench and the CMFB window, pre-driver, clock buffer and serialiser decks at the eleven crossed corners, held to the specification's limits, and the two faults that rerun the output stage deck there (see Crossed corners). |
 | `make check` | Runs the tests, draws both blocks, then runs `signoff run` on `signoff/driver.toml`, `signoff/crossed.toml` and `signoff/lane.toml`. Each runs even when one before it fails, and any failing fails the target. This is the test command that CI calls. |
 | `make datasheet` | Writes `doc/signoff-record.json` from the reports of the last whole `signoff run` in `build/signoff`, when both configurations have one, and renders `doc/datasheet.md` from that record. On a clean clone it renders the committed record, which gives the committed datasheet. |
 
@@ -172,7 +172,7 @@ Each case of the logic bench also compares STATUS bits [28:24] with dac[4:0] on 
 
 ## How the lane bench works
 
-`benches/lane.py` serves two command benches of `signoff/lane.toml`. As `model` it runs the block decks of `benches/blocks` through sign-off's header and netlist (`benches/characterise.py`), writes the model's parameters, makes the channel's step response from `benches/channel.sp` (`model/channel.py`), trains the code with the real sequencer against the model (`tb/run_logic.py`), takes the model's eye on the lane's words for every tap weight and trim (`tb/tb_model_eye.sv`) and estimates the 1e-12 eye width at the sign-off weight (`model/budget.py`). The run fails if the trained code and the DC search of the replica differ by more than one code. As `lane` it goes on to the whole slice on transistors with the trained code and the sign-off weight of `benches/tap.sp` on the tap pins.
+`benches/lane.py` serves two command benches of `signoff/lane.toml`. As `model` it runs the block decks of `benches/blocks` through sign-off's header and netlist (`benches/characterise.py`), writes the model's parameters, makes the channel's step response from `benches/channel.sp` (`model/channel.py`), trains the code with the real sequencer against the model (`tb/run_logic.py`), takes the model's eye on the lane's words for every tap weight and trim (`tb/tb_model_eye.sv`) and estimates the 1e-12 eye width at the sign-off weight (`model/budget.py`). The run fails if the trained code and the DC search of the replica differ by more than one code. As `lane` it runs only what its own rows read: the decks behind the model's parameters, training, and the model's eye at trim 0 for the comparison, and then the whole slice on transistors with the trained code and the sign-off weight of `benches/tap.sp` on the tap pins. Under `signoff run` every job runs its block decks and model eyes one at a time (`deck_jobs` in the configurations' [vars]), because signoff already runs the corners side by side on every core, and the one-corner make targets pass `-D deck_jobs=4`.
 
 The lane's words come from the real pattern generator and gearbox (`rtl/`) in Icarus: 80 bits of PRBS7 warm-up, 340 checked PRBS7 bits, square8 bursts and one word of zeros, which give five edges that follow eight equal bits. The words are launched 1 ns after each rising edge of the slice's own clk_word through the kit's buf_2 cells, so the load counter is started in a known state to fix clk_word's phase, and the bench fails if clk_word does not rise where the words assumed. Clocks reach clk_p and clk_n through 50 Ω with 50 ps edges and 100 fF of pin.
 
