@@ -41,7 +41,7 @@ TOTAL_ENERGY = "energy_pj_per_bit"
 NO_CELL_ORIGINS = {"logic": "model", "flow": "routed"}
 
 # A block deck bench prints each figure as DECK_NAME, and every deck holds its own cells.
-BLOCK_BENCH = re.compile(r"python3 benches/lane\.py blocks ([\w,]+)")
+BLOCK_BENCH = re.compile(r"python3 benches/lane\.py blocks ([\w,]+)(?: --jobs \S+)?")
 
 ORIGIN_WORDS = {
     "model": "model",
