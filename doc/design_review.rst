@@ -26,7 +26,7 @@ Before design work, the plan of the slice was given, with the requirements alone
      - A word launched on clk_word and loaded 1.6 ns later misses the load at the slow logic corner.
      - high
      - The serialiser loads on the fourth ck edge after clk_word rises, 3.2 ns after launch.
-     - ``make blocks BLOCK=serialiser`` (setup sweep at ss_cold). The logic's slack at slow and fast corners comes from the stock OpenROAD flow (bench ``flow``).
+     - ``make blocks BLOCK=serialiser`` (setup sweep at ss_cold), and the serialiser_setup and serialiser_words rows of ``signoff/crossed.toml`` at eleven crossings in CI. The logic's slack at slow and fast corners comes from the stock OpenROAD flow (bench ``flow``).
    * - R4
      - The cross-coupled pair's current starts only after the output has crossed, so a long R_D C_D lands it up to a UI late and closes the eye.
      - high
@@ -41,7 +41,7 @@ Before design work, the plan of the slice was given, with the requirements alone
      - A clock duty error read as the high time's distance from 400 ps counts twice, and the even and odd UI budget then has no room.
      - medium
      - The clock figure is t_high - t_low of ck, at most 6 ps at every corner. The lane reads even and odd UIs from the mean crossing at even and odd bit boundaries.
-     - ``make blocks BLOCK=clock_buffer`` at every corner. ``make lane`` (ui_mismatch_ps). The 20-sample dcd bench is pending.
+     - ``make blocks BLOCK=clock_buffer`` at every corner, and the ck_duty and ckb_duty rows of ``signoff/crossed.toml`` at eleven crossings in CI. ``make lane`` (ui_mismatch_ps). The dcd bench (row ui_mismatch_samples, 20 mismatch samples at tt) in CI.
    * - R7
      - Settled VOD read on an eight-bit burst lands on the line's reflection, so a code one LSB low reads under 320 mV.
      - medium
