@@ -16,11 +16,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: check test lane model blocks crossed train budget typical margin-scan layout gds merged layout-plots flow datasheet
 
-# own tests, then the whole sign-off of the drawn blocks, the crossed corners and the lane
-# Every configuration runs even when one fails, and any failing fails the target.
-check: test $(MERGED)
-	status=0; signoff run signoff/driver.toml || status=1; signoff run signoff/crossed.toml || status=1; \
-	signoff run $(CONFIG) || status=1; exit $$status
+# own tests beside the whole sign-off of the drawn blocks, the crossed corners and the lane
+# The tests take one core for about four minutes, so they run alongside the sign-off, and
+# their log is printed when they end. Every configuration runs even when one fails, and any
+# failing, tests included, fails the target.
+check: $(MERGED)
+	status=0; $(PYTHON) -m pytest -v tests > build/tests.log 2>&1 & tests=$$!; \
+	signoff run signoff/driver.toml || status=1; signoff run signoff/crossed.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$tests || { status=1; echo "make check: the project's own tests failed (build/tests.log)"; }; \
+	echo "make check: the project's own tests (build/tests.log)"; cat build/tests.log; exit $$status
 
 test:
 	$(PYTHON) -m pytest -v tests
