@@ -251,8 +251,8 @@ The plan of the post-cursor tap was read against the landed slice before it was 
    * - D5
      - The plan's CI estimate was low: the measured run took 224 CPU minutes, and the tap and the crossed configuration add to it, about 200 to 220 in all, or 36 to 39 minutes on 8 cores.
      - medium
-     - Settled VOD and common mode come from operating points with data held, the crossed configuration holds short decks only, and the model's weight scan runs its other weights on the first words only. Measuring each bench's cost and cutting the largest first is the next step.
-     - The time and CPU minutes of ``.ci/run``, recorded in the README. The CI run on a clean clone of commit b7020c7 took 51 min 43 s and 280.9 CPU minutes, because each model bench's block runs grew from about 3 to 8 CPU minutes with the weight scan of the output stage deck and the tap decks, so the budget is not met yet and the item stays open in ``signoff/pending`` (ci-cost).
+     - Settled VOD and common mode come from operating points with data held, the crossed configuration holds short decks only, and the model's weight scan runs its other weights on the first words only. Each bench's cost was then measured and the largest cut first (README, CI cost): cheaper block decks, the lane bench's own model part only, a 20 ps lane step, a bisecting calibration bench, faults aimed at the output stage deck, one deck at a time in each job and the own tests beside the sign-off.
+     - The time and CPU minutes of ``.ci/run``, recorded in the README. The CI run on a clean clone of commit b7020c7 took 51 min 43 s and 280.9 CPU minutes, because each model bench's block runs grew from about 3 to 8 CPU minutes with the weight scan of the output stage deck and the tap decks, and the CI run named in the README's results took 28 min 23 s and 148.5 CPU minutes.
 
 Review of mode changes and lost health
 --------------------------------------

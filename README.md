@@ -24,41 +24,41 @@ bash .ci/setup && make lane     # install the Python packages, check the tools, 
 make test                       # run the project's own tests
 ```
 
-`make lane` draws and extracts the output stage and the CMFB, runs the block decks and the model, trains the DAC code with the real sequencer on the model, and then runs the whole slice on transistors through pads, package and channel at the default corner (tt). It prints the bit errors, the bits checked, the eye, the overshoot, the swing, the common mode, the even/odd UI mismatch, the energy per bit by block and the model's agreement, in about 15 minutes. Give `CORNER=ss`, `ss_cold` or `ff` for the other corners.
+`make lane` draws and extracts the output stage and the CMFB, runs the block decks and the model, trains the DAC code with the real sequencer on the model, and then runs the whole slice on transistors through pads, package and channel at the default corner (tt). It prints the bit errors, the bits checked, the eye, the overshoot, the swing, the common mode, the even/odd UI mismatch, the energy per bit by block and the model's agreement, in about 10 minutes. Give `CORNER=ss`, `ss_cold` or `ff` for the other corners.
 
 The integrator's view (ports, registers, bring-up, every row at every corner and the plots) is in the [datasheet](doc/datasheet.md), which `make datasheet` writes from the last whole sign-off run.
 
 ## Results
 
-Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit b7020c7, with a read-only copy of the lock beside it, unless it names another run. That run exited 0 and ended SIGNOFF PASS for all three configurations: the drawn blocks (`signoff/driver.toml`), the crossed corners (`signoff/crossed.toml`) and the lane (`signoff/lane.toml`, all 28 rows met). Every bench ran on the coupled RLGC ladder that the specification names (see Channel), with the post-cursor tap at its sign-off weight, TAP 2 (see Post-cursor tap). The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit dc63ae1, with a read-only copy of the lock beside it, unless it names another run. That run exited 0 and ended SIGNOFF PASS for all three configurations: the drawn blocks (`signoff/driver.toml`), the crossed corners (`signoff/crossed.toml`, all 11 rows met at 11 crossings) and the lane (`signoff/lane.toml`, all 28 rows met). Every bench ran on the coupled RLGC ladder that the specification names (see Channel), with the post-cursor tap at its sign-off weight, TAP 2 (see Post-cursor tap). The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | Bit errors / bits checked (PRBS7) | 0 / at least 254 | 0 / 340 | 0 / 340 | 0 / 340 | 0 / 340 |
-| Inner eye height, extracted (mVppd) | at least 200 (design margin 230 at ss) | 314.1 | 257.5 | 318.6 | 339.2 |
-| Eye width, extracted (UI) | at least 0.65 (design margin 0.70 at ss) | 0.78 | 0.74 | 0.79 | 0.82 |
-| Overshoot after eight equal bits, extracted (%) | at most 10 (stretch: 5) | 0.96 | 0.61 | 1.62 | 1.18 |
+| Inner eye height, extracted (mVppd) | at least 200 (design margin 230 at ss) | 313.5 | 256.6 | 318.2 | 338.8 |
+| Eye width, extracted (UI) | at least 0.65 (design margin 0.70 at ss) | 0.79 | 0.74 | 0.79 | 0.82 |
+| Overshoot after eight equal bits, extracted (%) | at most 10 (stretch: 5) | 0.97 | 0.61 | 1.61 | 1.19 |
 | Settled VOD, data held (mV) | 320 to 380 | 355.1 | 340.0 | 356.3 | 346.9 |
 | Output common mode (mV) | 840 to 960 | 900.4 | 901.1 | 899.6 | 899.7 |
-| Even/odd UI mismatch, extracted (ps) | at most 20 | 5.1 | 6.0 | 5.0 | 4.6 |
-| Energy (pJ/bit) | at most 10 (stretch, tt) | 8.98 | 7.51 | 7.55 | 10.68 |
-| Pad overshoot, not a row (%) | | 25.7 | 25.1 | 26.3 | 26.0 |
+| Even/odd UI mismatch, extracted (ps) | at most 20 | 5.2 | 5.4 | 5.3 | 4.6 |
+| Energy (pJ/bit) | at most 10 (stretch, tt) | 8.98 | 7.51 | 7.55 | 10.69 |
+| Pad overshoot, not a row (%) | | 25.7 | 25.0 | 26.3 | 26.0 |
 | DAC code trained on the model (DC cross-check) | | 14 (14) | 21 (21) | 22 (22) | 7 (7) |
 
-The tap took the inner eye at ss from 162.1 to 257.5 mVppd and its width from 0.65 to 0.74 UI, past the design margin of 230 mVppd and 0.70 UI, and overshoot stays under 2 % at every corner. The pads overshoot their held swing by about a quarter after eight equal bits, mostly the 4 nH lead against the 1 pF ball and the line's rising impedance. The settled VOD and common mode come from operating points of the whole slice with data held (see How the lane bench works). Energy is a row at tt only, and ff draws 10.68 pJ/bit.
+The tap took the inner eye at ss from 162.1 to 256.6 mVppd and its width from 0.65 to 0.74 UI, past the design margin of 230 mVppd and 0.70 UI, and overshoot stays under 2 % at every corner. The pads overshoot their held swing by about a quarter after eight equal bits, mostly the 4 nH lead against the 1 pF ball and the line's rising impedance. The settled VOD and common mode come from operating points of the whole slice with data held (see How the lane bench works). Energy is a row at tt only, and ff draws 10.69 pJ/bit. The lane's transient steps at up to 20 ps: against 10 ps it read the eye 1.0 mV lower and the UI mismatch 0.5 ps lower at ss and changed no other figure by more than 0.3 mV or 0.02 ps (ss and ff, `signoff sim signoff/lane.toml lane` with the 20 ps step on commit 4102066, against the release run on commit 1b42d90 below), for a quarter less CPU time.
 
 The model bench runs the block decks at each corner, hands their figures to the real-number model, trains the code and takes the model's eye on the lane's own words. Its figures come from the model and are estimates.
 
 | Figure (model) | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| Model eye height, TAP 2, trim 0 (mVppd) | | 269.8 | 236.1 | 282.8 | 286.4 |
-| Model against transistors, eye height (%) | at most 20 | 14.1 | 8.3 | 11.3 | 15.6 |
-| Model against transistors, eye width (%) | at most 20 | 5.1 | 0.0 | 5.1 | 7.3 |
-| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.489 | 0.467 | 0.506 | 0.509 |
+| Model eye height, TAP 2, trim 0 (mVppd) | | 271.0 | 237.3 | 282.5 | 287.3 |
+| Model against transistors, eye height (%) | at most 20 | 13.6 | 7.5 | 11.2 | 15.2 |
+| Model against transistors, eye width (%) | at most 20 | 6.3 | 0.0 | 5.1 | 7.3 |
+| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.490 | 0.468 | 0.506 | 0.511 |
 | Gm1 share of the main stage's tail current (%), extracted block run | 60 to 65 | 62.0 | 62.0 | 61.9 | 62.2 |
 | Gm1 share of all output current at TAP 2, not a row (%) | | 57.3 | 57.8 | 57.7 | 57.2 |
-| Model eye height, TAP 2, trims 1 / 2 / 3 (mVppd) | | 244 / 204 / 167 | 199 / 147 / 101 | 256 / 213 / 171 | 270 / 244 / 218 |
-| Gm2 lag behind Gm1 at trim 0, block run (ps) | | 192 | 203 | 176 | 180 |
+| Model eye height, TAP 2, trims 1 / 2 / 3 (mVppd) | | 245 / 206 / 168 | 201 / 148 / 101 | 257 / 214 / 171 | 271 / 244 / 218 |
+| Gm2 lag behind Gm1 at trim 0, block run (ps) | | 191 | 202 | 176 | 179 |
 
 The mismatch benches run 20 fixed-seed samples at tt on transistors, with the tap at TAP 2.
 
@@ -67,28 +67,57 @@ The mismatch benches run 20 fixed-seed samples at tt on transistors, with the ta
 | calibration | Settled VOD at DC after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 339.7 to 360.6 |
 | calibration | Output common mode (mV) | 840 to 960 | 893.2 to 905.5 |
 | calibration | Code kept against the ideal code | | equal in all 20, codes 12 to 16 |
-| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.15 to 2.83 |
-| dcd | High bits longer than low ones, not a row (ps) | | −28.6 to +39.6 |
+| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.14 to 2.89 |
+| dcd | High bits longer than low ones, not a row (ps) | | −28.6 to +39.1 |
 
-The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg read 900.5, 901.3, 899.8 and 899.8 mV at tt, ss, ss_cold and ff, with the tap off. The crossed corners held the output stage's far-end VOD after the replica search at 324.7 to 347.2 mV with the tap at TAP 2 (see Crossed corners). `signoff run --release` was not tried on this commit. The last release runs, on commits af880a9 and 069e0e4 with the fitted loss section, ended SIGNOFF PASS.
+The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg read 900.5, 901.3, 899.8 and 899.8 mV at tt, ss, ss_cold and ff, with the tap off. The crossed corners met all eleven of their rows at all eleven crossings (see Crossed corners).
 
-The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, left no output unknown after reset, and passed its TAP write cases. The stock OpenROAD flow routed the logic with 0 route and 0 antenna violations and a 5 % derate. The worst setup slack was +0.039 ns at the slow corner and +1.955 ns at the fast one, and the worst hold slack +0.347 and +0.131 ns. The slow corner's setup path runs from the sequencer's reading register to en and does not pass through the tap logic.
+The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, left no output unknown after reset, and passed its TAP write cases and its mode-change, lost-health and latency cases (see Bring-up and registers). The stock OpenROAD flow routed the logic with 0 route and 0 antenna violations and a 5 % derate. The worst setup slack was +0.065 ns at the slow corner and +1.946 ns at the fast one, and the worst hold slack +0.339 and +0.124 ns.
 
-The faults check planted four slips, each in a copy, and caught all four: the tail-ratio slip took the Gm1 share to 51.65 to 51.98 % at every corner, the replica slip put the calibrated VOD at 406.0 to 426.5 mV in all 20 samples, the counter slip raised no time-out, and the cut strap failed LVS. The slips were a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share), a replica tail at the unit width (caught by the calibration bench's VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
+The faults check planted four slips, each in a copy, and caught all four: the tail-ratio slip took the Gm1 share to 51.54 to 52.78 % at all eleven crossings, the replica slip put the held VOD after the replica search at 386.6 to 425.4 mV at all eleven, the counter slip raised no time-out, and the cut strap failed LVS. The slips were a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share of the output stage deck), a replica tail at the unit width (caught by the same deck's held VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
 
-The run took 51 min 43 s on 8 cores and 280.9 CPU minutes (user and system time of `.ci/run` and its children, from `times`), well over the 30-minute and 150-CPU-minute aims, against 26 min 53 s and 129.6 CPU minutes on commit 9639336 without the tap. The lane's spec check took 35.8 minutes of the wall time and its faults 10.7. The block runs of each model bench grew from about 3 to 8 CPU minutes, and they run twelve times (the model bench, the lane's own model part and the tail-ratio fault at four corners), so the cut is the next step and stays open in `signoff/pending` (`ci-cost`).
+The run took 28 min 23 s on 8 cores and 148.5 CPU minutes (user and system time of `.ci/run` and its children, from `times`), inside the 30-minute and 150-CPU-minute aims but with only 1.5 CPU minutes to spare, against 51 min 43 s and 280.9 CPU minutes on commit b7020c7. The run before it, on commit 6ab1f13 with the tests still ahead of the sign-off, took 30 min 36 s and 142.4 CPU minutes, so a run's CPU time varies by some minutes with the machine's load. See CI cost for what each bench costs and what was cut.
 
-No locked row of the specification is missed. The parts not built yet and the open design items are listed with their reasons in `signoff/pending`, which CI prints: the drawn output stage's parasitics (τ_D of 46 ps at trim 0), the pre-driver's edges and high/low skew, Gm2·R_T outside the plan's 0.6 to 0.75 at ss, ss_cold and ff, the CI cost, and the four-lane version, which the specification leaves for later.
+`signoff run --release` ended SIGNOFF PASS on each configuration: the lane on commit 1b42d90 (before the lane's 20 ps step and the deck jobs, 20 min 55 s and 114 CPU minutes), and the crossed corners and the drawn blocks on commit 5489a27, each on a clean clone with a read-only copy of the lock beside it.
+
+No locked row of the specification is missed. The parts not built yet and the open design items are listed with their reasons in `signoff/pending`, which CI prints: Gm2·R_T outside the plan's 0.6 to 0.75 at ss, ss_cold and ff, the pre-driver's edges against the plan's time constant, the drawn output stage's parasitics (τ_D of 45 ps at trim 0 at tt), the blocks' currents against the plan's budget, the dcd bench's high/low spread, and the four-lane version, which the specification leaves for later. None of them has yet had the three recorded attempts that would show it out of reach.
+
+Two behaviours are known and meet every figure, so they are not open items. The mux output crosses 40 to 60 mV above the midpoint of its swing, because the idle pair's source floats up between selects, and the pre-driver's pair rejects it as common mode (doc/failures/mux_2to1-clock-crossing-collapse.md). The mux passes the clock's t_high - t_low into the even and odd UIs one for one, so the clock's share of the 20 ps UI-mismatch budget is its duty error itself, which the crossed corners hold within ±20 ps and reads −1.7 to +4.6 ps there.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-`doc/eye_tt.png` and the eyes at the other corners (`doc/eye_ss.png`, `doc/eye_ss_cold.png`, `doc/eye_ff.png`, shown in the datasheet) are made by `benches/plot_eye.py` from the lane runs of that CI run, `doc/margin_scan.png` by `make margin-scan` from its model bench runs, and `doc/datasheet.md` by `make datasheet` from its reports. `doc/bathtub.png` is made by `make budget` from the typical parameters in `model/typical/`, which were copied, as `make typical` does, from that run's model bench at tt, and `doc/training_bringup_tt.png` is that bench's training trace. `doc/training_nocal_tt.png` is from commit 1de5e99 on the schematic stage. `doc/channel_loss.png` is made by `benches/channel.py --plot`, and the layout pictures by `make layout-plots` on commit b7020c7.
+`doc/eye_tt.png` and the eyes at the other corners (`doc/eye_ss.png`, `doc/eye_ss_cold.png`, `doc/eye_ff.png`, shown in the datasheet) are made by `benches/plot_eye.py` from the lane runs of that CI run, `doc/margin_scan.png` by `make margin-scan` from its model bench runs, `doc/training_bringup_tt.png` is its model bench's training trace at tt, and `doc/datasheet.md` is made by `make datasheet` from its reports. `doc/bathtub.png` is made by `make budget` from the typical parameters in `model/typical/`, which were copied, as `make typical` does, from the model bench at tt of the CI run on commit b7020c7, before the block decks were made cheaper; the logic bench reads the same file. `doc/training_nocal_tt.png` is from commit 1de5e99 on the schematic stage. `doc/channel_loss.png` is made by `benches/channel.py --plot`, and the layout pictures by `make layout-plots` on commit b7020c7.
+
+## CI cost
+
+A whole `.ci/run` must finish well inside CI's 120 minutes on 8 cores, and aims at 30 minutes and 150 CPU minutes, so that a 2-core machine still finishes it. The table gives what each bench cost in the CI run named under Results and in the run on commit b7020c7 before the cuts. Each figure is the sum of the wall times of a bench's runs, from each run's command to its last file, read from the run folders. Before the cuts the model and lane benches ran four block decks at once in each run, so their sums were below their CPU time.
+
+| Configuration | Bench | Runs | Before, commit b7020c7 (min) | After (min) | What was cut |
+|---|---|---|---|---|---|
+| lane | lane | 4 | 106.5 | 51.7 | own model part only, 20 ps step, decks cheaper |
+| lane | model | 4 | 43.8 | 19.2 | block decks cheaper |
+| lane | calibration | 20 | 28.6 | 5.3 | bisection for the ideal code, 500 ps decision steps |
+| lane | dcd | 20 | 29.2 | 20.2 | 9.4 ns transients, far end saved alone |
+| lane | flow | 1 | 10.7 | 8.4 |  |
+| lane | logic | 1 | 0.8 | 0.9 | more cases |
+| lane | fault sequencer_timeout_count (logic) | 1 | 0.8 | 1.1 |  |
+| lane | fault output_stage_tail_ratio |  | 10.8 (model, 4 corners) |  | moved to the output stage deck at the crossings |
+| lane | fault tail_dac_replica_width |  | 20.5 (calibration, 20 samples) |  | moved to the output stage deck at the crossings |
+| crossed | stage | 11 | 7.9 (6 crossings) | 4.9 | output stage deck cheaper |
+| crossed | calibration | 11 |  | 3.4 | new |
+| crossed | blocks | 11 |  | 15.2 | new |
+| crossed | fault output_stage_tail_ratio (stage) | 11 |  | 3.7 | moved here |
+| crossed | fault tail_dac_replica_width (stage) | 11 |  | 3.6 | moved here |
+| driver | driver | 4 | 1.6 | 1.4 |  |
+| (none) | own tests (`make test`) | 1 | 2.2 | 4.7 | more logic cases; run beside the sign-off |
+
+The model bench's block decks cost 484 CPU s at tt before and 156 to 229 s a corner after: searches that bisect from the expected code, operating points without the plain Newton start that never converged, and shorter or coarser transients where every figure stayed within 1 % (doc/failures/output_stage-bench-runtime.md, doc/failures/model-block-decks-runtime.md). The lane bench runs only the decks behind the model's parameters and the model's eye at trim 0, and its transient steps at up to 20 ps. The calibration bench bisects for the ideal code and steps its decisions at 500 ps. The tail-ratio and replica faults rerun the output stage deck at the crossings instead of the model bench at four corners and the calibration bench's 20 samples. Every job runs its decks one at a time, because a machine with every core loaded gave each deck 1.6 times the CPU time of a lightly loaded one (output stage, model driver and CMFB window decks at tt in the release run on commit 1b42d90, against the same decks on commit 4102066 with nothing else running), and `make check` runs the project's own tests beside the sign-off. No row, corner or sample was dropped. The dcd bench is the largest after the lane, because most of its time points are forced by the clock edges.
 
 ## Using the slice
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 15 minutes at each corner on the merged extraction (`make lane CORNER=ss` on commit df92185). |
+| `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 10 minutes at each corner on the merged extraction (569 s at ss with four decks at once and the 20 ps step, on commit 4102066). |
 | `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every weight and trim and the 1e-12 estimate at one corner at the sign-off weight. It takes about 3.5 CPU minutes at each corner (`signoff sim signoff/lane.toml model --corner ss` on commit 6a74a13, 203 CPU s). |
 | `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block deck from `benches/blocks` at one corner through the model bench, with sign-off's header. |
 | `make train CORNER=tt` | Runs the real sequencer against the model at that corner, prints each decision and the code kept, and writes `doc/training_bringup_tt.png`. `make train CASE=nocal` shows the calibration time-out and its fault code. |
@@ -102,7 +131,7 @@ No locked row of the specification is missed. The parts not built yet and the op
 | `make flow` | Runs the logic through the stock OpenROAD flow in `build/flow` (about 10 minutes). |
 | `make layout-plots` | Writes `doc/layout_output_stage.png` and `doc/layout_cmfb.png` from the built GDS with KLayout's Python module (`doc/layout_plot.py`, run by `$PYTHON_EXE`). |
 | `make crossed` | Runs `signoff run signoff/crossed.toml`: the output stage deck, the calibration bench and the CMFB window, pre-driver, clock buffer and serialiser decks at the eleven crossed corners, held to the specification's limits, and the two faults that rerun the output stage deck there (see Crossed corners). |
-| `make check` | Runs the tests, draws both blocks, then runs `signoff run` on `signoff/driver.toml`, `signoff/crossed.toml` and `signoff/lane.toml`. Each runs even when one before it fails, and any failing fails the target. This is the test command that CI calls. |
+| `make check` | Draws both blocks, then runs `signoff run` on `signoff/driver.toml`, `signoff/crossed.toml` and `signoff/lane.toml` with the project's own tests beside them, and prints the tests' log at the end. Each runs even when one before it fails, and any failing fails the target. This is the test command that CI calls. |
 | `make datasheet` | Writes `doc/signoff-record.json` from the reports of the last whole `signoff run` in `build/signoff`, when both configurations have one, and renders `doc/datasheet.md` from that record. On a clean clone it renders the committed record, which gives the committed datasheet. |
 
 ### Tools
@@ -256,18 +285,29 @@ Both pictures were made by `make layout-plots` on commit b7020c7.
 
 ## Crossed corners
 
-The locked corners leave out crossings of the specification's ranges that are the worst case for some blocks. Fast PMOS at 125 °C with high resistors is the worst for PMOS steering, because a level shift set by a current through res_high_po grows there while the threshold falls. `signoff/crossed.toml` runs the output stage's block deck at six crossings, on the extracted output stage and CMFB, with the tap stage at the sign-off weight, and holds the far-end VOD with data held at the code that the replica search keeps to the specification's 320 to 380 mV. Its limits are the project's own (`signoff/crossed.limits.toml`), and CI runs it with the other two configurations. The Gm2 PMOS gates hang a PMOS diode's Vsg below the Gm2 NMOS gates, so their shift follows the PMOS threshold, and the off-side Gm2 PMOS stays near 140 µA at the hot fast crossings where the old shift let it carry 541 µA (design review RV10). The lowest crossing, ff at 125 °C and 1.71 V with low passives, keeps 4.7 mV of margin at TAP 2 and 1.9 mV at TAP 3 (TAP 3 from `signoff sim signoff/crossed.toml stage` on commit 8d73c06, extracted stage), because the off-side leak grows with the Gm2 tail (doc/failures/output_stage-tap-gm2-leak.md).
+The locked corners leave out crossings of the specification's ranges that are the worst case for some blocks. Fast PMOS at 125 °C with high resistors is the worst for PMOS steering, because a level shift set by a current through res_high_po grows there while the threshold falls, and slow transistors cold at low supply are the worst for the serialiser's setup. `signoff/crossed.toml` runs the short block decks at eleven crossings, on the extracted output stage and CMFB, with the tap at the sign-off weight. Its limits are the project's own (`signoff/crossed.limits.toml`), copies of the specification's or, where the specification gives a block no limit, the limit that a locked row of the lane implies, as each row's text says. CI runs it with the other two configurations, and each bench can be rerun alone (`signoff sim signoff/crossed.toml BENCH --corner NAME`).
 
-| Crossing | Transistors | Supply (V) | Temperature (°C) | Passives | Code | Held VOD (mV) | Off-side Gm2 PMOS (µA) | Gm2 PMOS tail headroom (mV) |
-|---|---|---|---|---|---|---|---|---|
-| ff_hot_1v71_high | ff | 1.71 | 125 | high | 22 | 335.7 | 143 | 106 |
-| ff_hot_1v89_high | ff | 1.89 | 125 | high | 16 | 341.1 | 139 | 274 |
-| tt_hot_1v71_high | tt | 1.71 | 125 | high | 21 | 337.5 | 100 | 112 |
-| tt_hot_1v89_high | tt | 1.89 | 125 | high | 15 | 340.6 | 98 | 282 |
-| ff_hot_1v71_low | ff | 1.71 | 125 | low | 12 | 324.7 | 144 | 161 |
-| ss_cold_1v71_low | ss | 1.71 | −40 | low | 12 | 347.2 | 18 | 290 |
+| Bench | What runs | Rows |
+|---|---|---|
+| stage | the output stage deck, with its replica search at the sign-off weight and data held at the code it keeps | held far-end VOD 320 to 380 mV, Gm1 share of the tail 60 to 65 % |
+| calibration | the transistor calibration search (`benches/calibration.sp`), on nominal devices because signoff takes a sampled row at two samples or more | far-end VOD 320 to 380 mV and common mode 840 to 960 mV after the search |
+| blocks | the CMFB window, pre-driver, clock buffer and serialiser decks | cm_ok window edges within ±60 mV of vref_cm, ck and ckb t_high − t_low within ±20 ps, serialiser setup inside the 200 ps that the logic's output delay leaves and no wrong word, off-side Gm1 PMOS current at most 300 µA |
 
-The figures come from the crossed configuration of the CI run named under Results. The other block decks ran once at six other crossings on an older slice (`doc/failures/crossed-corners.md`), and are not rows yet (pending item `crossed-corners`).
+| Crossing | Transistors | Supply (V) | Temperature (°C) | Passives | Held VOD (mV) | Gm1 share (%) | Calibrated VOD / VCM (mV) | cm_ok window (mV) | ck duty (ps) | Setup margin (ps) | Off-side Gm1 PMOS (µA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_1v71_high | ff | 1.71 | 125 | high | 335.7 | 61.67 | 335.7 / 901.0 | −46.1 / +42.7 | +3.2 | 100 | 44 |
+| ff_hot_1v89_high | ff | 1.89 | 125 | high | 341.1 | 61.87 | 341.1 / 901.1 | −46.1 / +42.8 | +2.9 | 100 | 26 |
+| tt_hot_1v71_high | tt | 1.71 | 125 | high | 337.5 | 61.78 | 337.5 / 901.1 | −46.2 / +42.7 | +4.6 | 75 | 34 |
+| tt_hot_1v89_high | tt | 1.89 | 125 | high | 340.6 | 62.00 | 340.6 / 901.2 | −46.2 / +42.8 | +4.6 | 75 | 17 |
+| ff_hot_1v71_low | ff | 1.71 | 125 | low | 324.7 | 62.06 | 324.7 / 901.9 | −46.6 / +42.2 | +3.2 | 100 | 134 |
+| ss_cold_1v71_low | ss | 1.71 | −40 | low | 347.2 | 62.33 | 347.2 / 900.0 | −47.1 / +41.9 | −1.7 | 25 | 12 |
+| ss_cold_1v89_high | ss | 1.89 | −40 | high | 354.1 | 62.12 | 354.1 / 899.5 | −46.5 / +42.7 | +1.0 | 75 | 1 |
+| ss_hot_1v71_low | ss | 1.71 | 125 | low | 336.2 | 62.57 | 336.3 / 901.8 | −46.8 / +42.1 | +4.2 | 25 | 84 |
+| ff_cold_1v89_high | ff | 1.89 | −40 | high | 350.4 | 61.88 | 350.4 / 899.7 | −46.3 / +42.7 | +0.2 | 125 | 1 |
+| sf_typical | sf | 1.80 | 27 | typical | 355.8 | 61.94 | 355.8 / 901.1 | −46.6 / +42.5 | +0.4 | 75 | 12 |
+| fs_typical | fs | 1.80 | 27 | typical | 353.0 | 62.17 | 353.0 / 900.0 | −46.5 / +42.4 | +3.5 | 75 | 10 |
+
+Every row held at every crossing. The calibration search keeps the same code as the stage deck's replica search everywhere, so the two VODs agree to 0.1 mV. The tightest figures are the held VOD at ff, 125 °C, 1.71 V with low passives, 4.7 mV above 320 mV, where the off-side PMOS switches still conduct, and the serialiser's setup at ss, 1.71 V with low passives, 25 ps inside its budget at both temperatures. The first runs of the decks at these crossings found the held VOD at ff, 125 °C, 1.71 V at 291 mV, which the PMOS-diode level shifts of design review RV10 mended (doc/failures/crossed-corners.md).
 
 ## Model
 

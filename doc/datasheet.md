@@ -69,19 +69,21 @@ Every register is written on clk_word while reg_we is high, and reg_rdata shows 
 
 | Address | Register | Bits |
 |---|---|---|
-| 0 | CONTROL | [0] enable, [1] start (write 1, reads 0), [3:2] pattern (0 WORD register, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern |
-| 1 | DAC | [4:0] code (16 after reset), [8] override, which skips calibration |
+| 0 | CONTROL | [0] enable, [1] start (write 1, reads 0), [3:2] pattern (0 WORD register, 1 PRBS7, 2 PRBS31, 3 square8), [4] checker on PRBS31, [5] send tx_word in place of the pattern, [6] clear the loss flags (write 1, reads 0) |
+| 1 | DAC | [4:0] code (16 after reset), [8] override, which skips calibration. Both reach dac[4:0] at once when written in idle, ready or fault and at the next start when written during the search |
 | 2 | TRIM | [1:0] C_D trim (0 after reset), [5:4] TAP post-cursor weight (0, off, after reset), which reaches tap1 and tap0 at once when written in idle, ready or fault and at the next start when written during the search, [9:8] weight on tap1 and tap0 (read) |
 | 3 | WORD | [19:0] word sent with pattern 0 |
-| 4 | STATUS (read) | [2:0] state, [6:4] fault, [7] ready, [12:8] code found, [16] checker locked |
+| 4 | STATUS (read) | [2:0] state, [6:4] fault, [7] ready, [12:8] code found, [13] bias lost, [14] common mode lost (both sticky until a write of CONTROL bit 6), [16] checker locked, [28:24] code on dac[4:0] |
 | 5 | BITS (read) | [31:0] bits checked |
 | 6 | ERRORS (read) | [31:0] bit errors |
 
 ## Bring-up
 
-Hold rst_n low until clk_p and clk_n run, iref and vref_cm are applied, and clk_word toggles. Then write CONTROL with enable and start set and the pattern you want. The sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision, with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1. Last it accepts only a cm_ok sampled at least 128 cycles after the last code change, and sets ready.
+Hold rst_n low until clk_p and clk_n run, iref and vref_cm are applied, and clk_word toggles. Then write CONTROL with enable and start set and the pattern you want. The sequencer asserts en once the synchronised bias_ok reads low, so that no bias_ok from before is taken, and waits for bias_ok. It then tracks the DAC code from 16, one code a decision, with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1. Last it accepts only a cm_ok sampled at least 128 cycles after the last code change, and sets ready.
 
-Poll STATUS until ready is set or the state reads fault. A fault leaves en low, ready low and its code in STATUS, and a new start clears it. To skip calibration, write DAC with the override bit and your code before start. Clearing enable returns the sequencer to idle at once. Sign-off runs with trim 0 and TAP 2.
+Poll STATUS until ready is set or the state reads fault. A fault leaves en low, ready low and its code in STATUS, and a new start clears it. To skip calibration, write DAC with the override bit and your code before start. A DAC write during bias, track, confirm or common mode waits for the next start, and one in idle, ready or fault reaches dac[4:0] at once. STATUS bits [28:24] always read the code on dac[4:0]. Clearing enable returns the sequencer to idle at once, and a start during the search is ignored.
+
+In ready the sequencer samples cm_ok once a settling time and reads bias_ok on every cycle. A cm_ok outside its window sets STATUS bit 14, and 4096 cycles with no good reading raise the common-mode-lost fault. A low bias_ok after the bias wait raises the bias-lost fault at once and sets STATUS bit 13. Both faults drop ready and en. Bits 13 and 14 stay set through a start until you write CONTROL with bit 6 set. cmp_out and cm_ok must be valid within 4.5 ns of the rising edge of cmp_clk at the slice pins. Sign-off runs with trim 0 and TAP 2.
 
 | State | Code |
 |---|---|
@@ -101,19 +103,21 @@ Poll STATUS until ready is set or the state reads fault. A fault leaves en low, 
 | comparator unstable | 3 | a bracket fails its confirmation twice |
 | DAC at end | 4 | the kept code is 0 or 31, or the code is stuck at 31 reading 0 |
 | common-mode time-out | 5 | no cm_ok within 4096 cycles (16.4 µs at 250 MHz) |
+| bias lost | 6 | bias_ok reads low in track, confirm, common mode or ready |
+| common mode lost | 7 | no good cm_ok reading for 4096 cycles in ready (16.4 µs at 250 MHz) |
 
 ## Sign-off
 
-Every figure below comes from the last whole sign-off run on commit b7020c7, which ended SIGNOFF PASS for the lane (`signoff run signoff/lane.toml`) and SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`). The lane ran on 2026-12-20 19:42 UTC and the drawn blocks on 2026-12-20 18:53 UTC, with signoff 1.6c, and their logs are in `build/signoff/lane` and `build/signoff/driver`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+Every figure below comes from the last whole sign-off run on commit dc63ae1, which ended SIGNOFF PASS for the lane (`signoff run signoff/lane.toml`), SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`) and SIGNOFF PASS at the crossed corners (`signoff run signoff/crossed.toml`). The lane ran on 2026-12-20 23:21 UTC, the drawn blocks on 2026-12-20 22:54 UTC and the crossed corners on 2026-12-20 23:00 UTC, with signoff 1.6c, and their logs are in `build/signoff/lane`, `build/signoff/driver` and `build/signoff/crossed`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 The column From says where each figure comes from. Model figures come from the real-number model, or compare it with the transistors. Extracted figures are transistor runs in which output_stage and cmfb are simulated from the extraction of their layout and every other block from its schematic, with junction areas and estimated wire loads. Schematic figures are transistor runs on schematics alone. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
-| Corner | Process | vdd (V) | Temperature (°C) |
-|---|---|---|---|
-| tt | tt | 1.8 | 27 |
-| ss | ss | 1.71 | 125 |
-| ss_cold | ss | 1.71 | -40 |
-| ff | ff | 1.89 | -40 |
+| Corner | Process | vdd (V) | Temperature (°C) | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss | ss | 1.71 | 125 | high |
+| ss_cold | ss | 1.71 | -40 | high |
+| ff | ff | 1.89 | -40 | low |
 
 ## Results of the lane
 
@@ -125,17 +129,17 @@ Each value is the worst at its corner. A row held at fewer corners is blank at t
 | Bits compared with those sent, transistors, typical corner (bits) | at least 254 | extracted | 340 |  |  |  | met |
 | PRBS7 bit errors at the far end, transistors (bits) | at most 0 | extracted | 0 | 0 | 0 | 0 | met |
 | Bits compared with those sent, transistors (bits) | at least 254 | extracted | 340 | 340 | 340 | 340 | met |
-| Inner eye height at the far-end termination (mVppd) | at least 200 | extracted | 314 | 258 | 319 | 339 | met |
-| Eye width at the far-end termination (UI) | at least 0.65 | extracted | 0.78 | 0.74 | 0.79 | 0.82 | met |
-| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 10 | extracted | 0.96 | 0.61 | 1.62 | 1.18 | met |
+| Inner eye height at the far-end termination (mVppd) | at least 200 | extracted | 314 | 257 | 318 | 339 | met |
+| Eye width at the far-end termination (UI) | at least 0.65 | extracted | 0.79 | 0.74 | 0.79 | 0.82 | met |
+| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 10 | extracted | 0.97 | 0.61 | 1.61 | 1.19 | met |
 | Settled peak differential swing at the far end after calibration (mV) | 320 to 380 | extracted | 355 | 340 | 356 | 347 | met |
 | Output common mode at the far end (mV) | 840 to 960 | extracted | 900 | 901 | 900 | 900 | met |
-| Even and odd unit interval mismatch at the far end (ps) | at most 20 | extracted | 5.09 | 5.98 | 4.96 | 4.62 | met |
-| Model against transistors, eye height, same pattern and corner (%) | at most 20 | model | 14.1 | 8.32 | 11.2 | 15.6 | met |
-| Model against transistors, eye width, same pattern and corner (%) | at most 20 | model | 5.13 | 0 | 5.06 | 7.32 | met |
+| Even and odd unit interval mismatch at the far end (ps) | at most 20 | extracted | 5.15 | 5.44 | 5.31 | 4.6 | met |
+| Model against transistors, eye height, same pattern and corner (%) | at most 20 | model | 13.6 | 7.52 | 11.2 | 15.2 | met |
+| Model against transistors, eye width, same pattern and corner (%) | at most 20 | model | 6.33 | 0 | 5.06 | 7.32 | met |
 | Energy per bit from every supply, clock buffers included (pJ/bit) | at most 10 | extracted | 8.98 |  |  |  | stretch, met |
-| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 5 | extracted | 0.96 | 0.61 | 1.62 | 1.18 | stretch, met |
-| Far-end eye width at 1e-12, model estimate with 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | model | 0.489 | 0.467 | 0.506 | 0.509 | met |
+| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 5 | extracted | 0.97 | 0.61 | 1.61 | 1.19 | stretch, met |
+| Far-end eye width at 1e-12, model estimate with 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | model | 0.49 | 0.468 | 0.506 | 0.511 | met |
 | Share of the output tail current carried by the input-driven switch pair (%) | 60 to 65 | extracted | 62 | 62 | 61.9 | 62.2 | met |
 | Failed self-checks of the logic bench closed around the model (checks) | at most 0 | model | 0 |  |  |  | met |
 | Calibration time-outs raised in the case where calibration cannot succeed (runs) | at least 1 | model | 1 |  |  |  | met |
@@ -144,10 +148,10 @@ Each value is the worst at its corner. A row held at fewer corners is blank at t
 | Detailed-route violations of the logic (violations) | at most 0 | routed logic | 0 |  |  |  | met |
 | Antenna violations of the routed logic (violations) | at most 0 | routed logic | 0 |  |  |  | met |
 | On-chip variation derate applied early and late (%) | at least 5 | routed logic | 5 |  |  |  | met |
-| Worst setup slack, slow corner (ns) | at least 0 | routed logic | 0.039 |  |  |  | met |
-| Worst hold slack, slow corner (ns) | at least 0 | routed logic | 0.347 |  |  |  | met |
-| Worst setup slack, fast corner (ns) | at least 0 | routed logic | 1.96 |  |  |  | met |
-| Worst hold slack, fast corner (ns) | at least 0 | routed logic | 0.131 |  |  |  | met |
+| Worst setup slack, slow corner (ns) | at least 0 | routed logic | 0.065 |  |  |  | met |
+| Worst hold slack, slow corner (ns) | at least 0 | routed logic | 0.339 |  |  |  | met |
+| Worst setup slack, fast corner (ns) | at least 0 | routed logic | 1.95 |  |  |  | met |
+| Worst hold slack, fast corner (ns) | at least 0 | routed logic | 0.124 |  |  |  | met |
 
 The mismatch rows run fixed-seed samples, and every sample must hold.
 
@@ -155,7 +159,7 @@ The mismatch rows run fixed-seed samples, and every sample must hold.
 |---|---|---|---|---|---|---|
 | Settled swing after a transistor calibration search, every mismatch sample (mV) | 320 to 380 | extracted | tt | 20 | 340 to 361 | met |
 | Output common mode, every mismatch sample (mV) | 840 to 960 | extracted | tt | 20 | 893 to 906 | met |
-| Even and odd unit interval mismatch, every mismatch sample (ps) | at most 20 | extracted | tt | 20 | 0.15 to 2.83 | met |
+| Even and odd unit interval mismatch, every mismatch sample (ps) | at most 20 | extracted | tt | 20 | 0.138 to 2.89 | met |
 
 ## Results of the drawn blocks alone
 
@@ -168,15 +172,47 @@ The mismatch rows run fixed-seed samples, and every sample must hold.
 | output_stage | 124225 | 3974 |
 | cmfb | 30400 | 1207 |
 
+## Results at the crossed corners
+
+The 11 crossed corners (`signoff/crossed.toml`) are crossings of the specification's supply, temperature, process and passive ranges that the four locked corners leave out. Their limits are the project's own, each copied from the specification or derived from a locked row, as the row's text says.
+
+| Corner | Process | vdd (V) | Temperature (°C) | Passives |
+|---|---|---|---|---|
+| ff_hot_1v71_high | ff | 1.71 | 125 | high |
+| ff_hot_1v89_high | ff | 1.89 | 125 | high |
+| tt_hot_1v71_high | tt | 1.71 | 125 | high |
+| tt_hot_1v89_high | tt | 1.89 | 125 | high |
+| ff_hot_1v71_low | ff | 1.71 | 125 | low |
+| ss_cold_1v71_low | ss | 1.71 | -40 | low |
+| ss_cold_1v89_high | ss | 1.89 | -40 | high |
+| ss_hot_1v71_low | ss | 1.71 | 125 | low |
+| ff_cold_1v89_high | ff | 1.89 | -40 | high |
+| sf_typical | sf | 1.8 | 27 | typical |
+| fs_typical | fs | 1.8 | 27 | typical |
+
+| Row | Limit | From | ff_hot_1v71_high | ff_hot_1v89_high | tt_hot_1v71_high | tt_hot_1v89_high | ff_hot_1v71_low | ss_cold_1v71_low | ss_cold_1v89_high | ss_hot_1v71_low | ff_cold_1v89_high | sf_typical | fs_typical | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Far-end VOD with data held at the code that the replica search keeps, output stage block deck (mV) | 320 to 380 | extracted | 336 | 341 | 337 | 341 | 325 | 347 | 354 | 336 | 350 | 356 | 353 | met |
+| Share of the main stage's tail current carried by the input-driven switch pair, output stage block deck (%) | 60 to 65 | extracted | 61.7 | 61.9 | 61.8 | 62 | 62.1 | 62.3 | 62.1 | 62.6 | 61.9 | 61.9 | 62.2 | met |
+| Settled far-end swing after the transistor calibration search, nominal devices (mV) | 320 to 380 | extracted | 336 | 341 | 337 | 341 | 325 | 347 | 354 | 336 | 350 | 356 | 353 | met |
+| Far-end common mode after the transistor calibration search, nominal devices (mV) | 840 to 960 | extracted | 901 | 901 | 901 | 901 | 902 | 900 | 900 | 902 | 900 | 901 | 900 | met |
+| Lower edge of the cm_ok window about vref_cm (0.90 V). The specification gives the CMFB no limit, so the lane's vcm row (0.90 V +-60 mV) sets it, because cm_ok must not pass a common mode outside that row. (mV) | -60 to 0 | extracted | -46.1 | -46.1 | -46.2 | -46.2 | -46.6 | -47.1 | -46.5 | -46.8 | -46.3 | -46.6 | -46.5 | met |
+| Upper edge of the cm_ok window about vref_cm (0.90 V). The specification gives the CMFB no limit, so the lane's vcm row (0.90 V +-60 mV) sets it, because cm_ok must not pass a common mode outside that row. (mV) | 0 to 60 | extracted | 42.7 | 42.8 | 42.7 | 42.8 | 42.2 | 41.9 | 42.7 | 42.1 | 42.7 | 42.5 | 42.4 | met |
+| T_high - t_low of ck. The specification gives the clock buffer no limit, so the lane's ui_mismatch row (20 ps) sets it, because the mux passes this error into the even and odd UIs one for one. (ps) | -20 to 20 | schematic | 3.18 | 2.94 | 4.61 | 4.56 | 3.18 | -1.66 | 0.974 | 4.2 | 0.218 | 0.394 | 3.47 | met |
+| T_high - t_low of ckb. The specification gives the clock buffer no limit, so the lane's ui_mismatch row (20 ps) sets it, because the mux passes this error into the even and odd UIs one for one. (ps) | -20 to 20 | schematic | 3.18 | 2.94 | 4.61 | 4.56 | 3.18 | -1.66 | 0.974 | 4.2 | 0.218 | 0.394 | 3.47 | met |
+| 200 ps less the serialiser's setup before its load edge, read to 25 ps. The specification gives the serialiser no limit, so the flow's setup rows set it, because the logic's output delay that they hold leaves the word 200 ps before that edge. (ps) | at least 0 | schematic | 100 | 100 | 75.2 | 75.2 | 100 | 25.1 | 75.1 | 25.1 | 125 | 75.2 | 75.2 | met |
+| Words of four read back wrong at the serialiser's outputs. The specification gives the serialiser no limit, so the lane's PRBS rows set it, which allow no wrong bit. (words) | at most 0 | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Off-side Gm1 PMOS current that the pre-driver's held gate levels leave, DAC at mid-scale. The specification gives the pre-driver no limit, so the lane's vod row sets it. The replica cannot see this current and the delivered current loses all of it, so 30 mV under 350 mV allows 300 uA into 100 ohm. (uA) | at most 300 | extracted | 43.8 | 26.3 | 34 | 17.3 | 134 | 12.2 | 1.1 | 84.3 | 0.857 | 11.5 | 9.96 | met |
+
 ## Energy per bit
 
 The whole slice's figure is the lane bench's `energy_pj_per_bit`, the charge drawn from vdd over the PRBS7 stretch times vdd, per bit, clock buffer included. The lane feeds each block of tx_slice through its own 0 V source and integrates each over the same stretch, so the block rows are `energy_pj_per_bit_BLOCK` and add up to the whole within 1 %, which the bench checks.
 
 | pJ/bit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Clock buffer | 0.68 | 0.63 | 0.58 | 0.74 |
+| Clock buffer | 0.68 | 0.63 | 0.58 | 0.75 |
 | Serialiser and load counter | 0.12 | 0.11 | 0.10 | 0.13 |
-| 2:1 mux | 0.45 | 0.32 | 0.34 | 0.60 |
+| 2:1 mux | 0.45 | 0.33 | 0.34 | 0.60 |
 | Pre-driver | 2.69 | 2.01 | 2.04 | 3.59 |
 | Output stage | 3.06 | 2.87 | 2.88 | 3.12 |
 | CMFB | 0.06 | 0.04 | 0.04 | 0.07 |
@@ -185,8 +221,8 @@ The whole slice's figure is the lane bench's `energy_pj_per_bit`, the charge dra
 | Tap stage | 0.29 | 0.27 | 0.26 | 0.29 |
 | Tail DAC and replica | 0.21 | 0.20 | 0.20 | 0.22 |
 | Comparator | 0.01 | 0.01 | 0.01 | 0.02 |
-| Pads | 0.00 | 0.00 | 0.00 | 0.00 |
-| Whole slice (`energy_pj_per_bit`) | 8.98 | 7.51 | 7.54 | 10.68 |
+| Pads | 0.00 | 0.00 | 0.00 | -0.00 |
+| Whole slice (`energy_pj_per_bit`) | 8.98 | 7.51 | 7.54 | 10.69 |
 
 ## Sign-off checks
 
@@ -202,7 +238,7 @@ Besides the rows above, each run holds its other checks, including the planted f
 | lane | spec | pass | 28 of 28 |
 | lane | rebuilt | not applicable |  |
 | lane | goals | not applicable |  |
-| lane | faults | pass | 3 of 3 |
+| lane | faults | pass | 1 of 1 |
 | driver | lock | pass | 2 of 2 |
 | driver | drc | pass | 2 of 2 |
 | driver | lvs | pass | 2 of 2 |
@@ -212,6 +248,15 @@ Besides the rows above, each run holds its other checks, including the planted f
 | driver | rebuilt | not applicable |  |
 | driver | goals | not applicable |  |
 | driver | faults | pass | 1 of 1 |
+| crossed | lock | pass | 1 of 1 |
+| crossed | logic | not applicable |  |
+| crossed | liberty | not applicable |  |
+| crossed | arcs | not applicable |  |
+| crossed | reference | not applicable |  |
+| crossed | spec | pass | 11 of 11 |
+| crossed | rebuilt | not applicable |  |
+| crossed | goals | not applicable |  |
+| crossed | faults | pass | 2 of 2 |
 
 ## Plots
 
@@ -268,13 +313,8 @@ Besides the open rows above, `signoff/pending` listed these items when the recor
 | Item | Reason |
 |---|---|
 | `four-lane` | not built yet: the four-lane version with shared bias and its crosstalk study, which the specification leaves for later |
-| `gm2-rt` | Gm2 x R_T at balance reads 0.69, 0.59, 0.79 and 0.83 at tt, ss, ss_cold and ff at the sign-off weight (TAP 2) in the output stage's block deck (CI run on a clean clone of commit b7020c7), and 0.86 at ff at TAP 3 (LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model on commit 8d73c06), with the Gm2 pair sized for the 20 units of TAP 3, outside the plan's 0.6 to 0.75 at ss, ss_cold and ff though below 1 everywhere; a narrower pair lowers it but lets the off-side Gm2 PMOS leak take the held VOD at ff, 125 C, 1.71 V with low passives below 320 mV (doc/failures/output_stage-tap-gm2-leak.md); the model bench prints it (output_stage_gm2_rt) |
-| `crossed-corners` | the output stage's held far-end VOD after the replica search, with the tap at the sign-off weight, is a row at six crossings in signoff/crossed.toml, which CI runs (324.7 to 347.2 mV in the CI run on commit b7020c7, lowest at ff, 1.71 V, 125 C with low passives); the tap retimer and tap pre-driver decks ran once at the same six crossings on commit 5c72bab with no wrong tap bit; the other block decks ran once at the six crossings of doc/failures/crossed-corners.md, on an older slice with the old Gm2 shift, and are not rows yet |
-| `predriver-edge` | the pre-driver's slowest 10 to 90 % edge into the extracted output stage is 287, 324, 252 and 269 ps at tt, ss, ss_cold and ff with the PMOS-diode level shift (model bench of the CI run on commit b7020c7, doc/failures/predriver-pmos-gate-level.md), about twice the plan's UI/3 time constant |
-| `predriver-high-low` | the dcd bench's high/low part (high bits longer than low ones, not the even/odd row) spreads from -28.6 to +39.6 ps over the 20 samples at tt on the ladder with the tap at the sign-off weight (CI run on commit b7020c7), wider than the -31.0 to +22.9 ps without the tap and the -18.9 to +9.6 ps before the pre-driver's PMOS diode; the device pairs behind it are not found yet (doc/failures/predriver-high-low-skew.md) |
-| `layout-parasitics` | the drawn output stage with the tap's added units and the Gm2 pair sized for TAP 3 loads each output pin with 1602 to 1708 fF over the corners against 957 fF on the first schematic, and sets R_D C_D at trim 0 to 45.6 ps at tt and 50.3 ps at ss with R_D at 68 ohm (model bench of the CI run on commit b7020c7); two floor plans are recorded in doc/failures/output_stage-layout-*.md, and a compact one with the delay network between the Gm2 rows is the next step |
-| `block-currents` | the output stage with its CMFB draws about 3.9 mA and the pre-driver 3.0 to 4.8 mA over the corners (plan 3.75 and 3.1 mA), and the tap retimer and tap pre-driver 0.63 and 1.34 mA at tt (plan 1.2 mA for both, make blocks BLOCK=tap_retimer,tap_predriver on commit 5c72bab); at tt the lane reads 3.06 pJ/bit for the output stage, 2.69 for the pre-driver and 1.71 for the tap's three blocks out of 8.98 (CI run on commit b7020c7) |
-| `ci-cost` | the whole .ci/run on a clean clone of commit b7020c7 took 51 min 43 s and 280.9 CPU minutes on 8 cores, over the 30-minute and 150-CPU-minute aims (26 min 53 s and 129.6 CPU minutes without the tap); the block runs of the model bench grew from about 3 to 8 CPU minutes a run (the output stage deck's code search at four weights took 173 s, the tap retimer deck 52 s) and run twelve times (the model bench, the lane's own model part and the tail-ratio fault, at four corners each), and each lane transient took about 15 minutes; cutting these, measured bench by bench, is the next step |
-| `mux-crossing` | the mux output crosses 40 to 60 mV above the planned vdd - 0.22 V because the idle pair's source floats up between selects; the pre-driver's pair rejects it as common mode |
-| `clock-duty-budget` | the mux passes ck's t_high - t_low into the even and odd UIs one for one, and the clock's 6 ps allowance is larger than the mux's 4 ps skew budget; the lane reads 2.5 to 4 ps in all and the dcd bench under 2.5 ps |
-| `model-approximations` | the model's pairs are linear, it has no differential offset, its far-end common mode follows without line delay, and its serialiser latency, comparator decision time and iref drop are fixed constants rather than block-run figures; its tap is a linear current with its own edge and delay from the tap deck, its pin capacitance is read without the tap stage on the pins (model_stage.sp), so the tap switches' drains are missing from its step response, and training runs at TAP 0, because a weight moves neither the replica nor the code |
+| `gm2-rt` | Gm2 x R_T at balance reads 0.69, 0.59, 0.79 and 0.83 at tt, ss, ss_cold and ff at the sign-off weight (TAP 2) in the output stage's block deck (CI run on a clean clone of commit b7020c7), 0.86 at ff at TAP 3 and 0.51 to 0.57 at the five crossings at 125 C (LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model and signoff sim signoff/crossed.toml stage on commit 8d73c06), against the plan's 0.6 to 0.75 and below 1 everywhere; its spread over the locked corners (0.83 over 0.59) is wider than the window (0.75 over 0.6), so a change that scales Gm2 alike at every corner (its width or unit count) can't bring every corner inside, and the width is held by the off-side Gm2 PMOS leak at ff, 125 C, 1.71 V with low passives (doc/failures/output_stage-tap-gm2-leak.md); no change has aimed at this figure yet, and the next is a source resistor in each split Gm2 tail, read at every corner, weight and crossing with the Gm2 tails' headroom and the held VOD; the model bench prints it (output_stage_gm2_rt) |
+| `predriver-edge` | the pre-driver's slowest 10 to 90 % edge into the extracted output stage is 287, 324, 252 and 269 ps at tt, ss, ss_cold and ff (model bench of the CI run on a clean clone of commit b7020c7); the plan's figure is a time constant of UI/3 (133 ps), which on one pole is 293 ps from 10 to 90 %, so ss is over by about 10 % and the other corners are inside; three recorded attempts moved it (a 76-unit stage 2, doc/failures/predriver-gate-load.md; 4 pF coupling capacitors, doc/failures/predriver-pmos-gate-level.md; a 4.5 mA stage 2, doc/failures/channel-ladder-eye.md), and the last brought ss to 227 and 260 ps for 1.5 mA more but was not landed; the next step is the smallest stage-2 current that brings ss under 293 ps, run at every corner with the lane's energy at tt and overshoot at ff |
+| `layout-parasitics` | the drawn output stage sets R_D C_D at trim 0 to 45.6 ps at tt and 50.3 ps at ss with R_D at 68 ohm (model bench of the CI run on a clean clone of commit b7020c7), against the plan's trim 0 of about 25 ps and 28.7 ps on the schematic; three recorded attempts cut it (the redrawn floor plan, 48.1 to 46.4 ps, doc/failures/output_stage-layout-delay-node-load.md; R_D of three legs at 53 ohm on the schematic and merged extraction only, 46.1 to 34.2 ps, doc/failures/channel-ladder-eye.md; the gate diodes beside the Gm2 NMOS pair with R_D at 68 ohm, 49.8 to 42.4 ps, doc/failures/output_stage-layout-gm2-diode-load.md), and the Gm2 pair widened for TAP 3 took it back to 45.6 ps; the second attempt shows it is not out of reach, and the next step is a drawn R_D of three legs in the compact floor plan with the delay network between the Gm2 rows, run at every corner with overshoot at ff; each output pin carries 1602 to 1708 fF against 957 fF on the first schematic, which no figure limits |
+| `block-currents` | at tt the lane's supply meters read 3.06 pJ/bit for the output stage, 0.06 for the CMFB, 2.69 for the pre-driver, 0.46 for the tap retimer and 0.96 for the tap pre-driver (CI run on a clean clone of commit b7020c7), which at 1.8 V and 2.5 Gb/s is 4.25, 0.08, 3.73, 0.63 and 1.33 mA against the plan's 3.9 (3.5 mA and the 5 added units of TAP 2), 0.25, 3.1, 0.4 and 0.8 mA, and the pre-driver draws 2.93 mA at ss and 4.75 mA at ff; the slice takes 8.98 pJ/bit at tt, inside the plan's 8.5 to 9.2 and the specification's 10 pJ/bit stretch bar; no change has aimed at these currents, and the pre-driver's is tied to its edge (predriver-edge); the next step is the pre-driver at the plan's 3.1 mA at tt with its edges recorded, which settles whether both figures of the plan can hold together |
+| `predriver-high-low` | the dcd bench's high/low part (high bits longer than low ones, which is neither a row of the specification nor a figure of the plan) spreads from -28.6 to +39.6 ps over the 20 samples at tt with the tap at TAP 2 (CI run on a clean clone of commit b7020c7), against -31.0 to +22.9 ps without the tap (signoff sim signoff/lane.toml dcd on commit cba4a7f) and -20.5 to +12.5 ps with the NMOS-diode pre-driver (doc/failures/predriver-high-low-skew.md); no change has aimed at it and the device pairs behind it are not found; the next step is to rerun the widest samples with mismatch left in one block at a time (mux, pre-driver, tap path, output stage), then in one pair at a time |

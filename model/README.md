@@ -42,14 +42,14 @@ The model bench reads the sign-off weight from `benches/tap.sp` and runs its own
 
 | Figure at TAP 2, trim 0 (model bench) | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Model eye height (mVppd) | 280.6 | 247.6 | 289.7 | 298.3 |
-| Model eye width (UI) | 0.76 | 0.75 | 0.77 | 0.77 |
-| Eye width at 1e-12 (UI) | 0.507 | 0.488 | 0.517 | 0.530 |
-| Gm1 share of the main tail, locked row (%) | 62.21 | 62.25 | 62.03 | 62.26 |
-| Gm1 share of all output current (%) | 57.54 | 58.20 | 57.75 | 57.32 |
-| Tap current at TAP 0 over the main current (%) | 25.8 | 14.2 | 8.5 | 46.3 |
+| Model eye height (mVppd) | 271.0 | 237.3 | 282.5 | 287.3 |
+| Model eye width (UI) | 0.74 | 0.74 | 0.75 | 0.76 |
+| Eye width at 1e-12 (UI) | 0.490 | 0.468 | 0.506 | 0.511 |
+| Gm1 share of the main tail, locked row (%) | 62.04 | 61.97 | 61.87 | 62.16 |
+| Gm1 share of all output current (%) | 57.33 | 57.76 | 57.65 | 57.21 |
+| Tap current at TAP 0 over the main current (%) | 0.00 | 0.00 | 0.00 | 0.00 |
 
-The figures come from `signoff sim signoff/lane.toml model --corner C` at each corner on commit 1eb451c, and every one of those runs failed on the last row (see the tap-off short in `doc/failures/`). `doc/margin_scan.png` was made from copies of the same four runs by `make margin-scan MODEL_RUNS=DIR`, because a `signoff sim` keeps only its own corner in the build folder. `model/typical/` was copied from the run at tt by hand, because `make typical` refuses a run that failed.
+The figures come from the model bench of the CI run on a clean clone of commit dc63ae1, and `doc/margin_scan.png` from its four runs by `make margin-scan MODEL_RUNS=build/signoff/lane/spec/model` in that clone. `model/typical/` was copied, as `make typical` does, from the model bench at tt of the CI run on commit b7020c7, before the block decks were made cheaper.
 
 ![Model eye against the tap weight](../doc/margin_scan.png)
 
