@@ -1066,6 +1066,15 @@ module tb_logic;
     clear_lost();
   endtask
 
+  // Check a loss fault raised from ready: its code and flag, ready low, the code kept and en low a cycle on
+  task automatic expect_loss_fault(input logic [2:0] code, input logic flag, input string label);
+    check(status_fault == code && status_ready === 1'b0 && flag === 1'b1 && status_found == expected_code,
+          $sformatf("%s: fault %0d, ready %0d, flag %0d, code %0d", label, status_fault, status_ready, flag,
+                    status_found));
+    @(negedge clk_word);
+    check(en === 1'b0, {label, ": en high in fault"});
+  endtask
+
   // bias_ok lost after ready and during the search
   task automatic case_bias_lost();
     int         taken;
@@ -1079,12 +1088,7 @@ module tb_logic;
     wait_fault(100, taken);
     $display("  ready: fault read %0d cycles after bias_ok fell", taken);
     check(taken <= 5, $sformatf("bias lost in ready: fault read %0d cycles after bias_ok fell", taken));
-    check(status_fault == FAULT_BIAS_LOST && status_ready === 1'b0 && status_bias_lost === 1'b1
-          && status_found == expected_code,
-          $sformatf("bias lost in ready: fault %0d, ready %0d, flag %0d, code %0d", status_fault, status_ready,
-                    status_bias_lost, status_found));
-    @(negedge clk_word);
-    check(en === 1'b0, "bias lost in ready: en high in fault");
+    expect_loss_fault(FAULT_BIAS_LOST, status_bias_lost, "bias lost in ready");
     repeat (100 - taken) @(negedge clk_word);
     bias_drop = 1'b0;
     repeat (50) @(negedge clk_word);
@@ -1150,12 +1154,7 @@ module tb_logic;
     $display("  long cm loss: fault read %0d cycles after cm_ok fell", taken);
     check(taken >= CM_LIMIT - SETTLE_CYCLES - 20 && taken <= CM_LIMIT + 10,
           $sformatf("long cm loss: fault %0d cycles after cm_ok fell, time-out %0d", taken, CM_LIMIT));
-    check(status_fault == FAULT_CM_LOST && status_ready === 1'b0 && status_cm_lost === 1'b1
-          && status_found == expected_code,
-          $sformatf("long cm loss: fault %0d, ready %0d, flag %0d, code %0d", status_fault, status_ready,
-                    status_cm_lost, status_found));
-    @(negedge clk_word);
-    check(en === 1'b0, "long cm loss: en high in fault");
+    expect_loss_fault(FAULT_CM_LOST, status_cm_lost, "long cm loss");
     cm_drop = 1'b0;
     bring_up(20000, PATTERN_WORD, taken);
     expect_ready(expected_code, "start after the cm loss");

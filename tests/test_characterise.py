@@ -95,17 +95,17 @@ def test_missing_deck_fails(tmp_path):
         characterise.run_decks(["model_stage"], tmp_path / "run", "h", "n", tmp_path)
 
 
-def fake_ngspice(tmp_path, monkeypatch, log, code, pause=0):
-    """An ngspice on the path that prints a case log and exits with the given code."""
+def fake_ngspice(tmp_path, monkeypatch, log, code, pause=0, deck="comparator"):
+    """An ngspice on the path that prints a log and exits with the given code, and a deck template."""
     tools = tmp_path / "tools"
-    tools.mkdir()
+    tools.mkdir(exist_ok=True)
     script = tools / "ngspice"
     script.write_text(f"#!/bin/sh\nsleep {pause}\ncat {CASES / log}\nexit {code}\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
     blocks = tmp_path / "benches" / "blocks"
     blocks.mkdir(parents=True)
-    shutil.copy(CASES / "template.sp", blocks / "comparator.sp")
+    shutil.copy(CASES / "template.sp", blocks / f"{deck}.sp")
 
 
 def test_run_collects_figures(tmp_path, monkeypatch):
@@ -618,17 +618,11 @@ def test_probe_reads_the_current_that_the_source_delivers(tmp_path):
 # decks outside the model's own
 
 def fake_deck(tmp_path, monkeypatch, deck, log):
-    """A block deck template and an ngspice on the path that prints the given log."""
+    """A block deck template and an ngspice on the path that prints the given log text."""
     tools = tmp_path / "tools"
     tools.mkdir()
     (tools / "run.log").write_text(log)
-    script = tools / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat {tools / 'run.log'}\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
-    blocks = tmp_path / "benches" / "blocks"
-    blocks.mkdir(parents=True)
-    shutil.copy(CASES / "template.sp", blocks / f"{deck}.sp")
+    fake_ngspice(tmp_path, monkeypatch, tools / "run.log", 0, deck=deck)
 
 
 def clock_log(skip=None):

@@ -286,17 +286,6 @@ def test_crossed_missed_row_is_listed(whole, tmp_path):
     assert "SIGNOFF FAIL at the crossed corners" in text
 
 
-def test_missing_crossed_report_keeps_record(whole, tmp_path):
-    print("a record, then no crossed report: the record stays and renders the same datasheet")
-    made(whole, tmp_path)
-    record, out = tmp_path / "record.json", tmp_path / "datasheet.md"
-    before, sheet = record.read_bytes(), out.read_bytes()
-    shutil.rmtree(whole / "crossed")
-    done = run(whole, record, out)
-    assert done.returncode == 0 and "crossed/report.json is missing" in done.stdout and "left as it is" in done.stdout
-    assert record.read_bytes() == before and out.read_bytes() == sheet
-
-
 def test_partial_crossed_report_keeps_record(whole, tmp_path):
     print("a record, then a PARTIAL crossed run that left its faults out")
     made(whole, tmp_path)
@@ -311,26 +300,6 @@ def test_partial_crossed_report_keeps_record(whole, tmp_path):
     done = run(whole, record, tmp_path / "again.md")
     assert done.returncode == 0 and "crossed/report.json is no whole run (SIGNOFF PARTIAL, not run: faults)" in done.stdout
     assert record.read_bytes() == before
-
-
-def test_garbled_crossed_report_fails(whole, tmp_path):
-    print("a record, then a crossed report cut in half")
-    made(whole, tmp_path)
-    record = tmp_path / "record.json"
-    before = record.read_bytes()
-    shutil.copy(CASES / "garbled_report.json", whole / "crossed" / "report.json")
-    done = run(whole, record, tmp_path / "again.md")
-    assert done.returncode != 0 and "crossed/report.json is garbled" in done.stderr
-    assert record.read_bytes() == before
-
-
-def test_crossed_report_without_a_row_fails(whole, tmp_path):
-    print("a crossed report with no item for the serialiser's setup margin")
-    edit_report(whole, "crossed", lambda report: report["checks"]["spec"]["items"].pop(
-        next(index for index, item in enumerate(report["checks"]["spec"]["items"]) if item["name"] == "serialiser_setup")))
-    done = run(whole, tmp_path / "record.json", tmp_path / "datasheet.md")
-    assert done.returncode != 0 and "the crossed report has no item for the row serialiser_setup" in done.stderr
-    assert not (tmp_path / "record.json").exists()
 
 
 def test_crossed_values_at_an_unknown_corner_fail(whole, tmp_path):
@@ -363,14 +332,15 @@ def test_missing_report_fails(tmp_path):
     assert not record.exists() and not out.exists()
 
 
-def test_missing_report_keeps_record(whole, tmp_path):
-    print("a record, then no report: the record stays and renders the same datasheet")
+@pytest.mark.parametrize("name", ["driver", "crossed"])
+def test_missing_report_keeps_record(whole, tmp_path, name):
+    print(f"a record, then no {name} report: the record stays and renders the same datasheet")
     made(whole, tmp_path)
     record, out = tmp_path / "record.json", tmp_path / "datasheet.md"
     before, sheet = record.read_bytes(), out.read_bytes()
-    shutil.rmtree(whole / "driver")
+    shutil.rmtree(whole / name)
     done = run(whole, record, out)
-    assert done.returncode == 0 and "driver/report.json is missing" in done.stdout and "left as it is" in done.stdout
+    assert done.returncode == 0 and f"{name}/report.json is missing" in done.stdout and "left as it is" in done.stdout
     assert record.read_bytes() == before and out.read_bytes() == sheet
 
 
@@ -385,14 +355,15 @@ def test_partial_report_keeps_record(whole, tmp_path):
     assert record.read_bytes() == before
 
 
-def test_garbled_report_fails(whole, tmp_path):
-    print("a record, then a lane report cut in half")
+@pytest.mark.parametrize("name", ["lane", "crossed"])
+def test_garbled_report_fails(whole, tmp_path, name):
+    print(f"a record, then a {name} report cut in half")
     made(whole, tmp_path)
     record = tmp_path / "record.json"
     before = record.read_bytes()
-    shutil.copy(CASES / "garbled_report.json", whole / "lane" / "report.json")
+    shutil.copy(CASES / "garbled_report.json", whole / name / "report.json")
     done = run(whole, record, tmp_path / "again.md")
-    assert done.returncode != 0 and "garbled" in done.stderr
+    assert done.returncode != 0 and f"{name}/report.json is garbled" in done.stderr
     assert record.read_bytes() == before
 
 
@@ -411,12 +382,14 @@ def test_missing_values_fail(whole, tmp_path):
     assert done.returncode != 0 and "values.csv is missing" in done.stderr
 
 
-def test_report_without_a_row_fails(whole, tmp_path):
-    print("a lane report with no item for the eye width")
-    edit_report(whole, "lane", lambda report: report["checks"]["spec"]["items"].pop(
-        next(index for index, item in enumerate(report["checks"]["spec"]["items"]) if item["name"] == "eye_width")))
+@pytest.mark.parametrize("name, row", [("lane", "eye_width"), ("crossed", "serialiser_setup")])
+def test_report_without_a_row_fails(whole, tmp_path, name, row):
+    print(f"a {name} report with no item for the row {row}")
+    edit_report(whole, name, lambda report: report["checks"]["spec"]["items"].pop(
+        next(index for index, item in enumerate(report["checks"]["spec"]["items"]) if item["name"] == row)))
     done = run(whole, tmp_path / "record.json", tmp_path / "datasheet.md")
-    assert done.returncode != 0 and "no item for the row eye_width" in done.stderr
+    assert done.returncode != 0 and f"the {name} report has no item for the row {row}" in done.stderr
+    assert not (tmp_path / "record.json").exists()
 
 
 def test_passed_row_with_a_value_outside_fails(whole, tmp_path):
