@@ -61,34 +61,85 @@ xnbbn nandb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xinbp segb segb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinbn segb segb_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* segment gate switches
-* One NMOS passes vbn. pbias sits a PMOS Vsg below vdd, low at ss_cold and high at ff, where either
-* device alone is weak at one end, so it passes through a transmission gate.
-* The tail gates draw no DC current, so small switches settle a segment within a few ns.
-xgna vbn sega vbna vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgnaoff vbna sega_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgpan pbias sega pbiasa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgpap pbias sega_b pbiasa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpaoff pbiasa sega vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgnb vbn segb vbnb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgnboff vbnb segb_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgpbn pbias segb pbiasb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgpbp pbias segb_b pbiasb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpboff pbiasb segb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* segment switch drivers
+* Cross-coupled NANDs drive the NMOS steering pairs, so their two gates are never low together,
+* and cross-coupled NORs drive the PMOS pairs, so theirs are never high together. Through a write
+* every added unit's drain therefore has a switch on. Plain sega and sega_b would not do, because
+* sega follows sega_b by an inverter delay and both NMOS switches would be off meanwhile.
+xsnap1 steer_na sega_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnap2 steer_na dump_na vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnan1 steer_na sega_b snanda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnan2 snanda dump_na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnap1 dump_na sega vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnap2 dump_na steer_na vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnan1 dump_na sega dnanda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnan2 dnanda steer_na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspap1 snora sega vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspap2 steer_pa dump_pa snora vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspan1 steer_pa sega vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspan2 steer_pa dump_pa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdpap1 dnora sega_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdpap2 dump_pa steer_pa dnora vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdpan1 dump_pa sega_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdpan2 dump_pa steer_pa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnbp1 steer_nb segb_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnbp2 steer_nb dump_nb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnbn1 steer_nb segb_b snandb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnbn2 snandb dump_nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnbp1 dump_nb segb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnbp2 dump_nb steer_nb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnbn1 dump_nb segb dnandb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnbn2 dnandb steer_nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspbp1 snorb segb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspbp2 steer_pb dump_pb snorb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspbn1 steer_pb segb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspbn2 steer_pb dump_pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdpbp1 dnorb segb_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdpbp2 dump_pb steer_pb dnorb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdpbn1 dump_pb segb_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdpbn2 dump_pb steer_pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * added units, segment A (tap0)
 * 3 units beside the tap's 3, split 2 + 1 to keep the Gm1 and Gm2 tails at 5:3 at TAP 3
-xtp1a tp1 pbiasa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xtn1a tn1 vbna vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp2a tp2 pbiasa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xtn2a tn2 vbna vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp1a tp1a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn1a tn1a vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp2a tp2a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn2a tn2a vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * added units, segment B (tap1)
 * 5 units beside the tap's 5, split 3 + 2
-xtp1b tp1 pbiasb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xtn1b tn1 vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp2b tp2 pbiasb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xtn2b tn2 vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp1b tp1b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=3 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn1b tn1b vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp2b tp2b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 m=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xtn2b tn2b vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* steering pairs, into the tail or into the dump
+* The units' gates stay on pbias and vbn, so a write moves no gate charge onto the bias.
+* An off unit keeps its current, PMOS units into vss and NMOS units from vdd. At tt this adds
+* 1.32 mA at TAP 0, 0.82 mA at TAP 1, 0.49 mA at TAP 2 and none at TAP 3, and as much again in
+* the tap stage.
+* Into the tail, 60 um a PMOS unit and 18 um an NMOS unit, for 11 mV at most (PMOS at ss, -40 C,
+* 1.71 V) and 9.4 mV at most (NMOS at ss, 125 C, 1.71 V), where the Gm2 NMOS tail has least room.
+* The PMOS switches sit in their tail node's well, as the Gm1 switches do.
+xitp1a tp1a steer_pa tp1 tp1 sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+xitp2a tp2a steer_pa tp2 tp2 sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
+xitp1b tp1b steer_pb tp1 tp1 sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=52.2 as=52.2 pd=370.4 ps=370.4
+xitp2b tp2b steer_pb tp2 tp2 sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+xitn1a tn1 steer_na tn1a vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
+xitn2a tn2 steer_na tn2a vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
+xitn1b tn1 steer_nb tn1b vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=6 ad=15.66 as=15.66 pd=111.5 ps=111.5
+xitn2b tn2 steer_nb tn2b vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
+* Into the dump, 2 um a PMOS unit and 1 um an NMOS unit. Each is a follower from its gate, so an
+* off unit's drain sits near its level in the tail and the unit stays saturated (194 mV above
+* Vdsat at ss, -40 C, 1.71 V). A wider dump pulls the drain further and moves more charge on a write.
+xdtp1a tp1a dump_pa vss vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdtp2a tp2a dump_pa vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdtp1b tp1b dump_pb vss vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdtp2b tp2b dump_pb vss vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdtn1a vdd dump_na tn1a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdtn2a vdd dump_na tn2a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdtn1b vdd dump_nb tn1b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdtn2b vdd dump_nb tn2b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Gm2 cross-coupled pairs
 * Sized for the 20 units of TAP 3 at the current density that 17 units had in 160 and 40 um, so the

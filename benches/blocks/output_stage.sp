@@ -228,8 +228,8 @@ repeat 4
   let i_gm2_ua = 1e6*((p2_on - p2_off) + (n2_on - n2_off))/2
   let i_tap_ua = 1e6*((pt_on - pt_off) + (nt_on - nt_off))/2
   let i_gm2_p_off_ua = 1e6*p2_off
-  let gm1_tail = {id:xos:tn1:*:vss}
-  let gm2_tail = {id:xos:tn2:*:vss}
+  let gm1_tail = {id:xos:tn1:*:vss} + {id:xos:tn1:*:tn1a} + {id:xos:tn1:*:tn1b}
+  let gm2_tail = {id:xos:tn2:*:vss} + {id:xos:tn2:*:tn2a} + {id:xos:tn2:*:tn2b}
   let gm1_share_pct = 100*gm1_tail/(gm1_tail + gm2_tail)
   echo vod_mv$suffix = $&vod_mv
   echo vcm_mv$suffix = $&vcm_mv
@@ -245,16 +245,80 @@ repeat 4
   echo i_gm2_p_off_ua$suffix = $&i_gm2_p_off_ua
   echo gm1_share_pct$suffix = $&gm1_share_pct
 
-  * tap tail headroom, from a unit of a segment that is on
+  * added units that are on, their headroom and switch drop
+  * Segment A is on at TAP 1 and 3 and segment B at TAP 2 and 3. An added unit's drain sits one
+  * switch drop beyond its tail node.
+  let segment_a = weight - 2*floor(weight/2)
+  let segment_b = floor(weight/2)
+  if segment_a = 1
+    let headroom_tp1a_mv = 1000*(v(vdd_stage) - v(xos.tp1a) - {vdsat:xos:tp1a:pbias:vdd})
+    let headroom_tn1a_mv = 1000*(v(xos.tn1a) - {vdsat:xos:tn1a:vbn:vss})
+    let headroom_tp2a_mv = 1000*(v(vdd_stage) - v(xos.tp2a) - {vdsat:xos:tp2a:pbias:vdd})
+    let headroom_tn2a_mv = 1000*(v(xos.tn2a) - {vdsat:xos:tn2a:vbn:vss})
+    let headroom_ttpa_mv = 1000*(v(vdd_tap) - v(xtap.ttpa) - {vdsat:xtap:ttpa:pbias:vdd})
+    let headroom_ttna_mv = 1000*(v(xtap.ttna) - {vdsat:xtap:ttna:vbn:vss})
+    let drop_tp1a_mv = 1000*(v(xos.tp1a) - v(xos.tp1))
+    let drop_tn1a_mv = 1000*(v(xos.tn1) - v(xos.tn1a))
+    let drop_tp2a_mv = 1000*(v(xos.tp2a) - v(xos.tp2))
+    let drop_tn2a_mv = 1000*(v(xos.tn2) - v(xos.tn2a))
+    let drop_ttpa_mv = 1000*(v(xtap.ttpa) - v(xtap.ttp))
+    let drop_ttna_mv = 1000*(v(xtap.ttn) - v(xtap.ttna))
+    echo headroom_tp1a_mv$suffix = $&headroom_tp1a_mv
+    echo headroom_tn1a_mv$suffix = $&headroom_tn1a_mv
+    echo headroom_tp2a_mv$suffix = $&headroom_tp2a_mv
+    echo headroom_tn2a_mv$suffix = $&headroom_tn2a_mv
+    echo headroom_ttpa_mv$suffix = $&headroom_ttpa_mv
+    echo headroom_ttna_mv$suffix = $&headroom_ttna_mv
+    echo drop_tp1a_mv$suffix = $&drop_tp1a_mv
+    echo drop_tn1a_mv$suffix = $&drop_tn1a_mv
+    echo drop_tp2a_mv$suffix = $&drop_tp2a_mv
+    echo drop_tn2a_mv$suffix = $&drop_tn2a_mv
+    echo drop_ttpa_mv$suffix = $&drop_ttpa_mv
+    echo drop_ttna_mv$suffix = $&drop_ttna_mv
+  end
+  if segment_b = 1
+    let headroom_tp1b_mv = 1000*(v(vdd_stage) - v(xos.tp1b) - {vdsat:xos:tp1b:pbias:vdd})
+    let headroom_tn1b_mv = 1000*(v(xos.tn1b) - {vdsat:xos:tn1b:vbn:vss})
+    let headroom_tp2b_mv = 1000*(v(vdd_stage) - v(xos.tp2b) - {vdsat:xos:tp2b:pbias:vdd})
+    let headroom_tn2b_mv = 1000*(v(xos.tn2b) - {vdsat:xos:tn2b:vbn:vss})
+    let headroom_ttpb_mv = 1000*(v(vdd_tap) - v(xtap.ttpb) - {vdsat:xtap:ttpb:pbias:vdd})
+    let headroom_ttnb_mv = 1000*(v(xtap.ttnb) - {vdsat:xtap:ttnb:vbn:vss})
+    let drop_tp1b_mv = 1000*(v(xos.tp1b) - v(xos.tp1))
+    let drop_tn1b_mv = 1000*(v(xos.tn1) - v(xos.tn1b))
+    let drop_tp2b_mv = 1000*(v(xos.tp2b) - v(xos.tp2))
+    let drop_tn2b_mv = 1000*(v(xos.tn2) - v(xos.tn2b))
+    let drop_ttpb_mv = 1000*(v(xtap.ttpb) - v(xtap.ttp))
+    let drop_ttnb_mv = 1000*(v(xtap.ttn) - v(xtap.ttnb))
+    echo headroom_tp1b_mv$suffix = $&headroom_tp1b_mv
+    echo headroom_tn1b_mv$suffix = $&headroom_tn1b_mv
+    echo headroom_tp2b_mv$suffix = $&headroom_tp2b_mv
+    echo headroom_tn2b_mv$suffix = $&headroom_tn2b_mv
+    echo headroom_ttpb_mv$suffix = $&headroom_ttpb_mv
+    echo headroom_ttnb_mv$suffix = $&headroom_ttnb_mv
+    echo drop_tp1b_mv$suffix = $&drop_tp1b_mv
+    echo drop_tn1b_mv$suffix = $&drop_tn1b_mv
+    echo drop_tp2b_mv$suffix = $&drop_tp2b_mv
+    echo drop_tn2b_mv$suffix = $&drop_tn2b_mv
+    echo drop_ttpb_mv$suffix = $&drop_ttpb_mv
+    echo drop_ttnb_mv$suffix = $&drop_ttnb_mv
+  end
+
+  * tap tail headroom, the worse of the units that are on
   if weight > 0
-    let vdsat_ttp = {vdsat:xtap:ttp:pbiasa:vdd}
-    let vdsat_ttn = {vdsat:xtap:ttn:vbna:vss}
-    if weight = 2
-      let vdsat_ttp = {vdsat:xtap:ttp:pbiasb:vdd}
-      let vdsat_ttn = {vdsat:xtap:ttn:vbnb:vss}
+    let headroom_ttp_mv = 1e6
+    let headroom_ttn_mv = 1e6
+    if segment_a = 1
+      let headroom_ttp_mv = headroom_ttpa_mv
+      let headroom_ttn_mv = headroom_ttna_mv
     end
-    let headroom_ttp_mv = 1000*(v(vdd_tap) - v(xtap.ttp) - vdsat_ttp)
-    let headroom_ttn_mv = 1000*(v(xtap.ttn) - vdsat_ttn)
+    if segment_b = 1
+      if headroom_ttpb_mv < headroom_ttp_mv
+        let headroom_ttp_mv = headroom_ttpb_mv
+      end
+      if headroom_ttnb_mv < headroom_ttn_mv
+        let headroom_ttn_mv = headroom_ttnb_mv
+      end
+    end
     echo headroom_ttp_mv$suffix = $&headroom_ttp_mv
     echo headroom_ttn_mv$suffix = $&headroom_ttn_mv
   end
