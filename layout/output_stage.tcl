@@ -469,36 +469,45 @@ foreach type [interleave [list [list tp1 $gm1_ptail_fixed] [list tpc $gm1_ptail_
     set name xp${type}_[dict get $count $type]
     switch $type {
         ref {lappend sequence [list $name 12 0.5 2 pbias pbias vdd]}
-        tp1 {lappend sequence [list $name 12 0.5 2 pbias tp1 vdd]}
         tpc {lappend sequence [list $name 12 0.5 2 pctrl tp1 vdd]}
-        tp2 {lappend sequence [list $name 12 0.5 2 pbias tp2 vdd]}
-        tp1a {lappend sequence [list $name 12 0.5 2 pbiasa tp1 vdd]}
-        tp1b {lappend sequence [list $name 12 0.5 2 pbiasb tp1 vdd]}
-        tp2a {lappend sequence [list $name 12 0.5 2 pbiasa tp2 vdd]}
-        tp2b {lappend sequence [list $name 12 0.5 2 pbiasb tp2 vdd]}
+        default {lappend sequence [list $name 12 0.5 2 pbias $type vdd]}
     }
 }
+
+# set the dumps of the added units at the end of the upper row, in the array's well
+set dumps {
+    {xdtp1a 4 0.15 1 dump_pa tp1a vss}
+    {xdtp2a 2 0.15 1 dump_pa tp2a vss}
+    {xdtp2b 4 0.15 1 dump_pb tp2b vss}
+    {xdtp1b 6 0.15 1 dump_pb tp1b vss}
+}
+
 set y 0
-# met2 at 125 C and TAP 3: vdd 5 um for 5 mA (1 mA/um), tp1 3.5 um for 3.1 mA (0.89 mA/um), tp2 2 um for 1.8 mA (0.9 mA/um)
+# met2 at 125 C and TAP 3: vdd 5 um for 5 mA (1 mA/um), tp1 3.5 um for 2.7 mA (0.77 mA/um), tp2 2 um for 1.5 mA (0.75 mA/um),
+# tp1a to tp2b 0.6 um for 0.27 mA at most (0.44 mA/um), vss 1 um for 0.71 mA at TAP 0 with every added unit dumped
 set rows {}
 foreach units [split_rows $sequence {xpdummy 12 0.5 2 vdd vdd vdd}] {
-    set y [mos_row pfet $units {{pbias 0.6} {pbiasa 0.6} {pbiasb 0.6} {pctrl 0.6} {vdd 0.6}} \
-            {{tp1 3.5} {tp2 2.0} {pbias 0.6} {vdd 5.0}} vdd 0 $y [expr {[llength $rows] == 0}]]
-    lappend rows [list $row_gate $row_sd]
+    if {[llength $rows] == 0} {set units [concat $units $dumps]}
+    set y [mos_row pfet $units {{pbias 0.6} {pctrl 0.6} {vdd 0.6} {dump_pa 0.6} {dump_pb 0.6}} \
+            {{tp1 3.5} {tp2 2.0} {tp1a 0.6} {tp1b 0.6} {tp2a 0.6} {tp2b 0.6} {pbias 0.6} {vdd 5.0} {vss 1.0}} \
+            vdd 0 $y [expr {[llength $rows] == 0}]]
+    lappend rows [list $row_gate $row_sd $row_right]
     set y [expr {$y - 1.5}]
 }
 
 # join the lower tail row to the upper one beside the array
-# met3 at 125 C and TAP 3: vdd 3 um for 2.5 mA (0.83 mA/um), tp1 2 um for 1.6 mA (0.8 mA/um)
+# met3 at 125 C and TAP 3: vdd 3 um for 2.5 mA (0.83 mA/um), tp1 2 um for 1.4 mA (0.7 mA/um),
+# tp1a to tp2b 0.6 um for 0.18 mA at most (0.3 mA/um)
 lassign $rows upper lower
-set x $row_right
+set x [expr {max([lindex $upper 2], [lindex $lower 2])}]
 set x [join_rows [lindex $upper 0] [lindex $lower 0] pbias 0.6 $x]
-set x [join_rows [lindex $upper 0] [lindex $lower 0] pbiasa 0.6 $x]
-set x [join_rows [lindex $upper 0] [lindex $lower 0] pbiasb 0.6 $x]
 set x [join_rows [lindex $upper 0] [lindex $lower 0] pctrl 0.6 $x]
 set x [join_rows [lindex $upper 0] [lindex $lower 0] vdd 0.6 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] tp1 2.0 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] tp2 1.0 $x]
+foreach net {tp1a tp1b tp2a tp2b} {
+    set x [join_rows [lindex $upper 1] [lindex $lower 1] $net 0.6 $x]
+}
 set x [join_rows [lindex $upper 1] [lindex $lower 1] pbias 0.6 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] vdd 3.0 $x]
 note_right $x
@@ -536,39 +545,46 @@ set y [expr {$y - 1.5}]
 # The switch rows below sit against the left edge, where the outputs run on met3.
 # In each row the tail track lies next to the devices and the output tracks 2 um beyond it.
 
-# draw the Gm2 PMOS pair in its own well on tp2
-# met2 at 125 C and TAP 3: txp and txn 3 um for 2.7 mA peak (0.9 mA/um), tp2 2 um for 1.8 mA (0.9 mA/um)
+# draw the Gm2 PMOS pair and the Gm2 steering switches in their own well on tp2
+# The steering switches follow the pair, so their tracks start beyond the pair's gate and output tracks.
+# met2 at 125 C and TAP 3: txp and txn 3 um for 2.7 mA peak (0.9 mA/um), tp2 2 um for 1.8 mA (0.9 mA/um),
+# tp2a and tp2b 0.6 um for 0.18 mA at most (0.3 mA/um)
 set units {}
 set i 0
-foreach side [concat dummy [pair_order 19] dummy] {
+foreach side [concat dummy [pair_order 19] [lrepeat 6 tp2a] [lrepeat 12 tp2b] dummy] {
     incr i
     switch $side {
         dummy {lappend units [list xsp2d_$i 10 0.15 1 tp2 tp2 tp2]}
         A {lappend units [list xsp2p_$i 10 0.15 1 gp2p {*}[flip $i txp tp2]]}
         B {lappend units [list xsp2n_$i 10 0.15 1 gp2n {*}[flip $i txn tp2]]}
+        tp2a {lappend units [list xitp2a_$i 10 0.15 1 steer_pa {*}[flip $i tp2a tp2]]}
+        tp2b {lappend units [list xitp2b_$i 10 0.15 1 steer_pb {*}[flip $i tp2b tp2]]}
     }
 }
-set y [mos_row pfet $units {{tp2 0.6} {gp2p 0.6 1.0} {gp2n 0.6 1.5}} \
-        {{tp2 2.0} {txp 3.0 1.5} {txn 3.0}} tp2 0 $y]
+set y [mos_row pfet $units {{tp2 0.6} {gp2p 0.6 1.0} {gp2n 0.6 1.5} {steer_pa 0.6 1.5} {steer_pb 0.6}} \
+        {{tp2 2.0} {txp 3.0 1.5} {txn 3.0} {tp2a 0.6} {tp2b 0.6}} tp2 0 $y]
 set y [expr {$y - 1.5}]
 
-# draw the Gm1 PMOS switches in their own well on tp1
+# draw the Gm1 PMOS switches and the Gm1 steering switches in their own well on tp1
 # The Gm1 fingers of each side are grouped rather than interleaved, so that neither output's drains
 # cross the other output's track. The Gm1 pairs switch fully, and the Gm2 pairs, whose gates swing
 # little, stay interleaved.
-# met2 at 125 C and TAP 3: txp and txn 5 um for 4.7 mA peak (0.95 mA/um), tp1 3.5 um for 3.1 mA (0.89 mA/um)
+# met2 at 125 C and TAP 3: txp and txn 5 um for 4.7 mA peak (0.95 mA/um), tp1 3.5 um for 3.1 mA (0.89 mA/um),
+# tp1a and tp1b 0.6 um for 0.27 mA at most (0.44 mA/um)
 set units {}
 set i 0
-foreach side [concat dummy [lrepeat 24 A] [lrepeat 24 B] dummy] {
+foreach side [concat dummy [lrepeat 24 A] [lrepeat 24 B] [lrepeat 12 tp1a] [lrepeat 18 tp1b] dummy] {
     incr i
     switch $side {
         dummy {lappend units [list xsp1d_$i 10 0.15 1 tp1 tp1 tp1]}
         A {lappend units [list xsp1p_$i 10 0.15 1 gate_pp {*}[flip $i txp tp1]]}
         B {lappend units [list xsp1n_$i 10 0.15 1 gate_pn {*}[flip $i txn tp1]]}
+        tp1a {lappend units [list xitp1a_$i 10 0.15 1 steer_pa {*}[flip $i tp1a tp1]]}
+        tp1b {lappend units [list xitp1b_$i 10 0.15 1 steer_pb {*}[flip $i tp1b tp1]]}
     }
 }
-set y [mos_row pfet $units {{tp1 0.6} {gate_pp 0.6} {gate_pn 0.6}} \
-        {{tp1 3.5} {txp 5.0 1.5} {txn 5.0}} tp1 0 $y]
+set y [mos_row pfet $units {{tp1 0.6} {gate_pp 0.6} {gate_pn 0.6} {steer_pa 0.6} {steer_pb 0.6}} \
+        {{tp1 3.5} {txp 5.0 1.5} {txn 5.0} {tp1a 0.6} {tp1b 0.6}} tp1 0 $y]
 set y [expr {$y - 1.5}]
 
 # draw the delay resistors between the switch rows
@@ -693,42 +709,74 @@ set units {
 set y [mos_row nfet $units {{en 0.6}} {{enb 0.6} {pbias 0.6} {ncopy 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
 set y [expr {$y - 1.5}]
 
-# draw the segment enables and the PMOS halves of the segment gate switches
+# set the tracks of the segment logic rows
+set logic_gates {
+    {tap0 0.6} {tap1 0.6} {en 0.6} {sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6}
+    {steer_na 0.6} {dump_na 0.6} {steer_pa 0.6} {dump_pa 0.6} {steer_nb 0.6} {dump_nb 0.6} {steer_pb 0.6} {dump_pb 0.6}
+}
+set logic_outputs {
+    {sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6}
+    {steer_na 0.6} {dump_na 0.6} {steer_pa 0.6} {dump_pa 0.6} {steer_nb 0.6} {dump_nb 0.6} {steer_pb 0.6} {dump_pb 0.6}
+}
+
+# draw the segment enables and the PMOS halves of the switch drivers
 set units {
     {xnaap 1 0.15 1 tap0 sega_b vdd}
     {xnabp 1 0.15 1 en sega_b vdd}
     {xinap 1 0.15 1 sega_b sega vdd}
-    {xgpaoff 1 0.15 1 sega pbiasa vdd}
-    {xgpap 2 0.15 1 sega_b pbias pbiasa}
-    {xgpbp 2 0.15 1 segb_b pbias pbiasb}
-    {xgpboff 1 0.15 1 segb pbiasb vdd}
+    {xsnap1 2 0.15 1 sega_b steer_na vdd}
+    {xsnap2 2 0.15 1 dump_na steer_na vdd}
+    {xdnap2 2 0.15 1 steer_na dump_na vdd}
+    {xdnap1 2 0.15 1 sega dump_na vdd}
+    {xspap1 4 0.15 1 sega snora vdd}
+    {xspap2 4 0.15 1 dump_pa steer_pa snora}
+    {xdpap2 4 0.15 1 steer_pa dump_pa dnora}
+    {xdpap1 4 0.15 1 sega_b dnora vdd}
+    {xdpbp1 4 0.15 1 segb_b dnorb vdd}
+    {xdpbp2 4 0.15 1 steer_pb dump_pb dnorb}
+    {xspbp2 4 0.15 1 dump_pb steer_pb snorb}
+    {xspbp1 4 0.15 1 segb snorb vdd}
+    {xdnbp1 2 0.15 1 segb dump_nb vdd}
+    {xdnbp2 2 0.15 1 steer_nb dump_nb vdd}
+    {xsnbp2 2 0.15 1 dump_nb steer_nb vdd}
+    {xsnbp1 2 0.15 1 segb_b steer_nb vdd}
     {xinbp 1 0.15 1 segb_b segb vdd}
     {xnbbp 1 0.15 1 en segb_b vdd}
     {xnbap 1 0.15 1 tap1 segb_b vdd}
 }
-set y [mos_row pfet $units {{tap0 0.6} {tap1 0.6} {en 0.6} {sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6}} \
-        {{sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6} {pbias 0.6} {pbiasa 0.6} {pbiasb 0.6} {vdd 1.0}} vdd \
+set y [mos_row pfet $units $logic_gates \
+        [concat $logic_outputs {{snora 0.6} {dnora 0.6} {snorb 0.6} {dnorb 0.6} {vdd 1.0}}] vdd \
         [flush_right [mos_row_width pfet $units]] $y]
 set y [expr {$y - 1.5}]
 
-# draw the NMOS halves of the segment enables and gate switches
+# draw the NMOS halves of the segment enables and switch drivers
 set units {
     {xnaan 1 0.15 1 tap0 sega_b nanda}
     {xnabn 1 0.15 1 en nanda vss}
     {xinan 0.5 0.15 1 sega_b sega vss}
-    {xgnaoff 0.5 0.15 1 sega_b vbna vss}
-    {xgna 1 0.15 1 sega vbn vbna}
-    {xgpan 1 0.15 1 sega pbias pbiasa}
-    {xgpbn 1 0.15 1 segb pbias pbiasb}
-    {xgnb 1 0.15 1 segb vbn vbnb}
-    {xgnboff 0.5 0.15 1 segb_b vbnb vss}
+    {xsnan1 2 0.15 1 sega_b steer_na snanda}
+    {xsnan2 2 0.15 1 dump_na snanda vss}
+    {xdnan2 2 0.15 1 steer_na dnanda vss}
+    {xdnan1 2 0.15 1 sega dump_na dnanda}
+    {xspan1 1 0.15 1 sega steer_pa vss}
+    {xspan2 1 0.15 1 dump_pa steer_pa vss}
+    {xdpan2 1 0.15 1 steer_pa dump_pa vss}
+    {xdpan1 1 0.15 1 sega_b dump_pa vss}
+    {xdpbn1 1 0.15 1 segb_b dump_pb vss}
+    {xdpbn2 1 0.15 1 steer_pb dump_pb vss}
+    {xspbn2 1 0.15 1 dump_pb steer_pb vss}
+    {xspbn1 1 0.15 1 segb steer_pb vss}
+    {xdnbn1 2 0.15 1 segb dump_nb dnandb}
+    {xdnbn2 2 0.15 1 steer_nb dnandb vss}
+    {xsnbn2 2 0.15 1 dump_nb snandb vss}
+    {xsnbn1 2 0.15 1 segb_b steer_nb snandb}
     {xinbn 0.5 0.15 1 segb_b segb vss}
     {xnbbn 1 0.15 1 en nandb vss}
     {xnban 1 0.15 1 tap1 segb_b nandb}
 }
-set y [mos_row nfet $units {{tap0 0.6} {tap1 0.6} {en 0.6} {sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6}} \
-        {{sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6} {nanda 0.6} {nandb 0.6} {vbn 0.6} {vbna 0.6} {vbnb 0.6} \
-        {pbias 0.6} {pbiasa 0.6} {pbiasb 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
+set y [mos_row nfet $units $logic_gates \
+        [concat $logic_outputs {{nanda 0.6} {nandb 0.6} {snanda 0.6} {dnanda 0.6} {snandb 0.6} {dnandb 0.6} {vss 1.0}}] vss \
+        [flush_right [mos_row_width nfet $units]] $y]
 set y [expr {$y - 1.5}]
 
 # draw the NMOS tail array, Gm1 and Gm2 units interleaved around the reference
@@ -740,33 +788,48 @@ foreach type [interleave [list [list tn1 $gm1_ntail] [list tn2 $gm2_ntail] \
     set name xn${type}_[dict get $count $type]
     switch $type {
         ref {lappend sequence [list $name 4 0.5 1 vbn ncopy vss]}
-        tn1 {lappend sequence [list $name 4 0.5 1 vbn tn1 vss]}
-        tn2 {lappend sequence [list $name 4 0.5 1 vbn tn2 vss]}
-        tn1a {lappend sequence [list $name 4 0.5 1 vbna tn1 vss]}
-        tn1b {lappend sequence [list $name 4 0.5 1 vbnb tn1 vss]}
-        tn2a {lappend sequence [list $name 4 0.5 1 vbna tn2 vss]}
-        tn2b {lappend sequence [list $name 4 0.5 1 vbnb tn2 vss]}
+        default {lappend sequence [list $name 4 0.5 1 vbn $type vss]}
     }
 }
-# met2 at 125 C and TAP 3: vss 5 um for 5 mA (1 mA/um), tn1 3 um for 2.8 mA (0.95 mA/um), tn2 2 um for 1.8 mA (0.9 mA/um)
+
+# set the steering switches and dumps of the added units at the end of the upper row
+# The steering fingers put their drains on the tail tracks, which lie next to the devices.
+set steering {}
+set i 0
+foreach {node tail count} {tn1a tn1 4 tn2a tn2 2 tn1b tn1 6 tn2b tn2 4} {
+    set gate [expr {[string index $node end] eq "a" ? "steer_na" : "steer_nb"}]
+    for {set k 0} {$k < $count} {incr k} {
+        incr i
+        lappend steering [list xi${node}_$i 9 0.15 1 $gate {*}[flip $i $tail $node]]
+    }
+}
+lappend steering {xdtn1a 2 0.15 1 dump_na vdd tn1a} {xdtn2a 1 0.15 1 dump_na vdd tn2a}
+lappend steering {xdtn1b 3 0.15 1 dump_nb vdd tn1b} {xdtn2b 2 0.15 1 dump_nb vdd tn2b}
+
+# met2 at 125 C and TAP 3: vss 5 um for 5 mA (1 mA/um), tn1 3 um for 2.8 mA (0.93 mA/um), tn2 2 um for 1.8 mA (0.9 mA/um),
+# tn1a to tn2b 0.6 um for 0.26 mA at most (0.44 mA/um), vdd 1 um for 0.7 mA at TAP 0 with every added unit dumped
 set rows {}
 foreach units [split_rows $sequence {xndummy 4 0.5 1 vss vss vss}] {
-    set y [mos_row nfet $units {{vbn 0.6} {vbna 0.6} {vbnb 0.6} {vss 0.6}} \
-            {{tn1 3.0} {tn2 2.0} {ncopy 0.6} {vss 5.0}} vss 0 $y [expr {[llength $rows] == 0}]]
-    lappend rows [list $row_gate $row_sd]
+    if {[llength $rows] == 0} {set units [concat $units $steering]}
+    set y [mos_row nfet $units {{vbn 0.6} {vss 0.6} {steer_na 0.6} {steer_nb 0.6} {dump_na 0.6} {dump_nb 0.6}} \
+            {{tn1 3.0} {tn2 2.0} {tn1a 0.6} {tn1b 0.6} {tn2a 0.6} {tn2b 0.6} {ncopy 0.6} {vdd 1.0} {vss 5.0}} \
+            vss 0 $y [expr {[llength $rows] == 0}]]
+    lappend rows [list $row_gate $row_sd $row_right]
     set y [expr {$y - 1.5}]
 }
 
 # join the lower tail row to the upper one beside the array
-# met3 at 125 C and TAP 3: vss 3 um for 2.5 mA (0.83 mA/um), tn1 2 um for 1.4 mA (0.7 mA/um)
+# met3 at 125 C and TAP 3: vss 3 um for 2.5 mA (0.83 mA/um), tn1 2 um for 1.4 mA (0.7 mA/um),
+# tn1a to tn2b 0.6 um for 0.18 mA at most (0.3 mA/um)
 lassign $rows upper lower
-set x $row_right
+set x [expr {max([lindex $upper 2], [lindex $lower 2])}]
 set x [join_rows [lindex $upper 0] [lindex $lower 0] vbn 0.6 $x]
-set x [join_rows [lindex $upper 0] [lindex $lower 0] vbna 0.6 $x]
-set x [join_rows [lindex $upper 0] [lindex $lower 0] vbnb 0.6 $x]
 set x [join_rows [lindex $upper 0] [lindex $lower 0] vss 0.6 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] tn1 2.0 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] tn2 1.0 $x]
+foreach net {tn1a tn1b tn2a tn2b} {
+    set x [join_rows [lindex $upper 1] [lindex $lower 1] $net 0.6 $x]
+}
 set x [join_rows [lindex $upper 1] [lindex $lower 1] ncopy 0.6 $x]
 set x [join_rows [lindex $upper 1] [lindex $lower 1] vss 3.0 $x]
 note_right $x
@@ -774,7 +837,8 @@ note_right $x
 
 # run a met3 spine for each net
 # The outputs run down the left edge beside the switch rows and nothing else reaches that side.
-# Every other net runs down the right, and its port reaches the top edge.
+# Every other net runs down the right, and its port reaches the top edge. A net that stays inside
+# one row, or inside a tail array and its joins, keeps its met2 track and takes no spine.
 # The Gm2 gate and delay spines come first and stand 2 um from their neighbours, because wire load on
 # them cuts the fast part of the Gm2 gate swing that the delay capacitors divide down.
 # met3 at 125 C and TAP 3: txp and txn 5 um for 4.7 mA peak (0.95 mA/um), tp1 and tn1 3.5 um for 3.1 and 2.8 mA
@@ -784,12 +848,17 @@ set spines {
     {gp2p 0.6 gate} {gp2n 0.6 gate} {gn2p 0.6 gate} {gn2n 0.6 gate} {dlyp 0.6 gate} {dlyn 0.6 gate}
     {gate_pp 0.6 inner} {gate_pn 0.6 inner} {gate_np 0.6 inner} {gate_nn 0.6 inner}
     {tp1 3.5 inner} {tp2 3 inner} {tn1 3.5 inner} {tn2 3 inner}
+    {tp1a 0.6 inner} {tp1b 0.6 inner} {tp2a 0.6 inner} {tp2b 0.6 inner}
     {ncopy 0.6 inner} {nsink 0.6 inner} {sinkp 0.6 inner} {sinkn 0.6 inner} {enb 0.6 inner}
-    {pbiasa 0.6 inner} {pbiasb 0.6 inner} {vbna 0.6 inner} {vbnb 0.6 inner}
-    {sega 0.6 inner} {sega_b 0.6 inner} {segb 0.6 inner} {segb_b 0.6 inner} {nanda 0.6 inner} {nandb 0.6 inner}
+    {sega 0.6 inner} {sega_b 0.6 inner} {segb 0.6 inner} {segb_b 0.6 inner}
+    {steer_pa 0.6 inner} {steer_pb 0.6 inner} {dump_pa 0.6 inner} {dump_pb 0.6 inner}
+    {steer_na 0.6 inner} {steer_nb 0.6 inner} {dump_na 0.6 inner} {dump_nb 0.6 inner}
     {en 0.6 port} {vbn 0.6 port} {pctrl 0.6 port} {trim1 0.6 port} {trim0 0.6 port}
     {tap1 0.6 port} {tap0 0.6 port} {pbias 0.6 port}
     {vdd 5.5 port} {vss 5.5 port}
+    {tn1a 0.6 local} {tn1b 0.6 local} {tn2a 0.6 local} {tn2b 0.6 local}
+    {nanda 0.6 local} {nandb 0.6 local} {snanda 0.6 local} {dnanda 0.6 local} {snandb 0.6 local} {dnandb 0.6 local}
+    {snora 0.6 local} {dnora 0.6 local} {snorb 0.6 local} {dnorb 0.6 local}
 }
 foreach net [dict keys $tracks] {
     if {[lsearch -index 0 $spines $net] < 0} {error "no spine for $net"}
@@ -800,6 +869,19 @@ set right_x [expr {$right_edge + 2.0}]
 set left_x -2.0
 foreach spine $spines {
     lassign $spine net width role
+
+    # keep a local net on met2 between its contacts
+    if {$role eq "local"} {
+        foreach track [dict get $tracks $net] {
+            lassign $track tlo thi
+            lassign [track_reach $tlo $thi] reach_lo reach_hi
+            if {$reach_lo > $reach_hi} {error "track of $net at $tlo has no contact"}
+            rect metal2 $reach_lo $tlo $reach_hi $thi
+        }
+        dict set spine_box $net [list [expr {$reach_lo + 0.1}] $tlo [expr {$reach_lo + 0.4}] $thi]
+        continue
+    }
+
     if {$role eq "left"} {
         set x2 $left_x
         set x1 [expr {$x2 - $width}]
@@ -840,10 +922,15 @@ foreach v $vias {
     rect $type $x1 $y1 $x2 $y2
 }
 
-# label each spine at its top
+# label each spine at its top and each local net at its track's left end
 foreach spine $spines {
     lassign $spine net width role
     lassign [dict get $spine_box $net] x1 ylo x2 yhi
+    if {$role eq "local"} {
+        box [on_grid $x1] [on_grid $ylo] [on_grid $x2] [on_grid $yhi]
+        label $net center metal2
+        continue
+    }
     box [on_grid $x1] [on_grid [expr {$yhi - 1.0}]] [on_grid $x2] [on_grid $yhi]
     label $net center metal3
 }
