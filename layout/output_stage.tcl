@@ -216,9 +216,11 @@ proc flush_right {width} {
 
 # draw a row of transistors, gate tracks above and source and drain tracks below
 # With all_gates set, every gate track is kept, so that rows side by side share their track heights.
+# With all_sd set, every source and drain track is kept as well, and band sets the least height from
+# the ring's top to its bottom, so that a PMOS and an NMOS row side by side share every track.
 # A unit is {name w l nf gate drain source}. Gates are contacted on top only, which leaves the space below free for the source and drain tracks.
-proc mos_row {kind units gate_specs sd_specs ring_net x0 ytop {to_spines 1} {all_gates 0}} {
-    global row_gate row_sd row_right
+proc mos_row {kind units gate_specs sd_specs ring_net x0 ytop {to_spines 1} {all_gates 0} {all_sd 0} {band 0}} {
+    global row_gate row_sd row_right row_band
     if {$kind eq "pfet"} {
         set below 0.31
         set padlo 0.205
@@ -246,7 +248,7 @@ proc mos_row {kind units gate_specs sd_specs ring_net x0 ytop {to_spines 1} {all
     }
     set used_sd {}
     foreach spec $sd_specs {
-        if {[lindex $spec 0] in $sd_nets} {lappend used_sd $spec}
+        if {$all_sd || [lindex $spec 0] in $sd_nets} {lappend used_sd $spec}
     }
     set gate_specs $used_gate
     set sd_specs $used_sd
@@ -263,7 +265,8 @@ proc mos_row {kind units gate_specs sd_specs ring_net x0 ytop {to_spines 1} {all
     lassign [stack_tracks [lreverse $gate_specs] $gate_bottom up] gate_rows
     set ring_top [expr {$gate_bottom - 0.8}]
     set ybot [expr {$ring_top - 0.8 - $padhi - $maxw}]
-    set ring_bottom [expr {$ybot - $below - 0.8}]
+    set row_band [expr {max($band, $padhi + $maxw + $below)}]
+    set ring_bottom [expr {$ring_top - 0.8 - $row_band - 0.8}]
     lassign [stack_tracks $sd_specs [expr {$ring_bottom - 1.0}] down] sd_rows next_top
 
     # place the units
@@ -709,18 +712,22 @@ set units {
 set y [mos_row nfet $units {{en 0.6}} {{enb 0.6} {pbias 0.6} {ncopy 0.6} {vss 1.0}} vss [flush_right [mos_row_width nfet $units]] $y]
 set y [expr {$y - 1.5}]
 
-# set the tracks of the segment logic rows
+# set the tracks of the segment logic
+# The PMOS and NMOS rows stand side by side and keep every track, so each track runs through both.
 set logic_gates {
     {tap0 0.6} {tap1 0.6} {en 0.6} {sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6}
     {steer_na 0.6} {dump_na 0.6} {steer_pa 0.6} {dump_pa 0.6} {steer_nb 0.6} {dump_nb 0.6} {steer_pb 0.6} {dump_pb 0.6}
 }
-set logic_outputs {
+set logic_sd {
     {sega 0.6} {sega_b 0.6} {segb 0.6} {segb_b 0.6}
     {steer_na 0.6} {dump_na 0.6} {steer_pa 0.6} {dump_pa 0.6} {steer_nb 0.6} {dump_nb 0.6} {steer_pb 0.6} {dump_pb 0.6}
+    {snora 0.6} {dnora 0.6} {snorb 0.6} {dnorb 0.6}
+    {nanda 0.6} {nandb 0.6} {snanda 0.6} {dnanda 0.6} {snandb 0.6} {dnandb 0.6}
+    {vdd 1.0} {vss 1.0}
 }
 
-# draw the segment enables and the PMOS halves of the switch drivers
-set units {
+# set the PMOS halves of the segment enables and switch drivers
+set pmos_units {
     {xnaap 1 0.15 1 tap0 sega_b vdd}
     {xnabp 1 0.15 1 en sega_b vdd}
     {xinap 1 0.15 1 sega_b sega vdd}
@@ -744,13 +751,9 @@ set units {
     {xnbbp 1 0.15 1 en segb_b vdd}
     {xnbap 1 0.15 1 tap1 segb_b vdd}
 }
-set y [mos_row pfet $units $logic_gates \
-        [concat $logic_outputs {{snora 0.6} {dnora 0.6} {snorb 0.6} {dnorb 0.6} {vdd 1.0}}] vdd \
-        [flush_right [mos_row_width pfet $units]] $y]
-set y [expr {$y - 1.5}]
 
-# draw the NMOS halves of the segment enables and switch drivers
-set units {
+# set the NMOS halves
+set nmos_units {
     {xnaan 1 0.15 1 tap0 sega_b nanda}
     {xnabn 1 0.15 1 en nanda vss}
     {xinan 0.5 0.15 1 sega_b sega vss}
@@ -774,9 +777,12 @@ set units {
     {xnbbn 1 0.15 1 en nandb vss}
     {xnban 1 0.15 1 tap1 segb_b nandb}
 }
-set y [mos_row nfet $units $logic_gates \
-        [concat $logic_outputs {{nanda 0.6} {nandb 0.6} {snanda 0.6} {dnanda 0.6} {snandb 0.6} {dnandb 0.6} {vss 1.0}}] vss \
-        [flush_right [mos_row_width nfet $units]] $y]
+
+# draw both halves at one height, NMOS against the right edge
+set nmos_x [flush_right [mos_row_width nfet $nmos_units]]
+set pmos_x [expr {$nmos_x - 3.0 - [mos_row_width pfet $pmos_units]}]
+mos_row pfet $pmos_units $logic_gates $logic_sd vdd $pmos_x $y 1 1 1
+set y [mos_row nfet $nmos_units $logic_gates $logic_sd vss $nmos_x $y 1 1 1 $row_band]
 set y [expr {$y - 1.5}]
 
 # draw the NMOS tail array, Gm1 and Gm2 units interleaved around the reference
@@ -793,14 +799,16 @@ foreach type [interleave [list [list tn1 $gm1_ntail] [list tn2 $gm2_ntail] \
 }
 
 # set the steering switches and dumps of the added units at the end of the upper row
-# The steering fingers put their drains on the tail tracks, which lie next to the devices.
+# The steering switches are drawn as fingers of 4.5 um, twice as many as the schematic's 9 um
+# fingers, so that they stand no taller than the tail units. Their drains go to the tail tracks,
+# which lie next to the devices.
 set steering {}
 set i 0
-foreach {node tail count} {tn1a tn1 4 tn2a tn2 2 tn1b tn1 6 tn2b tn2 4} {
+foreach {node tail count} {tn1a tn1 8 tn2a tn2 4 tn1b tn1 12 tn2b tn2 8} {
     set gate [expr {[string index $node end] eq "a" ? "steer_na" : "steer_nb"}]
     for {set k 0} {$k < $count} {incr k} {
         incr i
-        lappend steering [list xi${node}_$i 9 0.15 1 $gate {*}[flip $i $tail $node]]
+        lappend steering [list xi${node}_$i 4.5 0.15 1 $gate {*}[flip $i $tail $node]]
     }
 }
 lappend steering {xdtn1a 2 0.15 1 dump_na vdd tn1a} {xdtn2a 1 0.15 1 dump_na vdd tn2a}
@@ -838,7 +846,8 @@ note_right $x
 # run a met3 spine for each net
 # The outputs run down the left edge beside the switch rows and nothing else reaches that side.
 # Every other net runs down the right, and its port reaches the top edge. A net that stays inside
-# one row, or inside a tail array and its joins, keeps its met2 track and takes no spine.
+# one row, or inside a tail array and its joins, keeps its met2 track and takes no spine. The NMOS
+# steering gates stay below the NMOS logic, so they run under the added PMOS units' drain spines.
 # The Gm2 gate and delay spines come first and stand 2 um from their neighbours, because wire load on
 # them cuts the fast part of the Gm2 gate swing that the delay capacitors divide down.
 # met3 at 125 C and TAP 3: txp and txn 5 um for 4.7 mA peak (0.95 mA/um), tp1 and tn1 3.5 um for 3.1 and 2.8 mA
@@ -852,7 +861,7 @@ set spines {
     {ncopy 0.6 inner} {nsink 0.6 inner} {sinkp 0.6 inner} {sinkn 0.6 inner} {enb 0.6 inner}
     {sega 0.6 inner} {sega_b 0.6 inner} {segb 0.6 inner} {segb_b 0.6 inner}
     {steer_pa 0.6 inner} {steer_pb 0.6 inner} {dump_pa 0.6 inner} {dump_pb 0.6 inner}
-    {steer_na 0.6 inner} {steer_nb 0.6 inner} {dump_na 0.6 inner} {dump_nb 0.6 inner}
+    {steer_na 0.6 under tp1a} {steer_nb 0.6 under tp1b} {dump_na 0.6 under tp2a} {dump_nb 0.6 under tp2b}
     {en 0.6 port} {vbn 0.6 port} {pctrl 0.6 port} {trim1 0.6 port} {trim0 0.6 port}
     {tap1 0.6 port} {tap0 0.6 port} {pbias 0.6 port}
     {vdd 5.5 port} {vss 5.5 port}
@@ -868,7 +877,7 @@ set top_edge 0
 set right_x [expr {$right_edge + 2.0}]
 set left_x -2.0
 foreach spine $spines {
-    lassign $spine net width role
+    lassign $spine net width role above
 
     # keep a local net on met2 between its contacts
     if {$role eq "local"} {
@@ -886,6 +895,9 @@ foreach spine $spines {
         set x2 $left_x
         set x1 [expr {$x2 - $width}]
         set left_x [expr {$x1 - 2.0}]
+    } elseif {$role eq "under"} {
+        lassign [dict get $spine_box $above] x1 above_lo
+        set x2 [expr {$x1 + $width}]
     } elseif {$role eq "gate"} {
         set x1 [expr {$right_x + 1.2}]
         set x2 [expr {$x1 + $width}]
@@ -912,6 +924,7 @@ foreach spine $spines {
     }
     if {$role eq "port"} {set yhi $top_edge}
     set yhi [expr {max($yhi, $ylo + 2.0)}]
+    if {$role eq "under" && $yhi > $above_lo - 2.0} {error "spine of $net reaches the spine of $above"}
     rect metal3 $x1 $ylo $x2 $yhi
     dict set spine_box $net [list $x1 $ylo $x2 $yhi]
 }
