@@ -549,7 +549,7 @@ set y [expr {$y - 1.5}]
 # In each row the tail track lies next to the devices and the output tracks 2 um beyond it.
 
 # draw the Gm2 PMOS pair and the Gm2 steering switches in their own well on tp2
-# The steering switches follow the pair, so their tracks start beyond the pair's gate and output tracks.
+# The steering switches follow the pair, so their gate and drain tracks begin past it and cross none of its pads.
 # met2 at 125 C and TAP 3: txp and txn 3 um for 2.7 mA peak (0.9 mA/um), tp2 2 um for 1.8 mA (0.9 mA/um),
 # tp2a and tp2b 0.6 um for 0.18 mA at most (0.3 mA/um)
 set units {}
@@ -851,7 +851,8 @@ note_right $x
 # The Gm2 gate and delay spines come first and stand 2 um from their neighbours, because wire load on
 # them cuts the fast part of the Gm2 gate swing that the delay capacitors divide down.
 # met3 at 125 C and TAP 3: txp and txn 5 um for 4.7 mA peak (0.95 mA/um), tp1 and tn1 3.5 um for 3.1 and 2.8 mA
-# (0.89 mA/um or less), tp2 and tn2 3 um for 1.8 mA (0.6 mA/um), vdd and vss 5.5 um for 5 mA (0.91 mA/um)
+# (0.89 mA/um or less), tp2 and tn2 3 um for 1.8 mA (0.6 mA/um), vdd and vss 5.5 um for 5 mA (0.91 mA/um),
+# tp1a to tp2b 0.6 um for 0.27 mA at most (0.44 mA/um)
 set spines {
     {txp 5 left} {txn 5 left}
     {gp2p 0.6 gate} {gp2n 0.6 gate} {gn2p 0.6 gate} {gn2n 0.6 gate} {dlyp 0.6 gate} {dlyn 0.6 gate}
