@@ -118,8 +118,8 @@ xtn2b tn2b vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=
 * An off unit keeps its current, PMOS units into vss and NMOS units from vdd. At tt this adds
 * 1.32 mA at TAP 0, 0.82 mA at TAP 1, 0.49 mA at TAP 2 and none at TAP 3, and as much again in
 * the tap stage.
-* Into the tail, 60 um a PMOS unit and 18 um an NMOS unit, for 11 mV at most (PMOS at ss, -40 C,
-* 1.71 V) and 9.4 mV at most (NMOS at ss, 125 C, 1.71 V), where the Gm2 NMOS tail has least room.
+* Into the tail, 60 um a PMOS unit and 18 um an NMOS unit. They drop 11.2 mV at most (PMOS at ss,
+* -40 C, 1.71 V) and 9.5 mV at most (NMOS at ss, 125 C, 1.71 V), where the Gm2 NMOS tail has least room.
 * The PMOS switches sit in their tail node's well, as the Gm1 switches do.
 xitp1a tp1a steer_pa tp1 tp1 sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=247 ps=247
 xitp2a tp2a steer_pa tp2 tp2 sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5

@@ -69,8 +69,8 @@ xttnb ttnb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=
 
 * tail steering pairs, as in the output stage
 * The dumped units draw 1.32 mA at TAP 0, 0.82 mA at TAP 1 and 0.49 mA at TAP 2 at tt.
-* Widths a unit are the output stage's. The PMOS switches drop up to 13.6 mV (ss, -40 C, 1.71 V),
-* where the tap tail has over 250 mV of room.
+* Widths a unit are the output stage's. The PMOS switches drop up to 19 mV (ss, -40 C, TAP 1),
+* where the tap tail has over 360 mV of room.
 xittpa ttpa steer_pa ttp ttp sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=52.2 as=52.2 pd=370.4 ps=370.4
 xittpb ttpb steer_pb ttp ttp sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4
 xittna ttn steer_na ttna vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=6 ad=15.66 as=15.66 pd=111.5 ps=111.5
