@@ -266,3 +266,49 @@ def held_rail(voltage, bit, supply, margin=0.1):
     target = bit * supply
     if not abs(voltage - target) <= margin * supply:
         raise MeasureError(f"a node held at {bit} reads {voltage:.3f} V, not within {margin * supply:.2f} V of {target:.2f} V")
+
+
+def excursion(reference, window):
+    """Largest departure of `window` from the mean of `reference`, with its sign."""
+    reference, window = np.asarray(reference, float), np.asarray(window, float)
+    if len(reference) == 0 or len(window) == 0:
+        raise MeasureError("an excursion needs samples before and after the event")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(window))):
+        raise MeasureError("an excursion window holds non-finite values")
+    departure = window - np.mean(reference)
+    return float(departure[np.argmax(np.abs(departure))])
+
+
+def falling_edges(time, clock, supply):
+    """Times at which a logic clock falls through half its supply, by linear interpolation."""
+    time, level = np.asarray(time, float), np.asarray(clock, float) - np.asarray(supply, float) / 2
+    index = np.where((level[:-1] >= 0) & (level[1:] < 0))[0]
+    return time[index] - level[index] * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
+
+
+def latched_readings(time, clock, flag, supply):
+    """A latched flag read as each clock pulse ends: whether it was high, and when it was read.
+
+    The flag is read at the falling edge, as the sequencer takes its reading. A clock that
+    never falls, or a flag between the rails there, fails.
+    """
+    time, flag, supply = np.asarray(time, float), np.asarray(flag, float), np.asarray(supply, float)
+    edges = falling_edges(time, clock, supply)
+    if len(edges) == 0:
+        raise MeasureError("the clock never falls")
+    values = np.interp(edges, time, flag)
+    rails = np.interp(edges, time, supply)
+    if np.any(np.abs(values - rails / 2) < 0.3 * rails):
+        bad = edges[np.abs(values - rails / 2) < 0.3 * rails][0]
+        raise MeasureError(f"the latched flag sits between the rails at {bad * 1e9:.2f} ns")
+    return values > rails / 2, edges
+
+
+def time_high(time, flag, supply, start, stop):
+    """Time that a logic flag spends above half its supply within [start, stop)."""
+    time, level = np.asarray(time, float), np.asarray(flag, float) - np.asarray(supply, float) / 2
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns falls outside the record")
+    grid = np.linspace(start, stop, int(np.ceil((stop - start) / 1e-12)) + 1)
+    high = np.interp(grid, time, level) > 0
+    return float(np.count_nonzero(high[:-1]) * (grid[1] - grid[0]))

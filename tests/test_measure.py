@@ -273,3 +273,78 @@ def test_held_rail():
     for voltage, bit in ((1.79, 0), (0.01, 1), (0.9, 1), (0.9, 0)):
         with pytest.raises(measure.MeasureError):
             measure.held_rail(voltage, bit, 1.8)
+
+
+def test_excursion_known_answer_and_sign():
+    print("a 900 mV level that dips 60 mV and peaks 25 mV gives -60 mV, and +60 mV mirrored")
+    reference = np.full(20, 0.900)
+    window = np.concatenate((np.full(5, 0.900), [0.870, 0.840, 0.880, 0.925, 0.910]))
+    assert measure.excursion(reference, window) == pytest.approx(-0.060)
+    assert measure.excursion(1.8 - reference, 1.8 - window) == pytest.approx(0.060)
+
+
+def test_excursion_picks_the_larger_departure_in_either_order():
+    print("departures of +30 and -45 mV give -45 mV whichever comes first")
+    reference = np.full(10, 0.5)
+    assert measure.excursion(reference, [0.53, 0.5, 0.455]) == pytest.approx(-0.045)
+    assert measure.excursion(reference, [0.455, 0.5, 0.53]) == pytest.approx(-0.045)
+    assert measure.excursion(reference, [0.545, 0.5, 0.47]) == pytest.approx(0.045)
+
+
+def test_excursion_is_taken_from_the_reference_mean():
+    print("a reference alternating 890 and 910 mV settles at 900 mV, so 960 mV is 60 mV out")
+    reference = np.tile([0.890, 0.910], 10)
+    assert measure.excursion(reference, [0.960]) == pytest.approx(0.060)
+
+
+def test_excursion_without_samples_fails():
+    print("an empty or non-finite window must fail")
+    for reference, window in (([], [0.9]), ([0.9], []), ([0.9], [np.nan]), ([np.inf], [0.9])):
+        with pytest.raises(measure.MeasureError):
+            measure.excursion(reference, window)
+
+
+def clock_and_flag(period=8e-9, high=4e-9, first=2e-9, stop=60e-9, lows=(), supply=1.8, edge=30e-12):
+    """A clock of `period` and a flag that is low in the pulses listed in `lows`, both rail to rail."""
+    time = np.arange(0, stop, 5e-12)
+    clock = np.zeros_like(time)
+    flag = np.full_like(time, supply)
+    pulse = 0
+    while first + pulse * period + high < stop:
+        rise = first + pulse * period
+        clock += supply * (np.clip((time - rise) / edge, 0, 1) - np.clip((time - rise - high) / edge, 0, 1))
+        if pulse in lows:
+            flag[(time >= rise + 0.2e-9) & (time < rise + period + 0.2e-9)] = 0.0
+        pulse += 1
+    return time, clock, flag, np.full_like(time, supply)
+
+
+def test_latched_readings_count_the_low_samples():
+    print("a flag low through pulses 2 and 5 reads low at exactly those two falling edges")
+    time, clock, flag, supply = clock_and_flag(lows=(2, 5))
+    readings, moments = measure.latched_readings(time, clock, flag, supply)
+    assert len(readings) == 7
+    assert moments[0] == pytest.approx(6e-9 + 15e-12, abs=2e-12)
+    assert np.all(np.diff(moments) == pytest.approx(8e-9, abs=2e-12))
+    assert list(np.where(~readings)[0]) == [2, 5]
+
+
+def test_latched_readings_fail_on_a_dead_clock_or_a_floating_flag():
+    print("a clock that never falls, or a flag at half the supply, must fail")
+    time, clock, flag, supply = clock_and_flag()
+    with pytest.raises(measure.MeasureError):
+        measure.latched_readings(time, np.zeros_like(time), flag, supply)
+    with pytest.raises(measure.MeasureError):
+        measure.latched_readings(time, clock, np.full_like(time, 0.9), supply)
+
+
+def test_time_high_of_known_pulses():
+    print("two pulses of 1.5 and 0.5 ns above half the supply give 2.0 ns, and 0.5 ns in a window round one")
+    time = np.arange(0, 20e-9, 10e-12)
+    supply = np.full_like(time, 1.8)
+    flag = np.where(((time >= 3e-9) & (time < 4.5e-9)) | ((time >= 10e-9) & (time < 10.5e-9)), 1.8, 0.0)
+    assert measure.time_high(time, flag, supply, 0.0, 19e-9) == pytest.approx(2.0e-9, abs=30e-12)
+    assert measure.time_high(time, flag, supply, 8e-9, 12e-9) == pytest.approx(0.5e-9, abs=30e-12)
+    assert measure.time_high(time, 1.8 - flag, supply, 0.0, 19e-9) == pytest.approx(17.0e-9, abs=30e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.time_high(time, flag, supply, 0.0, 25e-9)
