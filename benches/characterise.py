@@ -13,6 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import tap_write  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = "benches/blocks"
 CODES = range(32)
@@ -77,6 +81,11 @@ OTHER_DECKS = {
     "serialiser": ["wrong_words", "setup_ps", "setup_margin_ps", "tcq_ps", "load_delay_ps", "idd_ma",
                    "settle_cycles_111", "settle_cycles_101", "settle_cycles_010"],
     "mux_2to1": ["bits_ok", "swing_mv", "ui_mismatch_ps", "ck_duty_ps", "idd_ma", "idd_off_ua"],
+    "tap_write": ["dc_code", "cm_low_mv", "cm_high_mv", "cm_excursion_mv", "bit_errors", "bits_checked", "cm_ok_low",
+                  "cm_flag_ns", "pbias_excursion_mv", "vbn_excursion_mv"]
+                 + [f"{name}_w{write}" for name in ("cm_excursion_mv", "bit_errors", "cm_ok_low", "cm_flag_ns",
+                                                   "pbias_excursion_mv", "vbn_excursion_mv")
+                    for write in range(1, len(tap_write.WEIGHTS))],
 }
 
 # Figures that the design review asks the model bench to print at every corner
@@ -154,6 +163,10 @@ def render(template, deck, header, netlist, root):
         raise CharacteriseError(f"{deck}: not a block deck template; its lines after the title must be "
                                 f"'{TEMPLATE_START[0]}' and '{TEMPLATE_START[1]}'")
     text = template.replace("{HEADER}", str(header)).replace("{NETLIST}", str(netlist)).replace("{ROOT}", str(root))
+    if "{PDK_ROOT}" in text:
+        if not os.environ.get("PDK_ROOT"):
+            raise CharacteriseError(f"{deck}: the deck takes the kit's cells from $PDK_ROOT, which is not set")
+        text = text.replace("{PDK_ROOT}", os.environ["PDK_ROOT"])
     if PROBE.search(text):
         text = expand_probes(text, read_transistors(netlist), deck)
     return text
@@ -414,8 +427,16 @@ def tap_figures(work):
     return figures
 
 
+def tap_write_figures(work):
+    """Far-end common mode, bit errors, comparator samples and bias excursions through each TAP write."""
+    try:
+        return tap_write.figures(work)
+    except measure.MeasureError as error:
+        raise CharacteriseError(f"tap_write: {error}") from None
+
+
 # Decks that write waveforms, and what turns them into figures
-WAVEFORMS = {"model_gm2_lag": gm2_lag_figures, "model_tap": tap_figures}
+WAVEFORMS = {"model_gm2_lag": gm2_lag_figures, "model_tap": tap_figures, "tap_write": tap_write_figures}
 
 
 # figure computations

@@ -84,6 +84,16 @@ def test_template_placeholders_are_replaced():
     assert "{" not in text
 
 
+def test_kit_cells_come_from_the_kit_root(monkeypatch):
+    template = read("template.sp").replace(".end", ".include {PDK_ROOT}/sky130A/cells.spice\n.end")
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = characterise.render(template, "template", "/h/tt.spice", "/n/cells.spice", "/r")
+    assert ".include /kit/sky130A/cells.spice" in text and "{" not in text
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(CharacteriseError, match="PDK_ROOT"):
+        characterise.render(template, "template", "/h/tt.spice", "/n/cells.spice", "/r")
+
+
 def test_old_deck_is_not_a_template():
     with pytest.raises(CharacteriseError, match="not a block deck template"):
         characterise.render(read("old_format.sp"), "output_stage", "h", "n", "r")
@@ -639,11 +649,13 @@ def test_other_decks_stay_out_of_the_model_bench():
 
 
 def test_other_deck_figures_are_printed_by_their_decks():
+    # The waveform step's own figures are checked by its tests, on waveforms with known answers.
+    waveform_figures = {"tap_write": set(characterise.OTHER_DECKS["tap_write"]) - {"dc_code"}}
     for deck, names in characterise.OTHER_DECKS.items():
         print(f"checking the figure names of {deck}")
         text = (ROOT / "benches" / "blocks" / f"{deck}.sp").read_text()
         for name in names:
-            assert name in text, f"{deck}.sp never names {name}"
+            assert name in text or name in waveform_figures.get(deck, ()), f"{deck}.sp never names {name}"
 
 
 def test_other_deck_run_keeps_its_figures(tmp_path, monkeypatch):
