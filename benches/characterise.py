@@ -81,7 +81,7 @@ OTHER_DECKS = {
     "serialiser": ["wrong_words", "setup_ps", "setup_margin_ps", "tcq_ps", "load_delay_ps", "idd_ma",
                    "settle_cycles_111", "settle_cycles_101", "settle_cycles_010"],
     "mux_2to1": ["bits_ok", "swing_mv", "ui_mismatch_ps", "ck_duty_ps", "idd_ma", "idd_off_ua"],
-    "tap_write": ["dc_code", "cm_low_mv", "cm_high_mv", "cm_excursion_mv", "bit_errors", "bits_checked", "cm_ok_low",
+    "tap_write": ["dc_code", "cm_low_mv", "cm_high_mv", "cm_excursion_mv", "cm_out_ns", "bit_errors", "bits_checked", "cm_ok_low",
                   "cm_flag_ns", "pbias_excursion_mv", "vbn_excursion_mv"]
                  + [f"{name}_w{write}" for name in ("cm_excursion_mv", "bit_errors", "cm_ok_low", "cm_flag_ns",
                                                    "pbias_excursion_mv", "vbn_excursion_mv")

@@ -44,6 +44,9 @@ EYE_FIRST = 12
 # bits before each write whose mean common mode is its settled level
 SETTLED_BITS = 20
 
+# the lane's common-mode band
+CM_BAND = (0.840, 0.960)
+
 # start of the settled stretch ahead of the first write, where the figures begin
 SETTLED_FROM = FIRST_WRITE - SETTLED_BITS * UI
 
@@ -209,6 +212,8 @@ def figures(work):
     result["cm_high_mv"] = levels[settled_first:end].max() * 1e3
     result["cm_settled_mv"] = np.mean(levels[settled_first:firsts[0]]) * 1e3
     result["sample_low_mv_settled"] = np.min(np.abs(samples[EYE_FIRST:firsts[0]])) * 1e3
+    outside = (levels < CM_BAND[0]) | (levels > CM_BAND[1])
+    result["cm_out_ns"] = np.count_nonzero(outside[settled_first:end]) * UI * 1e9
 
     # each write, to the next one
     errors = checked = 0
@@ -219,6 +224,7 @@ def figures(work):
         result[f"cm_excursion_mv_w{number}"] = abs(excursion) * 1e3
         result[f"bit_errors_w{number}"] = wrong
         result[f"sample_low_mv_w{number}"] = np.min(np.abs(samples[first:stop])) * 1e3
+        result[f"cm_out_ns_w{number}"] = np.count_nonzero(outside[first:stop]) * UI * 1e9
         cm_worst = max(cm_worst, abs(excursion))
         errors += wrong
         checked += stop - first

@@ -184,6 +184,18 @@ def test_excursions_are_read_per_write_and_the_worst_kept_in_either_order(tmp_pa
         assert result["cm_excursion_mv"] == pytest.approx(60.0)
         assert result["cm_excursion_mv_w1"] == pytest.approx(0.0)
         assert result["cm_low_mv"] == pytest.approx(840.0) and result["cm_high_mv"] == pytest.approx(930.0)
+        assert result["cm_out_ns"] == 0.0
+
+
+def test_time_outside_the_band_counts_the_bits_out(tmp_path):
+    synthetic(tmp_path, dips={3: -0.065, 6: 0.070})
+    result = tap_write.figures(tmp_path)
+    progress(f"3 ns at 835 mV after write 3 and at 970 mV after write 6: "
+             f"{result['cm_out_ns_w3']:.1f} and {result['cm_out_ns_w6']:.1f} ns")
+    assert result["cm_out_ns_w3"] == pytest.approx(3.0, abs=0.4)
+    assert result["cm_out_ns_w6"] == pytest.approx(3.0, abs=0.4)
+    assert result["cm_out_ns_w1"] == 0.0
+    assert result["cm_out_ns"] == pytest.approx(result["cm_out_ns_w3"] + result["cm_out_ns_w6"])
 
 
 def test_bit_errors_land_in_their_write(tmp_path):
