@@ -148,12 +148,13 @@ def test_origins_follow_the_configuration():
 
 
 def test_crossed_origins_follow_each_deck():
-    print("crossed origins: the stage, calibration, CMFB and pre-driver decks hold the drawn cells, the clock and serialiser decks do not")
+    print("crossed origins: the stage, calibration, CMFB, pre-driver and TAP write decks hold the drawn cells, the clock and serialiser decks do not")
     crossed, decks = make_datasheet.load_config("crossed"), make_datasheet.deck_figures()
     rows = make_datasheet.limit_rows(crossed)
     expected = {"stage_vod": "extracted", "stage_gm1_share": "extracted", "calibration_vod": "extracted", "calibration_vcm": "extracted",
                 "cm_window_low": "extracted", "cm_window_high": "extracted", "ck_duty": "schematic", "ckb_duty": "schematic",
                 "serialiser_setup": "schematic", "serialiser_words": "schematic", "predriver_levels": "extracted"}
+    expected |= {f"tapwrite_{name}": "extracted" for name in ("cm_low", "cm_high", "errors", "bits", "cm_ok", "excursion")}
     assert {row["name"]: make_datasheet.origin(crossed, row, decks) for row in rows} == expected
 
 
