@@ -34,6 +34,8 @@ The fix costs current, because an off unit keeps running. At tt the stage and th
 | 2 | 4.281 / 4.773 | 0.401 / 0.894 | 0.99 |
 | 3 | 4.536 / 4.535 | 0.637 / 0.637 | 0.00 |
 
+The whole lane at tt on the schematic confirms it. The energy rose from 8.991 to 9.700 pJ/bit, under the 10 pJ/bit stretch bar, with the output stage going from 3.071 to 3.425 pJ/bit and the tap stage from 0.287 to 0.641 pJ/bit. The inner eye fell from 369.0 to 364.9 mVppd, the width stayed at 0.87 UI, and the overshoot went from 2.16 to 2.02 %.
+
 A dump that passed each off PMOS unit's current straight into an off NMOS unit would cost half as much. It was not taken, because the two units' currents differ by a few percent, so one of them would sit in triode at a drain level set by mismatch, and a write would move that drain by up to a volt.
 
 ## Through a write
@@ -72,4 +74,4 @@ The far-end common mode still dips by 16 to 57 mV on a write, against the 20 mV 
 
 ## Runs
 
-The deck figures come from `LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model --corner CORNER --schematic` at tt, ss, ss_cold and ff and `signoff sim signoff/crossed.toml stage --corner CORNER --schematic` at ff_hot_1v71_low, ss_hot_1v71_low, ss_cold_1v71_low and ff_cold_1v89_high. The "before" figures were run on 008bcf9 and the "after" figures on 748f2fe. All of them are from the schematic, because the drawn output stage still has the gate switches. The write transients are a scratch deck, not committed, run with ngspice on the circuits of 008bcf9 and 748f2fe. The off units' headroom comes from an operating point of the same deck on the output stage of f893abe, which 748f2fe does not change.
+The deck figures come from `LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model --corner CORNER --schematic` at tt, ss, ss_cold and ff and `signoff sim signoff/crossed.toml stage --corner CORNER --schematic` at ff_hot_1v71_low, ss_hot_1v71_low, ss_cold_1v71_low and ff_cold_1v89_high. The "before" figures were run on 008bcf9 and the "after" figures on 748f2fe. All of them are from the schematic, because the drawn output stage still has the gate switches. The lane figures come from `signoff sim signoff/lane.toml lane --corner tt --schematic`, on the circuits of 008bcf9 and on 748f2fe. The write transients are a scratch deck, not committed, run with ngspice on the circuits of 008bcf9 and 748f2fe. The off units' headroom comes from an operating point of the same deck on the output stage of f893abe, which 748f2fe does not change.
