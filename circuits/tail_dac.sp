@@ -64,17 +64,19 @@ xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * wire estimate
 cwvbn vbn vss 5f
 
-* Replica tail at about 42/35 of one unit, so 100 uA when the unit carries about 84 uA
-* 3.5 kohm, 0.35 V at 100 uA puts the comparator inputs near 1.45 V
-xrep_r vdd rep_load vss sky130_fd_pr__res_high_po w=2.85 l=29.5
+* Replica tail, four devices at about 42/35 of one unit each, so 400 uA when the unit carries about 86 uA
+* four 3.5 kohm units, 0.35 V at 400 uA puts the comparator inputs near 1.45 V
+xrep_r vdd rep_load vss sky130_fd_pr__res_high_po w=2.85 l=29.5 m=4
 * same current density as the output stage's Gm1 switch (150 um at 2.5 mA)
-xrep_sw rep_load en rep_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* The kit's width bins give the 4 um unit about 3 % less current per um than this one.
-* 4.65 um rather than 4.5 um lowers the unit current by one DAC step at tt, which puts the far-end
-* VOD with data held nearest 350 mV at DC on the coupled ladder.
-xrep_tail rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.65 l=0.5 ad=1.3485 as=1.3485 pd=9.88 ps=9.88
-* four of seven bias fingers draw I_lsb/70, so the replica reads half an LSB high
-xrep_half rep_load nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_sw rep_load en rep_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Four devices halve the replica's mismatch against the tail array, which spread the held VOD by
+* about 1.3 % (one sigma) at ff, 125 C. The kit's width bins give the 4 um unit about 3 % less current
+* per um than this one. 4.5 um rather than 4.65 um raises the unit current by about one DAC step,
+* because at ff, 125 C, 1.71 V the off-side Gm2 PMOS takes 9 to 22 mV off the held VOD, which the
+* replica can't see. The held VOD at DC on the coupled ladder then sits near 335 mV there and 366 mV at tt.
+xrep_tail rep_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 m=4 mult=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* sixteen copies of a bias finger draw half the replica's LSB, so the replica reads half an LSB high
+xrep_half rep_load nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reference load, matched to the replica load
 * same w, l and orientation as xrep_r
