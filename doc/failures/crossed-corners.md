@@ -32,7 +32,7 @@ Each bench can be rerun alone when one of its rows fails.
 
 | Bench | What runs | Rows |
 |---|---|---|
-| stage | `python3 benches/lane.py blocks output_stage`, the output stage deck with its replica search at the sign-off tap weight | stage_vod, stage_gm1_share |
+| stage | `python3 benches/lane.py blocks output_stage`, the output stage deck with its replica search at the sign-off tap weight | stage_vod, stage_gm1_share, stage_vod_samples, stage_vod_w3_samples |
 | calibration | `benches/calibration.sp`, the transistor calibration search | calibration_vod, calibration_vcm |
 | blocks | `python3 benches/lane.py blocks cmfb_window,predriver,clock_buffer,serialiser` | cm_window_low, cm_window_high, ck_duty, ckb_duty, serialiser_setup, serialiser_words, predriver_levels |
 
@@ -44,6 +44,7 @@ The calibration bench runs on nominal devices. Signoff takes a row with samples 
 |---|---|---|---|
 | stage_vod | held far-end VOD at the replica's code | 320 to 380 mV | vod |
 | stage_gm1_share | Gm1's share of the main stage's tail | 60 to 65 % | gm1_share |
+| stage_vod_samples, stage_vod_w3_samples | held far-end VOD at the replica's code at TAP 2 and TAP 3, ten mismatch samples at ff_hot_1v71_low and ff_hot_1v71_high | 320 to 380 mV | vod |
 | calibration_vod | far-end VOD after the search | 320 to 380 mV | vod_mismatch |
 | calibration_vcm | far-end common mode after the search | 840 to 960 mV | vcm_mismatch |
 | cm_window_low, cm_window_high | cm_ok window edges about vref_cm | -60 to 0 mV, 0 to 60 mV | vcm |
