@@ -151,7 +151,8 @@ def test_crossed_origins_follow_each_deck():
     print("crossed origins: the stage, calibration, CMFB and pre-driver decks hold the drawn cells, the clock and serialiser decks do not")
     crossed, decks = make_datasheet.load_config("crossed"), make_datasheet.deck_figures()
     rows = make_datasheet.limit_rows(crossed)
-    expected = {"stage_vod": "extracted", "stage_gm1_share": "extracted", "calibration_vod": "extracted", "calibration_vcm": "extracted",
+    expected = {"stage_vod": "extracted", "stage_gm1_share": "extracted", "stage_vod_samples": "extracted", "stage_vod_w3_samples": "extracted",
+                "calibration_vod": "extracted", "calibration_vcm": "extracted",
                 "cm_window_low": "extracted", "cm_window_high": "extracted", "ck_duty": "schematic", "ckb_duty": "schematic",
                 "serialiser_setup": "schematic", "serialiser_words": "schematic", "predriver_levels": "extracted"}
     assert {row["name"]: make_datasheet.origin(crossed, row, decks) for row in rows} == expected
@@ -236,7 +237,7 @@ def test_crossed_record_corners(whole, tmp_path):
 
 
 def test_crossed_section(whole, tmp_path):
-    print("the crossed section: corner table, one row line, after the drawn blocks; the sign-off sentence names all three runs")
+    print("the crossed section: corner table, one row line, the sampled VOD rows at two corners, after the drawn blocks; the sign-off sentence names all three runs")
     _, text = made(whole, tmp_path)
     section = text[text.index("## Results at the crossed corners"):text.index("## Energy per bit")]
     assert text.index("## Results of the lane") < text.index("## Results of the drawn blocks alone") < text.index("## Results at the crossed corners")
@@ -258,9 +259,14 @@ def test_crossed_section(whole, tmp_path):
     ]
     assert "| Row | Limit | From | " + " | ".join(CROSSED_CORNERS) + " | Result |" in section
     assert line_of(text, "ss_cold |") == "| ss_cold | ss | 1.71 | -40 | high |"
-    assert line_of(section, "Far-end VOD with data held") == (
+    assert line_of(section, "Far-end VOD with data held at the code that the replica search keeps, output stage") == (
         "| Far-end VOD with data held at the code that the replica search keeps, output stage block deck (mV) | 320 to 380 | extracted "
         "| 336 | 341 | 338 | 341 | 377 | 323 | 347 | 336 | 345 | 350 | 352 | met |")
+    sampled = [line for line in section.split("\n") if "every mismatch sample, output stage block deck" in line]
+    assert [line.split(" | ", 3)[3] for line in sampled] == [
+        "ff_hot_1v71_high | 3 | 330 to 345 | met |", "ff_hot_1v71_low | 3 | 326 to 338 | met |",
+        "ff_hot_1v71_high | 3 | 326 to 343 | met |", "ff_hot_1v71_low | 3 | 323 to 336 | met |"]
+    assert ", TAP 2, " in sampled[0] and ", TAP 3, " in sampled[2]
     assert line_of(section, "T_high - t_low of ck.").endswith("| -20 to 20 | schematic | 4.61 | 4.22 | 4.61 | 4.35 | 4.58 | 5.93 | 5.47 | 5.12 | 3.84 | 4.97 | 4.26 | met |")
     assert "Row not met" not in section
     assert "SIGNOFF PASS at the crossed corners (`signoff run signoff/crossed.toml`)" in text
