@@ -3,10 +3,11 @@
 .include {NETLIST}
 .include {ROOT}/circuits/serialiser.sp
 
-* launch times of pass 1, whose words are never read
-* The later runs rewrite every word source with alter. A reset would expand the
-* netlist again, which costs as much CPU as a short run.
-.param tcw=2.2n
+* launch times past the end of the run, so the words stay low until pass 2 rewrites them
+* Every later run rewrites the word sources with alter. A reset would expand the netlist
+* again, which costs as much CPU as a short run.
+.param tcw=100n
+.csparam supply={vdd}
 .param t1={tcw+0.5n}
 .param t2={tcw+4.5n}
 .param t3={tcw+8.5n}
@@ -86,15 +87,21 @@ cwc word_c 0 50f
 .control
 set num_threads=1
 
+* Solve with KLU, which factors this matrix about five times faster than the default
+* sparse solver and gives the same figures.
+option klu
+
 * Every measure starts from -1 (+1 for the supply current) and writes to /dev/null,
 * because its own result line has the form of a figure. A figure that rests on a
 * measure left there prints as failed.
 
-* find the first ck and clk_word rising edges
+* Run until clk_word first rises, launch the words from that edge and resume the same
+* run. The word sources are still low at the stop, so nothing else changes there.
 echo "serialiser: pass 1, clk_word phase"
-tran 5p 3.4n 0 20p
-let vh = v(vdd)[0]
+let vh = supply
 let half = vh / 2
+stop when v(clk_word) > $&half
+tran 5p 22n 0 20p
 let tcw_meas = -1
 let tck_first = -1
 meas tran tcw_meas when v(clk_word)=$&half rise=1 > /dev/null
@@ -106,7 +113,7 @@ end
 set vh_s = "$&vh"
 set tck_s = "$&tck_first"
 
-* rerun with the words launched 0.5 ns after clk_word, to one period past the last sample
+* go on with the words launched 0.5 ns after clk_word, to one period past the last sample
 echo "serialiser: pass 2, four words"
 let t1 = tcw_meas + 0.5n
 let t2 = tcw_meas + 4.5n
@@ -129,7 +136,9 @@ alter @vw6[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 $&vh $&t4 
 alter @vw7[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 $&vh $&t4 $&vh $&e4 0 ]
 alter @vw8[pwl] = [ 0 0 $&t1 0 $&e1 0 $&t2 0 $&e2 $&vh $&t3 $&vh $&e3 0 $&t4 0 $&e4 $&vh ]
 alter @vw9[pwl] = [ 0 0 $&t1 0 $&e1 $&vh $&t2 $&vh $&e2 0 $&t3 0 $&e3 0 $&t4 0 $&e4 $&vh ]
-tran 5p $&tend 0 20p
+delete all
+stop when time > $&tend
+resume
 let half = v(vdd)[0] / 2
 let tper = 0.8n
 let tck0 = -1
