@@ -57,6 +57,9 @@ rhold_n hold_n txn 1e12
 
 .control
 set num_threads=1
+* Skip the plain Newton start, because it never converges from zero on this deck and every
+* operating point ends in gmin stepping anyway.
+option noopiter
 echo "vdd_v = $&supply"
 let code = 0
 set dc_code = -1
