@@ -67,3 +67,16 @@ def test_missing_or_garbled_charge_fails():
     with pytest.raises(ValueError):
         lane.block_energies(text, 100, 1.8)
 
+
+
+def test_transient_deck_saves_every_vector_it_reads():
+    print("each vector that the transient's measures and files read is saved, and KLU solves it")
+    words = ["0101010101"] * 4
+    clock_word, loads = lane.schedule(len(words))
+    text = lane.deck("header.spice", "cells.spice", words, clock_word, loads, 30e-9, (loads[0], loads[2]), 15)
+    saved = set(" ".join(re.findall(r"^\.save (.*)$", text, re.M)).split())
+    read = set(re.findall(r"\b[vi]\([\w.]+\)", "\n".join(
+        line for line in text.split("\n") if line.startswith(("meas ", "linearize ", "wrdata ")))))
+    assert len(read) == 6 + len(lane.BLOCKS)
+    assert read <= saved
+    assert re.search(r"^option klu\n^run$", text, re.M)
