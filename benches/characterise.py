@@ -57,9 +57,11 @@ DECKS = {
     "cmfb_loop": ["phase_margin_deg", "crossover_mhz", "cm_settle_ns"],
 }
 
-# Decks that the model's parameters read; the lane bench runs these alone, because the
-# others serve the design review and the model bench's own rows.
-PARAMETER_DECKS = ["model_tail_dac", "model_driver", "model_stage", "model_gm2_lag", "model_tap", "output_stage",
+# Decks that the lane bench's training and model eye read; the lane runs these alone, because
+# the others serve the design review and the model bench's own rows. The output stage deck
+# gives only gm1_share_pct, which the model reads but no waveform of it uses, so the lane
+# leaves the deck out and takes the share of the steered currents in its place.
+PARAMETER_DECKS = ["model_tail_dac", "model_driver", "model_stage", "model_gm2_lag", "model_tap",
                    "comparator", "cmfb_window", "cmfb_loop"]
 
 # Own decks that stand in for the comparator and CMFB decks. They are not in the
@@ -558,8 +560,10 @@ def parameters(figures, sources=None):
     params["i_gm2_ua"] = driver["i_sum_ua"] - driver["i_gm1_ua"]
     # The row holds the share of the tail current, which the output stage's deck reads from its
     # tails. The share of the fully steered currents at the ports (model_driver.gm1_share_pct)
-    # is printed beside it, because it also counts a Gm2 pair that does not steer its whole tail.
-    params["gm1_share_pct"] = pick(figures, ["output_stage.gm1_share_pct"], sources, "gm1_share_pct")
+    # is printed beside it, because it also counts a Gm2 pair that does not steer its whole tail,
+    # and stands in where the output stage's deck did not run.
+    params["gm1_share_pct"] = pick(figures, ["output_stage.gm1_share_pct", "model_driver.gm1_share_pct"], sources,
+                                   "gm1_share_pct")
     for trim in TRIMS:
         params[f"gm2_lag_ps_t{trim}"] = figures[f"model_gm2_lag.gm2_lag_ps_t{trim}"]
     params["edge_ps"] = figures["model_stage.edge_rise_ps"]

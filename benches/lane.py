@@ -238,8 +238,9 @@ def model_part(folder, corner, header, netlist, words, bits, segments, full=True
 
     # The locked row is Gm1's share of the main stage's tail, the tap's units not counted. Beside
     # it, Gm1's share of all the current delivered with data held at the sign-off weight, main
-    # pairs and tap together.
-    print(f"gm1_share_pct = {params['gm1_share_pct']:.2f}")
+    # pairs and tap together. The lane runs no output stage deck, so it prints no tail share.
+    if "output_stage.gm1_share_pct" in result["figures"]:
+        print(f"gm1_share_pct = {params['gm1_share_pct']:.2f}")
     print(f"gm1_output_share_pct = {result['figures'][f'model_tap.gm1_output_share_pct_w{weight}']:.2f}")
     print(f"tap_weight = {weight}")
     for key in ("i_gm1_ua", "i_gm2_ua", "edge_ps", "c_out_ff", "vcm_mv", "cmp_offset_mv"):

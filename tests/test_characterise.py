@@ -237,6 +237,32 @@ def test_stand_in_figures_serve_when_the_designers_decks_did_not_run():
     assert sources["cm_window_high_mv"] == "cmfb_window.window_high_mv"
 
 
+def test_steered_share_stands_in_when_the_output_stage_did_not_run():
+    print("the lane runs no output stage deck, so model_driver's share fills gm1_share_pct")
+    figures = synthetic_figures()
+    del figures["output_stage.gm1_share_pct"]
+    figures["model_driver.gm1_share_pct"] = 64.2
+    sources = {}
+    assert characterise.parameters(figures, sources)["gm1_share_pct"] == 64.2
+    assert sources["gm1_share_pct"] == "model_driver.gm1_share_pct"
+    figures["output_stage.gm1_share_pct"] = 61.4
+    assert characterise.parameters(figures, sources)["gm1_share_pct"] == 61.4
+    assert sources["gm1_share_pct"] == "output_stage.gm1_share_pct"
+    del figures["output_stage.gm1_share_pct"], figures["model_driver.gm1_share_pct"]
+    with pytest.raises(CharacteriseError, match="no run gave output_stage.gm1_share_pct or model_driver.gm1_share_pct"):
+        characterise.parameters(figures)
+
+
+def test_lane_decks_give_every_parameter():
+    print("the decks that the lane runs alone are enough for the parameters")
+    assert "output_stage" not in characterise.PARAMETER_DECKS
+    assert set(characterise.PARAMETER_DECKS) <= set(characterise.DECKS)
+    figures = {name: value for name, value in synthetic_figures().items()
+               if name.split(".")[0] in characterise.PARAMETER_DECKS}
+    figures["model_driver.gm1_share_pct"] = 64.2
+    assert list(characterise.parameters(figures)) == KEYS
+
+
 def test_missing_source_figure_fails():
     figures = synthetic_figures()
     del figures["cmfb_loop.cm_settle_ns"]
