@@ -17,10 +17,12 @@ module model_receiver #(
   // bit's launch, and held, so that any sampling point inside the UI reads that bit.
   // A step from the parameter or from +rx_step_ps=N takes it every N ps instead, for waveforms.
   localparam realtime UI = 400.0;
+  localparam realtime WAVE_GRID = 2.0;
 
   int      step_ps;
   realtime step;
   realtime phase;
+  realtime origin;
   realtime next;
 
   initial begin
@@ -35,8 +37,11 @@ module model_receiver #(
     wait (peak_ps > 0.0);
 
     // Sample on the grid through the first bit's peak
+    // A waveform starts on the 2 ps grid through the peak whatever its step, so a 4 ps
+    // waveform takes every other instant of a 2 ps one and the eye reads the same samples.
     phase = first_bit_ps + peak_ps;
-    next = phase + step * ($floor(($realtime - phase) / step) + 1.0);
+    origin = (step < UI) ? WAVE_GRID : step;
+    next = phase + origin * ($floor(($realtime - phase) / origin) + 1.0);
     forever begin
       #(next - $realtime);
       sample++;

@@ -35,7 +35,8 @@ module tb_model_eye;
   realtime    last_load;
   realtime    stop;
 
-  tx_model #(.RX_STEP_PS (2), .DC_START (1)) dut (.*);
+  // The far end every 4 ps, the step of the eye's phases, which halves the samples of 2 ps
+  tx_model #(.RX_STEP_PS (4), .DC_START (1)) dut (.*);
 
   // Read the words, one ten-digit string a line with bit 0 last
   task automatic read_words();

@@ -339,7 +339,7 @@ def test_eye_bench_on_the_lane_words(tmp_path):
 
     # the lane's measurements read the file at the sign-off weight, and the stream arrives intact
     table = measure.load_table(tmp_path / "far.txt", ["rx_diff", "rx_common"])
-    assert np.allclose(np.diff(table["time"]), 2e-12, rtol=1e-3)
+    assert np.allclose(np.diff(table["time"]), 4e-12, rtol=1e-3)
     bits = np.array([int(line.split()[0]) for line in (tmp_path / "bits.txt").read_text().split("\n") if line.strip()])
     lane = measure.Lane(table["time"], table["rx_diff"], 400e-12, bits)
     lane.lock(30, 40, 5.3e-9, 10.1e-9)
@@ -348,6 +348,34 @@ def test_eye_bench_on_the_lane_words(tmp_path):
     progress(f"model eye {height * 1e3:.1f} mV, {width:.2f} UI, {errors} errors in {checked} bits")
     assert errors == 0
     assert height > 0.2 and width > 0.6
+
+
+def test_eye_at_4_ps_reads_the_samples_of_2_ps(tmp_path):
+    progress("the eye bench at 4 ps and a copy at 2 ps give the same eye on the first 21 lane words")
+    sources = [ROOT / "tb" / "tb_lane_words.sv", ROOT / "rtl" / "pattern_gen.sv", ROOT / "rtl" / "gearbox.sv"]
+    assert run([tool("iverilog"), "-g2012", "-o", "words.vvp", *map(str, sources)], tmp_path)[0] == 0
+    assert run([tool("vvp"), "-n", "words.vvp", "+words=all.txt", "+bits=bits.txt"], tmp_path)[0] == 0
+    words = (tmp_path / "all.txt").read_text().split()[:21]
+    (tmp_path / "words.txt").write_text("\n".join(words) + "\n")
+    bench = (ROOT / "tb" / "tb_model_eye.sv").read_text()
+    assert ".RX_STEP_PS (4)" in bench
+    (tmp_path / "eye_2ps.sv").write_text(bench.replace(".RX_STEP_PS (4)", ".RX_STEP_PS (2)"))
+    eyes = {}
+    for name, source in (("4ps", ROOT / "tb" / "tb_model_eye.sv"), ("2ps", tmp_path / "eye_2ps.sv")):
+        assert run([tool("iverilog"), "-g2012", "-o", f"{name}.vvp", str(source), *map(str, MODEL)], tmp_path)[0] == 0
+        status, _ = run([tool("vvp"), "-n", f"{name}.vvp", "+words=words.txt", f"+out={name}.txt", f"+params={PARAMS}",
+                         f"+channel={STEP_FILE}", "+trim=0", "+code=15", "+tap=2"], tmp_path)
+        assert status == 0
+        table = measure.load_table(tmp_path / f"{name}.txt", ["rx_diff", "rx_common"])
+        time, diff = measure.resample(table["time"], table["rx_diff"], 2e-12)
+        bits = np.array([int(line.split()[0]) for line in (tmp_path / "bits.txt").read_text().split("\n") if line.strip()])
+        lane = measure.Lane(time, diff, 400e-12, bits[:210])
+        lane.lock(30, 40, time[0], time[0] + 12e-9)
+        eyes[name] = (table["time"][0], lane.start, *lane.eye(80, 130))
+        progress(f"{name}: first sample {eyes[name][0] * 1e12:.3f} ps, eye {eyes[name][2] * 1e3:.2f} mV, {eyes[name][3]:.2f} UI")
+    first, start, height, width, phase = eyes["4ps"]
+    assert (first, start, width, phase) == (eyes["2ps"][0], eyes["2ps"][1], eyes["2ps"][3], eyes["2ps"][4])
+    assert height == pytest.approx(eyes["2ps"][2], abs=1e-9)
 
 
 def test_eye_bench_fails_on_a_bad_weight(tmp_path):

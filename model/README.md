@@ -63,7 +63,7 @@ A change ΔI of the stage's current at t_k adds ΔI·f(t − t_k) at the far end
 |---|---|
 | `+params=FILE`, `+channel=FILE` | Parameter file and channel step response, both required |
 | `+tap=N` (eye bench) | TAP weight 0 to 3, 0 if not given |
-| `+rx_step_ps=N`, parameter RX_STEP_PS | Take the far end every N ps instead of once a UI |
+| `+rx_step_ps=N`, parameter RX_STEP_PS | Take the far end every N ps instead of once a UI, from the 2 ps grid through the first bit's peak |
 | parameter DC_START | Start from the enabled DC operating point, as ngspice does before a transient |
 | `+cmp_offset_mv=X` | Overrides the comparator offset |
 | `+cmp_chatter=1`, `+cmp_flip_pct=N`, `+seed=N` | Comparator decisions toggle, or flip at random with a seeded rate |
@@ -80,7 +80,7 @@ With the default step, rx_diff changes once a UI and holds the bit's value at it
     python3 model/budget.py --params params.txt --channel channel_step.txt --tap 2 --png doc/bathtub.png
     python3 model/margin_scan.py --png doc/margin_scan.png
 
-The eye bench writes time and rx_diff, then time and rx_common, at a 2 ps step, which `benches/measure.py` reads with `load_table`. The budget builds the same pulse as the model, with the tap's pulse subtracted one UI later at a weight (`--tap`), so the 1e-12 width sees the tap. The budget prints the random jitter, noise, ISI, even/odd mismatch and margin, and `eye_width_1e12_ui`. That width is an estimate from the model, assuming 3 ps rms clock jitter, 5 mV rms far-end noise and the specification's 20 ps even/odd mismatch, because the model has no even/odd path of its own. Random jitter is taken off as 2 × 7.03 σ on every bit boundary, as in the dual-Dirac model.
+The eye bench writes time and rx_diff, then time and rx_common, at a 4 ps step, the step of the eye's phases, which `benches/measure.py` reads with `load_table`. The budget builds the same pulse as the model, with the tap's pulse subtracted one UI later at a weight (`--tap`), so the 1e-12 width sees the tap. The budget prints the random jitter, noise, ISI, even/odd mismatch and margin, and `eye_width_1e12_ui`. That width is an estimate from the model, assuming 3 ps rms clock jitter, 5 mV rms far-end noise and the specification's 20 ps even/odd mismatch, because the model has no even/odd path of its own. Random jitter is taken off as 2 × 7.03 σ on every bit boundary, as in the dual-Dirac model.
 
 `model/typical/` holds the files that the logic bench and `make budget` read. `make typical` writes them from the model bench at tt.
 
