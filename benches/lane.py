@@ -238,8 +238,9 @@ def model_part(folder, corner, header, netlist, words, bits, segments, full=True
 
     # The locked row is Gm1's share of the main stage's tail, the tap's units not counted. Beside
     # it, Gm1's share of all the current delivered with data held at the sign-off weight, main
-    # pairs and tap together.
-    print(f"gm1_share_pct = {params['gm1_share_pct']:.2f}")
+    # pairs and tap together. The lane runs no output stage deck, so it prints no tail share.
+    if "output_stage.gm1_share_pct" in result["figures"]:
+        print(f"gm1_share_pct = {params['gm1_share_pct']:.2f}")
     print(f"gm1_output_share_pct = {result['figures'][f'model_tap.gm1_output_share_pct_w{weight}']:.2f}")
     print(f"tap_weight = {weight}")
     for key in ("i_gm1_ua", "i_gm2_ua", "edge_ps", "c_out_ff", "vcm_mv", "cmp_offset_mv"):
@@ -439,8 +440,16 @@ def deck(header, netlist, words, clock_word, loads, stop, energy_window, dac_cod
         "* A 20 ps step limit costs a quarter less than 10 ps, and moved the eye by 1.0 mV and",
         "* the UI mismatch by 0.5 ps at ss, and less at ff.",
         f".tran {STEP:.1e} {stop:.4e} 0 20p",
+        "",
+        "* keep only what the measures read",
+        ".save v(rx_p) v(rx_n) v(clk_word) v(txp) v(txn) i(vslice)",
+        f".save {' '.join(f'i(v.xtx.vmeter_{instance})' for instance in BLOCKS)}",
         ".control",
         "set num_threads=1",
+        "",
+        "* Solve with KLU, which factors this matrix about four times faster than the default",
+        "* sparse solver. It moved the eye by 0.01 mV and the UI mismatch by 0.24 ps at ss.",
+        "option klu",
         "run",
         f"meas tran slice_charge integ i(vslice) from={energy_window[0]:.4e} to={energy_window[1]:.4e}",
         *[f"meas tran charge_{instance} integ i(v.xtx.vmeter_{instance}) from={energy_window[0]:.4e} "
