@@ -50,8 +50,8 @@ xcm vdd 0 en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
 xpadp vdd 0 txp pad_esd
 xpadn vdd 0 txn pad_esd
 
-* tap path, ten as the tap retimer gives it
-vten ten 0 {min(tap1_bit + tap0_bit, 1)*vdd}
+* tap path, ten following en as the tap retimer gives it
+vten ten 0 {vdd}
 xtappre vdd 0 ten tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn tap_predriver
 xtap vdd 0 en tap1 tap0 tgate_np tgate_nn tgate_pp tgate_pn vbn pbias txp txn tap_stage
 

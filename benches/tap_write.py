@@ -154,7 +154,7 @@ def load(path, names):
 
 
 def check_pins(flags):
-    """Fail unless tap1, tap0 and ten hold each weight of the schedule between the writes."""
+    """Fail unless tap1 and tap0 hold each weight of the schedule between the writes and ten stays high."""
     time = flags["time"]
     supply = flags["vdd"]
     bounds = [0.0] + [moment for moment, _ in writes()] + [STOP]
@@ -163,7 +163,7 @@ def check_pins(flags):
         mask = (time >= start) & (time < bounds[index + 1])
         if not np.any(mask):
             raise measure.MeasureError(f"no pin samples while TAP {weight} is held")
-        expected = {"tap1": weight >> 1, "tap0": weight & 1, "ten": int(weight > 0)}
+        expected = {"tap1": weight >> 1, "tap0": weight & 1, "ten": 1}
         for name, bit in expected.items():
             high = flags[name][mask] > supply[mask] / 2
             if not np.all(high == bool(bit)):

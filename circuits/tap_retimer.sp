@@ -1,18 +1,15 @@
 * Post-cursor tap retimer
 
-.subckt tap_retimer vdd vss en tap1 tap0 ck ckb d_even d_odd tap_p tap_n ten
+.subckt tap_retimer vdd vss en ck ckb d_even d_odd tap_p tap_n ten
 
-* Decode the tap enable
-xtn_p1 tap_mid tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, static gate
-xtn_p2 tap_off tap0 tap_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, static gate
-xtn_n1 tap_off tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate
-xtn_n2 tap_off tap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate
+* Buffer the tap enable
+* ten follows en alone, so the retimer and the tap pre-driver run at every weight and a write from
+* TAP 0 starts nothing. This costs about 2 mA at TAP 0 with the tap pre-driver, against the 40 ns
+* that the pre-driver's PMOS gate levels took to settle after a start.
 xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate
 xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate
-xte_p1 ten_mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, static gate
-xte_p2 ten tap_off ten_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, static gate
-xte_n1 ten enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate
-xte_n2 ten tap_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate
+xte_n ten enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static gate
+xte_p ten enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static gate, drives the tap pre-driver
 xtb_n tenb ten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives the bias switches
 xtb_p tenb ten vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, drives the bias switches
 

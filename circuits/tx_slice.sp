@@ -16,7 +16,7 @@ xout vdd vss en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn ta
 xcm vdd vss en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
 
 * post-cursor tap, the previous bit inverted on its own pair
-xtapr vdd vss en tap1 tap0 ck ckb d_even d_odd tap_p tap_n ten tap_retimer
+xtapr vdd vss en ck ckb d_even d_odd tap_p tap_n ten tap_retimer
 xtapd vdd vss ten tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn tap_predriver
 xtaps vdd vss en tap1 tap0 tgate_np tgate_nn tgate_pp tgate_pn vbn pbias txp txn tap_stage
 

@@ -97,11 +97,11 @@ def write_table(path, time, columns):
 
 
 def pins(time):
-    """tap1, tap0 and ten as the schedule sets them, rail to rail."""
+    """tap1 and tap0 as the schedule sets them and ten held high, rail to rail."""
     weight = np.full_like(time, tap_write.WEIGHTS[0], dtype=int)
     for moment, new in tap_write.writes():
         weight[time >= moment + 0.1e-9] = new
-    return SUPPLY * (weight >> 1), SUPPLY * (weight & 1), SUPPLY * (weight > 0)
+    return SUPPLY * (weight >> 1), SUPPLY * (weight & 1), np.full_like(time, SUPPLY)
 
 
 def synthetic(folder, dips=None, flipped=(), lows=(), flag=(), bias_step=None, stop=tap_write.STOP):
@@ -250,6 +250,13 @@ def test_missing_short_or_garbled_waveforms_fail(tmp_path):
     table[:, 9] = 0.0
     np.savetxt(tmp_path / "flags.txt", table)
     with pytest.raises(measure.MeasureError, match="tap1"):
+        tap_write.figures(tmp_path)
+
+    synthetic(tmp_path)
+    table = np.loadtxt(tmp_path / "flags.txt")
+    table[table[:, 12] < tap_write.writes()[0][0], 13] = 0.0
+    np.savetxt(tmp_path / "flags.txt", table)
+    with pytest.raises(measure.MeasureError, match="ten leaves 1 while TAP 0"):
         tap_write.figures(tmp_path)
 
     synthetic(tmp_path)

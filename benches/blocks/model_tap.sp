@@ -20,8 +20,8 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vtap1 tap1 0 {vdd*floor(weight/2)}
 vtap0 tap0 0 {vdd*(weight - 2*floor(weight/2))}
-* ten as the retimer makes it, en and either tap bit
-vten ten 0 {vdd*min(weight, 1)}
+* ten as the retimer makes it, following en
+vten ten 0 {vdd}
 vcmp_clk cmp_clk 0 0
 vdac4 dac4 0 {vdd*floor(dac_code/16)}
 vdac3 dac3 0 {vdd*(floor(dac_code/8) - 2*floor(dac_code/16))}
@@ -129,10 +129,8 @@ end
 foreach tap_weight 0 1 2 3
   let tap1_level = supply*floor($tap_weight/2)
   let tap0_level = supply*($tap_weight - 2*floor($tap_weight/2))
-  let ten_level = supply*($tap_weight gt 0)
   alter vtap1 dc = $&tap1_level
   alter vtap0 dc = $&tap0_level
-  alter vten dc = $&ten_level
   op
   let main = 1e6*(i(vport_p) - i(vport_n))/2
   let tap = 1e6*(i(vtap_port_p) - i(vtap_port_n))/2

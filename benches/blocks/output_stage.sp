@@ -52,9 +52,9 @@ vtap1 tap1 0 {tap1_bit*vdd}
 vtap0 tap0 0 {tap0_bit*vdd}
 
 * tap path, the tap stage on its own source
-* ten is en and (tap1 or tap0), as the tap retimer gives it, and follows the weight below.
+* ten follows en, as the tap retimer gives it.
 vtap vdd_tap 0 {vdd}
-vten ten 0 {min(tap1_bit + tap0_bit, 1)*vdd}
+vten ten 0 {vdd}
 xtappre vdd vss ten tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn tap_predriver
 xtap vdd_tap vss en tap1 tap0 tgate_np tgate_nn tgate_pp tgate_pn vbn pbias txp txn tap_stage
 
@@ -119,10 +119,8 @@ repeat 4
   end
   let tap1_level = floor(weight/2)*vhigh
   let tap0_level = (weight - 2*floor(weight/2))*vhigh
-  let ten_level = (weight gt 0)*vhigh
   alter vtap1 dc = tap1_level
   alter vtap0 dc = tap0_level
-  alter vten dc = ten_level
 
   * find the sign-off weight's code by bisection, margin rising with the code
   if weight = signoff_weight
@@ -362,10 +360,8 @@ end
 * edges at the sign-off weight and its code
 let tap1_level = signoff_tap1*vhigh
 let tap0_level = signoff_tap0*vhigh
-let ten_level = (signoff_weight gt 0)*vhigh
 alter vtap1 dc = tap1_level
 alter vtap0 dc = tap0_level
-alter vten dc = ten_level
 alter vcode dc = signoff_code
 
 * edges from held data

@@ -73,7 +73,7 @@ alter vflip dc = -1
 op
 alter vflip dc = 0
 
-* switch the tap pre-driver off
+* switch the tap pre-driver off, as en low does
 alter vten dc = 0
 op
 let i_off = -1e6*i(vtap)

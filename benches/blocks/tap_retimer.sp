@@ -17,8 +17,6 @@ vdut vdd_tap 0 {vdd}
 vpre vdd_pre 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-vtap1 tap1 0 {vdd}
-vtap0 tap0 0 0
 
 * clock through 50 ohm and the slice clock buffer
 vckp ckp_src 0 pulse(0 {vdd} 0.35n 50p 50p 350p 800p)
@@ -63,7 +61,7 @@ cgate_pn gate_pn 0 150f
 clword clk_word 0 50f
 
 * retimer under test and its pre-driver, the tap switches taken as 8/27 of the Gm1 gate load
-xtap vdd_tap vss en tap1 tap0 ck ckb d_even d_odd tap_p tap_n ten tap_retimer
+xtap vdd_tap vss en ck ckb d_even d_odd tap_p tap_n ten tap_retimer
 xtpre vdd_pre vss ten tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn tap_predriver
 ctgate_np tgate_np 0 45f
 ctgate_nn tgate_nn 0 45f
@@ -382,37 +380,22 @@ else
   echo "i_retimer_ma = failed"
 end
 
-* check ten for each TAP code with en high, and TAP 3 with en low
+* check ten with en high, then with en low
 * Counts go in shell variables, because each operating point starts a new plot.
 echo "tap_retimer: operating points for ten"
 set ten_wrong_s = 0
 set ops_s = 0
 set i_off_s = -1
-foreach code 0 1 2 3 4
-  if $code eq 0
-    alter vtap1 dc = 0
-    alter vtap0 dc = 0
-  end
-  if $code eq 1
-    alter vtap0 dc = {vdd}
-  end
-  if $code eq 2
-    alter vtap1 dc = {vdd}
-    alter vtap0 dc = 0
-  end
-  if $code eq 3
-    alter vtap0 dc = {vdd}
-  end
-  if $code eq 4
+foreach level 1 0
+  if $level eq 0
     alter ven dc = 0
   end
   op
-  let want = ($code gt 0) & ($code lt 4)
-  let wrong = $ten_wrong_s + ((v(ten) gt v(vdd) / 2) ne want)
+  let wrong = $ten_wrong_s + ((v(ten) gt v(vdd) / 2) ne $level)
   let done = $ops_s + (length(v(ten)) gt 0)
   set ten_wrong_s = "$&wrong"
   set ops_s = "$&done"
-  if $code eq 0
+  if $level eq 0
     let i_off = -1e6 * i(vdut)
     set i_off_s = "$&i_off"
   end
@@ -420,7 +403,7 @@ end
 let ten_wrong = $ten_wrong_s
 let ops = $ops_s
 let i_retimer_off_ua = $i_off_s
-if ops eq 5
+if ops eq 2
   echo "ten_wrong = $&ten_wrong"
   echo "i_retimer_off_ua = $&i_retimer_off_ua"
 else

@@ -35,10 +35,8 @@ xpin0 reg0 0 0 vlogic vlogic tap0 sky130_fd_sc_hd__buf_2
 cwtap1 tap1 0 10f
 cwtap0 tap0 0 10f
 
-* ten from the pins
-* The kit's o21a gives en and (tap1 or tap0) in two gate stages, as the tap retimer's
-* decode does, so ten dips or rises through the same passing weight as the pins.
-xten tap1 tap0 en 0 0 vlogic vlogic ten sky130_fd_sc_hd__o21a_1
+* ten from en through the kit's buffer, two gate stages as in the tap retimer
+xten en 0 0 vlogic vlogic ten sky130_fd_sc_hd__buf_2
 cwten ten 0 5f
 
 * comparator clock from the logic through the kit's buffer
