@@ -853,6 +853,8 @@ note_right $x
 # met3 at 125 C and TAP 3: txp and txn 5 um for 4.7 mA peak (0.95 mA/um), tp1 and tn1 3.5 um for 3.1 and 2.8 mA
 # (0.89 mA/um or less), tp2 and tn2 3 um for 1.8 mA (0.6 mA/um), vdd and vss 5.5 um for 5 mA (0.91 mA/um),
 # tp1a to tp2b 0.6 um for 0.27 mA at most (0.44 mA/um)
+# The TAP pins stand apart from pbias and vbn, with static nets between, because a pin beside
+# pbias put about 60 fC on it in every write and moved every PMOS tail by about 10 mV.
 set spines {
     {txp 5 left} {txn 5 left}
     {gp2p 0.6 gate} {gp2n 0.6 gate} {gn2p 0.6 gate} {gn2n 0.6 gate} {dlyp 0.6 gate} {dlyn 0.6 gate}
@@ -863,8 +865,8 @@ set spines {
     {sega 0.6 inner} {sega_b 0.6 inner} {segb 0.6 inner} {segb_b 0.6 inner}
     {steer_pa 0.6 inner} {steer_pb 0.6 inner} {dump_pa 0.6 inner} {dump_pb 0.6 inner}
     {steer_na 0.6 under tp1a} {steer_nb 0.6 under tp1b} {dump_na 0.6 under tp2a} {dump_nb 0.6 under tp2b}
-    {en 0.6 port} {vbn 0.6 port} {pctrl 0.6 port} {trim1 0.6 port} {trim0 0.6 port}
-    {tap1 0.6 port} {tap0 0.6 port} {pbias 0.6 port}
+    {tap1 0.6 port} {tap0 0.6 port} {en 0.6 port} {trim1 0.6 port} {trim0 0.6 port}
+    {vbn 0.6 port} {pctrl 0.6 port} {pbias 0.6 port}
     {vdd 5.5 port} {vss 5.5 port}
     {tn1a 0.6 local} {tn1b 0.6 local} {tn2a 0.6 local} {tn2b 0.6 local}
     {nanda 0.6 local} {nandb 0.6 local} {snanda 0.6 local} {dnanda 0.6 local} {snandb 0.6 local} {dnandb 0.6 local}
