@@ -80,6 +80,13 @@ xdttpb ttpb dump_pb vss vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2
 xdttna vdd dump_na ttna vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdttnb vdd dump_nb ttnb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* injection dummies on ttp
+* Each dummy's gate rises as its segment's into-tail switch gate falls, so it hands back the channel
+* charge that the switch takes from ttp on a write. Without them the far-end common mode fell 11 to
+* 24 mV further on a write from TAP 0 to TAP 3.
+xcdpa ttp dump_pa ttp ttp sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=52.2 as=52.2 pd=370.4 ps=370.4 $ as xittpa
+xcdpb ttp dump_pb ttp ttp sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4 $ as xittpb
+
 * steering pair
 * The Gm1 switches scaled by 8/27, so at TAP 3 the tap pair runs at the Gm1 switches' current density
 * and its gates need the pre-driver levels that Gm1 needs. PMOS wells sit on their own tail node, as in Gm1.
