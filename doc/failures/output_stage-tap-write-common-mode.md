@@ -57,3 +57,82 @@ Extracted output stage and CMFB (merged), every other block schematic, on commit
 The times outside the band were read from the waveforms of those runs by `benches/tap_write.py` of commit cd67beb, which added that figure.
 
 Schematic runs, `signoff sim signoff/crossed.toml tapwrite --corner C --schematic` at ss_cold_1v71_low and ff_cold_1v89_high, on commit cd67beb for the stage as it is, and in a copy of commit f893abe with this deck, its generator and measurements and the configurations of commit cd67beb laid over it for the drain-steered stage.
+
+## The drawn drain-steered stage
+
+### What was seen
+
+With the drain-steered stage drawn and extracted, the TAP write deck found the far-end common mode below the band for 0.8 ns after the 0 to 3 write at ff_cold_1v89_high, and every excursion was larger than on the schematic of the same stage. pbias moved by 10 to 12 mV on every write in the drawing, against 2 to 6 mV on the schematic. No bit was wrong and cm_ok never read low.
+
+| Run | Corner | Excursion at writes 1 to 6 (mV) | Range through the writes (mV) | pbias at writes 1 to 6 (mV) | Smallest far-end sample at writes 1 to 6 (mV) |
+|---|---|---|---|---|---|
+| drawn | ff_cold_1v89_high | 49 / 22 / 41 / 40 / 87 / 40 | 826.1 to 939.2 | +10.2 / −12.1 / +10.3 / −12.3 / +11.1 / −12.0 | 82 / 126 / 193 / 119 / 87 / 97 |
+| schematic | ff_cold_1v89_high | 34 / 26 / 31 / 28 / 51 / 24 | 859.3 to 929.5 | +1.7 / +2.1 / +2.8 / −2.2 / +5.7 / −2.4 | 113 / 176 / 204 / 148 / 86 / 124 |
+| drawn | ss_cold_1v71_low | 45 / 28 / 28 / 40 / 81 / 43 | 844.5 to 937.7 | +8.3 / −11.1 / +8.9 / −11.1 / +9.6 / −11.0 | 134 / 159 / 190 / 124 / 140 / 95 |
+
+### Causes
+
+Three effects remained, and the first is the one that the drawing added.
+
+1. The tap0 spine ran up the output stage beside the pbias spine, with 32.5 fF between them. Each swing of tap0 put about 60 fC onto pbias, which moved every PMOS tail, so pbias followed the sign of the tap0 edge on every write. Node waveforms of the two runs at the first write show it. The drawn pbias rose by 9 mV and took 10 ns to return, and pctrl had to fall by 40 mV to hold the common mode, against 1 mV and 25 mV on the schematic.
+2. ten was en and (tap1 or tap0), so a write from TAP 0 started the tap pre-driver. As the schematic runs above found, its PMOS gate levels (14 µA into 1.27 pF) were still settling 40 ns later, and the tap's PMOS half delivered too little meanwhile.
+3. The PMOS into-tail switches are 60 µm a unit, and their gates swing rail to rail in about 1 ns. Turning them on draws their channel charge from tp1, tp2 and ttp. With the port currents of the output stage and the tap stage probed at the 0 to 3 write (drawn stage of commit b8d0ca4, ff_cold_1v89_high), the output stage's common-mode current fell by 600 to 960 µA for about 1 ns while its PMOS steering gates fell, and rose by 200 to 380 µA while its NMOS steering gates rose, 0.6 ns earlier. The NMOS switches are 18 µm a unit, so the two do not cancel. The tap stage's common-mode current fell by up to 950 µA on the same write.
+
+### Fixes
+
+| Commit | Change |
+|---|---|
+| afe59e9 | ten follows en alone, so the tap retimer and tap pre-driver run at every weight and TAP 0 only dumps the tap's units. The block decks, the calibration and output stage decks and the TAP write deck drive ten from en to match. |
+| b8d0ca4 | The port spines of the output stage run tap1, tap0, en, trim1, trim0, vbn, pctrl, pbias, so only static nets stand beside pbias and vbn. tap0 to pbias fell from 32.5 to 0.6 fF in the extraction. |
+| 50d6474 | A PMOS dummy of each into-tail switch's size sits on ttp in the tap stage with its gate on the segment's dump net, so it hands back the switch's channel charge on a write. |
+
+The tap path now costs current at TAP 0. At tt the tap retimer draws 0.630 mA and the tap pre-driver 1.339 mA, so the slice draws 1.97 mA more at TAP 0 than before and the same at TAP 1 to 3. With the drain steering above, the slice draws 4.60 mA more at TAP 0 and 0.99 mA more at TAP 2 than the stage with gate switching. A fast start of the pre-driver's levels would save that current at TAP 0. It was not tried, because any start still overlaps the write that causes it. The dummies draw no current.
+
+Each step at the two crossings, drawn stage:
+
+| Commit | Corner | Excursion at writes 1 to 6 (mV) | Range through the writes (mV) | pbias at writes 1 to 6 (mV) | Smallest far-end sample at writes 1 to 6 (mV) |
+|---|---|---|---|---|---|
+| 06ee89d | ff_cold_1v89_high | 49 / 22 / 41 / 40 / 87 / 40 | 826.1 to 939.2 | +10.2 / −12.1 / +10.3 / −12.3 / +11.1 / −12.0 | 82 / 126 / 193 / 119 / 87 / 97 |
+| afe59e9 | ff_cold_1v89_high | 40 / 23 / 40 / 47 / 79 / 44 | 833.0 to 943.9 | +10.2 / −12.1 / +10.3 / −12.3 / +11.0 / −12.0 | 149 / 153 / 193 / 132 / 120 / 103 |
+| b8d0ca4 | ff_cold_1v89_high | 28 / 21 / 19 / 24 / 59 / 26 | 851.0 to 923.0 | +2.2 / −3.6 / +3.5 / −1.6 / +3.2 / −1.9 | 148 / 154 / 192 / 131 / 127 / 105 |
+| 50d6474 | ff_cold_1v89_high | 26 / 14 / 15 / 22 / 35 / 23 | 874.3 to 919.5 | +2.2 / −3.4 / +3.4 / −1.9 / +3.1 / −2.1 | 148 / 153 / 191 / 130 / 135 / 106 |
+| 06ee89d | ss_cold_1v71_low | 45 / 28 / 28 / 40 / 81 / 43 | 844.5 to 937.7 | +8.3 / −11.1 / +8.9 / −11.1 / +9.6 / −11.0 | 134 / 159 / 190 / 124 / 140 / 95 |
+| b8d0ca4 | ss_cold_1v71_low | 29 / 19 / 15 / 28 / 53 / 30 | 862.5 to 922.4 | +1.0 / −2.6 / +1.8 / +1.8 / −2.0 / +1.6 | 144 / 158 / 189 / 130 / 151 / 101 |
+| 50d6474 | ss_cold_1v71_low | 26 / 17 / 13 / 26 / 42 / 25 | 872.7 to 919.3 | −1.1 / −2.4 / +1.8 / +1.9 / −1.8 / +1.7 | 144 / 158 / 189 / 130 / 152 / 101 |
+
+vbn moved by 8.6 mV at most in every run. Every run gave 0 bit errors in 296 bits and no low cm_ok sample.
+
+Two other changes were run and not taken. Closing the tap stage's series enables on en alone, so that ttp and ttn sit at the output levels at TAP 0, cut the first write to 22 mV at ff_cold_1v89_high and 21 mV at ss_cold_1v71_low, but raised the 0 to 3 write to 64 and 56 mV. Dummies of twice the switch width in the tap stage gave 24 / 19 / 12 / 21 / 31 / 19 mV at ff_cold_1v89_high, only 4 mV better at the worst write for twice the load on the dump nets.
+
+### Final state
+
+The drawn stage of commit 50d6474 kept the far-end common mode inside 840 to 960 mV through every write at the four locked corners and the five crossings that were run, with no bit error and no low cm_ok sample.
+
+| Corner | Excursion at writes 1 to 6 (mV) | Range through the writes (mV) | pbias at writes 1 to 6 (mV) | vbn at writes 1 to 6 (mV) | Smallest far-end sample at writes 1 to 6 (mV) | Bit errors / bits checked | cm_ok low |
+|---|---|---|---|---|---|---|---|
+| tt | 25 / 16 / 17 / 24 / 37 / 22 | 875.2 to 920.3 | +1.5 / −2.8 / +2.9 / −1.6 / +2.3 / −1.7 | −4.3 / −4.5 / −5.6 / −4.2 / −7.5 / +4.2 | 140 / 143 / 182 / 118 / 133 / 94 | 0 / 296 | 0 |
+| ss | 23 / 21 / 16 / 24 / 51 / 28 | 862.9 to 919.8 | +1.2 / −2.8 / +2.2 / −1.7 / +2.2 / −1.9 | −3.5 / −4.8 / −5.3 / −3.8 / −5.7 / +3.1 | 115 / 117 / 157 / 103 / 117 / 73 | 0 / 296 | 0 |
+| ss_cold | 25 / 17 / 14 / 24 / 43 / 25 | 868.4 to 916.1 | +1.2 / −2.5 / +1.9 / +2.0 / −1.7 / +1.7 | −3.8 / −4.5 / −5.4 / −4.4 / −6.2 / −3.2 | 141 / 151 / 187 / 128 / 146 / 100 | 0 / 296 | 0 |
+| ff | 26 / 12 / 14 / 22 / 34 / 23 | 876.4 to 920.7 | +2.0 / −3.2 / +3.0 / −1.7 / +2.7 / −1.9 | −5.0 / −4.7 / −5.8 / +4.6 / −8.3 / +5.1 | 156 / 161 / 196 / 137 / 143 / 108 | 0 / 296 | 0 |
+| ss_cold_1v71_low | 26 / 17 / 13 / 26 / 42 / 25 | 872.7 to 919.3 | −1.1 / −2.4 / +1.8 / +1.9 / −1.8 / +1.7 | −3.6 / −4.1 / −4.8 / −4.2 / −6.2 / −3.1 | 144 / 158 / 189 / 130 / 152 / 101 | 0 / 296 | 0 |
+| ff_cold_1v89_high | 26 / 14 / 15 / 22 / 35 / 23 | 874.3 to 919.5 | +2.2 / −3.4 / +3.4 / −1.9 / +3.1 / −2.1 | −5.3 / −5.1 / −6.2 / −4.9 / −8.5 / +5.4 | 148 / 153 / 191 / 130 / 135 / 106 | 0 / 296 | 0 |
+| ff_hot_1v71_low | 33 / 27 / 18 / 22 / 52 / 25 | 862.7 to 919.4 | +1.7 / −2.8 / +2.8 / −2.5 / +3.9 / −2.7 | −3.5 / −3.8 / −4.8 / +3.3 / −6.8 / +3.8 | 114 / 122 / 159 / 103 / 112 / 78 | 0 / 296 | 0 |
+| ss_hot_1v71_low | 23 / 20 / 15 / 23 / 49 / 25 | 867.8 to 922.0 | +0.9 / −2.7 / +2.0 / −1.5 / +1.9 / −1.7 | −3.2 / −4.6 / −4.8 / −3.3 / −5.5 / +2.8 | 118 / 127 / 162 / 105 / 126 / 77 | 0 / 296 | 0 |
+| ff_hot_1v89_high | 30 / 23 / 17 / 19 / 47 / 19 | 865.2 to 919.3 | +2.3 / −3.5 / +3.5 / −3.0 / +4.4 / −3.0 | −4.7 / −4.5 / −6.0 / +4.9 / −8.4 / +5.6 | 120 / 120 / 164 / 103 / 106 / 80 | 0 / 296 | 0 |
+
+The held figures of the output stage deck did not move. At ff_hot_1v71_low the held far-end VOD read 324.583 mV and the Gm1 share 62.0601 % at the sign-off weight on commit 06ee89d and on commit 50d6474, and both were unchanged at every other weight. Of the edge figures, the pad overshoot went from 26.59 to 26.52 % and the Gm1 current peak from 1.1488 to 1.1487 of the held current.
+
+### What is still open
+
+The 0 to 3 write still moves the far-end common mode by more than the 20 mV aim, by 34 to 52 mV over the corners (52 mV at ff_hot_1v71_low). The output stage's own PMOS into-tail switches cause most of it, as in the third cause above. A dummy on tp1 and tp2 for each into-tail switch, as in the tap stage, or NMOS switches whose charge matches the PMOS switches, would have to be drawn in the output stage. The 1 to 2 write, which mostly shows the few percent between the added PMOS and NMOS units, now reads 12 to 27 mV, and that matching was not changed.
+
+### Runs
+
+Drawn output stage and CMFB (merged), every other block as a schematic:
+
+- `signoff sim signoff/crossed.toml tapwrite --corner ff_cold_1v89_high` and the same at ss_cold_1v71_low, on commits 06ee89d, afe59e9 (ff_cold_1v89_high only), b8d0ca4 and 50d6474
+- `signoff sim signoff/lane.toml tapwrite --corner C` at tt, ss, ss_cold and ff, and `signoff sim signoff/crossed.toml tapwrite --corner C` at ff_hot_1v71_low, ss_hot_1v71_low and ff_hot_1v89_high, on commit 50d6474
+- `signoff sim signoff/crossed.toml stage --corner ff_hot_1v71_low` on commits 06ee89d and 50d6474
+- `signoff run signoff/driver.toml --only drc,lvs` and `signoff extract signoff/driver.toml output_stage` on commit b8d0ca4, both passing
+
+The schematic row comes from `signoff sim signoff/crossed.toml tapwrite --corner ff_cold_1v89_high --schematic` on commit 06ee89d. The node waveforms and port currents came from scratch copies of the TAP write deck of those runs with more nodes saved and zero-volt sources in the stage and tap ports (not committed). The series enables on en and the wider dummies were run the same way as the crossings above, on commit b8d0ca4 with the change laid over it. The currents at tt come from `make blocks BLOCK=tap_retimer CORNER=tt` and `make blocks BLOCK=tap_predriver CORNER=tt`, and both blocks also pass at ss.
