@@ -1,9 +1,12 @@
 * Even and odd UI mismatch on transistors, one mismatch sample
 
-.include $ROOT/circuits/serialiser.sp
-.include $ROOT/circuits/tx_slice.sp
 .include $ROOT/benches/channel.sp
 .include $ROOT/benches/tap.sp
+
+* Switch the registers' words at this ck rise, so that bit 22 at the far end starts the one-bit shift
+.param switch_cycle=9
+.param ck_rise=177p
+.param word_edge={ck_rise + switch_cycle*800p + 20p}
 
 * supplies, the slice's own and the bench's logic
 vslice vdd 0 {vdd}
@@ -17,38 +20,11 @@ rclkn clk_src_n clk_n 50
 cpinp clk_p 0 100f
 cpinn clk_n 0 100f
 
-* static words through the kit's buffers, 1010 first
-.param even_level={vdd} odd_level={vdd-even_level}
-vword0 word0 0 {even_level}
-vword1 word1 0 {odd_level}
-vword2 word2 0 {even_level}
-vword3 word3 0 {odd_level}
-vword4 word4 0 {even_level}
-vword5 word5 0 {odd_level}
-vword6 word6 0 {even_level}
-vword7 word7 0 {odd_level}
-vword8 word8 0 {even_level}
-vword9 word9 0 {odd_level}
-xdrive0 word0 0 0 vlogic vlogic data0 sky130_fd_sc_hd__buf_2
-xdrive1 word1 0 0 vlogic vlogic data1 sky130_fd_sc_hd__buf_2
-xdrive2 word2 0 0 vlogic vlogic data2 sky130_fd_sc_hd__buf_2
-xdrive3 word3 0 0 vlogic vlogic data3 sky130_fd_sc_hd__buf_2
-xdrive4 word4 0 0 vlogic vlogic data4 sky130_fd_sc_hd__buf_2
-xdrive5 word5 0 0 vlogic vlogic data5 sky130_fd_sc_hd__buf_2
-xdrive6 word6 0 0 vlogic vlogic data6 sky130_fd_sc_hd__buf_2
-xdrive7 word7 0 0 vlogic vlogic data7 sky130_fd_sc_hd__buf_2
-xdrive8 word8 0 0 vlogic vlogic data8 sky130_fd_sc_hd__buf_2
-xdrive9 word9 0 0 vlogic vlogic data9 sky130_fd_sc_hd__buf_2
-cwdata0 data0 0 10f
-cwdata1 data1 0 10f
-cwdata2 data2 0 10f
-cwdata3 data3 0 10f
-cwdata4 data4 0 10f
-cwdata5 data5 0 10f
-cwdata6 data6 0 10f
-cwdata7 data7 0 10f
-cwdata8 data8 0 10f
-cwdata9 data9 0 10f
+* register outputs through the kit's buffers, 1010 until the switch and 0101 after it
+* The buffers' inputs start 20 ps after ck rises, so d_odd and d_even cross 129 and 154 ps
+* after it at tt, inside the 118 to 162 ps at which the shift cells' outputs change.
+vword_even word_even 0 pwl(0 {vdd} {word_edge} {vdd} {word_edge + 50p} 0)
+vword_odd word_odd 0 pwl(0 0 {word_edge} 0 {word_edge + 50p} {vdd})
 
 * static controls and references, DAC at mid code
 vdac4 dac4 0 {vdd}
@@ -67,60 +43,82 @@ rref iref 0 1meg
 cref iref 0 1p
 vcm vref_src 0 0.9
 rcm vref_src vref_cm 1k
-cwword clk_word 0 50f
-cflag_cmp cmp_out 0 5f
 cflag_cm cm_ok 0 5f
 cflag_bias bias_ok 0 5f
 
-* slice and channel
-xtx vdd 0 clk_p clk_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 clk_word
-+ dac4 dac3 dac2 dac1 dac0 trim1 trim0 tap1 tap0 en cmp_clk cmp_out cm_ok bias_ok iref vref_cm txp txn tx_slice
+* slice without the serialiser and the comparator, wired as in tx_slice
+xclock vdd 0 clk_p clk_n ck ckb clock_buffer
+xmux vdd 0 en ck ckb d_even d_odd mux_p mux_n mux_2to1
+xpre vdd 0 en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
+xout vdd 0 en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn tap1 tap0 pbias output_stage
+xcm vdd 0 en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
+xtapr vdd 0 en tap1 tap0 ck ckb d_even d_odd tap_p tap_n ten tap_retimer
+xtapd vdd 0 ten tap_p tap_n tgate_np tgate_nn tgate_pp tgate_pn tap_predriver
+xtaps vdd 0 en tap1 tap0 tgate_np tgate_nn tgate_pp tgate_pn vbn pbias txp txn tap_stage
+xdac vdd 0 en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_ok tail_dac
+xpadp vdd 0 txp pad_esd
+xpadn vdd 0 txn pad_esd
+
+* slice wire estimates
+cwck ck 0 25f
+cwckb ckb 0 25f
+cwtxp txp 0 15f
+cwtxn txn 0 15f
+cweven d_even 0 5f
+cwodd d_odd 0 5f
+cwmuxp mux_p 0 3f
+cwmuxn mux_n 0 3f
+cwtapp tap_p 0 3f
+cwtapn tap_n 0 3f
+cwpbias pbias 0 5f
+
+* Load each phase with the serialiser's clock pins and wire, which the deck leaves out. Its ten
+* shift cells, load counter and 12 fF of wire draw 35 fF times the swing on every ck and ckb edge
+* at tt (34.4 to 37.4 fF over eight edges of the whole slice).
+cserck ck 0 35f
+cserckb ckb 0 35f
+
+* channel, then the registers' buffers last so that they take the last mismatch draws
 xch txp txn rx_p rx_n channel
+xdrive_even word_even 0 0 vlogic vlogic d_even sky130_fd_sc_hd__buf_2
+xdrive_odd word_odd 0 0 vlogic vlogic d_odd sky130_fd_sc_hd__buf_2
 
-* Start the load counter in state 000, as the lane does
-.ic v(xtx.xser.xcount.q0)=0 v(xtx.xser.xcount.q1)=0 v(xtx.xser.xcount.q2)=0
-
-* Start both registers and the mux's odd latch holding the word, so that no run of
-* equal bits comes first
-.ic v(xtx.xser.xe0.ma)={even_level} v(xtx.xser.xe0.mb)={odd_level} v(xtx.xser.xe0.sa)={odd_level}
-.ic v(xtx.xser.xe1.ma)={even_level} v(xtx.xser.xe1.mb)={odd_level} v(xtx.xser.xe1.sa)={odd_level}
-.ic v(xtx.xser.xe2.ma)={even_level} v(xtx.xser.xe2.mb)={odd_level} v(xtx.xser.xe2.sa)={odd_level}
-.ic v(xtx.xser.xe3.ma)={even_level} v(xtx.xser.xe3.mb)={odd_level} v(xtx.xser.xe3.sa)={odd_level}
-.ic v(xtx.xser.xe4.ma)={even_level} v(xtx.xser.xe4.mb)={odd_level} v(xtx.xser.xe4.sa)={odd_level}
-.ic v(xtx.xser.xo0.ma)={odd_level} v(xtx.xser.xo0.mb)={even_level} v(xtx.xser.xo0.sa)={even_level}
-.ic v(xtx.xser.xo1.ma)={odd_level} v(xtx.xser.xo1.mb)={even_level} v(xtx.xser.xo1.sa)={even_level}
-.ic v(xtx.xser.xo2.ma)={odd_level} v(xtx.xser.xo2.mb)={even_level} v(xtx.xser.xo2.sa)={even_level}
-.ic v(xtx.xser.xo3.ma)={odd_level} v(xtx.xser.xo3.mb)={even_level} v(xtx.xser.xo3.sa)={even_level}
-.ic v(xtx.xser.xo4.ma)={odd_level} v(xtx.xser.xo4.mb)={even_level} v(xtx.xser.xo4.sa)={even_level}
-.ic v(xtx.xmux.odd_hold)={odd_level}
+* Start the mux's odd latch and the tap's latches holding the first word
 * The tap's latches hold the previous bit through the NAND gates on their inputs, so inverted
-.ic v(xtx.xtapr.even_hold)={odd_level} v(xtx.xtapr.odd_master)={even_level} v(xtx.xtapr.odd_slave)={odd_level}
+.ic v(xmux.odd_hold)=0
+.ic v(xtapr.even_hold)=0 v(xtapr.odd_master)={vdd} v(xtapr.odd_slave)=0
 
 * Start the line and the pre-driver's gates where a long 1010 pattern leaves them on average
 * at tt (NMOS gates 0.89 and 1.44 V, PMOS gates 0.22 and 0.68 V). From a static level at the
 * operating point, the line's skin-effect tail and the PMOS gates' level-shift capacitors would
 * move the crossings through the measured bits.
 .ic v(txp)=0.9 v(txn)=0.9
-.ic v(xtx.gate_np)={vdd-0.635} v(xtx.gate_nn)={vdd-0.635} v(xtx.gate_pp)={vdd-1.35} v(xtx.gate_pn)={vdd-1.35}
-.ic v(xtx.tgate_np)={vdd-0.635} v(xtx.tgate_nn)={vdd-0.635} v(xtx.tgate_pp)={vdd-1.35} v(xtx.tgate_pn)={vdd-1.35}
+.ic v(gate_np)={vdd-0.635} v(gate_nn)={vdd-0.635} v(gate_pp)={vdd-1.35} v(gate_pn)={vdd-1.35}
+.ic v(tgate_np)={vdd-0.635} v(tgate_nn)={vdd-0.635} v(tgate_pp)={vdd-1.35} v(tgate_pn)={vdd-1.35}
 
-* Keep the far end alone, which is all that the post script reads
-.save v(rx_p) v(rx_n)
+* Start the CMFB where it holds the common mode with data held. The pads' .ic opens its loop
+* at the operating point, which leaves pctrl anywhere in the amplifier's range (0.36 V against
+* 0.61 V closed on one sample at tt), and the common mode then ramps by up to 0.3 V through the
+* measured bits. With no DC current in R_C, ccomp starts on pctrl.
+.param pctrl_start=0.6
+.ic v(pctrl)={pctrl_start} v(xcm.ccomp)={pctrl_start}
+
+* Keep the far end, which the post script reads, and the CMFB's level
+.save v(rx_p) v(rx_n) v(pctrl)
 
 .control
 set num_threads=1
 
-* Run the 1010 pattern. The measured bits end at 8.93 ns. A maximum step of 15 ps or more
-* moved the mean mismatch of sample 1 by 0.2 to 0.3 ps, so 10 ps stays.
-tran 2p 9.4n 0 10p
-wrdata dcd_1010.txt v(rx_p) v(rx_n)
-destroy all
-
-* swap the words and the registers' start for the one-bit shift
-alterparam even_level = 0
+* find the CMFB's closed-loop level with data held
+op
+let pctrl_held = v(pctrl)
+alterparam pctrl_start = $&pctrl_held
 reset
-tran 2p 9.4n 0 10p
-wrdata dcd_0101.txt v(rx_p) v(rx_n)
+
+* Run both patterns in one transient. A maximum step of 15 ps or more moved the mean
+* mismatch of sample 1 by 0.2 to 0.3 ps, so 10 ps stays.
+tran 2p 17.8n 0 10p
+wrdata dcd.txt v(rx_p) v(rx_n)
 quit
 .endc
 

@@ -15,21 +15,26 @@ import measure  # noqa: E402
 
 UI = 400e-12
 STEP = 2e-12
-STOP = 9.4e-9
+STOP = 17.8e-9
+START = 0.13e-9
 
 
-def square(even_bit, even_shift=0.0, odd_shift=0.0, stop=STOP, glitch=None):
-    """Far-end rx_p and rx_n of a static pattern, each boundary's crossing moved by its parity's shift."""
+def far_end(shifts_1010=(0.0, 0.0), shifts_0101=(0.0, 0.0), switch=22, stop=STOP, glitch=None):
+    """Far-end rx_p and rx_n of 1010 then 0101 from bit switch, each crossing moved by its pattern's
+    shift for its boundary's parity (even, odd)."""
     time = np.arange(0, stop, STEP)
-    start = 0.13e-9
-    index = np.floor((time - start) / UI).astype(int)
-    bits = np.where(index % 2 == 0, even_bit, 1 - even_bit)
-    diff = np.where(bits == 1, 0.25, -0.25)
+    count = int(stop / UI) + 2
+    sent = dcd_post.stream(count, switch)
+    index = np.clip(np.floor((time - START) / UI).astype(int), 0, None)
+    diff = np.where(sent[index] == 1, 0.25, -0.25)
 
     # linear edges 60 ps wide, centred on each moved boundary
-    for boundary in range(1, int(stop / UI) + 1):
-        centre = start + boundary * UI + (even_shift if boundary % 2 == 0 else odd_shift)
-        after = 0.25 if (boundary % 2 == 0) == (even_bit == 1) else -0.25
+    for boundary in range(1, count):
+        if sent[boundary] == sent[boundary - 1]:
+            continue
+        shifts = shifts_1010 if boundary < switch else shifts_0101
+        centre = START + boundary * UI + shifts[boundary % 2]
+        after = 0.25 if sent[boundary] == 1 else -0.25
         near = np.abs(time - centre) < 30e-12
         diff[near] = after * (time[near] - centre) / 30e-12
     if glitch is not None:
@@ -37,13 +42,8 @@ def square(even_bit, even_shift=0.0, odd_shift=0.0, stop=STOP, glitch=None):
     return time, 0.9 + diff / 2, 0.9 - diff / 2
 
 
-def write(path, time, rx_p, rx_n):
-    np.savetxt(path, np.column_stack([time, rx_p, time, rx_n]))
-
-
-def write_pair(folder, shifts_1010, shifts_0101):
-    write(folder / "dcd_1010.txt", *square(1, *shifts_1010))
-    write(folder / "dcd_0101.txt", *square(0, *shifts_0101))
+def write(folder, time, rx_p, rx_n):
+    np.savetxt(folder / dcd_post.FILE, np.column_stack([time, rx_p, time, rx_n]))
 
 
 def run_post(folder):
@@ -57,8 +57,9 @@ def figures(output):
 
 def test_known_mismatch(tmp_path):
     print("odd boundaries 3 ps late in 1010, even boundaries 5 ps late in 0101")
-    write_pair(tmp_path, (0.0, 3e-12), (5e-12, 0.0))
-    found = dcd_post.mismatches(tmp_path)
+    write(tmp_path, *far_end((0.0, 3e-12), (5e-12, 0.0)))
+    found, switch = dcd_post.mismatches(tmp_path / dcd_post.FILE)
+    assert switch == 22
     assert found["1010"] == pytest.approx(6e-12, abs=0.3e-12)
     assert found["0101"] == pytest.approx(-10e-12, abs=0.3e-12)
     done = run_post(tmp_path)
@@ -71,8 +72,8 @@ def test_known_mismatch(tmp_path):
 
 def test_both_orders(tmp_path):
     print("unequal mismatches in the two patterns, and early as well as late boundaries")
-    write_pair(tmp_path, (5e-12, 0.0), (0.0, -3e-12))
-    found = dcd_post.mismatches(tmp_path)
+    write(tmp_path, *far_end((5e-12, 0.0), (0.0, -3e-12)))
+    found, _ = dcd_post.mismatches(tmp_path / dcd_post.FILE)
     assert found["1010"] == pytest.approx(-10e-12, abs=0.3e-12)
     assert found["0101"] == pytest.approx(-6e-12, abs=0.3e-12)
     output = figures(run_post(tmp_path).stdout)
@@ -85,16 +86,25 @@ def test_both_orders(tmp_path):
 
 def test_equal_uis_read_zero(tmp_path):
     print("a square wave with equal UIs reads no mismatch")
-    write_pair(tmp_path, (0.0, 0.0), (4e-12, 4e-12))
-    found = dcd_post.mismatches(tmp_path)
+    write(tmp_path, *far_end((0.0, 0.0), (4e-12, 4e-12)))
+    found, _ = dcd_post.mismatches(tmp_path / dcd_post.FILE)
     assert max(np.abs(list(found.values()))) < 0.2e-12
 
 
+def test_later_switch_moves_the_second_window(tmp_path):
+    print("a double bit at bit 24 puts the 0101 window at bits 34 to 43")
+    shifts = ((0.0, 2e-12), (0.0, -2e-12))
+    write(tmp_path, *far_end(*shifts, switch=24, stop=STOP + 2 * UI))
+    found, switch = dcd_post.mismatches(tmp_path / dcd_post.FILE)
+    assert switch == 24
+    assert found["1010"] == pytest.approx(4e-12, abs=0.3e-12)
+    assert found["0101"] == pytest.approx(-4e-12, abs=0.3e-12)
+
+
 def test_missing_file_fails(tmp_path):
-    print("a pattern with no file must fail")
-    write(tmp_path / "dcd_1010.txt", *square(1))
+    print("a run with no far-end file must fail")
     with pytest.raises(measure.MeasureError):
-        dcd_post.mismatches(tmp_path)
+        dcd_post.mismatches(tmp_path / dcd_post.FILE)
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "ui_mismatch_ps" not in done.stdout
@@ -102,22 +112,34 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     print("a garbled file must fail")
-    write(tmp_path / "dcd_0101.txt", *square(0))
-    (tmp_path / "dcd_1010.txt").write_text("time rx_p\n0 nan 0\nnot a number\n")
+    (tmp_path / dcd_post.FILE).write_text("time rx_p\n0 nan 0\nnot a number\n")
     assert run_post(tmp_path).returncode != 0
 
 
 def test_short_run_fails(tmp_path):
-    print("a run that ends before the measured bits must fail")
-    write(tmp_path / "dcd_1010.txt", *square(1, stop=6e-9))
-    write(tmp_path / "dcd_0101.txt", *square(0))
-    with pytest.raises(measure.MeasureError):
-        dcd_post.mismatches(tmp_path)
+    print("a run that ends before the 0101 window must fail")
+    write(tmp_path, *far_end(stop=16e-9))
+    with pytest.raises(measure.MeasureError, match="before the 0101 window"):
+        dcd_post.mismatches(tmp_path / dcd_post.FILE)
 
 
-def test_extra_crossing_fails(tmp_path):
-    print("a glitch through zero inside a measured bit must fail")
-    write(tmp_path / "dcd_1010.txt", *square(1, glitch=0.13e-9 + 15.3 * UI))
-    write(tmp_path / "dcd_0101.txt", *square(0))
+def test_no_double_bit_fails(tmp_path):
+    print("a 1010 pattern that never shifts must fail")
+    write(tmp_path, *far_end(switch=100))
+    with pytest.raises(measure.MeasureError, match="no double bit"):
+        dcd_post.mismatches(tmp_path / dcd_post.FILE)
+
+
+def test_double_one_fails(tmp_path):
+    print("a double bit of ones on an odd bit must fail")
+    write(tmp_path, *far_end(switch=23))
+    with pytest.raises(measure.MeasureError, match="not on a low even bit"):
+        dcd_post.mismatches(tmp_path / dcd_post.FILE)
+
+
+@pytest.mark.parametrize("bit", [15.3, 35.3])
+def test_extra_crossing_fails(tmp_path, bit):
+    print(f"a glitch through zero inside measured bit {int(bit)} must fail")
+    write(tmp_path, *far_end(glitch=START + bit * UI))
     with pytest.raises(measure.MeasureError):
-        dcd_post.mismatches(tmp_path)
+        dcd_post.mismatches(tmp_path / dcd_post.FILE)
