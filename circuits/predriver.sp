@@ -21,9 +21,12 @@ xin1_n s1p mux_n tail1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.
 
 * stage 1 loads
 * The common resistor lowers the outputs to about 0.78 V and 1.33 V, so they drive stage 2 without followers.
+* A mismatch of the two loads offsets the levels, which moves rising and falling crossings apart and makes
+* high bits longer or shorter than low ones. At 4 um the heads and body mismatch 2.4 times less than at
+* 2 um for 3.6 fF more on each output.
 xrc1 vdd c1 vss sky130_fd_pr__res_high_po w=2 l=3.07 $ 0.70 kohm, 0.46 V drop at 0.66 mA
-xrl1_p c1 s1p vss sky130_fd_pr__res_high_po w=2 l=4.16 $ 0.88 kohm, 0.56 V swing
-xrl1_n c1 s1n vss sky130_fd_pr__res_high_po w=2 l=4.16
+xrl1_p c1 s1p vss sky130_fd_pr__res_high_po w=4 l=9.52 $ 0.88 kohm, 0.56 V swing, 4 um for matching
+xrl1_n c1 s1n vss sky130_fd_pr__res_high_po w=4 l=9.52
 cws1p s1p vss 3f $ wire estimate
 cws1n s1n vss 3f $ wire estimate
 
@@ -36,8 +39,11 @@ cwtail2 tail2 vss 2f $ wire estimate
 * stage 2 loads with the common-mode shift
 * The Gm1 gates swing only what steering needs (0.55 V), so tn1 and tp1 stay near their settled levels through an edge.
 xrcm2 vdd c2 vss sky130_fd_pr__res_high_po w=8 l=1.4 $ 0.11 kohm, puts the high level near 1.44 V and tn1 near 0.5 V
-xrl2_p c2 gate_np vss sky130_fd_pr__res_high_po w=6 l=2.0 $ 0.18 kohm, 0.55 V swing at 3.0 mA, wide so the heads stay a small part
-xrl2_n c2 gate_nn vss sky130_fd_pr__res_high_po w=6 l=2.0
+* The heads' mismatch sets most of these loads' offset, the largest part of the pre-driver's high/low skew.
+* At 9 um it is 1.7 times smaller than at 6 um for 2.8 fF more on each Gm1 gate net. The length keeps the
+* resistance at ss, where the edges are slowest, because the wider load has less head and so more tempco.
+xrl2_p c2 gate_np vss sky130_fd_pr__res_high_po w=9 l=3.6 $ 0.18 kohm, 0.55 V swing at 3.0 mA
+xrl2_n c2 gate_nn vss sky130_fd_pr__res_high_po w=9 l=3.6
 
 * PMOS gate level shifts
 * The shift is the Vsg of a PMOS diode at the switches' length in its own well, so the PMOS gate levels follow the
