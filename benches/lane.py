@@ -305,6 +305,7 @@ def model_part(folder, corner, header, netlist, words, bits, segments, full=True
         text = model_tool(["python3", str(ROOT / "model/budget.py"), "--params", "params.txt", "--channel",
                            "channel_step.txt", "--code", str(code), "--trim", str(TRIM), "--tap", str(weight)],
                           folder, "budget.log")
+        print(f"budget_duty_cycle_ui = {printed(text, 'duty_cycle_ui'):.4f}")
         print(f"eye_width_1e12_ui = {printed(text, 'eye_width_1e12_ui'):.3f}")
 
     # Check the tap off last, so that a failing stage still leaves every figure above.

@@ -14,6 +14,7 @@ TARGET_BER = 1e-12
 CLOCK_JITTER = 3e-12      # s rms, assumed
 FAR_NOISE = 5e-3          # V rms at the far end, assumed
 REQUIRED_UI = 0.45        # the specification's eye width at 1e-12
+DUTY_CYCLE = 60e-12       # s, high/low skew allowance, held at 3 sigma by the dcd bench's own row
 PHASES = 200              # sampling phases across one UI
 BIN = 0.2e-3              # V, histogram bin of the ISI distribution
 PRE_CURSORS = 2
@@ -216,30 +217,36 @@ def q_inverse(ber):
     return (low + high) / 2
 
 
-def budget(pulse, peak, jitter=CLOCK_JITTER, noise=FAR_NOISE, mismatch=0.0):
+def budget(pulse, peak, jitter=CLOCK_JITTER, noise=FAR_NOISE, mismatch=0.0, duty_cycle=0.0):
     """Eye width at 1e-12 and its closures, all in UI.
 
-    ISI and far-end noise are taken statistically at each phase. Random jitter and the even/odd
-    mismatch are then taken off as in the dual-Dirac model: 2 Q(1e-12) sigma for the jitter,
-    counted on every bit boundary, and half the mismatch for the shorter UI.
+    ISI and far-end noise are taken statistically at each phase. Random jitter, the even/odd
+    mismatch and the duty-cycle skew are then taken off as in the dual-Dirac model: 2 Q(1e-12)
+    sigma for the jitter, counted on every bit boundary, half the mismatch for the shorter UI,
+    and half the skew for the shorter of a high and a low bit.
     """
-    if jitter < 0 or noise < 0 or mismatch < 0:
-        raise BudgetError("jitter, noise and mismatch must not be negative")
+    terms = {"jitter": jitter, "noise": noise, "mismatch": mismatch, "duty cycle": duty_cycle}
+    for name, value in terms.items():
+        if value is None or not math.isfinite(value) or value < 0:
+            raise BudgetError(f"{name} must be a number and not negative, not {value}")
     phases, clean = isi_error(pulse, peak, 0.0)
     _, noisy = isi_error(pulse, peak, noise)
     isi_width, _, _ = open_width(phases, clean)
     noise_width, left, right = open_width(phases, noisy)
     random = 2 * q_inverse(TARGET_BER) * jitter / UI
     even_odd = mismatch / 2 / UI
-    width = max(noise_width - random - even_odd, 0.0)
+    high_low = duty_cycle / 2 / UI
+    width = max(noise_width - random - even_odd - high_low, 0.0)
+    deterministic = even_odd + high_low
     return {
         "isi_ui": 1 - isi_width,
         "noise_ui": isi_width - noise_width,
         "random_jitter_ui": random,
         "even_odd_ui": even_odd,
+        "duty_cycle_ui": high_low,
         "eye_width_1e12_ui": width,
         "margin_ui": width - REQUIRED_UI,
-        "edges": (left + even_odd / 2, right - even_odd / 2),
+        "edges": (left + deterministic / 2, right - deterministic / 2),
         "phases": phases,
         "noisy": noisy,
     }
@@ -286,6 +293,8 @@ def main():
     parser.add_argument("--noise-mv", type=float, default=FAR_NOISE * 1e3, help="far-end noise, mV rms")
     parser.add_argument("--mismatch-ps", type=float, default=20.0,
                         help="even/odd UI mismatch, ps (the model has none of its own, so the specification's limit)")
+    parser.add_argument("--duty-cycle-ps", type=float, default=DUTY_CYCLE * 1e12,
+                        help="high/low skew of the data edges, ps (default: the allowance that the dcd bench's row holds)")
     parser.add_argument("--png", help="bathtub plot to write")
     args = parser.parse_args()
     try:
@@ -297,19 +306,20 @@ def main():
         say(f"pulse response at code {code}, trim {args.trim}, tap {args.tap}")
         pulse, peak = pulse_response(params, step_time, step_volts, code, args.trim, args.tap)
         jitter, noise = args.jitter_ps * 1e-12, args.noise_mv * 1e-3
-        figures = budget(pulse, peak, jitter, noise, args.mismatch_ps * 1e-12)
+        figures = budget(pulse, peak, jitter, noise, args.mismatch_ps * 1e-12, args.duty_cycle_ps * 1e-12)
     except BudgetError as error:
         print(f"budget: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
 
     say(f"estimate from the model, assuming {args.jitter_ps:g} ps rms clock jitter, {args.noise_mv:g} mV rms"
-        f" far-end noise and {args.mismatch_ps:g} ps even/odd mismatch")
+        f" far-end noise, {args.mismatch_ps:g} ps even/odd mismatch and {args.duty_cycle_ps:g} ps high/low skew")
     say(f"  pulse peak {pulse[peak] * 1e3:.1f} mV")
     for name, key in (("ISI", "isi_ui"), ("noise", "noise_ui"), ("random jitter", "random_jitter_ui"),
-                      ("even/odd mismatch", "even_odd_ui")):
+                      ("even/odd mismatch", "even_odd_ui"), ("duty cycle", "duty_cycle_ui")):
         say(f"  {name:18s} {figures[key]:6.3f} UI")
     say(f"  {'width at 1e-12':18s} {figures['eye_width_1e12_ui']:6.3f} UI")
     say(f"  {'margin over 0.45':18s} {figures['margin_ui']:6.3f} UI")
+    print(f"duty_cycle_ui = {figures['duty_cycle_ui']:.4f}")
     print(f"eye_width_1e12_ui = {figures['eye_width_1e12_ui']:.3f}")
     if args.png:
         bathtub(figures, jitter, args.png)

@@ -70,6 +70,38 @@ def test_mismatch_takes_half():
     assert plain["eye_width_1e12_ui"] - skewed["eye_width_1e12_ui"] == pytest.approx(0.025, abs=1e-6)
 
 
+def test_duty_cycle_takes_half():
+    pulse, peak = ideal_pulse()
+    plain = budget.budget(pulse, peak, jitter=3e-12, noise=0.0)
+    skewed = budget.budget(pulse, peak, jitter=3e-12, noise=0.0, duty_cycle=14e-12)
+    closure = plain["eye_width_1e12_ui"] - skewed["eye_width_1e12_ui"]
+    progress(f"14 ps of high/low skew takes {closure:.4f} UI, printed as {skewed['duty_cycle_ui']:.4f} UI")
+    assert closure == pytest.approx(0.0175, abs=1e-6)
+    assert skewed["duty_cycle_ui"] == pytest.approx(0.0175, abs=1e-6)
+
+
+def test_duty_cycle_adds_to_the_mismatch():
+    pulse, peak = ideal_pulse()
+    plain = budget.budget(pulse, peak, jitter=3e-12, noise=0.0)
+    both = budget.budget(pulse, peak, jitter=3e-12, noise=0.0, mismatch=20e-12, duty_cycle=14e-12)
+    only_skew = budget.budget(pulse, peak, jitter=3e-12, noise=0.0, duty_cycle=34e-12)
+    progress(f"20 ps even/odd and 14 ps high/low take {plain['eye_width_1e12_ui'] - both['eye_width_1e12_ui']:.4f} UI")
+    assert plain["eye_width_1e12_ui"] - both["eye_width_1e12_ui"] == pytest.approx(0.0425, abs=1e-6)
+    assert only_skew["eye_width_1e12_ui"] == pytest.approx(both["eye_width_1e12_ui"], abs=1e-9)
+    left, right = both["edges"]
+    plain_left, plain_right = plain["edges"]
+    assert left - plain_left == pytest.approx(0.0425 / 2, abs=1e-6)
+    assert plain_right - right == pytest.approx(0.0425 / 2, abs=1e-6)
+
+
+@pytest.mark.parametrize("value", [-14e-12, None, float("nan")])
+def test_bad_duty_cycle_fails(value):
+    progress(f"high/low skew of {value} must fail")
+    pulse, peak = ideal_pulse()
+    with pytest.raises(budget.BudgetError, match="duty cycle"):
+        budget.budget(pulse, peak, duty_cycle=value)
+
+
 @pytest.mark.parametrize("noise_mv", [5.0, 10.0])
 def test_triangle_with_noise(noise_mv):
     # The eye closes where 0.5 Q(A (1 - 2|x|) / sigma) = 1e-12, so the width is 1 - Q(2e-12) sigma / A.
@@ -222,7 +254,7 @@ def test_command(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "model" / "budget.py"),
                            "--params", str(ROOT / "model" / "typical" / "params.txt"),
                            "--channel", str(ROOT / "model" / "typical" / "channel_step.txt"),
-                           "--png", str(png)], capture_output=True, text=True, timeout=300)
+                           "--duty-cycle-ps", "0", "--png", str(png)], capture_output=True, text=True, timeout=300)
     for line in (done.stdout + done.stderr).splitlines():
         progress("  " + line)
     assert done.returncode == 0
@@ -247,6 +279,34 @@ def test_command_at_a_weight(tmp_path):
                            "--channel", str(ROOT / "model" / "typical" / "channel_step.txt"), "--tap", "4"],
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
+
+
+def test_command_takes_the_allowance():
+    widths, terms = {}, {}
+    for skew in (None, 0.0):
+        extra = [] if skew is None else ["--duty-cycle-ps", str(skew)]
+        done = subprocess.run([sys.executable, str(ROOT / "model" / "budget.py"),
+                               "--params", str(ROOT / "model" / "typical" / "params.txt"),
+                               "--channel", str(ROOT / "model" / "typical" / "channel_step.txt"), *extra],
+                              capture_output=True, text=True, timeout=300)
+        assert done.returncode == 0, done.stderr
+        widths[skew] = float(done.stdout.split("eye_width_1e12_ui = ")[1].split()[0])
+        terms[skew] = float(done.stdout.split("duty_cycle_ui = ")[1].split()[0])
+    progress(f"1e-12 width {widths[None]:.3f} UI with the allowance and {widths[0.0]:.3f} UI without it")
+    assert terms[None] == pytest.approx(budget.DUTY_CYCLE / 2 / budget.UI, abs=1e-4)
+    assert terms[0.0] == 0.0
+    assert widths[0.0] - widths[None] == pytest.approx(terms[None], abs=0.0015)
+
+
+@pytest.mark.parametrize("value", [[], ["nan"], ["-5"]])
+def test_command_fails_without_a_duty_cycle(value):
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "budget.py"),
+                           "--params", str(ROOT / "model" / "typical" / "params.txt"),
+                           "--channel", str(ROOT / "model" / "typical" / "channel_step.txt"),
+                           "--duty-cycle-ps", *value], capture_output=True, text=True, timeout=300)
+    progress(f"--duty-cycle-ps {' '.join(value) or '(no value)'}: exit {done.returncode}")
+    assert done.returncode != 0
+    assert "eye_width_1e12_ui" not in done.stdout
 
 
 def test_command_fails_on_garbled_params(tmp_path):
