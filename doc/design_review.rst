@@ -288,3 +288,38 @@ The sequencer trained the code and faulted cleanly in every case of its own benc
      - low
      - The README states it under Bring-up and registers: cmp_out and cm_ok must be valid within 4.5 ns of cmp_clk's rising edge at the slice pins (8 ns less 3.0 ns for cmp_clk's output budget and 0.5 ns for setup and wire). The transistor comparator decides in 0.55 to 1.17 ns over the four corners (comparator_decision_ns of the model bench in the CI run on commit b7020c7), and the model comparator in 300 ps.
      - Logic bench cases latency (decision 4.4 ns after a cmp_clk 3.0 ns late, must train) and latency_beyond (5.5 ns, ends in "comparator unstable"); every case fails when the model comparator's measured delay exceeds the limit. A planted variant in ``tests/test_logic.py``.
+
+Third review of the landed slice
+--------------------------------
+
+The slice was read again after the tap, the crossed corners and the mode-change logic had landed: the whole CI run repeated on a clean clone, the real RTL around the model outside its own bench, and short runs of the output stage deck on the merged extraction, with TAP written while PRBS7 ran. These rows are the faults it showed. Figures in the fix column come from the runs that the rows name, and the CI figures from the CI run that the README's results name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV16
+     - A TAP write in ready, with PRBS7 running, upset the bias. An off segment parked its PMOS tail gates at vdd and its NMOS tail gates at vss, so switching it in shared their charge with pbias and vbn. 0→2 at ff, −40 °C, 1.89 V, high passives lifted pbias by 111 mV and dropped vbn by 60 mV, and the far-end common mode fell to 741 mV and stayed outside 0.90 V ±60 mV for tens of ns at ss, −40 °C, 1.71 V, low passives. The TAP-write bench on that stage read 668 to 1030 mV of far-end common mode through the writes at the corners it ran.
+     - high
+     - Every added main unit and every tap unit keeps its gate on pbias or vbn, and its drain is steered into its tail node or into a dump (PMOS units into vss, NMOS units from vdd) by a pair that cross-coupled NAND and NOR drivers never leave both off. An off unit keeps running, which costs 0.99 mA at TAP 2 and 2.63 mA at TAP 0 at tt. The tap retimer and tap pre-driver now run whenever en is high, because their start after a write from TAP 0 starved the tap's PMOS half for 40 ns (1.97 mA more at TAP 0 only). The TAP pin spines were moved away from pbias in the drawing (33 to 0.6 fF), and dummies on ttp return the tap's steering switches' charge. pbias now moves by at most 4.4 mV and vbn by 8.5 mV, and the far-end common mode stays within 862.7 to 922.0 mV through every write at the locked corners and the five crossings run (``signoff sim ... tapwrite`` on commit 50d6474). The largest excursion, 34 to 52 mV at the 0→3 write, is still over the 20 mV aim, because the output stage's own PMOS into-tail switches inject their gate charge into tp1 and tp2 (doc/failures/output_stage-tap-write-common-mode.md).
+     - The TAP-write bench (``benches/blocks/tap_write.sp``) at the four locked corners and the eleven crossings in CI: far-end common mode within 840 to 960 mV, no bit error in 296 bits, no low cm_ok sample, and the 20 mV aim as a stretch row.
+   * - RV17
+     - At ff, 125 °C, 1.71 V, low passives the held far-end VOD after the replica search with mismatch read 317.6 to 335.3 mV at TAP 3 and 320.4 to 337.7 mV at TAP 2, because the off-side Gm2 PMOS carries 114 to 179 µA that the replica can't see, and the crossed calibration bench runs without mismatch.
+     - medium
+     - The replica is four devices at 4.5 µm, which halves its mismatch against the tail array and raises the unit current by about one DAC step. Over ten samples at each of ff_hot_1v71_low and ff_hot_1v71_high the held VOD reads 327.5 to 351.1 mV at TAP 2 and 325.5 to 350.2 mV at TAP 3 (``signoff sim signoff/crossed.toml stage --samples 10`` on commit 8e9fb42, doc/failures/output_stage-held-swing-mismatch.md). The calibration bench's 20 samples at tt read 360.1 to 370.8 mV. The replica costs about 0.3 mA more.
+     - Rows stage_vod_samples and stage_vod_w3_samples of ``signoff/crossed.limits.toml``, ten fixed seeds at both crossings, in CI.
+   * - RV18
+     - The 1e-12 budget took the even/odd term alone and not the high/low skew of the data edges, which the dcd bench read at −28.6 to +39.6 ps over 20 samples at tt, and which was not measured at ss.
+     - medium
+     - The dcd bench now carries the clock buffer, mux, pre-driver, tap path and output stage without the serialiser, in one transient for both patterns, at tt and ss with 20 samples each. Most of the skew comes from the two PMOS sources of the output stage's Gm2 gate shifts, and the pre-driver's loads were widened, which took sigma at ss from 18.8 to 17.6 ps (doc/failures/predriver-high-low-skew.md). ``model/budget.py`` takes half of an 80 ps allowance, 3 sigma of the samples at ss, off the 1e-12 width as a deterministic term and prints it. With it the 1e-12 width misses 0.45 UI at every corner, which stands in ``signoff/pending`` (doc/failures/model-eye-width-duty-cycle.md).
+     - Row dcd_high_low of ``signoff/lane.toml`` (3 sigma of 20 samples at tt and ss inside the allowance), the model bench's eye_width_1e12_ui with the duty-cycle term at every corner.
+   * - RV19
+     - No fault moved a row of the model: the tail-ratio slip failed the crossed stage deck's own row, so no planted slip showed that the model takes its parameters from the transistor decks.
+     - medium
+     - The tail-ratio slip is aimed at the model bench's gm1_share row again, which the model takes from the output stage deck of the extraction that the patch redraws. It costs the model bench at four corners in CI.
+     - Fault output_stage_tail_ratio of ``signoff/lane.toml`` in CI.
