@@ -14,7 +14,7 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test lane model blocks crossed train budget typical margin-scan layout gds merged layout-plots flow datasheet
+.PHONY: check test lane model blocks crossed tapwrite train budget typical margin-scan layout gds merged layout-plots flow datasheet
 
 # own tests beside the whole sign-off of the drawn blocks, the crossed corners and the lane
 # The tests take one core for about four minutes, so they run alongside the sign-off, and
@@ -48,6 +48,10 @@ blocks: $(MERGED)
 # the block decks at the eleven crossed corners, and the two faults that rerun the output stage deck there
 crossed: $(MERGED)
 	signoff run signoff/crossed.toml
+
+# TAP writes in ready with PRBS7 running, at one corner, e.g. make tapwrite CORNER=ss
+tapwrite: $(MERGED)
+	signoff sim $(CONFIG) tapwrite --corner $(CORNER)
 
 # the real sequencer against the model, e.g. make train CORNER=ss or make train CASE=nocal
 # A case other than bringup stops after training, so the model bench leaves its

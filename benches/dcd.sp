@@ -78,7 +78,7 @@ cwpbias pbias 0 5f
 cserck ck 0 35f
 cserckb ckb 0 35f
 
-* channel, then the registers' buffers last so that they take the last mismatch draws
+* channel and the registers' buffers
 xch txp txn rx_p rx_n channel
 xdrive_even word_even 0 0 vlogic vlogic d_even sky130_fd_sc_hd__buf_2
 xdrive_odd word_odd 0 0 vlogic vlogic d_odd sky130_fd_sc_hd__buf_2

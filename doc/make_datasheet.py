@@ -379,7 +379,8 @@ def read_values(folder):
             raise DatasheetError(f"{show(path)}:{number}: {text!r} is not a number")
         if not math.isfinite(value):
             raise DatasheetError(f"{show(path)}:{number}: {text!r} is not finite")
-        parsed = re.fullmatch(r"(\w+)(?: sample (\d+))?", where)
+        # A row with a statistic gives its bounds at the corner, as "tt, 3sigma of 20 samples".
+        parsed = re.fullmatch(r"(\w+)(?: sample (\d+)|, (?:mean|sigma|sigma/mean|3sigma) of \d+ samples)?", where)
         if not parsed:
             raise DatasheetError(f"{show(path)}:{number}: the place {where!r} is neither a corner nor a corner's sample")
         found.setdefault(name, []).append((value, parsed[1], int(parsed[2]) if parsed[2] else None, netlist))
@@ -442,6 +443,7 @@ def record_rows(name, config, report, values, pending, decks):
     for limits in limit_rows(config):
         row = {key: limits.get(key) for key in ("name", "figure", "about", "unit", "min", "max")}
         row |= {"configuration": name, "stretch": bool(limits.get("stretch")), "samples": limits.get("samples", 0),
+                "statistic": limits.get("statistic"),
                 "origin": origin(config, limits, decks)}
         item = items.get(row["name"])
         if row["stretch"]:
@@ -469,6 +471,9 @@ def record_rows(name, config, report, values, pending, decks):
             samples = {sample for _, place, sample, _ in found if place == corner and sample is not None}
             if samples:
                 entry |= {"samples": len(samples), "least": min(here), "greatest": max(here)}
+            elif row["samples"]:
+                # a row with a statistic gives only its bounds, so the range is theirs
+                entry |= {"samples": row["samples"], "least": min(here), "greatest": max(here)}
             row["values"][corner] = entry
 
         # judge the row against the report and the pending list
@@ -817,7 +822,11 @@ def render(record):
             lines.append([title(row), limit_text(row), ORIGIN_WORDS[row["origin"]], *cells, result_text(row)])
         out += table(["Row", "Limit", "From", *names, "Result"], lines) + [""]
         if sampled:
-            out += ["The mismatch rows run fixed-seed samples, and every sample must hold.", ""]
+            out += ["The mismatch rows run fixed-seed samples, and every sample must hold."]
+            for row in sampled:
+                if row.get("statistic"):
+                    out[-1] += f" The row {row['name']} holds {row['statistic']} about the mean of its samples instead, and its range gives those bounds."
+            out += [""]
             lines = []
             for row in sampled:
                 for corner, entry in row["values"].items():

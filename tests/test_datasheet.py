@@ -56,7 +56,8 @@ def edit_values(build, change, name="lane"):
     path = build / name / "spec" / "values.csv"
     lines = list(csv.reader(path.read_text().splitlines()))
     lines = change(lines)
-    path.write_text("".join(",".join(line) + "\n" for line in lines))
+    with path.open("w", newline="") as output:
+        csv.writer(output, lineterminator="\n").writerows(lines)
 
 
 def edit_report(build, name, change):
@@ -472,3 +473,22 @@ def test_lane_run_on_the_schematic_of_a_drawn_cell_fails(whole, tmp_path):
     cells.write_text(cells.read_text().replace("* output_stage, extracted by the project\n", "* output_stage\n"))
     done = run(whole, tmp_path / "record.json", tmp_path / "datasheet.md")
     assert done.returncode != 0 and "simulated output_stage from the schematic" in done.stdout + done.stderr
+
+
+def test_statistic_place_reads_as_its_corner(whole, tmp_path):
+    print("a sampled row with a statistic gives its bounds at the corner, which read as that corner")
+    edit_values(whole, lambda lines: [line if line[0] != "dcd_high_low" else
+                                      [line[0], line[1].split(" sample")[0] + ", 3sigma of 4 samples", line[2], line[3], line[4]]
+                                      for line in lines])
+    done = run(whole, tmp_path / "record.json", tmp_path / "datasheet.md")
+    assert done.returncode == 0, done.stderr
+    assert "dcd_high_low" in (tmp_path / "record.json").read_text()
+
+
+def test_unknown_statistic_place_fails(whole, tmp_path):
+    print("a place with a statistic that signoff does not give fails")
+    edit_values(whole, lambda lines: [line if line[0] != "dcd_high_low" else
+                                      [line[0], line[1].split(" sample")[0] + ", median of 4 samples", line[2], line[3], line[4]]
+                                      for line in lines])
+    done = run(whole, tmp_path / "record.json", tmp_path / "datasheet.md")
+    assert done.returncode != 0 and "is neither a corner nor a corner's sample" in done.stderr

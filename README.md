@@ -30,88 +30,101 @@ The integrator's view (ports, registers, bring-up, every row at every corner and
 
 ## Results
 
-Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit dc63ae1, with a read-only copy of the lock beside it, unless it names another run. That run exited 0 and ended SIGNOFF PASS for all three configurations: the drawn blocks (`signoff/driver.toml`), the crossed corners (`signoff/crossed.toml`, all 11 rows met at 11 crossings) and the lane (`signoff/lane.toml`, all 28 rows met). Every bench ran on the coupled RLGC ladder that the specification names (see Channel), with the post-cursor tap at its sign-off weight, TAP 2 (see Post-cursor tap). The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 59f51c7, with a read-only copy of the lock beside it, unless it names another run. That run exited 0. The drawn blocks (`signoff/driver.toml`) and the crossed corners (`signoff/crossed.toml`, 19 rows at 11 crossings) ended SIGNOFF PASS, and the lane (`signoff/lane.toml`) ended SIGNOFF OPEN: 33 of its 34 rows were met, and the one missed, the model's eye width at 1e-12, stands in `signoff/pending` (see below). Every bench ran on the coupled RLGC ladder that the specification names (see Channel), with the post-cursor tap at its sign-off weight, TAP 2 (see Post-cursor tap). The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | Bit errors / bits checked (PRBS7) | 0 / at least 254 | 0 / 340 | 0 / 340 | 0 / 340 | 0 / 340 |
-| Inner eye height, extracted (mVppd) | at least 200 (design margin 230 at ss) | 313.5 | 256.6 | 318.2 | 338.8 |
-| Eye width, extracted (UI) | at least 0.65 (design margin 0.70 at ss) | 0.79 | 0.74 | 0.79 | 0.82 |
-| Overshoot after eight equal bits, extracted (%) | at most 10 (stretch: 5) | 0.97 | 0.61 | 1.61 | 1.19 |
-| Settled VOD, data held (mV) | 320 to 380 | 355.1 | 340.0 | 356.3 | 346.9 |
-| Output common mode (mV) | 840 to 960 | 900.4 | 901.1 | 899.6 | 899.7 |
-| Even/odd UI mismatch, extracted (ps) | at most 20 | 5.2 | 5.4 | 5.3 | 4.6 |
-| Energy (pJ/bit) | at most 10 (stretch, tt) | 8.98 | 7.51 | 7.55 | 10.69 |
-| Pad overshoot, not a row (%) | | 25.7 | 25.0 | 26.3 | 26.0 |
-| DAC code trained on the model (DC cross-check) | | 14 (14) | 21 (21) | 22 (22) | 7 (7) |
+| Inner eye height, extracted (mVppd) | at least 200 (design margin 230 at ss) | 318.3 | 263.8 | 322.9 | 346.8 |
+| Eye width, extracted (UI) | at least 0.65 (design margin 0.70 at ss) | 0.79 | 0.73 | 0.79 | 0.82 |
+| Overshoot after eight equal bits, extracted (%) | at most 10 (stretch: 5) | 0.67 | 0.20 | 1.47 | 0.90 |
+| Settled VOD, data held (mV) | 320 to 380 | 366.5 | 357.7 | 365.4 | 360.7 |
+| Output common mode (mV) | 840 to 960 | 900.3 | 901.0 | 899.5 | 899.7 |
+| Even/odd UI mismatch, extracted (ps) | at most 20 | 5.2 | 5.5 | 5.2 | 4.6 |
+| Energy (pJ/bit) | at most 10 (stretch, tt) | 10.04 | 8.58 | 8.50 | 11.81 |
+| Pad overshoot, not a row (%) | | 25.3 | 24.5 | 26.2 | 25.6 |
+| DAC code trained on the model (DC cross-check) | | 15 (15) | 23 (23) | 23 (23) | 8 (8) |
 
-The tap took the inner eye at ss from 162.1 to 256.6 mVppd and its width from 0.65 to 0.74 UI, past the design margin of 230 mVppd and 0.70 UI, and overshoot stays under 2 % at every corner. The pads overshoot their held swing by about a quarter after eight equal bits, mostly the 4 nH lead against the 1 pF ball and the line's rising impedance. The settled VOD and common mode come from operating points of the whole slice with data held (see How the lane bench works). Energy is a row at tt only, and ff draws 10.69 pJ/bit. The lane's transient steps at up to 20 ps: against 10 ps it read the eye 1.0 mV lower and the UI mismatch 0.5 ps lower at ss and changed no other figure by more than 0.3 mV or 0.02 ps (ss and ff, `signoff sim signoff/lane.toml lane` with the 20 ps step on commit 4102066, against the release run on commit 1b42d90 below), for a quarter less CPU time.
+The held swing sits about 11 mV higher than before at every corner, because the replica was drawn as four devices at 4.5 um to give the fast, hot crossings their margin under mismatch (see Crossed corners). Energy at tt rose from 8.98 to 10.04 pJ/bit, just over the 10 pJ/bit stretch bar, which gates nothing: the dumped current of the drain-steered segments adds 0.46 pJ/bit in the output stage and 0.37 in the tap stage at TAP 2, and the larger replica 0.23. The pads overshoot their held swing by about a quarter after eight equal bits, mostly the 4 nH lead against the 1 pF ball and the line's rising impedance. The settled VOD and common mode come from operating points of the whole slice with data held (see How the lane bench works).
+
+The TAP-write bench wrote the weight 0, 1, 2, 3, 0, 3 and 0 in ready with PRBS7 running, on the extracted output stage and CMFB (see TAP writes in ready).
+
+| Figure (TAP-write bench) | Limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| Far-end common mode through the writes (mV) | 840 to 960 | 874.0 to 920.5 | 860.9 to 920.2 | 867.3 to 916.2 | 875.0 to 921.0 |
+| Bit errors / bits checked | 0 / at least 254 | 0 / 296 | 0 / 296 | 0 / 296 | 0 / 296 |
+| cm_ok samples read low | 0 | 0 of 16 | 0 of 16 | 0 of 16 | 0 of 16 |
+| Largest common-mode excursion (mV), writes 1 to 6 | at most 20 (stretch) | 25 / 17 / 18 / 24 / 38 / 23 | 23 / 22 / 17 / 25 / 53 / 29 | 25 / 18 / 14 / 25 / 45 / 25 | 27 / 14 / 15 / 23 / 36 / 23 |
+| Largest pbias / vbn move (mV) | | 2.9 / 7.1 | 2.8 / 5.5 | 2.5 / 5.9 | 3.2 / 7.9 |
 
 The model bench runs the block decks at each corner, hands their figures to the real-number model, trains the code and takes the model's eye on the lane's own words. Its figures come from the model and are estimates.
 
 | Figure (model) | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| Model eye height, TAP 2, trim 0 (mVppd) | | 271.0 | 237.3 | 282.5 | 287.3 |
-| Model against transistors, eye height (%) | at most 20 | 13.6 | 7.5 | 11.2 | 15.2 |
-| Model against transistors, eye width (%) | at most 20 | 6.3 | 0.0 | 5.1 | 7.3 |
-| Eye width at 1e-12, 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | 0.490 | 0.468 | 0.506 | 0.511 |
-| Gm1 share of the main stage's tail current (%), extracted block run | 60 to 65 | 62.0 | 62.0 | 61.9 | 62.2 |
-| Gm1 share of all output current at TAP 2, not a row (%) | | 57.3 | 57.8 | 57.7 | 57.2 |
-| Model eye height, TAP 2, trims 1 / 2 / 3 (mVppd) | | 245 / 206 / 168 | 201 / 148 / 101 | 257 / 214 / 171 | 271 / 244 / 218 |
-| Gm2 lag behind Gm1 at trim 0, block run (ps) | | 191 | 202 | 176 | 179 |
+| Model eye height, TAP 2, trim 0 (mVppd) | | 266.2 | 237.1 | 278.8 | 284.6 |
+| Model against transistors, eye height (%) | at most 20 | 16.4 | 10.1 | 13.7 | 17.9 |
+| Model against transistors, eye width (%) | at most 20 | 6.3 | 0.0 | 6.3 | 8.5 |
+| Eye width at 1e-12, 3 ps rms clock jitter, 5 mV rms far-end noise, 20 ps even/odd and 80 ps high/low allowance (UI) | at least 0.45 | 0.378 | 0.358 | 0.394 | 0.398 |
+| The same without the high/low term, not a row (UI) | | 0.478 | 0.458 | 0.494 | 0.498 |
+| Gm1 share of the main stage's tail current (%), extracted block run | 60 to 65 | 62.0 | 61.9 | 61.8 | 62.1 |
+| Gm1 share of all output current at TAP 2, not a row (%) | | 57.3 | 57.6 | 57.6 | 57.2 |
+| Model eye height, TAP 2, trims 1 / 2 / 3 (mVppd) | | 239 / 198 / 159 | 198 / 143 / 95 | 252 / 209 / 166 | 267 / 239 / 213 |
 
-The mismatch benches run 20 fixed-seed samples at tt on transistors, with the tap at TAP 2.
+The 1e-12 width now takes half of the high/low skew of the data edges as a deterministic term beside half of the even/odd term (design review RV18). The allowance is 80 ps, 3 sigma about the mean of the dcd bench's 20 samples at ss, and it takes 0.1 UI off the width, so the row misses at every corner. The skew comes mostly from the two PMOS sources of the output stage's Gm2 gate shifts, and the next step is to shrink it there (doc/failures/model-eye-width-duty-cycle.md, doc/failures/predriver-high-low-skew.md). About 14 ps of allowance would hold 0.45 UI at ss.
 
-| Bench | Figure | Limit | 20 samples |
-|---|---|---|---|
-| calibration | Settled VOD at DC after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 339.7 to 360.6 |
-| calibration | Output common mode (mV) | 840 to 960 | 893.2 to 905.5 |
-| calibration | Code kept against the ideal code | | equal in all 20, codes 12 to 16 |
-| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.14 to 2.89 |
-| dcd | High bits longer than low ones, not a row (ps) | | −28.6 to +39.1 |
+The mismatch benches run 20 fixed-seed samples on transistors, with the tap at TAP 2.
 
-The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg read 900.5, 901.3, 899.8 and 899.8 mV at tt, ss, ss_cold and ff, with the tap off. The crossed corners met all eleven of their rows at all eleven crossings (see Crossed corners).
+| Bench | Figure | Limit | 20 samples at tt | 20 samples at ss |
+|---|---|---|---|---|
+| calibration | Settled VOD at DC after the sequencer's search on the transistor comparator (mV) | 320 to 380 | 359.9 to 372.1 | |
+| calibration | Output common mode (mV) | 840 to 960 | 891.0 to 907.7 | |
+| calibration | Code kept against the ideal code | | equal in all 20, codes 13 to 17 | |
+| dcd | Even/odd UI mismatch, mean of a 1010 pattern and its shift, extracted (ps) | at most 20 | 0.07 to 3.43 | 0.13 to 5.00 |
+| dcd | High bits longer than low ones (ps) | 3 sigma about the mean within ±80 | −23.8 to +27.9 (48.4 at 3 sigma) | −36.2 to +41.5 (76.3 at 3 sigma) |
+
+The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg read 900.5, 901.3, 899.8 and 899.8 mV at tt, ss, ss_cold and ff, with the tap off. The crossed corners met all their gating rows at all eleven crossings (see Crossed corners).
 
 The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, left no output unknown after reset, and passed its TAP write cases and its mode-change, lost-health and latency cases (see Bring-up and registers). The stock OpenROAD flow routed the logic with 0 route and 0 antenna violations and a 5 % derate. The worst setup slack was +0.065 ns at the slow corner and +1.946 ns at the fast one, and the worst hold slack +0.339 and +0.124 ns.
 
-The faults check planted four slips, each in a copy, and caught all four: the tail-ratio slip took the Gm1 share to 51.54 to 52.78 % at all eleven crossings, the replica slip put the held VOD after the replica search at 386.6 to 425.4 mV at all eleven, the counter slip raised no time-out, and the cut strap failed LVS. The slips were a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count (caught by the Gm1 share of the output stage deck), a replica tail at the unit width (caught by the same deck's held VOD), a sequencer decision counter that never advances (caught by the logic bench's time-out count) and a cut strap in the output stage's NMOS tail array (caught by LVS).
+The faults check planted four slips, each in a copy, and caught all four. The tail-ratio slip (a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count) took the model bench's Gm1 share to 51.61 to 51.92 % at all four corners, which shows that the model takes its parameters from the transistor decks (design review RV19). The replica slip (a replica tail at the unit width) put the held VOD after the replica search at 386.3 to 425.5 mV at all eleven crossings, the counter slip (a sequencer decision counter that never advances) raised no time-out in the logic bench, and the cut strap in the output stage's NMOS tail array failed LVS.
 
-The run took 28 min 23 s on 8 cores and 148.5 CPU minutes (user and system time of `.ci/run` and its children, from `times`), inside the 30-minute and 150-CPU-minute aims but with only 1.5 CPU minutes to spare, against 51 min 43 s and 280.9 CPU minutes on commit b7020c7. The run before it, on commit 6ab1f13 with the tests still ahead of the sign-off, took 30 min 36 s and 142.4 CPU minutes, so a run's CPU time varies by some minutes with the machine's load. See CI cost for what each bench costs and what was cut.
+The run took 60 min 41 s and 283.8 CPU minutes (user and system time of `.ci/run` and its children, from `times`), against 28 min 23 s and 148.5 CPU minutes on commit dc63ae1. It is over the 30-minute and 150-CPU-minute aims, which stays open in `signoff/pending` (ci-cost). Two other design jobs ran simulations on the same 8 cores through the whole run, so the load average stood at 8 to 11 and every figure of time here is high by an amount that was not measured (a fully loaded machine gave each deck about 1.6 times the CPU time of a lightly loaded one on commit 1b42d90). See CI cost.
 
-`signoff run --release` ended SIGNOFF PASS on each configuration: the lane on commit 1b42d90 (before the lane's 20 ps step and the deck jobs, 20 min 55 s and 114 CPU minutes), and the crossed corners and the drawn blocks on commit 5489a27, each on a clean clone with a read-only copy of the lock beside it.
+`signoff run --release` was not run on this commit, because the lane has a row open. The releases of the lane on commit 1b42d90 and of the crossed corners and the drawn blocks on commit 5489a27 ended SIGNOFF PASS before the changes described here.
 
-No locked row of the specification is missed. The parts not built yet and the open design items are listed with their reasons in `signoff/pending`, which CI prints: Gm2·R_T outside the plan's 0.6 to 0.75 at ss, ss_cold and ff, the pre-driver's edges against the plan's time constant, the drawn output stage's parasitics (τ_D of 45 ps at trim 0 at tt), the blocks' currents against the plan's budget, the dcd bench's high/low spread, and the four-lane version, which the specification leaves for later. None of them has yet had the three recorded attempts that would show it out of reach.
+One locked row of the specification is missed: the model's eye width at 1e-12, once the high/low term is counted. The parts not built yet and the open design items are listed with their reasons in `signoff/pending`, which CI prints: the 1e-12 row, Gm2·R_T outside the plan's 0.6 to 0.75 at ss_cold and ff, the pre-driver's edges against the plan's time constant, the drawn output stage's parasitics, the blocks' currents against the plan's budget, the high/low skew, the TAP-write excursion against its 20 mV aim, and the four-lane version, which the specification leaves for later.
 
 Two behaviours are known and meet every figure, so they are not open items. The mux output crosses 40 to 60 mV above the midpoint of its swing, because the idle pair's source floats up between selects, and the pre-driver's pair rejects it as common mode (doc/failures/mux_2to1-clock-crossing-collapse.md). The mux passes the clock's t_high - t_low into the even and odd UIs one for one, so the clock's share of the 20 ps UI-mismatch budget is its duty error itself, which the crossed corners hold within ±20 ps and reads −1.7 to +4.6 ps there.
 
 ![Far-end eye at tt](doc/eye_tt.png)
 
-`doc/eye_tt.png` and the eyes at the other corners (`doc/eye_ss.png`, `doc/eye_ss_cold.png`, `doc/eye_ff.png`, shown in the datasheet) are made by `benches/plot_eye.py` from the lane runs of that CI run, `doc/margin_scan.png` by `make margin-scan` from its model bench runs, `doc/training_bringup_tt.png` is its model bench's training trace at tt, and `doc/datasheet.md` is made by `make datasheet` from its reports. `doc/bathtub.png` is made by `make budget` from the typical parameters in `model/typical/`, which were copied, as `make typical` does, from the model bench at tt of the CI run on commit b7020c7, before the block decks were made cheaper; the logic bench reads the same file. `doc/training_nocal_tt.png` is from commit 1de5e99 on the schematic stage. `doc/channel_loss.png` is made by `benches/channel.py --plot`, and the layout pictures by `make layout-plots` on commit b7020c7.
+`doc/eye_tt.png` and the eyes at the other corners (`doc/eye_ss.png`, `doc/eye_ss_cold.png`, `doc/eye_ff.png`, shown in the datasheet) are made by `benches/plot_eye.py` from the lane runs of that CI run, `doc/margin_scan.png` by `make margin-scan` from its model bench runs, `doc/training_bringup_tt.png` is its model bench's training trace at tt, and `doc/datasheet.md` is made by `make datasheet` from its reports. `doc/bathtub.png` is made by `make budget` on commit 59f51c7 with the 80 ps high/low term, from the typical parameters in `model/typical/`, which were copied, as `make typical` does, from the model bench at tt of the CI run on commit b7020c7 (0.389 UI at 1e-12); the logic bench reads the same file. `doc/training_nocal_tt.png` is from commit 1de5e99 on the schematic stage. `doc/channel_loss.png` is made by `benches/channel.py --plot`, and the layout pictures by `make layout-plots` (see Layout).
 
 ## CI cost
 
-A whole `.ci/run` must finish well inside CI's 120 minutes on 8 cores, and aims at 30 minutes and 150 CPU minutes, so that a 2-core machine still finishes it. The table gives what each bench cost in the CI run named under Results and in the run on commit b7020c7 before the cuts. Each figure is the sum of the wall times of a bench's runs, from each run's command to its last file, read from the run folders. Before the cuts the model and lane benches ran four block decks at once in each run, so their sums were below their CPU time.
+A whole `.ci/run` must finish well inside CI's 120 minutes on 8 cores, and aims at 30 minutes and 150 CPU minutes, so that a 2-core machine still finishes it. The table gives each bench's runs and the sum of their wall times in the CI run named under Results, from each run's first file to its last, read from the run folders (`build/signoff/*/spec` and `faults`), against the run on commit dc63ae1. That run shared the machine with two other simulation jobs, and the signoff jobs ran side by side on every core, so each sum is well above the CPU time of its runs.
 
-| Configuration | Bench | Runs | Before, commit b7020c7 (min) | After (min) | What was cut |
+| Configuration | Bench | Runs | Commit dc63ae1 (min) | Commit 59f51c7 (min) | What changed |
 |---|---|---|---|---|---|
-| lane | lane | 4 | 106.5 | 51.7 | own model part only, 20 ps step, decks cheaper |
-| lane | model | 4 | 43.8 | 19.2 | block decks cheaper |
-| lane | calibration | 20 | 28.6 | 5.3 | bisection for the ideal code, 500 ps decision steps |
-| lane | dcd | 20 | 29.2 | 20.2 | 9.4 ns transients, far end saved alone |
-| lane | flow | 1 | 10.7 | 8.4 |  |
-| lane | logic | 1 | 0.8 | 0.9 | more cases |
-| lane | fault sequencer_timeout_count (logic) | 1 | 0.8 | 1.1 |  |
-| lane | fault output_stage_tail_ratio |  | 10.8 (model, 4 corners) |  | moved to the output stage deck at the crossings |
-| lane | fault tail_dac_replica_width |  | 20.5 (calibration, 20 samples) |  | moved to the output stage deck at the crossings |
-| crossed | stage | 11 | 7.9 (6 crossings) | 4.9 | output stage deck cheaper |
-| crossed | calibration | 11 |  | 3.4 | new |
-| crossed | blocks | 11 |  | 15.2 | new |
-| crossed | fault output_stage_tail_ratio (stage) | 11 |  | 3.7 | moved here |
-| crossed | fault tail_dac_replica_width (stage) | 11 |  | 3.6 | moved here |
-| driver | driver | 4 | 1.6 | 1.4 |  |
-| (none) | own tests (`make test`) | 1 | 2.2 | 4.7 | more logic cases; run beside the sign-off |
+| lane | lane | 4 | 51.7 | 66.7 | KLU and only the measured vectors saved (607 against 360 CPU s at ss on a quiet run), the output stage deck left out of its own model part |
+| lane | model | 4 | 19.2 | 31.0 | model driver deck without the plain Newton start, model eye read every 4 ps through the peak |
+| lane | tapwrite | 4 | | 16.4 | new |
+| lane | calibration | 20 | 5.3 | 10.2 | |
+| lane | dcd | 20 + 20 | 20.2 | 28.7 | no serialiser, one transient for both patterns (about a third of the CPU time a sample), and 20 samples at ss added |
+| lane | flow | 1 | 8.4 | 14.1 | |
+| lane | logic | 1 | 0.9 | 1.4 | |
+| lane | fault output_stage_tail_ratio (model) | 1 | | 6.7 | moved here from the crossed stage deck, to move the model |
+| lane | fault sequencer_timeout_count (logic) | 1 | 1.1 | 1.6 | |
+| crossed | stage | 11 + 20 | 4.9 | 41.7 | ten mismatch samples at two crossings added |
+| crossed | tapwrite | 11 | | 40.0 | new |
+| crossed | calibration | 11 | 3.4 | 9.4 | |
+| crossed | blocks | 11 | 15.2 | 22.4 | serialiser deck's two passes in one run with KLU, CMFB window deck in coarser steps |
+| crossed | fault output_stage_tail_ratio (stage) | | 3.7 | | moved to the model bench |
+| crossed | fault tail_dac_replica_width (stage) | 1 | 3.6 | 2.1 | |
+| driver | driver | 4 | 1.4 | 5.5 | |
+| (none) | own tests (`make test`) | 1 | 4.7 | 11.7 | run beside the sign-off |
 
-The model bench's block decks cost 484 CPU s at tt before and 156 to 229 s a corner after: searches that bisect from the expected code, operating points without the plain Newton start that never converged, and shorter or coarser transients where every figure stayed within 1 % (doc/failures/output_stage-bench-runtime.md, doc/failures/model-block-decks-runtime.md). The lane bench runs only the decks behind the model's parameters and the model's eye at trim 0, and its transient steps at up to 20 ps. The calibration bench bisects for the ideal code and steps its decisions at 500 ps. The tail-ratio and replica faults rerun the output stage deck at the crossings instead of the model bench at four corners and the calibration bench's 20 samples. Every job runs its decks one at a time, because a machine with every core loaded gave each deck 1.6 times the CPU time of a lightly loaded one (output stage, model driver and CMFB window decks at tt in the release run on commit 1b42d90, against the same decks on commit 4102066 with nothing else running), and `make check` runs the project's own tests beside the sign-off. No row, corner or sample was dropped. The dcd bench is the largest after the lane, because most of its time points are forced by the clock edges.
+The new rows cost most: the TAP-write bench at 15 corners takes about 2 CPU minutes a corner, because its 136 ns transient cannot step coarser than 20 ps without moving the eye figures by more than 1 %, and the held-VOD samples and the dcd samples at ss add 40 runs. The cuts were made without moving any figure by more than 1 % and without dropping a row, corner or sample (doc/failures/ci-cost-cuts.md). Further cuts would come from the TAP-write bench (shorter windows once a write settles within 10 ns), the model bench under the fault and the sampled rows, and a run on a quiet machine is needed to know how far the new rows take the run past 150 CPU minutes.
 
 ## Using the slice
 
@@ -120,8 +133,9 @@ The model bench's block decks cost 484 CPU s at tt before and 156 to 229 s a cor
 | `make lane CORNER=tt` | Runs the block decks and the model, trains the code on the model, then runs the whole slice on transistors at one corner (tt, ss, ss_cold or ff) and prints bit errors, bits checked, eye, overshoot, VOD, common mode, UI mismatch, energy and the model's agreement. It takes about 10 minutes at each corner on the merged extraction (569 s at ss with four decks at once and the 20 ps step, on commit 4102066). |
 | `make model CORNER=ss` | Runs the block decks, the model's parameters, training, the model's eye for every weight and trim and the 1e-12 estimate at one corner at the sign-off weight. It takes about 3.5 CPU minutes at each corner (`signoff sim signoff/lane.toml model --corner ss` on commit 6a74a13, 203 CPU s). |
 | `make blocks BLOCK=predriver CORNER=ss_cold` | Runs one block deck from `benches/blocks` at one corner through the model bench, with sign-off's header. |
+| `make tapwrite CORNER=ss` | Runs the TAP-write bench at one corner: the weight written 0, 1, 2, 3, 0, 3 and 0 in ready with PRBS7 running, and prints the far-end common mode, its excursion at each write, the bit errors and the low cm_ok samples (see TAP writes in ready). About 2 CPU minutes. |
 | `make train CORNER=tt` | Runs the real sequencer against the model at that corner, prints each decision and the code kept, and writes `doc/training_bringup_tt.png`. `make train CASE=nocal` shows the calibration time-out and its fault code. |
-| `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model at the sign-off weight and writes `doc/bathtub.png`. |
+| `make budget` | Prints the jitter and timing budget at 1e-12 from the typical model at the sign-off weight, term by term (ISI and noise, random jitter, the even/odd term and the duty-cycle term), and writes `doc/bathtub.png`. |
 | `make margin-scan` | Plots the model's eye height and width against the tap weight, one line per trim, from the model bench's runs at the four corners, into `doc/margin_scan.png`. Give `MODEL_RUNS=` a folder holding the four corners' runs. |
 | `make typical` | Regenerates `model/typical/`, the parameters that the logic bench and the budget read, from the model bench at tt. |
 | `make test` | Runs the project's own tests (measurements, both channels, model, budget, block runner, merge, logic, flow reports, datasheet, device rules). |
@@ -148,7 +162,7 @@ In ready the sequencer keeps watching the slice. It pulses cmp_clk once a settli
 
 The bias wait never passes on a bias_ok from before en fell, which can still sit in the synchroniser for two cycles. In bias, en is raised only once the synchronised bias_ok reads low, and the wait takes bias_ok only while en is high. After a fault or a cleared enable, en therefore rises up to three cycles after the start. A bias_ok that never falls ends in the bias time-out. A start in ready keeps en high, and the wait passes at once on the running bias.
 
-The TAP field sets the post-cursor weight on tap1 and tap0 and is 0 (off) after reset. A weight written in idle, ready or fault reaches the pins on the edge that takes the write. Each weight is made of whole tail units, so a write in ready leaves ready, the code and every settled figure as they were. A weight written during bias, track, confirm or common mode is kept in the register and reaches the pins at the next start, to avoid a search that runs on two weights. TRIM bits [9:8] show the weight on the pins, and they differ from bits [5:4] while a write waits. Every TRIM write also sets the trim, so write the trim bits you want to keep.
+The TAP field sets the post-cursor weight on tap1 and tap0 and is 0 (off) after reset. A weight written in idle, ready or fault reaches the pins on the edge that takes the write. Each weight is made of whole tail units steered at their drains, so a write in ready leaves ready, the code and every settled figure as they were, and it costs no bit (see TAP writes in ready). A weight written during bias, track, confirm or common mode is kept in the register and reaches the pins at the next start, to avoid a search that runs on two weights. TRIM bits [9:8] show the weight on the pins, and they differ from bits [5:4] while a write waits. Every TRIM write also sets the trim, so write the trim bits you want to keep.
 
 A DAC write (code and override bit) follows the same rule as the weight. The table gives the effect of each write in each state.
 
@@ -223,13 +237,13 @@ The far-end waveform is locked to the sent stream on 40 warm-up bits. The figure
 
 The serialiser's latches hold either state when the clock stops, so each held operating point is solved twice in sessions of its own: a first one holds the latch nodes with `.ic` through a 2 ps transient and writes every node, and a second solves a free operating point from a `.nodeset` on all of them. The bench fails unless the two polarities give far-end swings of opposite sign within 2 % of each other. Both sessions take the channel's static copy (see Channel).
 
-The calibration bench (`benches/calibration.sp`) makes the sequencer's search in its control block with clocked decisions of the transistor comparator, in one mismatch sample, then reads VOD and VCM from operating points with data held in each polarity. The dcd bench (`benches/dcd.sp`, `benches/dcd_post.py`) runs the whole data path on a 1010 pattern and then on its one-bit shift. The even UIs are high in one and low in the other, so the mean of the two signed even-minus-odd figures is the even/odd mismatch, and half their difference is the high/low skew.
+The calibration bench (`benches/calibration.sp`) makes the sequencer's search in its control block with clocked decisions of the transistor comparator, in one mismatch sample, then reads VOD and VCM from operating points with data held in each polarity. The dcd bench (`benches/dcd.sp`, `benches/dcd_post.py`) runs the clock buffer, mux, pre-driver, tap path and output stage, with the serialiser's clock load but not the serialiser, on a 1010 pattern, a double bit and the 1010 pattern's one-bit shift in one transient, with 20 samples at tt and at ss. It starts the CMFB from its own closed-loop operating point, because a loop held open by the bench's start let the common mode ramp through the measured bits on mismatch samples (doc/failures/dcd-bench-cmfb-start.md). The even UIs are high in one and low in the other, so the mean of the two signed even-minus-odd figures is the even/odd mismatch, and half their difference is the high/low skew.
 
 ## Post-cursor tap
 
-On the coupled ladder the unterminated stage turned the line's impedance rise below 1 GHz into post-cursors, and the inner eye at ss closed to 162.1 mVppd on transistors with the extracted stage (CI run on a clean clone of commit 9639336, before the tap). A two-tap transmit de-emphasis opens it again. A third current-steering pair on txp and txn (`circuits/tap_stage.sp`) carries the bit before, inverted, beside Gm1 and Gm2, so the slew-controlled main stage is unchanged. The tap retimer (`circuits/tap_retimer.sp`) latches the serialiser's even output while ck is high and holds its odd output from one ck rise to the next, and a CML mux like the main one gives the bit before on the same ck edges as the main mux. The tap pre-driver (`circuits/tap_predriver.sp`) is the pre-driver scaled to the tap's switches. With the tap off (TAP 0) the retimer and tap pre-driver draw no current, and series switches open both sides of the tap pair.
+On the coupled ladder the unterminated stage turned the line's impedance rise below 1 GHz into post-cursors, and the inner eye at ss closed to 162.1 mVppd on transistors with the extracted stage (CI run on a clean clone of commit 9639336, before the tap). A two-tap transmit de-emphasis opens it again. A third current-steering pair on txp and txn (`circuits/tap_stage.sp`) carries the bit before, inverted, beside Gm1 and Gm2, so the slew-controlled main stage is unchanged. The tap retimer (`circuits/tap_retimer.sp`) latches the serialiser's even output while ck is high and holds its odd output from one ck rise to the next, and a CML mux like the main one gives the bit before on the same ck edges as the main mux. The tap pre-driver (`circuits/tap_predriver.sp`) is the pre-driver scaled to the tap's switches. The retimer and tap pre-driver run whenever en is high, at TAP 0 too, so that a write from TAP 0 finds the tap's gate levels settled. At TAP 0 series switches open both sides of the tap pair.
 
-Each weight is made of whole tail units switched at their gates, in the tap and in the main stage together:
+Each weight is made of whole tail units, in the tap and in the main stage together. Every unit keeps its gate on pbias or vbn, and a steering pair at its drain sends its current into its tail node or, while its segment is off, into a dump (PMOS units into vss, NMOS units from vdd):
 
 | TAP | Tap units | Added main units (Gm1 + Gm2) | De-emphasis | Tap share of the main current |
 |---|---|---|---|---|
@@ -239,6 +253,12 @@ Each weight is made of whole tail units switched at their gates, in the tap and 
 | 3 | 8 | 8 (5 + 3) | 2.9 dB | 15.4 % |
 
 With data held the main stage steers 44 + n units one way and the tap n units the other, so the held current stays 44 units at every weight. The calibrated unit current, the replica's target and the DAC code are therefore the same at every weight, and a TAP write in ready moves no settled figure. The Gm2 pair is sized for its 20 units at TAP 3 (doc/failures/output_stage-tap-gm2-leak.md).
+
+### TAP writes in ready
+
+A segment used to be switched at its tail gates, which parked an off segment's gates at the rails. A write in ready then shared their charge with pbias and vbn (pbias rose by up to 184 mV), and the far-end common mode left 0.90 V ±60 mV for 5 to 16 ns after each write (design review RV16, doc/failures/output_stage-tap-write-bias-charge.md). The units are now steered at their drains instead. Cross-coupled NAND and NOR drivers make each steering pair close one switch before the other opens, so no unit's drain is left open during a write. An off unit keeps running into its dump, which costs 0.99 mA at TAP 2 and 2.63 mA at TAP 0 at tt, and the tap path, which now runs at every weight, adds 1.97 mA at TAP 0 only. Dummy switches on the tap's tail return the charge of its steering switches.
+
+The TAP-write bench (`benches/blocks/tap_write.sp`, bench `tapwrite` of both `signoff/lane.toml` and `signoff/crossed.toml`) runs the extracted output stage and CMFB with the pre-driver, tap pre-driver, tap stage, tail DAC, pads and channel. PRBS7 from the RTL's sequence runs the whole time. The register's two TAP bits change on one clk_word edge through the kit's buffers, tap1 40 ps after tap0, and the weight goes 0, 1, 2, 3, 0, 3 and 0, one write every 20 ns. cmp_clk pulses every 8 ns, so the CMFB's window flag is sampled throughout. `benches/tap_write.py` reads the far-end common mode at each bit centre, its largest excursion from the level before each write, the bit errors at the best phase found before the first write, and the low cm_ok samples. Its rows hold the common mode within 840 to 960 mV, no bit error in at least 254 bits and no low cm_ok sample at every locked corner and crossing. An excursion under 20 mV is a stretch aim that the 0 to 3 write still misses, because the output stage's own PMOS steering switches inject their gate charge into tp1 and tp2 (`signoff/pending`, tap-write-excursion).
 
 The sign-off weight is TAP 2 (`benches/tap.sp`), the smallest that leaves the design margin of 230 mVppd and 0.70 UI at ss on transistors. TAP 1 read 224.3 mVppd and 0.71 UI there (`make lane CORNER=ss` on commit 3a2d3f2 with the weight set to 1). The model bench prints its eye for every weight and trim at every corner, and `make margin-scan` plots them (`doc/margin_scan.png`). At trim 0 the model reads these eye heights (mVppd) and widths (UI) in the CI run named under Results:
 
@@ -268,11 +288,11 @@ The tap's own blocks take 1.71 pJ/bit at tt (about 2.4 mA), and its five added m
 
 ## Layout
 
-The output stage and its CMFB are drawn by one Magic Tcl script each (`layout/output_stage.tcl`, `layout/cmfb.tcl`), which places the kit's device generators and draws every wire, via and label. The GDS goes to `build/gds/` and is never committed. The lane, the model's block runs, the calibration and dcd benches all simulate the extraction of both blocks (capacitance only) at every corner, and every other block stays schematic, with junction areas and estimated wire loads. They simulate it with its parallel units merged: `make merged` takes Magic's netlist from `signoff extract` and `layout/merge_parallel.py` writes each array of equal units as one instance with `m` and `mult`, so the kit's mismatch sees the array's whole area. The output stage falls from 311 MOS units to 35 instances. On an earlier drawing its block deck gave the same DC figures and transient figures within 0.3 % on both netlists and ran three times faster. `signoff/lane.toml` names these netlists under `extracted`, and sign-off matches them against the schematics. `signoff/driver.toml` still simulates Magic's netlist unit by unit.
+The output stage and its CMFB are drawn by one Magic Tcl script each (`layout/output_stage.tcl`, `layout/cmfb.tcl`), which places the kit's device generators and draws every wire, via and label. The GDS goes to `build/gds/` and is never committed. The lane, the model's block runs, the calibration and dcd benches all simulate the extraction of both blocks (capacitance only) at every corner, and every other block stays schematic, with junction areas and estimated wire loads. They simulate it with its parallel units merged: `make merged` takes Magic's netlist from `signoff extract` and `layout/merge_parallel.py` writes each array of equal units as one instance with `m` and `mult`, so the kit's mismatch sees the array's whole area. The output stage falls from 475 MOS units to 103 instances. On an earlier drawing its block deck gave the same DC figures and transient figures within 0.3 % on both netlists and ran three times faster. `signoff/lane.toml` names these netlists under `extracted`, and sign-off matches them against the schematics. `signoff/driver.toml` still simulates Magic's netlist unit by unit.
 
 | Block (CI run named under Results) | Area (um²) | Wiring capacitance (fF) | Drawn as |
 |---|---|---|---|
-| output_stage | 124225 | 3974 | Switch rows against the output edge, txp and txn leaving on met3. The tap's added tail units sit in the tail arrays with their gate switches beside them. The Gm2 PMOS gate diodes sit beside the Gm2 NMOS pair in single 4 um fingers, so only the PMOS gate spines reach down to them. The PMOS and NMOS tail arrays are two rows each of unit devices in one orientation, Gm1 and Gm2 units interleaved with the two reference units at the centre and dummies at the ends. Each n-well has its own ring on its own net (tp1, tp2 or vdd), and only vss taps the substrate. |
+| output_stage | 133759 | 5119 | Switch rows against the output edge, txp and txn leaving on met3. The tap's added tail units sit in the tail arrays, each segment's drains on a track of their own. Their PMOS steering switches extend the Gm1 and Gm2 PMOS switch rows in the tail nodes' wells, right on the tail tracks, and their dumps, NMOS steering switches and cross-coupled drivers sit at the ends of the tail and logic rows. The TAP pin spines stand away from pbias, which they coupled to by 33 fF before. The block is 210.3 by 636.2 um, 7.7 % larger than before the steering (doc/failures/output_stage-layout-steering-area.md). The Gm2 PMOS gate diodes sit beside the Gm2 NMOS pair in single 4 um fingers, so only the PMOS gate spines reach down to them. The PMOS and NMOS tail arrays are two rows each of unit devices in one orientation, Gm1 and Gm2 units interleaved with the two reference units at the centre and dummies at the ends. Each n-well has its own ring on its own net (tp1, tp2 or vdd), and only vss taps the substrate. |
 | cmfb | 30400 | 1207 | One row of NMOS and one of PMOS with a routing channel between them, the compensation capacitor as six MIM units, the window divider and reference ladder as one array of equal res_high_po units with dummies at its ends, and the flag logic in a section of its own. |
 
 Every strap that carries tail or output current is held to about 1 mA/um, which leaves margin at 125 °C under the kit's 2.8 mA/um for met1 and met2 and 6.8 mA/um for met3 at 90 °C. The width and density of each are written beside it in the script. `signoff/driver.toml` judges both blocks alone: DRC, LVS, extraction and the output common mode into 100 Ω differential with 1 pF per leg (`benches/driver.sp`). The output stage's script carries a planted fault, a cut strap in the NMOS tail array (`tests/faults/output_stage_cut_strap.patch`), which LVS must catch.
@@ -281,7 +301,7 @@ Every strap that carries tail or output current is held to about 1 mA/um, which 
 
 ![CMFB layout](doc/layout_cmfb.png)
 
-Both pictures were made by `make layout-plots` on commit b7020c7.
+The output stage picture was made by `make layout-plots` on commit 59f51c7, and the CMFB picture on commit b7020c7, as the CMFB has not changed since.
 
 ## Crossed corners
 
@@ -289,25 +309,26 @@ The locked corners leave out crossings of the specification's ranges that are th
 
 | Bench | What runs | Rows |
 |---|---|---|
-| stage | the output stage deck, with its replica search at the sign-off weight and data held at the code it keeps | held far-end VOD 320 to 380 mV, Gm1 share of the tail 60 to 65 % |
+| stage | the output stage deck, with its replica search at the sign-off weight and data held at the code it keeps, and ten fixed-seed mismatch samples at ff_hot_1v71_low and ff_hot_1v71_high | held far-end VOD 320 to 380 mV, Gm1 share of the tail 60 to 65 %, and the held VOD of every sample at TAP 2 and TAP 3 inside 320 to 380 mV |
 | calibration | the transistor calibration search (`benches/calibration.sp`), on nominal devices because signoff takes a sampled row at two samples or more | far-end VOD 320 to 380 mV and common mode 840 to 960 mV after the search |
+| tapwrite | the TAP-write bench (see TAP writes in ready) | far-end common mode 840 to 960 mV through every write, no bit error in at least 254 bits, no low cm_ok sample, and the 20 mV excursion aim as a stretch row |
 | blocks | the CMFB window, pre-driver, clock buffer and serialiser decks | cm_ok window edges within ±60 mV of vref_cm, ck and ckb t_high − t_low within ±20 ps, serialiser setup inside the 200 ps that the logic's output delay leaves and no wrong word, off-side Gm1 PMOS current at most 300 µA |
 
-| Crossing | Transistors | Supply (V) | Temperature (°C) | Passives | Held VOD (mV) | Gm1 share (%) | Calibrated VOD / VCM (mV) | cm_ok window (mV) | ck duty (ps) | Setup margin (ps) | Off-side Gm1 PMOS (µA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_1v71_high | ff | 1.71 | 125 | high | 335.7 | 61.67 | 335.7 / 901.0 | −46.1 / +42.7 | +3.2 | 100 | 44 |
-| ff_hot_1v89_high | ff | 1.89 | 125 | high | 341.1 | 61.87 | 341.1 / 901.1 | −46.1 / +42.8 | +2.9 | 100 | 26 |
-| tt_hot_1v71_high | tt | 1.71 | 125 | high | 337.5 | 61.78 | 337.5 / 901.1 | −46.2 / +42.7 | +4.6 | 75 | 34 |
-| tt_hot_1v89_high | tt | 1.89 | 125 | high | 340.6 | 62.00 | 340.6 / 901.2 | −46.2 / +42.8 | +4.6 | 75 | 17 |
-| ff_hot_1v71_low | ff | 1.71 | 125 | low | 324.7 | 62.06 | 324.7 / 901.9 | −46.6 / +42.2 | +3.2 | 100 | 134 |
-| ss_cold_1v71_low | ss | 1.71 | −40 | low | 347.2 | 62.33 | 347.2 / 900.0 | −47.1 / +41.9 | −1.7 | 25 | 12 |
-| ss_cold_1v89_high | ss | 1.89 | −40 | high | 354.1 | 62.12 | 354.1 / 899.5 | −46.5 / +42.7 | +1.0 | 75 | 1 |
-| ss_hot_1v71_low | ss | 1.71 | 125 | low | 336.2 | 62.57 | 336.3 / 901.8 | −46.8 / +42.1 | +4.2 | 25 | 84 |
-| ff_cold_1v89_high | ff | 1.89 | −40 | high | 350.4 | 61.88 | 350.4 / 899.7 | −46.3 / +42.7 | +0.2 | 125 | 1 |
-| sf_typical | sf | 1.80 | 27 | typical | 355.8 | 61.94 | 355.8 / 901.1 | −46.6 / +42.5 | +0.4 | 75 | 12 |
-| fs_typical | fs | 1.80 | 27 | typical | 353.0 | 62.17 | 353.0 / 900.0 | −46.5 / +42.4 | +3.5 | 75 | 10 |
+| Crossing | Held VOD (mV) | Gm1 share (%) | Calibrated VOD / VCM (mV) | cm_ok window (mV) | ck duty (ps) | Setup margin (ps) | Off-side Gm1 PMOS (µA) | TAP-write common mode (mV) | TAP-write excursion (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_1v71_high | 343.9 | 61.64 | 343.9 / 901.0 | -46.1 / +42.7 | +3.2 | 100 | 44 | 857.5 to 918.9 | 54.8 |
+| ff_hot_1v89_high | 351.4 | 61.84 | 351.4 / 901.1 | -46.1 / +42.8 | +2.9 | 100 | 26 | 864.0 to 919.9 | 48.2 |
+| tt_hot_1v71_high | 355.0 | 61.72 | 355.0 / 901.0 | -46.2 / +42.7 | +4.6 | 75 | 34 | 865.6 to 920.0 | 46.9 |
+| tt_hot_1v89_high | 361.8 | 61.92 | 361.8 / 901.1 | -46.2 / +42.8 | +4.6 | 75 | 17 | 866.8 to 924.4 | 46.4 |
+| ff_hot_1v71_low | 335.1 | 62.03 | 335.1 / 901.9 | -46.6 / +42.2 | +3.2 | 100 | 136 | 861.3 to 919.6 | 53.8 |
+| ss_cold_1v71_low | 370.7 | 62.23 | 370.7 / 899.8 | -47.1 / +41.9 | -1.7 | 25 | 13 | 869.9 to 919.9 | 45.1 |
+| ss_cold_1v89_high | 364.2 | 62.08 | 364.2 / 899.5 | -46.5 / +42.7 | +1.0 | 75 | 1 | 875.9 to 920.1 | 32.2 |
+| ss_hot_1v71_low | 347.5 | 62.54 | 347.5 / 901.7 | -46.8 / +42.1 | +4.2 | 25 | 84 | 866.6 to 922.2 | 50.7 |
+| ff_cold_1v89_high | 371.5 | 61.81 | 371.5 / 899.6 | -46.3 / +42.7 | +0.2 | 125 | 1 | 872.0 to 920.0 | 37.5 |
+| sf_typical | 367.5 | 61.90 | 367.5 / 901.1 | -46.6 / +42.5 | +0.4 | 75 | 12 | 877.7 to 920.5 | 36.0 |
+| fs_typical | 363.2 | 62.13 | 363.2 / 900.0 | -46.5 / +42.4 | +3.5 | 75 | 10 | 870.9 to 920.8 | 40.6 |
 
-Every row held at every crossing. The calibration search keeps the same code as the stage deck's replica search everywhere, so the two VODs agree to 0.1 mV. The tightest figures are the held VOD at ff, 125 °C, 1.71 V with low passives, 4.7 mV above 320 mV, where the off-side PMOS switches still conduct, and the serialiser's setup at ss, 1.71 V with low passives, 25 ps inside its budget at both temperatures. The first runs of the decks at these crossings found the held VOD at ff, 125 °C, 1.71 V at 291 mV, which the PMOS-diode level shifts of design review RV10 mended (doc/failures/crossed-corners.md).
+Every gating row held at every crossing (CI run named under Results). The calibration search keeps the same code as the stage deck's replica search everywhere, so the two VODs agree to 0.1 mV. Over ten mismatch samples the held VOD read 328.4 to 353.3 mV at TAP 2 and 325.3 to 351.3 mV at TAP 3 at ff_hot_1v71_low, and 331.7 to 358.4 and 326.9 to 357.1 mV at ff_hot_1v71_high, with the replica drawn as four devices at 4.5 um (design review RV17, doc/failures/output_stage-held-swing-mismatch.md). The highest held VOD is now 371.5 mV at ff, −40 °C, 1.89 V with high passives. The tightest figures are the TAP 3 sample at 325.3 mV and the serialiser's setup at ss, 1.71 V with low passives, 25 ps inside its budget at both temperatures. Through the TAP writes the far-end common mode stayed within 857.5 to 924.4 mV, with no bit error and no low cm_ok sample, and its largest excursion, 32.2 to 54.8 mV, misses the 20 mV stretch aim at every crossing. The first runs of the decks at these crossings found the held VOD at ff, 125 °C, 1.71 V at 291 mV, which the PMOS-diode level shifts of design review RV10 mended (doc/failures/crossed-corners.md).
 
 ## Model
 

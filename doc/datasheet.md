@@ -108,7 +108,7 @@ In ready the sequencer samples cm_ok once a settling time and reads bias_ok on e
 
 ## Sign-off
 
-Every figure below comes from the last whole sign-off run on commit dc63ae1, which ended SIGNOFF PASS for the lane (`signoff run signoff/lane.toml`), SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`) and SIGNOFF PASS at the crossed corners (`signoff run signoff/crossed.toml`). The lane ran on 2026-12-20 23:21 UTC, the drawn blocks on 2026-12-20 22:54 UTC and the crossed corners on 2026-12-20 23:00 UTC, with signoff 1.6c, and their logs are in `build/signoff/lane`, `build/signoff/driver` and `build/signoff/crossed`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+Every figure below comes from the last whole sign-off run on commit 59f51c7, which ended SIGNOFF OPEN for the lane (`signoff run signoff/lane.toml`), SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`) and SIGNOFF PASS at the crossed corners (`signoff run signoff/crossed.toml`). The lane ran on 2026-12-21 05:29 UTC, the drawn blocks on 2026-12-21 04:32 UTC and the crossed corners on 2026-12-21 04:50 UTC, with signoff 1.6c, and their logs are in `/work/ci/main/build/signoff/lane`, `/work/ci/main/build/signoff/driver` and `/work/ci/main/build/signoff/crossed`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 The column From says where each figure comes from. Model figures come from the real-number model, or compare it with the transistors. Extracted figures are transistor runs in which output_stage and cmfb are simulated from the extraction of their layout and every other block from its schematic, with junction areas and estimated wire loads. Schematic figures are transistor runs on schematics alone. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
@@ -125,22 +125,28 @@ Each value is the worst at its corner. A row held at fewer corners is blank at t
 
 | Row | Limit | From | tt | ss | ss_cold | ff | Result |
 |---|---|---|---|---|---|---|---|
+| Lowest far-end common mode at the bit centres from the bits before the first TAP write to the end. The specification holds the common mode only when settled, so the lane's vcm row (0.90 V -60 mV) sets it, because a write in ready must move no settled figure and the link partner sees every bit. (mV) | at least 840 | extracted | 874 | 861 | 867 | 875 | met |
+| Highest far-end common mode at the bit centres from the bits before the first TAP write to the end. The specification holds the common mode only when settled, so the lane's vcm row (0.90 V +60 mV) sets it, because a write in ready must move no settled figure and the link partner sees every bit. (mV) | at most 960 | extracted | 920 | 920 | 916 | 921 | met |
+| Far-end PRBS7 bit errors from the first TAP write to the end, sampled at the best phase of the bits before it. The lane's PRBS rows set it, which allow no wrong bit. (bits) | at most 0 | extracted | 0 | 0 | 0 | 0 | met |
+| Far-end bits compared with those sent from the first TAP write to the end. The lane's prbs_bits row sets it, so that the error count covers as many bits as the lane's. (bits) | at least 254 | extracted | 296 | 296 | 296 | 296 | met |
+| Cmp_clk pulses, one every 8 ns from the bits before the first TAP write to the end, at whose end cm_ok read low. The specification gives the watch no limit, so the sequencer sets it, because one low reading in ready sets the sticky common-mode-lost bit. (samples) | at most 0 | extracted | 0 | 0 | 0 | 0 | met |
+| Largest departure of the far-end common mode at the bit centres, over all TAP writes, from its mean over the 20 bits before each write, until the next write. The project's own aim from design review RV16, a stretch row that gates nothing. (mV) | at most 20 | extracted | 38.3 (missed) | 52.8 (missed) | 44.6 (missed) | 35.9 (missed) | stretch, missed |
 | PRBS7 bit errors at the far end, transistors, typical corner (bits) | at most 0 | extracted | 0 |  |  |  | met |
 | Bits compared with those sent, transistors, typical corner (bits) | at least 254 | extracted | 340 |  |  |  | met |
 | PRBS7 bit errors at the far end, transistors (bits) | at most 0 | extracted | 0 | 0 | 0 | 0 | met |
 | Bits compared with those sent, transistors (bits) | at least 254 | extracted | 340 | 340 | 340 | 340 | met |
-| Inner eye height at the far-end termination (mVppd) | at least 200 | extracted | 314 | 257 | 318 | 339 | met |
-| Eye width at the far-end termination (UI) | at least 0.65 | extracted | 0.79 | 0.74 | 0.79 | 0.82 | met |
-| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 10 | extracted | 0.97 | 0.61 | 1.61 | 1.19 | met |
-| Settled peak differential swing at the far end after calibration (mV) | 320 to 380 | extracted | 355 | 340 | 356 | 347 | met |
+| Inner eye height at the far-end termination (mVppd) | at least 200 | extracted | 318 | 264 | 323 | 347 | met |
+| Eye width at the far-end termination (UI) | at least 0.65 | extracted | 0.79 | 0.73 | 0.79 | 0.82 | met |
+| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 10 | extracted | 0.67 | 0.2 | 1.47 | 0.9 | met |
+| Settled peak differential swing at the far end after calibration (mV) | 320 to 380 | extracted | 366 | 358 | 365 | 361 | met |
 | Output common mode at the far end (mV) | 840 to 960 | extracted | 900 | 901 | 900 | 900 | met |
-| Even and odd unit interval mismatch at the far end (ps) | at most 20 | extracted | 5.15 | 5.44 | 5.31 | 4.6 | met |
-| Model against transistors, eye height, same pattern and corner (%) | at most 20 | model | 13.6 | 7.52 | 11.2 | 15.2 | met |
-| Model against transistors, eye width, same pattern and corner (%) | at most 20 | model | 6.33 | 0 | 5.06 | 7.32 | met |
-| Energy per bit from every supply, clock buffers included (pJ/bit) | at most 10 | extracted | 8.98 |  |  |  | stretch, met |
-| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 5 | extracted | 0.97 | 0.61 | 1.61 | 1.19 | stretch, met |
-| Far-end eye width at 1e-12, model estimate with 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | model | 0.49 | 0.468 | 0.506 | 0.511 | met |
-| Share of the output tail current carried by the input-driven switch pair (%) | 60 to 65 | extracted | 62 | 62 | 61.9 | 62.2 | met |
+| Even and odd unit interval mismatch at the far end (ps) | at most 20 | extracted | 5.17 | 5.48 | 5.15 | 4.6 | met |
+| Model against transistors, eye height, same pattern and corner (%) | at most 20 | model | 16.4 | 10.1 | 13.7 | 17.9 | met |
+| Model against transistors, eye width, same pattern and corner (%) | at most 20 | model | 6.33 | 0 | 6.33 | 8.54 | met |
+| Energy per bit from every supply, clock buffers included (pJ/bit) | at most 10 | extracted | 10 (missed) |  |  |  | stretch, missed |
+| Far-end overshoot after eight equal bits, share of settled swing (%) | at most 5 | extracted | 0.67 | 0.2 | 1.47 | 0.9 | stretch, met |
+| Far-end eye width at 1e-12, model estimate with 3 ps rms clock jitter and 5 mV rms far-end noise (UI) | at least 0.45 | model | 0.378 (missed) | 0.358 (missed) | 0.394 (missed) | 0.398 (missed) | open |
+| Share of the output tail current carried by the input-driven switch pair (%) | 60 to 65 | extracted | 62 | 61.9 | 61.8 | 62.1 | met |
 | Failed self-checks of the logic bench closed around the model (checks) | at most 0 | model | 0 |  |  |  | met |
 | Calibration time-outs raised in the case where calibration cannot succeed (runs) | at least 1 | model | 1 |  |  |  | met |
 | PRBS bits checked through the model channel after bring-up (bits) | at least 100000 | model | 200000 |  |  |  | met |
@@ -153,13 +159,19 @@ Each value is the worst at its corner. A row held at fewer corners is blank at t
 | Worst setup slack, fast corner (ns) | at least 0 | routed logic | 1.95 |  |  |  | met |
 | Worst hold slack, fast corner (ns) | at least 0 | routed logic | 0.124 |  |  |  | met |
 
-The mismatch rows run fixed-seed samples, and every sample must hold.
+The mismatch rows run fixed-seed samples, and every sample must hold. The row dcd_high_low holds 3sigma about the mean of its samples instead, and its range gives those bounds.
 
 | Row | Limit | From | Corner | Samples | Range | Result |
 |---|---|---|---|---|---|---|
-| Settled swing after a transistor calibration search, every mismatch sample (mV) | 320 to 380 | extracted | tt | 20 | 340 to 361 | met |
-| Output common mode, every mismatch sample (mV) | 840 to 960 | extracted | tt | 20 | 893 to 906 | met |
-| Even and odd unit interval mismatch, every mismatch sample (ps) | at most 20 | extracted | tt | 20 | 0.138 to 2.89 | met |
+| High bits longer than low ones at the far end, 3 sigma about the mean of the mismatch samples (ps) | -80 to 80 | extracted | tt | 20 | -43.8 to 48.4 | met |
+| High bits longer than low ones at the far end, 3 sigma about the mean of the mismatch samples (ps) | -80 to 80 | extracted | ss | 20 | -67 to 76.3 | met |
+| Settled swing after a transistor calibration search, every mismatch sample (mV) | 320 to 380 | extracted | tt | 20 | 360 to 372 | met |
+| Output common mode, every mismatch sample (mV) | 840 to 960 | extracted | tt | 20 | 891 to 908 | met |
+| Even and odd unit interval mismatch, every mismatch sample (ps) | at most 20 | extracted | tt | 20 | 0.069 to 3.43 | met |
+
+| Row not met | Result | Reason |
+|---|---|---|
+| eye_width_1e12 | open | with the duty-cycle term of design review RV18 (half of the 80 ps high/low allowance, 0.1 UI) the model's 1e-12 eye width, assuming 3 ps rms clock jitter and 5 mV rms far-end noise, misses 0.45 UI at every corner (figures in the README's results, CI run named there); without the term it read 0.490, 0.468, 0.506 and 0.511 UI at tt, ss, ss_cold and ff (CI run on a clean clone of dc63ae1); about 14 ps of allowance, a sigma near 4 ps at ss, would hold the row there, and the skew's source is the Gm2 gate-shift PMOS sources (predriver-high-low, doc/failures/model-eye-width-duty-cycle.md); no attempt has aimed at the row itself yet |
 
 ## Results of the drawn blocks alone
 
@@ -169,7 +181,7 @@ The mismatch rows run fixed-seed samples, and every sample must hold.
 
 | Drawn block | Area (µm²) | Wiring capacitance (fF) |
 |---|---|---|
-| output_stage | 124225 | 3974 |
+| output_stage | 133759 | 5119 |
 | cmfb | 30400 | 1207 |
 
 ## Results at the crossed corners
@@ -192,17 +204,32 @@ The 11 crossed corners (`signoff/crossed.toml`) are crossings of the specificati
 
 | Row | Limit | From | ff_hot_1v71_high | ff_hot_1v89_high | tt_hot_1v71_high | tt_hot_1v89_high | ff_hot_1v71_low | ss_cold_1v71_low | ss_cold_1v89_high | ss_hot_1v71_low | ff_cold_1v89_high | sf_typical | fs_typical | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Far-end VOD with data held at the code that the replica search keeps, output stage block deck (mV) | 320 to 380 | extracted | 336 | 341 | 337 | 341 | 325 | 347 | 354 | 336 | 350 | 356 | 353 | met |
-| Share of the main stage's tail current carried by the input-driven switch pair, output stage block deck (%) | 60 to 65 | extracted | 61.7 | 61.9 | 61.8 | 62 | 62.1 | 62.3 | 62.1 | 62.6 | 61.9 | 61.9 | 62.2 | met |
-| Settled far-end swing after the transistor calibration search, nominal devices (mV) | 320 to 380 | extracted | 336 | 341 | 337 | 341 | 325 | 347 | 354 | 336 | 350 | 356 | 353 | met |
-| Far-end common mode after the transistor calibration search, nominal devices (mV) | 840 to 960 | extracted | 901 | 901 | 901 | 901 | 902 | 900 | 900 | 902 | 900 | 901 | 900 | met |
+| Far-end VOD with data held at the code that the replica search keeps, output stage block deck (mV) | 320 to 380 | extracted | 344 | 351 | 355 | 362 | 335 | 371 | 364 | 347 | 371 | 367 | 363 | met |
+| Share of the main stage's tail current carried by the input-driven switch pair, output stage block deck (%) | 60 to 65 | extracted | 61.6 | 61.8 | 61.7 | 61.9 | 62 | 62.2 | 62.1 | 62.5 | 61.8 | 61.9 | 62.1 | met |
+| Settled far-end swing after the transistor calibration search, nominal devices (mV) | 320 to 380 | extracted | 344 | 351 | 355 | 362 | 335 | 371 | 364 | 347 | 371 | 368 | 363 | met |
+| Far-end common mode after the transistor calibration search, nominal devices (mV) | 840 to 960 | extracted | 901 | 901 | 901 | 901 | 902 | 900 | 899 | 902 | 900 | 901 | 900 | met |
 | Lower edge of the cm_ok window about vref_cm (0.90 V). The specification gives the CMFB no limit, so the lane's vcm row (0.90 V +-60 mV) sets it, because cm_ok must not pass a common mode outside that row. (mV) | -60 to 0 | extracted | -46.1 | -46.1 | -46.2 | -46.2 | -46.6 | -47.1 | -46.5 | -46.8 | -46.3 | -46.6 | -46.5 | met |
 | Upper edge of the cm_ok window about vref_cm (0.90 V). The specification gives the CMFB no limit, so the lane's vcm row (0.90 V +-60 mV) sets it, because cm_ok must not pass a common mode outside that row. (mV) | 0 to 60 | extracted | 42.7 | 42.8 | 42.7 | 42.8 | 42.2 | 41.9 | 42.7 | 42.1 | 42.7 | 42.5 | 42.4 | met |
 | T_high - t_low of ck. The specification gives the clock buffer no limit, so the lane's ui_mismatch row (20 ps) sets it, because the mux passes this error into the even and odd UIs one for one. (ps) | -20 to 20 | schematic | 3.18 | 2.94 | 4.61 | 4.56 | 3.18 | -1.66 | 0.974 | 4.2 | 0.218 | 0.394 | 3.47 | met |
 | T_high - t_low of ckb. The specification gives the clock buffer no limit, so the lane's ui_mismatch row (20 ps) sets it, because the mux passes this error into the even and odd UIs one for one. (ps) | -20 to 20 | schematic | 3.18 | 2.94 | 4.61 | 4.56 | 3.18 | -1.66 | 0.974 | 4.2 | 0.218 | 0.394 | 3.47 | met |
 | 200 ps less the serialiser's setup before its load edge, read to 25 ps. The specification gives the serialiser no limit, so the flow's setup rows set it, because the logic's output delay that they hold leaves the word 200 ps before that edge. (ps) | at least 0 | schematic | 100 | 100 | 75.2 | 75.2 | 100 | 25.1 | 75.1 | 25.1 | 125 | 75.2 | 75.2 | met |
 | Words of four read back wrong at the serialiser's outputs. The specification gives the serialiser no limit, so the lane's PRBS rows set it, which allow no wrong bit. (words) | at most 0 | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Off-side Gm1 PMOS current that the pre-driver's held gate levels leave, DAC at mid-scale. The specification gives the pre-driver no limit, so the lane's vod row sets it. The replica cannot see this current and the delivered current loses all of it, so 30 mV under 350 mV allows 300 uA into 100 ohm. (uA) | at most 300 | extracted | 43.8 | 26.3 | 34 | 17.3 | 134 | 12.2 | 1.1 | 84.3 | 0.857 | 11.5 | 9.96 | met |
+| Off-side Gm1 PMOS current that the pre-driver's held gate levels leave, DAC at mid-scale. The specification gives the pre-driver no limit, so the lane's vod row sets it. The replica cannot see this current and the delivered current loses all of it, so 30 mV under 350 mV allows 300 uA into 100 ohm. (uA) | at most 300 | extracted | 43.7 | 26.3 | 33.9 | 17.3 | 136 | 12.7 | 1.13 | 84.5 | 0.903 | 11.8 | 10.2 | met |
+| Lowest far-end common mode at the bit centres from the bits before the first TAP write to the end. The specification holds the common mode only when settled, so the lane's vcm row (0.90 V -60 mV) sets it, because a write in ready must move no settled figure and the link partner sees every bit. (mV) | at least 840 | extracted | 857 | 864 | 866 | 867 | 861 | 870 | 876 | 867 | 872 | 878 | 871 | met |
+| Highest far-end common mode at the bit centres from the bits before the first TAP write to the end. The specification holds the common mode only when settled, so the lane's vcm row (0.90 V +60 mV) sets it, because a write in ready must move no settled figure and the link partner sees every bit. (mV) | at most 960 | extracted | 919 | 920 | 920 | 924 | 920 | 920 | 920 | 922 | 920 | 921 | 921 | met |
+| Far-end PRBS7 bit errors from the first TAP write to the end, sampled at the best phase of the bits before it. The lane's PRBS rows set it, which allow no wrong bit. (bits) | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Far-end bits compared with those sent from the first TAP write to the end. The lane's prbs_bits row sets it, so that the error count covers as many bits as the lane's. (bits) | at least 254 | extracted | 296 | 296 | 296 | 296 | 296 | 296 | 296 | 296 | 296 | 296 | 296 | met |
+| Cmp_clk pulses, one every 8 ns from the bits before the first TAP write to the end, at whose end cm_ok read low. The specification gives the watch no limit, so the sequencer sets it, because one low reading in ready sets the sticky common-mode-lost bit. (samples) | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Largest departure of the far-end common mode at the bit centres, over all TAP writes, from its mean over the 20 bits before each write, until the next write. The project's own aim from design review RV16, a stretch row that gates nothing. (mV) | at most 20 | extracted | 54.8 (missed) | 48.2 (missed) | 46.9 (missed) | 46.4 (missed) | 53.8 (missed) | 45.1 (missed) | 32.2 (missed) | 50.7 (missed) | 37.5 (missed) | 36 (missed) | 40.6 (missed) | stretch, missed |
+
+The mismatch rows run fixed-seed samples, and every sample must hold.
+
+| Row | Limit | From | Corner | Samples | Range | Result |
+|---|---|---|---|---|---|---|
+| Far-end VOD with data held at the code that the replica search keeps, TAP 2, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_high | 10 | 332 to 358 | met |
+| Far-end VOD with data held at the code that the replica search keeps, TAP 2, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_low | 10 | 328 to 353 | met |
+| Far-end VOD with data held at the code that the replica search keeps, TAP 3, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_high | 10 | 327 to 357 | met |
+| Far-end VOD with data held at the code that the replica search keeps, TAP 3, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_low | 10 | 325 to 351 | met |
 
 ## Energy per bit
 
@@ -213,16 +240,16 @@ The whole slice's figure is the lane bench's `energy_pj_per_bit`, the charge dra
 | Clock buffer | 0.68 | 0.63 | 0.58 | 0.75 |
 | Serialiser and load counter | 0.12 | 0.11 | 0.10 | 0.13 |
 | 2:1 mux | 0.45 | 0.33 | 0.34 | 0.60 |
-| Pre-driver | 2.69 | 2.01 | 2.04 | 3.59 |
-| Output stage | 3.06 | 2.87 | 2.88 | 3.12 |
+| Pre-driver | 2.69 | 2.00 | 2.04 | 3.60 |
+| Output stage | 3.52 | 3.35 | 3.29 | 3.62 |
 | CMFB | 0.06 | 0.04 | 0.04 | 0.07 |
 | Tap retimer | 0.46 | 0.33 | 0.35 | 0.61 |
 | Tap pre-driver | 0.96 | 0.72 | 0.73 | 1.29 |
-| Tap stage | 0.29 | 0.27 | 0.26 | 0.29 |
-| Tail DAC and replica | 0.21 | 0.20 | 0.20 | 0.22 |
+| Tap stage | 0.66 | 0.64 | 0.60 | 0.68 |
+| Tail DAC and replica | 0.44 | 0.42 | 0.41 | 0.46 |
 | Comparator | 0.01 | 0.01 | 0.01 | 0.02 |
 | Pads | 0.00 | 0.00 | 0.00 | -0.00 |
-| Whole slice (`energy_pj_per_bit`) | 8.98 | 7.51 | 7.54 | 10.69 |
+| Whole slice (`energy_pj_per_bit`) | 10.04 | 8.58 | 8.50 | 11.81 |
 
 ## Sign-off checks
 
@@ -235,10 +262,10 @@ Besides the rows above, each run holds its other checks, including the planted f
 | lane | liberty | not applicable |  |
 | lane | arcs | not applicable |  |
 | lane | reference | not applicable |  |
-| lane | spec | pass | 28 of 28 |
+| lane | spec | open | 33 of 34, 1 open |
 | lane | rebuilt | not applicable |  |
 | lane | goals | not applicable |  |
-| lane | faults | pass | 1 of 1 |
+| lane | faults | pass | 2 of 2 |
 | driver | lock | pass | 2 of 2 |
 | driver | drc | pass | 2 of 2 |
 | driver | lvs | pass | 2 of 2 |
@@ -253,10 +280,10 @@ Besides the rows above, each run holds its other checks, including the planted f
 | crossed | liberty | not applicable |  |
 | crossed | arcs | not applicable |  |
 | crossed | reference | not applicable |  |
-| crossed | spec | pass | 11 of 11 |
+| crossed | spec | pass | 18 of 18 |
 | crossed | rebuilt | not applicable |  |
 | crossed | goals | not applicable |  |
-| crossed | faults | pass | 2 of 2 |
+| crossed | faults | pass | 1 of 1 |
 
 ## Plots
 
@@ -317,4 +344,5 @@ Besides the open rows above, `signoff/pending` listed these items when the recor
 | `predriver-edge` | the pre-driver's slowest 10 to 90 % edge into the extracted output stage is 287, 324, 252 and 269 ps at tt, ss, ss_cold and ff (model bench of the CI run on a clean clone of commit b7020c7); the plan's figure is a time constant of UI/3 (133 ps), which on one pole is 293 ps from 10 to 90 %, so ss is over by about 10 % and the other corners are inside; three recorded attempts moved it (a 76-unit stage 2, doc/failures/predriver-gate-load.md; 4 pF coupling capacitors, doc/failures/predriver-pmos-gate-level.md; a 4.5 mA stage 2, doc/failures/channel-ladder-eye.md), and the last brought ss to 227 and 260 ps for 1.5 mA more but was not landed; the next step is the smallest stage-2 current that brings ss under 293 ps, run at every corner with the lane's energy at tt and overshoot at ff |
 | `layout-parasitics` | the drawn output stage sets R_D C_D at trim 0 to 45.6 ps at tt and 50.3 ps at ss with R_D at 68 ohm (model bench of the CI run on a clean clone of commit b7020c7), against the plan's trim 0 of about 25 ps and 28.7 ps on the schematic; three recorded attempts cut it (the redrawn floor plan, 48.1 to 46.4 ps, doc/failures/output_stage-layout-delay-node-load.md; R_D of three legs at 53 ohm on the schematic and merged extraction only, 46.1 to 34.2 ps, doc/failures/channel-ladder-eye.md; the gate diodes beside the Gm2 NMOS pair with R_D at 68 ohm, 49.8 to 42.4 ps, doc/failures/output_stage-layout-gm2-diode-load.md), and the Gm2 pair widened for TAP 3 took it back to 45.6 ps; the second attempt shows it is not out of reach, and the next step is a drawn R_D of three legs in the compact floor plan with the delay network between the Gm2 rows, run at every corner with overshoot at ff; each output pin carries 1602 to 1708 fF against 957 fF on the first schematic, which no figure limits |
 | `block-currents` | at tt the lane's supply meters read 3.06 pJ/bit for the output stage, 0.06 for the CMFB, 2.69 for the pre-driver, 0.46 for the tap retimer and 0.96 for the tap pre-driver (CI run on a clean clone of commit b7020c7), which at 1.8 V and 2.5 Gb/s is 4.25, 0.08, 3.73, 0.63 and 1.33 mA against the plan's 3.9 (3.5 mA and the 5 added units of TAP 2), 0.25, 3.1, 0.4 and 0.8 mA, and the pre-driver draws 2.93 mA at ss and 4.75 mA at ff; the slice takes 8.98 pJ/bit at tt, inside the plan's 8.5 to 9.2 and the specification's 10 pJ/bit stretch bar; no change has aimed at these currents, and the pre-driver's is tied to its edge (predriver-edge); the next step is the pre-driver at the plan's 3.1 mA at tt with its edges recorded, which settles whether both figures of the plan can hold together |
-| `predriver-high-low` | the dcd bench's high/low part (high bits longer than low ones, which is neither a row of the specification nor a figure of the plan) spreads from -28.6 to +39.6 ps over the 20 samples at tt with the tap at TAP 2 (CI run on a clean clone of commit b7020c7), against -31.0 to +22.9 ps without the tap (signoff sim signoff/lane.toml dcd on commit cba4a7f) and -20.5 to +12.5 ps with the NMOS-diode pre-driver (doc/failures/predriver-high-low-skew.md); no change has aimed at it and the device pairs behind it are not found; the next step is to rerun the widest samples with mismatch left in one block at a time (mux, pre-driver, tap path, output stage), then in one pair at a time |
+| `predriver-high-low` | the high/low skew of the data edges (high bits longer than low ones) is held by the project's row dcd_high_low inside the budget's 80 ps allowance at 3 sigma at tt and ss; over the dcd bench's 20 samples it reads -23.8 to +27.9 ps at tt (sigma 15.4, 3 sigma about the mean 48.4 ps) and -36.2 to +41.5 ps at ss (sigma 23.9, 76.3 ps) with the drain-steered stage and the pre-driver's loads widened (signoff sim signoff/lane.toml dcd on commit 27e70f8, extracted output stage); most of it comes from the two PMOS sources of the output stage's Gm2 gate shifts (sigma 10.5 ps alone at tt, doc/failures/predriver-high-low-skew.md), and the widened pre-driver loads, the one change aimed at it so far, took sigma at ss from 18.8 to 17.6 ps on the gate-switched stage; the next step is a larger or degenerated pair of those sources in the output stage, then the allowance brought down with the samples |
+| `tap-write-excursion` | the TAP-write bench's largest far-end common-mode excursion, the project's own 20 mV aim of design review RV16 (a stretch row that gates nothing), reads 34 to 52 mV at the 0 to 3 write and 12 to 33 mV at the others at the four locked corners and five crossings, with the common mode inside 862.7 to 922.0 mV (signoff sim signoff/lane.toml tapwrite and signoff/crossed.toml tapwrite on commit 50d6474); three recorded attempts cut it (drain steering, 87 mV at ff_cold_1v89_high on the drawn stage, doc/failures/output_stage-tap-write-bias-charge.md; the tap path kept running and the TAP pin spines moved off pbias, 59 mV; dummies on the tap's ttp, 35 mV, doc/failures/output_stage-tap-write-common-mode.md); the rest is the output stage's own PMOS into-tail switches injecting their gate charge into tp1 and tp2, and the next step is dummies or charge-matched switches there, drawn |

@@ -80,7 +80,7 @@ With the default step, rx_diff changes once a UI and holds the bit's value at it
     python3 model/budget.py --params params.txt --channel channel_step.txt --tap 2 --png doc/bathtub.png
     python3 model/margin_scan.py --png doc/margin_scan.png
 
-The eye bench writes time and rx_diff, then time and rx_common, at a 4 ps step, the step of the eye's phases, which `benches/measure.py` reads with `load_table`. The budget builds the same pulse as the model, with the tap's pulse subtracted one UI later at a weight (`--tap`), so the 1e-12 width sees the tap. The budget prints the random jitter, noise, ISI, even/odd mismatch and margin, and `eye_width_1e12_ui`. That width is an estimate from the model, assuming 3 ps rms clock jitter, 5 mV rms far-end noise and the specification's 20 ps even/odd mismatch, because the model has no even/odd path of its own. Random jitter is taken off as 2 × 7.03 σ on every bit boundary, as in the dual-Dirac model.
+The eye bench writes time and rx_diff, then time and rx_common, at a 4 ps step, the step of the eye's phases, which `benches/measure.py` reads with `load_table`. The budget builds the same pulse as the model, with the tap's pulse subtracted one UI later at a weight (`--tap`), so the 1e-12 width sees the tap. The budget prints the random jitter, noise, ISI, even/odd mismatch, duty-cycle term and margin, and `eye_width_1e12_ui`. That width is an estimate from the model, assuming 3 ps rms clock jitter, 5 mV rms far-end noise, the specification's 20 ps even/odd mismatch and an 80 ps high/low skew of the data edges (`--duty-cycle-ps`), because the model has neither path of its own. Half of each of the last two is taken off the width as a deterministic term. The high/low allowance is 3 sigma of the dcd bench's 20 mismatch samples at ss, which the row dcd_high_low of `signoff/lane.toml` holds at tt and ss. Random jitter is taken off as 2 × 7.03 σ on every bit boundary, as in the dual-Dirac model.
 
 `model/typical/` holds the files that the logic bench and `make budget` read. `make typical` writes them from the model bench at tt.
 

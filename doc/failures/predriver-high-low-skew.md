@@ -39,7 +39,7 @@ In the pre-driver the loads lead. A short res_high_po is mostly head, and the he
 
 ## Fix
 
-The pre-driver's loads were widened at the same resistance. The stage 1 loads went from 2 x 4.16 um to 4 x 9.52 um, which cuts their mismatch 2.4 times for 3.6 fF more on each stage 1 output, and the stage 2 loads from 6 x 2 um to 9 x 3.6 um, 1.7 times less mismatch for 2.8 fF more on each Gm1 gate net. A wider load has less head and so a larger temperature coefficient. The stage 2 length keeps the resistance at ss (209.7 ohm), where the edges are slowest, and leaves it 0.7 % low at tt and 1.3 % low at ff. The stage 2 loads were first tried at 12 um, 2.5 times less mismatch, but the pre-driver's rising edge at ss slowed from 323.9 to 330.7 ps. The pairs and the level-shift diodes were left as they were. A wider stage 1 pair loads the mux and slows its edge about as much as it cuts the offset, a wider stage 2 pair adds drain capacitance on the Gm1 gates, and a wider diode moves the PMOS gate levels.
+The pre-driver's loads were widened at the same resistance. The stage 1 loads went from 2 x 4.16 um to 4 x 9.52 um, which cuts their mismatch 2.4 times for 3.6 fF more on each stage 1 output, and the stage 2 loads from 6 x 2 um to 9 x 3.6 um, 1.7 times less mismatch for 2.8 fF more on each Gm1 gate net. A wider load has less head and so a larger temperature coefficient. The stage 1 loads keep their resistance at tt and are 0.9 % higher at ss and 0.5 % lower at ff. The stage 2 length keeps the resistance at ss (209.7 ohm), where the edges are slowest, and leaves it 0.7 % low at tt and 1.3 % low at ff. The stage 2 loads were first tried at 12 um, 2.5 times less mismatch, but the pre-driver's rising edge at ss slowed from 323.9 to 330.7 ps. The pairs and the level-shift diodes were left as they were. A wider stage 1 pair loads the mux and slows its edge about as much as it cuts the offset, a wider stage 2 pair adds drain capacitance on the Gm1 gates, and a wider diode moves the PMOS gate levels.
 
 The pre-driver's own deck keeps its figures and its current.
 
@@ -94,4 +94,4 @@ The spread is not inside ±20 ps at either corner, because the output stage's Gm
 
 - `signoff sim signoff/lane.toml dcd --corner tt --samples 20` and `--corner ss --samples 20` on commit 4074381 (before) and 303c9f6 (after).
 - Each sample's rendered deck rerun with ngspice and sign-off's start-up file, with every device outside the chosen block or pair at `mult=1e12`: the blocks on samples 5, 8, 13, 14 and 19, the pre-driver, the output stage and its Gm2 gate-shift sources on all 20 samples, the pre-driver's pairs on all 20 samples and the output stage's pairs on samples 14 and 19, all at tt on commit 4074381.
-- `LANE_BLOCKS=predriver,model_stage signoff sim signoff/lane.toml model --corner ss -D deck_jobs=1` and `LANE_BLOCKS=predriver signoff sim signoff/lane.toml model --corner ff -D deck_jobs=1` on commit 16b210b's parent before and after the pre-driver change, and with the 12 um stage 2 loads.
+- `LANE_BLOCKS=predriver,model_stage signoff sim signoff/lane.toml model --corner ss -D deck_jobs=1` and `LANE_BLOCKS=predriver signoff sim signoff/lane.toml model --corner ff -D deck_jobs=1` on commit 4074381 before the pre-driver change, with the loads of commit 303c9f6 after it, and with 12 um stage 2 loads.
