@@ -475,20 +475,16 @@ def test_lane_run_on_the_schematic_of_a_drawn_cell_fails(whole, tmp_path):
     assert done.returncode != 0 and "simulated output_stage from the schematic" in done.stdout + done.stderr
 
 
-def test_statistic_place_reads_as_its_corner(whole, tmp_path):
-    print("a sampled row with a statistic gives its bounds at the corner, which read as that corner")
+
+@pytest.mark.parametrize("statistic, passes", [("3sigma", True), ("median", False)])
+def test_statistic_place(whole, tmp_path, statistic, passes):
+    print(f"a sampled row's bounds given as {statistic} of its samples {'read as the corner' if passes else 'fail'}")
     edit_values(whole, lambda lines: [line if line[0] != "dcd_high_low" else
-                                      [line[0], line[1].split(" sample")[0] + ", 3sigma of 4 samples", line[2], line[3], line[4]]
+                                      [line[0], line[1].split(" sample")[0] + f", {statistic} of 4 samples", *line[2:]]
                                       for line in lines])
     done = run(whole, tmp_path / "record.json", tmp_path / "datasheet.md")
-    assert done.returncode == 0, done.stderr
-    assert "dcd_high_low" in (tmp_path / "record.json").read_text()
-
-
-def test_unknown_statistic_place_fails(whole, tmp_path):
-    print("a place with a statistic that signoff does not give fails")
-    edit_values(whole, lambda lines: [line if line[0] != "dcd_high_low" else
-                                      [line[0], line[1].split(" sample")[0] + ", median of 4 samples", line[2], line[3], line[4]]
-                                      for line in lines])
-    done = run(whole, tmp_path / "record.json", tmp_path / "datasheet.md")
-    assert done.returncode != 0 and "is neither a corner nor a corner's sample" in done.stderr
+    if passes:
+        assert done.returncode == 0, done.stderr
+        assert "dcd_high_low" in (tmp_path / "record.json").read_text()
+    else:
+        assert done.returncode != 0 and "is neither a corner nor a corner's sample" in done.stderr
