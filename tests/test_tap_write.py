@@ -245,26 +245,23 @@ def test_missing_short_or_garbled_waveforms_fail(tmp_path):
     with pytest.raises(measure.MeasureError):
         tap_write.figures(tmp_path)
 
-    synthetic(tmp_path)
-    table = np.loadtxt(tmp_path / "flags.txt")
-    table[:, 9] = 0.0
-    np.savetxt(tmp_path / "flags.txt", table)
-    with pytest.raises(measure.MeasureError, match="tap1"):
-        tap_write.figures(tmp_path)
+    # spoil one flag column at a time, each of which must fail
+    def tap1_stuck(table):
+        table[:, 9] = 0.0
 
-    synthetic(tmp_path)
-    table = np.loadtxt(tmp_path / "flags.txt")
-    table[table[:, 12] < tap_write.writes()[0][0], 13] = 0.0
-    np.savetxt(tmp_path / "flags.txt", table)
-    with pytest.raises(measure.MeasureError, match="ten leaves 1 while TAP 0"):
-        tap_write.figures(tmp_path)
+    def ten_low_at_tap0(table):
+        table[table[:, 12] < tap_write.writes()[0][0], 13] = 0.0
 
-    synthetic(tmp_path)
-    table = np.loadtxt(tmp_path / "flags.txt")
-    table[:, 3] = 0.0
-    np.savetxt(tmp_path / "flags.txt", table)
-    with pytest.raises(measure.MeasureError, match="never falls"):
-        tap_write.figures(tmp_path)
+    def clock_stuck(table):
+        table[:, 3] = 0.0
+
+    for spoil, message in ((tap1_stuck, "tap1"), (ten_low_at_tap0, "ten leaves 1 while TAP 0"), (clock_stuck, "never falls")):
+        synthetic(tmp_path)
+        table = np.loadtxt(tmp_path / "flags.txt")
+        spoil(table)
+        np.savetxt(tmp_path / "flags.txt", table)
+        with pytest.raises(measure.MeasureError, match=message):
+            tap_write.figures(tmp_path)
 
 
 def test_wrong_stream_fails_to_lock(tmp_path):

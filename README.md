@@ -215,7 +215,7 @@ Each case of the logic bench also compares STATUS bits [28:24] with dac[4:0] on 
 
 ## How the lane bench works
 
-`benches/lane.py` serves two command benches of `signoff/lane.toml`. As `model` it runs the block decks of `benches/blocks` through sign-off's header and netlist (`benches/characterise.py`), writes the model's parameters, makes the channel's step response from `benches/channel.sp` (`model/channel.py`), trains the code with the real sequencer against the model (`tb/run_logic.py`), takes the model's eye on the lane's words for every tap weight and trim (`tb/tb_model_eye.sv`) and estimates the 1e-12 eye width at the sign-off weight (`model/budget.py`). The run fails if the trained code and the DC search of the replica differ by more than one code. As `lane` it runs only what its own rows read: the decks behind the model's parameters, training, and the model's eye at trim 0 for the comparison, and then the whole slice on transistors with the trained code and the sign-off weight of `benches/tap.sp` on the tap pins. Under `signoff run` every job runs its block decks and model eyes one at a time (`deck_jobs` in the configurations' [vars]), because signoff already runs the corners side by side on every core, and the one-corner make targets pass `-D deck_jobs=4`.
+`benches/lane.py` serves two command benches of `signoff/lane.toml`. As `model` it runs the block decks of `benches/blocks` through sign-off's header and netlist (`benches/characterise.py`), writes the model's parameters, makes the channel's step response from `benches/channel.sp` (`model/channel.py`), trains the code with the real sequencer against the model (`tb/run_logic.py`), takes the model's eye on the lane's words for every tap weight and trim (`tb/tb_model_eye.sv`) and estimates the 1e-12 eye width at the sign-off weight (`model/budget.py`). The run fails if the trained code and the DC search of the replica differ by more than one code. As `lane` it runs only what its own rows read: the decks behind the model's parameters except the output stage deck, whose Gm1 share no waveform of the model uses (the model driver's share stands in, and the lane prints none), training, and the model's eye at trim 0 for the comparison, and then the whole slice on transistors with the trained code and the sign-off weight of `benches/tap.sp` on the tap pins. Under `signoff run` every job runs its block decks and model eyes one at a time (`deck_jobs` in the configurations' [vars]), because signoff already runs the corners side by side on every core, and the one-corner make targets pass `-D deck_jobs=4`.
 
 The lane's words come from the real pattern generator and gearbox (`rtl/`) in Icarus: 80 bits of PRBS7 warm-up, 340 checked PRBS7 bits, square8 bursts and one word of zeros, which give five edges that follow eight equal bits. The words are launched 1 ns after each rising edge of the slice's own clk_word through the kit's buf_2 cells, so the load counter is started in a known state to fix clk_word's phase, and the bench fails if clk_word does not rise where the words assumed. Clocks reach clk_p and clk_n through 50 Ω with 50 ps edges and 100 fF of pin.
 
