@@ -14,6 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in
        ("sync2.sv", "tx_regs.sv", "tx_sequencer.sv", "pattern_gen.sv", "gearbox.sv", "prbs_check.sv", "tx_logic.sv")]
 TYPICAL = ROOT / "model" / "typical"
+SS_COLD = ROOT / "tests" / "cases" / "logic" / "params_ss_cold.txt"
+
+# Seeds of the model comparator's noise in each noisy-crossing case
+NOISY_SEEDS = range(1, 21)
 
 # Run two simulations at a time
 WORKERS = 2
@@ -89,6 +93,23 @@ def negative_params(source, folder):
                          lambda key, value: value - shift if key.startswith("margin_mv_c") else None)
 
 
+def crossing_params(source, folder, reading_mv):
+    """Every margin moved alike, so the lowest code reading 1 reads reading_mv"""
+    values = margins(source)
+    offset = 0.0
+    for line in source.read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if len(fields) == 2 and fields[0] == "cmp_offset_mv":
+            offset = float(fields[1])
+    above = [code for code in sorted(values) if values[code] + offset > 0.0]
+    if not above or above[0] in (0, 31):
+        raise BenchError(f"{source} puts no crossing inside the DAC")
+    shift = reading_mv - (values[above[0]] + offset)
+    name = f"params_reading_{reading_mv:g}mv.txt".replace(".", "v", 1)
+    return edited_params(source, folder / name,
+                         lambda key, value: value + shift if key.startswith("margin_mv_c") else None)
+
+
 def slow_bias_params(source, folder):
     """bias_ok 1 ms after en, far beyond the 4096-cycle time-out"""
     return edited_params(source, folder / "params_no_bias.txt",
@@ -122,6 +143,13 @@ def cases(folder, params, channel):
     ]
     for seed in range(1, 5):
         listed.append((f"flips_{seed}", "flips", common + ["+cmp_flip_pct=10", f"+seed={seed}"]))
+
+    # The crossing within the comparator's noise of a code, at 0.2 and 0.5 mV and at ss_cold
+    noisy = [("noisy_0v2", crossing_params(params, folder, 0.2)), ("noisy_0v5", crossing_params(params, folder, 0.5)),
+             ("noisy_ss_cold", SS_COLD)]
+    for label, path in noisy:
+        for seed in NOISY_SEEDS:
+            listed.append((f"{label}_{seed}", "noisy", [f"+params={path}", f"+channel={channel}", f"+seed={seed}"]))
     return listed
 
 
@@ -190,13 +218,17 @@ def main():
         runs = [run for run in runs if run[0] in arguments.only or run[3] in arguments.only]
         if not runs:
             raise BenchError(f"no case named {' '.join(arguments.only)}")
+    for run in runs:
+        for plusarg in run[2]:
+            if plusarg.startswith("+params=") and not Path(plusarg.split("=", 1)[1]).is_file():
+                raise BenchError(f"{run[0]}: missing {plusarg.split('=', 1)[1]}")
     if arguments.trace:
         if len(runs) != 1 or runs[0][0] in ("reset", "mission"):
             raise BenchError("--trace needs exactly one case of tb_logic")
         runs[0][2].append(f"+trace={arguments.trace.resolve()}")
 
     # Run them two at a time
-    totals = {"failures": 0, "nocal_timeouts": 0, "bits_checked": 0, "reset_unknown_outputs": 0}
+    totals = {"failures": 0, "nocal_timeouts": 0, "bits_checked": 0, "reset_unknown_outputs": 0, "noisy_misses": 0}
     errors = []
     cpu_before = os.times()
 
@@ -235,6 +267,8 @@ def main():
         printed.append("bits_checked")
     if "reset" in ran:
         printed.append("reset_unknown_outputs")
+    if "noisy" in ran:
+        printed.append("noisy_misses")
     for key in printed:
         print(f"{key} = {totals[key]}", flush=True)
     return 0

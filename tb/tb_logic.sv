@@ -176,6 +176,7 @@ module tb_logic;
   int checks;
   int failures;
   int nocal_timeouts;
+  int noisy_misses;
   int bits_checked;
   int shown;
 
@@ -402,7 +403,9 @@ module tb_logic;
 
   // Parameters of the typical slice
   real margin_mv [0:31];
+  real vod_mv [0:31];
   real cmp_offset_mv;
+  real cmp_noise_mv;
   int  dc_code;
   int  expected_code;
 
@@ -412,9 +415,12 @@ module tb_logic;
     int     index;
     real    value;
     string  key;
-    for (int code = 0; code < 32; code++)
+    for (int code = 0; code < 32; code++) begin
       margin_mv[code] = 1.0e9;
+      vod_mv[code]    = -1.0;
+    end
     cmp_offset_mv = 0.0;
+    cmp_noise_mv  = -1.0;
     dc_code       = -1;
     file = $fopen(params_name, "r");
     if (file == 0)
@@ -422,8 +428,12 @@ module tb_logic;
     while ($fgets(line, file)) begin
       if ($sscanf(line, "margin_mv_c%d %f", index, value) == 2 && index >= 0 && index < 32)
         margin_mv[index] = value;
+      else if ($sscanf(line, "vod_mv_c%d %f", index, value) == 2 && index >= 0 && index < 32)
+        vod_mv[index] = value;
       else if ($sscanf(line, "cmp_offset_mv %f", value) == 1)
         cmp_offset_mv = value;
+      else if ($sscanf(line, "cmp_noise_mv %f", value) == 1)
+        cmp_noise_mv = value;
       else if ($sscanf(line, "dc_code %d", index) == 1)
         dc_code = index;
     end
@@ -431,6 +441,8 @@ module tb_logic;
     for (int code = 0; code < 32; code++)
       if (margin_mv[code] > 1.0e8)
         $fatal(1, "params file %s has no margin_mv_c%0d", params_name, code);
+    if (cmp_noise_mv < 0.0)
+      $fatal(1, "params file %s has no cmp_noise_mv", params_name);
 
     // Take the lowest code with margin above zero
     expected_code = -1;
@@ -693,6 +705,47 @@ module tb_logic;
     end else begin
       $display("  flips: ended in a fault");
       expect_fault(FAULT_UNSTABLE, "flips");
+    end
+  endtask
+
+  // The crossing within the comparator's noise of a code
+  // Either code beside the crossing may be kept, and its held VOD must lie inside
+  // 320 to 380 mV. A code counts as within the noise up to five sigma from it.
+  task automatic case_noisy();
+    int  taken;
+    int  upper;
+    int  code;
+    real reading [0:31];
+    bit  allowed;
+    $display("case noisy: the crossing within %0.2f mV rms of comparator noise of a code", cmp_noise_mv);
+    upper = -1;
+    for (code = 31; code >= 0; code--) begin
+      if (vod_mv[code] < 0.0)
+        $fatal(1, "params file %s has no vod_mv_c%0d", params_name, code);
+      reading[code] = margin_mv[code] + cmp_offset_mv;
+      if (reading[code] > 0.0)
+        upper = code;
+    end
+    if (upper < 1 || upper > 30)
+      $fatal(1, "params file %s puts the crossing at code %0d, not inside the DAC", params_name, upper);
+    $display("  code %0d reads %0.2f mV and code %0d reads %0.2f mV, held VOD %0.1f, %0.1f and %0.1f mV at codes %0d to %0d",
+             upper - 1, reading[upper - 1], upper, reading[upper], vod_mv[upper - 1], vod_mv[upper],
+             vod_mv[upper + 1], upper - 1, upper + 1);
+    bring_up(20000, PATTERN_WORD, taken);
+
+    code    = status_found;
+    allowed = (code == upper) ||
+              (code == upper + 1 && reading[upper] < 5.0 * cmp_noise_mv) ||
+              (code == upper - 1 && reading[upper - 1] > -5.0 * cmp_noise_mv);
+    if (status_state != STATE_READY || status_fault != FAULT_NONE || !allowed ||
+        vod_mv[code] < 320.0 || vod_mv[code] > 380.0) begin
+      noisy_misses++;
+      $display("  noisy: MISS, state %0d, fault %0d, code %0d reading %0.2f mV, held VOD %0.1f mV", status_state,
+               status_fault, code, reading[code], vod_mv[code]);
+    end else begin
+      $display("  noisy: ready with code %0d reading %0.2f mV, held VOD %0.1f mV", code, reading[code], vod_mv[code]);
+      check(dac == code, $sformatf("noisy: dac output %0d, code found %0d", dac, code));
+      check(en === 1'b1, "noisy: en low when ready");
     end
   endtask
 
@@ -1202,8 +1255,8 @@ module tb_logic;
     #(RUN_LIMIT_PS);
     failures++;
     $display("FAIL: run limit of %0d ns reached", RUN_LIMIT_PS / 1000);
-    $display("RESULT %s checks %0d failures %0d nocal_timeouts %0d bits_checked %0d", case_name, checks,
-             failures, nocal_timeouts, bits_checked);
+    $display("RESULT %s checks %0d failures %0d nocal_timeouts %0d bits_checked %0d noisy_misses %0d", case_name,
+             checks, failures, nocal_timeouts, bits_checked, noisy_misses);
     $finish;
   end
 
@@ -1213,6 +1266,7 @@ module tb_logic;
     checks         = 0;
     failures       = 0;
     nocal_timeouts = 0;
+    noisy_misses   = 0;
     bits_checked   = 0;
     shown          = 0;
     trace_file     = 0;
@@ -1241,6 +1295,8 @@ module tb_logic;
       case_chatter();
     else if (case_name == "flips")
       case_flips();
+    else if (case_name == "noisy")
+      case_noisy();
     else if (case_name == "dac_end")
       case_dac_end();
     else if (case_name == "cm_late")
@@ -1284,8 +1340,8 @@ module tb_logic;
               status_fault, status_ready, status_found);
       $fclose(trace_file);
     end
-    $display("RESULT %s checks %0d failures %0d nocal_timeouts %0d bits_checked %0d", case_name, checks,
-             failures, nocal_timeouts, bits_checked);
+    $display("RESULT %s checks %0d failures %0d nocal_timeouts %0d bits_checked %0d noisy_misses %0d", case_name,
+             checks, failures, nocal_timeouts, bits_checked, noisy_misses);
     $finish;
   end
 
