@@ -50,6 +50,11 @@ module tx_sequencer #(
 
   localparam logic [4:0] CODE_TOP = 5'd31;
 
+  localparam logic [1:0] PHASE_LOWER = 2'd0;
+  localparam logic [1:0] PHASE_UPPER = 2'd1;
+  localparam logic [1:0] PHASE_BELOW = 2'd2;
+  localparam logic [1:0] PHASE_ABOVE = 2'd3;
+
   // Sequence state
   logic [2:0]  state_next;
   logic [2:0]  fault_next;
@@ -66,10 +71,24 @@ module tx_sequencer #(
   logic        first_reading_next;
   logic        have_first;
   logic        have_first_next;
-  logic        upper_phase;
-  logic        upper_phase_next;
-  logic [1:0]  agreed;
-  logic [1:0]  agreed_next;
+  logic [1:0]  phase;
+  logic [1:0]  phase_next;
+  logic [3:0]  readings;
+  logic [3:0]  readings_next;
+  logic [3:0]  ones;
+  logic [3:0]  ones_next;
+  logic [3:0]  ones_here;
+  logic        code_read;
+  logic        value_here;
+  logic        split_here;
+  logic        value_lower;
+  logic        value_lower_next;
+  logic        split_lower;
+  logic        split_lower_next;
+  logic [4:0]  kept;
+  logic [4:0]  kept_next;
+  logic        accept;
+  logic        reject;
   logic        failed_once;
   logic        failed_once_next;
   logic        en_next;
@@ -120,8 +139,14 @@ module tx_sequencer #(
     decisions_next     = decisions;
     first_reading_next = first_reading;
     have_first_next    = have_first;
-    upper_phase_next   = upper_phase;
-    agreed_next        = agreed;
+    phase_next         = phase;
+    readings_next      = readings;
+    ones_next          = ones;
+    value_lower_next   = value_lower;
+    split_lower_next   = split_lower;
+    kept_next          = kept;
+    accept             = 1'b0;
+    reject             = 1'b0;
     failed_once_next   = failed_once;
     bias_lost_next     = bias_lost && !clear_lost;
     cm_lost_next       = cm_lost && !clear_lost;
@@ -154,11 +179,12 @@ module tx_sequencer #(
         if (decided) begin
           decisions_next = decisions + 7'd1;
           if (have_first && reading != first_reading) begin
-            bracket_next     = reading ? code - 5'd1 : code;
-            code_next        = reading ? code - 5'd1 : code;
-            upper_phase_next = 1'b0;
-            agreed_next      = '0;
-            state_next       = STATE_CONFIRM;
+            bracket_next  = reading ? code - 5'd1 : code;
+            code_next     = reading ? code - 5'd1 : code;
+            phase_next    = PHASE_LOWER;
+            readings_next = '0;
+            ones_next     = '0;
+            state_next    = STATE_CONFIRM;
           end else begin
             first_reading_next = reading;
             have_first_next    = 1'b1;
@@ -176,10 +202,81 @@ module tx_sequencer #(
         end
       end
 
-      // Confirm the bracket, three readings of 0 below and three of 1 above
+      // Confirm the bracket by the majority at each of its codes
+      // A code is read three times, and six more times where the three split, so that
+      // a lone wrong decision can't decide it. Comparator noise can split or turn the
+      // readings only at a code within the noise of the crossing, and then every other
+      // code reads settled. So where both bracket codes read alike, the code beyond the
+      // one that disagrees must read settled the other way, and two split codes fail.
+      // The code kept is the lowest whose majority reads 1, and either code beside the
+      // crossing holds the swing.
       STATE_CONFIRM: begin
         if (decided) begin
-          if (reading != upper_phase) begin
+          ones_next     = ones_here;
+          readings_next = readings + 4'd1;
+          if (code_read) begin
+            ones_next     = '0;
+            readings_next = '0;
+            case (phase)
+              PHASE_LOWER: begin
+                value_lower_next = value_here;
+                split_lower_next = split_here;
+                phase_next       = PHASE_UPPER;
+                code_next        = bracket + 5'd1;
+              end
+              PHASE_UPPER: begin
+                if (split_lower && split_here) begin
+                  reject = 1'b1;
+                end else if (!value_lower && value_here) begin
+                  kept_next = bracket + 5'd1;
+                  accept    = 1'b1;
+                end else if (!value_lower && !value_here && !split_lower) begin
+                  kept_next  = bracket + 5'd2;
+                  phase_next = PHASE_ABOVE;
+                  code_next  = bracket + 5'd2;
+                end else if (value_lower && value_here && !split_here) begin
+                  kept_next  = bracket;
+                  phase_next = PHASE_BELOW;
+                  code_next  = bracket - 5'd1;
+                end else begin
+                  reject = 1'b1;
+                end
+              end
+              PHASE_BELOW: begin
+                accept = !split_here && !value_here;
+                reject = !accept;
+              end
+              default: begin
+                accept = !split_here && value_here;
+                reject = !accept;
+              end
+            endcase
+
+            // The code beyond the bracket lies outside the DAC
+            if (phase == PHASE_UPPER && phase_next == PHASE_ABOVE && code_top) begin
+              found_next = code;
+              code_next  = code;
+              fault_next = FAULT_DAC_END;
+              state_next = STATE_FAULT;
+            end else if (phase == PHASE_UPPER && phase_next == PHASE_BELOW && bracket == 5'd0) begin
+              found_next = bracket;
+              code_next  = bracket;
+              fault_next = FAULT_DAC_END;
+              state_next = STATE_FAULT;
+            end
+          end
+
+          if (accept) begin
+            found_next = kept_next;
+            code_next  = kept_next;
+            timer_next = '0;
+            if (kept_next == CODE_TOP || kept_next == 5'd0) begin
+              fault_next = FAULT_DAC_END;
+              state_next = STATE_FAULT;
+            end else begin
+              state_next = STATE_COMMON_MODE;
+            end
+          end else if (reject) begin
             if (failed_once) begin
               found_next = code;
               fault_next = FAULT_UNSTABLE;
@@ -190,21 +287,6 @@ module tx_sequencer #(
               decisions_next   = '0;
               have_first_next  = 1'b0;
               state_next       = STATE_TRACK;
-            end
-          end else if (agreed != 2'd2) begin
-            agreed_next = agreed + 2'd1;
-          end else if (!upper_phase) begin
-            agreed_next      = '0;
-            upper_phase_next = 1'b1;
-            code_next        = bracket + 5'd1;
-          end else begin
-            found_next = code;
-            timer_next = '0;
-            if (code_top || code_bottom) begin
-              fault_next = FAULT_DAC_END;
-              state_next = STATE_FAULT;
-            end else begin
-              state_next = STATE_COMMON_MODE;
             end
           end
         end
@@ -263,6 +345,15 @@ module tx_sequencer #(
     en_next = (state_next != STATE_IDLE) && (state_next != STATE_FAULT) && (en || !bias_ok);
   end
 
+  // Count the readings at the code under confirmation
+  // Three that agree settle a code. A split code takes nine, and its majority decides,
+  // except beyond the bracket, where a code must read settled.
+  assign ones_here  = ones + 4'(reading);
+  assign split_here = (readings == 4'd8) || (ones_here != 4'd0 && ones_here != 4'd3);
+  assign value_here = (readings == 4'd2) ? (ones_here == 4'd3) : (ones_here >= 4'd5);
+  assign code_read  = (readings == 4'd8) ||
+                      (readings == 4'd2 && (!split_here || phase == PHASE_BELOW || phase == PHASE_ABOVE));
+
   // Drive the DAC from the registered code
   // dac follows code a cycle late, which keeps the next-state logic off its path.
   // The override and its code change only outside a search.
@@ -293,8 +384,12 @@ module tx_sequencer #(
       decisions     <= '0;
       first_reading <= 1'b0;
       have_first    <= 1'b0;
-      upper_phase   <= 1'b0;
-      agreed        <= '0;
+      phase         <= PHASE_LOWER;
+      readings      <= '0;
+      ones          <= '0;
+      value_lower   <= 1'b0;
+      split_lower   <= 1'b0;
+      kept          <= '0;
       failed_once   <= 1'b0;
       en            <= 1'b0;
       dac           <= 5'(START_CODE);
@@ -310,8 +405,12 @@ module tx_sequencer #(
       decisions     <= decisions_next;
       first_reading <= first_reading_next;
       have_first    <= have_first_next;
-      upper_phase   <= upper_phase_next;
-      agreed        <= agreed_next;
+      phase         <= phase_next;
+      readings      <= readings_next;
+      ones          <= ones_next;
+      value_lower   <= value_lower_next;
+      split_lower   <= split_lower_next;
+      kept          <= kept_next;
       failed_once   <= failed_once_next;
       en            <= en_next;
       dac           <= dac_next;

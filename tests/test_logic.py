@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL_NAMES = ("sync2.sv", "tx_regs.sv", "tx_sequencer.sv", "pattern_gen.sv", "gearbox.sv", "prbs_check.sv", "tx_logic.sv")
 RTL = [ROOT / "rtl" / name for name in RTL_NAMES]
-SUMMARY = ("failures", "nocal_timeouts", "bits_checked", "reset_unknown_outputs")
+SUMMARY = ("failures", "nocal_timeouts", "bits_checked", "reset_unknown_outputs", "noisy_misses")
 
 STATE_READY = 5
 STATE_FAULT = 6
@@ -22,6 +22,9 @@ FAULT_UNSTABLE = 3
 FAULT_DAC_END = 4
 
 # A comparator that reads 1 from a fixed code up, or toggles
+# noisy=N reads code N at random, first_flip=N turns the first decision taken at code N,
+# lag answers each pulse with the decision of the pulse before, and high_first starts
+# the toggling from 1.
 STAND_IN = """
 `timescale 1ns/1ps
 module stand_in;
@@ -32,7 +35,9 @@ module stand_in;
   logic [4:0] dac;
   logic [1:0] trim, tap;
   logic en, cmp_clk, word_clk;
-  int threshold, toggle, decisions, cycles;
+  int threshold, toggle, decisions, cycles, noisy, first_flip, lag, seed;
+  logic fresh, previous = 0, first_seen = 0;
+  initial cmp_out = $test$plusargs("high_first");
   tx_logic dut (.clk_word(clk_word), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
                 .reg_we(reg_we), .reg_rdata(reg_rdata), .bias_ok(bias_ok), .cmp_out(cmp_out),
                 .cm_ok(cm_ok), .check_bit(1'b0), .check_bit_en(1'b0), .tx_word(20'd0), .data(data), .dac(dac),
@@ -43,12 +48,24 @@ module stand_in;
   always @(posedge cmp_clk) begin
     decisions++;
     cm_ok <= #1 en;
+    fresh = (dac >= threshold);
+    if (dac == noisy) fresh = $random(seed) & 1;
+    if (dac == first_flip && !first_seen) begin
+      fresh = ~fresh;
+      first_seen = 1;
+    end
     if (toggle) cmp_out <= #1 ~cmp_out;
-    else cmp_out <= #1 (dac >= threshold);
+    else if (lag) cmp_out <= #1 previous;
+    else cmp_out <= #1 fresh;
+    previous = fresh;
   end
   initial begin
     if (!$value$plusargs("threshold=%d", threshold)) $fatal(1, "no threshold");
+    if (!$value$plusargs("noisy=%d", noisy)) noisy = -1;
+    if (!$value$plusargs("first_flip=%d", first_flip)) first_flip = -1;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
     toggle = $test$plusargs("toggle");
+    lag = $test$plusargs("lag");
     #10 rst_n = 1;
     #20 @(negedge clk_word);
     reg_addr = 3'd0; reg_wdata = 32'h3; reg_we = 1;
@@ -145,8 +162,41 @@ def test_sequencer_time_out(stand_in):
     assert result["decisions"] == 64
 
 
-def test_sequencer_chatter(stand_in):
-    result = sequence(stand_in, "+threshold=9", "+toggle")
+# Toggling from either start splits both bracket codes or turns them
+@pytest.mark.parametrize("start", [[], ["+high_first"]])
+def test_sequencer_chatter(stand_in, start):
+    result = sequence(stand_in, "+threshold=9", "+toggle", *start)
+    progress(f"toggling {start}: {result}")
+    assert (result["state"], result["fault"], result["en"]) == (STATE_FAULT, FAULT_UNSTABLE, 0)
+
+
+# A code read at random beside settled ones ends at it or the code above, never in a fault
+@pytest.mark.parametrize("code", [9, 23])
+def test_sequencer_noisy_code(stand_in, code):
+    found = []
+    for seed in range(1, 13):
+        result = sequence(stand_in, f"+threshold={code + 1}", f"+noisy={code}", f"+seed={seed}")
+        assert (result["state"], result["fault"], result["en"]) == (STATE_READY, 0, 1), f"seed {seed}: {result}"
+        assert result["found"] in (code, code + 1) and result["dac"] == result["found"], f"seed {seed}: {result}"
+        found.append(result["found"])
+    progress(f"noisy code {code}: kept {found}")
+    assert set(found) == {code, code + 1}, "twelve seeds never kept one of the two codes"
+
+
+# One turned decision while tracking leaves both bracket codes reading alike, and the
+# code beyond them decides, from below and from above the start code
+@pytest.mark.parametrize("threshold, turned", [(23, 22), (23, 23), (9, 9), (9, 8)])
+def test_sequencer_bracket_codes_alike(stand_in, threshold, turned):
+    result = sequence(stand_in, f"+threshold={threshold}", f"+first_flip={turned}")
+    progress(f"threshold {threshold}, first decision at code {turned} turned: {result}")
+    assert (result["state"], result["fault"], result["found"], result["dac"]) == (STATE_READY, 0, threshold, threshold)
+
+
+# Each pulse answered with the decision of the pulse before fails every bracket
+@pytest.mark.parametrize("threshold", [9, 23])
+def test_sequencer_stale_decisions(stand_in, threshold):
+    result = sequence(stand_in, f"+threshold={threshold}", "+lag")
+    progress(f"threshold {threshold}, stale decisions: {result}")
     assert (result["state"], result["fault"], result["en"]) == (STATE_FAULT, FAULT_UNSTABLE, 0)
 
 
@@ -215,6 +265,7 @@ def test_logic_bench(tmp_path):
     assert figures["nocal_timeouts"] >= 1
     assert figures["bits_checked"] >= 200000
     assert figures["reset_unknown_outputs"] == 0
+    assert figures["noisy_misses"] == 0
 
 
 def test_synthesis(tmp_path):
@@ -399,3 +450,58 @@ def test_mode_cases_find_a_wrong_rule(tmp_path, label, case, replaced):
     checks, failures = tap_run(tmp_path, case, replaced)
     progress(f"{checks} checks, {failures} failed")
     assert failures > 0
+
+
+SPLIT_RULE = "                if (split_lower && split_here) begin\n"
+
+
+# Each broken confirmation rule must fail the case that covers it
+def test_chatter_finds_two_split_codes_accepted(tmp_path):
+    sources = rtl_sources(tmp_path, ("tx_sequencer.sv", SPLIT_RULE, "                if (1'b0) begin\n"))
+    (tmp_path / "stand_in.sv").write_text(STAND_IN)
+    image = tmp_path / "stand_in.vvp"
+    code, _ = run([tool("iverilog"), "-g2012", "-s", "stand_in", "-o", str(image), str(tmp_path / "stand_in.sv")]
+                  + [str(path) for path in sources], tmp_path)
+    assert code == 0, "the stand-in bench did not build"
+    progress("toggling from 1 on a copy that accepts a bracket with both codes split")
+    result = sequence((tmp_path, image), "+threshold=9", "+toggle", "+high_first")
+    progress(f"{result}")
+    assert (result["state"], result["fault"]) != (STATE_FAULT, FAULT_UNSTABLE)
+
+
+def test_noisy_case_finds_a_split_code_refused(tmp_path):
+    bench = load_bench()
+    replaced = ("tx_sequencer.sv", SPLIT_RULE, "                if (split_lower || split_here) begin\n")
+    params = bench.crossing_params(ROOT / "model" / "typical" / "params.txt", tmp_path, 0.2)
+    progress("noisy case at 0.2 mV on a copy that fails a bracket with one split code, seeds 1 to 5")
+    misses = 0
+    for seed in range(1, 6):
+        misses += noisy_run(tmp_path, params, seed, replaced)
+    progress(f"{misses} of 5 bring-ups missed")
+    assert misses > 0
+
+
+def noisy_run(folder, params, seed, replaced=None):
+    """Runs the noisy case of tb_logic at one seed, with one RTL file edited if asked, and returns its misses"""
+    sources = rtl_sources(folder, replaced)
+    model = sorted((ROOT / "model").glob("*.sv"))
+    image = folder / "tb_logic.vvp"
+    if not image.exists():
+        code, _ = run([tool("iverilog"), "-g2012", "-s", "tb_logic", "-o", str(image), str(ROOT / "tb" / "tb_logic.sv")]
+                      + [str(path) for path in sources + model], folder)
+        assert code == 0, "tb_logic did not build"
+    channel = ROOT / "model" / "typical" / "channel_step.txt"
+    code, output = run([tool("vvp"), "-n", str(image), "+case=noisy", f"+params={params}", f"+channel={channel}",
+                        f"+seed={seed}"], folder)
+    assert code == 0
+    match = re.search(r"^RESULT noisy checks \d+ failures \d+ .*noisy_misses (\d+)$", output, re.MULTILINE)
+    assert match, "the noisy case printed no result"
+    return int(match.group(1))
+
+
+def test_noisy_case_passes_the_sequencer(tmp_path):
+    bench = load_bench()
+    params = bench.crossing_params(ROOT / "model" / "typical" / "params.txt", tmp_path, 0.2)
+    progress("noisy case at 0.2 mV on the sequencer as it is, seeds 1 to 5")
+    misses = sum(noisy_run(tmp_path, params, seed) for seed in range(1, 6))
+    assert misses == 0

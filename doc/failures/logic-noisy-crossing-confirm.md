@@ -1,0 +1,28 @@
+# Logic: "comparator unstable" with the crossing within the comparator's noise of a code
+
+## What was seen
+
+On the ss_cold parameters the replica's crossing lies 0.53 mV below code 23 (code 22 reads −8.69 mV), against the model comparator's 0.5 mV rms noise. The logic bench's bring-up cases never put a code that close to the crossing. With the margins shifted so that the lowest code reading 1 reads 0.2 mV, 15 of 20 fixed seeds ended in fault 3, "comparator unstable". At 0.5 mV it was 7 of 20, and with the ss_cold parameters 2 of 20 (`tb/run_logic.py --only noisy` on commit 1fcaae1). A fault holds en low, so the lane sends nothing.
+
+## Cause
+
+The confirmation wanted three agreeing readings at each of the two bracket codes. One disagreeing reading sent the search back to tracking, and a second failed bracket raised the fault. At a code within the noise of the crossing the readings are random, so most starts failed twice, although either code beside the crossing holds the swing. The bench's own typical margins put the codes 2.5 and 8.3 mV from the crossing, five sigma and more, and ngspice's transistor comparator is silent, so no bench had shown it.
+
+## Fix
+
+The confirmation now takes the majority at each code. A code is read three times, and six more times where the three split, so one wrong decision cannot decide it. Noise can split or turn the readings only at the one code within it, because the DAC step is 9 to 11 mV at the replica. The search therefore also reads the code beyond the bracket where both bracket codes read alike, and that code must read settled the other way. Two split codes, or majorities the wrong way round, still fail the bracket, and a second failed bracket still raises "comparator unstable". The code kept is the lowest whose majority reads 1.
+
+The noisy cases now end in ready at all 60 seeds, with code 14 or 15 at 0.2 mV, code 14 at 0.5 mV and code 23 at ss_cold. The chatter, flips, latency_beyond, nocal and dac_end cases end as the fault table says.
+
+## Runs
+
+Besides the logic bench, a sweep in `/tmp/sweep` (not committed) ran the same RTL and model, with the bench's own cases:
+
+| Case | Seeds | Before the fix | After the fix |
+|---|---|---|---|
+| flips (10 % random flips, typical margins) | 200 | 111 ready with code 14, 89 unstable | 185 ready with code 14, 15 unstable |
+| noisy, crossing spread evenly over one code, 0.5 mV rms | 200 | | 200 ready, codes 13 to 15, each beside the crossing |
+| noisy, crossing spread evenly over one code, 0.71 mV rms | 200 | | 200 ready, codes 13 to 15, each beside the crossing |
+| latency_beyond, lowest code reading 1 at 0.2 to 10 mV | 8 | 8 unstable | 7 unstable, and at 0.5 mV ready with code 14 |
+
+No run ended at a code that is not beside the crossing. With decisions read a pulse late and the crossing 0.5 mV from a code, the search can still settle both codes beside the crossing the right way and keep one of them.
