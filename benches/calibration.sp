@@ -43,7 +43,10 @@ xclock clock_src 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 
 * slice blocks as tx_slice wires them
 xdac vdd 0 en dac4 dac3 dac2 dac1 dac0 iref vbn rep_sense ref_sense bias_ok tail_dac
-xcmp vdd 0 cmp_clk ref_sense rep_sense cmp_out comparator
+xcmp vdd 0 cmp_clk ref_cmp rep_sense cmp_out comparator
+
+* shift at the comparator's reference input, 0 V but for the noise band's decisions below
+vband ref_cmp ref_sense 0
 xpre vdd 0 en mux_p mux_n gate_np gate_nn gate_pp gate_pn predriver
 xout vdd 0 en gate_np gate_nn gate_pp gate_pn vbn pctrl trim1 trim0 txp txn tap1 tap0 pbias output_stage
 xcm vdd 0 en txp txn vref_cm cmp_clk pctrl cm_ok cmfb
@@ -209,16 +212,56 @@ while decisions lt 64
   end
 end
 
-* held swing and common mode, data held in each polarity, at the kept code and then the ideal one
+* Find a code beside the kept one that the comparator's noise can pick
+* The kept code is decided again with the band taken off the comparator's input, and the
+* code below with it added. A decision that turns puts the threshold within the band of
+* that code, so its readings can split and the sequencer may keep the code beside it.
+* The band is five times the model's 0.5 mV rms comparator noise.
+let band = 2.5m
+let other = -1
+let side = 0
+while side lt 2 and kept ge 1 and other lt 0
+  let bits = kept - side
+  let bit = 0
+  while bit lt 5
+    let level = (bits - 2*floor(bits/2)) * vhigh
+    alter vdac$&bit dc = level
+    let bits = floor(bits/2)
+    let bit = bit + 1
+  end
+  let shift = band*(2*side - 1)
+  alter vband dc = shift
+  tran $&step $&decision_stop 0 $&step
+  let read = floor((2n + read_after)/step + 0.5)
+  let sample_out = v(cmp_out)[read] gt vhigh/2
+  set turned = "$&sample_out"
+  destroy all
+  setplot const
+  if $turned eq side
+    let other = kept + 1 - 2*side
+  end
+  let side = side + 1
+end
+alter vband dc = 0
+if other gt 31
+  let other = -1
+end
+
+* held swing and common mode, data held in each polarity, at the kept code, the ideal one
+* and the one beside the kept code that the noise can pick
+let vod_kept = -1
 let pass = 0
-while pass lt 2
+while pass lt 3
   let target = kept
   if pass eq 1
     let target = ideal
   end
+  if pass eq 2
+    let target = other
+  end
 
   * skip the ideal code's reading when it is the kept code, already read
-  if target ge 0 and (pass eq 0 or ideal ne kept)
+  if target ge 0 and (pass ne 1 or ideal ne kept)
     let bits = target
     let bit = 0
     while bit lt 5
@@ -263,8 +306,23 @@ while pass lt 2
       echo vod_mv = $&vod
       echo vcm_mv = $&vcm
       echo vod_offset_mv = $&offset
+      let vod_kept = vod
     end
-  else
+  end
+  if pass eq 2
+    if kept lt 0
+      echo vod_other_mv = failed
+    else
+      if other lt 0
+        echo code_other = $&kept
+        echo vod_other_mv = $&vod_kept
+      else
+        echo code_other = $&other
+        echo vod_other_mv = $&vod
+      end
+    end
+  end
+  if pass eq 1
     if ideal lt 0
       echo ideal_code = failed
     else

@@ -153,7 +153,8 @@ def test_crossed_origins_follow_each_deck():
     crossed, decks = make_datasheet.load_config("crossed"), make_datasheet.deck_figures()
     rows = make_datasheet.limit_rows(crossed)
     expected = {"stage_vod": "extracted", "stage_gm1_share": "extracted", "stage_vod_samples": "extracted", "stage_vod_w3_samples": "extracted",
-                "calibration_vod": "extracted", "calibration_vcm": "extracted",
+                "stage_vod_other": "extracted", "stage_vod_other_samples": "extracted", "stage_vod_other_w3_samples": "extracted",
+                "calibration_vod": "extracted", "calibration_vcm": "extracted", "calibration_vod_other": "extracted",
                 "cm_window_low": "extracted", "cm_window_high": "extracted", "ck_duty": "schematic", "ckb_duty": "schematic",
                 "serialiser_setup": "schematic", "serialiser_words": "schematic", "predriver_levels": "extracted"}
     expected |= {f"tapwrite_{name}": "extracted" for name in ("cm_low", "cm_high", "errors", "bits", "cm_ok", "excursion")}
@@ -267,8 +268,11 @@ def test_crossed_section(whole, tmp_path):
     sampled = [line for line in section.split("\n") if "every mismatch sample, output stage block deck" in line]
     assert [line.split(" | ", 3)[3] for line in sampled] == [
         "ff_hot_1v71_high | 3 | 330 to 345 | met |", "ff_hot_1v71_low | 3 | 326 to 338 | met |",
-        "ff_hot_1v71_high | 3 | 326 to 343 | met |", "ff_hot_1v71_low | 3 | 323 to 336 | met |"]
+        "ff_hot_1v71_high | 3 | 326 to 343 | met |", "ff_hot_1v71_low | 3 | 323 to 336 | met |",
+        "ff_hot_1v71_high | 3 | 336 to 351 | met |", "ff_hot_1v71_low | 3 | 332 to 344 | met |",
+        "ff_hot_1v71_high | 3 | 338 to 348 | met |", "ff_hot_1v71_low | 3 | 328 to 342 | met |"]
     assert ", TAP 2, " in sampled[0] and ", TAP 3, " in sampled[2]
+    assert ", TAP 2, " in sampled[4] and ", TAP 3, " in sampled[6] and "beside the one" in sampled[4]
     assert line_of(section, "T_high - t_low of ck.").endswith("| -20 to 20 | schematic | 4.61 | 4.22 | 4.61 | 4.35 | 4.58 | 5.93 | 5.47 | 5.12 | 3.84 | 4.97 | 4.26 | met |")
     assert "Row not met" not in section
     assert "SIGNOFF PASS at the crossed corners (`signoff run signoff/crossed.toml`)" in text

@@ -110,6 +110,8 @@ let lower_known = 0
 let lower_above = 0
 let tries = 0
 let turn = 0
+set margin_upper = 1
+set margin_lower = -1
 repeat 4
   let weight = signoff_weight + turn - 4*floor((signoff_weight + turn)/4)
   if weight = signoff_weight
@@ -131,11 +133,17 @@ repeat 4
       alter vcode dc = probe
       op
       let held_code = probe
+      let probe_margin = v(ref_sense) - v(rep_sense)
       if v(ref_sense) > v(rep_sense)
         let upper = probe
+        set margin_upper = "$&probe_margin"
       else
         let lower = probe
+        set margin_lower = "$&probe_margin"
       end
+    end
+    if lower < 0
+      set margin_lower = -1
     end
     if upper > 31
       echo dc_code = failed
@@ -152,13 +160,17 @@ repeat 4
     let lower_known = 0
     let dc_code = -1
     let tries = 0
+    set margin_lower = -1
     while tries < 32
       let lower_above = 0
       if (upper > 0) & (lower_known = 0)
         alter vcode dc = upper - 1
         op
+        let probe_margin = v(ref_sense) - v(rep_sense)
         if v(ref_sense) > v(rep_sense)
           let lower_above = 1
+        else
+          set margin_lower = "$&probe_margin"
         end
         destroy
       end
@@ -168,10 +180,13 @@ repeat 4
         alter vcode dc = upper
         op
         let held_code = upper
+        let probe_margin = v(ref_sense) - v(rep_sense)
         if v(ref_sense) > v(rep_sense)
           let dc_code = upper
+          set margin_upper = "$&probe_margin"
           break
         end
+        set margin_lower = "$&probe_margin"
         destroy
         let upper = upper + 1
         let lower_known = 1
@@ -330,7 +345,37 @@ repeat 4
     set pad_held = $&pad_held
   end
   set near_cm = $&near_cm
+  set vod_held = $&vod_mv
   destroy all
+
+  * held VOD at the code beside dc_code that comparator noise can pick
+  * A margin within 2.5 mV of zero, five times the model's comparator noise, can read
+  * either way, so the sequencer may keep the code on its other side.
+  let other_code = -1
+  if $margin_upper < 2.5e-3
+    let other_code = dc_code + 1
+  else
+    if $margin_lower > -2.5e-3
+      let other_code = dc_code - 1
+    end
+  end
+  if (other_code >= 0) & (other_code <= 31)
+    alter vcode dc = other_code
+    op
+    let vod_other_mv = 1000*(v(rx_p) - v(rx_n))
+    set vod_other = $&vod_other_mv
+    destroy all
+    alter vcode dc = dc_code
+    echo code_other$suffix = $&other_code
+  else
+    set vod_other = $vod_held
+    echo code_other$suffix = $&dc_code
+  end
+  echo vod_other_mv$suffix = $vod_other
+  let margin_mv = 1000*$margin_upper
+  let margin_below_mv = 1000*$margin_lower
+  echo margin_mv$suffix = $&margin_mv
+  echo margin_below_mv$suffix = $&margin_below_mv
 
   * hold both outputs at the common mode, 20 mV either side of balance
   * The stage's own current is read ahead of the pads.
