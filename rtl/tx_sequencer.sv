@@ -55,6 +55,16 @@ module tx_sequencer #(
   localparam logic [1:0] PHASE_BELOW = 2'd2;
   localparam logic [1:0] PHASE_ABOVE = 2'd3;
 
+  localparam logic [3:0] ACT_NONE       = 4'd0;
+  localparam logic [3:0] ACT_UPPER      = 4'd1;
+  localparam logic [3:0] ACT_ABOVE      = 4'd2;
+  localparam logic [3:0] ACT_BELOW      = 4'd3;
+  localparam logic [3:0] ACT_ACCEPT     = 4'd4;
+  localparam logic [3:0] ACT_RETRACK    = 4'd5;
+  localparam logic [3:0] ACT_UNSTABLE   = 4'd6;
+  localparam logic [3:0] ACT_END_TOP    = 4'd7;
+  localparam logic [3:0] ACT_END_BOTTOM = 4'd8;
+
   // Sequence state
   logic [2:0]  state_next;
   logic [2:0]  fault_next;
@@ -77,16 +87,25 @@ module tx_sequencer #(
   logic [3:0]  readings_next;
   logic [3:0]  ones;
   logic [3:0]  ones_next;
-  logic [3:0]  ones_here;
+  logic        counted;
+  logic        counted_next;
   logic        code_read;
   logic        value_here;
   logic        split_here;
+  logic        judged;
+  logic        judged_next;
+  logic        value_read;
+  logic        value_read_next;
+  logic        split_read;
+  logic        split_read_next;
   logic        value_lower;
   logic        value_lower_next;
   logic        split_lower;
   logic        split_lower_next;
   logic [4:0]  kept;
   logic [4:0]  kept_next;
+  logic [3:0]  action;
+  logic [3:0]  action_next;
   logic        accept;
   logic        reject;
   logic        failed_once;
@@ -110,6 +129,7 @@ module tx_sequencer #(
   logic [2:0]  pulse_step;
   logic        pulse_clean;
   logic        pulse_done;
+  logic        en_falls;
   logic        decided;
   logic        reading;
   logic        cm_reading;
@@ -145,6 +165,11 @@ module tx_sequencer #(
     value_lower_next   = value_lower;
     split_lower_next   = split_lower;
     kept_next          = kept;
+    counted_next       = 1'b0;
+    judged_next        = 1'b0;
+    value_read_next    = value_read;
+    split_read_next    = split_read;
+    action_next        = ACT_NONE;
     accept             = 1'b0;
     reject             = 1'b0;
     failed_once_next   = failed_once;
@@ -209,87 +234,104 @@ module tx_sequencer #(
       // code reads settled. So where both bracket codes read alike, the code beyond the
       // one that disagrees must read settled the other way, and two split codes fail.
       // The code kept is the lowest whose majority reads 1, and either code beside the
-      // crossing holds the swing.
+      // crossing holds the swing. Each step takes a cycle of its own: a decision is
+      // counted, its code's readings are summed up, they are judged, and the judgement
+      // is carried out, which keeps the count, its compares and the judgement off the
+      // paths into the code and the state.
       STATE_CONFIRM: begin
         if (decided) begin
-          ones_next     = ones_here;
+          ones_next     = ones + 4'(reading);
           readings_next = readings + 4'd1;
-          if (code_read) begin
-            ones_next     = '0;
-            readings_next = '0;
-            case (phase)
-              PHASE_LOWER: begin
-                value_lower_next = value_here;
-                split_lower_next = split_here;
-                phase_next       = PHASE_UPPER;
-                code_next        = bracket + 5'd1;
-              end
-              PHASE_UPPER: begin
-                if (split_lower && split_here) begin
-                  reject = 1'b1;
-                end else if (!value_lower && value_here) begin
-                  kept_next = bracket + 5'd1;
-                  accept    = 1'b1;
-                end else if (!value_lower && !value_here && !split_lower) begin
-                  kept_next  = bracket + 5'd2;
-                  phase_next = PHASE_ABOVE;
-                  code_next  = bracket + 5'd2;
-                end else if (value_lower && value_here && !split_here) begin
-                  kept_next  = bracket;
-                  phase_next = PHASE_BELOW;
-                  code_next  = bracket - 5'd1;
-                end else begin
-                  reject = 1'b1;
-                end
-              end
-              PHASE_BELOW: begin
-                accept = !split_here && !value_here;
-                reject = !accept;
-              end
-              default: begin
-                accept = !split_here && value_here;
-                reject = !accept;
-              end
-            endcase
-
-            // The code beyond the bracket lies outside the DAC
-            if (phase == PHASE_UPPER && phase_next == PHASE_ABOVE && code_top) begin
-              found_next = code;
-              code_next  = code;
-              fault_next = FAULT_DAC_END;
-              state_next = STATE_FAULT;
-            end else if (phase == PHASE_UPPER && phase_next == PHASE_BELOW && bracket == 5'd0) begin
-              found_next = bracket;
-              code_next  = bracket;
-              fault_next = FAULT_DAC_END;
-              state_next = STATE_FAULT;
-            end
-          end
-
-          if (accept) begin
-            found_next = kept_next;
-            code_next  = kept_next;
-            timer_next = '0;
-            if (kept_next == CODE_TOP || kept_next == 5'd0) begin
-              fault_next = FAULT_DAC_END;
-              state_next = STATE_FAULT;
-            end else begin
-              state_next = STATE_COMMON_MODE;
-            end
-          end else if (reject) begin
-            if (failed_once) begin
-              found_next = code;
-              fault_next = FAULT_UNSTABLE;
-              state_next = STATE_FAULT;
-            end else begin
-              failed_once_next = 1'b1;
-              code_next        = bracket;
-              decisions_next   = '0;
-              have_first_next  = 1'b0;
-              state_next       = STATE_TRACK;
-            end
-          end
+          counted_next  = 1'b1;
         end
+
+        if (counted && code_read) begin
+          ones_next       = '0;
+          readings_next   = '0;
+          judged_next     = 1'b1;
+          value_read_next = value_here;
+          split_read_next = split_here;
+        end
+
+        // Judge the readings, down to the state that follows
+        if (judged) begin
+          case (phase)
+            PHASE_LOWER:
+              action_next = ACT_UPPER;
+            PHASE_UPPER:
+              if (split_lower && split_read)
+                reject = 1'b1;
+              else if (!value_lower && value_read)
+                accept = 1'b1;
+              else if (!value_lower && !value_read && !split_lower)
+                action_next = code_top ? ACT_END_TOP : ACT_ABOVE;
+              else if (value_lower && value_read && !split_read)
+                action_next = (bracket == 5'd0) ? ACT_END_BOTTOM : ACT_BELOW;
+              else
+                reject = 1'b1;
+            PHASE_BELOW: begin
+              accept = !split_read && !value_read;
+              reject = !accept;
+            end
+            default: begin
+              accept = !split_read && value_read;
+              reject = !accept;
+            end
+          endcase
+
+          // Only the upper code or the one beyond it can be the top code
+          if (accept)
+            action_next = (code_top && phase != PHASE_BELOW) ? ACT_END_TOP : ACT_ACCEPT;
+          else if (reject)
+            action_next = failed_once ? ACT_UNSTABLE : ACT_RETRACK;
+        end
+
+        // Carry out the judgement
+        // The kept code is set on entering each phase after the first.
+        case (action)
+          ACT_UPPER: begin
+            value_lower_next = value_read;
+            split_lower_next = split_read;
+            phase_next       = PHASE_UPPER;
+            kept_next        = bracket + 5'd1;
+            code_next        = bracket + 5'd1;
+          end
+          ACT_ABOVE: begin
+            phase_next = PHASE_ABOVE;
+            kept_next  = bracket + 5'd2;
+            code_next  = bracket + 5'd2;
+          end
+          ACT_BELOW: begin
+            phase_next = PHASE_BELOW;
+            kept_next  = bracket;
+            code_next  = bracket - 5'd1;
+          end
+          ACT_ACCEPT: begin
+            found_next = kept;
+            code_next  = kept;
+            timer_next = '0;
+            state_next = STATE_COMMON_MODE;
+          end
+          ACT_RETRACK: begin
+            failed_once_next = 1'b1;
+            code_next        = bracket;
+            decisions_next   = '0;
+            have_first_next  = 1'b0;
+            state_next       = STATE_TRACK;
+          end
+          ACT_UNSTABLE: begin
+            found_next = code;
+            fault_next = FAULT_UNSTABLE;
+            state_next = STATE_FAULT;
+          end
+          ACT_END_TOP, ACT_END_BOTTOM: begin
+            found_next = (action == ACT_END_TOP) ? CODE_TOP : 5'd0;
+            code_next  = (action == ACT_END_TOP) ? CODE_TOP : 5'd0;
+            fault_next = FAULT_DAC_END;
+            state_next = STATE_FAULT;
+          end
+          default: ;
+        endcase
       end
 
       // Accept only cm_ok sampled on an edge after the code has settled
@@ -345,14 +387,13 @@ module tx_sequencer #(
     en_next = (state_next != STATE_IDLE) && (state_next != STATE_FAULT) && (en || !bias_ok);
   end
 
-  // Count the readings at the code under confirmation
+  // Judge the readings counted at the code under confirmation
   // Three that agree settle a code. A split code takes nine, and its majority decides,
   // except beyond the bracket, where a code must read settled.
-  assign ones_here  = ones + 4'(reading);
-  assign split_here = (readings == 4'd8) || (ones_here != 4'd0 && ones_here != 4'd3);
-  assign value_here = (readings == 4'd2) ? (ones_here == 4'd3) : (ones_here >= 4'd5);
-  assign code_read  = (readings == 4'd8) ||
-                      (readings == 4'd2 && (!split_here || phase == PHASE_BELOW || phase == PHASE_ABOVE));
+  assign split_here = (readings == 4'd9) || (ones != 4'd0 && ones != 4'd3);
+  assign value_here = (readings == 4'd3) ? (ones == 4'd3) : (ones >= 4'd5);
+  assign code_read  = (readings == 4'd9) ||
+                      (readings == 4'd3 && (!split_here || phase == PHASE_BELOW || phase == PHASE_ABOVE));
 
   // Drive the DAC from the registered code
   // dac follows code a cycle late, which keeps the next-state logic off its path.
@@ -372,6 +413,10 @@ module tx_sequencer #(
   assign moved          = dac_moved || (en != en_last);
   assign restart_settle = moved || !pulsing || (pulse_done && !checking_cm) || (checking_cm && decided && cm_reading);
 
+  // No pulse starts on a cycle that drops en: a cleared enable, a lost bias, or the
+  // common-mode time-out in the check or in ready. cmp_clk would rise as en falls.
+  assign en_falls = !enable || !bias_ok || (timer == 13'(CM_LIMIT - 1));
+
   // Register the sequence
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
@@ -390,6 +435,11 @@ module tx_sequencer #(
       value_lower   <= 1'b0;
       split_lower   <= 1'b0;
       kept          <= '0;
+      counted       <= 1'b0;
+      action        <= ACT_NONE;
+      judged        <= 1'b0;
+      value_read    <= 1'b0;
+      split_read    <= 1'b0;
       failed_once   <= 1'b0;
       en            <= 1'b0;
       dac           <= 5'(START_CODE);
@@ -411,6 +461,11 @@ module tx_sequencer #(
       value_lower   <= value_lower_next;
       split_lower   <= split_lower_next;
       kept          <= kept_next;
+      counted       <= counted_next;
+      action        <= action_next;
+      judged        <= judged_next;
+      value_read    <= value_read_next;
+      split_read    <= split_read_next;
       failed_once   <= failed_once_next;
       en            <= en_next;
       dac           <= dac_next;
@@ -463,7 +518,7 @@ module tx_sequencer #(
         settle <= settle + 8'd1;
 
       if (!pulse_busy) begin
-        if (pulsing && settled && !restart_settle && !decided) begin
+        if (pulsing && settled && !restart_settle && !decided && !en_falls) begin
           pulse_busy  <= 1'b1;
           pulse_step  <= '0;
           pulse_clean <= 1'b1;

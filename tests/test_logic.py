@@ -23,8 +23,9 @@ FAULT_DAC_END = 4
 
 # A comparator that reads 1 from a fixed code up, or toggles
 # noisy=N reads code N at random, first_flip=N turns the first decision taken at code N,
-# lag answers each pulse with the decision of the pulse before, and high_first starts
-# the toggling from 1.
+# lag answers each pulse with the decision of the pulse before, high_first starts
+# the toggling from 1, and drop_bias=N drops bias_ok N cycles into ready and counts
+# the cmp_clk pulses that rise on the edge that drops en.
 STAND_IN = """
 `timescale 1ns/1ps
 module stand_in;
@@ -36,7 +37,13 @@ module stand_in;
   logic [1:0] trim, tap;
   logic en, cmp_clk, word_clk;
   int threshold, toggle, decisions, cycles, noisy, first_flip, lag, seed;
-  logic fresh, previous = 0, first_seen = 0;
+  logic fresh, previous = 0, first_seen = 0, clock_before = 0, en_before = 0;
+  int drop_bias, pulses_as_en_fell = 0;
+  always @(negedge clk_word) begin
+    if (cmp_clk && !clock_before && !en && en_before) pulses_as_en_fell++;
+    clock_before = cmp_clk;
+    en_before = en;
+  end
   initial cmp_out = $test$plusargs("high_first");
   tx_logic dut (.clk_word(clk_word), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
                 .reg_we(reg_we), .reg_rdata(reg_rdata), .bias_ok(bias_ok), .cmp_out(cmp_out),
@@ -64,6 +71,7 @@ module stand_in;
     if (!$value$plusargs("noisy=%d", noisy)) noisy = -1;
     if (!$value$plusargs("first_flip=%d", first_flip)) first_flip = -1;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("drop_bias=%d", drop_bias)) drop_bias = -1;
     toggle = $test$plusargs("toggle");
     lag = $test$plusargs("lag");
     #10 rst_n = 1;
@@ -77,6 +85,12 @@ module stand_in;
       @(negedge clk_word);
       cycles++;
     end
+    if (drop_bias >= 0 && reg_rdata[2:0] == 3'd5) begin
+      repeat (drop_bias) @(negedge clk_word);
+      bias_ok = 0;
+      repeat (20) @(negedge clk_word);
+    end
+    $display("EDGES pulses_as_en_fell %0d", pulses_as_en_fell);
     $display("RESULT state %0d fault %0d found %0d dac %0d en %0d decisions %0d",
              reg_rdata[2:0], reg_rdata[6:4], reg_rdata[12:8], dac, en, decisions);
     $finish;
@@ -198,6 +212,42 @@ def test_sequencer_stale_decisions(stand_in, threshold):
     result = sequence(stand_in, f"+threshold={threshold}", "+lag")
     progress(f"threshold {threshold}, stale decisions: {result}")
     assert (result["state"], result["fault"], result["en"]) == (STATE_FAULT, FAULT_UNSTABLE, 0)
+
+
+def pulses_as_en_fell(stand_in):
+    """cmp_clk pulses that rose on the edge that dropped en, with bias_ok lost at each cycle of a watch period"""
+    folder, image = stand_in
+    found = 0
+    for cycle in range(0, 150):
+        result = subprocess.run([tool("vvp"), "-n", str(image), "+threshold=9", f"+drop_bias={cycle}"], cwd=folder,
+                                capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0
+        output = result.stdout + result.stderr
+        match = re.search(r"^EDGES pulses_as_en_fell (\d+)$", output, re.MULTILINE)
+        state = re.search(r"^RESULT state (\d+) fault (\d+) ", output, re.MULTILINE)
+        assert match and state, "the stand-in printed no result"
+        assert (int(state.group(1)), int(state.group(2))) == (STATE_FAULT, 6), f"bias lost at cycle {cycle}: no fault 6"
+        found += int(match.group(1))
+    return found
+
+
+# No cmp_clk pulse starts on the cycle that drops en, wherever in a watch period the bias goes
+def test_no_pulse_as_en_falls(stand_in):
+    found = pulses_as_en_fell(stand_in)
+    progress(f"bias lost at each of 150 cycles in ready: {found} pulses rose as en fell")
+    assert found == 0
+
+
+def test_pulse_rule_finds_a_pulse_as_en_falls(tmp_path):
+    sources = rtl_sources(tmp_path, ("tx_sequencer.sv", "!decided && !en_falls) begin", "!decided) begin"))
+    (tmp_path / "stand_in.sv").write_text(STAND_IN)
+    image = tmp_path / "stand_in.vvp"
+    code, _ = run([tool("iverilog"), "-g2012", "-s", "stand_in", "-o", str(image), str(tmp_path / "stand_in.sv")]
+                  + [str(path) for path in sources], tmp_path)
+    assert code == 0, "the stand-in bench did not build"
+    found = pulses_as_en_fell((tmp_path, image))
+    progress(f"on a copy that starts a pulse as en falls: {found} pulses rose as en fell")
+    assert found > 0
 
 
 def test_reset_test_finds_an_unreset_flop(tmp_path):
@@ -452,12 +502,12 @@ def test_mode_cases_find_a_wrong_rule(tmp_path, label, case, replaced):
     assert failures > 0
 
 
-SPLIT_RULE = "                if (split_lower && split_here) begin\n"
+SPLIT_RULE = "              if (split_lower && split_read)\n"
 
 
 # Each broken confirmation rule must fail the case that covers it
 def test_chatter_finds_two_split_codes_accepted(tmp_path):
-    sources = rtl_sources(tmp_path, ("tx_sequencer.sv", SPLIT_RULE, "                if (1'b0) begin\n"))
+    sources = rtl_sources(tmp_path, ("tx_sequencer.sv", SPLIT_RULE, "              if (1'b0)\n"))
     (tmp_path / "stand_in.sv").write_text(STAND_IN)
     image = tmp_path / "stand_in.vvp"
     code, _ = run([tool("iverilog"), "-g2012", "-s", "stand_in", "-o", str(image), str(tmp_path / "stand_in.sv")]
@@ -471,7 +521,7 @@ def test_chatter_finds_two_split_codes_accepted(tmp_path):
 
 def test_noisy_case_finds_a_split_code_refused(tmp_path):
     bench = load_bench()
-    replaced = ("tx_sequencer.sv", SPLIT_RULE, "                if (split_lower || split_here) begin\n")
+    replaced = ("tx_sequencer.sv", SPLIT_RULE, "              if (split_lower || split_read)\n")
     params = bench.crossing_params(ROOT / "model" / "typical" / "params.txt", tmp_path, 0.2)
     progress("noisy case at 0.2 mV on a copy that fails a bracket with one split code, seeds 1 to 5")
     misses = 0
