@@ -323,3 +323,8 @@ The slice was read again after the tap, the crossed corners and the mode-change 
      - medium
      - The tail-ratio slip is aimed at the model bench's gm1_share row again, which the model takes from the output stage deck of the extraction that the patch redraws. It costs the model bench at four corners in CI.
      - Fault output_stage_tail_ratio of ``signoff/lane.toml`` in CI.
+   * - RV20
+     - A code within the comparator's noise of the threshold failed unanimous confirmation at random: "comparator unstable" on 15 of 20 seeds at 0.2 mV.
+     - high
+     - Majority at each code, and the code beyond the bracket read where both agree.
+     - Row logic_noisy_crossing.

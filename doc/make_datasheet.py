@@ -75,7 +75,7 @@ DIAGRAM = r"""
 # ports of tx_slice (circuits/tx_slice.sp)
 SLICE_PORTS = [
     (("vdd", "vss"), "supply", "1.8 V ±5 %, the only supply"),
-    (("clk_p", "clk_n"), "in", "1.25 GHz complementary clock phases (the benches drive each through 50 Ω with 50 ps edges and 100 fF of pin)"),
+    (("clk_p", "clk_n"), "in", "1.25 GHz complementary clock phases{duty} (the benches drive each through 50 Ω with 50 ps edges and 100 fF of pin)"),
     (tuple(f"data{bit}" for bit in range(10)), "in", "10-bit word from tx_logic, launched on clk_word, bit 0 sent first"),
     (("clk_word",), "out", "250 MHz word clock from the load counter, which clocks tx_logic"),
     (("dac4", "dac3", "dac2", "dac1", "dac0"), "in", "tail DAC code from tx_logic"),
@@ -141,7 +141,7 @@ FAULTS = [
     ("FAULT_BIAS", 1, "bias time-out", "no bias_ok within {BIAS_LIMIT} cycles"),
     ("FAULT_CAL_TIMEOUT", 2, "calibration time-out", "{DECISION_LIMIT} decisions with no change of cmp_out"),
     ("FAULT_UNSTABLE", 3, "comparator unstable", "a bracket fails its confirmation twice"),
-    ("FAULT_DAC_END", 4, "DAC at end", "the kept code is 0 or 31, or the code is stuck at 31 reading 0"),
+    ("FAULT_DAC_END", 4, "DAC at end", "the kept code is 0 or 31, the code beyond the bracket lies outside the DAC, or the code is stuck at 31 reading 0"),
     ("FAULT_CM", 5, "common-mode time-out", "no cm_ok within {CM_LIMIT} cycles"),
     ("FAULT_BIAS_LOST", 6, "bias lost", "bias_ok reads low in track, confirm, common mode or ready"),
     ("FAULT_CM_LOST", 7, "common mode lost", "no good cm_ok reading for {CM_LIMIT} cycles in ready"),
@@ -691,13 +691,59 @@ def corner_table(corners):
                  [[corner["name"], corner["process"], number(corner["vdd"]), number(corner["temp"]), passives(corner)] for corner in corners])
 
 
-def signoff_settings(record):
-    """The trim and tap weight that the lane ran at, from the lane logs that the record read."""
+def signoff_weight(record):
+    """The tap weight that the lane ran at, from the lane logs that the record read, or None."""
     weights = {entry.get("tap_weight") for entry in record["energy"].get("corners", {}).values()}
     if len(weights) != 1 or None in weights:
+        return None
+    return weights.pop()
+
+
+def clock_duty_bound(record):
+    """The clock's t_high - t_low that the even/odd UI mismatch rows leave, in whole ps.
+
+    The mux passes the clock's duty error into the even and odd UIs one for one, so the
+    bound is the rows' limit less the worst mismatch that they read with an exact clock."""
+    rows = [row for row in record["rows"]
+            if row.get("configuration") == "lane" and row.get("figure") in ("lane.ui_mismatch_ps", "dcd.ui_mismatch_ps")]
+    if sorted(row["figure"] for row in rows) != ["dcd.ui_mismatch_ps", "lane.ui_mismatch_ps"]:
+        raise DatasheetError("the record needs the lane's even/odd UI mismatch rows, lane.ui_mismatch_ps and dcd.ui_mismatch_ps, for the clock's duty bound")
+    values = []
+    for row in rows:
+        if not isinstance(row.get("max"), (int, float)):
+            raise DatasheetError(f"row {row['name']} gives no upper limit for the clock's duty bound")
+        found = [entry.get("value") for entry in row.get("values", {}).values()]
+        if not found or not all(isinstance(value, (int, float)) for value in found):
+            raise DatasheetError(f"row {row['name']} holds no measured value for the clock's duty bound")
+        values += [abs(value) for value in found]
+    limit = min(row["max"] for row in rows)
+    worst = max(values)
+    if worst >= limit:
+        raise DatasheetError(f"the even/odd UI mismatch reads {worst:g} ps against {limit:g} ps, which leaves the clock no duty error")
+    return math.floor(limit - worst), worst, limit
+
+
+def clock_duty_text(record):
+    bound, worst, limit = clock_duty_bound(record)
+    return (f", with t_high − t_low of clk_p − clk_n at most {bound} ps, because the mux passes it into the even/odd UI mismatch "
+            f"one for one, which reads up to {number(worst)} ps with an exact 50 % clock against {number(limit)} ps")
+
+
+def signoff_settings(record):
+    """The trim and tap weight that the lane ran at, from the lane logs that the record read."""
+    weight = signoff_weight(record)
+    if weight is None:
         return "Sign-off runs with trim 0, and the lane logs name no single TAP weight."
-    weight = weights.pop()
     return f"Sign-off runs with trim 0 and TAP {weight}."
+
+
+def tap_step(record):
+    """The TRIM write that bring-up needs before the start."""
+    weight = signoff_weight(record)
+    write = "Write TRIM with trim 0 and the sign-off TAP weight" if weight is None else \
+        f"Write TRIM with trim 0 and TAP {weight} (0x{weight << 4:02x})"
+    return (f"{write} before the start. TAP is 0 after reset, and at that weight the eye at ss misses the eye rows: "
+            "the model read 157.7 mVppd and 0.64 UI there against 200 mVppd and 0.65 UI (model bench of the CI run on commit 59f51c7). ")
 
 
 def render(record):
@@ -734,7 +780,8 @@ def render(record):
         "and clk_word, cmp_out, cm_ok and bias_ok come back. With CONTROL bit 5 set the logic sends your words from tx_word, and otherwise one of its own patterns.",
         "",
         *table(["tx_slice port", "Direction", "Description"],
-               [[", ".join(names) if len(names) < 4 else f"{names[0]} to {names[-1]}", direction, text] for names, direction, text in SLICE_PORTS]),
+               [[", ".join(names) if len(names) < 4 else f"{names[0]} to {names[-1]}", direction,
+                 text.format(duty=clock_duty_text(record) if "clk_p" in names else "")] for names, direction, text in SLICE_PORTS]),
         "",
         *table(["tx_logic port", "Direction", "Width", "Description"],
                [[name, direction, width, text] for name, direction, width, text in LOGIC_PORTS]),
@@ -747,12 +794,18 @@ def render(record):
         "",
         "## Bring-up",
         "",
-        f"Hold rst_n low until clk_p and clk_n run, iref and vref_cm are applied, and clk_word toggles. "
+        f"Hold rst_n low until clk_p and clk_n run, iref and vref_cm are applied, and clk_word toggles. " + tap_step(record) +
         f"Then write CONTROL with enable and start set and the pattern you want. "
         f"The sequencer asserts en once the synchronised bias_ok reads low, so that no bias_ok from before is taken, and waits for bias_ok. It then tracks the DAC code from {SEQUENCER['START_CODE']}, one code a decision, "
         f"with {SEQUENCER['SETTLE_CYCLES']} cycles of settling before each cmp_clk pulse, until cmp_out changes. "
-        "It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1. "
+        "It reads each of the two codes beside the change three times, and nine times where the three disagree, and keeps the lowest code whose majority reads 1. "
+        "Where both codes read alike, it also reads the code beyond the one that disagrees, which must read the other way three times. "
+        "A code within the comparator's noise of its threshold can read either way, so the sequencer keeps it or the code beside it, and either holds the swing. "
         f"Last it accepts only a cm_ok sampled at least {SEQUENCER['SETTLE_CYCLES']} cycles after the last code change, and sets ready.",
+        "",
+        "The code is trained once, at the start, and held in ready. The DAC's unit current follows vdd, so the held swing follows the supply from the level at which the code was trained. "
+        "A start written in ready trains the code again with en held high, so write one after the supply has moved. "
+        "Ready is low and the swing follows the code until the new search ends.",
         "",
         "Poll STATUS until ready is set or the state reads fault. A fault leaves en low, ready low and its code in STATUS, and a new start clears it. "
         "To skip calibration, write DAC with the override bit and your code before start. "

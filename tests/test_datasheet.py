@@ -113,6 +113,48 @@ def test_samples_and_energy(whole, tmp_path):
     assert "Sign-off runs with trim 0 and TAP 2." in text
 
 
+def test_bring_up_writes_the_tap_weight(whole, tmp_path):
+    print("bring-up writes TRIM with the lane's weight before the start, and says that the code is held in ready")
+    _, text = made(whole, tmp_path)
+    section = text[text.index("## Bring-up"):text.index("| State | Code |")]
+    assert "Write TRIM with trim 0 and TAP 2 (0x20) before the start." in section
+    assert section.index("Write TRIM") < section.index("Then write CONTROL with enable and start")
+    assert "held in ready" in section and "follows the supply" in section
+
+
+# clock duty bound from the even/odd rows
+
+def test_clock_duty_bound(whole, tmp_path):
+    print("worst even/odd mismatch 6.42 ps at ss against 20 ps leaves 13 ps of clock duty error")
+    record, text = made(whole, tmp_path)
+    assert make_datasheet.clock_duty_bound(record) == (13, 6.42, 20)
+    assert line_of(text, "clk_p, clk_n").startswith("| clk_p, clk_n | in | 1.25 GHz complementary clock phases, with t_high − t_low of clk_p − clk_n at most 13 ps,")
+
+
+@pytest.mark.parametrize("figure", ["lane.ui_mismatch_ps", "dcd.ui_mismatch_ps"])
+def test_clock_duty_bound_takes_the_worse_row(whole, tmp_path, figure):
+    print(f"a mismatch of 9.6 ps in {figure} alone sets the bound to 10 ps, in either row")
+    record, _ = made(whole, tmp_path)
+    row = next(row for row in record["rows"] if row["configuration"] == "lane" and row["figure"] == figure)
+    next(iter(row["values"].values()))["value"] = -9.6
+    assert make_datasheet.clock_duty_bound(record) == (10, 9.6, 20)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "text", "empty"])
+def test_clock_duty_bound_needs_both_rows(whole, tmp_path, spoil):
+    print(f"an even/odd row {spoil} is an error, not a bound")
+    record, _ = made(whole, tmp_path)
+    row = next(row for row in record["rows"] if row["configuration"] == "lane" and row["figure"] == "dcd.ui_mismatch_ps")
+    if spoil == "missing":
+        record["rows"].remove(row)
+    elif spoil == "text":
+        next(iter(row["values"].values()))["value"] = "6.1"
+    else:
+        row["values"] = {}
+    with pytest.raises(make_datasheet.DatasheetError):
+        make_datasheet.clock_duty_bound(record)
+
+
 def test_tap_weight_must_agree(whole, tmp_path):
     print("a lane log at another weight leaves the datasheet naming no weight")
     log = whole / "lane" / "spec" / "lane" / "ff" / "command.log"

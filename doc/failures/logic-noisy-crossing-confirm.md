@@ -12,7 +12,7 @@ The confirmation wanted three agreeing readings at each of the two bracket codes
 
 The confirmation now takes the majority at each code. A code is read three times, and six more times where the three split, so one wrong decision cannot decide it. Noise can split or turn the readings only at the one code within it, because the DAC step is 9 to 11 mV at the replica. The search therefore also reads the code beyond the bracket where both bracket codes read alike, and that code must read settled the other way. Two split codes, or majorities the wrong way round, still fail the bracket, and a second failed bracket still raises "comparator unstable". The code kept is the lowest whose majority reads 1.
 
-The first version judged a code on the cycle its last decision arrived, and the stock flow then missed setup at the slow corner by 2.139 ns, from the registered decision through the count, its compares and the judgement into en. Taking the judgement over a cycle of its own still missed by 1.087 ns, and carrying it out on a further cycle, into the code and the state, by 0.068 ns, on the path from the state into en. Each step now takes a cycle of its own (the decision is counted, the code's readings are summed up, they are judged down to the state that follows, and that is carried out), and the worst setup slack at the slow corner is +0.103 ns, with hold slack +0.305 and +0.115 ns (`make flow`, read by `benches/flow.py`, on the commit that lands the fix). The four cycles come long before the next decision, which waits a full settling time.
+The first version judged a code on the cycle its last decision arrived, and the stock flow then missed setup at the slow corner by 2.139 ns, from the registered decision through the count, its compares and the judgement into en. Taking the judgement over a cycle of its own still missed by 1.087 ns, and carrying it out on a further cycle, into the code and the state, by 0.068 ns, on the path from the state into en. Each step now takes a cycle of its own (the decision is counted, the code's readings are summed up, they are judged down to the state that follows, and that is carried out), and the worst setup slack at the slow corner is +0.103 ns, with hold slack +0.305 and +0.115 ns (`make flow`, read by `benches/flow.py`, on commit 94cea45). The four cycles come long before the next decision, which waits a full settling time.
 
 The noisy cases now end in ready at all 60 seeds, with code 14 or 15 at 0.2 mV, code 14 at 0.5 mV and code 23 at ss_cold. The chatter, flips, latency_beyond, nocal and dac_end cases end as the fault table says.
 

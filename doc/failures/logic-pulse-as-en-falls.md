@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With the confirmation taking its majority over one more cycle, the logic bench's cm_timeout case failed one check, "cmp_clk pulsed with en low" at 22053.9 ns. The common-mode time-out fell on the cycle in which a watch pulse was due, so cmp_clk rose on the same edge as en fell (`tb/run_logic.py` on the sequencer between commits b467e11 and the fix).
+With the confirmation taking its majority over one more cycle, the logic bench's cm_timeout case failed one check, "cmp_clk pulsed with en low" at 22053.9 ns. The common-mode time-out fell on the cycle in which a watch pulse was due, so cmp_clk rose on the same edge as en fell (`tb/run_logic.py` on the sequencer between commits b467e11 and 94cea45).
 
 ## Cause
 
