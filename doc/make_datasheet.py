@@ -742,8 +742,8 @@ def tap_step(record):
     weight = signoff_weight(record)
     write = "Write TRIM with trim 0 and the sign-off TAP weight" if weight is None else \
         f"Write TRIM with trim 0 and TAP {weight} (0x{weight << 4:02x})"
-    return (f"{write} before the start. TAP is 0 after reset, and at that weight the eye at ss misses the eye rows: "
-            "the model read 157.7 mVppd and 0.64 UI there against 200 mVppd and 0.65 UI (model bench of the CI run on commit 59f51c7). ")
+    return (f"{write} before the start. TAP is 0 after reset, and at that weight the eye at ss misses the eye height row: "
+            "the model read 162.3 mVppd there against 200 mVppd, and 0.65 UI, on the width row's limit (model bench of the CI run on commit 7dae664). ")
 
 
 def render(record):

@@ -30,7 +30,7 @@ The integrator's view (ports, registers, bring-up, every row at every corner and
 
 ## Results
 
-Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 59f51c7, with a read-only copy of the lock beside it, unless it names another run. That run exited 0. The drawn blocks (`signoff/driver.toml`) and the crossed corners (`signoff/crossed.toml`, 19 rows at 11 crossings) ended SIGNOFF PASS, and the lane (`signoff/lane.toml`) ended SIGNOFF OPEN: 33 of its 34 rows were met, and the one missed, the model's eye width at 1e-12, stands in `signoff/pending` (see below). Every bench ran on the coupled RLGC ladder that the specification names (see Channel), with the post-cursor tap at its sign-off weight, TAP 2 (see Post-cursor tap). The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
+Every figure below comes from one `HOME= CI=true bash .ci/run` on a clean clone of commit 7dae664, with a read-only copy of the lock beside it, unless it names another run. That run exited 0. The drawn blocks (`signoff/driver.toml`) and the crossed corners (`signoff/crossed.toml`, 23 rows at 11 crossings) ended SIGNOFF PASS, and the lane (`signoff/lane.toml`) ended SIGNOFF OPEN: 36 of its 37 gating rows were met, and the one missed, the model's eye width at 1e-12, stands in `signoff/pending` (see below). Every bench ran on the coupled RLGC ladder that the specification names (see Channel), with the post-cursor tap at its sign-off weight, TAP 2 (see Post-cursor tap). The lane figures are the whole slice on transistors, carrying the RTL's PRBS7 through pads, package and channel in ngspice, with trim 0 and the DAC code that the real sequencer trained on the model at the same corner. The output stage and its CMFB are simulated from the extraction of their layout, and the other blocks are schematic, with junction areas and estimated wire loads. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
 | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
@@ -84,11 +84,11 @@ The mismatch benches run 20 fixed-seed samples on transistors, with the tap at T
 
 The drawn blocks alone (`signoff/driver.toml`) passed DRC in the kit's KLayout deck and Magic's full rules, and LVS, and their output common mode into 100 Ω differential with 1 pF per leg read 900.5, 901.3, 899.8 and 899.8 mV at tt, ss, ss_cold and ff, with the tap off. The crossed corners met all their gating rows at all eleven crossings (see Crossed corners).
 
-The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, left no output unknown after reset, and passed its TAP write cases and its mode-change, lost-health and latency cases (see Bring-up and registers). The stock OpenROAD flow routed the logic with 0 route and 0 antenna violations and a 5 % derate. The worst setup slack was +0.065 ns at the slow corner and +1.946 ns at the fast one, and the worst hold slack +0.339 and +0.124 ns.
+The logic bench, closed around the model with the typical parameters, checked 200000 PRBS7 and PRBS31 bits with no failed self-check, raised the calibration time-out in the case where calibration can't succeed, left no output unknown after reset, and passed its TAP write cases and its mode-change, lost-health and latency cases (see Bring-up and registers). All 60 bring-ups of its noisy cases reached ready with a code beside the threshold (see Calibration near a code). The stock OpenROAD flow routed the logic with 0 route and 0 antenna violations and a 5 % derate. The worst setup slack was +0.103 ns at the slow corner and +1.946 ns at the fast one, and the worst hold slack +0.305 and +0.115 ns.
 
 The faults check planted four slips, each in a copy, and caught all four. The tail-ratio slip (a Gm2 NMOS tail drawn and written with the Gm1 tail's unit count) took the model bench's Gm1 share to 51.61 to 51.92 % at all four corners, which shows that the model takes its parameters from the transistor decks (design review RV19). The replica slip (a replica tail at the unit width) put the held VOD after the replica search at 386.3 to 425.5 mV at all eleven crossings, the counter slip (a sequencer decision counter that never advances) raised no time-out in the logic bench, and the cut strap in the output stage's NMOS tail array failed LVS.
 
-The run took 60 min 41 s and 283.8 CPU minutes (user and system time of `.ci/run` and its children, from `times`), against 28 min 23 s and 148.5 CPU minutes on commit dc63ae1. It is over the 30-minute and 150-CPU-minute aims, which stays open in `signoff/pending` (ci-cost). Two other design jobs ran simulations on the same 8 cores through the whole run, so the load average stood at 8 to 11 and every figure of time here is high by an amount that was not measured (a fully loaded machine gave each deck about 1.6 times the CPU time of a lightly loaded one on commit 1b42d90). See CI cost.
+The run took 23 min 20 s and 129.1 CPU minutes on 8 cores (user and system time of `.ci/run` and its children, from `times`), inside the 30-minute and 150-CPU-minute aims. Nothing else ran on the machine, whose load average stood at 0.4 when the run started. The run on commit 59f51c7 took 60 min 41 s and 283.8 CPU minutes beside two other simulation jobs, at a load average of 8 to 11. See CI cost.
 
 `signoff run --release` was not run on this commit, because the lane has a row open. The releases of the lane on commit 1b42d90 and of the crossed corners and the drawn blocks on commit 5489a27 ended SIGNOFF PASS before the changes described here.
 
@@ -102,29 +102,28 @@ Two behaviours are known and meet every figure, so they are not open items. The 
 
 ## CI cost
 
-A whole `.ci/run` must finish well inside CI's 120 minutes on 8 cores, and aims at 30 minutes and 150 CPU minutes, so that a 2-core machine still finishes it. The table gives each bench's runs and the sum of their wall times in the CI run named under Results, from each run's first file to its last, read from the run folders (`build/signoff/*/spec` and `faults`), against the run on commit dc63ae1. That run shared the machine with two other simulation jobs, and the signoff jobs ran side by side on every core, so each sum is well above the CPU time of its runs.
+A whole `.ci/run` must finish well inside CI's 120 minutes on 8 cores, and aims at 30 minutes and 150 CPU minutes, so that a 2-core machine still finishes it. The table gives each bench's runs and the sum of their wall times in the CI run named under Results, from each run's first file to its last, read from the run folders (`build/signoff/*/spec` and `faults`), against the runs on commits dc63ae1 and 59f51c7. The run on 59f51c7 shared the machine with two other simulation jobs, so its sums are high by an amount that was not measured. In every run the signoff jobs ran side by side on every core, so each sum is above the CPU time of its runs.
 
-| Configuration | Bench | Runs | Commit dc63ae1 (min) | Commit 59f51c7 (min) | What changed |
-|---|---|---|---|---|---|
-| lane | lane | 4 | 51.7 | 66.7 | KLU and only the measured vectors saved (607 against 360 CPU s at ss on a quiet run), the output stage deck left out of its own model part |
-| lane | model | 4 | 19.2 | 31.0 | model driver deck without the plain Newton start, model eye read every 4 ps through the peak |
-| lane | tapwrite | 4 | | 16.4 | new |
-| lane | calibration | 20 | 5.3 | 10.2 | |
-| lane | dcd | 20 + 20 | 20.2 | 28.7 | no serialiser, one transient for both patterns (about a third of the CPU time a sample), and 20 samples at ss added |
-| lane | flow | 1 | 8.4 | 14.1 | |
-| lane | logic | 1 | 0.9 | 1.4 | |
-| lane | fault output_stage_tail_ratio (model) | 1 | | 6.7 | moved here from the crossed stage deck, to move the model |
-| lane | fault sequencer_timeout_count (logic) | 1 | 1.1 | 1.6 | |
-| crossed | stage | 11 + 20 | 4.9 | 41.7 | ten mismatch samples at two crossings added |
-| crossed | tapwrite | 11 | | 40.0 | new |
-| crossed | calibration | 11 | 3.4 | 9.4 | |
-| crossed | blocks | 11 | 15.2 | 22.4 | serialiser deck's two passes in one run with KLU, CMFB window deck in coarser steps |
-| crossed | fault output_stage_tail_ratio (stage) | | 3.7 | | moved to the model bench |
-| crossed | fault tail_dac_replica_width (stage) | 1 | 3.6 | 2.1 | |
-| driver | driver | 4 | 1.4 | 5.5 | |
-| (none) | own tests (`make test`) | 1 | 4.7 | 11.7 | run beside the sign-off |
+| Configuration | Bench | Runs | Commit dc63ae1 (min) | Commit 59f51c7 (min) | Commit 7dae664 (min) | What changed last |
+|---|---|---|---|---|---|---|
+| lane | lane | 4 | 51.7 | 66.7 | 30.5 | |
+| lane | model | 4 | 19.2 | 31.0 | 10.9 | the output stage deck's operating point at the other code beside the threshold, where one lies within the noise band |
+| lane | tapwrite | 4 | | 16.4 | 3.1 | |
+| lane | calibration | 20 | 5.3 | 10.2 | 4.2 | two decisions with the noise band, and the held swing at the other code where one lies within it |
+| lane | dcd | 20 + 20 | 20.2 | 28.7 | 12.5 | |
+| lane | flow | 1 | 8.4 | 14.1 | 7.5 | |
+| lane | logic | 1 | 0.9 | 1.4 | 1.4 | 60 noisy bring-ups added |
+| lane | fault output_stage_tail_ratio (model) | 1 | | 6.7 | 3.6 | |
+| lane | fault sequencer_timeout_count (logic) | 1 | 1.1 | 1.6 | 1.6 | |
+| crossed | stage | 11 + 20 | 4.9 | 41.7 | 10.0 | as the model bench |
+| crossed | tapwrite | 11 | | 40.0 | 12.8 | |
+| crossed | calibration | 11 | 3.4 | 9.4 | 2.6 | as in the lane |
+| crossed | blocks | 11 | 15.2 | 22.4 | 7.8 | |
+| crossed | fault tail_dac_replica_width (stage) | 1 | 3.6 | 2.1 | 0.8 | |
+| driver | driver | 4 | 1.4 | 5.5 | 1.1 | |
+| (none) | own tests (`make test`) | 1 | 4.7 | 11.7 | 6.3 | noisy-case, stand-in and datasheet tests added, run beside the sign-off |
 
-The new rows cost most: the TAP-write bench at 15 corners takes about 2 CPU minutes a corner, because its 136 ns transient cannot step coarser than 20 ps without moving the eye figures by more than 1 %, and the held-VOD samples and the dcd samples at ss add 40 runs. The cuts were made without moving any figure by more than 1 % and without dropping a row, corner or sample (doc/failures/ci-cost-cuts.md). Further cuts would come from the TAP-write bench (shorter windows once a write settles within 10 ns), the model bench under the fault and the sampled rows, and a run on a quiet machine is needed to know how far the new rows take the run past 150 CPU minutes.
+On a quiet machine the whole run took 129.1 CPU minutes, 21 under the aim, so the TAP-write bench, the held-VOD and dcd samples and the noisy cases fit. On 2 cores it would need at least 65 minutes, inside CI's 120. The largest sums are the lane (30.5 minutes), the crossed TAP-write bench (12.8), the dcd samples (12.5), the model bench (10.9) and the crossed stage deck with its samples (10.0). The cuts made so far moved no figure by more than 1 % and dropped no row, corner or sample (doc/failures/ci-cost-cuts.md).
 
 ## Using the slice
 
@@ -156,7 +155,7 @@ You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic 8.3, Netgen
 
 ## Bring-up and registers
 
-The logic (`rtl/tx_logic.sv`) runs on clk_word in one clock domain. Your 20-bit words enter on tx_word, launched on word_clk, and are sent when CONTROL bit 5 is set. reg_rdata is registered, so it shows the register addressed one cycle before. Its reset is asserted asynchronously and released through two flops, and cmp_out, cm_ok and bias_ok pass through two-flop synchronisers. Write TRIM with TAP 2 and trim 0 (0x20) before the start, because TAP is 0 after reset and that weight misses the eye rows at ss (see Post-cursor tap). After start, the sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It reads each of the two codes beside the change three times, and nine times where the three disagree, and keeps the lowest code whose majority reads 1. The replica reads half an LSB high, so that code is the nearer one. Last it keeps pulsing cmp_clk and accepts only a cm_ok sampled at least 128 cycles after the last code change. A fault leaves en low, ready low and its code in the status register.
+The logic (`rtl/tx_logic.sv`) runs on clk_word in one clock domain. Your 20-bit words enter on tx_word, launched on word_clk, and are sent when CONTROL bit 5 is set. reg_rdata is registered, so it shows the register addressed one cycle before. Its reset is asserted asynchronously and released through two flops, and cmp_out, cm_ok and bias_ok pass through two-flop synchronisers. Write TRIM with TAP 2 and trim 0 (0x20) before the start, because TAP is 0 after reset and that weight misses the eye height row at ss (see Post-cursor tap). After start, the sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It reads each of the two codes beside the change three times, and nine times where the three disagree, and keeps the lowest code whose majority reads 1. The replica reads half an LSB high, so that code is the nearer one. Last it keeps pulsing cmp_clk and accepts only a cm_ok sampled at least 128 cycles after the last code change. A fault leaves en low, ready low and its code in the status register.
 
 The DAC step is 9 to 11 mV at the replica's sense nodes, so comparator noise can make the readings split, or all turn, only at the one code within it of the threshold, and every other code reads the same three times. Where both codes beside the change read alike, the sequencer therefore reads the code beyond the one that disagrees, which must read the other way three times, and keeps the code next to it. Two codes that split, majorities the wrong way round, or a code beyond the bracket that does not read settled fail the bracket, and a second failed bracket raises "comparator unstable". A code at the threshold can be kept or passed over, and the code beside it then holds the swing as well (see Calibration near a code). The code is trained once, at the start, and held in ready. The DAC's unit current follows vdd, so the held swing follows the supply, and a start written in ready trains the code again with en held high after the supply has moved.
 
@@ -273,10 +272,10 @@ The sign-off weight is TAP 2 (`benches/tap.sp`), the smallest that leaves the de
 
 | TAP | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| 0 | 185.3, 0.67 | 157.7, 0.64 | 196.8, 0.68 | 200.5, 0.68 |
-| 1 | 232.6, 0.71 | 201.8, 0.70 | 245.7, 0.72 | 248.3, 0.73 |
-| 2 | 269.8, 0.74 | 236.1, 0.74 | 282.8, 0.75 | 286.4, 0.76 |
-| 3 | 326.0, 0.79 | 287.6, 0.78 | 338.3, 0.80 | 343.4, 0.80 |
+| 0 | 186.7, 0.66 | 162.3, 0.65 | 196.8, 0.67 | 203.1, 0.68 |
+| 1 | 228.1, 0.70 | 201.3, 0.69 | 242.1, 0.71 | 245.3, 0.72 |
+| 2 | 266.2, 0.74 | 237.1, 0.73 | 278.8, 0.74 | 284.6, 0.75 |
+| 3 | 323.4, 0.78 | 291.2, 0.77 | 334.3, 0.79 | 342.6, 0.79 |
 
 ![Model eye against the tap weight](doc/margin_scan.png)
 

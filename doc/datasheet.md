@@ -26,7 +26,7 @@ You connect tx_logic (`rtl/tx_logic.sv`) to tx_slice (`circuits/tx_slice.sp`) pi
 | tx_slice port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V ±5 %, the only supply |
-| clk_p, clk_n | in | 1.25 GHz complementary clock phases (the benches drive each through 50 Ω with 50 ps edges and 100 fF of pin) |
+| clk_p, clk_n | in | 1.25 GHz complementary clock phases, with t_high − t_low of clk_p − clk_n at most 14 ps, because the mux passes it into the even/odd UI mismatch one for one, which reads up to 5.48 ps with an exact 50 % clock against 20 ps (the benches drive each through 50 Ω with 50 ps edges and 100 fF of pin) |
 | data0 to data9 | in | 10-bit word from tx_logic, launched on clk_word, bit 0 sent first |
 | clk_word | out | 250 MHz word clock from the load counter, which clocks tx_logic |
 | dac4 to dac0 | in | tail DAC code from tx_logic |
@@ -79,7 +79,9 @@ Every register is written on clk_word while reg_we is high, and reg_rdata shows 
 
 ## Bring-up
 
-Hold rst_n low until clk_p and clk_n run, iref and vref_cm are applied, and clk_word toggles. Then write CONTROL with enable and start set and the pattern you want. The sequencer asserts en once the synchronised bias_ok reads low, so that no bias_ok from before is taken, and waits for bias_ok. It then tracks the DAC code from 16, one code a decision, with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It confirms the bracket with three agreeing decisions at each of its two codes and keeps the lowest code at which cmp_out reads 1. Last it accepts only a cm_ok sampled at least 128 cycles after the last code change, and sets ready.
+Hold rst_n low until clk_p and clk_n run, iref and vref_cm are applied, and clk_word toggles. Write TRIM with trim 0 and TAP 2 (0x20) before the start. TAP is 0 after reset, and at that weight the eye at ss misses the eye height row: the model read 162.3 mVppd there against 200 mVppd, and 0.65 UI, on the width row's limit (model bench of the CI run on commit 7dae664). Then write CONTROL with enable and start set and the pattern you want. The sequencer asserts en once the synchronised bias_ok reads low, so that no bias_ok from before is taken, and waits for bias_ok. It then tracks the DAC code from 16, one code a decision, with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It reads each of the two codes beside the change three times, and nine times where the three disagree, and keeps the lowest code whose majority reads 1. Where both codes read alike, it also reads the code beyond the one that disagrees, which must read the other way three times. A code within the comparator's noise of its threshold can read either way, so the sequencer keeps it or the code beside it, and either holds the swing. Last it accepts only a cm_ok sampled at least 128 cycles after the last code change, and sets ready.
+
+The code is trained once, at the start, and held in ready. The DAC's unit current follows vdd, so the held swing follows the supply from the level at which the code was trained. A start written in ready trains the code again with en held high, so write one after the supply has moved. Ready is low and the swing follows the code until the new search ends.
 
 Poll STATUS until ready is set or the state reads fault. A fault leaves en low, ready low and its code in STATUS, and a new start clears it. To skip calibration, write DAC with the override bit and your code before start. A DAC write during bias, track, confirm or common mode waits for the next start, and one in idle, ready or fault reaches dac[4:0] at once. STATUS bits [28:24] always read the code on dac[4:0]. Clearing enable returns the sequencer to idle at once, and a start during the search is ignored.
 
@@ -101,14 +103,14 @@ In ready the sequencer samples cm_ok once a settling time and reads bias_ok on e
 | bias time-out | 1 | no bias_ok within 4096 cycles (16.4 µs at 250 MHz) |
 | calibration time-out | 2 | 64 decisions with no change of cmp_out |
 | comparator unstable | 3 | a bracket fails its confirmation twice |
-| DAC at end | 4 | the kept code is 0 or 31, or the code is stuck at 31 reading 0 |
+| DAC at end | 4 | the kept code is 0 or 31, the code beyond the bracket lies outside the DAC, or the code is stuck at 31 reading 0 |
 | common-mode time-out | 5 | no cm_ok within 4096 cycles (16.4 µs at 250 MHz) |
 | bias lost | 6 | bias_ok reads low in track, confirm, common mode or ready |
 | common mode lost | 7 | no good cm_ok reading for 4096 cycles in ready (16.4 µs at 250 MHz) |
 
 ## Sign-off
 
-Every figure below comes from the last whole sign-off run on commit 59f51c7, which ended SIGNOFF OPEN for the lane (`signoff run signoff/lane.toml`), SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`) and SIGNOFF PASS at the crossed corners (`signoff run signoff/crossed.toml`). The lane ran on 2026-12-21 05:29 UTC, the drawn blocks on 2026-12-21 04:32 UTC and the crossed corners on 2026-12-21 04:50 UTC, with signoff 1.6c, and their logs are in `/work/ci/main/build/signoff/lane`, `/work/ci/main/build/signoff/driver` and `/work/ci/main/build/signoff/crossed`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+Every figure below comes from the last whole sign-off run on commit 7dae664, which ended SIGNOFF OPEN for the lane (`signoff run signoff/lane.toml`), SIGNOFF PASS for the drawn blocks alone (`signoff run signoff/driver.toml`) and SIGNOFF PASS at the crossed corners (`signoff run signoff/crossed.toml`). The lane ran on 2026-12-21 15:58 UTC, the drawn blocks on 2026-12-21 15:36 UTC and the crossed corners on 2026-12-21 15:41 UTC, with signoff 1.6c, and their logs are in `/tmp/cirun/main/build/signoff/lane`, `/tmp/cirun/main/build/signoff/driver` and `/tmp/cirun/main/build/signoff/crossed`. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
 
 The column From says where each figure comes from. Model figures come from the real-number model, or compare it with the transistors. Extracted figures are transistor runs in which output_stage and cmfb are simulated from the extraction of their layout and every other block from its schematic, with junction areas and estimated wire loads. Schematic figures are transistor runs on schematics alone. A count of bits simulated proves no low error rate, and ngspice's devices are silent in transient.
 
@@ -125,6 +127,8 @@ Each value is the worst at its corner. A row held at fewer corners is blank at t
 
 | Row | Limit | From | tt | ss | ss_cold | ff | Result |
 |---|---|---|---|---|---|---|---|
+| Bring-ups of the logic bench with the model's comparator noise, 20 fixed seeds each with the lowest code reading 1 at 0.2 mV and at 0.5 mV and with the ss_cold parameters, that did not end in ready with a code beside the crossing whose held VOD lies inside 320 to 380 mV (runs) | at most 0 | model | 0 |  |  |  | met |
+| Far-end VOD with data held at the code beside the one that the replica search keeps, where the margin of the code between them and the crossing is within 2.5 mV, or else at the kept code, output stage block deck in the model bench (mV) | 320 to 380 | model | 366 | 358 | 374 | 375 | met |
 | Lowest far-end common mode at the bit centres from the bits before the first TAP write to the end. The specification holds the common mode only when settled, so the lane's vcm row (0.90 V -60 mV) sets it, because a write in ready must move no settled figure and the link partner sees every bit. (mV) | at least 840 | extracted | 874 | 861 | 867 | 875 | met |
 | Highest far-end common mode at the bit centres from the bits before the first TAP write to the end. The specification holds the common mode only when settled, so the lane's vcm row (0.90 V +60 mV) sets it, because a write in ready must move no settled figure and the link partner sees every bit. (mV) | at most 960 | extracted | 920 | 920 | 916 | 921 | met |
 | Far-end PRBS7 bit errors from the first TAP write to the end, sampled at the best phase of the bits before it. The lane's PRBS rows set it, which allow no wrong bit. (bits) | at most 0 | extracted | 0 | 0 | 0 | 0 | met |
@@ -154,10 +158,10 @@ Each value is the worst at its corner. A row held at fewer corners is blank at t
 | Detailed-route violations of the logic (violations) | at most 0 | routed logic | 0 |  |  |  | met |
 | Antenna violations of the routed logic (violations) | at most 0 | routed logic | 0 |  |  |  | met |
 | On-chip variation derate applied early and late (%) | at least 5 | routed logic | 5 |  |  |  | met |
-| Worst setup slack, slow corner (ns) | at least 0 | routed logic | 0.065 |  |  |  | met |
-| Worst hold slack, slow corner (ns) | at least 0 | routed logic | 0.339 |  |  |  | met |
+| Worst setup slack, slow corner (ns) | at least 0 | routed logic | 0.103 |  |  |  | met |
+| Worst hold slack, slow corner (ns) | at least 0 | routed logic | 0.305 |  |  |  | met |
 | Worst setup slack, fast corner (ns) | at least 0 | routed logic | 1.95 |  |  |  | met |
-| Worst hold slack, fast corner (ns) | at least 0 | routed logic | 0.124 |  |  |  | met |
+| Worst hold slack, fast corner (ns) | at least 0 | routed logic | 0.115 |  |  |  | met |
 
 The mismatch rows run fixed-seed samples, and every sample must hold. The row dcd_high_low holds 3sigma about the mean of its samples instead, and its range gives those bounds.
 
@@ -165,13 +169,14 @@ The mismatch rows run fixed-seed samples, and every sample must hold. The row dc
 |---|---|---|---|---|---|---|
 | High bits longer than low ones at the far end, 3 sigma about the mean of the mismatch samples (ps) | -80 to 80 | extracted | tt | 20 | -43.8 to 48.4 | met |
 | High bits longer than low ones at the far end, 3 sigma about the mean of the mismatch samples (ps) | -80 to 80 | extracted | ss | 20 | -67 to 76.3 | met |
+| Settled swing at the code beside the one that the transistor calibration search keeps, where the comparator's decision at the code between them and the crossing turns with 2.5 mV taken off its margin, or else at the kept code, every mismatch sample (mV) | 320 to 380 | extracted | tt | 20 | 356 to 378 | met |
 | Settled swing after a transistor calibration search, every mismatch sample (mV) | 320 to 380 | extracted | tt | 20 | 360 to 372 | met |
 | Output common mode, every mismatch sample (mV) | 840 to 960 | extracted | tt | 20 | 891 to 908 | met |
 | Even and odd unit interval mismatch, every mismatch sample (ps) | at most 20 | extracted | tt | 20 | 0.069 to 3.43 | met |
 
 | Row not met | Result | Reason |
 |---|---|---|
-| eye_width_1e12 | open | with the duty-cycle term of design review RV18 (half of the 80 ps high/low allowance, 0.1 UI) the model's 1e-12 eye width, assuming 3 ps rms clock jitter and 5 mV rms far-end noise, misses 0.45 UI at every corner (figures in the README's results, CI run named there); without the term it read 0.490, 0.468, 0.506 and 0.511 UI at tt, ss, ss_cold and ff (CI run on a clean clone of dc63ae1); about 14 ps of allowance, a sigma near 4 ps at ss, would hold the row there, and the skew's source is the Gm2 gate-shift PMOS sources (predriver-high-low, doc/failures/model-eye-width-duty-cycle.md); no attempt has aimed at the row itself yet |
+| eye_width_1e12 | open | with the duty-cycle term of design review RV18 (half of the 80 ps high/low allowance, 0.1 UI) the model's 1e-12 eye width, assuming 3 ps rms clock jitter and 5 mV rms far-end noise, reads 0.378, 0.358, 0.394 and 0.398 UI at tt, ss, ss_cold and ff against 0.45 UI (CI run on a clean clone of commit 59f51c7); without the term it read 0.490, 0.468, 0.506 and 0.511 UI at tt, ss, ss_cold and ff (CI run on a clean clone of dc63ae1); about 14 ps of allowance, a sigma near 4 ps at ss, would hold the row there, and the skew's source is the Gm2 gate-shift PMOS sources (predriver-high-low, doc/failures/model-eye-width-duty-cycle.md); no attempt has aimed at the row itself yet |
 
 ## Results of the drawn blocks alone
 
@@ -206,8 +211,10 @@ The 11 crossed corners (`signoff/crossed.toml`) are crossings of the specificati
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Far-end VOD with data held at the code that the replica search keeps, output stage block deck (mV) | 320 to 380 | extracted | 344 | 351 | 355 | 362 | 335 | 371 | 364 | 347 | 371 | 367 | 363 | met |
 | Share of the main stage's tail current carried by the input-driven switch pair, output stage block deck (%) | 60 to 65 | extracted | 61.6 | 61.8 | 61.7 | 61.9 | 62 | 62.2 | 62.1 | 62.5 | 61.8 | 61.9 | 62.1 | met |
+| Far-end VOD with data held at the code beside the one that the replica search keeps, where the margin of the code between them and the crossing is within 2.5 mV, or else at the kept code, output stage block deck (mV) | 320 to 380 | extracted | 344 | 351 | 355 | 351 | 346 | 359 | 375 | 359 | 361 | 367 | 363 | met |
 | Settled far-end swing after the transistor calibration search, nominal devices (mV) | 320 to 380 | extracted | 344 | 351 | 355 | 362 | 335 | 371 | 364 | 347 | 371 | 368 | 363 | met |
 | Far-end common mode after the transistor calibration search, nominal devices (mV) | 840 to 960 | extracted | 901 | 901 | 901 | 901 | 902 | 900 | 899 | 902 | 900 | 901 | 900 | met |
+| Settled far-end swing at the code beside the one that the transistor calibration search keeps, where the comparator's decision at the code between them and the crossing turns with 2.5 mV taken off its margin, or else at the kept code, nominal devices (mV) | 320 to 380 | extracted | 344 | 351 | 355 | 351 | 346 | 359 | 375 | 359 | 361 | 368 | 363 | met |
 | Lower edge of the cm_ok window about vref_cm (0.90 V). The specification gives the CMFB no limit, so the lane's vcm row (0.90 V +-60 mV) sets it, because cm_ok must not pass a common mode outside that row. (mV) | -60 to 0 | extracted | -46.1 | -46.1 | -46.2 | -46.2 | -46.6 | -47.1 | -46.5 | -46.8 | -46.3 | -46.6 | -46.5 | met |
 | Upper edge of the cm_ok window about vref_cm (0.90 V). The specification gives the CMFB no limit, so the lane's vcm row (0.90 V +-60 mV) sets it, because cm_ok must not pass a common mode outside that row. (mV) | 0 to 60 | extracted | 42.7 | 42.8 | 42.7 | 42.8 | 42.2 | 41.9 | 42.7 | 42.1 | 42.7 | 42.5 | 42.4 | met |
 | T_high - t_low of ck. The specification gives the clock buffer no limit, so the lane's ui_mismatch row (20 ps) sets it, because the mux passes this error into the even and odd UIs one for one. (ps) | -20 to 20 | schematic | 3.18 | 2.94 | 4.61 | 4.56 | 3.18 | -1.66 | 0.974 | 4.2 | 0.218 | 0.394 | 3.47 | met |
@@ -230,6 +237,10 @@ The mismatch rows run fixed-seed samples, and every sample must hold.
 | Far-end VOD with data held at the code that the replica search keeps, TAP 2, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_low | 10 | 328 to 353 | met |
 | Far-end VOD with data held at the code that the replica search keeps, TAP 3, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_high | 10 | 327 to 357 | met |
 | Far-end VOD with data held at the code that the replica search keeps, TAP 3, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_low | 10 | 325 to 351 | met |
+| Far-end VOD with data held at the code beside the one that the replica search keeps, where the margin of the code between them and the crossing is within 2.5 mV, or else at the kept code, TAP 2, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_high | 10 | 332 to 358 | met |
+| Far-end VOD with data held at the code beside the one that the replica search keeps, where the margin of the code between them and the crossing is within 2.5 mV, or else at the kept code, TAP 2, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_low | 10 | 330 to 350 | met |
+| Far-end VOD with data held at the code beside the one that the replica search keeps, where the margin of the code between them and the crossing is within 2.5 mV, or else at the kept code, TAP 3, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_high | 10 | 327 to 357 | met |
+| Far-end VOD with data held at the code beside the one that the replica search keeps, where the margin of the code between them and the crossing is within 2.5 mV, or else at the kept code, TAP 3, every mismatch sample, output stage block deck (mV) | 320 to 380 | extracted | ff_hot_1v71_low | 10 | 325 to 348 | met |
 
 ## Energy per bit
 
@@ -262,7 +273,7 @@ Besides the rows above, each run holds its other checks, including the planted f
 | lane | liberty | not applicable |  |
 | lane | arcs | not applicable |  |
 | lane | reference | not applicable |  |
-| lane | spec | open | 33 of 34, 1 open |
+| lane | spec | open | 36 of 37, 1 open |
 | lane | rebuilt | not applicable |  |
 | lane | goals | not applicable |  |
 | lane | faults | pass | 2 of 2 |
@@ -280,7 +291,7 @@ Besides the rows above, each run holds its other checks, including the planted f
 | crossed | liberty | not applicable |  |
 | crossed | arcs | not applicable |  |
 | crossed | reference | not applicable |  |
-| crossed | spec | pass | 18 of 18 |
+| crossed | spec | pass | 22 of 22 |
 | crossed | rebuilt | not applicable |  |
 | crossed | goals | not applicable |  |
 | crossed | faults | pass | 1 of 1 |
@@ -340,9 +351,9 @@ Besides the open rows above, `signoff/pending` listed these items when the recor
 | Item | Reason |
 |---|---|
 | `four-lane` | not built yet: the four-lane version with shared bias and its crosstalk study, which the specification leaves for later |
-| `gm2-rt` | Gm2 x R_T at balance reads 0.69, 0.59, 0.79 and 0.83 at tt, ss, ss_cold and ff at the sign-off weight (TAP 2) in the output stage's block deck (CI run on a clean clone of commit b7020c7), 0.86 at ff at TAP 3 and 0.51 to 0.57 at the five crossings at 125 C (LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model and signoff sim signoff/crossed.toml stage on commit 8d73c06), against the plan's 0.6 to 0.75 and below 1 everywhere; its spread over the locked corners (0.83 over 0.59) is wider than the window (0.75 over 0.6), so a change that scales Gm2 alike at every corner (its width or unit count) can't bring every corner inside, and the width is held by the off-side Gm2 PMOS leak at ff, 125 C, 1.71 V with low passives (doc/failures/output_stage-tap-gm2-leak.md); no change has aimed at this figure yet, and the next is a source resistor in each split Gm2 tail, read at every corner, weight and crossing with the Gm2 tails' headroom and the held VOD; the model bench prints it (output_stage_gm2_rt) |
-| `predriver-edge` | the pre-driver's slowest 10 to 90 % edge into the extracted output stage is 287, 324, 252 and 269 ps at tt, ss, ss_cold and ff (model bench of the CI run on a clean clone of commit b7020c7); the plan's figure is a time constant of UI/3 (133 ps), which on one pole is 293 ps from 10 to 90 %, so ss is over by about 10 % and the other corners are inside; three recorded attempts moved it (a 76-unit stage 2, doc/failures/predriver-gate-load.md; 4 pF coupling capacitors, doc/failures/predriver-pmos-gate-level.md; a 4.5 mA stage 2, doc/failures/channel-ladder-eye.md), and the last brought ss to 227 and 260 ps for 1.5 mA more but was not landed; the next step is the smallest stage-2 current that brings ss under 293 ps, run at every corner with the lane's energy at tt and overshoot at ff |
-| `layout-parasitics` | the drawn output stage sets R_D C_D at trim 0 to 45.6 ps at tt and 50.3 ps at ss with R_D at 68 ohm (model bench of the CI run on a clean clone of commit b7020c7), against the plan's trim 0 of about 25 ps and 28.7 ps on the schematic; three recorded attempts cut it (the redrawn floor plan, 48.1 to 46.4 ps, doc/failures/output_stage-layout-delay-node-load.md; R_D of three legs at 53 ohm on the schematic and merged extraction only, 46.1 to 34.2 ps, doc/failures/channel-ladder-eye.md; the gate diodes beside the Gm2 NMOS pair with R_D at 68 ohm, 49.8 to 42.4 ps, doc/failures/output_stage-layout-gm2-diode-load.md), and the Gm2 pair widened for TAP 3 took it back to 45.6 ps; the second attempt shows it is not out of reach, and the next step is a drawn R_D of three legs in the compact floor plan with the delay network between the Gm2 rows, run at every corner with overshoot at ff; each output pin carries 1602 to 1708 fF against 957 fF on the first schematic, which no figure limits |
-| `block-currents` | at tt the lane's supply meters read 3.06 pJ/bit for the output stage, 0.06 for the CMFB, 2.69 for the pre-driver, 0.46 for the tap retimer and 0.96 for the tap pre-driver (CI run on a clean clone of commit b7020c7), which at 1.8 V and 2.5 Gb/s is 4.25, 0.08, 3.73, 0.63 and 1.33 mA against the plan's 3.9 (3.5 mA and the 5 added units of TAP 2), 0.25, 3.1, 0.4 and 0.8 mA, and the pre-driver draws 2.93 mA at ss and 4.75 mA at ff; the slice takes 8.98 pJ/bit at tt, inside the plan's 8.5 to 9.2 and the specification's 10 pJ/bit stretch bar; no change has aimed at these currents, and the pre-driver's is tied to its edge (predriver-edge); the next step is the pre-driver at the plan's 3.1 mA at tt with its edges recorded, which settles whether both figures of the plan can hold together |
+| `gm2-rt` | Gm2 x R_T at balance reads 0.70, 0.60, 0.80 and 0.85 at tt, ss, ss_cold and ff at the sign-off weight (TAP 2) in the output stage's block deck (CI run on a clean clone of commit 59f51c7, 0.69, 0.59, 0.79 and 0.83 on b7020c7), 0.86 at ff at TAP 3 and 0.51 to 0.57 at the five crossings at 125 C (LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model and signoff sim signoff/crossed.toml stage on commit 8d73c06), against the plan's 0.6 to 0.75 and below 1 everywhere; its spread over the locked corners (0.83 over 0.59) is wider than the window (0.75 over 0.6), so a change that scales Gm2 alike at every corner (its width or unit count) can't bring every corner inside, and the width is held by the off-side Gm2 PMOS leak at ff, 125 C, 1.71 V with low passives (doc/failures/output_stage-tap-gm2-leak.md); no change has aimed at this figure yet, and the next is a source resistor in each split Gm2 tail, read at every corner, weight and crossing with the Gm2 tails' headroom and the held VOD; the model bench prints it (output_stage_gm2_rt) |
+| `predriver-edge` | the pre-driver's slowest 10 to 90 % edge into the extracted output stage is 281, 325, 249 and 257 ps at tt, ss, ss_cold and ff (model bench of the CI run on a clean clone of commit 59f51c7, with the pre-driver's loads widened for matching); the plan's figure is a time constant of UI/3 (133 ps), which on one pole is 293 ps from 10 to 90 %, so ss is over by about 10 % and the other corners are inside; three recorded attempts moved it (a 76-unit stage 2, doc/failures/predriver-gate-load.md; 4 pF coupling capacitors, doc/failures/predriver-pmos-gate-level.md; a 4.5 mA stage 2, doc/failures/channel-ladder-eye.md), and the last brought ss to 227 and 260 ps for 1.5 mA more but was not landed; the next step is the smallest stage-2 current that brings ss under 293 ps, run at every corner with the lane's energy at tt and overshoot at ff |
+| `layout-parasitics` | the drawn output stage sets R_D C_D at trim 0 to 41.8 ps at tt and 47.0 ps at ss with R_D at 68 ohm (model bench of the CI run on a clean clone of commit 59f51c7, on the drawing redrawn for the drain-steered segments; 45.6 and 50.3 ps on b7020c7), against the plan's trim 0 of about 25 ps and 28.7 ps on the schematic; three recorded attempts cut it (the redrawn floor plan, 48.1 to 46.4 ps, doc/failures/output_stage-layout-delay-node-load.md; R_D of three legs at 53 ohm on the schematic and merged extraction only, 46.1 to 34.2 ps, doc/failures/channel-ladder-eye.md; the gate diodes beside the Gm2 NMOS pair with R_D at 68 ohm, 49.8 to 42.4 ps, doc/failures/output_stage-layout-gm2-diode-load.md), and the Gm2 pair widened for TAP 3 took it back to 45.6 ps; the second attempt shows it is not out of reach, and the next step is a drawn R_D of three legs in the compact floor plan with the delay network between the Gm2 rows, run at every corner with overshoot at ff; each output pin carries 1602 to 1708 fF against 957 fF on the first schematic, which no figure limits |
+| `block-currents` | at tt the lane's supply meters read 3.52 pJ/bit for the output stage, 0.06 for the CMFB, 2.69 for the pre-driver, 0.46 for the tap retimer, 0.96 for the tap pre-driver, 0.66 for the tap stage and 0.44 for the tail DAC (CI run on a clean clone of commit 59f51c7; the drain-steered segments' dumps and the four-device replica added 0.46, 0.37 and 0.23 since b7020c7), which at 1.8 V and 2.5 Gb/s is 4.25, 0.08, 3.73, 0.63 and 1.33 mA against the plan's 3.9 (3.5 mA and the 5 added units of TAP 2), 0.25, 3.1, 0.4 and 0.8 mA, and the pre-driver draws 2.93 mA at ss and 4.75 mA at ff; the slice takes 10.04 pJ/bit at tt, over the plan's 8.5 to 9.2 and the specification's 10 pJ/bit stretch bar (8.98 on b7020c7); no change has aimed at these currents, and the pre-driver's is tied to its edge (predriver-edge); the next step is the pre-driver at the plan's 3.1 mA at tt with its edges recorded, which settles whether both figures of the plan can hold together |
 | `predriver-high-low` | the high/low skew of the data edges (high bits longer than low ones) is held by the project's row dcd_high_low inside the budget's 80 ps allowance at 3 sigma at tt and ss; over the dcd bench's 20 samples it reads -23.8 to +27.9 ps at tt (sigma 15.4, 3 sigma about the mean 48.4 ps) and -36.2 to +41.5 ps at ss (sigma 23.9, 76.3 ps) with the drain-steered stage and the pre-driver's loads widened (signoff sim signoff/lane.toml dcd on commit 27e70f8, extracted output stage); most of it comes from the two PMOS sources of the output stage's Gm2 gate shifts (sigma 10.5 ps alone at tt, doc/failures/predriver-high-low-skew.md), and the widened pre-driver loads, the one change aimed at it so far, took sigma at ss from 18.8 to 17.6 ps on the gate-switched stage; the next step is a larger or degenerated pair of those sources in the output stage, then the allowance brought down with the samples |
 | `tap-write-excursion` | the TAP-write bench's largest far-end common-mode excursion, the project's own 20 mV aim of design review RV16 (a stretch row that gates nothing), reads 34 to 52 mV at the 0 to 3 write and 12 to 33 mV at the others at the four locked corners and five crossings, with the common mode inside 862.7 to 922.0 mV (signoff sim signoff/lane.toml tapwrite and signoff/crossed.toml tapwrite on commit 50d6474); three recorded attempts cut it (drain steering, 87 mV at ff_cold_1v89_high on the drawn stage, doc/failures/output_stage-tap-write-bias-charge.md; the tap path kept running and the TAP pin spines moved off pbias, 59 mV; dummies on the tap's ttp, 35 mV, doc/failures/output_stage-tap-write-common-mode.md); the rest is the output stage's own PMOS into-tail switches injecting their gate charge into tp1 and tp2, and the next step is dummies or charge-matched switches there, drawn |
