@@ -157,7 +157,7 @@ You need ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic 8.3, Netgen
 
 The logic (`rtl/tx_logic.sv`) runs on clk_word in one clock domain. Your 20-bit words enter on tx_word, launched on word_clk, and are sent when CONTROL bit 5 is set. reg_rdata is registered, so it shows the register addressed one cycle before. Its reset is asserted asynchronously and released through two flops, and cmp_out, cm_ok and bias_ok pass through two-flop synchronisers. Write TRIM with TAP 2 and trim 0 (0x20) before the start, because TAP is 0 after reset and that weight misses the eye height row at ss (see Post-cursor tap). After start, the sequencer asserts en and waits for bias_ok. It then tracks the DAC code from 16, one code a decision with 128 cycles of settling before each cmp_clk pulse, until cmp_out changes. It reads each of the two codes beside the change three times, and nine times where the three disagree, and keeps the lowest code whose majority reads 1. The replica reads half an LSB high, so that code is the nearer one. Last it keeps pulsing cmp_clk and accepts only a cm_ok sampled at least 128 cycles after the last code change. A fault leaves en low, ready low and its code in the status register.
 
-The DAC step is 9 to 11 mV at the replica's sense nodes, so comparator noise can make the readings split, or all turn, only at the one code within it of the threshold, and every other code reads the same three times. Where both codes beside the change read alike, the sequencer therefore reads the code beyond the one that disagrees, which must read the other way three times, and keeps the code next to it. Two codes that split, majorities the wrong way round, or a code beyond the bracket that does not read settled fail the bracket, and a second failed bracket raises "comparator unstable". A code at the threshold can be kept or passed over, and the code beside it then holds the swing as well (see Calibration near a code). The code is trained once, at the start, and held in ready. The DAC's unit current follows vdd, so the held swing follows the supply, and a start written in ready trains the code again with en held high after the supply has moved.
+Between the kept code and the one below it the replica's margin steps by 8.9 to 11.9 mV (the model bench's tail DAC deck, schematic, at the four corners, and the output stage deck on the extracted stage at the eleven crossings and over the 20 samples at the fast, hot ones, in the CI run named under Results), so comparator noise can make the readings split, or all turn, only at the one code within it of the threshold, and every other code reads the same three times. Where both codes beside the change read alike, the sequencer therefore reads the code beyond the one that disagrees, which must read the other way three times, and keeps the code next to it. Two codes that split, majorities the wrong way round, or a code beyond the bracket that does not read settled fail the bracket, and a second failed bracket raises "comparator unstable". A code at the threshold can be kept or passed over, and the code beside it then holds the swing as well (see Calibration near a code). The code is trained once, at the start, and held in ready. The DAC's unit current follows vdd, so the held swing follows the supply, and a start written in ready trains the code again with en held high after the supply has moved.
 
 In ready the sequencer keeps watching the slice. It pulses cmp_clk once a settling time (about 140 cycles) to sample cm_ok, and reads bias_ok on every cycle. A cm_ok reading outside the window sets the sticky STATUS bit 14, and ready stays high while good readings return. If no good reading comes for 4096 cycles, the sequencer raises fault 7. bias_ok reading low in track, confirm, common mode or ready raises fault 6 at once and sets the sticky STATUS bit 13, because the swing and the replica are lost with the bias. Either fault drops ready and en, so your link partner sees the lane stop. Bits 13 and 14 stay set through a start. You clear them by writing CONTROL with bit 6 set (keep enable set in the same write), or by reset.
 
@@ -204,9 +204,9 @@ The logic bench holds the model to this limit. Every case measures the model com
 
 ### Calibration near a code
 
-The logic bench's noisy cases put the threshold within the model comparator's noise (0.5 mV rms) of a code and run 20 fixed seeds each: with every margin moved so that the lowest code reading 1 reads 0.2 mV and 0.5 mV, and with the ss_cold parameters (`tests/cases/logic/params_ss_cold.txt`, written by `make noisy-params`), where code 23 reads 0.53 mV and code 22 −8.69 mV. Every seed must end in ready with a code beside the threshold whose held VOD lies inside 320 to 380 mV, and the project's row `logic_noisy_crossing` counts the seeds that do not. All 60 reached ready, with code 14 or 15 at 0.2 mV, code 14 at 0.5 mV and code 23 at ss_cold (`tb/run_logic.py --only noisy` on commit 94cea45). The sequencer before them ended in "comparator unstable" on 15, 7 and 2 of the 20 (doc/failures/logic-noisy-crossing-confirm.md).
+The logic bench's noisy cases run the real sequencer against the model. They put the threshold within the model comparator's noise (0.5 mV rms) of a code and run 20 fixed seeds each: with every margin moved so that the lowest code reading 1 reads 0.2 mV and 0.5 mV, and with the ss_cold parameters (`tests/cases/logic/params_ss_cold.txt`, written by `make noisy-params`), where code 23 reads 0.53 mV and code 22 −8.69 mV. Every seed must end in ready with a code beside the threshold whose held VOD lies inside 320 to 380 mV, and the project's row `logic_noisy_crossing` counts the seeds that do not. All 60 reached ready, with code 14 or 15 at 0.2 mV, code 14 at 0.5 mV and code 23 at ss_cold (`tb/run_logic.py` on commit 94cea45, and the CI run named under Results). The sequencer before them ended in "comparator unstable" on 15, 7 and 2 of the 20 (doc/failures/logic-noisy-crossing-confirm.md).
 
-The held VOD is also read at the other code beside the threshold, wherever noise can pick it: in the calibration bench where the comparator's decision at the code below the kept one, or at the kept one, turns when 2.5 mV is added to or taken off its input, and in the output stage deck where that code's margin lies within 2.5 mV. The band is five times the model's comparator noise. The rows `vod_other_mismatch` (20 samples at tt), `stage_vod_other` (the model bench's four corners) and, at the crossings, `calibration_vod_other`, `stage_vod_other` and its samples at TAP 2 and TAP 3 hold that VOD inside 320 to 380 mV. At the crossings it read 343.9 to 375.1 mV on nominal devices and 325.3 to 358.4 mV over the ten samples at each fast, hot crossing, and at tt over the 20 samples 355.6 to 378.0 mV (`signoff sim signoff/crossed.toml stage calibration` and `signoff sim signoff/lane.toml calibration --corner tt` on commit 4cfd97b). Six of the eleven crossings have another code within the band on nominal devices, the one above at ff, 125 °C, 1.71 V with low passives (code 14 at 345.8 mV, code 13 kept at a margin of 0.27 mV) and the highest at ss, −40 °C, 1.89 V with high passives (code 17 at 375.1 mV above a kept code 16). The highest of all, 378.0 mV, is sample 17 at tt, where code 15 sits above a kept code 14. At the locked corners on nominal devices the output stage deck finds another code at ss_cold (code 24 at 374.1 mV above a kept 23) and at ff (code 9 at 374.9 mV above a kept 8), and none at tt or ss (`LANE_BLOCKS=output_stage signoff sim signoff/lane.toml model` on commit 4cfd97b). Ten mismatch samples of the calibration bench at each of ss, ss_cold and ff read 348.7 to 377.1 mV at the other code (`signoff sim signoff/lane.toml calibration --corner ss,ss_cold,ff --samples 10` on commit 4cfd97b), which CI does not run.
+The held VOD is also read on transistors, with the output stage and CMFB extracted, at the other code beside the threshold wherever noise can pick it: in the calibration bench where the comparator's decision at the code below the kept one, or at the kept one, turns when 2.5 mV is added to or taken off its input, and in the output stage deck where that code's margin lies within 2.5 mV. The band is five times the model's comparator noise. The rows `vod_other_mismatch` (20 samples at tt), `stage_vod_other` (the model bench's four corners) and, at the crossings, `calibration_vod_other`, `stage_vod_other` and its samples at TAP 2 and TAP 3 hold that VOD inside 320 to 380 mV. In the CI run named under Results it read 343.9 to 375.1 mV at the crossings on nominal devices, 325.3 to 358.4 mV over the ten samples at each fast, hot crossing, 355.6 to 378.0 mV over the 20 samples at tt, and 366.5, 357.8, 374.1 and 374.9 mV at tt, ss, ss_cold and ff. Six of the eleven crossings have another code within the band on nominal devices. One is ff, 125 °C, 1.71 V with low passives, where code 13 is kept at a margin of 0.27 mV and code 14 reads 345.8 mV, and the highest is ss, −40 °C, 1.89 V with high passives, where code 17 reads 375.1 mV above a kept code 16. The highest of all, 378.0 mV, is sample 17 at tt, where code 15 sits above a kept code 14. At the locked corners on nominal devices the other code is code 24 at ss_cold and code 9 at ff, each above the kept one, and there is none at tt or ss. Ten mismatch samples of the calibration bench at each of ss, ss_cold and ff read 348.7 to 377.1 mV at the other code (`signoff sim signoff/lane.toml calibration --corner ss,ss_cold,ff --samples 10` on commit 4cfd97b), which CI does not run.
 
 ### Mode-change cases
 
